@@ -1,0 +1,54 @@
+"""The `blocks` bench: every block measured at the sign-off corner, one deck after another.
+
+Each measurement is a module of model/ with measure() -> {figure: value}; it runs plain decks of
+benches/ through model.deck and works the figures out of what they print. Figures are printed as
+`name = number`, then the bench's own wall time. One ngspice run at a time (the bench is one worker).
+
+    python3 -m model.blocks                      # under signoff: every measurement
+    HC_CORNER=ss_125C_1v71 python3 -m model.blocks --only regulator   # by hand, while designing
+"""
+
+import argparse
+import importlib
+import sys
+import time
+
+from model import deck
+
+# In order: the oscillator's supply admittance feeds the regulator's rejection, so it comes first.
+MEASUREMENTS = {
+    "oscillator": "model.meas_oscillator",
+    "regulator": "model.meas_regulator",
+    "phase_noise": "model.meas_phase_noise",
+    "divider": "model.meas_divider",
+    "reference": "model.meas_reference",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--only", nargs="*", choices=sorted(MEASUREMENTS), help="measure these alone (designing)")
+    args = parser.parse_args(argv)
+    start, failed = time.time(), []
+    for name, module in MEASUREMENTS.items():
+        if args.only and name not in args.only:
+            continue
+        began = time.time()
+        try:
+            figures = importlib.import_module(module).measure()
+        except deck.DeckError as error:
+            failed.append(f"{name}: {error}")
+            continue
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        print(f"# {name}: {len(figures)} figures in {(time.time() - began) / 60:.2f} min", flush=True)
+    print(f"wall_min = {(time.time() - start) / 60:.3f}")
+    if failed:
+        for line in failed:
+            print(f"simulation failed: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

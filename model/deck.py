@@ -1,0 +1,137 @@
+"""Run a plain bench deck of benches/ at one corner and read the figures that it prints.
+
+Under `signoff`, the corner's models and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+a deck's own `.include` of cells/ is dropped so that the sign-off netlist is what runs. Run by hand
+(no $SIGNOFF_HEADER), the header is written from the corner table of the locked limits file and the
+cells are read from cells/, for designing only: figures of record come from `signoff`.
+
+A deck prints its figures as `name = number`. Any ngspice error, or a failed `.meas`, raises
+DeckError: a figure is never computed on from a measure that found nothing.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hairline.limits.toml"
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed\s*$")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class DeckError(RuntimeError):
+    """A simulation that failed, or a measure that found nothing."""
+
+
+def corners():
+    """{name: corner table} from the locked limits file."""
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("HC_CORNER", "tt_027C_1v80")
+
+
+def corner():
+    """The corner being run: name, process, vdd, temp, res, cap and params."""
+    return corners()[corner_name()]
+
+
+def _section(lib, name):
+    text = lib.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
+    for line in body.split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(lib.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {lib.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def dev_header(folder):
+    """A header for a run by hand: the same corner sections and parameters as the sign-off header."""
+    entry = corner()
+    lib = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    text = "\n".join(_section(lib, entry["process"]))
+    if entry.get("res", "typ") != "typ":
+        text = text.replace("res_nom", f"res_{entry['res']}").replace("cap_nom", f"cap_{entry['cap']}")
+        text = text.replace("res_typical__cap_typical", f"res_{entry['res']}__cap_{entry['cap']}")
+    lines = [text, f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    path = Path(folder) / "dev_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def dev_netlist(folder):
+    path = Path(folder) / "dev_cells.spice"
+    path.write_text("".join(cell.read_text() + "\n" for cell in sorted((ROOT / "cells").glob("hc_*.spice"))))
+    return path
+
+
+def environment(folder):
+    """ngspice's start-up file: one thread a run, as the sign-off runs are."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return dict(os.environ)
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    return dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
+
+
+def workdir(name):
+    """A folder of this run: under $SIGNOFF_DIR when signed off, else under build/dev/CORNER."""
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "dev" / corner_name()
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def compose(deck, folder, params=None, extra=""):
+    """The deck as it runs: header, cells, the deck's own lines with cells/ includes dropped, then overrides."""
+    deck = Path(deck)
+    header = os.environ.get("SIGNOFF_HEADER") or dev_header(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST") or dev_netlist(folder)
+    lines = deck.read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and Path(match[1]).parent.name == "cells":
+            continue
+        if match:
+            target = (deck.parent / match[1]).resolve()
+            line = f'.include "{target}"'
+        body.append(line.replace("$ROOT", str(ROOT)))
+    tail = [f".param {key}={value}" for key, value in (params or {}).items()]
+    # The last .param wins, so overrides go before .end.
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *tail, extra, ".end", ""])
+
+
+def run(deck, name=None, params=None, extra=""):
+    """Run a deck and return ({figure: value}, log text). Raises DeckError on any ngspice failure."""
+    deck = ROOT / deck
+    folder = workdir(name or deck.stem)
+    path = folder / (deck.stem + ".sp")
+    path.write_text(compose(deck, folder, params, extra))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    log = done.stdout
+    (folder / (deck.stem + ".log")).write_text(log)
+    errors = [line for line in log.split("\n") if ERROR.search(line)]
+    failed = [next(filter(None, match)) for match in FAILED.findall(log)]
+    if done.returncode or errors or failed:
+        why = errors[:2] or [f"measure {name} failed" for name in failed[:2]] or [f"exit code {done.returncode}"]
+        raise DeckError(f"{deck.relative_to(ROOT)} at {corner_name()}: {'; '.join(why)} (see {path.parent}/{deck.stem}.log)")
+    values = {}
+    for key, value in VALUE.findall(log):
+        values[key.lower()] = float(value)
+    return values, log
