@@ -1,0 +1,163 @@
+"""The logic's power at tt: hc_digital synthesised to sky130_fd_sc_hd, then OpenSTA's report_power.
+
+The plan, Budgets (power): logic 1.0 mA at 1.8 V (1.8 mW) of the loop's 36 mW. The synthesised
+logic is release 1's hc_digital (dither, TDC decode, PI filter and its 127-cell thermometer code
+register), without the simulation-only co-simulation top. Conditions, stated:
+  - Liberty sky130_fd_sc_hd__tt_025C_1v80 (tt, 1.80 V, 25 C), the kit's typical library;
+  - clk_dig at 125 MHz (8 ns), ideal clock (no clock tree: the flow adds it);
+  - input activity: the TDC outputs of a locked loop at tt with dither on and 1 ps rms of phase
+    jitter (tests/rtl/activity_tb.sv; the toggles a cycle it measured are printed); alpha, rho,
+    the pull and the presets static (registers in release 2);
+  - internal activity: every pin from a zero-delay simulation of the synthesised netlist in that
+    loop (activity.vcd, read by OpenSTA's read_vcd). Zero delay counts no glitches, so the
+    combinational part is a lower bound. OpenSTA's own propagation from the inputs was tried
+    first and is not used: through the ones count's and the multipliers' reconvergent XOR trees
+    it gives 40 to 100 transitions a clock on inner nets and some 130 mW in all.
+The same loop is run on the RTL first; the netlist must end on the same phase to the last digit,
+or no figure is given. Prints `logic_power_mw = P` (internal + switching + leakage) and its parts.
+The transistor loop bench adds logic_power_mw to the loop's 1.8 V supply power, stated as such.
+
+    python3 -m model.logic_power       # writes build/logic_power/
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv"]
+BENCH = "tests/rtl/activity_tb.sv"
+TOP = "hc_digital"
+N_TDC = 64                 # TDC stages the logic is built for (the plan: 48..64); the bench's NTdc too
+CLK_DIG_PERIOD_NS = 8.0    # 125 MHz
+LIB_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+# power-gating and probe cells are not for plain logic
+DONT_USE = "-dont_use *lpflow* -dont_use *probe*"
+
+
+class PowerError(RuntimeError):
+    """Synthesis, simulation or the power report failed: no figure."""
+
+
+def kit_file(*parts):
+    path = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd", *parts)
+    if not path.exists():
+        raise PowerError(f"kit file missing: {path}")
+    return path
+
+
+def run(command, folder, log_name):
+    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / log_name).write_text(done.stdout)
+    if done.returncode or re.search(r"(?m)^(ERROR|Error)\b", done.stdout):
+        raise PowerError(f"{command[0]} failed (see {folder / log_name})")
+    return done.stdout
+
+
+def synthesise(folder, lib):
+    """Yosys with read_slang: hc_digital flattened and mapped to sky130_fd_sc_hd; returns (netlist, cells, area)."""
+    netlist = folder / f"{TOP}.v"
+    sources = " ".join(str(ROOT / s) for s in SOURCES)
+    script = f"""
+read_liberty -lib {lib}
+read_slang {sources} --top {TOP} -G NTdc={N_TDC}
+hierarchy -check -top {TOP}
+synth -top {TOP} -flatten
+dfflibmap -liberty {lib} {DONT_USE}
+abc -liberty {lib} {DONT_USE}
+setundef -zero
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+tee -o stat.txt stat -liberty {lib}
+check -assert
+write_verilog -noattr -noexpr {netlist}
+"""
+    (folder / "synth.ys").write_text(script)
+    run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], folder, "yosys.out")
+    stat = (folder / "stat.txt").read_text()
+    cells = re.search(r"(\d+)\s+\S+\s+cells\b", stat) or re.search(r"Number of cells:\s+(\d+)", stat)
+    area = re.search(r"Chip area for (?:top )?module .*?:\s+([\d.]+)", stat)
+    flops = sum(int(n) for n, _ in re.findall(r"(?m)^\s+(\d+)\s+\S+\s+(sky130_fd_sc_hd__(?:df|edf)\w+)", stat))
+    if not cells or not area:
+        raise PowerError(f"no cell count or area in {folder / 'stat.txt'}")
+    return netlist, int(cells[1]), flops, float(area[1])
+
+
+def simulate(folder, netlist):
+    """The locked loop on the RTL, then on the netlist (dumping activity.vcd); both must agree."""
+    models = [kit_file("verilog", "primitives.v"), kit_file("verilog", "sky130_fd_sc_hd.v")]
+    results = {}
+    for name, design in (("rtl", [ROOT / s for s in SOURCES]), ("netlist", [netlist, *models])):
+        binary = f"activity_{name}.vvp"
+        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o", binary, str(ROOT / BENCH),
+             *map(str, design)], folder, f"iverilog_{name}.log")
+        text = run(["vvp", "-n", binary], folder, f"vvp_{name}.log")
+        values = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", text))
+        if set(values) != {"therm_toggles_per_cycle", "phi_last_ps"}:
+            raise PowerError(f"activity bench on the {name} printed {values} (see {folder}/vvp_{name}.log)")
+        results[name] = values
+    if results["rtl"] != results["netlist"]:
+        raise PowerError(f"the netlist does not behave as the RTL in the locked loop: {results}")
+    if not (folder / "activity.vcd").exists():
+        raise PowerError("no activity.vcd")
+    return float(results["netlist"]["therm_toggles_per_cycle"])
+
+
+def report_power(folder, lib, netlist):
+    """OpenSTA at tt: clk_dig 125 MHz, activity from activity.vcd; returns ({group: [W x4]}, unannotated pins)."""
+    script = f"""
+read_liberty {lib}
+read_verilog {netlist}
+link_design {TOP}
+create_clock -name clk_dig -period {CLK_DIG_PERIOD_NS} [get_ports clk_i]
+set_power_activity -input -activity 0 -duty 0.5
+read_vcd -scope activity_tb/dut activity.vcd
+report_activity_annotation
+report_power -digits 6
+"""
+    (folder / "power.tcl").write_text(script)
+    text = run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "sta.log")
+    groups = {}
+    for name in ("Sequential", "Combinational", "Clock", "Total"):
+        match = re.search(rf"(?m)^{name}\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", text)
+        if match:
+            groups[name.lower()] = [float(x) for x in match.groups()]
+    unannotated = re.search(r"(?m)^unannotated\s+(\d+)", text)
+    if "total" not in groups or not unannotated:
+        raise PowerError(f"no Total line or annotation count in the power report (see {folder / 'sta.log'})")
+    return groups, int(unannotated[1])
+
+
+def logic_power_mw(folder=None):
+    """The logic's power in mW at tt, 125 MHz, with the locked loop's simulated activity, and its parts."""
+    folder = Path(folder or ROOT / "build" / "logic_power")
+    folder.mkdir(parents=True, exist_ok=True)
+    lib = kit_file("lib", LIB_NAME)
+    netlist, cells, flops, area = synthesise(folder, lib)
+    toggles = simulate(folder, netlist)
+    groups, unannotated = report_power(folder, lib, netlist)
+    if unannotated:
+        raise PowerError(f"{unannotated} pins without simulated activity (see {folder / 'sta.log'})")
+    internal, switching, leakage, total = groups["total"]
+    return {"logic_power_mw": total * 1e3, "logic_sequential_mw": groups["sequential"][3] * 1e3,
+            "logic_combinational_mw": groups["combinational"][3] * 1e3, "logic_leakage_mw": leakage * 1e3,
+            "logic_cells": cells, "logic_flops": flops, "logic_area_um2": area, "therm_toggles_per_cycle": toggles}
+
+
+def main():
+    try:
+        figures = logic_power_mw()
+    except (PowerError, OSError, KeyError) as error:
+        print(f"logic power failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"# {LIB_NAME}, clk_dig {1e3 / CLK_DIG_PERIOD_NS:.0f} MHz, N_TDC {N_TDC}, "
+          f"activity simulated in a locked loop (zero delay)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+"""Python reference of the loop logic (rtl/) and of a behavioural plant for the rtl bench.
+
+The logic, bit for bit:
+    decode:  code = ones(therm);  e = code - mid + dith/4      (e_q8_2 = 4*e, mid = n_tdc/2)
+    filter:  integ[k] = clamp(integ[k-1] + rho*e[k], 0, 128)   (held at an end stop)
+             y[k] = alpha*e[k] + integ[k] +- pull (at an end stop, towards lock)
+             fine[k] = clamp(floor(y[k]), 0, 127)
+The plant (the plan, Loop equations), at the reference's rising edges k:
+    phi[k+1] = phi[k] - (T_ref/f0)*K*(fine over cycle k - y_lock),  e[k] = phi[k]/D,
+    g = K*T_ref/(f0*D),  L(z) = g*(alpha + rho*z/(z-1))*z^(-d)/(z-1),  d = 2.5.
+The code changes at ref falling (k+0.5), so over cycle k the oscillator runs half the cycle on
+each of two codes; at the sample instants z^(-2.5) is exactly (z^-2 + z^-3)/2.
+"""
+
+import math
+import random
+
+ALPHA_FRAC = 8     # alpha_q4_8
+RHO_FRAC = 16      # rho_q0_16
+INTEG_FRAC = 18    # integ_q7_18, y_q13_18
+E_FRAC = 2         # e_q8_2
+FINE_MAX = 127
+INTEG_MAX = (128 << INTEG_FRAC) - 1
+T_REF_S = 8e-9     # 125 MHz reference
+F0_HZ = 4.0e9      # 32 x 125 MHz
+
+
+# ---- the logic ------------------------------------------------------------------------------
+
+def ones(therm):
+    return bin(therm).count("1")
+
+
+def decode(therm, dith, n_tdc):
+    """(code, e_q8_2, end_lo, end_hi) of one conversion: e = code - mid + dith/4."""
+    code = ones(therm)
+    return code, 4 * (code - n_tdc // 2) + dith, code == 0, code == n_tdc
+
+
+def thermometer(code, width):
+    """Bits 0..code-1 set."""
+    return (1 << code) - 1 if code > 0 else 0
+
+
+class Filter:
+    """y = alpha*e + rho*sum(e), integer arithmetic of hc_loop_filter."""
+
+    def __init__(self, integ_q7_18=64 << INTEG_FRAC, fine=64, band=32):
+        self.integ_q7_18, self.fine, self.band = integ_q7_18, fine, band
+
+    def preset(self, band, fine, integ_q7_18):
+        self.band, self.fine, self.integ_q7_18 = band, fine, integ_q7_18
+
+    def step(self, e_q8_2, end_lo, end_hi, alpha_q4_8, rho_q0_16, pull_q7_0):
+        """One code-register update; returns the new fine code."""
+        if not (end_lo or end_hi):
+            integ = self.integ_q7_18 + e_q8_2 * rho_q0_16
+            self.integ_q7_18 = min(max(integ, 0), INTEG_MAX)
+        pull = pull_q7_0 if end_hi else -pull_q7_0 if end_lo else 0
+        y_q13_18 = (e_q8_2 * alpha_q4_8 << (INTEG_FRAC - ALPHA_FRAC - E_FRAC)) + self.integ_q7_18 + (pull << INTEG_FRAC)
+        self.fine = min(max(y_q13_18 >> INTEG_FRAC, 0), FINE_MAX)
+        return self.fine
+
+
+def alpha_q4_8(alpha):
+    return int(round(alpha * (1 << ALPHA_FRAC)))
+
+
+def rho_q0_16(rho):
+    return int(round(rho * (1 << RHO_FRAC)))
+
+
+def integ_q7_18(integ):
+    return int(round(integ * (1 << INTEG_FRAC)))
+
+
+# ---- the loop's equations -------------------------------------------------------------------
+
+def g(k_dco_hz, delta_ps, t_ref_s=T_REF_S, f0_hz=F0_HZ):
+    """Loop gain of one code LSB in TDC LSB a cycle: g = K*T_ref/(f0*D)."""
+    return k_dco_hz * t_ref_s / (f0_hz * delta_ps * 1e-12)
+
+
+def gains_for(alpha_g, rho_g, g_value):
+    """(alpha_q4_8, rho_q0_16) that give alpha*g and rho*g."""
+    return alpha_q4_8(alpha_g / g_value), rho_q0_16(rho_g / g_value)
+
+
+def linear_step_response(phi0_lsb, alpha_g, rho_g, d, cycles):
+    """phi[k] (TDC LSB) of the linear loop L(z) from a phase step phi0 with codes at lock.
+
+    Index 0 is the first conversion the released loop uses; phi holds until the code that
+    conversion makes takes effect. z^(-d) with d = m + 0.5 acts as (z^-m + z^-(m+1))/2.
+    """
+    m = int(d - 0.5)
+    phi = [phi0_lsb] * (cycles + 1)
+    u = []   # g*(y - y_lock) for each conversion
+    integ = 0.0
+    for k in range(cycles):
+        integ += rho_g * phi[k]
+        u.append(alpha_g * phi[k] + integ)
+        a = u[k - m] if k - m >= 0 else 0.0
+        b = u[k - m - 1] if k - m - 1 >= 0 else 0.0
+        phi[k + 1] = phi[k] - 0.5 * (a + b)
+    return phi[:cycles]
+
+
+# ---- the behavioural plant ------------------------------------------------------------------
+
+class Plant:
+    """Oscillator, /32 and TDC at the reference's edges.
+
+    phi_ps = t_STOP - t_START (the /32 edge against the reference), wrapped into one
+    reference period; fine_lock is the (real) fine code at which 32 periods last T_ref.
+    The TDC: stage i reads 1 when phi - dith*D/4 > (i + 0.5 - mid)*D, so code mid is
+    |phi| < D/2; beyond the span it stays at 0 or n_tdc.
+    """
+
+    def __init__(self, k_dco_hz=300e3, delta_ps=8.0, n_tdc=64, fine_lock=64.0, phi_ps=0.0,
+                 t_ref_s=T_REF_S, f0_hz=F0_HZ):
+        self.k_dco_hz, self.delta_ps, self.n_tdc = k_dco_hz, delta_ps, n_tdc
+        self.fine_lock, self.phi_ps = fine_lock, phi_ps
+        self.t_ref_ps, self.f0_hz = t_ref_s * 1e12, f0_hz
+
+    def code(self, dith):
+        phi_eff = self.phi_ps - dith * self.delta_ps / 4
+        mid = self.n_tdc // 2
+        # the stages i = 0..n_tdc-1 with i < phi_eff/D + mid - 0.5
+        return min(max(math.ceil(phi_eff / self.delta_ps + mid - 0.5), 0), self.n_tdc)
+
+    def therm(self, dith):
+        return thermometer(self.code(dith), self.n_tdc)
+
+    def advance(self, fine_first_half, fine_second_half):
+        """One reference cycle: the code changes at ref falling, half way through."""
+        fine = 0.5 * (fine_first_half + fine_second_half)
+        self.phi_ps -= self.t_ref_ps * self.k_dco_hz * (fine - self.fine_lock) / self.f0_hz
+        half = self.t_ref_ps / 2
+        self.phi_ps = (self.phi_ps + half) % self.t_ref_ps - half
+        return self.phi_ps
+
+
+def bubble(therm, code, n_tdc, rng):
+    """A thermometer code with one arbiter bubble near its edge: a 1 and a 0 swap places."""
+    below = rng.randrange(max(0, code - 3), code)
+    above = rng.randrange(code, min(n_tdc, code + 3))
+    return (therm & ~(1 << below)) | (1 << above)
+
+
+def priority_code(therm):
+    """The index of the highest 1 plus one: what a plain priority encoder would read."""
+    return therm.bit_length()
+
+
+def rms(values):
+    return math.sqrt(sum(v * v for v in values) / len(values))
+
+
+def seeded(name):
+    return random.Random(f"hairline-clock:{name}")
