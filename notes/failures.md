@@ -133,3 +133,99 @@ substrate capacitance from the open units: +0.22 % in frequency at band 36 (4.00
 5 s a ns. Found on the way: ngspice applies an m given on an instance of a subcircuit only to the
 elements inside that carry an m of their own (an m = 32 on a unit instance was silently taken as 1,
 and the kit's resistor has no inner m at all), so counts are written on the devices themselves.
+
+## 2026-12-20 — hc_tdc: step 10.3 ps on one side of the tie and 8.5 ps on the other (middle code 18, not 20, at phi = 0)
+Each arbiter's input device loaded its line node with a gate charge that depended on whether the arbiter
+had already decided, so the later edge of every stage saw ~1 ps less load: D read 10.3 ps where START
+won and 8.5 ps where STOP won. Each arbiter now takes its two inputs through a unit inverter (tap), and
+the mid copies carry the same tap and load: D is 9.5 +- 0.3 ps along the line, code 20 at phi = 0.
+
+## 2026-12-20 — hc_tdc: arbiters never precharged (rst reached 0.6 V; every code 18)
+The precharge pulse was three unit inverters wide (~90 ps) and its NAND too weak for 40 precharge gates.
+Now seven unit inverters (0.18-0.36 ns over the corners) and 6x drivers for rst and rstb.
+
+## 2026-12-20 — hc_tdc: n elements alone gave D = 12 ps on falling outputs and 4 ps on rising ones (alternating DNL +-0.5 LSB)
+An n MOS capacitor inverts only above Vt, so it slows a falling output far more than a rising one. Cells
+whose output falls with the edge now carry 8 n elements and the others 8 p elements; the two halves of D
+agree within 5 % at tt (+-11 % at ss_n40C_1v71).
+
+## 2026-12-20 — tdc bench: the first ramp took 5.1 min at tt (19 conversions at a fixed 10 ps step; budget 5 min)
+~1,550 kit devices and ~9,000 equations cost ~25 ms a time point. Now: KLU (the runs had used Sparse),
+steps set by the truncation error (trtol 1, tmax 100 ps), pass-2 sources with no breakpoints from the
+unused pilot sources (they had cut the step every 0.5 ns), and 15 ramp points scaled to the corner by a
+pilot's estimate of D: 2.8-3.3 min a corner. Cost of it: the ramp steps ~3 codes a point, so code
+transitions are not located and dnl_max_lsb is not printed (stretch row tdc_dnl has no figure).
+
+## 2026-12-20 — tdc bench: dither delays read 0.08 / 0.47 / 0.67 LSB (pilot edges 1 ns apart)
+The pulse generator's delay line had not recovered between edges 1 ns apart (the first edge ran 50 ps
+early), and at ff the dither switched as the edge reached the dither cells. The delays are now taken
+between the line nodes before and after the dither cells (sm13 -> s0), edges 1.2 ns apart, dither set
+0.35 ns after each edge, trtol 0.1 in the pilot: 0.25 / 0.50 / 0.75 LSB within 0.02 at tt.
+
+## 2026-12-20 — phase-noise bench (ISF): kicks 1.7 cycles apart misread the phase step by up to ~15 % (isf_rms)
+The first ISF run (benches/pn_isf.sp, tt) spaced kicks 1.7 cycles apart and read each step at the last crossing
+>= 1.15 cycles after it: at x ~ 0.3 the shift was still moving 20-40 fs a half cycle, a tail of ~15 % of the
+largest step. Why: the swing's disturbance takes ~2 cycles to leave the phase (one kick watched for 24 cycles:
+112 -> 31 fs, within 1 % of the largest step by 1.7 cycles, 0.3 % by 2.2). Changed: kicks 2.1 cycles apart, the
+step read 1.5-2.1 cycles after, the last change of the shift printed as isf_settle_pct (3.1 % at tt, a bound).
+On the way, a tool fact: an ngspice PULSE with PW = 0 is 'PW not given' and stays high to TSTOP (a kick that
+was a 4 mA DC current); the kick is now a trapezoid with PW = t_pulse - t_edge.
+
+## 2026-12-20 — phase-noise bench: coil noise 6.6 dB above Leeson with one carrier weighting (pn_tank_1mhz_dbc)
+Weighting every device's Norton current at f0 by the ISF phase by phase gave the coil -123.5 dBc/Hz at 1 MHz,
+Leeson with the coil's Q and F = 1 -130.1 (tt). Why: with tp, tn and the centre tap pinned, the coil's
+common-mode current at f0 is ~3x its differential current (L_half(1-k) against L_diff/2), and the ISF's
+common-mode (even) part folds noise from 2 f0 and DC, not from f0. Changed: filtered sources (coil, banks,
+buffers) are folded harmonic by harmonic (differential at f0 and 3 f0, common mode at 2 f0 and 4 f0); the pair,
+unfiltered and cyclostationary, is still weighted phase by phase. Coil now -126.8, 3.4 dB over Leeson F = 1:
+~0.5 dB from the ISF's larger fundamental (the other node clamped by its triode device), ~2.5 dB common mode.
+
+## 2026-12-20 — phase-noise bench: its time share (<= 4 min a corner) not met (~9 min)
+At tt: the ISF transient (3 copies x 24 cycles x 200 steps) 4.0 min, .noise at 16 bias points 1.5 min, pushing
+0.5 min, and meas_oscillator.lock_codes (five anchor transients) 3.1 min. Why: hc_dco costs ~25-35 ms a
+copy-step (875 BSIM4 devices, 508 of them the static fine-bank drivers; KLU saves 20 %, bypass nothing), and the
+phase needs ~2 cycles after each kick. Kept: fewer kicks or steps would break the brief's 20 kicks and 200 steps
+a cycle. The anchors are the ones meas_oscillator has just run in the same blocks process; sharing them there
+(its file) would take 3 min off.
+
+## 2026-12-20 — hc_retime: TSPC first cut could not hold the 4 GHz stage for both data edges (margin -54 ps at tt)
+The TSPC flop took a rising data edge up to 22 ps after the clock (its first stage is unclocked for a falling n1)
+and needed a falling one 62 ps before it, so the two polarities sampled 84 ps apart, and its falling output was
+~80 ps slower: with the 4 GHz stage's data 8 ps before the edge, falling data missed (ideal 4 GHz source, tt).
+Changed to a static transmission-gate master-slave flop with a two-inverter local clock: the two polarities now
+sample within ~15 ps of each other and q rises and falls within ~10 ps.
+
+## 2026-12-20 — hc_retime: 4 GHz stage margin 27 ps at ss -40 C once clocked by hc_buf on vclk = 1.50 V
+With standard NMOS the flop was ~30 ps slower at ss -40 C than at ff, more than the 250 ps window could absorb.
+The flop's NMOS are now nfet_01v8_lvt (PMOS stay standard: pfet_01v8_lvt needs L >= 0.35): 67 ps.
+
+## 2026-12-20 — hc_retime: no retiming at all at 4 GHz, ss -40 C, vclk 1.49 V (benches/retime_supply.sp, STOP never rose)
+The 2/1 local clock inverters left ck ~100 ps behind clk, and through the 1 um master gate m did not reach the
+master inverter's trip point in the ~125 ps open phase; the keeper then restored the old value every cycle.
+Clock inverters now 4/2 and 3/1.5, master gate 1.5/2.5, master inverter 2/1, slave gate 1.5/3: the flop
+retimes at 4 GHz down to 1.45 V at ss -40 C (not at 1.40 V).
+
+## 2026-12-20 — hc_div2: fmax below 5 GHz at ss (amplitude 0.11 at 5 GHz, ss 125 C) after weakening the input inverter
+The input inverter (1.2/0.6) was first used to delay the divided edges and centre the 4 GHz retime stage; it
+then could not drive the TSPC clock gates. The input inverter is strong again (now 4.5/2.25) and the centring
+delay is the qb output inverter (1.5/0.75).
+
+## 2026-12-20 — STOP chain: 2 GHz stage margin 32 ps at ss -40 C after the flop and divider changes
+The stage's data (launched by the 1 GHz clock, itself one hc_div2 after the 2 GHz) arrived 0.95 of the way
+through its 500 ps window at ss -40 C and 0.53 at ff; retiming stage 1 on qb1 instead put stage 1 at 9 ps.
+The q output inverter of hc_div2 is now 3/1.5 (it drives the next stage's clock), stage 1 stays on q1:
+stage 2 at 86 ps, every stage >= 53 ps at every corner and temperature.
+
+## 2026-12-20 — hc_retime: (STOP - START) moves 179-344 fs per mV of vclk (budget 25 fs/mV)
+Two copies on vclk -+ 10 mV (benches/retime_supply.sp): STOP's path (hc_buf, then the 4 GHz flop clocked by it)
+moves -338 to -733 fs/mV, START's (hc_refin, then the same flop clocked by it) -144 to -389 fs/mV; the
+difference is mostly hc_buf's own delay (~-155 fs/mV at tt) and the flop's response to hc_buf's edge. Read
+per mV of the 1.8 V supply behind the clock regulator's 25 dB (the plan's bound), it is 10-19 fs/mV, inside 25.
+Not changed: the fix would be on the STOP side (hc_buf) or a replica of hc_buf's inverters before the START flop.
+
+## 2026-12-20 — hc_ldo_clk: rejection 25.4 dB at 1 MHz at ss_125C_1v71 once vref's filter went to 2 pF (budget 25 dB; correction)
+The earlier entry's 26.7-28.8 dB were with 3.2 pF on vref; with 2 pF (for the start-up) the bias's residual
+ripple, x 15/8 on vclk, takes ~2.3 dB (27.8 dB with an ideal vref). A local RC on hc_ldo_clk's vref input
+(100 kohm, 4 pF) gave 28.4 dB but loaded vref and slowed its start to 6 us (vreg 0.3 V off when fast fell);
+300 kohm, 1.25 pF still 3.4 us. Removed. Final (model.blocks --only regulator): 25.4 / 26.6 / 27.5 / 27.5 dB at
+ss_125C_1v71 / ss_n40C_1v71 / ff_n40C_1v89 / tt_027C_1v80: met, with 0.4 dB left at the hot slow corner.
