@@ -56,8 +56,9 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ smallest lvt: th
 * Coarse unit cell: tp - Cu - x - switch - y - Cu - tn. g = vreg closes the switch (x, y pulled to
 * the bit's bias = 0 through its resistors): high C. g = 0 opens it and bias = vreg holds x, y at 0.8 V, so
 * the open switch sits at Vgs <= -0.1 V under the swing and its junctions stay reverse-biased: low C.
-* A bit's 2^k units share their x and y nodes (they swing alike) and one bias resistor pair; nu identical
-* units in parallel carry m = nu on every device. (ngspice applies an m given on an instance of a
+* A bit's 2^k units share their x and y nodes (they swing alike) and one bias resistor pair of a
+* 2^k-th of a unit's resistance, so a bit's bias settles as one unit's does (~8 ns after a band change);
+* nu identical units in parallel carry m = nu on every device. (ngspice applies an m given on an instance of a
 * subcircuit only to elements that carry an m of their own, so the count is put on the devices.)
 .subckt hc_osc_core_coarse_unit tp tn g x y vss nu=1
 XCP tp x sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 m={{nu}}  $ 21 fF: ~5.9 fF differential closed-open step, ~15 MHz at 4 GHz with 2.0 nH
@@ -86,8 +87,9 @@ def core():
         lines.append(f"XDB{k}A band_{k} bg_{k} vreg vss hc_osc_core_drv  $ band_{k} = 1 gives bg_{k} = 0: switches open, low C")
         lines.append(f"XDB{k}B bg_{k} bb_{k} vreg vss hc_osc_core_drv  $ band_{k} = 1 gives bb_{k} = vreg: open units biased at 0.8 V")
         lines.append(f"XC{k} tp tn bg_{k} cx_{k} cy_{k} vss hc_osc_core_coarse_unit nu={2 ** k}  $ bit {k}: {2 ** k} unit cells")
-        lines.append(f"XRX{k} cx_{k} bb_{k} vss sky130_fd_pr__res_xhigh_po_0p35 L=40  $ ~300 kohm bias of the bit's x nodes: an open bit's loss keeps its units' Q >= 70")
-        lines.append(f"XRY{k} cy_{k} bb_{k} vss sky130_fd_pr__res_xhigh_po_0p35 L=40  $ same, y nodes")
+        l_um = 40 / 2 ** k
+        lines.append(f"XRX{k} cx_{k} bb_{k} vss sky130_fd_pr__res_xhigh_po_0p35 L={l_um:g}  $ {300 / 2 ** k:.3g} kohm: a unit's ~300 kohm bias (Q ~ 70 open) shared by {2 ** k}")
+        lines.append(f"XRY{k} cy_{k} bb_{k} vss sky130_fd_pr__res_xhigh_po_0p35 L={l_um:g}  $ same, y nodes")
     lines.append("* Fine bank: fine_k = 1 sets its cell's control to vreg (low C, higher frequency); two inverters keep the sign.")
     for k in range(N_FINE):
         lines.append(f"XDF{k}A fine_{k} fb_{k} vreg vss hc_osc_core_drv")

@@ -94,12 +94,20 @@ def workdir(name):
     return folder
 
 
-def compose(deck, folder, params=None, extra=""):
-    """The deck as it runs: header, cells, the deck's own lines with cells/ includes dropped, then overrides."""
+def compose(deck, folder, params=None, extra="", edits=None):
+    """The deck as it runs: header, cells, the deck's own lines with cells/ includes dropped, then overrides.
+
+    edits: {text: replacement} applied to the deck first; each text must occur exactly once.
+    """
     deck = Path(deck)
     header = os.environ.get("SIGNOFF_HEADER") or dev_header(folder)
     netlist = os.environ.get("SIGNOFF_NETLIST") or dev_netlist(folder)
-    lines = deck.read_text().split("\n")
+    text = deck.read_text()
+    for old, new in (edits or {}).items():
+        if text.count(old) != 1:
+            raise DeckError(f"{deck.name}: the text to replace occurs {text.count(old)} times, not once: {old!r}")
+        text = text.replace(old, new)
+    lines = text.split("\n")
     body = []
     for line in lines[1:]:
         match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
@@ -116,12 +124,12 @@ def compose(deck, folder, params=None, extra=""):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *tail, extra, ".end", ""])
 
 
-def run(deck, name=None, params=None, extra=""):
+def run(deck, name=None, params=None, extra="", edits=None):
     """Run a deck and return ({figure: value}, log text). Raises DeckError on any ngspice failure."""
     deck = ROOT / deck
     folder = workdir(name or deck.stem)
     path = folder / (deck.stem + ".sp")
-    path.write_text(compose(deck, folder, params, extra))
+    path.write_text(compose(deck, folder, params, extra, edits))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     log = done.stdout

@@ -9,11 +9,14 @@
 //   out: band_5 ... band_0 dith_1 dith_0 fine_126 ... fine_0
 // clk_dig (the logic's clock) is the inverted reference, made here.
 // d_cosim passes an output on only when it changes after the simulation has started, so every output
-// is held at 0 until the first clk_dig edge after reset (live_q) and shows the logic's values from then.
+// is 0 at the start. From +preset_ps (default 0: off) after the start, until the first clk_dig edge
+// after reset (live_q), the outputs show the presets, so that a transistor deck's oscillator holds its
+// start codes from a time that does not depend on the reference's phase; from live_q on they show
+// the logic's values (equal to the presets while run_i = 0).
 // Presets and gains come from plusargs (d_cosim sim_args after the .vvp file name), in natural
 // units, defaults in brackets:
 //   +band=N [32]  +fine=N [64]  +integ=X fine LSB [fine + 0.5]  +alpha=X [0.73]  +rho=X [0.0052]
-//   +pull=N fine LSB [40]  +dith=0|1 [1]
+//   +pull=N fine LSB [40]  +dith=0|1 [1]  +preset_ps=X [0: outputs 0 until live_q]
 // alpha and rho defaults are the plan's targets at tt (alpha*g ~ 0.055, rho*g ~ 3.9e-4 with
 // g ~ 0.075); pull 40 LSB is about 12 MHz at 300 kHz a code. NTdc (N_TDC) is a parameter:
 // iverilog -P hc_cosim_top.NTdc=48.
@@ -55,6 +58,7 @@ module hc_cosim_top #(
   logic         end_stop;
   logic         clk_dig;
   logic         live_q;
+  logic         early;             // presets shown before live_q (simulation-only, from +preset_ps)
   logic [126:0] fine_out;
 
   assign clk_dig = ~ref_i;
@@ -64,6 +68,17 @@ module hc_cosim_top #(
       live_q <= 1'b0;
     end else begin
       live_q <= 1'b1;
+    end
+  end
+
+  initial begin
+    real preset_ps;
+    early = 1'b0;
+    preset_ps = 0.0;
+    void'($value$plusargs("preset_ps=%f", preset_ps));
+    if (preset_ps > 0.0) begin
+      #(preset_ps * 1.0e-3);
+      early = 1'b1;
     end
   end
 
@@ -121,8 +136,16 @@ module hc_cosim_top #(
   assign unused_obs = ^{fine, end_stop};
 
   assign dith_o   = live_q ? dith : 2'd0;
-  assign band_o   = live_q ? band : 6'd0;
-  assign fine_out = live_q ? fine_therm : 127'd0;
+  assign band_o   = live_q ? band : (early ? band_preset : 6'd0);
+  assign fine_out = live_q ? fine_therm : (early ? preset_therm(fine_preset) : 127'd0);
+
+  function automatic logic [126:0] preset_therm(logic [6:0] code);
+    logic [126:0] t;
+    for (int unsigned i = 0; i < 127; i++) begin
+      t[i] = (code > 7'(i));
+    end
+    return t;
+  endfunction
   assign fine_3_o = fine_out[126:96];
   assign fine_2_o = fine_out[95:64];
   assign fine_1_o = fine_out[63:32];
