@@ -30,7 +30,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv"]
 BENCH = "tests/rtl/activity_tb.sv"
 TOP = "hc_digital"
-N_TDC = 64                 # TDC stages the logic is built for (the plan: 48..64); the bench's NTdc too
+N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])  # hc_tdc's stages
 CLK_DIG_PERIOD_NS = 8.0    # 125 MHz
 LIB_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 # power-gating and probe cells are not for plain logic
@@ -91,7 +91,7 @@ def simulate(folder, netlist):
     results = {}
     for name, design in (("rtl", [ROOT / s for s in SOURCES]), ("netlist", [netlist, *models])):
         binary = f"activity_{name}.vvp"
-        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o", binary, str(ROOT / BENCH),
+        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-P", f"activity_tb.NTdc={N_TDC}", "-o", binary, str(ROOT / BENCH),
              *map(str, design)], folder, f"iverilog_{name}.log")
         text = run(["vvp", "-n", binary], folder, f"vvp_{name}.log")
         values = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", text))

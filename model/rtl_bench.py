@@ -23,11 +23,12 @@ RTL = ROOT / "rtl"
 
 # (build name, top, parameters, sources, cocotb module)
 LOGIC = ["hc_dither.sv", "hc_tdc_decode.sv", "hc_loop_filter.sv", "hc_digital.sv"]
+# hc_tdc has 40 stages (cells/hc_tdc.spice, n_tdc); the decoder is also built at 64 to keep NTdc a parameter
 TOPS = [
+    ("decode_n40", "hc_tdc_decode", {"NTdc": 40}, ["hc_tdc_decode.sv"], "tb_decode"),
     ("decode_n64", "hc_tdc_decode", {"NTdc": 64}, ["hc_tdc_decode.sv"], "tb_decode"),
-    ("decode_n48", "hc_tdc_decode", {"NTdc": 48}, ["hc_tdc_decode.sv"], "tb_decode"),
     ("filter", "hc_loop_filter", {}, ["hc_loop_filter.sv"], "tb_filter"),
-    ("digital_n64", "hc_digital", {"NTdc": 64}, LOGIC, "tb_digital"),
+    ("digital_n40", "hc_digital", {"NTdc": 40}, LOGIC, "tb_digital"),
 ]
 
 
@@ -52,7 +53,7 @@ def run_top(runner_cls, get_results, name, top, parameters, sources, module):
     if results.exists():
         results.unlink()
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build, results_xml=str(results),
-                seed=1, log_file=build / "sim.log")
+                seed=1, log_file=build / "sim.log", extra_env={"N_TDC": str(parameters.get("NTdc", 40))})
     if not results.exists():
         raise RuntimeError(f"{name}: no results file (see {build}/sim.log)")
     tests, failures = get_results(results)

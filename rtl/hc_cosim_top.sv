@@ -25,7 +25,7 @@
 `timescale 1ns / 1ps
 
 module hc_cosim_top #(
-  parameter int unsigned NTdc = 64  // 33..64 here: therm is carried in two ports
+  parameter int unsigned NTdc = 40  // hc_tdc's 40; 33..64 here: therm is carried in two ports
 ) (
   input  logic             ref_i,       // reference, 125 MHz
   input  logic             rst_ni,      // asynchronous reset, active low

@@ -12,7 +12,7 @@
 // Bench: the rtl bench; its power: model/logic_power.py.
 
 module hc_digital #(
-  parameter int unsigned NTdc = 64  // TDC stages (N_TDC of the plan, 48..64)
+  parameter int unsigned NTdc = 40  // TDC stages: hc_tdc has 40 (n_tdc)
 ) (
   input  logic            clk_i,                 // clk_dig = inverted reference, 125 MHz
   input  logic            rst_ni,                // asynchronous, active low

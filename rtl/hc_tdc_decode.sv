@@ -16,7 +16,7 @@
 // Bench: the rtl bench (decode cases: ideal codes, bubbles, dither added back, end stops).
 
 module hc_tdc_decode #(
-  parameter int unsigned NTdc = 64  // TDC stages (N_TDC of the plan, 48..64); at most 126
+  parameter int unsigned NTdc = 40  // TDC stages: hc_tdc has 40 (n_tdc); at most 126
 ) (
   input  logic                    clk_i,       // clk_dig: rises at ref falling
   input  logic                    rst_ni,      // asynchronous, active low

@@ -2,7 +2,7 @@
 // switching activity that model/logic_power.py hands to OpenSTA's report_power.
 //
 // The input activity it states: the TDC outputs of a locked loop at tt with dither on
-// (D = 8 ps, K = 300 kHz a code, N_TDC = 64, the plan's gains alpha ~ 0.73, rho ~ 0.0052), with
+// (D = 8 ps, K = 300 kHz a code, N_TDC = 40 (hc_tdc), the plan's gains alpha ~ 0.73, rho ~ 0.0052), with
 // 1 ps rms of white jitter on the phase each cycle; alpha, rho, the pull and the presets are
 // static. The loop runs SettleCycles, then DumpCycles are dumped to activity.vcd.
 // Same timing as tb_digital.py: therm of conversion k-1 presented at ref rising k, the code
@@ -10,9 +10,10 @@
 
 `timescale 1ns / 1ps
 
-module activity_tb;
+module activity_tb #(
+  parameter int unsigned NTdc = 40   // hc_tdc's stages (model/logic_power.py passes n_tdc)
+);
 
-  localparam int unsigned NTdc         = 64;
   localparam int unsigned SettleCycles = 300;
   localparam int unsigned DumpCycles   = 2000;
   localparam real         DeltaPs      = 8.0;      // TDC step
@@ -83,7 +84,11 @@ module activity_tb;
       #1;
       therm_before = therm;
       therm = pending;
-      if (k >= SettleCycles) toggles += $countones(therm ^ therm_before);
+      // counted bit by bit: Icarus 13's $countones on this 40-bit vector gave different counts in
+      // the RTL and netlist runs of the same bench (seen with identical therm sequences)
+      if (k >= SettleCycles) begin
+        for (int i = 0; i < NTdc; i++) toggles += int'(therm[i] != therm_before[i]);
+      end
       pending = tdc(phi_ps, dith);
       #3 clk_dig = 1'b1;                    // ref falling k+0.5
       #1;

@@ -6,13 +6,16 @@ next ref rising); at ref falling (clk_dig rising) the logic registers therm and 
 code; the plant then runs the cycle half on the old code and half on the new one.
 """
 
+import os
+
 import cocotb
 from cocotb.triggers import Timer
 
 import reference as ref
 
 HALF_PERIOD_NS = 4
-TT = {"k_dco_hz": 300e3, "delta_ps": 8.0, "n_tdc": 64}   # the plan's tt figures (K, D, N_TDC)
+N_TDC = int(os.environ.get("N_TDC", "40"))               # the build's NTdc (model/rtl_bench.py)
+TT = {"k_dco_hz": 300e3, "delta_ps": 8.0, "n_tdc": N_TDC}   # the plan's tt figures (K, D) and the build's N_TDC
 PLAN = {"alpha_g": 0.055, "rho_g": 3.9e-4}                # the plan's targets after calibration
 FINE_LOCK = 64                                            # plant's locking code (integer)
 
@@ -109,7 +112,7 @@ async def dither_timing(dut):
     await loop.start(fine_preset=FINE_LOCK, integ_preset=ref.integ_q7_18(FINE_LOCK + 0.5))
     base = loop.k
     for _ in range(300):
-        plant.phi_ps = rng.uniform(-20 * TT["delta_ps"], 20 * TT["delta_ps"])
+        plant.phi_ps = rng.uniform(-(N_TDC / 2 - 2) * TT["delta_ps"], (N_TDC / 2 - 2) * TT["delta_ps"])   # inside the span
         await loop.cycle(advance=False)
     worst = 0.0
     for k in range(base, loop.k - 2):
@@ -153,7 +156,7 @@ async def step_d25_fast_gains(dut):
     assert errors[2.5] < 0.5 * min(errors[1.5], errors[3.5]), f"d = 2.5 does not explain the response best: {errors}"
 
 
-SMALLEST_SPAN = {"k_dco_hz": 300e3, "delta_ps": 280.0 / 64, "n_tdc": 64}   # span 280 ps: the plan's least
+SMALLEST_SPAN = {"k_dco_hz": 300e3, "delta_ps": 280.0 / N_TDC, "n_tdc": N_TDC}   # span 280 ps: the plan's least
 FLL_RESIDUAL_HZ = 4e6       # the FLL's largest error (finding B4)
 SAFE_GAIN_CYCLES = 375      # the plan's lock-time budget, safe-gain lock: 3.0 us at 125 MHz
 

@@ -229,3 +229,16 @@ ripple, x 15/8 on vclk, takes ~2.3 dB (27.8 dB with an ideal vref). A local RC o
 (100 kohm, 4 pF) gave 28.4 dB but loaded vref and slowed its start to 6 us (vreg 0.3 V off when fast fell);
 300 kohm, 1.25 pF still 3.4 us. Removed. Final (model.blocks --only regulator): 25.4 / 26.6 / 27.5 / 27.5 dB at
 ss_125C_1v71 / ss_n40C_1v71 / ff_n40C_1v89 / tt_027C_1v80: met, with 0.4 dB left at the hot slow corner.
+
+## 2026-12-20 — tdc bench: 4.6 min at ff_n40C_1v89 under `signoff sim` (15 ramp points; budget 5 min)
+The fast corner's edges need the most time points, and the pilot at trtol 0.1 cost ~50 s. Now 13 ramp
+points (3.6 codes apart, +-21.7 codes) and the pilot at trtol 0.2 (dither delays within 0.2 ps of trtol
+0.05): 2.1-2.9 min a corner with -j 1. The ramp at trtol 1 reads the step 2.5 % low against trtol 0.25
+at tt (9.24 against 9.47 ps).
+
+## 2026-12-20 — hc_tdc: ramp error 1.31 and 1.39 LSB in two mismatch samples at tt (0.71 nominal; row limit 1.5, judged nominal)
+`signoff sim ... tdc --corner tt_027C_1v80 --samples 2`: the step read 9.28 and 10.0 ps, and single codes
+sat ~1 LSB off the line. The elements (0.64 or 0.55 x 0.15 um), taps and arbiter inputs are minimum
+length, so each stage's D and each arbiter's offset move by a sizable share of a step and the error
+adds up along the line. Not changed yet (open): longer elements and taps, larger arbiter inputs; the
+13-point ramp cannot say how much of it is DNL.
