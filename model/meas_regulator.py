@@ -14,6 +14,10 @@ Method (every figure comes from a transistor simulation at the corner; nothing i
   vreg noise from .noise at 1 MHz (no KLU). Its DC point must be the state the start-up reaches from
   power-up (a current-mode bandgap also has an all-off solution): vref, vreg and vclk are compared
   with the start-up's settled values, and a difference fails the measurement.
+- The clock rail's load step (benches/reg_clk_step.sp): hc_bias and hc_ldo_clk from no load, a current sink on
+  vclk ramping 0 -> I_STEP in T_STEP and back (the buffers' start when the oscillator starts);
+      vclk_step_mv = max |vclk - v_idle| while loaded,  vclk_settle_ns = last exit from v_load +- BAND_V,
+  and the same for the release; its vref must be the start-up's (the bandgap's powered-up state).
 - The transient point (benches/reg_supply_tran.sp): two copies of bias + regulators + hc_dco, the
   core running, supplies {vdd} +- AMP sin(2 pi 1 MHz t); the slope ratio of the copies' difference
   over two windows after the zero crossing gives psrr_1mhz_tran_db, to be read beside psrr_1mhz_db.
@@ -31,6 +35,9 @@ I_CLK = 8e-3  # the clock rail's load (the plan, Blocks: hc_ldo_clk), A
 I_CLK_LOW = 1e-3  # the clock rail's light load in the step, A
 T_FAST = 2.5e-6  # fast held after en (the plan, Budgets: lock time, bias and regulators 2.5 us)
 AMP = 0.5  # the transient's sine amplitude, V (only its first ~10 ns, a ~30 mV ramp, are simulated)
+I_STEP = 6e-3  # the clock rail's load step when the oscillator starts (three hc_buf at 4 GHz): hc_ldo_clk's budget, A
+T_STEP = 1e-9  # its rise and fall time, s
+BAND_V = 5e-3  # the clock rail's settling band (hc_ldo_clk's budget: within 5 mV 10 ns after the step), V
 OP_TOL_V = {"vref": 0.003, "vreg": 0.005, "vclk": 0.005}  # AC operating point against the start-up's
 
 
@@ -64,6 +71,13 @@ def psrr(core):
     return values
 
 
+def clock_step():
+    """vclk's largest excursion and settling time for a 0 -> I_STEP load step in T_STEP, and for its release."""
+    values, _ = deck.run("benches/reg_clk_step.sp", name="reg_clk_step",
+                         params=dict(i_step=I_STEP, t_r=T_STEP, band=BAND_V))
+    return values
+
+
 def psrr_tran():
     """The 1 MHz rejection from the transient with the core running (slope ratio of two copies)."""
     values, _ = deck.run("benches/reg_supply_tran.sp", name="reg_supply_tran",
@@ -79,11 +93,20 @@ def check_operating_point(ac, start):
                                  f"not the powered-up {start[f'{node}_end_v']:.4f} V")
 
 
+def check_step_operating_point(step, start):
+    """The load-step bench starts from the powered-up bandgap: its vref within OP_TOL_V of the start-up's."""
+    if abs(step["vref_step_v"] - start["vref_end_v"]) > OP_TOL_V["vref"]:
+        raise deck.DeckError(f"reg_clk_step at {deck.corner_name()}: vref = {step['vref_step_v']:.4f} V, "
+                             f"not the powered-up {start['vref_end_v']:.4f} V")
+
+
 def measure():
     core = core_admittance()
     start = startup(core)
     ac = psrr(core)
     check_operating_point(ac, start)
+    step = clock_step()
+    check_step_operating_point(step, start)
     tran = psrr_tran()
     return {
         "psrr_min_db": ac["psrr_min_db"],
@@ -113,4 +136,10 @@ def measure():
         "vreg_fast_err_mv": start["vreg_fast_err_mv"],
         "vclk_step_up_mv": start["vclk_step_up_mv"],
         "vclk_step_down_mv": start["vclk_step_down_mv"],
+        "vclk_step_mv": step["vclk_step_mv"],
+        "vclk_settle_ns": step["vclk_settle_ns"],
+        "vclk_release_mv": step["vclk_release_mv"],
+        "vclk_release_settle_ns": step["vclk_release_settle_ns"],
+        "vclk_idle_v": step["vclk_idle_v"],
+        "ldo_clk_idle_ma": step["ldo_clk_idle_ma"],
     }

@@ -242,3 +242,29 @@ sat ~1 LSB off the line. The elements (0.64 or 0.55 x 0.15 um), taps and arbiter
 length, so each stage's D and each arbiter's offset move by a sizable share of a step and the error
 adds up along the line. Not changed yet (open): longer elements and taps, larger arbiter inputs; the
 13-point ramp cannot say how much of it is DNL.
+
+## 2026-12-20 — phase-noise bench (ISF): an .ic start put hc_dco on an orbit 1.3 % low for tens of ns (f_isf_ghz)
+At ss_n40C, lock codes 48/71, the ISF run started with .ic +-0.8 V on tp/tn read 3.964 GHz, the oscillator
+bench's tuning law 4.00. Why: the DC point under .ic charges the coarse bank's MIM capacitors to the forced tank
+voltages, and the floating x/y nodes keep that charge for tens of ns (one transient, two copies: +-0.8 V start
+3.958 -> 3.965 GHz over 8 ns, +-0.4 V start 4.006 and creeping up, a start from the plain DC point with a 1 pC
+differential pulse 4.012 GHz, flat to 30 ppm from 1 ns). Changed: every copy now starts from the DC point with
+that pulse. The oscillator bench's +-0.4 V .ic reads ~0.15 % low at this corner for the same reason.
+
+## 2026-12-20 — hc_ldo_clk: a 0 -> 6 mA step from no load moved vclk by 120-340 mV in the first redesign (budget 50 mV)
+With 300 pF on the rail as the dominant pole, a two-stage integrating amplifier and a mirror-driven pass device,
+the pass device and its driver both start from sub-threshold: the driver's gate had to travel ~0.5 V at the
+first stage's ~40 mV/ns while the rail fell at 20 mV/ns. Changed: a keeper (I_R minus a copy of the driver's
+current, x 100 onto vclk) holds ~1 mA in the pass device with no load and turns off above ~2 mA; 15 pF from
+vclk to the driver's source (a derivative path, ~1 ns); the mirror's diode cascoded to the pass device's V_SD
+(own current 0.23-0.29 mA at 8 mA, rejection 28-33 dB); the integrator's zero at 30 MHz. The step is now
+24.8-42.5 mV (model.blocks --only regulator, four corners).
+
+## 2026-12-20 — hc_ldo_clk: settling 13.9-14.0 ns at the slow corners (budget 10 ns), release 52.9 mV at ss_125C_1v71 (budget 50 mV)
+vclk_settle_ns 9.7 / 13.9 / 14.0 / 3.6 ns and vclk_release_mv 43.0 / 52.9 / 43.6 / 31.9 mV at tt / ss_125C /
+ss_n40C / ff_n40C. The last ~8 mV are the integrator catching up (zero 30 MHz, loop gain only ~9 dB there at
+the slow corners); the release overshoot is the pass gate's pull-up by its own diode (~180 uA on 0.65 pF).
+Tried: zero at 41-46 MHz (settles in 6-12 ns but the phase margin falls to 28-33 deg at ff), a triode NMOS in
+R_Z to raise the slow corners' gain (ss -40 C unstable), W = 800-1000 pass device, 0.5-1 pF from pgc to vclk
+(both worse). Open: the fast corner's phase margin (36 deg at 2 mA) and the slow corners' settling pull the
+same knobs; a PTAT tail bias would narrow the spread.
