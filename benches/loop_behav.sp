@@ -20,7 +20,7 @@ Hairline-Clock behavioural loop: the real logic (d_cosim, Icarus) around behavio
 *   +band +fine +integ (fine LSB, real) +alpha +rho (real) +pull (fine LSB) +dith (0/1); see its header.
 * - Ports: Icarus's shim passes at most 32 bits a port, so hc_cosim_top cuts the buses into ports of <= 32
 *   bits; d_cosim joins ports in declaration order, each most significant bit first, so the instance lists
-*   are: in = ref rst_n run therm_63 ... therm_0; out = band_5 ... band_0 dith_1 dith_0 fine_126 ... fine_0.
+*   are: in = ref rst_n run therm_63 ... therm_0; out = band_5 ... band_0 dith_1 dith_0 fineb_126 ... fineb_0.
 *   A port wider than 32 bits hangs ngspice (seen with ngspice 45 and Icarus 13).
 * - Outputs reach SPICE only when they change after the start: hc_cosim_top holds them at 0 until the first
 *   clk_dig edge after reset, so the reset codes show from then on (here 6 ns, before the oscillator starts).
@@ -84,47 +84,47 @@ Alogic [
 + dtherm_15 dtherm_14 dtherm_13 dtherm_12 dtherm_11 dtherm_10 dtherm_9 dtherm_8 dtherm_7 dtherm_6
 + dtherm_5 dtherm_4 dtherm_3 dtherm_2 dtherm_1 dtherm_0
 + ] [
-+ dband_5 dband_4 dband_3 dband_2 dband_1 dband_0 ddith_1 ddith_0 dfine_126 dfine_125 dfine_124
-+ dfine_123 dfine_122 dfine_121 dfine_120 dfine_119 dfine_118 dfine_117 dfine_116 dfine_115 dfine_114
-+ dfine_113 dfine_112 dfine_111 dfine_110 dfine_109 dfine_108 dfine_107 dfine_106 dfine_105 dfine_104
-+ dfine_103 dfine_102 dfine_101 dfine_100 dfine_99 dfine_98 dfine_97 dfine_96 dfine_95 dfine_94
-+ dfine_93 dfine_92 dfine_91 dfine_90 dfine_89 dfine_88 dfine_87 dfine_86 dfine_85 dfine_84 dfine_83
-+ dfine_82 dfine_81 dfine_80 dfine_79 dfine_78 dfine_77 dfine_76 dfine_75 dfine_74 dfine_73 dfine_72
-+ dfine_71 dfine_70 dfine_69 dfine_68 dfine_67 dfine_66 dfine_65 dfine_64 dfine_63 dfine_62 dfine_61
-+ dfine_60 dfine_59 dfine_58 dfine_57 dfine_56 dfine_55 dfine_54 dfine_53 dfine_52 dfine_51 dfine_50
-+ dfine_49 dfine_48 dfine_47 dfine_46 dfine_45 dfine_44 dfine_43 dfine_42 dfine_41 dfine_40 dfine_39
-+ dfine_38 dfine_37 dfine_36 dfine_35 dfine_34 dfine_33 dfine_32 dfine_31 dfine_30 dfine_29 dfine_28
-+ dfine_27 dfine_26 dfine_25 dfine_24 dfine_23 dfine_22 dfine_21 dfine_20 dfine_19 dfine_18 dfine_17
-+ dfine_16 dfine_15 dfine_14 dfine_13 dfine_12 dfine_11 dfine_10 dfine_9 dfine_8 dfine_7 dfine_6
-+ dfine_5 dfine_4 dfine_3 dfine_2 dfine_1 dfine_0
++ dband_5 dband_4 dband_3 dband_2 dband_1 dband_0 ddith_1 ddith_0 dfineb_126 dfineb_125 dfineb_124
++ dfineb_123 dfineb_122 dfineb_121 dfineb_120 dfineb_119 dfineb_118 dfineb_117 dfineb_116 dfineb_115 dfineb_114
++ dfineb_113 dfineb_112 dfineb_111 dfineb_110 dfineb_109 dfineb_108 dfineb_107 dfineb_106 dfineb_105 dfineb_104
++ dfineb_103 dfineb_102 dfineb_101 dfineb_100 dfineb_99 dfineb_98 dfineb_97 dfineb_96 dfineb_95 dfineb_94
++ dfineb_93 dfineb_92 dfineb_91 dfineb_90 dfineb_89 dfineb_88 dfineb_87 dfineb_86 dfineb_85 dfineb_84 dfineb_83
++ dfineb_82 dfineb_81 dfineb_80 dfineb_79 dfineb_78 dfineb_77 dfineb_76 dfineb_75 dfineb_74 dfineb_73 dfineb_72
++ dfineb_71 dfineb_70 dfineb_69 dfineb_68 dfineb_67 dfineb_66 dfineb_65 dfineb_64 dfineb_63 dfineb_62 dfineb_61
++ dfineb_60 dfineb_59 dfineb_58 dfineb_57 dfineb_56 dfineb_55 dfineb_54 dfineb_53 dfineb_52 dfineb_51 dfineb_50
++ dfineb_49 dfineb_48 dfineb_47 dfineb_46 dfineb_45 dfineb_44 dfineb_43 dfineb_42 dfineb_41 dfineb_40 dfineb_39
++ dfineb_38 dfineb_37 dfineb_36 dfineb_35 dfineb_34 dfineb_33 dfineb_32 dfineb_31 dfineb_30 dfineb_29 dfineb_28
++ dfineb_27 dfineb_26 dfineb_25 dfineb_24 dfineb_23 dfineb_22 dfineb_21 dfineb_20 dfineb_19 dfineb_18 dfineb_17
++ dfineb_16 dfineb_15 dfineb_14 dfineb_13 dfineb_12 dfineb_11 dfineb_10 dfineb_9 dfineb_8 dfineb_7 dfineb_6
++ dfineb_5 dfineb_4 dfineb_3 dfineb_2 dfineb_1 dfineb_0
 + ] hc_logic
 Aout [
-+ dband_5 dband_4 dband_3 dband_2 dband_1 dband_0 ddith_1 ddith_0 dfine_126 dfine_125 dfine_124
-+ dfine_123 dfine_122 dfine_121 dfine_120 dfine_119 dfine_118 dfine_117 dfine_116 dfine_115 dfine_114
-+ dfine_113 dfine_112 dfine_111 dfine_110 dfine_109 dfine_108 dfine_107 dfine_106 dfine_105 dfine_104
-+ dfine_103 dfine_102 dfine_101 dfine_100 dfine_99 dfine_98 dfine_97 dfine_96 dfine_95 dfine_94
-+ dfine_93 dfine_92 dfine_91 dfine_90 dfine_89 dfine_88 dfine_87 dfine_86 dfine_85 dfine_84 dfine_83
-+ dfine_82 dfine_81 dfine_80 dfine_79 dfine_78 dfine_77 dfine_76 dfine_75 dfine_74 dfine_73 dfine_72
-+ dfine_71 dfine_70 dfine_69 dfine_68 dfine_67 dfine_66 dfine_65 dfine_64 dfine_63 dfine_62 dfine_61
-+ dfine_60 dfine_59 dfine_58 dfine_57 dfine_56 dfine_55 dfine_54 dfine_53 dfine_52 dfine_51 dfine_50
-+ dfine_49 dfine_48 dfine_47 dfine_46 dfine_45 dfine_44 dfine_43 dfine_42 dfine_41 dfine_40 dfine_39
-+ dfine_38 dfine_37 dfine_36 dfine_35 dfine_34 dfine_33 dfine_32 dfine_31 dfine_30 dfine_29 dfine_28
-+ dfine_27 dfine_26 dfine_25 dfine_24 dfine_23 dfine_22 dfine_21 dfine_20 dfine_19 dfine_18 dfine_17
-+ dfine_16 dfine_15 dfine_14 dfine_13 dfine_12 dfine_11 dfine_10 dfine_9 dfine_8 dfine_7 dfine_6
-+ dfine_5 dfine_4 dfine_3 dfine_2 dfine_1 dfine_0
++ dband_5 dband_4 dband_3 dband_2 dband_1 dband_0 ddith_1 ddith_0 dfineb_126 dfineb_125 dfineb_124
++ dfineb_123 dfineb_122 dfineb_121 dfineb_120 dfineb_119 dfineb_118 dfineb_117 dfineb_116 dfineb_115 dfineb_114
++ dfineb_113 dfineb_112 dfineb_111 dfineb_110 dfineb_109 dfineb_108 dfineb_107 dfineb_106 dfineb_105 dfineb_104
++ dfineb_103 dfineb_102 dfineb_101 dfineb_100 dfineb_99 dfineb_98 dfineb_97 dfineb_96 dfineb_95 dfineb_94
++ dfineb_93 dfineb_92 dfineb_91 dfineb_90 dfineb_89 dfineb_88 dfineb_87 dfineb_86 dfineb_85 dfineb_84 dfineb_83
++ dfineb_82 dfineb_81 dfineb_80 dfineb_79 dfineb_78 dfineb_77 dfineb_76 dfineb_75 dfineb_74 dfineb_73 dfineb_72
++ dfineb_71 dfineb_70 dfineb_69 dfineb_68 dfineb_67 dfineb_66 dfineb_65 dfineb_64 dfineb_63 dfineb_62 dfineb_61
++ dfineb_60 dfineb_59 dfineb_58 dfineb_57 dfineb_56 dfineb_55 dfineb_54 dfineb_53 dfineb_52 dfineb_51 dfineb_50
++ dfineb_49 dfineb_48 dfineb_47 dfineb_46 dfineb_45 dfineb_44 dfineb_43 dfineb_42 dfineb_41 dfineb_40 dfineb_39
++ dfineb_38 dfineb_37 dfineb_36 dfineb_35 dfineb_34 dfineb_33 dfineb_32 dfineb_31 dfineb_30 dfineb_29 dfineb_28
++ dfineb_27 dfineb_26 dfineb_25 dfineb_24 dfineb_23 dfineb_22 dfineb_21 dfineb_20 dfineb_19 dfineb_18 dfineb_17
++ dfineb_16 dfineb_15 dfineb_14 dfineb_13 dfineb_12 dfineb_11 dfineb_10 dfineb_9 dfineb_8 dfineb_7 dfineb_6
++ dfineb_5 dfineb_4 dfineb_3 dfineb_2 dfineb_1 dfineb_0
 + ] [
-+ band_5 band_4 band_3 band_2 band_1 band_0 dith_1 dith_0 fine_126 fine_125 fine_124 fine_123 fine_122
-+ fine_121 fine_120 fine_119 fine_118 fine_117 fine_116 fine_115 fine_114 fine_113 fine_112 fine_111
-+ fine_110 fine_109 fine_108 fine_107 fine_106 fine_105 fine_104 fine_103 fine_102 fine_101 fine_100
-+ fine_99 fine_98 fine_97 fine_96 fine_95 fine_94 fine_93 fine_92 fine_91 fine_90 fine_89 fine_88
-+ fine_87 fine_86 fine_85 fine_84 fine_83 fine_82 fine_81 fine_80 fine_79 fine_78 fine_77 fine_76
-+ fine_75 fine_74 fine_73 fine_72 fine_71 fine_70 fine_69 fine_68 fine_67 fine_66 fine_65 fine_64
-+ fine_63 fine_62 fine_61 fine_60 fine_59 fine_58 fine_57 fine_56 fine_55 fine_54 fine_53 fine_52
-+ fine_51 fine_50 fine_49 fine_48 fine_47 fine_46 fine_45 fine_44 fine_43 fine_42 fine_41 fine_40
-+ fine_39 fine_38 fine_37 fine_36 fine_35 fine_34 fine_33 fine_32 fine_31 fine_30 fine_29 fine_28
-+ fine_27 fine_26 fine_25 fine_24 fine_23 fine_22 fine_21 fine_20 fine_19 fine_18 fine_17 fine_16
-+ fine_15 fine_14 fine_13 fine_12 fine_11 fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3
-+ fine_2 fine_1 fine_0
++ band_5 band_4 band_3 band_2 band_1 band_0 dith_1 dith_0 fineb_126 fineb_125 fineb_124 fineb_123 fineb_122
++ fineb_121 fineb_120 fineb_119 fineb_118 fineb_117 fineb_116 fineb_115 fineb_114 fineb_113 fineb_112 fineb_111
++ fineb_110 fineb_109 fineb_108 fineb_107 fineb_106 fineb_105 fineb_104 fineb_103 fineb_102 fineb_101 fineb_100
++ fineb_99 fineb_98 fineb_97 fineb_96 fineb_95 fineb_94 fineb_93 fineb_92 fineb_91 fineb_90 fineb_89 fineb_88
++ fineb_87 fineb_86 fineb_85 fineb_84 fineb_83 fineb_82 fineb_81 fineb_80 fineb_79 fineb_78 fineb_77 fineb_76
++ fineb_75 fineb_74 fineb_73 fineb_72 fineb_71 fineb_70 fineb_69 fineb_68 fineb_67 fineb_66 fineb_65 fineb_64
++ fineb_63 fineb_62 fineb_61 fineb_60 fineb_59 fineb_58 fineb_57 fineb_56 fineb_55 fineb_54 fineb_53 fineb_52
++ fineb_51 fineb_50 fineb_49 fineb_48 fineb_47 fineb_46 fineb_45 fineb_44 fineb_43 fineb_42 fineb_41 fineb_40
++ fineb_39 fineb_38 fineb_37 fineb_36 fineb_35 fineb_34 fineb_33 fineb_32 fineb_31 fineb_30 fineb_29 fineb_28
++ fineb_27 fineb_26 fineb_25 fineb_24 fineb_23 fineb_22 fineb_21 fineb_20 fineb_19 fineb_18 fineb_17 fineb_16
++ fineb_15 fineb_14 fineb_13 fineb_12 fineb_11 fineb_10 fineb_9 fineb_8 fineb_7 fineb_6 fineb_5 fineb_4 fineb_3
++ fineb_2 fineb_1 fineb_0
 + ] logic_out
 .model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
@@ -133,18 +133,18 @@ Aout [
 
 * ---- the behavioural blocks
 Xosc
-+ osc band_0 band_1 band_2 band_3 band_4 band_5 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6
-+ fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17 fine_18 fine_19
-+ fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29 fine_30 fine_31
-+ fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41 fine_42 fine_43
-+ fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53 fine_54 fine_55
-+ fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 fine_63 fine_64 fine_65 fine_66 fine_67
-+ fine_68 fine_69 fine_70 fine_71 fine_72 fine_73 fine_74 fine_75 fine_76 fine_77 fine_78 fine_79
-+ fine_80 fine_81 fine_82 fine_83 fine_84 fine_85 fine_86 fine_87 fine_88 fine_89 fine_90 fine_91
-+ fine_92 fine_93 fine_94 fine_95 fine_96 fine_97 fine_98 fine_99 fine_100 fine_101 fine_102 fine_103
-+ fine_104 fine_105 fine_106 fine_107 fine_108 fine_109 fine_110 fine_111 fine_112 fine_113 fine_114
-+ fine_115 fine_116 fine_117 fine_118 fine_119 fine_120 fine_121 fine_122 fine_123 fine_124 fine_125
-+ fine_126 vpwr 0
++ osc band_0 band_1 band_2 band_3 band_4 band_5 fineb_0 fineb_1 fineb_2 fineb_3 fineb_4 fineb_5 fineb_6
++ fineb_7 fineb_8 fineb_9 fineb_10 fineb_11 fineb_12 fineb_13 fineb_14 fineb_15 fineb_16 fineb_17 fineb_18 fineb_19
++ fineb_20 fineb_21 fineb_22 fineb_23 fineb_24 fineb_25 fineb_26 fineb_27 fineb_28 fineb_29 fineb_30 fineb_31
++ fineb_32 fineb_33 fineb_34 fineb_35 fineb_36 fineb_37 fineb_38 fineb_39 fineb_40 fineb_41 fineb_42 fineb_43
++ fineb_44 fineb_45 fineb_46 fineb_47 fineb_48 fineb_49 fineb_50 fineb_51 fineb_52 fineb_53 fineb_54 fineb_55
++ fineb_56 fineb_57 fineb_58 fineb_59 fineb_60 fineb_61 fineb_62 fineb_63 fineb_64 fineb_65 fineb_66 fineb_67
++ fineb_68 fineb_69 fineb_70 fineb_71 fineb_72 fineb_73 fineb_74 fineb_75 fineb_76 fineb_77 fineb_78 fineb_79
++ fineb_80 fineb_81 fineb_82 fineb_83 fineb_84 fineb_85 fineb_86 fineb_87 fineb_88 fineb_89 fineb_90 fineb_91
++ fineb_92 fineb_93 fineb_94 fineb_95 fineb_96 fineb_97 fineb_98 fineb_99 fineb_100 fineb_101 fineb_102 fineb_103
++ fineb_104 fineb_105 fineb_106 fineb_107 fineb_108 fineb_109 fineb_110 fineb_111 fineb_112 fineb_113 fineb_114
++ fineb_115 fineb_116 fineb_117 fineb_118 fineb_119 fineb_120 fineb_121 fineb_122 fineb_123 fineb_124 fineb_125
++ fineb_126 vpwr 0
 + behav_osc f_lock_hz={f_lock_hz} band_step_hz=15e6 fine_step_hz=300e3 band_lock=32 fine_lock=64
 + phase0={phase0} t_start={t_osc_start}
 Xdiv osc stop vpwr 0 behav_div32

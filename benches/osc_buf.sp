@@ -9,7 +9,7 @@ Hairline-Clock oscillator bench: hc_buf driven by the tank's swing, into the ser
 * buf_c_tank_ff (fF: the quadrature part of the input current's fundamental over w * a_side),
 * buf_g_tank_us (uS: its in-phase part, the loss it adds to the tank).
 .include ../cells/hc_buf.spice
-.param f_osc=4e9 a_side=0.84 v_reg=0.8 v_clk=1.55 n_skip=12 n_cyc=8
+.param f_osc=4e9 a_side=0.84 v_reg=0.8 v_clk=1.50 n_skip=12 n_cyc=8
 .csparam f_osc={f_osc}
 .csparam a_side={a_side}
 .csparam v_half={v_clk/2}

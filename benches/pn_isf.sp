@@ -35,7 +35,7 @@ Hairline-Clock phase-noise bench: impulse sensitivity function of hc_dco from sm
 .include ../cells/hc_coil.spice
 .include ../cells/hc_osc_core.spice
 .include ../cells/hc_buf.spice
-.param band=32 fine=64 v_reg=0.8 v_clk=1.55 f_osc=4e9
+.param band=32 fine=64 v_reg=0.8 v_clk=1.50 f_osc=4e9
 .param q_kick=20f t_pulse=5p t_edge=1p n_kick=10 m_gap=2 a_step=0.1 b_offset=0.55 t_first=0.75n n_meas=4
 .param q_start=1p t_start=50p
 .param t_kick={(m_gap + a_step)/f_osc}
@@ -45,42 +45,42 @@ Hairline-Clock phase-noise bench: impulse sensitivity function of hc_dco from sm
 .csparam t_meas={t_first + ((n_kick - 1)*(m_gap + a_step) + b_offset + m_gap + a_step - n_meas - 1.2)/f_osc}
 .csparam n_meas={n_meas}
 
-Xref vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5
-+ fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17
-+ fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
-+ fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41
-+ fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53
-+ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 fine_63 fine_64 fine_65
-+ fine_66 fine_67 fine_68 fine_69 fine_70 fine_71 fine_72 fine_73 fine_74 fine_75 fine_76 fine_77
-+ fine_78 fine_79 fine_80 fine_81 fine_82 fine_83 fine_84 fine_85 fine_86 fine_87 fine_88 fine_89
-+ fine_90 fine_91 fine_92 fine_93 fine_94 fine_95 fine_96 fine_97 fine_98 fine_99 fine_100 fine_101
-+ fine_102 fine_103 fine_104 fine_105 fine_106 fine_107 fine_108 fine_109 fine_110 fine_111 fine_112
-+ fine_113 fine_114 fine_115 fine_116 fine_117 fine_118 fine_119 fine_120 fine_121 fine_122 fine_123
-+ fine_124 fine_125 fine_126 clkr_p clkr_n clkr_d hc_dco  $ undisturbed
-Xka vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5
-+ fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17
-+ fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
-+ fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41
-+ fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53
-+ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 fine_63 fine_64 fine_65
-+ fine_66 fine_67 fine_68 fine_69 fine_70 fine_71 fine_72 fine_73 fine_74 fine_75 fine_76 fine_77
-+ fine_78 fine_79 fine_80 fine_81 fine_82 fine_83 fine_84 fine_85 fine_86 fine_87 fine_88 fine_89
-+ fine_90 fine_91 fine_92 fine_93 fine_94 fine_95 fine_96 fine_97 fine_98 fine_99 fine_100 fine_101
-+ fine_102 fine_103 fine_104 fine_105 fine_106 fine_107 fine_108 fine_109 fine_110 fine_111 fine_112
-+ fine_113 fine_114 fine_115 fine_116 fine_117 fine_118 fine_119 fine_120 fine_121 fine_122 fine_123
-+ fine_124 fine_125 fine_126 clka_p clka_n clka_d hc_dco  $ kicked with q_kick
-Xkb vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5
-+ fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17
-+ fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
-+ fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41
-+ fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53
-+ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 fine_63 fine_64 fine_65
-+ fine_66 fine_67 fine_68 fine_69 fine_70 fine_71 fine_72 fine_73 fine_74 fine_75 fine_76 fine_77
-+ fine_78 fine_79 fine_80 fine_81 fine_82 fine_83 fine_84 fine_85 fine_86 fine_87 fine_88 fine_89
-+ fine_90 fine_91 fine_92 fine_93 fine_94 fine_95 fine_96 fine_97 fine_98 fine_99 fine_100 fine_101
-+ fine_102 fine_103 fine_104 fine_105 fine_106 fine_107 fine_108 fine_109 fine_110 fine_111 fine_112
-+ fine_113 fine_114 fine_115 fine_116 fine_117 fine_118 fine_119 fine_120 fine_121 fine_122 fine_123
-+ fine_124 fine_125 fine_126 clkb_p clkb_n clkb_d hc_dco  $ kicked with q_kick/2, b_offset cycle later
+Xref vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fineb_0 fineb_1 fineb_2 fineb_3 fineb_4 fineb_5
++ fineb_6 fineb_7 fineb_8 fineb_9 fineb_10 fineb_11 fineb_12 fineb_13 fineb_14 fineb_15 fineb_16 fineb_17
++ fineb_18 fineb_19 fineb_20 fineb_21 fineb_22 fineb_23 fineb_24 fineb_25 fineb_26 fineb_27 fineb_28 fineb_29
++ fineb_30 fineb_31 fineb_32 fineb_33 fineb_34 fineb_35 fineb_36 fineb_37 fineb_38 fineb_39 fineb_40 fineb_41
++ fineb_42 fineb_43 fineb_44 fineb_45 fineb_46 fineb_47 fineb_48 fineb_49 fineb_50 fineb_51 fineb_52 fineb_53
++ fineb_54 fineb_55 fineb_56 fineb_57 fineb_58 fineb_59 fineb_60 fineb_61 fineb_62 fineb_63 fineb_64 fineb_65
++ fineb_66 fineb_67 fineb_68 fineb_69 fineb_70 fineb_71 fineb_72 fineb_73 fineb_74 fineb_75 fineb_76 fineb_77
++ fineb_78 fineb_79 fineb_80 fineb_81 fineb_82 fineb_83 fineb_84 fineb_85 fineb_86 fineb_87 fineb_88 fineb_89
++ fineb_90 fineb_91 fineb_92 fineb_93 fineb_94 fineb_95 fineb_96 fineb_97 fineb_98 fineb_99 fineb_100 fineb_101
++ fineb_102 fineb_103 fineb_104 fineb_105 fineb_106 fineb_107 fineb_108 fineb_109 fineb_110 fineb_111 fineb_112
++ fineb_113 fineb_114 fineb_115 fineb_116 fineb_117 fineb_118 fineb_119 fineb_120 fineb_121 fineb_122 fineb_123
++ fineb_124 fineb_125 fineb_126 clkr_p clkr_n clkr_d hc_dco  $ undisturbed
+Xka vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fineb_0 fineb_1 fineb_2 fineb_3 fineb_4 fineb_5
++ fineb_6 fineb_7 fineb_8 fineb_9 fineb_10 fineb_11 fineb_12 fineb_13 fineb_14 fineb_15 fineb_16 fineb_17
++ fineb_18 fineb_19 fineb_20 fineb_21 fineb_22 fineb_23 fineb_24 fineb_25 fineb_26 fineb_27 fineb_28 fineb_29
++ fineb_30 fineb_31 fineb_32 fineb_33 fineb_34 fineb_35 fineb_36 fineb_37 fineb_38 fineb_39 fineb_40 fineb_41
++ fineb_42 fineb_43 fineb_44 fineb_45 fineb_46 fineb_47 fineb_48 fineb_49 fineb_50 fineb_51 fineb_52 fineb_53
++ fineb_54 fineb_55 fineb_56 fineb_57 fineb_58 fineb_59 fineb_60 fineb_61 fineb_62 fineb_63 fineb_64 fineb_65
++ fineb_66 fineb_67 fineb_68 fineb_69 fineb_70 fineb_71 fineb_72 fineb_73 fineb_74 fineb_75 fineb_76 fineb_77
++ fineb_78 fineb_79 fineb_80 fineb_81 fineb_82 fineb_83 fineb_84 fineb_85 fineb_86 fineb_87 fineb_88 fineb_89
++ fineb_90 fineb_91 fineb_92 fineb_93 fineb_94 fineb_95 fineb_96 fineb_97 fineb_98 fineb_99 fineb_100 fineb_101
++ fineb_102 fineb_103 fineb_104 fineb_105 fineb_106 fineb_107 fineb_108 fineb_109 fineb_110 fineb_111 fineb_112
++ fineb_113 fineb_114 fineb_115 fineb_116 fineb_117 fineb_118 fineb_119 fineb_120 fineb_121 fineb_122 fineb_123
++ fineb_124 fineb_125 fineb_126 clka_p clka_n clka_d hc_dco  $ kicked with q_kick
+Xkb vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fineb_0 fineb_1 fineb_2 fineb_3 fineb_4 fineb_5
++ fineb_6 fineb_7 fineb_8 fineb_9 fineb_10 fineb_11 fineb_12 fineb_13 fineb_14 fineb_15 fineb_16 fineb_17
++ fineb_18 fineb_19 fineb_20 fineb_21 fineb_22 fineb_23 fineb_24 fineb_25 fineb_26 fineb_27 fineb_28 fineb_29
++ fineb_30 fineb_31 fineb_32 fineb_33 fineb_34 fineb_35 fineb_36 fineb_37 fineb_38 fineb_39 fineb_40 fineb_41
++ fineb_42 fineb_43 fineb_44 fineb_45 fineb_46 fineb_47 fineb_48 fineb_49 fineb_50 fineb_51 fineb_52 fineb_53
++ fineb_54 fineb_55 fineb_56 fineb_57 fineb_58 fineb_59 fineb_60 fineb_61 fineb_62 fineb_63 fineb_64 fineb_65
++ fineb_66 fineb_67 fineb_68 fineb_69 fineb_70 fineb_71 fineb_72 fineb_73 fineb_74 fineb_75 fineb_76 fineb_77
++ fineb_78 fineb_79 fineb_80 fineb_81 fineb_82 fineb_83 fineb_84 fineb_85 fineb_86 fineb_87 fineb_88 fineb_89
++ fineb_90 fineb_91 fineb_92 fineb_93 fineb_94 fineb_95 fineb_96 fineb_97 fineb_98 fineb_99 fineb_100 fineb_101
++ fineb_102 fineb_103 fineb_104 fineb_105 fineb_106 fineb_107 fineb_108 fineb_109 fineb_110 fineb_111 fineb_112
++ fineb_113 fineb_114 fineb_115 fineb_116 fineb_117 fineb_118 fineb_119 fineb_120 fineb_121 fineb_122 fineb_123
++ fineb_124 fineb_125 fineb_126 clkb_p clkb_n clkb_d hc_dco  $ kicked with q_kick/2, b_offset cycle later
 Vreg vreg 0 {v_reg}
 Vclk vclk 0 {v_clk}
 Crp clkr_p 0 70f  $ serialiser clock input 50 fF + 20 fF of wire (the specification)
@@ -98,140 +98,140 @@ Isb xkb.tn xkb.tp pulse(0 {q_start/t_start} 0 {t_edge} {t_edge} {t_start - t_edg
 Ika 0 xka.tp pulse(0 {i_kick} {t_first} {t_edge} {t_edge} {t_pulse - t_edge} {t_kick})  $ q_kick a kick, 0.1 cycle later in phase each
 Ikb 0 xkb.tp pulse(0 {i_kick/2} {t_first + b_offset/f_osc} {t_edge} {t_edge} {t_pulse - t_edge} {t_kick})  $ q_kick/2, b_offset = 0.55 cycle after Ika's
 
-* Codes: band_k = bit k of band; fine_k = 1 while k < fine (thermometer), logic levels 0 / vdd.
+* Codes: band_k = bit k of band; fineb_k = 0 while k < fine (thermometer, active low), logic levels 0 / vdd.
 Vb0 band_0 0 {vdd*(floor(band/1) - 2*floor(band/2))}
 Vb1 band_1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 band_2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 band_3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
 Vb4 band_4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
 Vb5 band_5 0 {vdd*(floor(band/32) - 2*floor(band/64))}
-Vf0 fine_0 0 {fine > 0 ? vdd : 0}
-Vf1 fine_1 0 {fine > 1 ? vdd : 0}
-Vf2 fine_2 0 {fine > 2 ? vdd : 0}
-Vf3 fine_3 0 {fine > 3 ? vdd : 0}
-Vf4 fine_4 0 {fine > 4 ? vdd : 0}
-Vf5 fine_5 0 {fine > 5 ? vdd : 0}
-Vf6 fine_6 0 {fine > 6 ? vdd : 0}
-Vf7 fine_7 0 {fine > 7 ? vdd : 0}
-Vf8 fine_8 0 {fine > 8 ? vdd : 0}
-Vf9 fine_9 0 {fine > 9 ? vdd : 0}
-Vf10 fine_10 0 {fine > 10 ? vdd : 0}
-Vf11 fine_11 0 {fine > 11 ? vdd : 0}
-Vf12 fine_12 0 {fine > 12 ? vdd : 0}
-Vf13 fine_13 0 {fine > 13 ? vdd : 0}
-Vf14 fine_14 0 {fine > 14 ? vdd : 0}
-Vf15 fine_15 0 {fine > 15 ? vdd : 0}
-Vf16 fine_16 0 {fine > 16 ? vdd : 0}
-Vf17 fine_17 0 {fine > 17 ? vdd : 0}
-Vf18 fine_18 0 {fine > 18 ? vdd : 0}
-Vf19 fine_19 0 {fine > 19 ? vdd : 0}
-Vf20 fine_20 0 {fine > 20 ? vdd : 0}
-Vf21 fine_21 0 {fine > 21 ? vdd : 0}
-Vf22 fine_22 0 {fine > 22 ? vdd : 0}
-Vf23 fine_23 0 {fine > 23 ? vdd : 0}
-Vf24 fine_24 0 {fine > 24 ? vdd : 0}
-Vf25 fine_25 0 {fine > 25 ? vdd : 0}
-Vf26 fine_26 0 {fine > 26 ? vdd : 0}
-Vf27 fine_27 0 {fine > 27 ? vdd : 0}
-Vf28 fine_28 0 {fine > 28 ? vdd : 0}
-Vf29 fine_29 0 {fine > 29 ? vdd : 0}
-Vf30 fine_30 0 {fine > 30 ? vdd : 0}
-Vf31 fine_31 0 {fine > 31 ? vdd : 0}
-Vf32 fine_32 0 {fine > 32 ? vdd : 0}
-Vf33 fine_33 0 {fine > 33 ? vdd : 0}
-Vf34 fine_34 0 {fine > 34 ? vdd : 0}
-Vf35 fine_35 0 {fine > 35 ? vdd : 0}
-Vf36 fine_36 0 {fine > 36 ? vdd : 0}
-Vf37 fine_37 0 {fine > 37 ? vdd : 0}
-Vf38 fine_38 0 {fine > 38 ? vdd : 0}
-Vf39 fine_39 0 {fine > 39 ? vdd : 0}
-Vf40 fine_40 0 {fine > 40 ? vdd : 0}
-Vf41 fine_41 0 {fine > 41 ? vdd : 0}
-Vf42 fine_42 0 {fine > 42 ? vdd : 0}
-Vf43 fine_43 0 {fine > 43 ? vdd : 0}
-Vf44 fine_44 0 {fine > 44 ? vdd : 0}
-Vf45 fine_45 0 {fine > 45 ? vdd : 0}
-Vf46 fine_46 0 {fine > 46 ? vdd : 0}
-Vf47 fine_47 0 {fine > 47 ? vdd : 0}
-Vf48 fine_48 0 {fine > 48 ? vdd : 0}
-Vf49 fine_49 0 {fine > 49 ? vdd : 0}
-Vf50 fine_50 0 {fine > 50 ? vdd : 0}
-Vf51 fine_51 0 {fine > 51 ? vdd : 0}
-Vf52 fine_52 0 {fine > 52 ? vdd : 0}
-Vf53 fine_53 0 {fine > 53 ? vdd : 0}
-Vf54 fine_54 0 {fine > 54 ? vdd : 0}
-Vf55 fine_55 0 {fine > 55 ? vdd : 0}
-Vf56 fine_56 0 {fine > 56 ? vdd : 0}
-Vf57 fine_57 0 {fine > 57 ? vdd : 0}
-Vf58 fine_58 0 {fine > 58 ? vdd : 0}
-Vf59 fine_59 0 {fine > 59 ? vdd : 0}
-Vf60 fine_60 0 {fine > 60 ? vdd : 0}
-Vf61 fine_61 0 {fine > 61 ? vdd : 0}
-Vf62 fine_62 0 {fine > 62 ? vdd : 0}
-Vf63 fine_63 0 {fine > 63 ? vdd : 0}
-Vf64 fine_64 0 {fine > 64 ? vdd : 0}
-Vf65 fine_65 0 {fine > 65 ? vdd : 0}
-Vf66 fine_66 0 {fine > 66 ? vdd : 0}
-Vf67 fine_67 0 {fine > 67 ? vdd : 0}
-Vf68 fine_68 0 {fine > 68 ? vdd : 0}
-Vf69 fine_69 0 {fine > 69 ? vdd : 0}
-Vf70 fine_70 0 {fine > 70 ? vdd : 0}
-Vf71 fine_71 0 {fine > 71 ? vdd : 0}
-Vf72 fine_72 0 {fine > 72 ? vdd : 0}
-Vf73 fine_73 0 {fine > 73 ? vdd : 0}
-Vf74 fine_74 0 {fine > 74 ? vdd : 0}
-Vf75 fine_75 0 {fine > 75 ? vdd : 0}
-Vf76 fine_76 0 {fine > 76 ? vdd : 0}
-Vf77 fine_77 0 {fine > 77 ? vdd : 0}
-Vf78 fine_78 0 {fine > 78 ? vdd : 0}
-Vf79 fine_79 0 {fine > 79 ? vdd : 0}
-Vf80 fine_80 0 {fine > 80 ? vdd : 0}
-Vf81 fine_81 0 {fine > 81 ? vdd : 0}
-Vf82 fine_82 0 {fine > 82 ? vdd : 0}
-Vf83 fine_83 0 {fine > 83 ? vdd : 0}
-Vf84 fine_84 0 {fine > 84 ? vdd : 0}
-Vf85 fine_85 0 {fine > 85 ? vdd : 0}
-Vf86 fine_86 0 {fine > 86 ? vdd : 0}
-Vf87 fine_87 0 {fine > 87 ? vdd : 0}
-Vf88 fine_88 0 {fine > 88 ? vdd : 0}
-Vf89 fine_89 0 {fine > 89 ? vdd : 0}
-Vf90 fine_90 0 {fine > 90 ? vdd : 0}
-Vf91 fine_91 0 {fine > 91 ? vdd : 0}
-Vf92 fine_92 0 {fine > 92 ? vdd : 0}
-Vf93 fine_93 0 {fine > 93 ? vdd : 0}
-Vf94 fine_94 0 {fine > 94 ? vdd : 0}
-Vf95 fine_95 0 {fine > 95 ? vdd : 0}
-Vf96 fine_96 0 {fine > 96 ? vdd : 0}
-Vf97 fine_97 0 {fine > 97 ? vdd : 0}
-Vf98 fine_98 0 {fine > 98 ? vdd : 0}
-Vf99 fine_99 0 {fine > 99 ? vdd : 0}
-Vf100 fine_100 0 {fine > 100 ? vdd : 0}
-Vf101 fine_101 0 {fine > 101 ? vdd : 0}
-Vf102 fine_102 0 {fine > 102 ? vdd : 0}
-Vf103 fine_103 0 {fine > 103 ? vdd : 0}
-Vf104 fine_104 0 {fine > 104 ? vdd : 0}
-Vf105 fine_105 0 {fine > 105 ? vdd : 0}
-Vf106 fine_106 0 {fine > 106 ? vdd : 0}
-Vf107 fine_107 0 {fine > 107 ? vdd : 0}
-Vf108 fine_108 0 {fine > 108 ? vdd : 0}
-Vf109 fine_109 0 {fine > 109 ? vdd : 0}
-Vf110 fine_110 0 {fine > 110 ? vdd : 0}
-Vf111 fine_111 0 {fine > 111 ? vdd : 0}
-Vf112 fine_112 0 {fine > 112 ? vdd : 0}
-Vf113 fine_113 0 {fine > 113 ? vdd : 0}
-Vf114 fine_114 0 {fine > 114 ? vdd : 0}
-Vf115 fine_115 0 {fine > 115 ? vdd : 0}
-Vf116 fine_116 0 {fine > 116 ? vdd : 0}
-Vf117 fine_117 0 {fine > 117 ? vdd : 0}
-Vf118 fine_118 0 {fine > 118 ? vdd : 0}
-Vf119 fine_119 0 {fine > 119 ? vdd : 0}
-Vf120 fine_120 0 {fine > 120 ? vdd : 0}
-Vf121 fine_121 0 {fine > 121 ? vdd : 0}
-Vf122 fine_122 0 {fine > 122 ? vdd : 0}
-Vf123 fine_123 0 {fine > 123 ? vdd : 0}
-Vf124 fine_124 0 {fine > 124 ? vdd : 0}
-Vf125 fine_125 0 {fine > 125 ? vdd : 0}
-Vf126 fine_126 0 {fine > 126 ? vdd : 0}
+Vf0 fineb_0 0 {fine > 0 ? 0 : vdd}
+Vf1 fineb_1 0 {fine > 1 ? 0 : vdd}
+Vf2 fineb_2 0 {fine > 2 ? 0 : vdd}
+Vf3 fineb_3 0 {fine > 3 ? 0 : vdd}
+Vf4 fineb_4 0 {fine > 4 ? 0 : vdd}
+Vf5 fineb_5 0 {fine > 5 ? 0 : vdd}
+Vf6 fineb_6 0 {fine > 6 ? 0 : vdd}
+Vf7 fineb_7 0 {fine > 7 ? 0 : vdd}
+Vf8 fineb_8 0 {fine > 8 ? 0 : vdd}
+Vf9 fineb_9 0 {fine > 9 ? 0 : vdd}
+Vf10 fineb_10 0 {fine > 10 ? 0 : vdd}
+Vf11 fineb_11 0 {fine > 11 ? 0 : vdd}
+Vf12 fineb_12 0 {fine > 12 ? 0 : vdd}
+Vf13 fineb_13 0 {fine > 13 ? 0 : vdd}
+Vf14 fineb_14 0 {fine > 14 ? 0 : vdd}
+Vf15 fineb_15 0 {fine > 15 ? 0 : vdd}
+Vf16 fineb_16 0 {fine > 16 ? 0 : vdd}
+Vf17 fineb_17 0 {fine > 17 ? 0 : vdd}
+Vf18 fineb_18 0 {fine > 18 ? 0 : vdd}
+Vf19 fineb_19 0 {fine > 19 ? 0 : vdd}
+Vf20 fineb_20 0 {fine > 20 ? 0 : vdd}
+Vf21 fineb_21 0 {fine > 21 ? 0 : vdd}
+Vf22 fineb_22 0 {fine > 22 ? 0 : vdd}
+Vf23 fineb_23 0 {fine > 23 ? 0 : vdd}
+Vf24 fineb_24 0 {fine > 24 ? 0 : vdd}
+Vf25 fineb_25 0 {fine > 25 ? 0 : vdd}
+Vf26 fineb_26 0 {fine > 26 ? 0 : vdd}
+Vf27 fineb_27 0 {fine > 27 ? 0 : vdd}
+Vf28 fineb_28 0 {fine > 28 ? 0 : vdd}
+Vf29 fineb_29 0 {fine > 29 ? 0 : vdd}
+Vf30 fineb_30 0 {fine > 30 ? 0 : vdd}
+Vf31 fineb_31 0 {fine > 31 ? 0 : vdd}
+Vf32 fineb_32 0 {fine > 32 ? 0 : vdd}
+Vf33 fineb_33 0 {fine > 33 ? 0 : vdd}
+Vf34 fineb_34 0 {fine > 34 ? 0 : vdd}
+Vf35 fineb_35 0 {fine > 35 ? 0 : vdd}
+Vf36 fineb_36 0 {fine > 36 ? 0 : vdd}
+Vf37 fineb_37 0 {fine > 37 ? 0 : vdd}
+Vf38 fineb_38 0 {fine > 38 ? 0 : vdd}
+Vf39 fineb_39 0 {fine > 39 ? 0 : vdd}
+Vf40 fineb_40 0 {fine > 40 ? 0 : vdd}
+Vf41 fineb_41 0 {fine > 41 ? 0 : vdd}
+Vf42 fineb_42 0 {fine > 42 ? 0 : vdd}
+Vf43 fineb_43 0 {fine > 43 ? 0 : vdd}
+Vf44 fineb_44 0 {fine > 44 ? 0 : vdd}
+Vf45 fineb_45 0 {fine > 45 ? 0 : vdd}
+Vf46 fineb_46 0 {fine > 46 ? 0 : vdd}
+Vf47 fineb_47 0 {fine > 47 ? 0 : vdd}
+Vf48 fineb_48 0 {fine > 48 ? 0 : vdd}
+Vf49 fineb_49 0 {fine > 49 ? 0 : vdd}
+Vf50 fineb_50 0 {fine > 50 ? 0 : vdd}
+Vf51 fineb_51 0 {fine > 51 ? 0 : vdd}
+Vf52 fineb_52 0 {fine > 52 ? 0 : vdd}
+Vf53 fineb_53 0 {fine > 53 ? 0 : vdd}
+Vf54 fineb_54 0 {fine > 54 ? 0 : vdd}
+Vf55 fineb_55 0 {fine > 55 ? 0 : vdd}
+Vf56 fineb_56 0 {fine > 56 ? 0 : vdd}
+Vf57 fineb_57 0 {fine > 57 ? 0 : vdd}
+Vf58 fineb_58 0 {fine > 58 ? 0 : vdd}
+Vf59 fineb_59 0 {fine > 59 ? 0 : vdd}
+Vf60 fineb_60 0 {fine > 60 ? 0 : vdd}
+Vf61 fineb_61 0 {fine > 61 ? 0 : vdd}
+Vf62 fineb_62 0 {fine > 62 ? 0 : vdd}
+Vf63 fineb_63 0 {fine > 63 ? 0 : vdd}
+Vf64 fineb_64 0 {fine > 64 ? 0 : vdd}
+Vf65 fineb_65 0 {fine > 65 ? 0 : vdd}
+Vf66 fineb_66 0 {fine > 66 ? 0 : vdd}
+Vf67 fineb_67 0 {fine > 67 ? 0 : vdd}
+Vf68 fineb_68 0 {fine > 68 ? 0 : vdd}
+Vf69 fineb_69 0 {fine > 69 ? 0 : vdd}
+Vf70 fineb_70 0 {fine > 70 ? 0 : vdd}
+Vf71 fineb_71 0 {fine > 71 ? 0 : vdd}
+Vf72 fineb_72 0 {fine > 72 ? 0 : vdd}
+Vf73 fineb_73 0 {fine > 73 ? 0 : vdd}
+Vf74 fineb_74 0 {fine > 74 ? 0 : vdd}
+Vf75 fineb_75 0 {fine > 75 ? 0 : vdd}
+Vf76 fineb_76 0 {fine > 76 ? 0 : vdd}
+Vf77 fineb_77 0 {fine > 77 ? 0 : vdd}
+Vf78 fineb_78 0 {fine > 78 ? 0 : vdd}
+Vf79 fineb_79 0 {fine > 79 ? 0 : vdd}
+Vf80 fineb_80 0 {fine > 80 ? 0 : vdd}
+Vf81 fineb_81 0 {fine > 81 ? 0 : vdd}
+Vf82 fineb_82 0 {fine > 82 ? 0 : vdd}
+Vf83 fineb_83 0 {fine > 83 ? 0 : vdd}
+Vf84 fineb_84 0 {fine > 84 ? 0 : vdd}
+Vf85 fineb_85 0 {fine > 85 ? 0 : vdd}
+Vf86 fineb_86 0 {fine > 86 ? 0 : vdd}
+Vf87 fineb_87 0 {fine > 87 ? 0 : vdd}
+Vf88 fineb_88 0 {fine > 88 ? 0 : vdd}
+Vf89 fineb_89 0 {fine > 89 ? 0 : vdd}
+Vf90 fineb_90 0 {fine > 90 ? 0 : vdd}
+Vf91 fineb_91 0 {fine > 91 ? 0 : vdd}
+Vf92 fineb_92 0 {fine > 92 ? 0 : vdd}
+Vf93 fineb_93 0 {fine > 93 ? 0 : vdd}
+Vf94 fineb_94 0 {fine > 94 ? 0 : vdd}
+Vf95 fineb_95 0 {fine > 95 ? 0 : vdd}
+Vf96 fineb_96 0 {fine > 96 ? 0 : vdd}
+Vf97 fineb_97 0 {fine > 97 ? 0 : vdd}
+Vf98 fineb_98 0 {fine > 98 ? 0 : vdd}
+Vf99 fineb_99 0 {fine > 99 ? 0 : vdd}
+Vf100 fineb_100 0 {fine > 100 ? 0 : vdd}
+Vf101 fineb_101 0 {fine > 101 ? 0 : vdd}
+Vf102 fineb_102 0 {fine > 102 ? 0 : vdd}
+Vf103 fineb_103 0 {fine > 103 ? 0 : vdd}
+Vf104 fineb_104 0 {fine > 104 ? 0 : vdd}
+Vf105 fineb_105 0 {fine > 105 ? 0 : vdd}
+Vf106 fineb_106 0 {fine > 106 ? 0 : vdd}
+Vf107 fineb_107 0 {fine > 107 ? 0 : vdd}
+Vf108 fineb_108 0 {fine > 108 ? 0 : vdd}
+Vf109 fineb_109 0 {fine > 109 ? 0 : vdd}
+Vf110 fineb_110 0 {fine > 110 ? 0 : vdd}
+Vf111 fineb_111 0 {fine > 111 ? 0 : vdd}
+Vf112 fineb_112 0 {fine > 112 ? 0 : vdd}
+Vf113 fineb_113 0 {fine > 113 ? 0 : vdd}
+Vf114 fineb_114 0 {fine > 114 ? 0 : vdd}
+Vf115 fineb_115 0 {fine > 115 ? 0 : vdd}
+Vf116 fineb_116 0 {fine > 116 ? 0 : vdd}
+Vf117 fineb_117 0 {fine > 117 ? 0 : vdd}
+Vf118 fineb_118 0 {fine > 118 ? 0 : vdd}
+Vf119 fineb_119 0 {fine > 119 ? 0 : vdd}
+Vf120 fineb_120 0 {fine > 120 ? 0 : vdd}
+Vf121 fineb_121 0 {fine > 121 ? 0 : vdd}
+Vf122 fineb_122 0 {fine > 122 ? 0 : vdd}
+Vf123 fineb_123 0 {fine > 123 ? 0 : vdd}
+Vf124 fineb_124 0 {fine > 124 ? 0 : vdd}
+Vf125 fineb_125 0 {fine > 125 ? 0 : vdd}
+Vf126 fineb_126 0 {fine > 126 ? 0 : vdd}
 
 .option method=trap klu
 .save v(xref.tp) v(xref.tn) v(xka.tp) v(xka.tn) v(xkb.tp) v(xkb.tn)

@@ -89,7 +89,7 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * and, for each cycle, the START and STOP edge times and STOP - START in edges.txt (model/loop.py reads it).
 * model/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
 * logic's presets into the d_cosim card's plusargs (+band +fine +integ) and runs this deck.
-* Start: the operating point holds the band (below) and fine code 0; the tank is kicked by .ic. d_cosim
+* Start: the operating point holds the band (below) and fine code 0; the tank starts from a small .ic. d_cosim
 * passes an output on only when it changes after the start, so hc_cosim_top shows the preset codes from
 * +preset_ps (1 ps) until its first clk_dig edge, from when its registers hold them: before release
 * nothing that reaches the oscillator depends on the reference's phase, so a short run of this deck
@@ -101,7 +101,9 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * ~8 ns after a band change); the logic's band outputs are left unbridged (dband_*).
 * d_cosim (as benches/loop_behav.sp): the logic is compiled by model/loop.py into the run folder as
 * hc_cosim_top.vvp with NTdc = n_tdc; bridges and d_cosim delays are 1 ps; dac_bridges ramp in 10 ps.
-* The analogue supply node is vpwr. Time step: at most tmax_ps (5 ps: 50 a 4 GHz cycle), trap."""
+* The analogue supply node is vpwr. Time step: at most tmax_ps (6.25 ps: 40 a 4 GHz cycle; trap reads the
+* oscillator ~0.2 % slow at that step, the same in the probe and the run, so the probe's frequency is the
+* run's), trap."""
 
 
 def deck():
@@ -114,10 +116,11 @@ def deck():
         "hc_retime", "hc_refin", "hc_tdc")]
     lines += [
         "",
-        "* ---- timing of the run (model/loop.py sets band, t_ref0_ns and the plusargs)",
-        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=4 cycles_after=42 tmax_ps=5",
+        "* ---- timing of the run (model/loop.py sets band, t_ref0_ns and the plusargs; t_tail_ns: time after the last",
+        "* reference edge, which must hold that cycle's STOP edge)",
+        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=6 cycles_after=41 tmax_ps=6.25 t_tail_ns=2.5",
         ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",
-        ".param t_end='(t_ref0_ns + (release_cycle + cycles_after) * 8 + 2) * 1e-9'",
+        ".param t_end='(t_ref0_ns + (release_cycle + cycles_after) * 8 + t_tail_ns) * 1e-9'",
         ".csparam t_ref0_ns={t_ref0_ns} release_cycle={release_cycle} cycles_after={cycles_after} vsupply={vdd}",
         "",
         "* ---- supply, reference (1 ns 10-90 % edges: the slowest that hc_refin accepts), enables, reset, run",
@@ -138,7 +141,10 @@ def deck():
              "Xpll"),
         "Clp clk_p 0 70f",
         "Cln clk_n 0 70f",
-        ".ic v(xpll.xdco.tp)=1.2 v(xpll.xdco.tn)=0.4",
+        "* start: 20 mV across the tank, small, since the DC point under a large .ic charges the coarse bank's series",
+        "* MIM capacitors and their floating nodes hold it for tens of ns (a +-0.4 V start made the frequency creep);",
+        "* the tank grows to its full swing in a few ns",
+        ".ic v(xpll.xdco.tp)=0.81 v(xpll.xdco.tn)=0.79",
         "* the bandgap has an all-off DC solution, and the clock rail's search can stray: start the solver near",
         "* the working point (as the regulator bench does)",
         ".nodeset v(xpll.xbias.pg)={vdd - 0.8} v(xpll.vclk)=1.5",
@@ -152,7 +158,8 @@ def deck():
         '.model hc_logic d_cosim(simulation="ivlng" sim_args=["hc_cosim_top.vvp" "+band=36" "+fine=64" "+integ=64.5"',
         '+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"] delay=1e-12 queue_size=512)',
         "",
-        ".option method=trap klu",
+        "* KLU; node and current tolerances of 100 uV and 100 pA: ps edges on 1.5-1.8 V swings need no finer",
+        ".option method=trap klu vntol=1e-4 abstol=1e-10",
         ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd)",
         ".tran 1p {t_end} 0 {tmax_ps * 1e-12}",
         "",

@@ -104,11 +104,13 @@ def read_edges(folder):
     return rows
 
 
-def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after):
+def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
+    """The loop deck; t_tail_ns after the last reference edge must hold that cycle's STOP edge."""
     folder = deck.workdir(name)
     (folder / "edges.txt").unlink(missing_ok=True)
     compile_logic(folder)
-    params = {"band": band, "t_ref0_ns": f"{t_ref0_ns:.6f}", "release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after}
+    params = {"band": band, "t_ref0_ns": f"{t_ref0_ns:.6f}", "release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after,
+              "t_tail_ns": t_tail_ns}
     figures, _ = deck.run(DECK, name=name, params=params, edits=edits(band, fine, integ))
     return figures, read_edges(folder), folder
 
@@ -135,7 +137,8 @@ def reference_shift_ns(t_start_s, t_stop_s, f_held_hz, f_new_hz):
 def start_state():
     """Band, held fine code, integrator preset, the reference's delay, and what the probe saw."""
     band, fine0, k_hz, _ = lock_codes()
-    _, edges, _ = run_deck("loop_probe", band, fine0, fine0 + 0.5, T_REF0_PROBE_NS, cycles_after=0)
+    # the probe's STOP may fall up to 6 ns after START (the deck looks from START - 2 ns)
+    _, edges, _ = run_deck("loop_probe", band, fine0, fine0 + 0.5, T_REF0_PROBE_NS, cycles_after=0, t_tail_ns=6.5)
     f_held = f_held_hz(edges)
     integ = fine0 + (F0_HZ - f_held) / k_hz
     fine = min(FINE_HI, max(FINE_LO, int(integ)))

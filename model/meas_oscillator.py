@@ -40,7 +40,7 @@ from model import deck
 N_BAND = 64
 N_FINE = 127
 V_REG = 0.8  # the regulator's set point (the plan, Blocks: hc_ldo)
-V_CLK = 1.55  # the clock rail (the plan, Blocks: hc_ldo_clk: 1.5-1.6 V)
+V_CLK = 1.50  # the clock rail: hc_ldo_clk holds 1.50 V at 8 mA (its header)
 DV_PUSH = 0.03  # vreg step for pushing, V
 F_MIN_HZ = 3.2e9  # lowest frequency a measurement window is sized for
 N_CYC = 8  # cycles a window

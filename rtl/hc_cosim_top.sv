@@ -6,7 +6,7 @@
 // 32 bits or fewer, declared in bus order; d_cosim joins the ports in declaration order, each
 // most significant bit first, so the deck still sees one input vector and one output vector:
 //   in : ref rst_n run therm_{NTdc-1} ... therm_0
-//   out: band_5 ... band_0 dith_1 dith_0 fine_126 ... fine_0
+//   out: band_5 ... band_0 dith_1 dith_0 fineb_126 ... fineb_0 (the fine bank, active low)
 // clk_dig (the logic's clock) is the inverted reference, made here.
 // d_cosim passes an output on only when it changes after the simulation has started, so every output
 // is 0 at the start. From +preset_ps (default 0: off) after the start, until the first clk_dig edge
@@ -34,10 +34,10 @@ module hc_cosim_top #(
   input  logic [31:0]      therm_lo_i,  // therm[31:0]
   output logic [5:0]       band_o,      // band[5:0]
   output logic [1:0]       dith_o,      // dith[1:0]
-  output logic [30:0]      fine_3_o,    // fine[126:96]
-  output logic [31:0]      fine_2_o,    // fine[95:64]
-  output logic [31:0]      fine_1_o,    // fine[63:32]
-  output logic [31:0]      fine_0_o     // fine[31:0]
+  output logic [30:0]      fineb_3_o,    // fineb[126:96]
+  output logic [31:0]      fineb_2_o,    // fineb[95:64]
+  output logic [31:0]      fineb_1_o,    // fineb[63:32]
+  output logic [31:0]      fineb_0_o     // fineb[31:0]
 );
 
   localparam real AlphaScale = 256.0;     // alpha_q4_8
@@ -51,7 +51,7 @@ module hc_cosim_top #(
   logic [6:0]   fine_preset;
   logic [24:0]  integ_preset_q7_18;
   logic         dith_en;
-  logic [126:0] fine_therm;
+  logic [126:0] fineb;
   logic [5:0]   band;
   logic [1:0]   dith;
   logic [6:0]   fine;
@@ -126,7 +126,7 @@ module hc_cosim_top #(
     .integ_preset_q7_18_i (integ_preset_q7_18),
     .dith_o               (dith),
     .band_o               (band),
-    .fine_therm_o         (fine_therm),
+    .fineb_o              (fineb),
     .fine_o               (fine),
     .end_stop_o           (end_stop)
   );
@@ -137,7 +137,7 @@ module hc_cosim_top #(
 
   assign dith_o   = live_q ? dith : 2'd0;
   assign band_o   = live_q ? band : (early ? band_preset : 6'd0);
-  assign fine_out = live_q ? fine_therm : (early ? preset_therm(fine_preset) : 127'd0);
+  assign fine_out = live_q ? fineb : (early ? ~preset_therm(fine_preset) : 127'd0);
 
   function automatic logic [126:0] preset_therm(logic [6:0] code);
     logic [126:0] t;
@@ -146,9 +146,9 @@ module hc_cosim_top #(
     end
     return t;
   endfunction
-  assign fine_3_o = fine_out[126:96];
-  assign fine_2_o = fine_out[95:64];
-  assign fine_1_o = fine_out[63:32];
-  assign fine_0_o = fine_out[31:0];
+  assign fineb_3_o = fine_out[126:96];
+  assign fineb_2_o = fine_out[95:64];
+  assign fineb_1_o = fine_out[63:32];
+  assign fineb_0_o = fine_out[31:0];
 
 endmodule

@@ -5,7 +5,7 @@
 // gain calibration, lock detection, the reference monitor, the sequencer and the register
 // port; here alpha, rho, the end-stop pull and the presets are inputs.
 // Ports and levels: all 1.8 V CMOS logic; therm_i from hc_tdc (retimed at ref rising), dith_o
-// to hc_tdc, band_o and fine_therm_o to hc_osc_core's banks.
+// to hc_tdc, band_o and fineb_o to hc_osc_core's banks.
 // Timing (finding O5): TDC sample at ref rising k, retimed at ref rising k+1; therm registered
 // at ref falling k+1.5 (hc_tdc_decode), code register at ref falling k+2.5 (hc_loop_filter):
 // d = 2.5 cycles.
@@ -27,7 +27,7 @@ module hc_digital #(
   input  logic [24:0]     integ_preset_q7_18_i,  // value / 2^18 fine LSB
   output logic [1:0]      dith_o,                // to hc_tdc: START delay dith_o/4 of a step
   output logic [5:0]      band_o,                // to hc_osc_core's coarse bank
-  output logic [126:0]    fine_therm_o,          // to hc_osc_core's fine bank (thermometer)
+  output logic [126:0]    fineb_o,               // to hc_osc_core's fine bank (thermometer, active low)
   output logic [6:0]      fine_o,                // the fine code, binary (observation)
   output logic            end_stop_o             // TDC at an end stop (observation)
 );
@@ -88,7 +88,7 @@ module hc_digital #(
     .integ_preset_q7_18_i,
     .band_o,
     .fine_o,
-    .fine_therm_o,
+    .fineb_o,
     .integ_q7_18_o (integ_q7_18)
   );
 

@@ -6,8 +6,9 @@
 // The integral includes the present sample (the z/(z-1) of L(z)) and is kept in output units,
 // integ = rho*sum(e), so the integrator is preset directly with a fine code and a change of rho
 // moves no code. y = alpha*e + integ, in fine LSB with 18 fractional bits; the fine code is the
-// integer part of y saturated to 0..127, registered as a 127-cell thermometer (a higher code is
-// a higher frequency). Every sum is wide enough to hold its operands and is clamped, so nothing
+// integer part of y saturated to 0..127, registered as the fine bank's 127-cell thermometer, active
+// low as the bank's single inverting drivers take it: fineb_o[i] = 0 while the code > i (a higher
+// code is a higher frequency). Every sum is wide enough to hold its operands and is clamped, so nothing
 // ever wraps.
 // End stops (finding L3): while the TDC sits at code 0 or NTdc the integrator holds. With the
 // integrator held only alpha acted there, and alpha*e at the end stop (0.055 x half the span,
@@ -38,7 +39,7 @@ module hc_loop_filter (
   input  logic [24:0]        integ_preset_q7_18_i,  // integrator preset; value / 2^18 fine LSB
   output logic [5:0]         band_o,                // coarse band code
   output logic [6:0]         fine_o,                // fine code 0..127 (binary, for observation)
-  output logic [126:0]       fine_therm_o,          // fine code as a thermometer: bit i set when fine > i
+  output logic [126:0]       fineb_o,               // fine bank, active low: bit i = 0 while fine > i
   output logic [24:0]        integ_q7_18_o          // integrator, for observation
 );
 
@@ -56,7 +57,7 @@ module hc_loop_filter (
   logic signed [30:0] pull_q13_18;
   logic [24:0]        integ_q, integ_d;
   logic [6:0]         fine_q, fine_d;
-  logic [126:0]       fine_therm_q, fine_therm_d;
+  logic [126:0]       fineb_q, fineb_d;
   logic [5:0]         band_q, band_d;
   logic               at_end_stop;
   logic               integ_sum_neg, integ_sum_over, y_neg, y_over;
@@ -113,7 +114,7 @@ module hc_loop_filter (
 
   always_comb begin
     for (int unsigned i = 0; i < FineMax; i++) begin
-      fine_therm_d[i] = (fine_d > 7'(i));
+      fineb_d[i] = ~(fine_d > 7'(i));
     end
   end
 
@@ -123,17 +124,17 @@ module hc_loop_filter (
     if (!rst_ni) begin
       integ_q      <= 25'(64) << FracBits;
       fine_q       <= 7'd64;
-      fine_therm_q <= {63'd0, {64{1'b1}}};
+      fineb_q      <= ~{63'd0, {64{1'b1}}};
       band_q       <= 6'd32;
     end else if (!run_i) begin
       integ_q      <= integ_preset_q7_18_i;
       fine_q       <= fine_preset_i;
-      fine_therm_q <= thermometer(fine_preset_i);
+      fineb_q      <= ~thermometer(fine_preset_i);
       band_q       <= band_preset_i;
     end else begin
       integ_q      <= integ_d;
       fine_q       <= fine_d;
-      fine_therm_q <= fine_therm_d;
+      fineb_q      <= fineb_d;
       band_q       <= band_d;
     end
   end
@@ -152,7 +153,7 @@ module hc_loop_filter (
 
   assign band_o        = band_q;
   assign fine_o        = fine_q;
-  assign fine_therm_o  = fine_therm_q;
+  assign fineb_o       = fineb_q;
   assign integ_q7_18_o = integ_q;
 
 endmodule

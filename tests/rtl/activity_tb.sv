@@ -27,7 +27,7 @@ module activity_tb #(
   logic [NTdc-1:0] therm, pending;
   logic [1:0]      dith;
   logic [5:0]      band;
-  logic [126:0]    fine_therm;
+  logic [126:0]    fineb;
   logic [6:0]      fine;
   logic            end_stop;
 
@@ -45,7 +45,7 @@ module activity_tb #(
     .integ_preset_q7_18_i (25'd16908288),      // 64.5
     .dith_o               (dith),
     .band_o               (band),
-    .fine_therm_o         (fine_therm),
+    .fineb_o              (fineb),
     .fine_o               (fine),
     .end_stop_o           (end_stop)
   );

@@ -1,6 +1,6 @@
 """rtl bench, filter cases: hc_loop_filter against the reference (tests/rtl/reference.py).
 
-Inputs change half a clock before each rising edge; after the edge fine_o, fine_therm_o and the
+Inputs change half a clock before each rising edge; after the edge fine_o, fineb_o and the
 integrator must equal the reference, bit for bit.
 """
 
@@ -45,8 +45,9 @@ class Bench:
         seen = (int(dut.fine_o.value), int(dut.integ_q7_18_o.value), int(dut.band_o.value))
         want = (m.fine, m.integ_q7_18, m.band)
         assert seen == want, f"{what}: (fine, integ_q7_18, band) = {seen}, want {want}"
-        therm = int(dut.fine_therm_o.value)
-        assert therm == ref.thermometer(m.fine, 127), f"{what}: fine_therm {therm:#x} is not the thermometer of {m.fine}"
+        fineb = int(dut.fineb_o.value)
+        want_b = ~ref.thermometer(m.fine, 127) & ((1 << 127) - 1)
+        assert fineb == want_b, f"{what}: fineb {fineb:#x} is not the active-low thermometer of {m.fine}"
 
     async def clock(self, e_q8_2, end_lo=0, end_hi=0, run=1, what="step"):
         dut = self.dut
