@@ -9,7 +9,8 @@ Hairline-Clock oscillator bench: free-running frequency, swing and core current 
 * t_step + t_settle (skipped when t_step >= t_end). Crossing times are interpolated between time
 * points; frequency = n_cyc / (last - first crossing). drift_ppm compares the window's two halves:
 * a swing still settling shows there.
-* Steps: trap, tmax 5 ps = 50 a cycle at 4 GHz. Trap reads an LC frequency low by ~(w h)^2/12: at tt
+* Steps: trap, tmax_ps (5 ps = 50 a cycle at 4 GHz; the loop bench asks for its own deck's step).
+* Trap reads an LC frequency low by ~(w h)^2/12: at tt
 * this bench read 770 ppm below the same run at 2.5 ps. Figures are as simulated (not corrected).
 * A single period's crossing-interpolation noise is ~300 ppm, so one fine step (~75 ppm) is never
 * measured here as a difference of two windows: model/meas_oscillator.py takes it from 127-step ranges.
@@ -19,12 +20,13 @@ Hairline-Clock oscillator bench: free-running frequency, swing and core current 
 .include ../cells/hc_coil.spice
 .include ../cells/hc_osc_core.spice
 .include ../cells/hc_buf.spice
-.param band=32 fine_a=0 fine_b=0 v_reg=0.8 v_clk=1.50
+.param band=32 fine_a=0 fine_b=0 v_reg=0.8 v_clk=1.50 tmax_ps=5
 .param t_w1=1.5n t_step=5n t_edge=20p t_settle=1.5n n_cyc=10 t_end=5n
 .csparam t_w1={t_w1}
 .csparam t_w2={t_step + t_settle}
 .csparam t_end={t_end}
 .csparam n_cyc={n_cyc}
+.csparam tmax_ps={tmax_ps}
 
 Xdut vreg vclk 0 band_0 band_1 band_2 band_3 band_4 band_5 fineb_0 fineb_1 fineb_2 fineb_3 fineb_4 fineb_5 fineb_6
 + fineb_7 fineb_8 fineb_9 fineb_10 fineb_11 fineb_12 fineb_13 fineb_14 fineb_15 fineb_16 fineb_17 fineb_18
@@ -183,7 +185,8 @@ Vf126 fineb_126 0 pwl(0 {fine_a > 126 ? 0 : vdd} {t_step} {fine_a > 126 ? 0 : vd
 
 .option method=trap
 .control
-tran 5p $&t_end 0 5p
+let tmax = tmax_ps * 1e-12
+tran $&tmax $&t_end 0 $&tmax
 let vd = v(xdut.tp) - v(xdut.tn)
 let n2 = n_cyc + 1
 let nh = floor(n_cyc / 2) + 1

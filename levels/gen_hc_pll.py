@@ -84,7 +84,8 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * Question (the specification, 'The transistor run'): started on the band, fine code and integrator at which
 * the loop locks at this corner, with the reference edge 100 ps from the lock point (STOP 100 ps after
 * START at the TDC's pins), does the loop pull the phase in within >= 40 reference cycles after release?
-* Figures: phase_start_ps (STOP - START at the release cycle), phase_error_ps (largest |STOP - START| over
+* Figures: phase_start_ps (STOP - START at the release cycle), f_held_hz (the tank's frequency over the two
+* held cycles before release), phase_error_ps (largest |STOP - START| over
 * the last 10 cycles), cycles (after release), i_vdd_ma (mean 1.8 V supply current over the last 10 cycles),
 * and, for each cycle, the START and STOP edge times and STOP - START in edges.txt (model/loop.py reads it).
 * model/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
@@ -118,7 +119,7 @@ def deck():
         "",
         "* ---- timing of the run (model/loop.py sets band, t_ref0_ns and the plusargs; t_tail_ns: time after the last",
         "* reference edge, which must hold that cycle's STOP edge)",
-        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=6 cycles_after=41 tmax_ps=6.25 t_tail_ns=2.5",
+        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=4 cycles_after=41 tmax_ps=6.25 t_tail_ns=2.5",
         ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",
         ".param t_end='(t_ref0_ns + (release_cycle + cycles_after) * 8 + t_tail_ns) * 1e-9'",
         ".csparam t_ref0_ns={t_ref0_ns} release_cycle={release_cycle} cycles_after={cycles_after} vsupply={vdd}",
@@ -160,7 +161,7 @@ def deck():
         "",
         "* KLU; node and current tolerances of 100 uV and 100 pA: ps edges on 1.5-1.8 V swings need no finer",
         ".option method=trap klu vntol=1e-4 abstol=1e-10",
-        ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd)",
+        ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd) v(xpll.xdco.tp) v(xpll.xdco.tn)",
         ".tran 1p {t_end} 0 {tmax_ps * 1e-12}",
         "",
         ".control",
@@ -183,7 +184,12 @@ def deck():
         "  let k = k + 1",
         "end",
         "let phase_start_ps = phi[release_cycle]",
-        "print phase_start_ps",
+        "* the oscillator's own frequency over the two held cycles before release: 60 periods of the tank",
+        "let t_from = (t_ref0_ns + (release_cycle - 2) * 8) * 1e-9",
+        "meas tran t_tank_a when v(xpll.xdco.tp,xpll.xdco.tn)=0 rise=1 td=$&t_from",
+        "meas tran t_tank_b when v(xpll.xdco.tp,xpll.xdco.tn)=0 rise=61 td=$&t_from",
+        "let f_held_hz = 60 / (t_tank_b - t_tank_a)",
+        "print phase_start_ps f_held_hz",
         "if cycles_after >= 10",
         "  let phase_error_ps = vecmax(abs(phi[ncyc - 9, ncyc]))",
         "  let cycles = cycles_after",

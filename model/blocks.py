@@ -1,7 +1,9 @@
 """The `blocks` bench: every block measured at the sign-off corner, one deck after another.
 
 Each measurement is a module of model/ with measure() -> {figure: value}; it runs plain decks of
-benches/ through model.deck and works the figures out of what they print. Figures are printed as
+benches/ through model.deck and works the figures out of what they print. A measurement whose measure()
+takes `measured` is handed the figures measured before it in this run, at this corner (the phase noise
+takes the oscillator's 4.000 GHz codes and the regulator's noise from there); nothing is kept between runs. Figures are printed as
 `name = number`, then the bench's own wall time. One ngspice run at a time (the bench is one worker).
 
     python3 -m model.blocks                      # under signoff: every measurement
@@ -10,6 +12,7 @@ benches/ through model.deck and works the figures out of what they print. Figure
 
 import argparse
 import importlib
+import inspect
 import sys
 import time
 
@@ -29,16 +32,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--only", nargs="*", choices=sorted(MEASUREMENTS), help="measure these alone (designing)")
     args = parser.parse_args(argv)
-    start, failed = time.time(), []
+    start, failed, measured = time.time(), [], {}
     for name, module in MEASUREMENTS.items():
         if args.only and name not in args.only:
             continue
         began = time.time()
         try:
-            figures = importlib.import_module(module).measure()
+            function = importlib.import_module(module).measure
+            figures = function(measured) if "measured" in inspect.signature(function).parameters else function()
         except deck.DeckError as error:
             failed.append(f"{name}: {error}")
             continue
+        measured |= figures
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
         print(f"# {name}: {len(figures)} figures in {(time.time() - began) / 60:.2f} min", flush=True)

@@ -6,12 +6,13 @@ locks at that corner, with the reference edge 100 ps (+-10 ps) from the lock poi
 results, so the figures that the start state needs are measured here, at the corner:
 
 1. the band and fine code whose free-running frequency is nearest f0 = 32 x 125 MHz, and the fine step
-   K there: hc_dco alone on ideal rails (benches/osc_free.sp, a search by count);
+   K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step, since trap's
+   reading of an LC frequency depends on the step; a search by count);
 2. a probe: benches/loop_pll.sp held at those codes for release_cycle cycles. It gives where STOP
-   falls and the frequency that the loop's own regulators give, f_held;
-3. the integrator preset at which the held frequency is f0, integ = fine + (f0 - f_held)/K; the held
-   fine code is its nearest integer, and STOP's edges are moved by that code's frequency change
-   (t_stop x f_held / f_new), since before release nothing else that reaches the oscillator changes;
+   falls and the tank's frequency on the loop's own regulators, f_held;
+3. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
+   code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
+   that before release the run is the probe again: nothing else that reaches the oscillator changes;
 4. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
 5. the run: released at release_cycle, then cycles_after >= 40 cycles.
 
@@ -36,8 +37,9 @@ F0_HZ = 4.0e9               # 32 x 125 MHz
 T_REF_NS = 8.0
 PHI_START_PS = 100.0        # the specification's start: the reference edge 100 ps from the lock point
 PHI_START_TOL_PS = 10.0
-RELEASE_CYCLE = 6           # the logic holds its presets this many cycles: the clock rail settles from the start (~40 ns)
-CYCLES_AFTER = 41           # >= 40 after release, 47 in all
+RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns)
+CYCLES_AFTER = 41           # >= 40 after release, 45 in all
+TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
 T_REF0_PROBE_NS = 6.0       # the probe's first reference edge; the run's lies within +-4 ns of it
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
@@ -66,7 +68,7 @@ def lock_codes():
     """
     band, runs, step_hz = 32, [], 15e6
     for _ in range(BAND_SEARCH_RUNS):
-        run = meas_oscillator.free_run(band, 48, 80, name=f"loop_band{band}")
+        run = meas_oscillator.free_run(band, 48, 80, name=f"loop_band{band}", tmax_ps=TMAX_PS)
         f64, k_hz = 0.5 * (run["f1_hz"] + run["f2_hz"]), (run["f2_hz"] - run["f1_hz"]) / 32
         runs.append((band, f64))
         fine = 64 + round((F0_HZ - f64) / k_hz)
@@ -115,37 +117,28 @@ def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
     return figures, read_edges(folder), folder
 
 
-def f_held_hz(edges):
-    """The held loop's frequency from STOP's edges over the last two cycles before release: 32 periods a cycle."""
-    stops = {cycle: t_stop for cycle, _, t_stop, _ in edges}
-    first, last = RELEASE_CYCLE - 2, RELEASE_CYCLE
-    return 32 * (last - first) / (stops[last] - stops[first])
-
-
-def reference_shift_ns(t_start_s, t_stop_s, f_held_hz, f_new_hz):
+def reference_shift_ns(t_start_s, t_stop_s):
     """How far to move the reference so that STOP comes PHI_START_PS after START at the release cycle.
 
-    The held code's frequency f_new moves the oscillator's edges to t_stop x f_held / f_new (before
-    release nothing else that reaches the oscillator changes); START moves with the reference. A whole
+    START moves with the reference and STOP does not (before release the run is the probe). A whole
     reference period moves no phase, so the shift is taken within half a period.
     """
-    t_stop_new = t_stop_s * f_held_hz / f_new_hz
-    shift_ns = (t_stop_new - t_start_s) * 1e9 - PHI_START_PS * 1e-3
+    shift_ns = (t_stop_s - t_start_s) * 1e9 - PHI_START_PS * 1e-3
     return shift_ns - T_REF_NS * round(shift_ns / T_REF_NS)
 
 
 def start_state():
     """Band, held fine code, integrator preset, the reference's delay, and what the probe saw."""
-    band, fine0, k_hz, _ = lock_codes()
+    band, fine, k_hz, _ = lock_codes()
     # the probe's STOP may fall up to 6 ns after START (the deck looks from START - 2 ns)
-    _, edges, _ = run_deck("loop_probe", band, fine0, fine0 + 0.5, T_REF0_PROBE_NS, cycles_after=0, t_tail_ns=6.5)
-    f_held = f_held_hz(edges)
-    integ = fine0 + (F0_HZ - f_held) / k_hz
-    fine = min(FINE_HI, max(FINE_LO, int(integ)))
-    f_new = f_held + k_hz * (fine - fine0)
+    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, t_tail_ns=6.5)
+    f_held = figures["f_held_hz"]
+    integ = fine + (F0_HZ - f_held) / k_hz
+    if not 0 <= integ < 127:
+        raise LoopError(f"the integrator preset {integ:.2f} (fine {fine}, held at {f_held / 1e9:.6f} GHz) is outside the bank")
     _, t_start, t_stop, _ = next(row for row in edges if row[0] == RELEASE_CYCLE)
     return {"band": band, "fine": fine, "integ": integ, "k_dco_hz": k_hz, "f_held_hz": f_held,
-            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop, f_held, f_new)}
+            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop)}
 
 
 def measure():
@@ -170,6 +163,7 @@ def measure():
         "integ": state["integ"],
         "k_dco_khz": state["k_dco_hz"] / 1e3,
         "f_held_ghz": state["f_held_hz"] / 1e9,
+        "f_held_run_ghz": figures["f_held_hz"] / 1e9,
     }
 
 

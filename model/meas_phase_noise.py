@@ -54,7 +54,8 @@ F_LOCK_HZ = 4.0e9
 V_REG = meas_oscillator.V_REG  # the regulator's set point
 V_CLK = meas_oscillator.V_CLK  # the clock rail
 F_M_HZ = 1.0e6  # offset of the figures
-V_N_VREG = 30e-9  # vreg noise density, V/rtHz: the plan's budget (Blocks: hc_ldo) until the regulator bench gives it
+V_N_VREG_BUDGET = 30e-9  # vreg noise density, V/rtHz: the plan's budget (Blocks: hc_ldo), used only when this
+                         # measurement runs without the regulator's (--only phase_noise while designing)
 DV_PUSH = 0.03  # vreg step each way for pushing, V
 K_BOLTZMANN = 1.380649e-23
 
@@ -387,9 +388,17 @@ def db_sum(*levels):
     return 10.0 * np.log10(sum(10.0 ** (np.asarray(level) / 10.0) for level in levels))
 
 
-def measure(codes=None):
+def measure(measured=None):
+    """The figures; measured holds what the blocks bench has measured before this, at this corner, in this run:
+    the oscillator's 4.000 GHz codes (lock_band, lock_fine) and the regulator's vreg noise density at 1 MHz.
+    Run alone, the codes come from the oscillator's tuning law and the vreg density from the plan's budget."""
+    measured = measured or {}
     corner = deck.corner()
-    band, fine = codes or meas_oscillator.lock_codes(F_LOCK_HZ, iterations=0)[:2]
+    if "lock_band" in measured and "lock_fine" in measured:
+        band, fine = int(measured["lock_band"]), int(measured["lock_fine"])
+    else:
+        band, fine = meas_oscillator.lock_codes(F_LOCK_HZ, iterations=0)[:2]
+    v_n_vreg = measured.get("vreg_noise_nv_rthz", V_N_VREG_BUDGET * 1e9) * 1e-9
 
     run = isf(band, fine)
     f0, vd_pk = run["f0_hz"], run["vd_pk"]
@@ -422,8 +431,8 @@ def measure(codes=None):
         other_method[g] = curve(lambda d, g=g: group_of(d) == g, "B" if method_of(g) == "A" else "A")[1]
     parts = {name: curve(lambda d, p=pattern: bool(p.search(d)), "B")[1] for name, pattern in BANK_PARTS}
     k_push = pushing_hz_per_v(band, fine)
-    curves["vreg"] = l_vreg_dbc(k_push, V_N_VREG, F_OFFSETS_HZ)
-    at_1m["vreg"] = float(l_vreg_dbc(k_push, V_N_VREG, F_M_HZ))
+    curves["vreg"] = l_vreg_dbc(k_push, v_n_vreg, F_OFFSETS_HZ)
+    at_1m["vreg"] = float(l_vreg_dbc(k_push, v_n_vreg, F_M_HZ))
     total = db_sum(*curves.values())
     total_1m = float(db_sum(*at_1m.values()))
     devices_1m = float(db_sum(*[at_1m[g] for g in groups]))
@@ -448,7 +457,8 @@ def measure(codes=None):
         "f_isf_ghz": f0 / 1e9,
         "vd_pk_v": vd_pk,
         "k_push_mhz_per_v": k_push / 1e6,
-        "vreg_noise_nv_rthz": V_N_VREG * 1e9,
+        "pn_vreg_density_nv_rthz": v_n_vreg * 1e9,
+        "pn_vreg_density_measured": float("vreg_noise_nv_rthz" in measured),
         "pn_band": band,
         "pn_fine": fine,
     }
@@ -469,4 +479,4 @@ def _record(corner, band, fine, figures, curves, total, leeson, extra, c, x, gam
         "total_dbc": np.asarray(total).tolist(), "leeson_dbc": np.asarray(leeson).tolist(),
         "1mhz_dbc_detail": extra, "isf_fourier": c.tolist(), "isf_x": x.tolist(), "isf_gamma": gamma.tolist(),
         "bias_x": run["x_bias"].tolist(), "bias_tp": run["tp_bias"].tolist(), "bias_tn": run["tn_bias"].tolist(),
-        "vreg_noise_v_rthz": V_N_VREG}, indent=1))
+        "vreg_noise_v_rthz": v_n_vreg}, indent=1))
