@@ -479,4 +479,4 @@ def _record(corner, band, fine, figures, curves, total, leeson, extra, c, x, gam
         "total_dbc": np.asarray(total).tolist(), "leeson_dbc": np.asarray(leeson).tolist(),
         "1mhz_dbc_detail": extra, "isf_fourier": c.tolist(), "isf_x": x.tolist(), "isf_gamma": gamma.tolist(),
         "bias_x": run["x_bias"].tolist(), "bias_tp": run["tp_bias"].tolist(), "bias_tn": run["tn_bias"].tolist(),
-        "vreg_noise_v_rthz": v_n_vreg}, indent=1))
+        "vreg_noise_v_rthz": figures["pn_vreg_density_nv_rthz"] * 1e-9}, indent=1))
