@@ -70,8 +70,8 @@ XMS x g y vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=8 {diffusion(32, 8)} m=
 * Fine cell: two MOS capacitors, gate on the tank, source and drain on the cell's control c. c = 0
 * inverts the channel over most of the cycle (high C); c = vreg leaves it depleted (low C).
 .subckt hc_osc_core_fine_unit tp tn c vss
-XMP c tp c vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.15 {diffusion(0.53, 1)}  $ large-signal step ~0.27 fF a side at the 0.85 V swing: 338 kHz at 4 GHz (tt); 127 steps >= 2 coarse steps at ss
-XMN c tn c vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.15 {diffusion(0.53, 1)}  $ same, tn side
+XMP c tp c vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 {diffusion(0.5, 1)}  $ large-signal step ~0.26 fF a side: k_dco 345 kHz at 4 GHz (blocks bench, tt; 0.53 gave 367); 127 steps >= 2 coarse steps at ss
+XMN c tn c vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 {diffusion(0.5, 1)}  $ same, tn side
 .ends hc_osc_core_fine_unit
 """
 

@@ -16,9 +16,10 @@ Method (every figure comes from a transistor simulation at the corner's process 
   process, finding O4).
 - STOP - START (benches/retime_supply.sp): two copies on vclk -+ dv/2,
       s_vclk = d(t_STOP - t_START)/d(vclk)   (fs/mV of vclk; STOP taken modulo T_4GHZ),
-  and per mV of the 1.8 V supply through the clock regulator, whose rejection at 1 MHz the plan bounds
-  at VCLK_REJECTION_DB (the plan, Blocks: hc_ldo_clk; measured by the regulator's own bench):
-      stop_start_sens_fs_per_mv = |s_vclk| 10^(-VCLK_REJECTION_DB/20).
+  and per mV of the 1.8 V supply through the clock regulator, at its rejection at 1 MHz as the blocks
+  bench measured it before this, in this run (vclk_psrr_1mhz_db; run alone, the plan's bound
+  VCLK_REJECTION_DB for hc_ldo_clk):
+      stop_start_sens_fs_per_mv = |s_vclk| 10^(-rejection_db/20).
 - Reference input (benches/refin_hyst.sp, benches/refin_supply.sp): thresholds on both rails;
   START's delay at the crest and trough of a 20 mV, 1 MHz ripple with hc_refin on vdd (the second
   review's case 4) and on vclk (its fix), each against a twin on clean rails.
@@ -33,7 +34,7 @@ T_STAGE_PS = {1: 1000.0, 2: 500.0, 3: 250.0}  # stage periods: 1, 2 and 4 GHz
 STAGE_CLOCK = {1: "b", 2: "b", 3: "a"}  # which clock kind each stage sees (hc_div2 output, hc_buf)
 OFF_LO_PS, OFF_HI_PS, N_BISECT = -120.0, 120.0, 8  # bisection bracket and steps: 0.9 ps resolution
 T_4GHZ_PS = 250.0
-VCLK_REJECTION_DB = 25.0  # the plan's bound for hc_ldo_clk at 1 MHz, every corner (finding B1)
+VCLK_REJECTION_DB = 25.0  # the plan's bound for hc_ldo_clk at 1 MHz (finding B1): used only when run alone
 DV_MV = 20.0  # the two copies' vclk apart, mV
 
 
@@ -106,7 +107,7 @@ def retime_margin():
     return figures
 
 
-def stop_start_sensitivity():
+def stop_start_sensitivity(rejection_db):
     """s_vclk = d(t_STOP - t_START)/d(vclk) in fs/mV, and the same per mV of vdd behind hc_ldo_clk."""
     values = _run("retime_supply", params=dict(dv=f"{DV_MV}m"))
     dv_mv = DV_MV
@@ -118,14 +119,14 @@ def stop_start_sensitivity():
         "stop_sens_vclk_fs_per_mv": d_stop_ps * 1e3 / dv_mv,
         "start_sens_retime_vclk_fs_per_mv": d_start_ps * 1e3 / dv_mv,
         "stop_start_sens_vclk_fs_per_mv": s_vclk,
-        "stop_start_sens_fs_per_mv": abs(s_vclk) * 10 ** (-VCLK_REJECTION_DB / 20),
+        "stop_start_sens_fs_per_mv": abs(s_vclk) * 10 ** (-rejection_db / 20),
     }
 
 
-def reference_input():
+def reference_input(rejection_db):
     """Hysteresis on both rails; START's ripple with hc_refin on vdd (case 4) and on vclk (its fix)."""
     hyst = _run("refin_hyst")
-    ripple = _run("refin_supply", params=dict(rej_db=VCLK_REJECTION_DB))
+    ripple = _run("refin_supply", params=dict(rej_db=rejection_db))
     figures = {key: hyst[key] for key in ("refin_vth_rise_vdd_mv", "refin_vth_fall_vdd_mv",
                                           "refin_vth_rise_vclk_mv", "refin_vth_fall_vclk_mv")}
     figures["refin_hyst_mv"] = min(hyst["refin_hyst_vdd_mv"], hyst["refin_hyst_vclk_mv"])
@@ -134,5 +135,8 @@ def reference_input():
     return figures
 
 
-def measure():
-    return retime_margin() | stop_start_sensitivity() | reference_input()
+def measure(measured=None):
+    """The figures; measured holds the clock rail's rejection at 1 MHz if the blocks bench measured it in this run."""
+    rejection_db = (measured or {}).get("vclk_psrr_1mhz_db", VCLK_REJECTION_DB)
+    return retime_margin() | stop_start_sensitivity(rejection_db) | reference_input(rejection_db) | {
+        "vclk_rejection_used_db": rejection_db}
