@@ -6,10 +6,11 @@ PYTHON ?= python3
 CONFIG := signoff/hairline.toml
 TT     := tt_027C_1v80
 
-.PHONY: main test pytest signoff report rtl power plots clean
+.PHONY: main test pytest signoff report table rtl power plots clean
 
 main:
 	signoff sim $(CONFIG) loop --corner $(TT)
+	cat build/signoff/hairline.sim.loop/spec/table.md
 	$(PYTHON) -m model.plots lock
 
 test: pytest
@@ -20,6 +21,10 @@ pytest:
 
 report:
 	$(PYTHON) -m model.ci_report
+
+# README.md's results table, from the last `signoff run` (make test)
+table:
+	$(PYTHON) -m model.results_table
 
 # Pieces, while designing
 rtl:

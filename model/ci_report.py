@@ -1,7 +1,9 @@
 """What CI prints after the sign-off: the open items of signoff/pending, and each bench's wall time.
 
-Wall times are read from what each bench printed (`wall_min = N`) in the last `signoff run`'s folders;
-a bench that printed none is reported as such, never as zero.
+Wall times are read from what each bench printed (`wall_min = N`) in the last `signoff run`'s folders. A deck
+bench (tdc) prints none: its time is the span of its run folder's files, from the command file that signoff
+writes before ngspice starts (run.log.cmd) to the last log written (run.log, post.log), marked "(files)". A
+bench with neither is reported as such, never as zero.
 """
 
 import re
@@ -16,12 +18,16 @@ BUDGET_MIN = {"blocks": 20, "loop": 60, "tdc": 5}
 def wall_times(folder=RUN):
     """{(bench, corner or sample): minutes or None} from every run folder of the last sign-off."""
     found = {}
-    for log in sorted(folder.glob("*/*/*.log")):
-        if log.name not in ("command.log", "post.log"):
+    for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
+        bench, where = run.parent.name, run.name
+        printed = [float(value) for log in (run / "command.log", run / "post.log") if log.is_file()
+                   for value in re.findall(r"(?m)^wall_min = ([0-9.eE+-]+)\s*$", log.read_text(errors="replace"))]
+        if printed:
+            found[(bench, where)] = (printed[-1], "")
             continue
-        bench, where = log.parent.parent.name, log.parent.name
-        minutes = re.findall(r"(?m)^wall_min = ([0-9.eE+-]+)\s*$", log.read_text(errors="replace"))
-        found[(bench, where)] = float(minutes[-1]) if minutes else None
+        start, logs = run / "run.log.cmd", [run / "run.log", run / "post.log"]
+        ends = [log.stat().st_mtime for log in logs if log.is_file()]
+        found[(bench, where)] = ((max(ends) - start.stat().st_mtime) / 60, " (files)") if start.is_file() and ends else (None, "")
     return found
 
 
@@ -34,9 +40,9 @@ def main():
     if not times:
         print("no bench run folders found under", RUN.relative_to(ROOT))
         return 1
-    for (bench, where), minutes in times.items():
+    for (bench, where), (minutes, how) in times.items():
         budget = BUDGET_MIN.get(bench)
-        shown = "not printed" if minutes is None else f"{minutes:6.2f}"
+        shown = "not printed" if minutes is None else f"{minutes:6.2f}{how}"
         over = " OVER BUDGET" if minutes is not None and budget and minutes > budget else ""
         print(f"{bench:8s} {where:28s} {shown}" + (f"  (budget {budget})" if budget else "") + over)
     return 0

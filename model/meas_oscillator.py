@@ -32,6 +32,7 @@ Method (the figures come from transistor simulation of hc_dco at the corner; not
 import datetime
 import json
 import os
+import sys
 
 import numpy as np
 
@@ -216,7 +217,7 @@ def measure():
 def _record(rows, p, table, figures, steps_by_band):
     """The run's anchors and tuning law, for model/plot_tuning.py (a record of this run, not an input to any bench)."""
     folder = deck.workdir("osc_tuning")
-    how = "under signoff" if "SIGNOFF_DIR" in os.environ else "python -m model.blocks --only oscillator"
+    how = "under signoff" if "SIGNOFF_DIR" in os.environ else " ".join(["python3 -m model.blocks", *sys.argv[1:]])
     how = f"{how} at {deck.corner_name()}"
     (folder / "tuning.json").write_text(json.dumps({
         "corner": deck.corner_name(), "run": f"{how}, {datetime.date.today()}", "anchors": rows, "law": list(map(float, p)),

@@ -41,6 +41,7 @@ noise that moves a capacitance rather than injecting a current (bank control nod
 import json
 import math
 import os
+import sys
 import re
 import time
 from pathlib import Path
@@ -471,7 +472,7 @@ def _record(corner, band, fine, figures, curves, total, leeson, extra, c, x, gam
     """This run's curves and ISF, for model/plot_phase_noise.py (a record of the run, not an input to any bench)."""
     folder = deck.workdir("pn_record")
     how = (f"signoff, blocks bench at {corner['name']}" if "SIGNOFF_CORNER" in os.environ else
-           f"HC_CORNER={corner['name']} python -m model.blocks --only phase_noise")
+           " ".join([f"HC_CORNER={corner['name']} python3 -m model.blocks", *sys.argv[1:]]))
     (folder / "phase_noise.json").write_text(json.dumps({
         "corner": corner["name"], "band": band, "fine": fine, "figures": figures,
         "run": f"{how}, {time.strftime('%Y-%m-%d %H:%M')}",

@@ -14,6 +14,7 @@ is missing or unread, or a top that ran no case. No corner bears on RTL (no_corn
 
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +64,7 @@ def run_top(runner_cls, get_results, name, top, parameters, sources, module):
 
 
 def main():
+    began = time.time()
     Icarus, get_results = runner()
 
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -80,6 +82,7 @@ def main():
         total_failures += failures
     print(f"failures = {total_failures}")
     print(f"tests = {total_tests}")
+    print(f"wall_min = {(time.time() - began) / 60:.3f}")
     return 0
 
 

@@ -53,7 +53,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PAT
 (`build/signoff/hairline.sim.loop/spec/table.md`), then the lock plot `docs/lock_tt.png`:
 
 ```
-make main        # signoff sim signoff/hairline.toml loop --corner tt_027C_1v80; python3 -m model.plots lock
+make main        # signoff sim signoff/hairline.toml loop --corner tt_027C_1v80; prints its table; python3 -m model.plots lock
 ```
 
 **The tests** — what `.ci/run` calls: the project's tests (pytest), then the sign-off, then the open items

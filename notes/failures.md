@@ -268,3 +268,27 @@ Tried: zero at 41-46 MHz (settles in 6-12 ns but the phase margin falls to 28-33
 R_Z to raise the slow corners' gain (ss -40 C unstable), W = 800-1000 pass device, 0.5-1 pF from pgc to vclk
 (both worse). Open: the fast corner's phase margin (36 deg at 2 mA) and the slow corners' settling pull the
 same knobs; a PTAT tail bias would narrow the spread.
+
+## 2026-12-20 — co-simulation: a logic port wider than 32 bits hung ngspice (behavioural loop, first run)
+Why: Icarus's d_cosim shim passes at most 32 bits a port; the 127-bit fine bus as one port hung the run (ngspice
+45, Icarus 13). Fix: hc_cosim_top cuts the wide buses into ports of 32 bits or fewer in bus order
+(fineb_3_o..fineb_0_o, therm), which d_cosim joins in declaration order.
+
+## 2026-12-20 — loop bench: the run started 622 ps from the lock point (start placement, limit 100 +- 10 ps)
+Why: the probe ran one fine code and the run another (the integrator preset's); a different code before release
+moved the oscillator's start-up and STOP by about two 4 GHz periods, so the reference placed from the probe
+missed. Fix: the held fine code is the probe's, and only the integrator preset carries the frequency correction,
+so before release the run is the probe again.
+
+## 2026-12-20 — loop bench: after pulling in, the phase drifted to -67 ps (integrator preset off by ~0.5 fine LSB)
+Why: the preset came from hc_dco's free-running law on ideal rails, not from the frequency the loop's own
+regulators and loads give. Fix: the probe measures the tank's frequency over the held cycles (f_held) and the
+preset is integ = fine + (f0 - f_held)/K.
+
+## 2026-12-20 — loop bench: timed out in CI at tt (60 min; ~73 min needed: probe ~8, run ~62)
+Why: hc_tdc is most of the deck's cost. On a 20.5 ns cut of the loop deck at tt (rusage all, device bypass on):
+with hc_tdc 4,830 time points (1,011 rejected), 17,653 iterations, 157 s; with hc_tdc replaced by resistors 3,516
+time points (103 rejected), 10,027 iterations, 40 s. Bypass itself (239 s without it) is not used: it moved the
+oscillator, STOP at the first cycle 4 periods earlier and the held frequency 600 ppm lower. trtol=15, itl4=30 and
+gear (maxord 2) were behind the plain run's pace when stopped after 5 minutes. Fix: see the hc_tdc entry on its
+cost.
