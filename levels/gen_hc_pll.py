@@ -84,10 +84,11 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * Question (the specification, 'The transistor run'): started on the band, fine code and integrator at which
 * the loop locks at this corner, with the reference edge 100 ps from the lock point (STOP 100 ps after
 * START at the TDC's pins), does the loop pull the phase in within >= 40 reference cycles after release?
-* Figures: phase_start_ps (STOP - START at the release cycle), f_held_hz (the tank's frequency over the two
-* held cycles before release), phase_error_ps (largest |STOP - START| over
-* the last 10 cycles), cycles (after release), i_vdd_ma (mean 1.8 V supply current over the last 10 cycles),
-* and, for each cycle, the START and STOP edge times and STOP - START in edges.txt (model/loop.py reads it).
+* Figures: phase_start_ps (STOP - START at the release cycle), f_held_hz (the oscillator's frequency over the
+* last held cycle: 32 periods between the STOP edges of cycles release_cycle - 1 and release_cycle),
+* phase_error_ps (largest |STOP - START| over the last 10 cycles), cycles (after release), i_vdd_ma (mean
+* 1.8 V supply current over the last 10 cycles), and, for each cycle, the START and STOP edge times and
+* STOP - START in edges.txt (model/loop.py reads it).
 * model/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
 * logic's presets into the d_cosim card's plusargs (+band +fine +integ) and runs this deck.
 * Start: the operating point holds the band (below) and fine code 0; the tank starts from a small .ic. d_cosim
@@ -159,8 +160,12 @@ def deck():
         '.model hc_logic d_cosim(simulation="ivlng" sim_args=["hc_cosim_top.vvp" "+band=36" "+fine=64" "+integ=64.5"',
         '+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"] delay=1e-12 queue_size=512)',
         "",
-        "* KLU; node and current tolerances of 100 uV and 100 pA: ps edges on 1.5-1.8 V swings need no finer",
-        ".option method=trap klu vntol=1e-4 abstol=1e-10",
+        "* KLU; node and current tolerances of 100 uV and 100 pA: ps edges on 1.5-1.8 V swings need no finer.",
+        "* chgtol 0.1 pC: with the 10 fC default the deck rejected ~1,000 time points in its first 20.5 ns at tt",
+        "* (~100 with hc_tdc taken out) and ran 1.5x slower (200 s against 133 s); at these numerics hc_tdc's",
+        "* bench gives the same codes, step, span and dither delays with and without it, and hc_dco's free-running",
+        "* frequency moves by +40 ppm (notes/failures.md, the loop bench's time-out).",
+        ".option method=trap klu vntol=1e-4 abstol=1e-10 chgtol=1e-13",
         ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd) v(xpll.xdco.tp) v(xpll.xdco.tn)",
         ".tran 1p {t_end} 0 {tmax_ps * 1e-12}",
         "",
@@ -171,6 +176,7 @@ def deck():
         "let ncyc = release_cycle + cycles_after",
         "let half_vclk = 0.75",
         "let phi = vector(ncyc + 1)",
+        "let tstop = vector(ncyc + 1)",
         'echo "cycle t_start_s t_stop_s stop_minus_start_ps" > edges.txt',
         "let k = 1",
         "while k <= ncyc",
@@ -180,16 +186,14 @@ def deck():
         "  meas tran t_stop_k when v(xpll.stop)=$&half_vclk rise=1 td=$&t_from2",
         "  let phi_k = (t_stop_k - t_start_k) * 1e12",
         "  let phi[k] = phi_k",
+        "  let tstop[k] = t_stop_k",
         '  echo "$&k $&t_start_k $&t_stop_k $&phi_k" >> edges.txt',
         "  let k = k + 1",
         "end",
         "let phase_start_ps = phi[release_cycle]",
-        "* the oscillator's own frequency over the two held cycles before release: 60 periods of the tank",
-        "let t_from = (t_ref0_ns + (release_cycle - 2) * 8) * 1e-9",
-        "let vtank = v(xpll.xdco.tp) - v(xpll.xdco.tn)",
-        "meas tran t_tank_a when vtank=0 rise=1 td=$&t_from",
-        "meas tran t_tank_b when vtank=0 rise=61 td=$&t_from",
-        "let f_held_hz = 60 / (t_tank_b - t_tank_a)",
+        "* the oscillator's frequency at release: the 32 periods between the last two held STOP edges (it is",
+        "* still rising over the held cycles as the rails settle, so an earlier window reads it low)",
+        "let f_held_hz = 32 / (tstop[release_cycle] - tstop[release_cycle - 1])",
         "print phase_start_ps f_held_hz",
         "if cycles_after >= 10",
         "  let phase_error_ps = vecmax(abs(phi[ncyc - 9, ncyc]))",

@@ -6,10 +6,12 @@ locks at that corner, with the reference edge 100 ps (+-10 ps) from the lock poi
 results, so the figures that the start state needs are measured here, at the corner:
 
 1. the band and fine code whose free-running frequency is nearest f0 = 32 x 125 MHz, and the fine step
-   K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step, since trap's
-   reading of an LC frequency depends on the step; a search by count);
+   K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step and charge
+   tolerance, since trap's reading of an LC frequency depends on them; a search by count);
 2. a probe: benches/loop_pll.sp held at those codes for release_cycle cycles. It gives where STOP
-   falls and the tank's frequency on the loop's own regulators, f_held;
+   falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
+   (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
+   settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift);
 3. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
    code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
    that before release the run is the probe again: nothing else that reaches the oscillator changes;
@@ -40,6 +42,7 @@ PHI_START_TOL_PS = 10.0
 RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns)
 CYCLES_AFTER = 41           # >= 40 after release, 45 in all
 TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
+OPTIONS = "chgtol=1e-13"    # and its charge tolerance, which hc_dco's runs here share
 T_REF0_PROBE_NS = 6.0       # the probe's first reference edge; the run's lies within +-4 ns of it
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
@@ -68,7 +71,7 @@ def lock_codes():
     """
     band, runs, step_hz = 32, [], 15e6
     for _ in range(BAND_SEARCH_RUNS):
-        run = meas_oscillator.free_run(band, 48, 80, name=f"loop_band{band}", tmax_ps=TMAX_PS)
+        run = meas_oscillator.free_run(band, 48, 80, name=f"loop_band{band}", tmax_ps=TMAX_PS, options=OPTIONS)
         f64, k_hz = 0.5 * (run["f1_hz"] + run["f2_hz"]), (run["f2_hz"] - run["f1_hz"]) / 32
         runs.append((band, f64))
         fine = 64 + round((F0_HZ - f64) / k_hz)

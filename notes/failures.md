@@ -290,5 +290,59 @@ Why: hc_tdc is most of the deck's cost. On a 20.5 ns cut of the loop deck at tt 
 with hc_tdc 4,830 time points (1,011 rejected), 17,653 iterations, 157 s; with hc_tdc replaced by resistors 3,516
 time points (103 rejected), 10,027 iterations, 40 s. Bypass itself (239 s without it) is not used: it moved the
 oscillator, STOP at the first cycle 4 periods earlier and the held frequency 600 ppm lower. trtol=15, itl4=30 and
-gear (maxord 2) were behind the plain run's pace when stopped after 5 minutes. Fix: see the hc_tdc entry on its
-cost.
+gear (maxord 2) were behind the plain run's pace when stopped after 5 minutes; a cheaper hc_tdc (1,128 device
+lines, 44 % less CPU alone) lost the ramp row's margin and was not adopted (the hc_tdc entries below). The
+rejections were the charge tolerance's: chgtol = 0.1 pC (default 10 fC) left 0 rejected points and 133 s
+against 200 s on the same cut, and at the loop's numerics hc_tdc's own bench gives identical codes, step, span
+and dither delays with and without it (step 9.45 ps, ramp error 0.53 LSB at tt). Fix: the loop deck and its
+hc_dco runs use chgtol = 1e-13.
+
+## 2026-12-20 — hc_tdc (cheaper redesign): capacitors in place of dummy devices moved the code (ramp error 0.94 and 1.05 LSB at tt)
+To cut device lines, the mid copies' arbiter-input dummies and the retiming latch's input dummy were
+replaced by linear capacitors of the same charge over a full swing (kit transient: 1.06, 1.81, 0.98 fF).
+The mid copies' D moved by ~4 % (dither read 0.225 / 0.478 / 0.717 LSB) and the odd-stage arbiters,
+whose x, y race up from 0 V where the latch's p input is on and its n input off, favoured START by ~4 ps.
+A MOS gate's charge is drawn at its own voltages, not spread over the swing. Now the mid copies carry the
+input device itself, and the latch's dummy is the one input device that is on during the race (n for
+arbn, p for arbp): ramp error 0.71 LSB at tt.
+
+## 2026-12-20 — hc_tdc (cheaper redesign): retiming latch wrote a 1 only to 0.83 V at ss_n40C_1v71 (conversion 0 read 1010..., ramp failed its end stops)
+The clocked inverter's p pair (0.42 um each) had latb's 0.14 ns low window to lift its node; it stalled at
+0.83 V and the output stayed 1. The ramp rarely writes that way (codes only rise), the loop does. The p
+pair is now 1.26 um; that load collapsed the lat and latb pulses from the 8x NAND (latb only fell to
+0.61 V), so lat and latb have their own inverter drivers (8x, 4x then 12x), and latb then closed after rst
+rose (an odd-stage arbiter's predischarge turns its latch's p input on): rst now comes one stage after
+rstb, and the precharge starts 3 unit delays after lat closes. A 3-unit precharge pulse (to win the
+time back) reached only 1.21 V on rst at ss_n40C, as the first design's note found: kept at 5.
+
+## 2026-12-20 — hc_tdc (cheaper redesign): even-stage arbiters lost near ties at ss_n40C_1v71 (bubbles 0101 over ~6 stages past the code)
+The loser node of an even-stage arbiter (precharged high) came back only to 1.08 V in rstb's 0.26 ns: its
+0.42 um precharge device now had to lift the latch's 1.26 um p input as well, and from 1.08 V that node
+won the next race. The even-stage precharge devices are now 1.26 um (rstb's driver 16x); both nodes
+reach vdd. Then, with only the on-during-the-race device as the latch's dummy, the 1.26 um p input left a
+~3 ps offset toward START at tt (code 21 at phi = +2 ps) and ramp error 1.31 LSB at ss_n40C: the dummy is
+again the full input pair.
+
+## 2026-12-20 — hc_tdc (cheaper redesign): not adopted; a global offset of ~+1 LSB toward START (ramp error 1.38 / 1.41 / 1.16 LSB at tt / ss_n40C / ss_125C)
+The last candidate (arbiters with rail-sourced inputs and no taps, clocked-inverter retiming latch with
+a 1.26 um p pair and full dummy, 1.26 um even-stage precharge, rst after rstb; 1,128 device lines against
+1,554) kept every row inside its limit at the three corners run, but read code 21 at phi = 0 at tt and
+lost the ramp row's 0.5 LSB margin. The centre moved once the arbiter nodes x, y became heavy (either
+the 3x latch pair or the 3x precharge alone: code 21 at phi = +2 ps, where the light version read 20);
+the lines and mid copies were the same netlist as the version that read 0.61 LSB. Likely the input
+device's drain, which meets x, y through the cross device, makes the vernier nodes' load differ from the
+mid copies' dummies; not confirmed in the time left. Its cost on hc_tdc alone (4 conversions, tmax
+6.25 ps, tt): 15,005 iterations against 15,445 and 5,438 accepted points in both, no rejections; CPU
+~25-30 % less, not the 40 % asked. The tree keeps the first design; the candidate's generator is kept in
+build/ only.
+Correction to the cost in the entry above: run side by side with the first design (build/tdccost/cost.py,
+tt, two pairs), the candidate took 42.4 and 44.3 s of CPU against 79.0 and 78.6 s (-44 to -46 %); single
+runs on the shared machine had spread 60-100 s for the same deck. The 40 % was there; the ramp row's
+margin was not, so the first design stays.
+
+## 2026-12-20 — loop bench: phase 39.6 ps from lock at the end of the tt run (limit 40; pulled in, then drifted)
+The phase crossed zero 18 cycles after release and then kept drifting, still -1 ps a cycle at the end: the
+integrator preset was ~4.5 fine codes high. Why: f_held, the frequency the preset is computed from, was the
+tank's over the two held cycles, while the oscillator was still rising in frequency as the rails settled
+(32-period STOP intervals 8.0129, 8.0033, 8.0018 ns over the held cycles: 3.9974 GHz over the window against
+3.9991 GHz at release). Fix: f_held is the frequency of the last held cycle, from its two STOP edges.
