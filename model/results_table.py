@@ -72,6 +72,8 @@ def table():
         for row in csv.DictReader(handle):
             values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    pending = ROOT / "signoff" / "pending"
+    listed = set(re.findall(r"(?m)^hairline:spec:(\S+)", pending.read_text())) if pending.is_file() else set()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     when = datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [BEGIN, "",
@@ -85,6 +87,8 @@ def table():
         where = values.get(row["name"], {})
         cells = [fmt(where.get(corner)) if corner in row.get("corners", CORNERS) else "-" for corner in CORNERS]
         state = status.get(row["name"], "stretch, not measured" if row.get("stretch") else "not run")
+        if state == "fail" and row["name"] in listed:
+            state = "fail, open (signoff/pending)"
         lines.append(f"| {row['name']} | {row['figure']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {state} |")
     lines += ["", "Block figures that no row judges, from the same run:", "",
               "| figure | what | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]

@@ -346,3 +346,9 @@ integrator preset was ~4.5 fine codes high. Why: f_held, the frequency the prese
 tank's over the two held cycles, while the oscillator was still rising in frequency as the rails settled
 (32-period STOP intervals 8.0129, 8.0033, 8.0018 ns over the held cycles: 3.9974 GHz over the window against
 3.9991 GHz at release). Fix: f_held is the frequency of the last held cycle, from its two STOP edges.
+
+## 2026-12-20 — hc_osc_core: fine step at 4 GHz 357 kHz at ss_n40C_1v71 (plan 250-350 kHz) with 0.50 um cells
+Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacitors' step grows ~3.5 % at
+the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
+fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
+corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
