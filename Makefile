@@ -4,6 +4,8 @@
 SHELL  := bash
 PYTHON ?= python3
 CONFIG := signoff/hairline.toml
+# every configuration in signoff/ (the limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT     := tt_027C_1v80
 
 .PHONY: main test pytest signoff report table rtl power plots clean
@@ -11,30 +13,31 @@ TT     := tt_027C_1v80
 main:
 	signoff sim $(CONFIG) loop --corner $(TT)
 	cat build/signoff/hairline.sim.loop/spec/table.md
-	$(PYTHON) -m model.plots lock
+	$(PYTHON) -m report.plots lock
 
 test: pytest
-	signoff run $(CONFIG); status=$$?; $(PYTHON) -m model.ci_report; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) -m report.ci_report; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 report:
-	$(PYTHON) -m model.ci_report
+	$(PYTHON) -m report.ci_report
 
 # README.md's results table, from the last `signoff run` (make test)
 table:
-	$(PYTHON) -m model.results_table
+	$(PYTHON) -m report.results_table
 
 # Pieces, while designing
 rtl:
-	$(PYTHON) -m model.rtl_bench
+	$(PYTHON) -m benches.rtl_bench
 
 power:
-	$(PYTHON) -m model.logic_power
+	$(PYTHON) -m benches.logic_power
 
 plots:
-	$(PYTHON) -m model.plots all
+	$(PYTHON) -m report.plots all
 
 clean:
 	rm -rf build

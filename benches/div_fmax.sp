@@ -6,7 +6,7 @@ Hairline-Clock divider bench: the highest input frequency at which hc_div2 still
 * Window: from t_a = 1 ns (settled) over n_k = floor((t_b - t_a) f_k / 2) whole output periods.
 * Figures: div2_amp_k = the output's component at f_k/2 over the window, as a share of a rail-to-rail
 *   square wave's (2/pi) vdd. A divider that skips, stalls or runs at another ratio loses it; it
-*   "divides" when div2_amp_k >= 0.5 (model/meas_divider.py takes div2_fmax_ghz from these).
+*   "divides" when div2_amp_k >= 0.5 (benches/meas_divider.py takes div2_fmax_ghz from these).
 * Time step: 50 a cycle of the fastest clock; trap.
 .include ../cells/hc_div2.spice
 * vclk: hc_ldo_clk's output (its header: 1.50 V)

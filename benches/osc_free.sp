@@ -13,7 +13,7 @@ Hairline-Clock oscillator bench: free-running frequency, swing and core current 
 * Trap reads an LC frequency low by ~(w h)^2/12: at tt
 * this bench read 770 ppm below the same run at 2.5 ps. Figures are as simulated (not corrected).
 * A single period's crossing-interpolation noise is ~300 ppm, so one fine step (~75 ppm) is never
-* measured here as a difference of two windows: model/meas_oscillator.py takes it from 127-step ranges.
+* measured here as a difference of two windows: benches/meas_oscillator.py takes it from 127-step ranges.
 * Figures: f1_hz, f2_hz (Hz), swing1_vpp (V, differential peak to peak), i_core1_ma (mA from vreg),
 * i_clk1_ma (mA from vclk, three buffers), drift1_ppm, drift2_ppm.
 .include ../levels/hc_dco.spice

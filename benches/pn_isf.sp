@@ -15,7 +15,7 @@ Hairline-Clock phase-noise bench: impulse sensitivity function of hc_dco from sm
 * 0.5 ns, the frequency within ~30 ppm by 1 ns, and the first kick comes after t_first = 3 cycles. (An .ic
 * start instead leaves charge on the coarse bank's floating nodes that takes tens of ns to leave: at
 * ss_n40C the orbit ran 1.3 % low from +-0.8 V, 0.15 % from +-0.4 V, against this start.)
-* Windows (model/meas_phase_noise.py, from the waveforms written below): the phase of a copy against
+* Windows (benches/meas_phase_noise.py, from the waveforms written below): the phase of a copy against
 * Xref is the time shift of matching zero crossings of v(tp) - v(tn). After a kick the shift moves on
 * while the swing's disturbance dies (measured at tt: to within ~2 % of the largest step by 1.5 cycles,
 * 0.3 % by 2.2); a kick's phase step is the shift at the last crossing before the next kick (1.5 to 2.1

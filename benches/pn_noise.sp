@@ -4,7 +4,7 @@ Hairline-Clock phase-noise bench: every device's noise in hc_dco at one bias poi
 * clock buffers) put into tp and tn? These are the cyclostationary noise sources at that bias point
 * (Norton: the short-circuit current at the tank nodes, the quantity the ISF converts into phase).
 * Circuit: one hc_dco at the codes, vreg and vclk ideal (noiseless: the regulator's noise enters through
-* pushing, in model/meas_phase_noise.py), the serialiser loads; tp and tn pinned by ideal sources Vtp, Vtn
+* pushing, in benches/meas_phase_noise.py), the serialiser loads; tp and tn pinned by ideal sources Vtp, Vtn
 * at the bias point; nodes behind capacitors (bank units, buffer inputs) keep their DC bias.
 * Outputs, 1 V per A: i_w = g_p*i(Vtp) + g_n*i(Vtn), the current weighted by the ISF of each node at
 * this phase (g_p = Gamma_tp(x), g_n = Gamma_tn(x) = Gamma_tp(x + pi)); i_d = i(Vtp) - i(Vtn) and

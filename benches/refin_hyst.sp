@@ -5,7 +5,7 @@ Hairline-Clock reference input bench: hc_refin's thresholds and hysteresis on bo
 *   threshold by < 1 mV), into two hc_refin, one on vdd and one on vclk (1.50 V), each into 10 fF.
 * Window: the first rise and the first fall of each output (at half its rail).
 * Figures (mV): refin_vth_rise_vdd_mv, refin_vth_fall_vdd_mv, refin_hyst_vdd_mv and the same for vclk;
-*   refin_hyst_mv (model/meas_reference.py) is the smaller hysteresis.
+*   refin_hyst_mv (benches/meas_reference.py) is the smaller hysteresis.
 * Time step: 1 ns; trap.
 .include ../cells/hc_refin.spice
 * vclk: hc_ldo_clk's output (its header: 1.50 V)

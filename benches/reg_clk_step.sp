@@ -2,7 +2,7 @@ Hairline-Clock regulator bench: hc_ldo_clk's response to a clock-rail load step 
 * Question: when the clock buffers start (the rail's load goes from nothing to i_step within t_r), how far
 * does vclk move and how soon is it within band of its new value; and the same when the load goes away?
 * Stimulus: vdd = {vdd} from the DC point (hc_bias with en = vdd gives vref; .nodeset puts its bandgap on the
-* powered-up state, which model/meas_regulator.py checks against the start-up bench's vref); hc_ldo_clk
+* powered-up state, which benches/meas_regulator.py checks against the start-up bench's vref); hc_ldo_clk
 * with no load; at t_on a current sink on vclk ramps 0 -> i_step in t_r (the buffers' current does not
 * follow the rail within a few ns), holds to t_off and ramps back to 0 in t_r.
 * Windows: v_idle = mean of vclk over the 10 ns before t_on; v_load = mean over the 20 ns before t_off;

@@ -10,7 +10,7 @@ Hairline-Clock regulator bench: supply rejection, noise and operating point of h
 * with its rail).
 * Operating point: a current-mode bandgap has an all-off DC solution; .nodeset puts the solver near
 * the state the start-up bench (reg_startup.sp) reaches from power-up, and the measurement compares
-* the two (model/meas_regulator.py).
+* the two (benches/meas_regulator.py).
 * Figures: vref_v, vreg_v, vclk_v (V); ldo_headroom_v (V, vdd - pass gate); bias_ma, ldo_ma,
 * ldo_clk_ma (mA, own currents: supply minus load); psrr_min_db (least of -20 log10|vreg/vdd| over
 * 100 kHz-10 MHz, the band's edges taken 1 % wide so that its end points are inside),

@@ -2,7 +2,7 @@ Hairline-Clock retime bench: the sampling instant of hc_retime, for each clock i
 * Question: how long before (positive) or after (negative) its clock's edge must a rising or a falling
 *   data edge reach hc_retime to be taken on that edge? This instant b is what a stage's margin is
 *   measured from: margin = min(T - x - b, x + b) for data arriving x after the previous edge
-*   (model/meas_reference.py, with benches/retime_margin.sp). b is found by bisection on the offsets.
+*   (benches/meas_reference.py, with benches/retime_margin.sp). b is found by bisection on the offsets.
 * Stimulus: the two clock kinds of the STOP chain, as built: "a" = hc_buf's 4 GHz output (0/vclk),
 *   from an ideal tank sine, loading the first hc_div2 as in the chain; "b" = that hc_div2's qb
 *   (0/vdd, 2 GHz). Four flops: a_rise, a_fall (clock a), b_rise, b_fall (clock b), each given one
@@ -19,7 +19,7 @@ Hairline-Clock retime bench: the sampling instant of hc_retime, for each clock i
 .include ../cells/hc_retime.spice
 * vclk: hc_ldo_clk's output (its header: 1.50 V); the tank: vreg 0.8 V, 0.84 V a side (hc_buf's bench)
 .param vclk=1.50 f_osc=4e9 v_reg=0.8 a_side=0.84 t_edge=0.03n
-* overridden by model/meas_reference.py: clock edges (s) and data offsets (ps) for this run
+* overridden by benches/meas_reference.py: clock edges (s) and data offsets (ps) for this run
 .param t_a=1.6n t_b=1.6n off_a_rise=1000 off_a_fall=1000 off_b_rise=1000 off_b_fall=1000
 
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ Hairline-Clock retime bench: where the divided edges land in each retime stage's
 * Question: in the STOP chain (hc_div8 q -> hc_retime on the 1 GHz q -> hc_retime on the 2 GHz qb ->
 *   hc_retime on hc_buf's 4 GHz), how long after its stage's previous sampling edge does each rising
 *   and falling data edge arrive? With the flop's sampling instant (benches/retime_aperture.sp) this
-*   gives each stage's sampling margin; model/meas_reference.py runs both at -40 C, the corner's
+*   gives each stage's sampling margin; benches/meas_reference.py runs both at -40 C, the corner's
 *   temperature and 125 C, at the corner's process and supply. Also: START's delay and how long
 *   START sits cleared before the reference edge that sets it.
 * Phases (the plan, Blocks: hc_retime): hc_div2 toggles on the falling edge of its clock; the second

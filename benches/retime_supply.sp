@@ -9,7 +9,7 @@ Hairline-Clock retime bench: how much (STOP - START) moves with the clock rail
 *   chain: two hc_div2 on vdd give the 1 GHz q, retimed on the 2 GHz qb, then on hc_buf's edge.
 * Window: the first STOP rise after t_m and the reference edge at t_ref (both copies).
 * Figures (s): t_stop_lo, t_stop_hi (STOP at vclk/2 of its copy), t_start_lo, t_start_hi (START at
-*   vclk/2 of its copy, less the reference's crossing); model/meas_reference.py takes the STOP
+*   vclk/2 of its copy, less the reference's crossing); benches/meas_reference.py takes the STOP
 *   times modulo the 4 GHz period (the copies may take different edges) and gives
 *   stop_start_sens_vclk_fs_per_mv = d(STOP - START)/d(vclk).
 * Time step: 200 a 4 GHz cycle (the figure is a difference of ~1 ps); trap.

@@ -21,7 +21,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * trtol 0.05 at ff_n40C_1v89 and ss_n40C_1v71) and 1 in the ramp, so that a corner runs in 2-3 minutes.
 * Against the ramp at trtol 0.25 at tt (same pilot, same phi_k): codes equal at 9 of 13 points and one
 * apart at 4; step 9.24 against 9.47 ps, span 361 against 371 ps, ramp error 0.71 against 0.53 LSB.
-* Files (read by model/tdc_post.py, in the run folder): pilot.txt (levels, times, d_est, dither delays),
+* Files (read by benches/tdc_post.py, in the run folder): pilot.txt (levels, times, d_est, dither delays),
 * ramp.txt (k, phi_k), therm.txt (therm_0..39 on a 0.5 ns grid), arbiters.txt (STOP line node and both
 * decision nodes of arbiters 16..23), supply.txt (mean current from vdd_tdc), meas.log (the measures).
 .include ../cells/hc_tdc.spice

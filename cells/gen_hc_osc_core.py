@@ -45,13 +45,13 @@ CORE = f"""* hc_osc_core — NMOS cross-coupled LC oscillator core: the tail-les
 * Budget (the plan, Blocks: hc_osc_core; findings O3, L1): start-up loop gain >= 2.5 at the slow
 * corners with bank losses (5-8 mA); range at tt >= 3.55-4.50 GHz; coarse step ~15 MHz; fine step
 * 250-350 kHz at 4.0 GHz; fine range >= 2 x coarse step at ss/cap-high; ~7 mA at tt.
-* Measured by: the blocks bench (model/meas_oscillator.py with benches/osc_*.sp): tuning rows,
+* Measured by: the blocks bench (benches/meas_oscillator.py with benches/osc_*.sp): tuning rows,
 * start-up gain, amplitude, current, pushing.
 
 * Bank driver: an inverter on vreg; its input is a logic level (0/1.8 V), its output 0/vreg.
 .subckt hc_osc_core_drv in out vreg vss
-XMP out in vreg vreg sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35  $ lvt: -0.8 V gate drive still pulls up at ss -40 C (static load only)
-XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ smallest lvt: the load is static gate and resistor ends
+XMP out in vreg vreg sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35 {diffusion(0.55, 1)}  $ lvt: -0.8 V gate drive still pulls up at ss -40 C (static load only)
+XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 {diffusion(0.42, 1)}  $ smallest lvt: the load is static gate and resistor ends
 .ends hc_osc_core_drv
 
 * Coarse unit cell: tp - Cu - x - switch - y - Cu - tn. g = vreg closes the switch (x, y pulled to

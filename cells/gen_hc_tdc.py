@@ -56,7 +56,7 @@ HEADER = f"""\
 *   arbiters are precharged from +0.35 .. 0.60 to +0.60 .. 1.06 ns, ahead of the earliest STOP edge at
 *   stage 0 (phi = -N/2*D: +0.75 .. 1.17 ns, M cells after the pin). Each arbiter has until the next
 *   rise to decide; the lines are done by +2.7 .. 4.4 ns (pulses of ~0.5 ns from each pin's rising edge).
-* Bench: benches/tdc_ramp.sp with model/tdc_post.py (`signoff sim signoff/hairline.toml tdc`).
+* Bench: benches/tdc_ramp.sp with benches/tdc_post.py (`signoff sim signoff/hairline.toml tdc`).
 """
 
 

@@ -5,7 +5,7 @@
 * Budget (the plan, Blocks: hc_coil; finding O3): 1.5-2 nH differential; series R from Q = {q_coil}
 * at 4 GHz (the corner parameter: 11 tt, 10 ss, 12 ff).
 * Measured by: benches/osc_tank.sp (Q and inductance at 4 GHz) and the tuning figures of the blocks
-* bench (model/meas_oscillator.py).
+* bench (benches/meas_oscillator.py).
 .subckt hc_coil tp tn ct vss l_diff=2.0n k_half=0.5 f_q=4e9 c_ox=30f r_sub=300 c_sub=10f
 .param l_half = {l_diff/(2*(1+k_half))}  $ 0.667 nH a half: 2*l_half*(1+k) = 2.0 nH differential
 .param r_half = {6.2831853*f_q*l_diff/q_coil/2}  $ 2.28 ohm a half at q_coil 11: Q = w*l_diff/(2*r_half) at 4 GHz

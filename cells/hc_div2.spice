@@ -9,28 +9,28 @@
 *   benches/retime_margin.sp).
 * Budget (the plan, Blocks: hc_div2): toggles to >= 5 GHz at the slow corners; 1.5 mA (first) +
 *   0.8 mA (second) at 1.8 V.
-* Measured by: benches/div_fmax.sp (div2_fmax_ghz, model/meas_divider.py) and the chain of
-*   benches/retime_margin.sp (div2_first_ma, div2_second_ma, model/meas_reference.py), in the blocks bench.
+* Measured by: benches/div_fmax.sp (div2_fmax_ghz, benches/meas_divider.py) and the chain of
+*   benches/retime_margin.sp (div2_first_ma, div2_second_ma, benches/meas_reference.py), in the blocks bench.
 .subckt hc_div2 clk q qb vdd vss
-XPI ck clk vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15  $ input inverter: edges onto 11 um of TSPC clock gates; divides to 5 GHz at both slow corners into the chain's loads
-XNI ck clk vss vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.15  $ same; also restores hc_buf's 1.50 V clock to a full 1.8 V swing
+XPI ck clk vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ input inverter: edges onto 11 um of TSPC clock gates; divides to 5 GHz at both slow corners into the chain's loads
+XNI ck clk vss vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ same; also restores hc_buf's 1.50 V clock to a full 1.8 V swing
 * Stage 1 (ck low): n1 = not x.
-XP1 a1 x vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ 2-PMOS stack charges n1 within the half period at 5 GHz, ss
-XP2 n1 ck a1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ clock device next to n1: least charge sharing when ck rises
-XN1 n1 x vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15  $ discharges n1 when x is high; half of P1 for equal edges
+XP1 a1 x vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 2-PMOS stack charges n1 within the half period at 5 GHz, ss
+XP2 n1 ck a1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ clock device next to n1: least charge sharing when ck rises
+XN1 n1 x vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ discharges n1 when x is high; half of P1 for equal edges
 * Stage 2: n2 precharged while ck is low, evaluates not n1 when ck is high.
-XP3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.15  $ precharge within the half period at 5 GHz, ss
-XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15  $ evaluation stack; 1.5 x the first cut, which the wire loads had left dividing only just at 5 GHz
-XN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15  $ same
+XP3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ precharge within the half period at 5 GHz, ss
+XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ evaluation stack; 1.5 x the first cut, which the wire loads had left dividing only just at 5 GHz
+XN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 * Stage 3 (ck high): x = not n2; held on its own capacitance while ck is low (at most 125 ps at 4 GHz).
-XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ x rises when n2 discharged
-XN4 x ck a3 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15  $ x falls when ck rises with n2 high
-XN5 a3 n2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15  $ same
+XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ x rises when n2 discharged
+XN4 x ck a3 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ x falls when ck rises with n2 high
+XN5 a3 n2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 * Outputs: x is the state (fed back above); qb = not x, q = x.
-XP6 qb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15  $ sized for timing: its delay places the 2 GHz edge so the 4 GHz retime stage sits mid-window (2/1: 42 ps hold margin at ff; 1/0.5: qb too slow into the 9 fF retime clock)
-XN6 qb x vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15  $ same
-XP7 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ drives the next hc_div2's clk or hc_div8 and hc_retime clocks (~20 fF); fast, so the 2 GHz retime stage sits mid-window
-XN7 q qb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15  $ same
+XP6 qb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ sized for timing: its delay places the 2 GHz edge so the 4 GHz retime stage sits mid-window (2/1: 42 ps hold margin at ff; 1/0.5: qb too slow into the 9 fF retime clock)
+XN6 qb x vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ same
+XP7 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the next hc_div2's clk or hc_div8 and hc_retime clocks (~20 fF); fast, so the 2 GHz retime stage sits mid-window
+XN7 q qb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 Cwck ck vss 1f  $ wire load (estimate), removed once drawn
 Cwn1 n1 vss 0.5f  $ wire load (estimate), removed once drawn
 Cwn2 n2 vss 0.5f  $ wire load (estimate), removed once drawn

@@ -10,7 +10,7 @@
 * (1.71 V included); 8 mA load; 0.3 mA own (at 8 mA); stable from 0.5 to 8 mA. Clock-rail budget (set by
 * the lead with the transistor loop): a 0 -> 6 mA load step in 1 ns, and back, moves vclk by <= 50 mV, and
 * vclk is within 5 mV of its final value 10 ns after the step.
-* Measured by: the blocks bench, model/meas_regulator.py: benches/reg_psrr.sp (vclk_psrr_1mhz_db, vclk_v,
+* Measured by: the blocks bench, benches/meas_regulator.py: benches/reg_psrr.sp (vclk_psrr_1mhz_db, vclk_v,
 * ldo_clk_ma), benches/reg_clk_step.sp (vclk_step_mv, vclk_settle_ns, vclk_release_mv,
 * vclk_release_settle_ns, ldo_clk_idle_ma) and benches/reg_startup.sp.
 * Loop: vclk -> R_T/R_B (C_FF: the full swing at > 2 MHz) -> pair XM1/XM2 -> o1 (integrator; R_Z C_Z zero at
@@ -20,47 +20,47 @@
 * Stability (loop broken at XM2's gate, ideal vref): crossing 55-186 MHz, phase margin 36-60 deg from 0.5 to
 * 8 mA over the four corners (least: ff -40 C at 2 mA), 40-47 deg with no load (keeper on).
 .subckt hc_ldo_clk vdd vss vref en vclk
-XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15  $ enb = not en
-XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15  $ same inverter
+XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enb = not en
+XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same inverter
 * Bias from vref: unit I_B = (vref - V_GS)/R_B ~ 3.6 uA at tt (2.1-3.8 uA over the corners).
-XMB1 pb vref sb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1  $ source follower of vref onto R_B
+XMB1 pb vref sb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ source follower of vref onto R_B
 XRB sb vss vss sky130_fd_pr__res_xhigh_po_0p69 L=20  $ R_B ~ 63 kohm
-XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1  $ PMOS diode: one unit
-XEN1 pb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15  $ en = 0: every PMOS source off
-XMT ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 m=16  $ tail 16 units ~ 56 uA: gm1 ~ 0.29 mS a side
-XMIR q pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 m=4  $ keeper reference I_R = 4 units ~ 14 uA into q: q turns the keeper off within ~5 ns
-XMIC nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1  $ one unit for the cascode's bias
-XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1  $ its NMOS diode
-XMNC vcb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1  $ one unit out of vclk through XMR
-XMR vcb vcb vclk vclk sky130_fd_pr__pfet_01v8 W=0.5 L=0.3  $ vcb = vclk - V_SG: XMC's source (da) sits ~at vclk, so XMD sees the pass device's V_SD
+XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS diode: one unit
+XEN1 pb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ en = 0: every PMOS source off
+XMT ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ tail 16 units ~ 56 uA: gm1 ~ 0.29 mS a side
+XMIR q pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ keeper reference I_R = 4 units ~ 14 uA into q: q turns the keeper off within ~5 ns
+XMIC nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit for the cascode's bias
+XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ its NMOS diode
+XMNC vcb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit out of vclk through XMR
+XMR vcb vcb vclk vclk sky130_fd_pr__pfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ vcb = vclk - V_SG: XMC's source (da) sits ~at vclk, so XMD sees the pass device's V_SD
 * Error amplifier: PMOS pair (inputs at 0.8 V, wells on their sources), NMOS mirror; o1 integrates on C_Z.
-XM1 dm vref ts ts sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=2  $ vref input; own n-well on ts: no body path from vdd into vref
-XM2 o1 vfb ts ts sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=2  $ feedback input; o1 rises when vclk falls
-XM3 dm dm vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5  $ mirror diode
-XM4 o1 dm vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5  $ mirror output: DC gain gm1 r_o ~ 25 (vclk 1.52 V unloaded, 1.50 V at 8 mA)
+XM1 dm vref ts ts sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ vref input; own n-well on ts: no body path from vdd into vref
+XM2 o1 vfb ts ts sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ feedback input; o1 rises when vclk falls
+XM3 dm dm vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
+XM4 o1 dm vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror output: DC gain gm1 r_o ~ 25 (vclk 1.52 V unloaded, 1.50 V at 8 mA)
 XRZ o1 oz vss sky130_fd_pr__res_xhigh_po_0p69 L=5.7  $ R_Z ~ 18 kohm: gain gm1 R_Z ~ 5 above 30 MHz; o1's own pole stays above 150 MHz
 XCZ oz vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1  $ C_Z 0.29 pF: zero at 30 MHz, the integrator's tail after a load step (tau ~ 5-8 ns)
-XEN3 o1 enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15  $ en = 0: o1 low, no drive
+XEN3 o1 enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ en = 0: o1 low, no drive
 * Mirror driver: XM5 sinks the diode current; its source s5 takes the derivative of vclk through XCS.
-XM5 pgc o1 s5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15  $ 37 uA unloaded, 184 uA at 8 mA; common gate for XCS's current
+XM5 pgc o1 s5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 37 uA unloaded, 184 uA at 8 mA; common gate for XCS's current
 XR5 s5 vss vss sky130_fd_pr__res_high_po_5p73 L=3.4  $ R_5 ~ 300 ohm: linearises XM5, and is the node XCS drives
-XCS s5 vclk s5 vss sky130_fd_pr__nfet_01v8 W=20 L=4 m=24  $ 15 pF vclk -> s5: a 20 mV/ns droop drives 0.3 mA into s5, 0.1-0.2 mA of it through XM5 at once (more costs phase margin at ff)
+XCS s5 vclk s5 vss sky130_fd_pr__nfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=24  $ 15 pF vclk -> s5: a 20 mV/ns droop drives 0.3 mA into s5, 0.1-0.2 mA of it through XM5 at once (more costs phase margin at ff)
 * Pass mirror: diode XMD with cascode XMC (V_SD matched to the pass device), pass XMP = 46 x XMD by size.
-XMD da pgc vdd vdd sky130_fd_pr__pfet_01v8 W=13 L=0.15  $ diode at the pass device's density: 184 uA at 8 mA (K = 44), pgc pole ~ 280 MHz
-XMC pgc vcb da vdd sky130_fd_pr__pfet_01v8 W=13 L=0.15  $ cascode: V_SD(XMD) ~ V_SD(XMP), so vdd ripple moves both alike (cell alone 32-39 dB at 1 MHz)
-XEN2 pgc en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15  $ en = 0: pass gate at vdd
-XMP vclk pgc vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 m=60  $ W = 600: 8 mA at V_SD = 0.21 V, ss -40 C (V_SG 1.23 V); gate 0.6 pF
+XMD da pgc vdd vdd sky130_fd_pr__pfet_01v8 W=13 L=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ diode at the pass device's density: 184 uA at 8 mA (K = 44), pgc pole ~ 280 MHz
+XMC pgc vcb da vdd sky130_fd_pr__pfet_01v8 W=13 L=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ cascode: V_SD(XMD) ~ V_SD(XMP), so vdd ripple moves both alike (cell alone 32-39 dB at 1 MHz)
+XEN2 pgc en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ en = 0: pass gate at vdd
+XMP vclk pgc vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60  $ W = 600: 8 mA at V_SD = 0.21 V, ss -40 C (V_SG 1.23 V); gate 0.6 pF
 * Keeper: q = I_R - XM5b's copy of XM5 into XNq, x 100 onto vclk: 0.8-1.5 mA unloaded, off above ~2 mA of load.
-XM5b q o1 s5b vss sky130_fd_pr__nfet_01v8 W=3.33 L=0.15  $ XM5 / 3: takes all of I_R above ~2 mA of load
+XM5b q o1 s5b vss sky130_fd_pr__nfet_01v8 W=3.33 L=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24  $ XM5 / 3: takes all of I_R above ~2 mA of load
 XR5b s5b vss vss sky130_fd_pr__res_high_po_0p35 L=0.82  $ 3 x R_5
-XNQ q q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15  $ keeper diode
-XNK vclk q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=100  $ keeper: the pass device keeps ~1 mA with no load, so its gate is already near its 6 mA point
+XNQ q q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeper diode
+XNK vclk q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100  $ keeper: the pass device keeps ~1 mA with no load, so its gate is already near its 6 mA point
 * Feedback divider 1.89: vclk = 1.51 V at zero error; the finite gain leaves 1.52 V unloaded, 1.50 V at 8 mA.
 XRT vclk vfb vss sky130_fd_pr__res_xhigh_po_0p69 L=70  $ R_T ~ 220 kohm
 XRBOT vfb vss vss sky130_fd_pr__res_xhigh_po_0p69 L=78.6  $ R_B ~ 248 kohm: 3 uA
 XCFF vclk vfb sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF across R_T: the pair sees ~0.9 of vclk's swing above 2 MHz
 * Decoupling: the loop's dominant pole.
-XCO vss vclk vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 m=463  $ 285 pF (37,000 um2 of gate)
+XCO vss vclk vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=463  $ 285 pF (37,000 um2 of gate)
 Cwo1 o1 vss 10f  $ wire load (estimate), removed once drawn
 Cwpg pgc vss 50f  $ wire load (estimate), removed once drawn: gate strap across the 60 fingers
 Cwck vclk vss 200f  $ wire load (estimate), removed once drawn: clock rail strap

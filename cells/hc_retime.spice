@@ -17,35 +17,35 @@
 * Budget (the plan, Blocks: hc_retime): sampling margin >= 40 ps at every corner and across
 *   -40..125 C at each process; (STOP - START) supply sensitivity <= 25 fs/mV.
 * Measured by: benches/retime_margin.sp with benches/retime_aperture.sp (retime_margin_min_ps) and
-*   benches/retime_supply.sp (stop_start_sens_fs_per_mv), in the blocks bench (model/meas_reference.py).
+*   benches/retime_supply.sp (stop_start_sens_fs_per_mv), in the blocks bench (benches/meas_reference.py).
 * NMOS are nfet_01v8_lvt (W >= 0.42): with standard NMOS the flop was ~30 ps slower at ss -40 C on
 *   1.50 V than at ff and the 4 GHz stage's window could not hold both; PMOS stay standard
 *   (pfet_01v8_lvt needs L >= 0.35). At ss -40 C the flop still retimes at 4 GHz on 1.45 V (not on 1.40 V).
 .subckt hc_retime d clk clrn q vdd vss
-XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15  $ local clock ckb: into 6.4 um of gates; 2/1 here left ck ~100 ps behind clk at ss -40 C and the master too little time
-XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15  $ same
-XC2P ck ckb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ ck one inverter after ckb: both gates of each transmission gate switch together, so rising and falling data are taken within 15 ps of each other
-XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15  $ same
+XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ local clock ckb: into 6.4 um of gates; 2/1 here left ck ~100 ps behind clk at ss -40 C and the master too little time
+XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+XC2P ck ckb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ck one inverter after ckb: both gates of each transmission gate switch together, so rising and falling data are taken within 15 ps of each other
+XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
 * Master: transparent while clk is low.
-XTMN d ckb m vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15  $ master gate: m crosses the master's trip point inside the ~125 ps open phase at 4 GHz, ss -40 C, 1.45 V
-XTMP d ck m vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15  $ same; the p side carries a rising d above vclk - Vt
-XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15  $ master inverter, p/n 2: light on m
-XMN mb m vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15  $ same
-XFMP1 fm1 mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15  $ master keeper, clocked: holds m while clk is high (minimum: no fight at the edge)
-XFMP2 m ckb fm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15  $ same
-XFMN2 m ck fm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ same
-XFMN1 fm2 mb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ same
+XTMN d ckb m vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ master gate: m crosses the master's trip point inside the ~125 ps open phase at 4 GHz, ss -40 C, 1.45 V
+XTMP d ck m vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same; the p side carries a rising d above vclk - Vt
+XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ master inverter, p/n 2: light on m
+XMN mb m vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XFMP1 fm1 mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master keeper, clocked: holds m while clk is high (minimum: no fight at the edge)
+XFMP2 m ckb fm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFMN2 m ck fm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFMN1 fm2 mb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 * Slave: transparent while clk is high; s = not q.
-XTSN mb ck s vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15  $ slave gate: s falls (q rises) through the n side
-XTSP mb ckb s vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ p side twice as wide: q falls about as fast as it rises
-XSP q s vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15  $ output inverter: q into the next stage or the TDC input (~10 fF)
-XSN q s vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15  $ same
-XFSP1 fs1 q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15  $ slave keeper, clocked: holds s while clk is low
-XFSP2 s ck fs1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15  $ same
-XFSN2 s ckb fs2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ same
-XFSN1 fs2 q fs3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ same
-XFSN3 fs3 clrn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15  $ clear: opens the keeper's pull-down so XPC alone sets s
-XPC s clrn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15  $ clear: s high, q low; off before the slave opens when clrn rises with clk
+XTSN mb ck s vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ slave gate: s falls (q rises) through the n side
+XTSP mb ckb s vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p side twice as wide: q falls about as fast as it rises
+XSP q s vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ output inverter: q into the next stage or the TDC input (~10 fF)
+XSN q s vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+XFSP1 fs1 q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave keeper, clocked: holds s while clk is low
+XFSP2 s ck fs1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFSN2 s ckb fs2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFSN1 fs2 q fs3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFSN3 fs3 clrn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: opens the keeper's pull-down so XPC alone sets s
+XPC s clrn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: s high, q low; off before the slave opens when clrn rises with clk
 Cwck ck vss 0.5f  $ wire load (estimate), removed once drawn
 Cwckb ckb vss 0.5f  $ wire load (estimate), removed once drawn
 Cwm m vss 0.3f  $ wire load (estimate), removed once drawn

@@ -46,7 +46,7 @@ PLL_HEAD = f"""* hc_pll — the whole Hairline-Clock PLL in transistors, less it
 * START: the reference through its own hc_refin on vclk (second review of the plan, case 4) and an
 * hc_retime cleared while the reference is low, so START and STOP leave through the same flop.
 * Only leaf cells and hc_dco are instantiated here; they are defined in cells/ and levels/hc_dco.spice.
-* Bench: benches/loop_pll.sp (model/loop.py, the `loop` bench)."""
+* Bench: benches/loop_pll.sp (benches/loop.py, the `loop` bench)."""
 
 
 def pll():
@@ -88,20 +88,20 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * last held cycle: 32 periods between the STOP edges of cycles release_cycle - 1 and release_cycle),
 * phase_error_ps (largest |STOP - START| over the last 10 cycles), cycles (after release), i_vdd_ma (mean
 * 1.8 V supply current over the last 10 cycles), and, for each cycle, the START and STOP edge times and
-* STOP - START in edges.txt (model/loop.py reads it).
-* model/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
+* STOP - START in edges.txt (benches/loop.py reads it).
+* benches/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
 * logic's presets into the d_cosim card's plusargs (+band +fine +integ) and runs this deck.
 * Start: the operating point holds the band (below) and fine code 0; the tank starts from a small .ic. d_cosim
 * passes an output on only when it changes after the start, so hc_cosim_top shows the preset codes from
 * +preset_ps (1 ps) until its first clk_dig edge, from when its registers hold them: before release
 * nothing that reaches the oscillator depends on the reference's phase, so a short run of this deck
-* (model/loop.py's probe) tells where STOP will be, and the reference is placed 100 ps before it.
+* (benches/loop.py's probe) tells where STOP will be, and the reference is placed 100 ps before it.
 * run rises 1 ns after the release cycle's reference edge, so the code register's first closed-loop
 * update uses that cycle's conversion.
 * Band: the release-1 logic holds the band at its preset; the deck drives band_0..band_5 with the same
 * preset as DC levels, so that the operating point holds the opened coarse bits' bias (it settles over
 * ~8 ns after a band change); the logic's band outputs are left unbridged (dband_*).
-* d_cosim (as benches/loop_behav.sp): the logic is compiled by model/loop.py into the run folder as
+* d_cosim (as benches/loop_behav.sp): the logic is compiled by benches/loop.py into the run folder as
 * hc_cosim_top.vvp with NTdc = n_tdc; bridges and d_cosim delays are 1 ps; dac_bridges ramp in 10 ps.
 * The analogue supply node is vpwr. Time step: at most tmax_ps (6.25 ps: 40 a 4 GHz cycle; trap reads the
 * oscillator ~0.2 % slow at that step, the same in the probe and the run, so the probe's frequency is the
@@ -118,7 +118,7 @@ def deck():
         "hc_retime", "hc_refin", "hc_tdc")]
     lines += [
         "",
-        "* ---- timing of the run (model/loop.py sets band, t_ref0_ns and the plusargs; t_tail_ns: time after the last",
+        "* ---- timing of the run (benches/loop.py sets band, t_ref0_ns and the plusargs; t_tail_ns: time after the last",
         "* reference edge, which must hold that cycle's STOP edge)",
         ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=4 cycles_after=41 tmax_ps=6.25 t_tail_ns=2.5",
         ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",

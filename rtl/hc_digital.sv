@@ -9,7 +9,7 @@
 // Timing (finding O5): TDC sample at ref rising k, retimed at ref rising k+1; therm registered
 // at ref falling k+1.5 (hc_tdc_decode), code register at ref falling k+2.5 (hc_loop_filter):
 // d = 2.5 cycles.
-// Bench: the rtl bench; its power: model/logic_power.py.
+// Bench: the rtl bench; its power: benches/logic_power.py.
 
 module hc_digital #(
   parameter int unsigned NTdc = 40  // TDC stages: hc_tdc has 40 (n_tdc)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from model import deck
+from benches import deck
 
 
 def write(tmp_path, text):

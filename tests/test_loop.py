@@ -1,8 +1,8 @@
-"""The loop bench's start-state arithmetic (model/loop.py): where the reference goes, and the held frequency."""
+"""The loop bench's start-state arithmetic (benches/loop.py): where the reference goes, and the held frequency."""
 
 import pytest
 
-from model import loop
+from benches import loop
 
 
 def test_reference_placed_100_ps_before_stop():

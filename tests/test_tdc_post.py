@@ -1,4 +1,4 @@
-"""model/tdc_post.py on synthetic runs of benches/tdc_ramp.sp: files an ideal converter would leave.
+"""benches/tdc_post.py on synthetic runs of benches/tdc_ramp.sp: files an ideal converter would leave.
 
 An ideal 40-stage converter (therm_i = 1 when phi > (i + 1/2 - 20)*D) read over the bench's ramp must
 give D back, a ramp error of at most half a step and a span of N*D; the same ramp read backwards
@@ -9,7 +9,7 @@ left between the rails, must raise (the post then exits 1).
 import numpy as np
 import pytest
 
-from model import tdc_post
+from benches import tdc_post
 
 N = 40
 D = 9.5e-12

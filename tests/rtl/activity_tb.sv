@@ -1,5 +1,5 @@
 // activity_tb: hc_digital (RTL or its synthesised netlist) locked in a behavioural loop, for the
-// switching activity that model/logic_power.py hands to OpenSTA's report_power.
+// switching activity that benches/logic_power.py hands to OpenSTA's report_power.
 //
 // The input activity it states: the TDC outputs of a locked loop at tt with dither on
 // (D = 8 ps, K = 300 kHz a code, N_TDC = 40 (hc_tdc), the plan's gains alpha ~ 0.73, rho ~ 0.0052), with
@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module activity_tb #(
-  parameter int unsigned NTdc = 40   // hc_tdc's stages (model/logic_power.py passes n_tdc)
+  parameter int unsigned NTdc = 40   // hc_tdc's stages (benches/logic_power.py passes n_tdc)
 );
 
   localparam int unsigned SettleCycles = 300;

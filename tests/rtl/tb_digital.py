@@ -14,7 +14,7 @@ from cocotb.triggers import Timer
 import reference as ref
 
 HALF_PERIOD_NS = 4
-N_TDC = int(os.environ.get("N_TDC", "40"))               # the build's NTdc (model/rtl_bench.py)
+N_TDC = int(os.environ.get("N_TDC", "40"))               # the build's NTdc (benches/rtl_bench.py)
 TT = {"k_dco_hz": 300e3, "delta_ps": 8.0, "n_tdc": N_TDC}   # the plan's tt figures (K, D) and the build's N_TDC
 PLAN = {"alpha_g": 0.055, "rho_g": 3.9e-4}                # the plan's targets after calibration
 FINE_LOCK = 64                                            # plant's locking code (integer)

@@ -9,7 +9,7 @@ tests/rtl (tb_decode, tb_filter, tb_digital, against tests/rtl/reference.py) and
 It exits non-zero only when the bench could not run: a build that fails, a results file that
 is missing or unread, or a top that ran no case. No corner bears on RTL (no_corners).
 
-    python3 -m model.rtl_bench            # from the project's root; signoff sim signoff/hairline.toml rtl
+    python3 -m benches.rtl_bench            # from the project's root; signoff sim signoff/hairline.toml rtl
 """
 
 import subprocess

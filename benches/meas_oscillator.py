@@ -36,7 +36,7 @@ import sys
 
 import numpy as np
 
-from model import deck
+from benches import deck
 
 N_BAND = 64
 N_FINE = 127
@@ -219,9 +219,9 @@ def measure():
 
 
 def _record(rows, p, table, figures, steps_by_band):
-    """The run's anchors and tuning law, for model/plot_tuning.py (a record of this run, not an input to any bench)."""
+    """The run's anchors and tuning law, for report/plot_tuning.py (a record of this run, not an input to any bench)."""
     folder = deck.workdir("osc_tuning")
-    how = "under signoff" if "SIGNOFF_DIR" in os.environ else " ".join(["python3 -m model.blocks", *sys.argv[1:]])
+    how = "under signoff" if "SIGNOFF_DIR" in os.environ else " ".join(["python3 -m benches.blocks", *sys.argv[1:]])
     how = f"{how} at {deck.corner_name()}"
     (folder / "tuning.json").write_text(json.dumps({
         "corner": deck.corner_name(), "run": f"{how}, {datetime.date.today()}", "anchors": rows, "law": list(map(float, p)),

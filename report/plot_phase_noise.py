@@ -1,10 +1,10 @@
 """Plot the oscillator's phase noise by source against offset, 10 kHz to 100 MHz, from one run's record.
 
-The record is the one model/meas_phase_noise.py writes in its run folder (pn_record/phase_noise.json) when
+The record is the one benches/meas_phase_noise.py writes in its run folder (pn_record/phase_noise.json) when
 the blocks bench measures phase_noise at a corner; nothing is computed here but the plot.
 
-    HC_CORNER=tt_027C_1v80 .venv/bin/python -m model.blocks --only phase_noise
-    HC_CORNER=tt_027C_1v80 .venv/bin/python -m model.plot_phase_noise            # -> docs/phase_noise.png
+    HC_CORNER=tt_027C_1v80 .venv/bin/python -m benches.blocks --only phase_noise
+    HC_CORNER=tt_027C_1v80 .venv/bin/python -m report.plot_phase_noise            # -> doc/phase_noise.png
 """
 
 import argparse
@@ -17,7 +17,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model import deck  # noqa: E402
+from benches import deck  # noqa: E402
 
 OUT = deck.ROOT / "docs" / "phase_noise.png"
 LABELS = {"pair": "cross-coupled pair", "tank": "coil (tank loss)", "bank": "banks, switches, drivers",

@@ -25,7 +25,7 @@ A simulation that fails, a measure that finds nothing or a check that does not h
 deck.DeckError, so the blocks bench exits non-zero.
 """
 
-from model import deck
+from benches import deck
 
 BAND, FINE = 32, 64  # the core's codes for its load (mid-scale: 3.95 GHz at tt)
 V_REG = 0.8  # hc_ldo's set point (the plan, Blocks: hc_ldo), where the core's load is measured

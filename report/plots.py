@@ -1,7 +1,7 @@
-"""The project's plots (docs/*.png), each made from the run folders of a sign-off run.
+"""The project's plots (doc/*.png), each made from the run folders of a sign-off run.
 
-    python3 -m model.plots lock     # docs/lock_tt.png from the loop bench's run at tt
-    python3 -m model.plots all      # every plot whose runs are there
+    python3 -m report.plots lock     # doc/lock_tt.png from the loop bench's run at tt
+    python3 -m report.plots all      # every plot whose runs are there
 
 A plot is made only from a run that exists; a missing run is an error, never an empty plot. Each plot's
 title names the run that made it.
@@ -32,7 +32,7 @@ def plot_lock(out=ROOT / "docs" / "lock_tt.png"):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from model.loop import RELEASE_CYCLE, read_edges
+    from benches.loop import RELEASE_CYCLE, read_edges
     folder, label = loop_run()
     edges = read_edges(folder)
     after = [(cycle - RELEASE_CYCLE, phi) for cycle, _, _, phi in edges if cycle >= RELEASE_CYCLE]

@@ -27,7 +27,7 @@ corner's 4.000 GHz codes (meas_oscillator.lock_codes: its anchors and tuning law
 5. Leeson (a sanity figure, not a gate): L = (2 k T / P_s) (f0 / (2 Q f))^2 with F = 1, Q = q_coil,
    P_s = V_d,pk^2 / (2 R_p), R_p = Q w0 L_diff: the coil's own noise. The devices' sum (all but vreg) over it
    is the oscillator's effective noise factor (pn_devices_over_leeson_db); the total's is pn_over_leeson_db.
-   At tt (HC_CORNER=tt_027C_1v80 python -m model.blocks --only phase_noise, 2026-12-20 18:15, codes 35/87,
+   At tt (HC_CORNER=tt_027C_1v80 python -m benches.blocks --only phase_noise, 2026-12-20 18:15, codes 35/87,
    4.009 GHz): Leeson -130.1 dBc/Hz at 1 MHz; the coil alone -126.9 (3.2 dB over: its ISF fundamental is larger,
    the other node being clamped by its triode device, and the ISF's even part folds its common-mode noise);
    all devices -119.6 (10.5 dB over, the pair -120.6 the largest); the total -107.5 (22.6 dB over), set by
@@ -48,8 +48,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import deck
-from model import meas_oscillator
+from benches import deck
+from benches import meas_oscillator
 
 F_LOCK_HZ = 4.0e9
 V_REG = meas_oscillator.V_REG  # the regulator's set point
@@ -469,10 +469,10 @@ def measure(measured=None):
 
 
 def _record(corner, band, fine, figures, curves, total, leeson, extra, c, x, gamma, run):
-    """This run's curves and ISF, for model/plot_phase_noise.py (a record of the run, not an input to any bench)."""
+    """This run's curves and ISF, for report/plot_phase_noise.py (a record of the run, not an input to any bench)."""
     folder = deck.workdir("pn_record")
     how = (f"signoff, blocks bench at {corner['name']}" if "SIGNOFF_CORNER" in os.environ else
-           " ".join([f"HC_CORNER={corner['name']} python3 -m model.blocks", *sys.argv[1:]]))
+           " ".join([f"HC_CORNER={corner['name']} python3 -m benches.blocks", *sys.argv[1:]]))
     (folder / "phase_noise.json").write_text(json.dumps({
         "corner": corner["name"], "band": band, "fine": fine, "figures": figures,
         "run": f"{how}, {time.strftime('%Y-%m-%d %H:%M')}",

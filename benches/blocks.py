@@ -1,13 +1,13 @@
 """The `blocks` bench: every block measured at the sign-off corner, one deck after another.
 
 Each measurement is a module of model/ with measure() -> {figure: value}; it runs plain decks of
-benches/ through model.deck and works the figures out of what they print. A measurement whose measure()
+benches/ through benches.deck and works the figures out of what they print. A measurement whose measure()
 takes `measured` is handed the figures measured before it in this run, at this corner (the phase noise
 takes the oscillator's 4.000 GHz codes and the regulator's noise from there); nothing is kept between runs. Figures are printed as
 `name = number`, then the bench's own wall time. One ngspice run at a time (the bench is one worker).
 
-    python3 -m model.blocks                      # under signoff: every measurement
-    HC_CORNER=ss_125C_1v71 python3 -m model.blocks --only regulator   # by hand, while designing
+    python3 -m benches.blocks                      # under signoff: every measurement
+    HC_CORNER=ss_125C_1v71 python3 -m benches.blocks --only regulator   # by hand, while designing
 """
 
 import argparse
@@ -16,15 +16,15 @@ import inspect
 import sys
 import time
 
-from model import deck
+from benches import deck
 
 # In order: the oscillator's supply admittance feeds the regulator's rejection, so it comes first.
 MEASUREMENTS = {
-    "oscillator": "model.meas_oscillator",
-    "regulator": "model.meas_regulator",
-    "phase_noise": "model.meas_phase_noise",
-    "divider": "model.meas_divider",
-    "reference": "model.meas_reference",
+    "oscillator": "benches.meas_oscillator",
+    "regulator": "benches.meas_regulator",
+    "phase_noise": "benches.meas_phase_noise",
+    "divider": "benches.meas_divider",
+    "reference": "benches.meas_reference",
 }
 
 

@@ -20,8 +20,8 @@ results, so the figures that the start state needs are measured here, at the cor
 
 Figures: phase_error_ps (largest |STOP - START| over the last 10 cycles), phase_start_ps, cycles,
 power_mw = the 1.8 V supply's power over the last 10 cycles plus the logic's power from OpenSTA at tt
-(model.logic_power, stated as such), its two parts, the start state (band, fine, integ, f_held_ghz),
-and wall_min. The run's edges are kept in its folder (edges.txt) for the lock plot (model.plots).
+(benches.logic_power, stated as such), its two parts, the start state (band, fine, integ, f_held_ghz),
+and wall_min. The run's edges are kept in its folder (edges.txt) for the lock plot (report.plots).
 """
 
 import re
@@ -30,7 +30,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import deck, logic_power, meas_oscillator
+from benches import deck, logic_power, meas_oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/loop_pll.sp"

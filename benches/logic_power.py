@@ -17,7 +17,7 @@ The same loop is run on the RTL first; the netlist must end on the same phase to
 or no figure is given. Prints `logic_power_mw = P` (internal + switching + leakage) and its parts.
 The transistor loop bench adds logic_power_mw to the loop's 1.8 V supply power, stated as such.
 
-    python3 -m model.logic_power       # writes build/logic_power/
+    python3 -m benches.logic_power       # writes build/logic_power/
 """
 
 import os

@@ -27,7 +27,7 @@ A simulation that fails, a measure that finds nothing or a bisection that does n
 deck.DeckError, so the blocks bench exits non-zero.
 """
 
-from model import deck
+from benches import deck
 
 TEMPS_C = (-40.0, 125.0)  # the range the plan asks at each process (O4); the corner's own is added
 T_STAGE_PS = {1: 1000.0, 2: 500.0, 3: 250.0}  # stage periods: 1, 2 and 4 GHz

@@ -2,8 +2,8 @@
 
 Run by signoff after the deck, from the project root, with $SIGNOFF_DIR the deck's run folder:
 
-    python3 -m model.tdc_post                  # under signoff
-    python3 -m model.tdc_post build/dev/tt_027C_1v80/tdc_ramp      # a run by hand
+    python3 -m benches.tdc_post                  # under signoff
+    python3 -m benches.tdc_post build/dev/tt_027C_1v80/tdc_ramp      # a run by hand
 
 The deck writes into its folder: pilot.txt (`name value` lines: vdd_v, t0_s, t_ref_s, t_read_s,
 k_mid, d_est_s, dith1_s .. dith3_s), ramp.txt (k, phi_k in s), therm.txt (therm_0 .. therm_{N-1} on a

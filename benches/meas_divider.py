@@ -9,12 +9,12 @@ Method (every figure comes from a transistor simulation at the corner):
   each start takes to reach the legal ring (the bench counts the samples it spends outside it);
       div8_join_max_clk = the largest over the 16 (the plan: <= 5; JOIN_SAMPLES means not joined).
 The divider chain's currents (div2_first_ma, div2_second_ma, div8_ma) are printed by
-model/meas_reference.py from the chain it runs (benches/retime_margin.sp).
+benches/meas_reference.py from the chain it runs (benches/retime_margin.sp).
 A simulation that fails or a measure that finds nothing raises deck.DeckError, so the blocks bench
 exits non-zero.
 """
 
-from model import deck
+from benches import deck
 
 F_LIST_GHZ = (3, 4, 5, 6, 7, 8, 9, 10)  # the bench's f_1..f_8
 DIVIDES = 0.5  # share of a full-swing square wave's fundamental at f/2 that counts as dividing

@@ -1,11 +1,11 @@
 """Plot hc_dco's tuning curves, f(b, 0) and f(b, 127) for every band b, at the corners that were run.
 
-Reads the record that model/meas_oscillator.py leaves in each run folder (osc_tuning/tuning.json:
-the anchors and the fitted tuning law of that run) and writes docs/tuning.png, naming the run in
+Reads the record that benches/meas_oscillator.py leaves in each run folder (osc_tuning/tuning.json:
+the anchors and the fitted tuning law of that run) and writes doc/tuning.png, naming the run in
 its title. It plots runs; it measures nothing.
 
-    .venv/bin/python -m model.plot_tuning                      # every build/dev/*/osc_tuning/tuning.json
-    .venv/bin/python -m model.plot_tuning path/to/tuning.json ...
+    .venv/bin/python -m report.plot_tuning                      # every build/dev/*/osc_tuning/tuning.json
+    .venv/bin/python -m report.plot_tuning path/to/tuning.json ...
 """
 
 import argparse

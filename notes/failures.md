@@ -15,7 +15,7 @@ the integrator keeps its value. Now in range at cycle 124 (95 at 512 ps), |phi| 
 Kept as tb_digital.endstop_pull_in_slow/_fast, which fail without the pull.
 
 ## 2026-12-20 — logic: power 2.14 mW against the plan's 1.0 mA (1.8 mW) at tt
-model/logic_power.py (sky130_fd_sc_hd tt Liberty, 125 MHz, activity of a locked loop simulated on the netlist):
+benches/logic_power.py (sky130_fd_sc_hd tt Liberty, 125 MHz, activity of a locked loop simulated on the netlist):
 2.14 mW, of which 1.38 mW in the 252 flops' clock pins (127 of them the fine bank's thermometer register, kept so that
 no decoder glitch reaches the bank) and 0.76 mW combinational (zero-delay activity, no glitches: a lower bound).
 0.34 mW over the line item, 1 % of the 36 mW plan; left as is for release 1. OpenSTA's own activity propagation was
@@ -84,7 +84,7 @@ balanced, the loop climbs out of them), 50 fF on na, a weak kick (W/L = 0.42/4).
 The start-up sensed "running" at ~0.3 uA a branch, where the amplifier's inputs (0.1 V) were below its range;
 the solver also found a non-physical point through the xhigh poly resistors' voltage law. Changed: the sense is a
 1/4 copy of the tail against a 2 Mohm pull-up (kick until ~3.4 uA a branch, running 5.4-7 uA). The regulator
-benches set .nodeset on the bandgap's PMOS gates and model/meas_regulator.py fails if the AC bench's DC point
+benches set .nodeset on the bandgap's PMOS gates and benches/meas_regulator.py fails if the AC bench's DC point
 differs from the start-up transient's settled state.
 
 ## 2026-12-20 — hc_ldo: rejection 24 dB, flat from 100 kHz to 10 MHz (budget 40 dB at 1 MHz)
@@ -227,7 +227,7 @@ Not changed: the fix would be on the STOP side (hc_buf) or a replica of hc_buf's
 The earlier entry's 26.7-28.8 dB were with 3.2 pF on vref; with 2 pF (for the start-up) the bias's residual
 ripple, x 15/8 on vclk, takes ~2.3 dB (27.8 dB with an ideal vref). A local RC on hc_ldo_clk's vref input
 (100 kohm, 4 pF) gave 28.4 dB but loaded vref and slowed its start to 6 us (vreg 0.3 V off when fast fell);
-300 kohm, 1.25 pF still 3.4 us. Removed. Final (model.blocks --only regulator): 25.4 / 26.6 / 27.5 / 27.5 dB at
+300 kohm, 1.25 pF still 3.4 us. Removed. Final (benches.blocks --only regulator): 25.4 / 26.6 / 27.5 / 27.5 dB at
 ss_125C_1v71 / ss_n40C_1v71 / ff_n40C_1v89 / tt_027C_1v80: met, with 0.4 dB left at the hot slow corner.
 
 ## 2026-12-20 — tdc bench: 4.6 min at ff_n40C_1v89 under `signoff sim` (15 ramp points; budget 5 min)
@@ -258,7 +258,7 @@ first stage's ~40 mV/ns while the rail fell at 20 mV/ns. Changed: a keeper (I_R 
 current, x 100 onto vclk) holds ~1 mA in the pass device with no load and turns off above ~2 mA; 15 pF from
 vclk to the driver's source (a derivative path, ~1 ns); the mirror's diode cascoded to the pass device's V_SD
 (own current 0.23-0.29 mA at 8 mA, rejection 28-33 dB); the integrator's zero at 30 MHz. The step is now
-24.8-42.5 mV (model.blocks --only regulator, four corners).
+24.8-42.5 mV (benches.blocks --only regulator, four corners).
 
 ## 2026-12-20 — hc_ldo_clk: settling 13.9-14.0 ns at the slow corners (budget 10 ns), release 52.9 mV at ss_125C_1v71 (budget 50 mV)
 vclk_settle_ns 9.7 / 13.9 / 14.0 / 3.6 ns and vclk_release_mv 43.0 / 52.9 / 43.6 / 31.9 mV at tt / ss_125C /
