@@ -7,7 +7,7 @@ Hairline-Clock behavioural loop: the real logic (d_cosim, Icarus) around behavio
 * in the run folder (cycle, ps).
 * Blocks: behav_osc (4 GHz at band 32 / fine 64, 15 MHz a band, 300 kHz a fine code), behav_div32,
 * behav_tdc (signed, delta_ps = 8, 64 stages, dither on START, retimed at the next START rising edge); the
-* lead swaps each for its transistors, one at a time. g = K*T_ref/(f0*D) = 300 kHz x 8 ns/(4 GHz x 8 ps)
+* transistor loop replaces each with its transistors. g = K*T_ref/(f0*D) = 300 kHz x 8 ns/(4 GHz x 8 ps)
 * = 0.075, so the logic's default alpha 0.73 and rho 0.0052 give the plan's alpha*g ~ 0.055, rho*g ~ 3.9e-4.
 *
 * d_cosim mechanics (the transistor loop deck reuses them):

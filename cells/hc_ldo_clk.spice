@@ -7,8 +7,8 @@
 * active high: 0 turns the pass off and vclk falls); vclk (1.50 V = vref (R_T + R_B)/R_B at 6-8 mA, up to
 * 8 mA to hc_buf, hc_retime and the START reference buffer; ~1.52 V unloaded).
 * Budget (the plan, Blocks: hc_ldo_clk; finding B1): rejection >= 25 dB at 1 MHz at every corner
-* (1.71 V included); 8 mA load; 0.3 mA own (at 8 mA); stable from 0.5 to 8 mA. Clock-rail budget (set by
-* the lead with the transistor loop): a 0 -> 6 mA load step in 1 ns, and back, moves vclk by <= 50 mV, and
+* (1.71 V included); 8 mA load; 0.3 mA own (at 8 mA); stable from 0.5 to 8 mA. Clock-rail budget (set with the
+* transistor loop): a 0 -> 6 mA load step in 1 ns, and back, moves vclk by <= 50 mV, and
 * vclk is within 5 mV of its final value 10 ns after the step.
 * Measured by: the blocks bench, benches/meas_regulator.py: benches/reg_psrr.sp (vclk_psrr_1mhz_db, vclk_v,
 * ldo_clk_ma), benches/reg_clk_step.sp (vclk_step_mv, vclk_settle_ns, vclk_release_mv,

@@ -71,7 +71,7 @@ resistor or per-unit driver share would make every unit alike).
 
 ## 2026-12-20 — hc_osc_core: pushing 130-210 MHz/V at vreg (the plan's supply-jitter line assumes 85 MHz/V)
 The tail-less pair's swing follows vreg (each side swings to near 0 V), and the fine cells' control
-sits at vreg, so the tank's large-signal capacitance moves with vreg. Not met; reported to the lead:
+sits at vreg, so the tank's large-signal capacitance moves with vreg. Not met; recorded for the loop's supply budget:
 with 180 MHz/V the oscillator path needs ~47 dB of regulator rejection at 1 MHz, not 40 dB.
 
 ## 2026-12-20 — hc_bias: start-up rang and relaxed at ss_n40C_1v71 (vref never settled; na swinging 0-0.85 V at ~10 MHz)
@@ -184,7 +184,7 @@ unfiltered and cyclostationary, is still weighted phase by phase. Coil now -126.
 At tt: the ISF transient (3 copies x 24 cycles x 200 steps) 4.0 min, .noise at 16 bias points 1.5 min, pushing
 0.5 min, and meas_oscillator.lock_codes (five anchor transients) 3.1 min. Why: hc_dco costs ~25-35 ms a
 copy-step (875 BSIM4 devices, 508 of them the static fine-bank drivers; KLU saves 20 %, bypass nothing), and the
-phase needs ~2 cycles after each kick. Kept: fewer kicks or steps would break the brief's 20 kicks and 200 steps
+phase needs ~2 cycles after each kick. Kept: fewer kicks or steps would break the plan's 20 kicks and 200 steps
 a cycle. The anchors are the ones meas_oscillator has just run in the same blocks process; sharing them there
 (its file) would take 3 min off.
 
