@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "hairline" / "spec"
-BUDGET_MIN = {"blocks": 20, "loop": 60, "tdc": 5}
+# the plan, Sign-off and CI time: each bench's usual minutes a corner on one core
+BUDGET_MIN = {"blocks": 15, "settle": 20, "loop": 30, "tdc": 4, "rtl": 15}
 
 
 def wall_times(folder=RUN):

@@ -1,0 +1,58 @@
+"""The reporting scripts' readers on run folders written here: CI's bench times and the README table's figures."""
+
+import os
+
+import pytest
+
+from report import ci_report, results_table
+
+
+def _run_folder(root, bench, where, command_log=None, files_span_s=None):
+    folder = root / bench / where
+    folder.mkdir(parents=True)
+    if command_log is not None:
+        (folder / "command.log").write_text(command_log)
+    if files_span_s is not None:
+        (folder / "run.log.cmd").write_text("ngspice -b deck.sp\n")
+        (folder / "run.log").write_text("done\n")
+        start = 1_000_000.0
+        os.utime(folder / "run.log.cmd", (start, start))
+        os.utime(folder / "run.log", (start + files_span_s, start + files_span_s))
+    return folder
+
+
+def test_wall_times_reads_printed_minutes_and_file_spans(tmp_path):
+    _run_folder(tmp_path, "blocks", "tt_027C_1v80", command_log="f_low_ghz = 3.5\nwall_min = 12.5\n")
+    _run_folder(tmp_path, "blocks", "ss_125C_1v71", command_log="wall_min = 3.0\nwall_min = 14.25\n")  # the last one
+    _run_folder(tmp_path, "tdc", "tt_027C_1v80", files_span_s=150.0)
+    _run_folder(tmp_path, "settle", "ff_n40C_1v89", command_log="phase_error_ps = 3\n")
+    times = ci_report.wall_times(tmp_path)
+    assert times[("blocks", "tt_027C_1v80")] == (12.5, "")
+    assert times[("blocks", "ss_125C_1v71")] == (14.25, "")
+    assert times[("tdc", "tt_027C_1v80")][0] == pytest.approx(2.5)      # seconds over 60, not over 30 or 120
+    assert times[("tdc", "tt_027C_1v80")][1] == " (files)"
+    assert times[("settle", "ff_n40C_1v89")] == (None, "")             # nothing printed: not a zero
+
+
+def test_wall_times_of_a_garbled_line_is_not_read(tmp_path):
+    _run_folder(tmp_path, "loop", "tt_027C_1v80", command_log="wall_min = twelve\n")
+    assert ci_report.wall_times(tmp_path)[("loop", "tt_027C_1v80")] == (None, "")
+
+
+def test_printed_takes_the_last_value_a_bench_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "RUN", tmp_path)
+    _run_folder(tmp_path / "spec", "blocks", "tt_027C_1v80", command_log="rj_ps = 2.5\nrj_ps = -1.25e0\nrj_ps_nodither = 4\n")
+    _run_folder(tmp_path / "spec", "blocks", "ss_125C_1v71", command_log="rj_ps = failed\n")
+    assert results_table.printed("blocks", "rj_ps") == {"tt_027C_1v80": -1.25}
+    assert results_table.fmt(None) == "not measured"
+    assert results_table.fmt(0.00123456) == "0.001235"
+
+
+def test_source_names_the_run_and_marks_estimates():
+    assert "estimate" in results_table.source("blocks.rj_ps")
+    assert "estimate" not in results_table.source("blocks.bw_mhz")
+    assert results_table.source("blocks.bw_mhz").startswith("model")
+    assert results_table.source("settle.phase_error_ps").startswith("settling run")
+    assert results_table.source("loop.count_errors").startswith("transistor run")
+    assert results_table.source("loop.step_error_pct").startswith("model against")
+    assert results_table.source("blocks.f_low_ghz").startswith("blocks bench")
