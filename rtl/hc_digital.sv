@@ -178,9 +178,7 @@ module hc_digital
   logic [15:0]        cal_rho_q0_16;
   logic signed [15:0] cal_g_q4_12;
 
-  hc_gain_cal #(
-    .NTdc (NTdc)
-  ) u_gain_cal (
+  hc_gain_cal u_gain_cal (
     .clk_i,
     .rst_ni       (rst_dig_n),
     .start_i      (cal_start),

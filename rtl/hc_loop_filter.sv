@@ -1,5 +1,5 @@
 // hc_loop_filter: the proportional-integral loop filter y = alpha*e + rho*sum(e) and the code
-// register that drives the oscillator's fine bank; band code held at its preset (release 1).
+// register that drives the oscillator's banks, in the mode the sequencer sets each cycle.
 //
 // The plan, Loop equations: L(z) = g*(alpha + rho*z/(z-1))*z^(-d)/(z-1), g = K*T_ref/(f0*D);
 // targets alpha*g ~ 0.055 and rho*g ~ 3.9e-4 (alpha ~ 0.73, rho ~ 0.0052 at g ~ 0.075, tt).
@@ -15,36 +15,51 @@
 // 7.7 ps a cycle at the smallest span of 280 ps) is less than the 8 ps a cycle of drift that the
 // FLL's 4 MHz residual makes (second review of the plan, case 2): the loop did not pull in. So at
 // an end stop a fixed pull of pull_q7_0_i fine LSB (about 12 MHz, 40 LSB at 300 kHz a code) is
-// added towards lock, and removed as soon as the TDC is back in range; the integrator keeps the
-// value it had when the phase left the range, so nothing winds up.
+// added towards lock (code NTdc: STOP late, the oscillator slow: up), and removed as soon as the
+// TDC is back in range; the integrator keeps the value it had when the phase left the range, so
+// nothing winds up.
+// Modes (hc_pkg::filt_mode_e, from hc_seq):
+//   FiltKeep      band, fine code and integrator keep their values; e is not read
+//   FiltLoad      band, fine code and integrator take band_ld_i, fine_ld_i, integ_ld_q7_18_i
+//   FiltRun       the closed loop above (band kept)
+//   FiltHold      hold (the plan, Mode changes): integrator frozen, fine code = its integer part
+//                 (the mean code of the loop that ran), band kept; e is not read
+//   FiltCal       gain calibration (hc_gain_cal): integrator frozen, alpha = 0, fine code = the
+//                 integrator's integer part + cal_step_i, clamped to 0..127
+//   FiltRecentre  one cycle: band up (recentre_up_i) or down by one and the integrator down or up
+//                 by band_step_i fine codes (clamped), fine code = its new integer part (the plan,
+//                 Budgets: Tuning)
 // Timing: e_q8_2_i comes from hc_tdc_decode's input register (ref falling k+1.5); the code
 // register takes it at ref falling k+2.5, so d = 2.5 cycles (finding O5).
-// run_i = 0 holds band, fine and integrator at their presets (a bench's start state); the loop
-// is closed from the first clk_i edge with run_i = 1.
+// Reset: band 32, fine 64, integrator 64.5 (the sequencer's start codes).
 // Bench: the rtl bench (filter arithmetic against the Python reference, saturation at both ends,
-// integrator hold at end stops, preset, the d = 2.5 step and the end-stop pull-in case).
+// integrator hold at end stops, every mode, the d = 2.5 step and the end-stop pull-in cases).
 
-module hc_loop_filter (
+module hc_loop_filter
+  import hc_pkg::*;
+(
   input  logic               clk_i,                 // clk_dig: rises at ref falling
   input  logic               rst_ni,                // asynchronous, active low
-  input  logic               run_i,                 // 0: held at presets; 1: loop closed
+  input  filt_mode_e         mode_i,                // from hc_seq, this cycle
   input  logic signed [9:0]  e_q8_2_i,              // phase error; value = e_q8_2_i / 4 TDC LSB
   input  logic               end_lo_i,              // TDC at code 0
   input  logic               end_hi_i,              // TDC at code NTdc
   input  logic [11:0]        alpha_q4_8_i,          // alpha = alpha_q4_8_i / 2^8, 0 .. 15.996
   input  logic [15:0]        rho_q0_16_i,           // rho = rho_q0_16_i / 2^16, 0 .. 0.99998
   input  logic [6:0]         pull_q7_0_i,           // end-stop pull towards lock, fine LSB
-  input  logic [5:0]         band_preset_i,         // coarse band code (held in release 1)
-  input  logic [6:0]         fine_preset_i,         // fine code while run_i = 0
-  input  logic [24:0]        integ_preset_q7_18_i,  // integrator preset; value / 2^18 fine LSB
+  input  logic [5:0]         band_ld_i,             // FiltLoad: coarse band
+  input  logic [6:0]         fine_ld_i,             // FiltLoad: fine code
+  input  logic [24:0]        integ_ld_q7_18_i,      // FiltLoad: integrator; value / 2^18 fine LSB
+  input  logic signed [2:0]  cal_step_i,            // FiltCal: fine code offset
+  input  logic               recentre_up_i,         // FiltRecentre: 1 band up, 0 band down
+  input  logic [6:0]         band_step_i,           // FiltRecentre: fine codes in one band step
   output logic [5:0]         band_o,                // coarse band code
-  output logic [6:0]         fine_o,                // fine code 0..127 (binary, for observation)
+  output logic [6:0]         fine_o,                // fine code 0..127 (binary)
   output logic [126:0]       fineb_o,               // fine bank, active low: bit i = 0 while fine > i
-  output logic [24:0]        integ_q7_18_o          // integrator, for observation
+  output logic [24:0]        integ_q7_18_o          // integrator
 );
 
-  localparam int unsigned FineMax  = 127;
-  localparam int unsigned FracBits = 18;            // fractional bits of integ and y
+  localparam int unsigned FracBits = IntegFrac;     // fractional bits of integ and y
   // Integrator range [0, 128): unsigned q7_18.
   localparam logic [24:0] IntegMax = 25'h1FF_FFFF;
 
@@ -63,6 +78,13 @@ module hc_loop_filter (
   logic               integ_sum_neg, integ_sum_over, y_neg, y_over;
   logic [6:0]         y_int;           // integer part of y
   logic [24:0]        integ_sum_q7_18; // integ + rho*e when in [0, 128)
+  logic [24:0]        integ_run;       // the integrator after a closed-loop update
+  logic [6:0]         fine_run;        // the fine code of a closed-loop update
+  logic signed [8:0]  cal_sum;         // integer part + calibration step: -4 .. 130
+  logic [6:0]         fine_cal;
+  logic [24:0]        step_q7_18;      // one band step, fine LSB
+  logic signed [26:0] recentre_sum;    // integ -+ step: -128 .. 255
+  logic [24:0]        integ_recentre;
 
   assign at_end_stop    = end_lo_i | end_hi_i;
   assign p_alpha_q12_10 = e_q8_2_i * $signed({1'b0, alpha_q4_8_i});
@@ -76,13 +98,13 @@ module hc_loop_filter (
 
   always_comb begin
     if (at_end_stop) begin
-      integ_d = integ_q;
+      integ_run = integ_q;
     end else if (integ_sum_neg) begin
-      integ_d = '0;
+      integ_run = '0;
     end else if (integ_sum_over) begin
-      integ_d = IntegMax;
+      integ_run = IntegMax;
     end else begin
-      integ_d = integ_sum_q7_18;
+      integ_run = integ_sum_q7_18;
     end
   end
 
@@ -97,19 +119,75 @@ module hc_loop_filter (
     end
   end
 
-  assign y_q13_18 = (31'(p_alpha_q12_10) <<< (FracBits - 10)) + $signed({6'd0, integ_d}) + pull_q13_18;
+  assign y_q13_18 = (31'(p_alpha_q12_10) <<< (FracBits - 10)) + $signed({6'd0, integ_run}) + pull_q13_18;
   assign y_neg    = y_q13_18[30];
   assign y_over   = |y_q13_18[30:FracBits+7];  // integer part >= 128 (or negative, tested first)
   assign y_int    = y_q13_18[FracBits+6:FracBits];
 
   always_comb begin
     if (y_neg) begin
-      fine_d = 7'd0;
+      fine_run = 7'd0;
     end else if (y_over) begin
-      fine_d = 7'(FineMax);
+      fine_run = 7'(FineMax);
     end else begin
-      fine_d = y_int;
+      fine_run = y_int;
     end
+  end
+
+  // Calibration: the integrator's integer part plus the step, clamped.
+  assign cal_sum = $signed({2'b00, integ_q[FracBits+6:FracBits]}) + 9'(cal_step_i);
+  always_comb begin
+    if (cal_sum < 0) begin
+      fine_cal = 7'd0;
+    end else if (cal_sum > 9'sd127) begin
+      fine_cal = 7'(FineMax);
+    end else begin
+      fine_cal = cal_sum[6:0];
+    end
+  end
+
+  // Re-centring: the integrator moves by one band step against the band, clamped to [0, 128).
+  assign step_q7_18   = {band_step_i, 18'd0};
+  assign recentre_sum = recentre_up_i ? $signed({2'b00, integ_q}) - $signed({2'b00, step_q7_18})
+                                      : $signed({2'b00, integ_q}) + $signed({2'b00, step_q7_18});
+  always_comb begin
+    if (recentre_sum[26]) begin
+      integ_recentre = '0;
+    end else if (|recentre_sum[26:25]) begin
+      integ_recentre = IntegMax;
+    end else begin
+      integ_recentre = recentre_sum[24:0];
+    end
+  end
+
+  always_comb begin
+    band_d  = band_q;
+    fine_d  = fine_q;
+    integ_d = integ_q;
+    case (mode_i)
+      FiltKeep: ;
+      FiltLoad: begin
+        band_d  = band_ld_i;
+        fine_d  = fine_ld_i;
+        integ_d = integ_ld_q7_18_i;
+      end
+      FiltRun: begin
+        fine_d  = fine_run;
+        integ_d = integ_run;
+      end
+      FiltHold: begin
+        fine_d = integ_q[FracBits+6:FracBits];
+      end
+      FiltCal: begin
+        fine_d = fine_cal;
+      end
+      FiltRecentre: begin
+        band_d  = recentre_up_i ? band_q + 6'd1 : band_q - 6'd1;
+        integ_d = integ_recentre;
+        fine_d  = integ_recentre[FracBits+6:FracBits];
+      end
+      default: ;
+    endcase
   end
 
   always_comb begin
@@ -118,34 +196,19 @@ module hc_loop_filter (
     end
   end
 
-  assign band_d = band_q;
-
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q      <= 25'(64) << FracBits;
-      fine_q       <= 7'd64;
-      fineb_q      <= ~{63'd0, {64{1'b1}}};
-      band_q       <= 6'd32;
-    end else if (!run_i) begin
-      integ_q      <= integ_preset_q7_18_i;
-      fine_q       <= fine_preset_i;
-      fineb_q      <= ~thermometer(fine_preset_i);
-      band_q       <= band_preset_i;
+      integ_q <= IntegReset;
+      fine_q  <= FineMid;
+      fineb_q <= ~{63'd0, {64{1'b1}}};
+      band_q  <= BandMid;
     end else begin
-      integ_q      <= integ_d;
-      fine_q       <= fine_d;
-      fineb_q      <= fineb_d;
-      band_q       <= band_d;
+      integ_q <= integ_d;
+      fine_q  <= fine_d;
+      fineb_q <= fineb_d;
+      band_q  <= band_d;
     end
   end
-
-  function automatic logic [126:0] thermometer(logic [6:0] code);
-    logic [126:0] t;
-    for (int unsigned i = 0; i < FineMax; i++) begin
-      t[i] = (code > 7'(i));
-    end
-    return t;
-  endfunction
 
   // The fractional part of y is dropped: the fine code is its integer part.
   logic unused_y_frac;

@@ -131,6 +131,7 @@ module hc_regs
   logic        we_rw, we_ctrl;
   snap_t       snap_host_q;
   logic        snap_req_host, snap_ack_q;
+  snap_t       snap_dig_q;                // clk_dig's snapshot (below), stable while the host copies it
 
   assign ctrl_busy = ctrl_req_q != ctrl_ack_host;
   assign we_ctrl   = host_we_i && host_addr_i == AddrCtrl;
@@ -162,7 +163,7 @@ module hc_regs
     end else begin
       if (we_rw) begin
         wr_cnt_q <= gray_inc(wr_cnt_q);
-        unique case (host_addr_i)
+        case (host_addr_i)
           AddrCtrl:     ctrl_q      <= host_wdata_i[5:0];
           AddrAlpha:    alpha_q     <= host_wdata_i[11:0];
           AddrRho:      rho_q       <= host_wdata_i;
@@ -199,7 +200,7 @@ module hc_regs
   end
 
   always_comb begin
-    unique case (host_addr_i)
+    case (host_addr_i)
       AddrCtrl:     host_rdata_o = {10'd0, ctrl_q};
       AddrAlpha:    host_rdata_o = {4'd0, alpha_q};
       AddrRho:      host_rdata_o = rho_q;
@@ -225,7 +226,6 @@ module hc_regs
   logic       ctrl_req_dig, ctrl_ack_q;
   logic       snap_ack_dig, snap_req_q;
   cfg_t       cfg_q, cfg_host;
-  snap_t      snap_dig_q;
   logic       cmd_valid_q, cmd_direct_q;
   mode_e      cmd_mode_q;
 

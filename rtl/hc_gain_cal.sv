@@ -1,0 +1,209 @@
+// hc_gain_cal: measures the loop gain g = K*T_ref/(f0*D) and sets alpha and rho so that
+// alpha*g ~ 0.055 and rho*g ~ 3.9e-4 (bandwidth ~1.5 MHz, peaking 0.8 dB) at every corner.
+//
+// The plan, Loop equations (calibration) and Budgets (lock time: gain calibration 1.5 us).
+// Near lock (|e| <= NearLsb when it starts; the sequencer runs it after the safe-gain lock), with the
+// integrator frozen and alpha = 0, the fine code is the integrator's integer part plus a step of
+// +-StepCodes (D in the plan; the loop filter's FiltCal mode adds step_o). Each code held makes the
+// phase ramp: e moves by -g*(code - y_lock) LSB a cycle. Four segments:
+//   +D for HalfCycles, -D for FullCycles (B), +D for FullCycles (A), -D for HalfCycles,
+// so the phase swings +-g*D*HalfCycles about its start and comes back. In B and A, after SkipCycles
+// (the code reaches the phase 2.5 cycles later), Q = sum(e over the next 16 cycles, second half) -
+// sum(e over the 16 before) = 256 x slope; so Q_B - Q_A = 256 x (slope_B - slope_A) = 512 g D LSB,
+// in which the offset (code - y_lock of the frozen integrator) cancels. In e_q8_2 units (x4) and
+// with D = 2: acc = Q_B - Q_A = 4096 g, so g_q4_12 = acc.
+// Then alpha_q4_8 = round(0.055 x 2^8 x 2^12 / acc) and rho_q0_16 = round(3.9e-4 x 2^16 x 2^12 /
+// acc), by a restoring division (NumBits cycles). Noise: e's quantisation with subtractive dither
+// is uniform over 1 LSB (0.29 LSB rms), so acc has ~9 e_q8_2 rms over 64 samples: 3 % at g = 0.075.
+// Fails (ok_o low with done_o; the sequencer keeps the set gains) when: e is not near lock at the
+// start; the TDC is at an end stop during a measured cycle; or acc is outside [AccMin, AccMax]
+// (g outside 0.025..0.2: the plan's g ~ 0.08 with a spread of about 3x; a TDC that never moves
+// reads acc = 0). The phase swing is g*D*HalfCycles = 7 LSB at g = 0.2, plus the frozen integrator's
+// drift (at most g/2 LSB a cycle over 108 cycles): an end stop (NTdc/2 = 20 LSB) is reached only
+// at g above about 0.15 with its fractional part near 0.5, and then reads as a failure.
+// Total: 108 cycles of steps + 18 of division = 126 cycles, 1.0 us.
+// Bench: the rtl bench (cold start at every corner: alpha*g and rho*g after calibration; g out of
+// range; a TDC that never moves).
+
+module hc_gain_cal (
+  input  logic               clk_i,          // clk_dig
+  input  logic               rst_ni,
+  input  logic               start_i,        // one cycle: begin (loop near lock)
+  input  logic signed [9:0]  e_q8_2_i,       // hc_tdc_decode's e, the conversion the code register takes now
+  input  logic               end_stop_i,     // TDC at code 0 or NTdc
+  output logic               active_o,       // the filter in FiltCal: fine = integer part of integ + step_o
+  output logic signed [2:0]  step_o,         // +-StepCodes
+  output logic               done_o,         // one cycle: the calibration ended
+  output logic               ok_o,           // with done_o: alpha_q4_8_o and rho_q0_16_o are valid
+  output logic [11:0]        alpha_q4_8_o,
+  output logic [15:0]        rho_q0_16_o,
+  output logic signed [15:0] g_q4_12_o       // acc: g = value / 2^12 (0 until measured)
+);
+
+  localparam logic signed [2:0]  StepCodes  = 3'sd2;        // D
+  localparam logic [5:0]         HalfCycles = 6'd18;
+  localparam logic [5:0]         FullCycles = 6'd36;
+  localparam logic [5:0]         SkipCycles = 6'd4;
+  localparam logic [5:0]         SignCycle  = 6'd20;        // SkipCycles + 16: first cycle of the second half
+  localparam logic signed [9:0]  NearQ8_2   = 10'sd16;      // |e| <= 4 LSB at the start
+  localparam logic signed [15:0] AccMin     = 16'sd102;     // g = 0.025
+  localparam logic signed [15:0] AccMax     = 16'sd819;     // g = 0.2
+  localparam int unsigned        NumBits    = 17;
+  localparam logic [NumBits-1:0] AlphaNum   = 17'd57672;    // 0.055 x 2^8 x 2^12
+  localparam logic [NumBits-1:0] RhoNum     = 17'd104690;   // 3.9e-4 x 2^16 x 2^12
+
+  typedef enum logic [1:0] {
+    CalIdle = 2'd0,
+    CalStep = 2'd1,
+    CalDiv  = 2'd2
+  } cal_state_e;
+
+  cal_state_e         state_q;
+  logic [1:0]         seg_q;                // 0: +D half, 1: -D (B), 2: +D (A), 3: -D half
+  logic [5:0]         cyc_q, seg_len;
+  logic signed [15:0] acc_q;
+  logic               bad_q;
+  logic               measuring, second_half;
+  logic signed [15:0] e_ext;
+  logic [NumBits-1:0] num_a_q, num_r_q;
+  logic [11:0]        div_rem_a_q, div_rem_r_q;
+  logic [NumBits-1:0] quo_a_q, quo_r_q;
+  logic [4:0]         bit_q;
+  logic [12:0]        rem_a_shift, rem_r_shift;
+  logic [11:0]        divisor;
+  logic               done_q, ok_q;
+  logic [11:0]        alpha_q;
+  logic [15:0]        rho_q;
+  logic signed [15:0] g_q;
+  logic               near;
+
+  assign seg_len     = (seg_q == 2'd0 || seg_q == 2'd3) ? HalfCycles : FullCycles;
+  assign measuring   = (seg_q == 2'd1 || seg_q == 2'd2) && cyc_q >= SkipCycles;
+  assign second_half = cyc_q >= SignCycle;
+  assign e_ext       = 16'(e_q8_2_i);
+  assign near        = !end_stop_i && e_q8_2_i <= NearQ8_2 && e_q8_2_i >= -NearQ8_2;
+  assign divisor     = acc_q[11:0];
+  assign rem_a_shift = {div_rem_a_q, num_a_q[NumBits-1]};
+  assign rem_r_shift = {div_rem_r_q, num_r_q[NumBits-1]};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= CalIdle;
+      seg_q       <= 2'd0;
+      cyc_q       <= 6'd0;
+      acc_q       <= '0;
+      bad_q       <= 1'b0;
+      num_a_q     <= '0;
+      num_r_q     <= '0;
+      div_rem_a_q <= '0;
+      div_rem_r_q <= '0;
+      quo_a_q     <= '0;
+      quo_r_q     <= '0;
+      bit_q       <= 5'd0;
+      done_q      <= 1'b0;
+      ok_q        <= 1'b0;
+      g_q         <= '0;
+    end else begin
+      done_q <= 1'b0;
+      case (state_q)
+        CalIdle: begin
+          if (start_i) begin
+            if (near) begin
+              state_q <= CalStep;
+              seg_q   <= 2'd0;
+              cyc_q   <= 6'd0;
+              acc_q   <= '0;
+              bad_q   <= 1'b0;
+            end else begin
+              done_q <= 1'b1;
+              ok_q   <= 1'b0;
+            end
+          end
+        end
+        CalStep: begin
+          if (measuring) begin
+            // B adds (second half - first half), A subtracts it
+            if ((seg_q == 2'd1) == second_half) begin
+              acc_q <= acc_q + e_ext;
+            end else begin
+              acc_q <= acc_q - e_ext;
+            end
+            if (end_stop_i) begin
+              bad_q <= 1'b1;
+            end
+          end
+          if (cyc_q == seg_len - 6'd1) begin
+            cyc_q <= 6'd0;
+            seg_q <= seg_q + 2'd1;
+            if (seg_q == 2'd3) begin
+              g_q <= acc_q;
+              if (bad_q || acc_q < AccMin || acc_q > AccMax) begin
+                state_q <= CalIdle;
+                done_q  <= 1'b1;
+                ok_q    <= 1'b0;
+              end else begin
+                // rounded quotients: (Num + acc/2) / acc
+                state_q     <= CalDiv;
+                num_a_q     <= AlphaNum + NumBits'(acc_q[11:1]);
+                num_r_q     <= RhoNum + NumBits'(acc_q[11:1]);
+                div_rem_a_q <= '0;
+                div_rem_r_q <= '0;
+                quo_a_q     <= '0;
+                quo_r_q     <= '0;
+                bit_q       <= 5'(NumBits - 1);
+              end
+            end
+          end else begin
+            cyc_q <= cyc_q + 6'd1;
+          end
+        end
+        CalDiv: begin
+          num_a_q <= num_a_q << 1;
+          num_r_q <= num_r_q << 1;
+          if (rem_a_shift >= {1'b0, divisor}) begin
+            div_rem_a_q <= 12'(rem_a_shift - {1'b0, divisor});
+            quo_a_q     <= {quo_a_q[NumBits-2:0], 1'b1};
+          end else begin
+            div_rem_a_q <= rem_a_shift[11:0];
+            quo_a_q     <= {quo_a_q[NumBits-2:0], 1'b0};
+          end
+          if (rem_r_shift >= {1'b0, divisor}) begin
+            div_rem_r_q <= 12'(rem_r_shift - {1'b0, divisor});
+            quo_r_q     <= {quo_r_q[NumBits-2:0], 1'b1};
+          end else begin
+            div_rem_r_q <= rem_r_shift[11:0];
+            quo_r_q     <= {quo_r_q[NumBits-2:0], 1'b0};
+          end
+          if (bit_q == 5'd0) begin
+            state_q <= CalIdle;
+            done_q  <= 1'b1;
+            ok_q    <= 1'b1;
+          end else begin
+            bit_q <= bit_q - 5'd1;
+          end
+        end
+        default: state_q <= CalIdle;
+      endcase
+    end
+  end
+
+  // The quotients are complete once CalDiv ends; alpha and rho are taken from them then.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      alpha_q <= '0;
+      rho_q   <= '0;
+    end else if (state_q == CalDiv && bit_q == 5'd0) begin
+      alpha_q <= 12'({quo_a_q[NumBits-2:0], rem_a_shift >= {1'b0, divisor}});
+      rho_q   <= 16'({quo_r_q[NumBits-2:0], rem_r_shift >= {1'b0, divisor}});
+    end
+  end
+
+  assign active_o     = state_q == CalStep;
+  assign step_o       = (seg_q == 2'd0 || seg_q == 2'd2) ? StepCodes : -StepCodes;
+  assign done_o       = done_q;
+  assign ok_o         = ok_q;
+  assign alpha_q4_8_o = alpha_q;
+  assign rho_q0_16_o  = rho_q;
+  assign g_q4_12_o    = g_q;
+
+endmodule

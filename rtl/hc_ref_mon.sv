@@ -1,0 +1,119 @@
+// hc_ref_mon: the reference monitor, clocked from the /32 clock: a missing or far-off reference
+// forces hold and raises lol until 64 good reference cycles (finding L4).
+//
+// The plan, Blocks (logic) and Mode changes. clk_dig is the reference itself, so a logic clocked
+// by it cannot see it stop; this block counts its edges on the oscillator's /32 clock instead.
+// A 3-bit Gray count of clk_dig edges (clk_dig domain) is synchronised into the /32 domain; d, the
+// reference edges since the last /32 edge, is its difference (mod 8). A /32 cycle is bad when
+//   - d = 0 twice running (reference missing) or d >= 3 (a burst of edges: glitches), or
+//   - strict (the loop is locked, so the two clocks are locked and sample each other 4 ns from
+//     their edges): d is not exactly 1 (a single glitch, a missing edge);
+// and a window of WindowCycles /32 cycles is bad when its sum of d is off WindowCycles by more
+// than WideTol (wide: a reference far off the oscillator, which may then sit anywhere in its
+// 3.27-4.80 GHz range: 16 f_ref / f_div = 13.3-19.6, +-1 for the window's ends) or by more than
+// StrictTol (strict). A bad cycle or window clears ref_ok at once; ref_ok returns after GoodCycles
+// good /32 cycles running. While en_i is low the monitor judges nothing and ref_ok is 1 (at reset,
+// and until the oscillator runs: the /32 domain is in reset until its first edges).
+// ref_bad_div_o is the /32 domain's flag (hc_digital gates lock_o and lol_o with it directly, since
+// a stopped reference stops clk_dig); ref_bad_o is it synchronised into clk_dig for the sequencer.
+// Bench: the rtl bench (the reference stopped, glitched and restored).
+
+module hc_ref_mon (
+  input  logic clk_i,          // clk_dig: the reference
+  input  logic rst_ni,         // clk_dig's reset
+  input  logic rst_raw_ni,     // power-on reset, for the synchronisers
+  input  logic clk_div_i,      // the /32 clock
+  input  logic rst_div_ni,     // the /32 clock's reset
+  input  logic en_i,           // clk_dig: judge the reference (from band search on)
+  input  logic strict_i,       // clk_dig: the loop is locked
+  output logic ref_bad_div_o,  // /32 domain: the reference is bad (or not yet good again)
+  output logic ref_bad_o       // the same, synchronised into clk_dig
+);
+
+  localparam int unsigned WindowCycles = 16;
+  localparam logic [5:0]  WindowSum    = 6'd16;  // WindowCycles
+  localparam logic [5:0]  WideTol      = 6'd5;
+  localparam logic [5:0]  StrictTol    = 6'd0;
+  localparam logic [6:0]  GoodCycles   = 7'd64;
+
+  // ---- clk_dig domain: Gray count of reference edges
+  logic [2:0] ref_gray_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ref_gray_q <= 3'd0;
+    end else begin
+      ref_gray_q <= gray(bin(ref_gray_q) + 3'd1);
+    end
+  end
+
+  function automatic logic [2:0] bin(logic [2:0] g);
+    return {g[2], g[2] ^ g[1], g[2] ^ g[1] ^ g[0]};
+  endfunction
+
+  function automatic logic [2:0] gray(logic [2:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  // ---- /32 domain
+  logic [2:0] gray_div, cnt_now, cnt_last_q, d;
+  logic       en_div, strict_div;
+  logic       zero_last_q;
+  logic [3:0] win_q;                 // cycle within the window, 0..WindowCycles-1
+  logic [5:0] win_sum_q, win_sum;    // sum of d over the window so far
+  logic [5:0] tol;
+  logic       cycle_bad, window_end, window_bad;
+  logic       ref_ok_q;
+  logic [6:0] good_q;
+
+  hc_sync #(.Width(3)) u_sync_gray   (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(ref_gray_q), .q_o(gray_div));
+  hc_sync              u_sync_en     (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(en_i), .q_o(en_div));
+  hc_sync              u_sync_strict (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(strict_i), .q_o(strict_div));
+
+  assign cnt_now    = bin(gray_div);
+  assign d          = cnt_now - cnt_last_q;   // reference edges since the last /32 edge (mod 8)
+  assign win_sum    = win_q == 4'd0 ? {3'd0, d} : win_sum_q + {3'd0, d};
+  assign tol        = strict_div ? StrictTol : WideTol;
+  assign window_end = win_q == 4'(WindowCycles - 1);
+  assign window_bad = window_end &&
+                      (win_sum > WindowSum + tol || win_sum + tol < WindowSum);
+  assign cycle_bad  = (d == 3'd0 && zero_last_q) || d >= 3'd3 || (strict_div && d != 3'd1);
+
+  always_ff @(posedge clk_div_i or negedge rst_div_ni) begin
+    if (!rst_div_ni) begin
+      cnt_last_q  <= 3'd0;
+      zero_last_q <= 1'b0;
+      win_q       <= 4'd0;
+      win_sum_q   <= 6'd0;
+      ref_ok_q    <= 1'b1;
+      good_q      <= 7'd0;
+    end else begin
+      cnt_last_q  <= cnt_now;
+      zero_last_q <= en_div && d == 3'd0;
+      if (!en_div) begin
+        win_q     <= 4'd0;
+        win_sum_q <= 6'd0;
+        ref_ok_q  <= 1'b1;
+        good_q    <= 7'd0;
+      end else begin
+        win_q     <= window_end ? 4'd0 : win_q + 4'd1;
+        win_sum_q <= win_sum;
+        if (cycle_bad || window_bad) begin
+          ref_ok_q <= 1'b0;
+          good_q   <= 7'd0;
+        end else if (!ref_ok_q) begin
+          good_q <= good_q + 7'd1;
+          if (good_q + 7'd1 >= GoodCycles) begin
+            ref_ok_q <= 1'b1;
+            good_q   <= 7'd0;
+          end
+        end
+      end
+    end
+  end
+
+  assign ref_bad_div_o = ~ref_ok_q;
+
+  hc_sync u_sync_bad (.clk_i, .rst_ni(rst_raw_ni), .d_i(~ref_ok_q), .q_o(ref_bad_o));
+
+endmodule
