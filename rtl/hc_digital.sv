@@ -123,7 +123,7 @@ module hc_digital
   assign jvalid = jlegal & osc_alive;
 
   // ---- reference monitor (on the /32 clock)
-  logic ref_mon_en, ref_strict, ref_bad_div, ref_bad;
+  logic ref_mon_en, ref_near, ref_bad_div, ref_bad;
 
   hc_ref_mon u_ref_mon (
     .clk_i,
@@ -132,7 +132,7 @@ module hc_digital
     .clk_div_i,
     .rst_div_ni   (rst_div_n),
     .en_i         (ref_mon_en),
-    .strict_i     (ref_strict),
+    .near_i       (ref_near),
     .ref_bad_div_o(ref_bad_div),
     .ref_bad_o    (ref_bad)
   );
@@ -257,7 +257,7 @@ module hc_digital
     .lock_en_o         (lock_en),
     .lock_mask_o       (lock_mask),
     .ref_mon_en_o      (ref_mon_en),
-    .ref_strict_o      (ref_strict),
+    .ref_near_o        (ref_near),
     .filt_mode_o       (filt_mode),
     .band_ld_o         (band_ld),
     .fine_ld_o         (fine_ld),

@@ -8,9 +8,11 @@
 // state at each end, so |error| < 1 count). The fine code then moves by -sum x fll_gain_q4_4_i / 16
 // (fll_gain = 3.906 MHz / K_dco in fine codes a count, rounded), towards f0.
 // Nearest band: after the first count, if the new fine code lies more than half a band step
-// (band_step_i, fine codes) above the middle code 64, the band goes up one and the fine code down
-// band_step_i (and the mirror case); the second count then corrects what the band step's estimate
-// missed. So the loop closes on the band whose fine code is nearest the middle of the bank.
+// (band_step_i, fine codes) plus one count's move (fll_gain / 16, the count's own error) above the
+// middle code 64, the band goes up one and the fine code down band_step_i (and the mirror case); the
+// second count then corrects what the band step's estimate missed. So the loop closes on the band
+// whose fine code is nearest the middle of the bank, within one count (3.9 MHz): its locking code
+// lies within half a band step plus one count of code 64.
 // The error left after the second count is its own (< 3.906 MHz) plus K_dco's error times the
 // second move (fll_gain is K at tt; K spreads -3 to +4 % over the corners) plus half a code.
 // A count that held an illegal jstate code or a stopped /32 clock (jvalid_i low) is refused: fail_o
@@ -57,7 +59,7 @@ module hc_fll
   assign move_q4_4 = 20'(sum) * $signed({12'd0, fll_gain_q4_4_i});
   assign move      = 16'((move_q4_4 + 20'sd8) >>> 4);
   assign fine_new  = $signed({9'd0, fine_q}) - move;
-  assign half_step = $signed({9'd0, band_step_i}) >>> 1;
+  assign half_step = ($signed({9'd0, band_step_i}) >>> 1) + ($signed({8'd0, fll_gain_q4_4_i}) >>> 4);
 
   // nearest band (after the first count only)
   always_comb begin

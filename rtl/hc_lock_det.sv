@@ -1,8 +1,10 @@
 // hc_lock_det: lock and loss-of-lock detection in track.
 //
 // The plan, Budgets (lock time: track and lock detect) and Mode changes; design review finding L3.
-// lock: |e| <= 3 LSB (and the TDC off its end stops) for LockCycles = 64 cycles running; lock_o
-// then stays high until a loss of lock or until en_i falls (leaving track).
+// lock: |e| <= 3 LSB (and the TDC off its end stops) for LockCycles = 64 cycles running, and the
+// TDC's code (e without its dither) not the same in all of them (a locked loop's phase moves by a
+// step or more with the dither; a TDC stuck at one code would otherwise read as locked); lock_o then
+// stays high until a loss of lock or until en_i falls (leaving track).
 // Loss of lock (loss_o, one cycle), judged while en_i is high and mask_i is low:
 //   - a jstate frequency count off by more than 2 MHz: the jstate steps (hc_jcount) summed over
 //     FreqCycles = 512 cycles, one count = f0 / (8 x 512) = 0.98 MHz; |sum| > FreqTol = 2 counts
@@ -36,6 +38,8 @@ module hc_lock_det (
 
   logic               near;
   logic [6:0]         near_q;
+  logic [7:0]         code_first_q;      // the TDC's code (e_q8_2 / 4, floor) at the start of the run
+  logic               moved_q, moved;
   logic [7:0]         end_q;
   logic [8:0]         win_q;
   logic signed [12:0] sum_q, sum;
@@ -44,6 +48,7 @@ module hc_lock_det (
   logic               end_long, freq_bad;
 
   assign near     = !end_stop_i && e_q8_2_i <= LockQ8_2 && e_q8_2_i >= -LockQ8_2;
+  assign moved    = moved_q || e_q8_2_i[9:2] != code_first_q;
   assign sum      = sum_q + 13'(jstep_i);
   assign end_long = end_stop_i && end_q == EndStopCycles;          // the 129th cycle running
   assign freq_bad = win_q == FreqLast && (invalid_q || !jvalid_i || sum > FreqTol || sum < -FreqTol);
@@ -51,13 +56,15 @@ module hc_lock_det (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      near_q    <= 7'd0;
-      end_q     <= 8'd0;
-      win_q     <= 9'd0;
-      sum_q     <= '0;
-      invalid_q <= 1'b0;
-      lock_q    <= 1'b0;
-      loss_q    <= 1'b0;
+      near_q       <= 7'd0;
+      code_first_q <= 8'd0;
+      moved_q      <= 1'b0;
+      end_q        <= 8'd0;
+      win_q        <= 9'd0;
+      sum_q        <= '0;
+      invalid_q    <= 1'b0;
+      lock_q       <= 1'b0;
+      loss_q       <= 1'b0;
     end else begin
       loss_q <= loss;
       if (!en_i) begin
@@ -69,16 +76,25 @@ module hc_lock_det (
         lock_q    <= 1'b0;
       end else begin
         // lock
-        if (loss) begin
-          near_q <= 7'd0;
-          lock_q <= 1'b0;
-        end else if (!near) begin
-          near_q <= 7'd0;
+        if (loss || !near) begin
+          near_q  <= 7'd0;
+          moved_q <= 1'b0;
+          if (loss) begin
+            lock_q <= 1'b0;
+          end
+        end else if (near_q == 7'd0) begin
+          near_q       <= 7'd1;
+          code_first_q <= e_q8_2_i[9:2];
+          moved_q      <= 1'b0;
         end else if (near_q + 7'd1 >= LockCycles) begin
-          near_q <= LockCycles;
-          lock_q <= 1'b1;
+          near_q  <= LockCycles;
+          moved_q <= moved;
+          if (moved) begin
+            lock_q <= 1'b1;
+          end
         end else begin
-          near_q <= near_q + 7'd1;
+          near_q  <= near_q + 7'd1;
+          moved_q <= moved;
         end
         // loss: end stop run and frequency window, restarted while masked and after a loss
         if (mask_i || loss || !end_stop_i) begin

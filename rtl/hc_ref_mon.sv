@@ -4,16 +4,22 @@
 // The plan, Blocks (logic) and Mode changes. clk_dig is the reference itself, so a logic clocked
 // by it cannot see it stop; this block counts its edges on the oscillator's /32 clock instead.
 // A 3-bit Gray count of clk_dig edges (clk_dig domain) is synchronised into the /32 domain; d, the
-// reference edges since the last /32 edge, is its difference (mod 8). A /32 cycle is bad when
-//   - d = 0 twice running (reference missing) or d >= 3 (a burst of edges: glitches), or
-//   - strict (the loop is locked, so the two clocks are locked and sample each other 4 ns from
-//     their edges): d is not exactly 1 (a single glitch, a missing edge);
-// and a window of WindowCycles /32 cycles is bad when its sum of d is off WindowCycles by more
-// than WideTol (wide: a reference far off the oscillator, which may then sit anywhere in its
-// 3.27-4.80 GHz range: 16 f_ref / f_div = 13.3-19.6, +-1 for the window's ends) or by more than
-// StrictTol (strict). A bad cycle or window clears ref_ok at once; ref_ok returns after GoodCycles
-// good /32 cycles running. While en_i is low the monitor judges nothing and ref_ok is 1 (at reset,
-// and until the oscillator runs: the /32 domain is in reset until its first edges).
+// reference edges since the last /32 edge, is its difference (mod 8). A /32 cycle is bad when d = 0
+// twice running (reference missing) or d >= 3 (a burst of edges: glitches); a window of
+// WindowCycles /32 cycles is bad when its sum of d is off WindowCycles by more than the tolerance of
+// the oscillator's state (near_i, from the sequencer):
+//   wide (band search, the FLL of an acquisition: the oscillator may sit anywhere in its 3.27-4.80
+//     GHz range, 16 f_ref / f_div = 13.3-19.6, +-1 for the window's ends): WideTol = 5, so a
+//     reference more than about 30 % off is seen;
+//   near (from the safe-gain lock on, hold, the FLL after hold, and locked: the oscillator is within
+//     a few MHz of f0): NearTol = 1, so a reference more than 1/16 (6 %) off, two glitches or two
+//     missing edges within a window are seen.
+// One glitch or one missing edge alone is not: cycle by cycle it reads as the loop's own phase
+// slipping one /32 period (a lone 2 or a lone 0), which is the lock detector's to judge, so that a
+// loop that loses lock is not taken for a bad reference; the loop takes one wrong conversion.
+// A bad cycle or window clears ref_ok at once; ref_ok returns after GoodCycles good /32 cycles
+// running. While en_i is low the monitor judges nothing and ref_ok is 1 (at reset, and until the
+// oscillator runs: the /32 domain is in reset until its first edges).
 // ref_bad_div_o is the /32 domain's flag (hc_digital gates lock_o and lol_o with it directly, since
 // a stopped reference stops clk_dig); ref_bad_o is it synchronised into clk_dig for the sequencer.
 // Bench: the rtl bench (the reference stopped, glitched and restored).
@@ -25,7 +31,7 @@ module hc_ref_mon (
   input  logic clk_div_i,      // the /32 clock
   input  logic rst_div_ni,     // the /32 clock's reset
   input  logic en_i,           // clk_dig: judge the reference (from band search on)
-  input  logic strict_i,       // clk_dig: the loop is locked
+  input  logic near_i,         // clk_dig: the oscillator is near f0 (0: wide)
   output logic ref_bad_div_o,  // /32 domain: the reference is bad (or not yet good again)
   output logic ref_bad_o       // the same, synchronised into clk_dig
 );
@@ -33,7 +39,7 @@ module hc_ref_mon (
   localparam int unsigned WindowCycles = 16;
   localparam logic [5:0]  WindowSum    = 6'd16;  // WindowCycles
   localparam logic [5:0]  WideTol      = 6'd5;
-  localparam logic [5:0]  StrictTol    = 6'd0;
+  localparam logic [5:0]  NearTol      = 6'd1;
   localparam logic [6:0]  GoodCycles   = 7'd64;
 
   // ---- clk_dig domain: Gray count of reference edges
@@ -57,7 +63,7 @@ module hc_ref_mon (
 
   // ---- /32 domain
   logic [2:0] gray_div, cnt_now, cnt_last_q, d;
-  logic       en_div, strict_div;
+  logic       en_div, near_div;
   logic       zero_last_q;
   logic [3:0] win_q;                 // cycle within the window, 0..WindowCycles-1
   logic [5:0] win_sum_q, win_sum;    // sum of d over the window so far
@@ -68,16 +74,16 @@ module hc_ref_mon (
 
   hc_sync #(.Width(3)) u_sync_gray   (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(ref_gray_q), .q_o(gray_div));
   hc_sync              u_sync_en     (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(en_i), .q_o(en_div));
-  hc_sync              u_sync_strict (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(strict_i), .q_o(strict_div));
+  hc_sync              u_sync_near   (.clk_i(clk_div_i), .rst_ni(rst_raw_ni), .d_i(near_i), .q_o(near_div));
 
   assign cnt_now    = bin(gray_div);
   assign d          = cnt_now - cnt_last_q;   // reference edges since the last /32 edge (mod 8)
   assign win_sum    = win_q == 4'd0 ? {3'd0, d} : win_sum_q + {3'd0, d};
-  assign tol        = strict_div ? StrictTol : WideTol;
+  assign tol        = near_div ? NearTol : WideTol;
   assign window_end = win_q == 4'(WindowCycles - 1);
   assign window_bad = window_end &&
                       (win_sum > WindowSum + tol || win_sum + tol < WindowSum);
-  assign cycle_bad  = (d == 3'd0 && zero_last_q) || d >= 3'd3 || (strict_div && d != 3'd1);
+  assign cycle_bad  = (d == 3'd0 && zero_last_q) || d >= 3'd3;
 
   always_ff @(posedge clk_div_i or negedge rst_div_ni) begin
     if (!rst_div_ni) begin

@@ -83,7 +83,7 @@ module hc_seq
   output logic               lock_en_o,          // hc_lock_det: judge (track)
   output logic               lock_mask_o,        // hc_lock_det: a budgeted slew
   output logic               ref_mon_en_o,       // hc_ref_mon: judge the reference
-  output logic               ref_strict_o,       // hc_ref_mon: the loop is locked
+  output logic               ref_near_o,         // hc_ref_mon: the oscillator is near f0
   output filt_mode_e         filt_mode_o,        // hc_loop_filter
   output logic [5:0]         band_ld_o,
   output logic [6:0]         fine_ld_o,
@@ -480,7 +480,7 @@ module hc_seq
   assign lock_en_o        = state_q == StTrack;
   assign lock_mask_o      = mask_q != 9'd0;
   assign ref_mon_en_o     = in_loop || state_q == StHold;
-  assign ref_strict_o     = lock_i;
+  assign ref_near_o       = !(state_q == StBand || (state_q == StFll && !resume_q));
   assign alpha_use_q4_8_o = cal_ok_q ? alpha_cal_q : cfg_i.alpha_q4_8;
   assign rho_use_q0_16_o  = cal_ok_q ? rho_cal_q : cfg_i.rho_q0_16;
   assign bias_en_o        = bias_en_q;

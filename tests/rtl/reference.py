@@ -1,4 +1,4 @@
-"""Python reference of the loop logic (rtl/) and of a behavioural plant for the rtl bench.
+"""Python reference of the loop logic (rtl/) and of the plant of the plan's loop equations for the rtl bench.
 
 The logic, bit for bit:
     decode:  code = ones(therm);  e = code - mid + dith/4      (e_q8_2 = 4*e, mid = n_tdc/2)
@@ -12,8 +12,11 @@ The code changes at ref falling (k+0.5), so over cycle k the oscillator runs hal
 each of two codes; at the sample instants z^(-2.5) is exactly (z^-2 + z^-3)/2.
 """
 
+import json
 import math
 import random
+from dataclasses import dataclass
+from pathlib import Path
 
 ALPHA_FRAC = 8     # alpha_q4_8
 RHO_FRAC = 16      # rho_q0_16
@@ -21,6 +24,7 @@ INTEG_FRAC = 18    # integ_q7_18, y_q13_18
 E_FRAC = 2         # e_q8_2
 FINE_MAX = 127
 INTEG_MAX = (128 << INTEG_FRAC) - 1
+INTEG_RESET = 64 * (1 << INTEG_FRAC) + (1 << (INTEG_FRAC - 1))   # 64.5, hc_pkg::IntegReset
 T_REF_S = 8e-9     # 125 MHz reference
 F0_HZ = 4.0e9      # 32 x 125 MHz
 
@@ -45,7 +49,7 @@ def thermometer(code, width):
 class Filter:
     """y = alpha*e + rho*sum(e), integer arithmetic of hc_loop_filter."""
 
-    def __init__(self, integ_q7_18=64 << INTEG_FRAC, fine=64, band=32):
+    def __init__(self, integ_q7_18=INTEG_RESET, fine=64, band=32):
         self.integ_q7_18, self.fine, self.band = integ_q7_18, fine, band
 
     def preset(self, band, fine, integ_q7_18):
@@ -158,3 +162,107 @@ def rms(values):
 
 def seeded(name):
     return random.Random(f"hairline-clock:{name}")
+
+
+# ---- each corner's block figures (tests/cases/rtl_corners.json) and the tuning law ---------------
+
+CORNER_CASES = Path(__file__).resolve().parents[1] / "cases" / "rtl_corners.json"
+CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ss_n40C_1v71", "ff_n40C_1v89"]
+
+
+class CaseFileError(ValueError):
+    """The corner case file is missing a figure or is not a case file."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A corner's block figures, as the last sign-off run measured them."""
+    name: str
+    f_low_hz: float       # band 0, fine 0
+    f_high_hz: float      # band 63, fine 127
+    k_dco_hz: float       # fine step at 4.000 GHz
+    delta_ps: float       # TDC step
+    span_ps: float        # TDC span
+    n_tdc: int
+
+
+def load_corners(path=CORNER_CASES):
+    """{name: Corner} from the case file; a missing or garbled file or figure raises CaseFileError."""
+    try:
+        data = json.loads(Path(path).read_text())
+        n_tdc = int(data["n_tdc"])
+        corners = {}
+        for name in CORNERS:
+            row = data["corners"][name]
+            corners[name] = Corner(name, float(row["f_low_ghz"]) * 1e9, float(row["f_high_ghz"]) * 1e9,
+                                   float(row["k_dco_khz"]) * 1e3, float(row["tdc_step_ps"]),
+                                   float(row["tdc_span_ps"]), n_tdc)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CaseFileError(f"{path}: {error!r}") from None
+    for c in corners.values():
+        if not (0 < c.f_low_hz < F0_HZ < c.f_high_hz and c.k_dco_hz > 0 and c.delta_ps > 0 and c.n_tdc > 0):
+            raise CaseFileError(f"{path}: {c.name} is not a corner that reaches f0: {c}")
+    return corners
+
+
+class Tuning:
+    """The LC tank's law: f(band, fine) = f_low / sqrt(1 - band*y - fine*x).
+
+    Switching a coarse cell or a fine cell out of the tank removes a fixed share (y, x) of the tank's
+    capacitance at band 0 / fine 0. x comes from the fine step K at f0 (df/dfine = x/2 * f^3 / f_low^2),
+    y from f_high at band 63, fine 127. Higher codes are higher frequencies, as in hc_osc_core.
+    """
+
+    def __init__(self, corner):
+        self.f_low_hz = corner.f_low_hz
+        self.x = 2 * corner.k_dco_hz * corner.f_low_hz ** 2 / F0_HZ ** 3
+        self.y = (1 - (corner.f_low_hz / corner.f_high_hz) ** 2 - 127 * self.x) / 63
+        if not (0 < self.y < 1 / 63):
+            raise ValueError(f"no tuning law fits {corner}")
+
+    def f_hz(self, band, fine):
+        return self.f_low_hz / math.sqrt(1 - band * self.y - fine * self.x)
+
+    def k_hz(self, band, fine):
+        """df/dfine at (band, fine), Hz a code."""
+        return 0.5 * self.x * self.f_hz(band, fine) ** 3 / self.f_low_hz ** 2
+
+    def band_step_hz(self, band, fine=64):
+        return self.f_hz(band + 1, fine) - self.f_hz(band, fine)
+
+    def fine_lock(self, band):
+        """The real fine code at which the band runs at f0."""
+        return (1 - band * self.y - (self.f_low_hz / F0_HZ) ** 2) / self.x
+
+    def nearest_band(self):
+        """The band whose locking fine code is nearest the middle code 64."""
+        return min(range(64), key=lambda b: abs(self.fine_lock(b) - 64))
+
+
+class LinearTuning:
+    """The plan's loop equations' oscillator: f = f0 + K*(fine - fine_lock), the same in every band."""
+
+    def __init__(self, k_dco_hz, fine_lock):
+        self.k_dco_hz, self.lock = k_dco_hz, fine_lock
+
+    def f_hz(self, band, fine):
+        return F0_HZ + self.k_dco_hz * (fine - self.lock)
+
+    def k_hz(self, band, fine):
+        return self.k_dco_hz
+
+    def fine_lock(self, band):
+        return self.lock
+
+    def nearest_band(self):
+        return 32
+
+
+def plan_corner(name="plan", k_dco_hz=300e3, delta_ps=8.0, n_tdc=40):
+    """A corner of the plan's round figures (K 300 kHz, D 8 ps), for the loop-equation cases."""
+    return Corner(name, 3.5e9, 4.5e9, k_dco_hz, delta_ps, delta_ps * n_tdc, n_tdc)
+
+
+def g_at(corner, tuning, band, fine):
+    """The loop gain g = K*T_ref/(f0*D) with K the local fine step at (band, fine)."""
+    return g(tuning.k_hz(band, fine), corner.delta_ps)
