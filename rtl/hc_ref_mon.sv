@@ -17,8 +17,11 @@
 // One glitch or one missing edge alone is not: cycle by cycle it reads as the loop's own phase
 // slipping one /32 period (a lone 2 or a lone 0), which is the lock detector's to judge, so that a
 // loop that loses lock is not taken for a bad reference; the loop takes one wrong conversion.
-// A bad cycle or window clears ref_ok at once; ref_ok returns after GoodCycles good /32 cycles
-// running. While en_i is low the monitor judges nothing and ref_ok is 1 (at reset, and until the
+// A bad cycle or window clears ref_ok at once; ref_ok returns after GoodCycles = 80 /32 cycles
+// running with no bad cycle or window: at least 64 good reference cycles (L4), since a reference a
+// little off passes the cycle checks between its bad windows, so the count may start up to one
+// window (16 cycles) before the reference is restored; and when the window that holds the restore
+// is itself bad, it begins up to a window after it: lol falls 64 to 96 cycles after the restore. While en_i is low the monitor judges nothing and ref_ok is 1 (at reset, and until the
 // oscillator runs: the /32 domain is in reset until its first edges).
 // ref_bad_div_o is the /32 domain's flag (hc_digital gates lock_o and lol_o with it directly, since
 // a stopped reference stops clk_dig); ref_bad_o is it synchronised into clk_dig for the sequencer.
@@ -40,7 +43,7 @@ module hc_ref_mon (
   localparam logic [5:0]  WindowSum    = 6'd16;  // WindowCycles
   localparam logic [5:0]  WideTol      = 6'd5;
   localparam logic [5:0]  NearTol      = 6'd1;
-  localparam logic [6:0]  GoodCycles   = 7'd64;
+  localparam logic [6:0]  GoodCycles   = 7'd80;   // 64 good reference cycles + one window
 
   // ---- clk_dig domain: Gray count of reference edges
   logic [2:0] ref_gray_q;

@@ -28,7 +28,7 @@
 // step (BAND_STEP) back (hc_loop_filter FiltRecentre), with loss of lock masked; past band 0 or 63
 // it sets range_end instead.
 // Hold (host, or forced by the reference monitor): band, fine code = the integrator's integer part,
-// integrator frozen, TDC ignored. A forced hold ends when the monitor has seen 64 good reference
+// integrator frozen, TDC ignored. A forced hold ends when the monitor has seen at least 64 good reference
 // cycles: from track (or a hold the host asked for, once it asks for track) the FLL preset runs
 // from the held codes, then the phase loop (lol masked for SlewCycles); from an acquisition step
 // (band search to calibration), the acquisition restarts at band search. lol during a forced hold

@@ -44,7 +44,7 @@ class Chip:
     """hc_digital in its chip, at a corner's parameters."""
 
     def __init__(self, dut, corner, seed="chip", t0_ps=2000, theta0=None, osc_start_ns=OSC_START_NS,
-                 tuning=None):
+                 tuning=None, host_period_ps=HOST_PERIOD_PS):
         self.dut = dut
         self.corner = corner
         self.tuning = tuning or ref.Tuning(corner)
@@ -77,15 +77,20 @@ class Chip:
         self.pending_therm = ref.thermometer(self.n_tdc // 2, self.n_tdc)
         self.host_ops = []                           # queued host operations
         self.host_results = {}
-        self.host_next = HOST_PHASE_PS
+        self.host_period_ps = host_period_ps
+        self.host_next = HOST_PHASE_PS % host_period_ps
         self.host_level = 0
         self.host_driving = None
         self.rst_done = False
+        self.host_edges_after_rst = 0
         self.ldo_en_seen = False
         self.lock_rise_ps = None
         self.dith_now = 0
+        self.f_hz = self.f_of_codes()                # running from the start when osc_start_ns is 0
         self.unknown = []                            # times at which an output bit was X or Z
         self.states = []                             # (t ps, sequencer state) at each change
+        self.e_next = []                             # (t ps, e_q8_2 the code register takes at the next edge)
+        self.before_rise = None                      # a test's hook, called before each reference rising edge
 
     # ---------------------------------------------------------------- the oscillator
     def f_of_codes(self):
@@ -178,7 +183,7 @@ class Chip:
             if end <= after_ps or period is None:
                 continue
             base = self.ref_t0 if i == 0 else start
-            lo = max(after_ps + 1, start)
+            lo = max(after_ps + 1, start, base)            # no edge before the reference starts
             k = math.ceil((lo - base) / (period / 2))
             te = int(round(base + k * period / 2))
             if te < lo:
@@ -259,6 +264,8 @@ class Chip:
                 self.last_ref_ps = when
                 self.jstate_set = False
                 if arg == 1:
+                    if self.before_rise:
+                        self.before_rise(self)
                     self.ref_rise()
                     dut.clk_i.value = 0
                 else:
@@ -290,6 +297,7 @@ class Chip:
         if not self.outputs_known():
             self.unknown.append(self.t)
             return
+        self.e_next.append((self.t, dut.u_decode.e_q8_2_o.value.to_signed()))
         state = int(dut.u_seq.state_q.value)
         if not self.states or self.states[-1][1] != state:
             self.states.append((self.t, state))
@@ -305,7 +313,7 @@ class Chip:
         dut = self.dut
         self.host_level ^= 1
         dut.clk_host_i.value = self.host_level
-        self.host_next += HOST_PERIOD_PS // 2
+        self.host_next += self.host_period_ps // 2
         if self.host_level == 0:                      # falling edge: finish the last op, set up the next
             if self.host_driving is not None:
                 kind, addr, data, key = self.host_driving
@@ -313,7 +321,10 @@ class Chip:
                     self.host_results[key] = int(dut.host_rdata_o.value)
                 self.host_driving = None
             dut.host_we_i.value = 0
-            if self.host_ops and self.rst_done:
+            if self.rst_done:
+                self.host_edges_after_rst += 1
+            # clk_host's reset leaves on its second rising edge after rst_ni: the first write is at the third
+            if self.host_ops and self.host_edges_after_rst >= 3:
                 op = self.host_ops.pop(0)
                 kind, addr, data, key = op
                 dut.host_addr_i.value = addr
@@ -331,6 +342,12 @@ class Chip:
         theta_next = self.theta + self.f_hz * (t_next - self.t) * 1e-12
         n = round((theta_next - 16) / 32)
         self.theta += (32 * n + 16 - phi_ps * self.f_hz * 1e-12) - theta_next
+        self.catch_up_q()
+
+    def place_phi(self, phi_ps):
+        """Place the oscillator's phase so that a START now converts phi_ps (a test's hook at a rising edge)."""
+        n = round((self.theta - 16) / 32)
+        self.theta = 32 * n + 16 - phi_ps * self.f_hz * 1e-12
         self.catch_up_q()
 
     def stop_oscillator(self):
@@ -354,13 +371,13 @@ class Chip:
     async def write(self, addr, data):
         self.host_write(addr, data)
         while self.host_ops or self.host_driving is not None:
-            await self.run_until(self.t + HOST_PERIOD_PS)
+            await self.run_until(self.t + self.host_period_ps)
 
     async def read(self, addr):
         key = object()
         self.host_read(addr, key)
         while key not in self.host_results:
-            await self.run_until(self.t + HOST_PERIOD_PS)
+            await self.run_until(self.t + self.host_period_ps)
         return self.host_results.pop(key)
 
     def state(self):

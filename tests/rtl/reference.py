@@ -53,7 +53,23 @@ class Filter:
         self.integ_q7_18, self.fine, self.band = integ_q7_18, fine, band
 
     def preset(self, band, fine, integ_q7_18):
+        """FiltLoad."""
         self.band, self.fine, self.integ_q7_18 = band, fine, integ_q7_18
+
+    def hold(self):
+        """FiltHold: fine = the integrator's integer part, integrator frozen."""
+        self.fine = self.integ_q7_18 >> INTEG_FRAC
+
+    def cal(self, step):
+        """FiltCal: fine = the integrator's integer part + step, clamped; integrator frozen."""
+        self.fine = min(max((self.integ_q7_18 >> INTEG_FRAC) + step, 0), FINE_MAX)
+
+    def recentre(self, up, band_step):
+        """FiltRecentre: band +-1, integrator -+ band_step codes (clamped), fine = its integer part."""
+        self.band += 1 if up else -1
+        integ = self.integ_q7_18 + (-band_step if up else band_step) * (1 << INTEG_FRAC)
+        self.integ_q7_18 = min(max(integ, 0), INTEG_MAX)
+        self.fine = self.integ_q7_18 >> INTEG_FRAC
 
     def step(self, e_q8_2, end_lo, end_hi, alpha_q4_8, rho_q0_16, pull_q7_0):
         """One code-register update; returns the new fine code."""

@@ -1,143 +1,154 @@
-"""rtl bench, loop cases: hc_digital (dither, decode, filter) in a discrete-time loop.
+"""rtl bench, loop cases: hc_digital started directly on given codes (rtl/hc_regs.sv: direct start) in a
+plant of the plan's loop equations (tests/rtl/chip.py with reference.LinearTuning: f = f0 + K*(fine -
+fine_lock), the TDC of step D and N stages, the code register updating at the reference's falling edges).
 
-Each reference cycle k: at ref rising (clk_dig falling) the behavioural TDC converts phi[k]
-with the dither the logic shows then, and presents the previous conversion (its retime at the
-next ref rising); at ref falling (clk_dig rising) the logic registers therm and updates the
-code; the plant then runs the cycle half on the old code and half on the new one.
+- the direct start's codes from the first clk_dig edges on, and the first closed-loop update at the
+  RELEASE edge from the conversion sampled two cycles before (design review of release 1, R8; the
+  loop's two runs);
+- presets and dither: the codes held at the presets before release; the dither takes all four values,
+  or stays 0 when off;
+- dither timing: the dither the TDC saw at ref rising k is the one added back to conversion k;
+- d = 2.5: a 100 ps phase step follows L(z) with d = 2.5 at the plan's gains, and at gains where one
+  cycle of delay shows, d = 2.5 explains the response best (finding O5);
+- the end-stop pull (second review of the plan, case 2): from 3 ns off with the FLL's largest error,
+  4 MHz, drifting away, at the smallest TDC span, the loop pulls in within the safe-gain lock's 3 us.
 """
 
-import os
-
 import cocotb
-from cocotb.triggers import Timer
 
 import reference as ref
+from chip import ADDR, T_REF_PS, Chip, ctrl, direct_start
 
-HALF_PERIOD_NS = 4
-N_TDC = int(os.environ.get("N_TDC", "40"))               # the build's NTdc (benches/rtl_bench.py)
-TT = {"k_dco_hz": 300e3, "delta_ps": 8.0, "n_tdc": N_TDC}   # the plan's tt figures (K, D) and the build's N_TDC
-PLAN = {"alpha_g": 0.055, "rho_g": 3.9e-4}                # the plan's targets after calibration
-FINE_LOCK = 64                                            # plant's locking code (integer)
+HOST_FAST_PS = 200            # a fast host clock: the direct start is written before the first clk_dig edge
+T0_PS = 12000                 # the reference's first rising edge; rst_ni rises at 3 ns
+N_TDC = 40
+PLAN = {"alpha_g": 0.055, "rho_g": 3.9e-4}       # the plan's targets after calibration
+FINE_LOCK = 64
 
 
-class Loop:
-    def __init__(self, dut, plant, alpha_q4_8, rho_q0_16, pull_q7_0=40, dith_en=1):
-        self.dut, self.plant = dut, plant
-        self.alpha, self.rho, self.pull, self.dith_en = alpha_q4_8, rho_q0_16, pull_q7_0, dith_en
-        self.pending = plant.therm(0)
-        self.fine = None
-        self.k = 0
-        self.phi_ps, self.fine_codes, self.codes, self.dith, self.e_q8_2, self.end_stop = [], [], [], [], [], []
+def plan_chip(dut, seed, k_dco_hz=300e3, delta_ps=8.0, fine_lock=FINE_LOCK):
+    corner = ref.plan_corner(k_dco_hz=k_dco_hz, delta_ps=delta_ps, n_tdc=N_TDC)
+    return Chip(dut, corner, seed=seed, t0_ps=T0_PS, osc_start_ns=0, host_period_ps=HOST_FAST_PS,
+                tuning=ref.LinearTuning(k_dco_hz, fine_lock))
 
-    async def start(self, fine_preset, integ_preset, band_preset=32, hold_cycles=6):
-        dut = self.dut
-        dut.clk_i.value = 1
-        dut.rst_ni.value = 0
-        dut.run_i.value = 0
-        dut.dith_en_i.value = self.dith_en
-        dut.therm_i.value = self.pending
-        dut.alpha_q4_8_i.value = self.alpha
-        dut.rho_q0_16_i.value = self.rho
-        dut.pull_q7_0_i.value = self.pull
-        dut.band_preset_i.value = band_preset
-        dut.fine_preset_i.value = fine_preset
-        dut.integ_preset_q7_18_i.value = integ_preset
-        await Timer(HALF_PERIOD_NS, "ns")
-        dut.rst_ni.value = 1
-        self.fine = fine_preset
-        for _ in range(hold_cycles):          # held at presets; the reset synchroniser lets go
-            await self.cycle(advance=False)
-        assert int(dut.fine_o.value) == fine_preset and int(dut.band_o.value) == band_preset, "presets not loaded"
 
-    async def cycle(self, advance=True):
-        """One reference cycle from ref rising k to ref rising k+1."""
-        dut = self.dut
-        dut.clk_i.value = 0                   # ref rising k
-        await Timer(1, "ns")
-        dith = int(dut.dith_o.value)
-        dut.therm_i.value = self.pending      # conversion k-1, retimed now
-        self.pending = self.plant.therm(dith)
-        self.phi_ps.append(self.plant.phi_ps)
-        self.dith.append(dith)
-        self.codes.append(self.plant.code(dith))
-        await Timer(HALF_PERIOD_NS - 1, "ns")
-        # just before ref falling: what the code register is about to take
-        self.e_q8_2.append(dut.u_decode.e_q8_2_o.value.to_signed())
-        self.end_stop.append(int(dut.end_stop_o.value))
-        dut.clk_i.value = 1                   # ref falling k+0.5: therm registered, code updated
-        await Timer(1, "ns")
-        fine = int(dut.fine_o.value)
-        if advance:
-            self.plant.advance(self.fine, fine)
-        self.fine = fine
-        self.fine_codes.append(fine)
-        await Timer(HALF_PERIOD_NS - 1, "ns")
-        self.k += 1
+def edge_time(k):
+    """The clk_dig rising edge numbered k (0: the first after reset): the reference's falling edge k + 0.5."""
+    return T0_PS + k * T_REF_PS + T_REF_PS // 2
 
-    async def release(self, cycles):
-        self.dut.run_i.value = 1
-        first = self.k
-        for _ in range(cycles):
-            await self.cycle()
-        return first
+
+def codes_after_edge(chip, k):
+    """(band, fine) shown after clk_dig edge k: the record of the reference's next rising edge."""
+    r = next(r for r in chip.log if r["t_ps"] > edge_time(k))
+    return r["band"], r["fine"]
 
 
 @cocotb.test()
-async def reset_presets_and_dither(dut):
-    """Out of reset the codes sit at their presets; the dither takes all four values, or stays 0 when off."""
-    plant = ref.Plant(**TT)
+async def direct_start_timing(dut):
+    """R8: presets shown from the logic's first edges out of reset; first closed-loop update at RELEASE from
+    the conversion sampled at RELEASE - 2."""
+    release = 8
+    chip = plan_chip(dut, "direct-timing")
+    g = ref.g(300e3, 8.0)
+    phis = {release - 2: 60.0}                       # only conversion R-2 is off lock (+60 ps, 7.5 LSB)
+
+    def hook(c):
+        k = round((c.t - T0_PS) / T_REF_PS)
+        c.place_phi(phis.get(k, 0.0))
+    chip.before_rise = hook
+    await chip.reset()
+    await direct_start(chip, band=45, fine=17, integ=17.5, alpha=PLAN["alpha_g"] / g, rho=PLAN["rho_g"] / g,
+                       release=release)
+    assert chip.t < T0_PS, "the direct start was not written before the first clk_dig edge"
+    await chip.run_until(edge_time(release + 3))
+    shown = [codes_after_edge(chip, k) for k in range(release + 2)]
+    dut._log.info("codes after clk_dig edges 0..%d: %s", release + 1, shown)
+    assert shown[0] == (32, 64) and shown[1] == (32, 64), "edges 0 and 1 (the logic's reset) did not show 32/64"
+    first_preset = next(k for k, c in enumerate(shown) if c == (45, 17))
+    assert first_preset <= 3, f"the presets were first shown after edge {first_preset}"
+    assert all(c == (45, 17) for c in shown[first_preset:release]), "the codes moved before the release edge"
+    # the first closed-loop update: fine = floor(17.5 + (alpha + rho)*e), e within half an LSB of 7.5 LSB
+    # (a conversion at phi = 0, the one before or after, gives 17 or 18)
+    e_lsb = phis[release - 2] / 8.0
+    gain = (PLAN["alpha_g"] + PLAN["rho_g"]) / g
+    low, high = int(17.5 + gain * (e_lsb - 0.5)), int(17.5 + gain * (e_lsb + 0.5))
+    assert low <= shown[release][1] <= high, \
+        f"fine code {shown[release][1]} after the release edge: not from conversion R-2 (expected {low}..{high})"
+
+
+@cocotb.test()
+async def presets_and_dither(dut):
+    """Held at the presets before release; the dither takes all four values, or stays 0 when off."""
     for dith_en in (1, 0):
-        loop = Loop(dut, plant, ref.alpha_q4_8(0.73), ref.rho_q0_16(0.0052), dith_en=dith_en)
-        await loop.start(fine_preset=23, integ_preset=ref.integ_q7_18(23.5), band_preset=9, hold_cycles=40)
-        values = set(loop.dith[4:])
+        chip = plan_chip(dut, f"presets-{dith_en}")
+        await chip.reset()
+        await direct_start(chip, band=9, fine=23, integ=23.5, alpha=0.73, rho=0.0052, release=0xFFFF,
+                           dith_en=dith_en)
+        await chip.cycles(60)
+        codes = {(r["band"], r["fine"]) for r in chip.log[10:]}
+        values = [r["dith"] for r in chip.log[10:]]
+        assert codes == {(9, 23)}, f"codes {codes} while held"
         if dith_en:
-            assert values == {0, 1, 2, 3}, f"dither took only {sorted(values)}"
-            changes = sum(a != b for a, b in zip(loop.dith[4:], loop.dith[5:]))
-            assert changes > 20, f"dither changed only {changes} times in 35 cycles"
+            assert set(values) == {0, 1, 2, 3}, f"dither took only {sorted(set(values))}"
+            changes = sum(a != b for a, b in zip(values, values[1:]))
+            assert changes > 30, f"dither changed only {changes} times in 50 cycles"
         else:
-            assert values == {0}, f"dither off but took {sorted(values)}"
+            assert set(values) == {0}, f"dither off but took {sorted(set(values))}"
 
 
 @cocotb.test()
 async def dither_timing(dut):
     """The dither the TDC saw at ref rising k is the one added back for conversion k.
 
-    phi jumps at random each cycle; the e the code register takes at ref falling k+2.5 must be
-    within half an LSB of phi[k]/D (subtractive dither leaves only the quantiser's own error);
-    a dither from the wrong cycle leaves errors up to 1.25 LSB.
+    phi jumps at random each cycle with the loop held; the e that the code register takes at the edge
+    k + 2 (ref falling k + 2.5) must be within half an LSB of phi[k]/D (subtractive dither leaves only the
+    quantiser's own error); a dither from the wrong cycle leaves errors up to 1.25 LSB.
     """
-    plant = ref.Plant(**TT)
+    chip = plan_chip(dut, "dither-timing")
     rng = ref.seeded("dither-timing")
-    loop = Loop(dut, plant, 0, 0, pull_q7_0=0)
-    await loop.start(fine_preset=FINE_LOCK, integ_preset=ref.integ_q7_18(FINE_LOCK + 0.5))
-    base = loop.k
-    for _ in range(300):
-        plant.phi_ps = rng.uniform(-(N_TDC / 2 - 2) * TT["delta_ps"], (N_TDC / 2 - 2) * TT["delta_ps"])   # inside the span
-        await loop.cycle(advance=False)
-    worst = 0.0
-    for k in range(base, loop.k - 2):
-        e = loop.e_q8_2[k + 2] / 4          # taken at ref falling k+2.5
-        error = e - loop.phi_ps[k] / TT["delta_ps"]
-        worst = max(worst, abs(error))
+    span = (N_TDC / 2 - 2) * 8.0
+    chip.before_rise = lambda c: c.place_phi(rng.uniform(-span, span))
+    await chip.reset()
+    await direct_start(chip, band=32, fine=FINE_LOCK, integ=FINE_LOCK + 0.5, alpha=0, rho=0, release=0xFFFF)
+    await chip.cycles(300)
+    worst, n = 0.0, 0
+    for k, r in enumerate(chip.log):
+        # e taken at edge k + 2: recorded just after edge k + 1 (e_next)
+        t_edge = r["t_ps"] + T_REF_PS + T_REF_PS // 2
+        e = next((e for t, e in chip.e_next if t > t_edge), None)
+        if e is None or r["t_ps"] < 40 * T_REF_PS:
+            continue
+        worst = max(worst, abs(e / 4 - r["phi_ps"] / 8.0))
+        n += 1
+    assert n > 200, f"only {n} conversions judged"
     assert worst <= 0.5 + 1e-9, f"largest |e - phi/D| = {worst:.3f} LSB: dither or conversion misaligned"
 
 
 async def step_case(dut, alpha_g, rho_g, cycles=200, phi0_ps=100.0):
-    plant = ref.Plant(**TT, fine_lock=FINE_LOCK, phi_ps=phi0_ps)
-    g = ref.g(TT["k_dco_hz"], TT["delta_ps"])
+    release = 10
+    chip = plan_chip(dut, f"step-{alpha_g}")
+    g = ref.g(300e3, 8.0)
     alpha, rho = ref.gains_for(alpha_g, rho_g, g)
-    loop = Loop(dut, plant, alpha, rho)
-    await loop.start(fine_preset=FINE_LOCK, integ_preset=ref.integ_q7_18(FINE_LOCK + 0.5))
-    first = await loop.release(cycles + 2)
-    # the first conversion the released loop uses was sampled two cycles before release
-    rtl = loop.phi_ps[first - 2:first - 2 + cycles]
+    placed = []
+
+    def hook(c):
+        if not placed:
+            c.place_phi(phi0_ps)
+            placed.append(c.t)
+    await chip.reset()
+    await direct_start(chip, band=32, fine=FINE_LOCK, integ=FINE_LOCK + 0.5, alpha=alpha / 256, rho=rho / 65536,
+                       release=release)
+    chip.before_rise = hook                       # the phase placed at the first rising edge (f = f0 until release)
+    await chip.run_until(edge_time(release + cycles + 2))
+    k_first = release - 2                         # the first conversion the released loop uses
+    rtl = [r["phi_ps"] for r in chip.log if r["t_ps"] >= T0_PS + k_first * T_REF_PS][:cycles]
     a_g, r_g = alpha / 256 * g, rho / 65536 * g
     errors = {}
     for d in (1.5, 2.5, 3.5):
-        lin = [p * TT["delta_ps"] for p in ref.linear_step_response(phi0_ps / TT["delta_ps"], a_g, r_g, d, cycles)]
+        lin = [p * 8.0 for p in ref.linear_step_response(phi0_ps / 8.0, a_g, r_g, d, cycles)]
         errors[d] = ref.rms([a - b for a, b in zip(rtl, lin)])
-    dut._log.info("alpha*g=%.4f rho*g=%.2e: rms(RTL - L(z)) = %s ps of a %.0f ps step",
-                  a_g, r_g, ", ".join(f"d={d}: {v:.2f}" for d, v in errors.items()), phi0_ps)
+    dut._log.info("alpha*g=%.4f rho*g=%.2e: rms(RTL - L(z)) = %s ps of a %.0f ps step", a_g, r_g,
+                  ", ".join(f"d={d}: {v:.2f}" for d, v in errors.items()), phi0_ps)
     return errors
 
 
@@ -156,24 +167,36 @@ async def step_d25_fast_gains(dut):
     assert errors[2.5] < 0.5 * min(errors[1.5], errors[3.5]), f"d = 2.5 does not explain the response best: {errors}"
 
 
-SMALLEST_SPAN = {"k_dco_hz": 300e3, "delta_ps": 280.0 / N_TDC, "n_tdc": N_TDC}   # span 280 ps: the plan's least
-FLL_RESIDUAL_HZ = 4e6       # the FLL's largest error (finding B4)
-SAFE_GAIN_CYCLES = 375      # the plan's lock-time budget, safe-gain lock: 3.0 us at 125 MHz
+SMALLEST_SPAN_DELTA_PS = 280.0 / N_TDC   # span 280 ps: the plan's least
+FLL_RESIDUAL_HZ = 4e6                    # the FLL's largest error (finding B4)
+SAFE_GAIN_CYCLES = 375                   # the plan's lock-time budget, safe-gain lock: 3.0 us at 125 MHz
 
 
 async def pull_in_case(dut, sign):
     """From 3 ns with the oscillator 4 MHz off, drifting away; the integrator held at the end stop."""
-    plant = ref.Plant(**SMALLEST_SPAN, fine_lock=FINE_LOCK + 0.5, phi_ps=sign * 3000.0)
-    g = ref.g(SMALLEST_SPAN["k_dco_hz"], SMALLEST_SPAN["delta_ps"])
+    release = 10
+    k_dco = 300e3
+    chip = plan_chip(dut, f"pull-{sign}", delta_ps=SMALLEST_SPAN_DELTA_PS, fine_lock=FINE_LOCK + 0.5)
+    g = ref.g(k_dco, SMALLEST_SPAN_DELTA_PS)
     alpha, rho = ref.gains_for(PLAN["alpha_g"], PLAN["rho_g"], g)
     # sign +1: STOP 3 ns late and the oscillator slow, so STOP drifts later still
-    integ = FINE_LOCK + 0.5 - sign * FLL_RESIDUAL_HZ / SMALLEST_SPAN["k_dco_hz"]
-    loop = Loop(dut, plant, alpha, rho)
-    await loop.start(fine_preset=int(integ), integ_preset=ref.integ_q7_18(integ))
-    first = await loop.release(SAFE_GAIN_CYCLES)
-    phi = loop.phi_ps[first:]
-    stops = loop.end_stop[first:]
-    span_ps = SMALLEST_SPAN["delta_ps"] * SMALLEST_SPAN["n_tdc"] / 2
+    integ = FINE_LOCK + 0.5 - sign * FLL_RESIDUAL_HZ / k_dco
+    placed = []
+
+    def hook(c):
+        k = round((c.t - T0_PS) / T_REF_PS)
+        if k == release - 2 and not placed:       # 3 ns at the first conversion the loop uses
+            c.place_phi(sign * 3000.0)
+            placed.append(k)
+    chip.before_rise = hook
+    await chip.reset()
+    await direct_start(chip, band=32, fine=int(integ), integ=integ, alpha=alpha / 256, rho=rho / 65536,
+                       release=release)
+    await chip.run_until(edge_time(release + SAFE_GAIN_CYCLES))
+    recs = [r for r in chip.log if r["t_ps"] >= T0_PS + (release - 2) * T_REF_PS]
+    phi = [r["phi_ps"] for r in recs]
+    stops = [r["code"] in (0, N_TDC) for r in recs]
+    span_ps = SMALLEST_SPAN_DELTA_PS * N_TDC / 2
     entered = next((i for i, s in enumerate(stops) if not s), None)
     dut._log.info("sign %+d: phi %.0f ps -> %.0f ps after %d cycles; first in range at cycle %s; "
                   "end stop in %d of the last 100 cycles; largest |phi| over the last 50: %.1f ps",
