@@ -1,13 +1,17 @@
 """The logic's power at tt: hc_digital synthesised to sky130_fd_sc_hd, then OpenSTA's report_power.
 
 The plan, Budgets (power): logic 1.0 mA at 1.8 V (1.8 mW) of the loop's 36 mW. The synthesised
-logic is release 1's hc_digital (dither, TDC decode, PI filter and its 127-cell thermometer code
-register), without the simulation-only co-simulation top. Conditions, stated:
+logic is hc_digital with every block under it (rtl/: dither, TDC decode, PI filter and its 127-cell
+thermometer code register, sequencer, band search, FLL, gain calibration, lock detector, reference
+monitor, jstate counter, register port), without the simulation-only co-simulation top. Conditions, stated:
   - Liberty sky130_fd_sc_hd__tt_025C_1v80 (tt, 1.80 V, 25 C), the kit's typical library;
-  - clk_dig at 125 MHz (8 ns), ideal clock (no clock tree: the flow adds it);
-  - input activity: the TDC outputs of a locked loop at tt with dither on and 1 ps rms of phase
-    jitter (tests/rtl/activity_tb.sv; the toggles a cycle it measured are printed); alpha, rho,
-    the pull and the presets static (registers in release 2);
+  - clk_dig and the /32 clock at 125 MHz (8 ns), ideal clocks (no clock tree: the flow adds it);
+    clk_host stopped once the loop is started (a host that polls adds its own domain's clock power,
+    which is not in this figure);
+  - the loop locked in track (tests/rtl/activity_tb.sv, started by the register port's direct start;
+    the share of the dumped cycles with lock_o high is checked to be 1): the TDC outputs of a locked
+    loop at tt with dither on and 1 ps rms of phase jitter (the toggles a cycle it measured are
+    printed); band search, FLL and calibration idle, as in track;
   - internal activity: every pin from a zero-delay simulation of the synthesised netlist in that
     loop (activity.vcd, read by OpenSTA's read_vcd). Zero delay counts no glitches, so the
     combinational part is a lower bound. OpenSTA's own propagation from the inputs was tried
@@ -26,8 +30,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import rtl_bench
+
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv"]
+SOURCES = ["rtl/" + name for name in rtl_bench.LOGIC]   # hc_digital and every block under it, in compile order
 BENCH = "tests/rtl/activity_tb.sv"
 TOP = "hc_digital"
 N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])  # hc_tdc's stages
@@ -95,8 +101,10 @@ def simulate(folder, netlist):
              *map(str, design)], folder, f"iverilog_{name}.log")
         text = run(["vvp", "-n", binary], folder, f"vvp_{name}.log")
         values = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", text))
-        if set(values) != {"therm_toggles_per_cycle", "phi_last_ps"}:
+        if set(values) != {"therm_toggles_per_cycle", "locked_share", "phi_last_ps"}:
             raise PowerError(f"activity bench on the {name} printed {values} (see {folder}/vvp_{name}.log)")
+        if float(values["locked_share"]) < 1.0:
+            raise PowerError(f"the loop was not locked through the dumped cycles on the {name}: {values}")
         results[name] = values
     if results["rtl"] != results["netlist"]:
         raise PowerError(f"the netlist does not behave as the RTL in the locked loop: {results}")
@@ -112,6 +120,7 @@ read_liberty {lib}
 read_verilog {netlist}
 link_design {TOP}
 create_clock -name clk_dig -period {CLK_DIG_PERIOD_NS} [get_ports clk_i]
+create_clock -name clk_div -period {CLK_DIG_PERIOD_NS} [get_ports clk_div_i]
 set_power_activity -input -activity 0 -duty 0.5
 read_vcd -scope activity_tb/dut activity.vcd
 report_activity_annotation

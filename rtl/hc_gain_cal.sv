@@ -12,8 +12,9 @@
 // sum(e over the 16 before) = 256 x slope; so Q_B - Q_A = 256 x (slope_B - slope_A) = 512 g D LSB,
 // in which the offset (code - y_lock of the frozen integrator) cancels. In e_q8_2 units (x4) and
 // with D = 2: acc = Q_B - Q_A = 4096 g, so g_q4_12 = acc.
-// Then alpha_q4_8 = round(0.055 x 2^8 x 2^12 / acc) and rho_q0_16 = round(3.9e-4 x 2^16 x 2^12 /
-// acc), by a restoring division (NumBits cycles). Noise: e's quantisation with subtractive dither
+// Then alpha_q4_8 = round(0.055 x 2^8 x 2^12 / acc), by a restoring division (NumBits cycles), and
+// rho_q0_16 = alpha_q4_8 x 465 / 2^8, rounded (rho / alpha = 3.9e-4 / 0.055 = 0.00709: 465 / 2^8 in
+// these scalings is 1.8164 against 1.8153, 0.06 % off; alpha's own rounding is 0.3 %). Noise: e's quantisation with subtractive dither
 // is uniform over 1 LSB (0.29 LSB rms), so acc has ~9 e_q8_2 rms over 64 samples: 3 % at g = 0.075.
 // Fails (ok_o low with done_o; the sequencer keeps the set gains) when: e is not near lock at the
 // start; the TDC is at an end stop during a measured cycle; or acc is outside [AccMin, AccMax]
@@ -21,7 +22,8 @@
 // reads acc = 0). The phase swing is g*D*HalfCycles = 7 LSB at g = 0.2, plus the frozen integrator's
 // drift (at most g/2 LSB a cycle over 108 cycles): an end stop (NTdc/2 = 20 LSB) is reached only
 // at g above about 0.15 with its fractional part near 0.5, and then reads as a failure.
-// Total: 108 cycles of steps + 18 of division = 126 cycles, 1.0 us.
+// Total: 108 cycles of steps + 17 of division + 1 = 126 cycles, 1.0 us. acc is kept after the
+// calibration as g_q4_12_o (cleared at the next start).
 // Bench: the rtl bench (cold start at every corner: alpha*g and rho*g after calibration; g out of
 // range; a TDC that never moves).
 
@@ -50,7 +52,7 @@ module hc_gain_cal (
   localparam logic signed [15:0] AccMax     = 16'sd819;     // g = 0.2
   localparam int unsigned        NumBits    = 17;
   localparam logic [NumBits-1:0] AlphaNum   = 17'd57672;    // 0.055 x 2^8 x 2^12
-  localparam logic [NumBits-1:0] RhoNum     = 17'd104690;   // 3.9e-4 x 2^16 x 2^12
+  localparam logic [8:0]         RhoPerAlpha = 9'd465;      // rho_q0_16 / alpha_q4_8 x 2^8
 
   typedef enum logic [1:0] {
     CalIdle = 2'd0,
@@ -65,16 +67,15 @@ module hc_gain_cal (
   logic               bad_q;
   logic               measuring, second_half;
   logic signed [15:0] e_ext;
-  logic [NumBits-1:0] num_a_q, num_r_q;
-  logic [11:0]        div_rem_a_q, div_rem_r_q;
-  logic [NumBits-1:0] quo_a_q, quo_r_q;
+  logic [NumBits-1:0] numquo_q;             // the numerator shifts out as the quotient shifts in
+  logic [11:0]        rem_q;
   logic [4:0]         bit_q;
-  logic [12:0]        rem_a_shift, rem_r_shift;
+  logic [12:0]        rem_shift;
+  logic               quo_bit;
   logic [11:0]        divisor;
   logic               done_q, ok_q;
   logic [11:0]        alpha_q;
-  logic [15:0]        rho_q;
-  logic signed [15:0] g_q;
+  logic [20:0]        rho_prod;             // alpha_q4_8 x RhoPerAlpha + 2^7
   logic               near;
 
   assign seg_len     = (seg_q == 2'd0 || seg_q == 2'd3) ? HalfCycles : FullCycles;
@@ -83,8 +84,8 @@ module hc_gain_cal (
   assign e_ext       = 16'(e_q8_2_i);
   assign near        = !end_stop_i && e_q8_2_i <= NearQ8_2 && e_q8_2_i >= -NearQ8_2;
   assign divisor     = acc_q[11:0];
-  assign rem_a_shift = {div_rem_a_q, num_a_q[NumBits-1]};
-  assign rem_r_shift = {div_rem_r_q, num_r_q[NumBits-1]};
+  assign rem_shift   = {rem_q, numquo_q[NumBits-1]};
+  assign quo_bit     = rem_shift >= {1'b0, divisor};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -93,16 +94,11 @@ module hc_gain_cal (
       cyc_q       <= 6'd0;
       acc_q       <= '0;
       bad_q       <= 1'b0;
-      num_a_q     <= '0;
-      num_r_q     <= '0;
-      div_rem_a_q <= '0;
-      div_rem_r_q <= '0;
-      quo_a_q     <= '0;
-      quo_r_q     <= '0;
+      numquo_q    <= '0;
+      rem_q       <= '0;
       bit_q       <= 5'd0;
       done_q      <= 1'b0;
       ok_q        <= 1'b0;
-      g_q         <= '0;
     end else begin
       done_q <= 1'b0;
       case (state_q)
@@ -136,7 +132,6 @@ module hc_gain_cal (
             cyc_q <= 6'd0;
             seg_q <= seg_q + 2'd1;
             if (seg_q == 2'd3) begin
-              g_q <= acc_q;
               if (bad_q || acc_q < AccMin || acc_q > AccMax) begin
                 state_q <= CalIdle;
                 done_q  <= 1'b1;
@@ -144,12 +139,8 @@ module hc_gain_cal (
               end else begin
                 // rounded quotients: (Num + acc/2) / acc
                 state_q     <= CalDiv;
-                num_a_q     <= AlphaNum + NumBits'(acc_q[11:1]);
-                num_r_q     <= RhoNum + NumBits'(acc_q[11:1]);
-                div_rem_a_q <= '0;
-                div_rem_r_q <= '0;
-                quo_a_q     <= '0;
-                quo_r_q     <= '0;
+                numquo_q    <= AlphaNum + NumBits'(acc_q[11:1]);
+                rem_q       <= '0;
                 bit_q       <= 5'(NumBits - 1);
               end
             end
@@ -158,22 +149,8 @@ module hc_gain_cal (
           end
         end
         CalDiv: begin
-          num_a_q <= num_a_q << 1;
-          num_r_q <= num_r_q << 1;
-          if (rem_a_shift >= {1'b0, divisor}) begin
-            div_rem_a_q <= 12'(rem_a_shift - {1'b0, divisor});
-            quo_a_q     <= {quo_a_q[NumBits-2:0], 1'b1};
-          end else begin
-            div_rem_a_q <= rem_a_shift[11:0];
-            quo_a_q     <= {quo_a_q[NumBits-2:0], 1'b0};
-          end
-          if (rem_r_shift >= {1'b0, divisor}) begin
-            div_rem_r_q <= 12'(rem_r_shift - {1'b0, divisor});
-            quo_r_q     <= {quo_r_q[NumBits-2:0], 1'b1};
-          end else begin
-            div_rem_r_q <= rem_r_shift[11:0];
-            quo_r_q     <= {quo_r_q[NumBits-2:0], 1'b0};
-          end
+          numquo_q <= {numquo_q[NumBits-2:0], quo_bit};
+          rem_q    <= quo_bit ? 12'(rem_shift - {1'b0, divisor}) : rem_shift[11:0];
           if (bit_q == 5'd0) begin
             state_q <= CalIdle;
             done_q  <= 1'b1;
@@ -187,23 +164,24 @@ module hc_gain_cal (
     end
   end
 
-  // The quotients are complete once CalDiv ends; alpha and rho are taken from them then.
+  // The quotient is complete once CalDiv ends; alpha is taken from it then (a failed calibration
+  // leaves the last good one).
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       alpha_q <= '0;
-      rho_q   <= '0;
     end else if (state_q == CalDiv && bit_q == 5'd0) begin
-      alpha_q <= 12'({quo_a_q[NumBits-2:0], rem_a_shift >= {1'b0, divisor}});
-      rho_q   <= 16'({quo_r_q[NumBits-2:0], rem_r_shift >= {1'b0, divisor}});
+      alpha_q <= 12'({numquo_q[NumBits-2:0], quo_bit});
     end
   end
+
+  assign rho_prod = 21'(alpha_q) * 21'(RhoPerAlpha) + 21'd128;
 
   assign active_o     = state_q == CalStep;
   assign step_o       = (seg_q == 2'd0 || seg_q == 2'd2) ? StepCodes : -StepCodes;
   assign done_o       = done_q;
   assign ok_o         = ok_q;
   assign alpha_q4_8_o = alpha_q;
-  assign rho_q0_16_o  = rho_q;
-  assign g_q4_12_o    = g_q;
+  assign rho_q0_16_o  = {3'd0, rho_prod[20:8]};
+  assign g_q4_12_o    = acc_q;
 
 endmodule

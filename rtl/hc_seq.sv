@@ -120,8 +120,6 @@ module hc_seq
   logic        forced_q, forced_d;      // the hold was forced by the reference monitor
   logic        acq_hold_q, acq_hold_d;  // the forced hold interrupted an acquisition step
   logic        cal_ok_q, cal_ok_d;      // calibrated gains in use
-  logic [11:0] alpha_cal_q, alpha_cal_d;
-  logic [15:0] rho_cal_q, rho_cal_d;
   logic        lol_q, lol_d;
   logic        osc_dead_q, osc_dead_d, osc_fail_q, osc_fail_d, band_fail_q, band_fail_d;
   logic        fll_fail_q, fll_fail_d, safe_fail_q, safe_fail_d, cal_fail_q, cal_fail_d;
@@ -162,8 +160,6 @@ module hc_seq
     forced_d    = forced_q;
     acq_hold_d  = acq_hold_q;
     cal_ok_d    = cal_ok_q;
-    alpha_cal_d = alpha_cal_q;
-    rho_cal_d   = rho_cal_q;
     lol_d       = lol_q;
     osc_dead_d  = osc_dead_q;
     osc_fail_d  = osc_fail_q;
@@ -268,9 +264,7 @@ module hc_seq
           state_d     = StTrack;
           enter_track = 1'b1;
           if (cal_ok_i) begin
-            cal_ok_d    = 1'b1;
-            alpha_cal_d = cal_alpha_q4_8_i;
-            rho_cal_d   = cal_rho_q0_16_i;
+            cal_ok_d = 1'b1;       // hc_gain_cal holds its alpha and rho until its next calibration
           end else begin
             cal_fail_d = 1'b1;
           end
@@ -431,8 +425,6 @@ module hc_seq
       forced_q    <= 1'b0;
       acq_hold_q  <= 1'b0;
       cal_ok_q    <= 1'b0;
-      alpha_cal_q <= AlphaReset;
-      rho_cal_q   <= RhoReset;
       lol_q       <= 1'b0;
       osc_dead_q  <= 1'b0;
       osc_fail_q  <= 1'b0;
@@ -457,8 +449,6 @@ module hc_seq
       forced_q    <= forced_d;
       acq_hold_q  <= acq_hold_d;
       cal_ok_q    <= cal_ok_d;
-      alpha_cal_q <= alpha_cal_d;
-      rho_cal_q   <= rho_cal_d;
       lol_q       <= lol_d;
       osc_dead_q  <= osc_dead_d;
       osc_fail_q  <= osc_fail_d;
@@ -481,8 +471,8 @@ module hc_seq
   assign lock_mask_o      = mask_q != 9'd0;
   assign ref_mon_en_o     = in_loop || state_q == StHold;
   assign ref_near_o       = !(state_q == StBand || (state_q == StFll && !resume_q));
-  assign alpha_use_q4_8_o = cal_ok_q ? alpha_cal_q : cfg_i.alpha_q4_8;
-  assign rho_use_q0_16_o  = cal_ok_q ? rho_cal_q : cfg_i.rho_q0_16;
+  assign alpha_use_q4_8_o = cal_ok_q ? cal_alpha_q4_8_i : cfg_i.alpha_q4_8;
+  assign rho_use_q0_16_o  = cal_ok_q ? cal_rho_q0_16_i : cfg_i.rho_q0_16;
   assign bias_en_o        = bias_en_q;
   assign ldo_en_o         = ldo_en_q;
   assign ldo_fast_o       = ldo_fast_q;
