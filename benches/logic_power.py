@@ -82,13 +82,17 @@ write_verilog -noattr -noexpr {netlist}
 """
     (folder / "synth.ys").write_text(script)
     run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], folder, "yosys.out")
-    stat = (folder / "stat.txt").read_text()
+    return (netlist, *parse_stat((folder / "stat.txt").read_text()))
+
+
+def parse_stat(stat):
+    """(cells, flops, area um2) from Yosys's stat -liberty report; a report without them raises PowerError."""
     cells = re.search(r"(\d+)\s+\S+\s+cells\b", stat) or re.search(r"Number of cells:\s+(\d+)", stat)
     area = re.search(r"Chip area for (?:top )?module .*?:\s+([\d.]+)", stat)
     flops = sum(int(n) for n, _ in re.findall(r"(?m)^\s+(\d+)\s+\S+\s+(sky130_fd_sc_hd__(?:df|edf)\w+)", stat))
-    if not cells or not area:
-        raise PowerError(f"no cell count or area in {folder / 'stat.txt'}")
-    return netlist, int(cells[1]), flops, float(area[1])
+    if not cells or not area or not flops:
+        raise PowerError("no cell count, flop count or area in the synthesis report")
+    return int(cells[1]), flops, float(area[1])
 
 
 def simulate(folder, netlist):
@@ -128,14 +132,22 @@ report_power -digits 6
 """
     (folder / "power.tcl").write_text(script)
     text = run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "sta.log")
+    return parse_power(text)
+
+
+def parse_power(text):
+    """({group: [internal, switching, leakage, total] W}, unannotated pins) from OpenSTA's report_power."""
     groups = {}
     for name in ("Sequential", "Combinational", "Clock", "Total"):
         match = re.search(rf"(?m)^{name}\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", text)
         if match:
             groups[name.lower()] = [float(x) for x in match.groups()]
     unannotated = re.search(r"(?m)^unannotated\s+(\d+)", text)
-    if "total" not in groups or not unannotated:
-        raise PowerError(f"no Total line or annotation count in the power report (see {folder / 'sta.log'})")
+    if not {"sequential", "combinational", "total"} <= set(groups) or not unannotated:
+        raise PowerError("no Sequential, Combinational or Total line, or no annotation count, in the power report")
+    internal, switching, leakage, total = groups["total"]
+    if abs(internal + switching + leakage - total) > 1e-3 * abs(total) + 1e-12:
+        raise PowerError(f"the power report's Total line does not add up: {groups['total']}")
     return groups, int(unannotated[1])
 
 

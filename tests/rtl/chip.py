@@ -117,7 +117,8 @@ class Chip:
         level = 1 if math.floor(self.theta / 16) % 2 == 1 else 0
         if self.f_hz > 0 and level != self.q_level:
             self.q_level = level
-            self.dut.clk_div_i.value = level
+            if self.dut is not None:
+                self.dut.clk_div_i.value = level
 
     def jstate_now(self):
         if self.t < self.illegal_until:
