@@ -16,7 +16,12 @@ and prints
 
     failures = N      cases that failed, and expected cases that did not run (each counts as a failure)
     tests = M         expected cases
+    cold_lock_us_max = L          the cold starts' (tb_acquire, the four corners' plants): latest lock
+    fll_residual_mhz_max = F      largest |f - f0| when the phase loop closed
+    cal_gain_error_pct_max = G    largest error of alpha*g or rho*g from the plan's targets
     wall_min = T      the bench's wall time
+The three cold-start figures are printed only when all four corners' cold starts gave them (a corner
+that did not lock gives none, and the figure is then not printed).
 
 Every expected case is listed below (EXPECTED); the results file of each top is read case by case. It
 exits non-zero only when the bench could not run: a build that fails or a results file that is
@@ -25,6 +30,7 @@ missing or unread. No corner bears on RTL (no_corners); the plant's corners are 
     python3 -m benches.rtl_bench            # from the project's root; signoff sim signoff/hairline.toml rtl
 """
 
+import json
 import subprocess
 import sys
 import time
@@ -111,6 +117,24 @@ def judge(expected, cases):
     return tests, len(failed) + len(missing), missing, failed
 
 
+COLD_CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ss_n40C_1v71", "ff_n40C_1v89"]
+
+
+def cold_start_figures(path):
+    """{figure: value} over the four corners' cold starts, or {} when a corner gave none."""
+    try:
+        rows = [json.loads(line) for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, ValueError):
+        return {}
+    by_corner = {row.get("corner"): row for row in rows}
+    if not all(c in by_corner for c in COLD_CORNERS):
+        return {}
+    chosen = [by_corner[c] for c in COLD_CORNERS]
+    return {"cold_lock_us_max": max(r["lock_us"] for r in chosen),
+            "fll_residual_mhz_max": max(r["fll_residual_mhz"] for r in chosen),
+            "cal_gain_error_pct_max": max(max(r["alpha_g_error_pct"], r["rho_g_error_pct"]) for r in chosen)}
+
+
 def run_top(icarus, name, top, parameters, sources, modules, plusargs):
     """Build and run one top; returns its results {(module, case): passed}."""
     build = BUILD / name
@@ -118,11 +142,12 @@ def run_top(icarus, name, top, parameters, sources, modules, plusargs):
     sim.build(sources=[RTL / s for s in sources], hdl_toplevel=top, parameters=parameters,
               build_dir=build, always=True, timescale=("1ns", "1ps"), log_file=build / "build.log")
     results = build / "results.xml"
-    if results.exists():
-        results.unlink()
+    figures = build / "figures.jsonl"
+    for old in (results, figures):
+        old.unlink(missing_ok=True)
     sim.test(test_module=modules, hdl_toplevel=top, build_dir=build, test_dir=build, results_xml=str(results),
              seed=1, log_file=build / "sim.log", plusargs=plusargs,
-             extra_env={"N_TDC": str(parameters.get("NTdc", 40))})
+             extra_env={"N_TDC": str(parameters.get("NTdc", 40)), "RTL_FIGURES": str(figures)})
     if not results.exists():
         raise BenchError(f"{name}: no results file (see {build}/sim.log)")
     return read_results(results)
@@ -135,6 +160,7 @@ def main():
     # the cases, the chip and tests/rtl/reference.py are found on sys.path, which cocotb's runner hands to the simulator
     sys.path.insert(0, str(TESTS))
     total_tests = total_failures = 0
+    figures = {}
     for name, top, parameters, sources, modules, plusargs in TOPS:
         try:
             cases = run_top(icarus, name, top, parameters, sources, modules, plusargs)
@@ -147,8 +173,12 @@ def main():
               + (f"; did not run: {', '.join(missing)}" if missing else ""), flush=True)
         total_tests += tests
         total_failures += failures
+        if "tb_acquire" in modules:
+            figures = cold_start_figures(BUILD / name / "figures.jsonl")
     print(f"failures = {total_failures}")
     print(f"tests = {total_tests}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
     return 0
 

@@ -8,10 +8,13 @@
 //   in : ref rst_n run therm_{NTdc-1} ... therm_0
 //   out: band_5 ... band_0 dith_1 dith_0 fineb_126 ... fineb_0 (the fine bank, active low)
 // clk_dig (the logic's clock) is the inverted reference, made here.
+// Reset: d_cosim hands the deck's rst_n in at 0 from the start, with no event, so no asynchronous reset
+// would ever fire (every register would start unknown). This top makes the edge: rst_n_int is 1 at time
+// 0, falls at 1 ps and rises when rst_ni has risen; hc_digital and this top are reset by it.
 // Presets and gains come from plusargs (d_cosim sim_args after the .vvp file name), in natural
 // units, defaults in brackets:
 //   +band=N [32]  +fine=N [64]  +integ=X fine LSB [fine + 0.5]  +alpha=X [0.73]  +rho=X [0.0052]
-//   +pull=N fine LSB [40]  +dith=0|1 [1]  +preset_ps=X [0: outputs 0 until live]
+//   +pull=N fine LSB [40]  +dith=0|1 [1]  +preset_ps=X [0: outputs 0 until the first clk_dig edge]
 //   +release=N [4]: the release cycle (below); the transistor decks' release_cycle
 // alpha and rho defaults are the plan's targets at tt (alpha*g ~ 0.055, rho*g ~ 3.9e-4 with
 // g ~ 0.075); pull 40 LSB is about 12 MHz at 300 kHz a code. NTdc (N_TDC) is a parameter:
@@ -37,10 +40,11 @@
 // must rise after R edges of clk_dig, or this top stops the run with an error (a deck whose
 // release cycle is not +release).
 // Design review of release 1, R8: d_cosim passes an output on only when it changes after the
-// simulation has started, so every output is 0 at the start; from +preset_ps (default 0: off) after
-// the start the outputs show the presets, and they go live (show hc_digital's) at the first
-// reference rising edge at which hc_digital's band and fine bank equal the presets, so the
-// oscillator never sees hc_digital's reset codes (band 32, fine 64) before release.
+// simulation has started, so every output is 0 at the start; from +preset_ps after the start (or,
+// without +preset_ps, from the first clk_dig edge after reset, as release 1 showed its codes) the
+// outputs show the presets, and they go live (show hc_digital's) at the first reference rising edge
+// at which hc_digital's band and fine bank equal the presets, so the oscillator never sees
+// hc_digital's reset codes (band 32, fine 64) before release.
 // The oscillator's monitors (hc_jcount, hc_ref_mon) need the /32 clock and jstate, which the decks
 // do not bring to the logic: they get stand-ins, clk_div_i = ref_i (a /32 clock locked to the
 // reference) and jstate_i = 0000 (a legal code, read as exactly f0), so that after release the
@@ -91,6 +95,17 @@ module hc_cosim_top #(
   logic         live;              // outputs show hc_digital's
   logic         early;             // presets shown before live (from +preset_ps)
   int unsigned  edges;             // clk_dig rising edges since rst_ni rose
+  logic         rst_n_int;         // the reset with a falling edge after the start (above)
+  logic         rst_seen;
+
+  initial begin
+    rst_n_int = 1'b1;
+    rst_seen  = 1'b0;
+    #0.001 rst_n_int = 1'b0;
+    rst_seen = 1'b1;
+    wait (rst_ni === 1'b1);
+    rst_n_int = 1'b1;
+  end
 
   assign clk_dig = ~ref_i;
 
@@ -125,7 +140,7 @@ module hc_cosim_top #(
              NTdc, band_code, fine_code, integ, alpha_q4_8, rho_q0_16, pull, dith_on, release_code);
   end
 
-  // ---- the presets shown from +preset_ps until live
+  // ---- the presets shown from +preset_ps (or the first clk_dig edge) until live
   initial begin
     real preset_ps;
     early = 1'b0;
@@ -133,6 +148,10 @@ module hc_cosim_top #(
     void'($value$plusargs("preset_ps=%f", preset_ps));
     if (preset_ps > 0.0) begin
       #(preset_ps * 1.0e-3);
+      early = 1'b1;
+    end else begin
+      wait (rst_seen === 1'b1 && rst_n_int === 1'b1);
+      @(posedge clk_dig);
       early = 1'b1;
     end
   end
@@ -156,7 +175,7 @@ module hc_cosim_top #(
     host_we    = 1'b0;
     host_addr  = 4'd0;
     host_wdata = 16'd0;
-    wait (rst_ni === 1'b1);
+    wait (rst_seen === 1'b1 && rst_n_int === 1'b1);   // after the deck's reset
     host_edge();                       // clk_host's reset leaves on its second edge
     host_edge();
     host_write(AddrAlpha, {4'd0, alpha_q4_8});
@@ -175,7 +194,7 @@ module hc_cosim_top #(
     .NTdc (NTdc)
   ) u_digital (
     .clk_i        (clk_dig),
-    .rst_ni,
+    .rst_ni       (rst_n_int),
     .clk_host_i   (clk_host),
     .host_we_i    (host_we),
     .host_addr_i  (host_addr),
@@ -205,16 +224,16 @@ module hc_cosim_top #(
     end
   end
 
-  always @(posedge clk_dig or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always @(posedge clk_dig or negedge rst_n_int) begin
+    if (!rst_n_int) begin
       edges <= 0;
     end else begin
       edges <= edges + 1;
     end
   end
 
-  always @(posedge ref_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always @(posedge ref_i or negedge rst_n_int) begin
+    if (!rst_n_int) begin
       live <= 1'b0;
     end else if (!live) begin
       if (band == band_preset && fineb == preset_fineb) begin
@@ -226,7 +245,7 @@ module hc_cosim_top #(
   end
 
   always @(posedge run_i) begin
-    if (rst_ni === 1'b1 && edges != release_cycle) begin
+    if (rst_n_int === 1'b1 && edges != release_cycle) begin
       $fatal(1, "hc_cosim_top: run rose after %0d clk_dig edges, but the loop closes at edge +release=%0d",
              edges, release_cycle);
     end
@@ -234,12 +253,6 @@ module hc_cosim_top #(
 
   // the dither passes from reset on (hc_digital's is 0 until its clk_dig domain leaves reset), so the
   // TDC sees the dither that hc_digital subtracts from every conversion
-  logic rst_seen;
-  initial begin
-    rst_seen = 1'b0;
-    wait (rst_ni === 1'b0);
-    rst_seen = 1'b1;
-  end
 
   assign dith_o   = rst_seen ? dith : 2'd0;
   assign band_o   = live ? band : (early ? band_preset : 6'd0);

@@ -176,6 +176,10 @@ module hc_gain_cal (
 
   assign rho_prod = 21'(alpha_q) * 21'(RhoPerAlpha) + 21'd128;
 
+  // the product's fraction is dropped by the rounding above
+  logic unused_rho_frac;
+  assign unused_rho_frac = ^rho_prod[7:0];
+
   assign active_o     = state_q == CalStep;
   assign step_o       = (seg_q == 2'd0 || seg_q == 2'd2) ? StepCodes : -StepCodes;
   assign done_o       = done_q;

@@ -478,6 +478,11 @@ module hc_seq
   assign ldo_fast_o       = ldo_fast_q;
   assign lol_o            = lol_q;
 
+  // fields the other blocks read (dither, pull, FLL and re-centring steps), and the integrator's fraction
+  logic unused_inputs;
+  assign unused_inputs = ^{cfg_i.dith_en, cfg_i.pull_q7_0, cfg_i.fll_gain_q4_4, cfg_i.band_step,
+                           integ_q7_18_i[17:0]};
+
   always_comb begin
     snap_o.status    = {2'd0, cal_ok_q, 1'b0, bad_mode_q, refused_q, range_end_q, cal_fail_q,
                         safe_fail_q, fll_fail_q, band_fail_q, osc_fail_q, osc_dead_q, ref_bad_i,

@@ -330,3 +330,17 @@ def test_chip_oscillator_direction_and_jstate():
 
 def test_rms_known_answer():
     assert ref.rms([3.0, -4.0]) == pytest.approx(math.sqrt(12.5))
+
+
+def test_cold_start_figures_worst_of_four(tmp_path):
+    path = tmp_path / "f.jsonl"
+    rows = [{"corner": c, "lock_us": 12.0 + i, "fll_residual_mhz": 3.0 - i, "alpha_g_error_pct": 1.0 * i,
+             "rho_g_error_pct": 10.0 - 3 * i} for i, c in enumerate(rtl_bench.COLD_CORNERS)]
+    path.write_text("".join(json.dumps(r) + "\n" for r in rows))
+    assert rtl_bench.cold_start_figures(path) == {"cold_lock_us_max": 15.0, "fll_residual_mhz_max": 3.0,
+                                                  "cal_gain_error_pct_max": 10.0}
+    path.write_text("".join(json.dumps(r) + "\n" for r in rows[:3]))          # a corner gave none
+    assert rtl_bench.cold_start_figures(path) == {}
+    path.write_text("not json\n")
+    assert rtl_bench.cold_start_figures(path) == {}
+    assert rtl_bench.cold_start_figures(tmp_path / "absent") == {}

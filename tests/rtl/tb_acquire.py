@@ -17,6 +17,9 @@ Then the acquisitions that cannot finish: calibration with g out of range or a T
 stuck there (band_fail, fault), an oscillator that never starts (osc_fail, fault, lol).
 """
 
+import json
+import os
+
 import cocotb
 
 import reference as ref
@@ -30,6 +33,14 @@ GAIN_TOL = 0.15               # the plan: +-15 % of the targets
 ALPHA_G, RHO_G = 0.055, 3.9e-4
 NEAR_END = 8                  # hc_seq NearEndCodes
 RUN_LIMIT_US = 22.0           # how long a cold start is run before it is judged
+FIGURES = os.environ.get("RTL_FIGURES")   # benches/rtl_bench.py: a file the cold starts add their figures to
+
+
+def record(figures):
+    """One cold start's figures, a JSON line, for the bench to print (nothing when run outside the bench)."""
+    if FIGURES:
+        with open(FIGURES, "a") as out:
+            out.write(json.dumps(figures) + "\n")
 
 
 async def cold_start(dut, corner, seed, chip=None, until_us=RUN_LIMIT_US, stop_at_lock=True):
@@ -77,6 +88,8 @@ async def check_cold_start(dut, name):
                   "largest |phi| over 64 cycles after lock %.1f ps", name, lock_us, LOCK_LIMIT_US, LOCK_BUDGET_US,
                   abs(df_hz) / 1e6, band, nearest, fine_lock, g_true, g_meas, alpha_g, rho_g,
                   max(abs(p) for p in after))
+    record({"corner": name, "lock_us": lock_us, "fll_residual_mhz": abs(df_hz) / 1e6,
+            "alpha_g_error_pct": 100 * abs(alpha_g / ALPHA_G - 1), "rho_g_error_pct": 100 * abs(rho_g / RHO_G - 1)})
     if lock_us > LOCK_LIMIT_US:
         problems.append(f"lock after {lock_us:.2f} us")
     if lol_seen:

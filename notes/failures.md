@@ -352,3 +352,51 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — hc_ref_mon: a loop slipping one /32 period read as a bad reference (rtl bench, loss_by_frequency_count)
+The first monitor, once locked, wanted exactly one reference edge between /32 edges. With the TDC blind and the
+oscillator 4 MHz off, the loop's own /32 edge crossed the reference's falling edge once every 250 ns: a lone 0
+(a lone 2 when slow), which that rule read as a missing reference edge, forcing hold and ref_bad before the
+lock detector's frequency count could see the loss (lol 3.8 us later, through the wrong path). Cycle by cycle a
+missing edge and a slip are the same. Changed: per cycle only gross faults (no edge twice running, three or more
+edges); windows of 16 /32 cycles judged within +-1 once near f0 (+-5 in band search). Two glitches or missing
+edges in a window are seen; a single one is left to the loop (rtl bench reference_single_glitch: lock kept).
+
+## 2026-12-21 — hc_ref_mon: lol fell 63 cycles after a 100 MHz reference was restored (plan: 64 good cycles)
+A reference 20 % off passes the per-cycle checks between its bad windows, so the count of good cycles began up
+to a window before the restore (rtl bench reference_far_off: 504 ns). Now 80 good /32 cycles from the last bad
+cycle or window: lol falls 64 to 96 cycles after the restore (measured 584-600 ns for a stop, a glitch burst and
+a 100 MHz reference).
+
+## 2026-12-21 — hc_fll: the nearest band missed at ss_n40C_1v71 (band 49, locking fine code 22; band 48 has 77.5)
+The first count after band search moved the band when the fine code came out more than half a band step (22
+codes of BAND_STEP's 44) from code 64; the count's own error is one count, 11 codes (3.9 MHz), and the real step
+there is 55 codes, so a code of 77.5 read as 87 and the band moved. Changed: the band moves only when the code is
+more than half a step plus one count from 64 (the locking code then lies within that of the middle). Cold starts
+at the four corners now choose bands 36, 50, 48 and 14 (tt, ss_125C, ss_n40C, ff), the nearest in each.
+
+## 2026-12-21 — hc_lock_det: a TDC stuck at its middle code read as locked (rtl bench, cal_tdc_never_moves)
+|e| <= 3 LSB for 64 cycles holds for a TDC that never moves (e is then the dither alone). Lock now also needs the
+TDC's code to change within the run of cycles: a locked loop's phase moves by a step or more with the dither.
+
+## 2026-12-21 — logic: 5.49 mW at tt on the release-2 top (plan: logic 1.0 mA, 1.8 mW; release 1: 1.99 mW)
+benches/logic_power.py (OpenSTA, activity of the locked loop in track): 1,075 flops, 4.66 mW of it sequential.
+Each sky130_fd_sc_hd__dfrtp_1 on a 125 MHz clock costs 5.16 uW with its data still (41 fJ of clock energy a
+cycle), and about 800 flops sit on clk_dig and the /32 clock: the acquisition blocks, the configuration copy and
+the status snapshot are clocked all the time. Removed what was held twice (the sequencer's copies of the
+calibrated gains, a second divider: rho now follows alpha, a separate register for g): 961 flops, 4.91 mW. Open:
+the plan's line needs clock gating of the blocks idle in track (gain calibration, band search, FLL, the
+configuration copy and the snapshot: about 300 flops, 1.5 mW) through the flow's gating cells, or a budget
+revised to what the functions cost; the power row (loop.power_mw <= 50 mW) keeps its margin (release 1's supply
+power 21.9 mW plus 4.9 mW).
+
+## 2026-12-21 — hc_cosim_top: no register of the logic was ever reset inside d_cosim (behavioural loop: the loop never closed)
+A copy of benches/loop_behav.sp in build/ (release cycle 6, so "+release=6" added) ran with the release-2 top:
+phase_start 1274 ps, then STOP - START flat at 100.2-100.9 ps for 24 cycles after release. A debug copy of the top
+printing at each clk_dig edge showed every register unknown at time 0: d_cosim hands the deck's rst_n in at 0 with
+no event, so no asynchronous reset fired; the host writes then ran before rst_n rose (the top's wait passed at
+time 0) and five of the eight were lost in the host domain's reset. Release 1's top had the same reset path and
+was not rechecked. Fix (simulation-only, in hc_cosim_top): an internal reset that falls at 1 ps and rises with
+rst_n; the host writes wait for that fall and rise. The same debug deck then showed all eight writes, the presets
+(band 40, fine 30) from edge 3 and the closed loop from edge 6. Also: without +preset_ps (release 1's behavioural
+deck passes none) the presets now show from the first clk_dig edge, as release 1 showed its codes.
