@@ -63,7 +63,8 @@ def run(command, folder, log_name):
 
 
 def synthesise(folder, lib):
-    """Yosys with read_slang: hc_digital flattened and mapped to sky130_fd_sc_hd; returns (netlist, cells, area)."""
+    """Yosys with read_slang: hc_digital flattened and mapped to sky130_fd_sc_hd, asserting that no latch is
+    inferred or mapped; returns (netlist, cells, flops, area)."""
     netlist = folder / f"{TOP}.v"
     sources = " ".join(str(ROOT / s) for s in SOURCES)
     script = f"""
@@ -71,11 +72,13 @@ read_liberty -lib {lib}
 read_slang {sources} --top {TOP} -G NTdc={N_TDC}
 hierarchy -check -top {TOP}
 synth -top {TOP} -flatten
+select -assert-none t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_* t:$dlatch t:$adlatch t:$sr
 dfflibmap -liberty {lib} {DONT_USE}
 abc -liberty {lib} {DONT_USE}
 setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
+select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlrt* t:sky130_fd_sc_hd__dlclkp* t:sky130_fd_sc_hd__sdlclkp*
 tee -o stat.txt stat -liberty {lib}
 check -assert
 write_verilog -noattr -noexpr {netlist}

@@ -37,8 +37,9 @@
 // reference's rising edge of cycle R = +release, that update is at the reference's falling edge
 // R + 0.5 and uses the conversion sampled at the reference's rising edge R - 2 (retimed at R - 1,
 // registered at R - 0.5): the conversion at release - 2. The run_i port is kept for the decks: it
-// must rise after R edges of clk_dig, or this top stops the run with an error (a deck whose
-// release cycle is not +release).
+// must rise after R edges of clk_dig; otherwise (a deck whose release cycle is not +release) this top
+// prints a line starting "Error:" (which benches/deck.py takes as a failed run) and stops the logic
+// ($fatal: ngspice itself runs on). The same if hc_digital has not shown the presets by the release.
 // Design review of release 1, R8: d_cosim passes an output on only when it changes after the
 // simulation has started, so every output is 0 at the start; from +preset_ps after the start (or,
 // without +preset_ps, from the first clk_dig edge after reset, as release 1 showed its codes) the
@@ -239,15 +240,17 @@ module hc_cosim_top #(
       if (band == band_preset && fineb == preset_fineb) begin
         live <= 1'b1;
       end else if (edges >= release_cycle) begin
-        $fatal(1, "hc_cosim_top: hc_digital did not show the presets before its release edge %0d", release_cycle);
+        $display("\nError: hc_cosim_top: hc_digital did not show the presets before its release edge %0d", release_cycle);
+        $fatal(1, "hc_cosim_top: presets not shown before release");
       end
     end
   end
 
   always @(posedge run_i) begin
     if (rst_n_int === 1'b1 && edges != release_cycle) begin
-      $fatal(1, "hc_cosim_top: run rose after %0d clk_dig edges, but the loop closes at edge +release=%0d",
-             edges, release_cycle);
+      $display("\nError: hc_cosim_top: run rose after %0d clk_dig edges, but the loop closes at edge +release=%0d",
+               edges, release_cycle);
+      $fatal(1, "hc_cosim_top: the deck's release cycle is not +release");
     end
   end
 
