@@ -18,8 +18,9 @@
 //   calibration   hc_gain_cal: 126 cycles, 1.01 us (failure: cal_fail, set gains kept) (plan: 1.5)
 //   track         the phase loop at the calibrated gains; lock after 64 cycles within 3 LSB
 //                                                                                        (plan: 1.5)
-// so lock comes 1,713 cycles (13.7 us) after reset plus the phase's settling in track (plan: 14.1
-// us, limit 20 us).
+// 376 + 384 + 264 + 375 + 126 + 64 = 1,589 cycles (12.7 us) after reset, plus a cycle or two between
+// steps (plan: 14.1 us, limit 20 us); the rtl bench's cold starts lock 12.74 us after reset at each
+// corner's figures.
 // Track: loss of lock (hc_lock_det) raises lol and runs the FLL from the codes in use, then the
 // phase loop; lol falls when lock is seen again. Every entry to track masks loss of lock for
 // SlewCycles = 375 (3.0 us, the safe-gain lock's budget: the budgeted slew). Re-centring (the
