@@ -365,7 +365,7 @@ edges in a window are seen; a single one is left to the loop (rtl bench referenc
 ## 2026-12-21 — hc_ref_mon: lol fell 63 cycles after a 100 MHz reference was restored (plan: 64 good cycles)
 A reference 20 % off passes the per-cycle checks between its bad windows, so the count of good cycles began up
 to a window before the restore (rtl bench reference_far_off: 504 ns). Now 80 good /32 cycles from the last bad
-cycle or window: lol falls 64 to 96 cycles after the restore (measured 584-600 ns for a stop, a glitch burst and
+cycle or window: lol falls 64 to 96 cycles after the restore (rtl bench: 760, 744 and 632 ns for a stop, a glitch burst and
 a 100 MHz reference).
 
 ## 2026-12-21 — hc_fll: the nearest band missed at ss_n40C_1v71 (band 49, locking fine code 22; band 48 has 77.5)
