@@ -25,6 +25,8 @@ MEASUREMENTS = {
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",
+    "kick": "benches.meas_kick",              # the oscillator's lock codes and swing, measured above
+    "loop_model": "benches.meas_loop_model",  # last: its record takes the figures of every module above
 }
 
 
