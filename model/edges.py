@@ -84,21 +84,33 @@ class Plant:
     f_hz(band, fine): the oscillator's tuning (the corner's law, or a local line for a short run).
     phi_ps: STOP - START at cycle 0 (the conversion of reference edge 0), codes (band, fine) held over
     [t_0 - T_ref/2, t_0 + T_ref/2).
+    Each cycle: set_codes(band, fine) when the code register moves (reference falling k + 1/2), then
+    next_cycle() at reference rising k + 1; advance(band, fine) does both.
+    running = False: the oscillator has not started (its regulator is not up): its phase and the divider
+    stand still and the TDC never sees STOP (every stage reads START first: code n); start_oscillator()
+    starts it at a given phi.
     """
 
     def __init__(self, tdc, f_hz, band, fine, phi_ps, x_ref_s=None, osc_step_s=None, delay_s=None,
-                 f_push_cycles=None):
+                 f_push_cycles=None, running=True):
         self.tdc, self.f_hz = tdc, f_hz
         self.band, self.fine = band, fine
         self.f_a = float(f_hz(band, fine))      # the frequency over [t_k - T/2, t_k + T/2)
+        self.f_b = None                         # and from the code register's update in cycle k
         self.x_ref_s = x_ref_s
         self.osc_step_s = osc_step_s
         self.delay_s = delay_s
         self.f_push_cycles = f_push_cycles
         self.k = 0
         self.psi = 0.0                          # theta(k T_ref) - 32 k, oscillator cycles
-        # the STOP edge's phase, placed so that cycle 0 converts phi_ps
-        self.theta_stop = self.psi + (phi_ps * 1e-12 + self._x(0) - self._delay(0)) * self.f_a
+        self.running = running
+        self.start_oscillator(phi_ps) if running else None
+        self.phi_ps = self._phi_ps() if running else math.inf
+
+    def start_oscillator(self, phi_ps):
+        """The oscillator runs from reference edge k on, its STOP edge placed so that cycle k converts phi."""
+        self.running = True
+        self.theta_stop = self.psi + (phi_ps * 1e-12 + self._x(self.k) - self._delay(self.k)) * self.f_a
         self.phi_ps = self._phi_ps()
 
     # ---- what the chip's nodes show -------------------------------------------------------------
@@ -114,6 +126,10 @@ class Plant:
         k = self.k if k is None else k
         return k * T_REF_S + self._x(k)
 
+    def t_change_s(self):
+        """The code register's update in cycle k: reference falling, late like its rising edge."""
+        return self.k * T_REF_S + T_REF_S / 2 + self._x(self.k)
+
     def _phi_ps(self):
         """phi[k] = t_STOP - t_START: the /32 edge nearest the lock point, less the reference edge."""
         t_lock = self.tdc.offset_ps * 1e-12
@@ -125,53 +141,83 @@ class Plant:
 
     def therm(self, dith=0):
         """The TDC's stage outputs for the conversion at reference edge k, with the dither shown then."""
-        return self.tdc.therm(self.phi_ps, dith)
+        return (1 << self.code(dith)) - 1
 
     def code(self, dith=0):
-        return self.tdc.code(self.phi_ps, dith)
+        return self.tdc.code(self.phi_ps, dith) if self.running else self.tdc.n
 
     def theta(self, t_s):
-        """The oscillator's phase (cycles, less 32 per reference cycle at its nominal edges) at a time
-        within [t_k - T/2, t_k + T/2): a straight line at the present frequency."""
-        return self.psi + N_DIV * self.k + (t_s - self.k * T_REF_S) * self.f_a
+        """The oscillator's phase (cycles) at a time within [t_k - T/2, t_(k+1)): straight lines at f_a up to
+        the code register's update and at f_b after it (once set_codes has given it)."""
+        t_k = self.k * T_REF_S
+        if not self.running:
+            return self.psi + N_DIV * self.k
+        t_c = self.t_change_s()
+        if self.f_b is None or t_s <= t_c:
+            return self.psi + N_DIV * self.k + (t_s - t_k) * self.f_a
+        return self.psi + N_DIV * self.k + (t_c - t_k) * self.f_a + (t_s - t_c) * self.f_b
+
+    def _time_of(self, theta):
+        """The time at which the phase reaches theta, within the cycle's two straight lines."""
+        t_k = self.k * T_REF_S
+        base = self.psi + N_DIV * self.k
+        t_c = self.t_change_s()
+        t = t_k + (theta - base) / self.f_a
+        if self.f_b is not None and t > t_c:
+            t = t_c + (theta - base - (t_c - t_k) * self.f_a) / self.f_b
+        return t
 
     def jstate(self, t_s):
-        """hc_div8's Johnson state js_3..js_0 at a time within [t_k - T/2, t_k + T/2)."""
+        """hc_div8's Johnson state js_3..js_0 at a time within [t_k - T/2, t_(k+1))."""
+        if not self.running:
+            return JOHNSON[0]
         steps = math.floor((self.theta(t_s) - self.theta_stop) / 4.0) + Q3_RISE_INDEX
         return JOHNSON[steps % 8]
 
     def div_edges(self, t_from_s, t_to_s):
-        """[(t, q)] of the /32 clock (hc_div8's Q3) in [t_from, t_to), within [t_k - T/2, t_k + T/2)."""
+        """[(t, q)] of the /32 clock (hc_div8's Q3) in [t_from, t_to), within [t_k - T/2, t_(k+1))."""
+        if not self.running:
+            return []
         edges = []
         th0, th1 = self.theta(t_from_s), self.theta(t_to_s)
         j = math.ceil((th0 - self.theta_stop) / (N_DIV / 2))
         while self.theta_stop + j * N_DIV / 2 < th1:
-            th = self.theta_stop + j * N_DIV / 2
-            edges.append((self.k * T_REF_S + (th - self.psi - N_DIV * self.k) / self.f_a, int(j % 2 == 0)))
+            edges.append((self._time_of(self.theta_stop + j * N_DIV / 2), int(j % 2 == 0)))
             j += 1
         return edges
 
     # ---- one reference cycle --------------------------------------------------------------------
 
-    def advance(self, band, fine):
-        """The code register takes (band, fine) at reference falling k + 1/2; move to reference edge k + 1.
+    def set_codes(self, band, fine):
+        """The code register takes (band, fine) at reference falling k + 1/2."""
+        self.band, self.fine = band, fine
+        self.f_b = float(self.f_hz(band, fine))
 
-        theta((k+1) T) - theta(k T) = f_a*(T/2 + x_k) + f_b*(T/2 - x_k) (+ pushing, + the oscillator's
-        noise), with the reference's falling edge x_k late like its rising edge.
-        """
+    def next_cycle(self):
+        """Move to reference edge k + 1:
+        theta((k+1) T) - theta(k T) = f_a*(T/2 + x_k) + f_b*(T/2 - x_k) (+ pushing, + the oscillator's noise),
+        with the reference's falling edge x_k late like its rising edge."""
         x = self._x(self.k)
-        f_b = float(self.f_hz(band, fine))
+        f_b = self.f_a if self.f_b is None else self.f_b
         t_k = self.k * T_REF_S
-        cycles = self.f_a * (T_REF_S / 2 + x) + f_b * (T_REF_S / 2 - x)
-        if self.f_push_cycles is not None:
-            cycles += self.f_push_cycles(t_k, t_k + T_REF_S)
-        if self.osc_step_s is not None:
-            cycles -= float(self.osc_step_s[self.k]) * F0_HZ   # a late oscillator: less phase
+        if self.running:
+            cycles = self.f_a * (T_REF_S / 2 + x) + f_b * (T_REF_S / 2 - x)
+            if self.f_push_cycles is not None:
+                cycles += self.f_push_cycles(t_k, t_k + T_REF_S)
+            if self.osc_step_s is not None:
+                cycles -= float(self.osc_step_s[self.k]) * F0_HZ   # a late oscillator: less phase
+        else:
+            cycles = 0.0
         self.psi += cycles - N_DIV
         self.k += 1
-        self.band, self.fine, self.f_a = band, fine, f_b
-        self.phi_ps = self._phi_ps()
+        self.f_a, self.f_b = f_b, None
+        self.phi_ps = self._phi_ps() if self.running else math.inf
         return self.phi_ps
+
+    def advance(self, band, fine):
+        """set_codes(band, fine) at reference falling k + 1/2, then next_cycle(): phi[k + 1] (ps)."""
+        self.set_codes(band, fine)
+        return self.next_cycle()
 
     def output_error_s(self):
         """The oscillator's timing error at reference edge k against an ideal f0 clock: -psi/f0 (late > 0)."""

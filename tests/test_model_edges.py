@@ -83,3 +83,27 @@ def test_johnson_state_and_the_divider_edge_at_stop():
     assert states == [0b1111, 0b1110, 0b1100, 0b1000, 0b0000, 0b0001, 0b0011, 0b0111]
     falling = [t for t, q in plant.div_edges(-4e-9, 4e-9) if q == 0]
     assert all(math.isclose(abs(t - t_stop), 4e-9, rel_tol=1e-9) for t in falling)
+
+
+def test_divider_edges_after_the_code_update_follow_the_new_code():
+    """A /32 edge in the second half of a cycle comes at the new code's frequency."""
+    plant = edges.Plant(TDC, line, 32, 64, 0.0)
+    plant.next_cycle()                                       # cycle 1, STOP at t_1
+    plant.set_codes(32, 64 + 100)                            # +34.5 MHz from reference falling
+    t_c = plant.t_change_s()
+    falling = [t for t, q in plant.div_edges(t_c, t_c + 8e-9) if q == 0]
+    # the falling edge comes 16 cycles after STOP: 4 ns at f0 less what the faster half gains
+    f_a, f_b = line(32, 64), line(32, 164)
+    expected = t_c + (16 - (t_c - plant.t_ref_s()) * f_a) / f_b
+    assert falling[0] == pytest.approx(expected, abs=1e-15)
+    assert plant.next_cycle() == pytest.approx(((32 - 4e-9 * f_a) / f_b - 4e-9) * 1e12, abs=1e-6)
+
+
+def test_an_oscillator_not_yet_running_gives_no_stop():
+    plant = edges.Plant(TDC, line, 32, 64, 0.0, running=False)
+    assert plant.code() == N and plant.div_edges(0, 8e-9) == [] and plant.jstate(3e-9) == plant.jstate(5e-9)
+    plant.advance(32, 64)
+    plant.advance(32, 64)
+    plant.start_oscillator(-30.0)
+    assert plant.phi_ps == pytest.approx(-30.0)
+    assert plant.advance(32, 64) == pytest.approx(-30.0)
