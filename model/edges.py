@@ -96,7 +96,7 @@ class Plant:
         self.tdc, self.f_hz = tdc, f_hz
         self.band, self.fine = band, fine
         self.f_a = float(f_hz(band, fine))      # the frequency over [t_k - T/2, t_k + T/2)
-        self.f_b = None                         # and from the code register's update in cycle k
+        self.updates = []                       # [(time, frequency)]: the code register's updates in cycle k
         self.x_ref_s = x_ref_s
         self.osc_step_s = osc_step_s
         self.delay_s = delay_s
@@ -147,25 +147,32 @@ class Plant:
         return self.tdc.code(self.phi_ps, dith) if self.running else self.tdc.n
 
     def theta(self, t_s):
-        """The oscillator's phase (cycles) at a time within [t_k - T/2, t_(k+1)): straight lines at f_a up to
-        the code register's update and at f_b after it (once set_codes has given it)."""
-        t_k = self.k * T_REF_S
+        """The oscillator's phase (cycles) at a time within [t_k - T/2, t_(k+1)): straight lines at each
+        frequency the code register has set, from each update on."""
         if not self.running:
             return self.psi + N_DIV * self.k
-        t_c = self.t_change_s()
-        if self.f_b is None or t_s <= t_c:
-            return self.psi + N_DIV * self.k + (t_s - t_k) * self.f_a
-        return self.psi + N_DIV * self.k + (t_c - t_k) * self.f_a + (t_s - t_c) * self.f_b
+        t_k = self.k * T_REF_S
+        theta = self.psi + N_DIV * self.k + (t_s - t_k) * self.f_a
+        for t_u, f_u in self.updates:
+            if t_s > t_u:
+                theta += (t_s - t_u) * (f_u - self._f_before(t_u))
+        return theta
+
+    def _f_before(self, t_u):
+        f = self.f_a
+        for t, f_u in self.updates:
+            if t < t_u:
+                f = f_u
+        return f
 
     def _time_of(self, theta):
-        """The time at which the phase reaches theta, within the cycle's two straight lines."""
-        t_k = self.k * T_REF_S
-        base = self.psi + N_DIV * self.k
-        t_c = self.t_change_s()
-        t = t_k + (theta - base) / self.f_a
-        if self.f_b is not None and t > t_c:
-            t = t_c + (theta - base - (t_c - t_k) * self.f_a) / self.f_b
-        return t
+        """The time at which the phase reaches theta: back or on from t_k at f_a, then on each update's line."""
+        starts = [(self.k * T_REF_S, self.f_a)] + sorted(self.updates)
+        for i, (t0, f) in enumerate(starts):
+            t = t0 + (theta - self.theta(t0)) / f
+            if i + 1 == len(starts) or t <= starts[i + 1][0]:
+                return t
+        raise AssertionError("unreachable: the last line is open")
 
     def jstate(self, t_s):
         """hc_div8's Johnson state js_3..js_0 at a time within [t_k - T/2, t_(k+1))."""
@@ -188,20 +195,20 @@ class Plant:
 
     # ---- one reference cycle --------------------------------------------------------------------
 
-    def set_codes(self, band, fine):
-        """The code register takes (band, fine) at reference falling k + 1/2."""
+    def set_codes(self, band, fine, t_s=None):
+        """The code register takes (band, fine) at t_s (default: reference falling k + 1/2, late like the
+        rising edge); an extra clk_dig edge (a glitch on the reference) makes a second update in a cycle."""
+        t_s = self.t_change_s() if t_s is None else t_s
         self.band, self.fine = band, fine
-        self.f_b = float(self.f_hz(band, fine))
+        self.updates.append((t_s, float(self.f_hz(band, fine))))
 
     def next_cycle(self):
-        """Move to reference edge k + 1:
-        theta((k+1) T) - theta(k T) = f_a*(T/2 + x_k) + f_b*(T/2 - x_k) (+ pushing, + the oscillator's noise),
-        with the reference's falling edge x_k late like its rising edge."""
-        x = self._x(self.k)
-        f_b = self.f_a if self.f_b is None else self.f_b
+        """Move to reference edge k + 1: theta((k+1) T) - theta(k T) is the integral of the frequency the
+        code register set (f_a*(T/2 + x_k) + f_b*(T/2 - x_k) for one update at reference falling), plus
+        pushing and the oscillator's noise."""
         t_k = self.k * T_REF_S
         if self.running:
-            cycles = self.f_a * (T_REF_S / 2 + x) + f_b * (T_REF_S / 2 - x)
+            cycles = self.theta(t_k + T_REF_S) - self.theta(t_k)
             if self.f_push_cycles is not None:
                 cycles += self.f_push_cycles(t_k, t_k + T_REF_S)
             if self.osc_step_s is not None:
@@ -210,7 +217,8 @@ class Plant:
             cycles = 0.0
         self.psi += cycles - N_DIV
         self.k += 1
-        self.f_a, self.f_b = f_b, None
+        self.f_a = self.updates[-1][1] if self.updates else self.f_a
+        self.updates = []
         self.phi_ps = self._phi_ps() if self.running else math.inf
         return self.phi_ps
 

@@ -32,7 +32,11 @@ from model import edges
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-COSIM_SOURCES = ["hc_dither.sv", "hc_tdc_decode.sv", "hc_loop_filter.sv", "hc_digital.sv", "hc_cosim_top.sv"]
+# the logic's sources in the order rtl/hc_cosim_top.sv gives them
+LOGIC_SOURCES = ["hc_pkg.sv", "hc_sync.sv", "hc_rst_sync.sv", "hc_regs.sv", "hc_dither.sv", "hc_tdc_decode.sv",
+                 "hc_loop_filter.sv", "hc_jcount.sv", "hc_ref_mon.sv", "hc_band_search.sv", "hc_fll.sv",
+                 "hc_gain_cal.sv", "hc_lock_det.sv", "hc_seq.sv", "hc_digital.sv"]
+COSIM_SOURCES = LOGIC_SOURCES + ["hc_cosim_top.sv"]
 HALF_NS = edges.T_REF_S / 2 * 1e9
 T_REF0_NS = 4.0          # the first reference edge in the simulator (the decks' reset is released at 1 ns)
 RESET_NS = 1.0
@@ -119,10 +123,10 @@ class CosimTop:
         return int(self.dut.band_o.value), zeros
 
 
-async def cycles(logic, plant, count, record, on_edge=None, held=None, hold_until=0):
+async def cycles(logic, plant, count, record, on_edge=None):
     """count reference cycles. At each rising edge: the plant's conversion k (with the dither the logic shows
     now), therm = conversion k-1; half a cycle later clk_dig rises; at the next rising edge the plant moves on
-    with the codes the logic's register took (with the codes `held` instead while k < hold_until)."""
+    with the codes the logic's register took."""
     from cocotb.triggers import Timer
 
     dut = logic.dut
@@ -137,7 +141,7 @@ async def cycles(logic, plant, count, record, on_edge=None, held=None, hold_unti
         await Timer(HALF_NS, "ns")
         dut.ref_i.value = 0                        # clk_dig rises: the logic's registers move
         await Timer(HALF_NS, "ns")
-        plant.advance(*(held if plant.k < hold_until else logic.codes()))
+        plant.advance(*logic.codes())
 
 
 class Record:
@@ -235,10 +239,7 @@ async def job_track(dut, job):
         if k == job["release_cycle"]:
             dut.run_i.value = 1
 
-    # the oscillator is held on the presets until the loop is released (release 1's hc_cosim_top shows the
-    # filter's reset codes for its first two live cycles: design review of release 1, R8)
-    await cycles(logic, plant, n, record, on_edge=release_at, held=(job["band"], job["fine"]),
-                 hold_until=job["release_cycle"])
+    await cycles(logic, plant, n, record, on_edge=release_at)
     record.save(job["series"])
     return {"cycles": n, "series": job["series"]}
 
@@ -312,7 +313,7 @@ def step_response(params, band, fine, integ, alpha, rho, phi0_ps, f_held_hz, rel
     build_dir = Path(workdir) / "model_step"
     runner = build("hc_cosim_top", COSIM_SOURCES, {"NTdc": params.tdc_n}, build_dir)
     plusargs = [f"+band={band}", f"+fine={fine}", f"+integ={integ:.6f}", f"+alpha={alpha}", f"+rho={rho}",
-                "+dith=1", "+preset_ps=1"]
+                "+dith=1", "+preset_ps=1", f"+release={release_cycle}"]
     job = {"kind": "step", "name": "step", "tdc": params.tdc_dict(), "k_dco_hz": params.k_dco_hz,
            "f_held_hz": f_held_hz, "band": band, "fine": fine, "phi0_ps": phi0_ps,
            "release_cycle": release_cycle, "cycles_after": cycles_after}
@@ -355,7 +356,8 @@ class Model:
         """A run from the lock codes at the lock point; returns its record's series."""
         p = self.params
         plusargs = [f"+band={p.lock_band}", f"+fine={p.lock_fine}", f"+integ={p.lock_fine + 0.5:.6f}",
-                    f"+alpha={self.alpha:.6f}", f"+rho={self.rho:.8f}", f"+dith={dith}", "+preset_ps=1"]
+                    f"+alpha={self.alpha:.6f}", f"+rho={self.rho:.8f}", f"+dith={dith}", "+preset_ps=1",
+                    f"+release={RELEASE_CYCLE}"]
         series = self.build_dir / f"{name}_series.npz"
         job = {"kind": "track", "name": name, "params": p.asdict(), "band": p.lock_band, "fine": p.lock_fine,
                "phi0_ps": p.tdc_offset_ps, "cycles": cycles, "release_cycle": RELEASE_CYCLE,
