@@ -139,6 +139,15 @@ class Plant:
         m = round((t_lock - raw) / period)
         return (raw + m * period) * 1e12
 
+    def phi_at_ps(self, t_s):
+        """STOP - START for a START at t_s within the cycle (an extra edge on the reference): the /32 edge
+        nearest the lock point after it, less t_s (inf while the oscillator does not run)."""
+        if not self.running:
+            return math.inf
+        t_lock = t_s + self.tdc.offset_ps * 1e-12
+        j = round((self.theta(t_lock) - self.theta_stop) / N_DIV)
+        return (self._time_of(self.theta_stop + N_DIV * j) - t_s) * 1e12
+
     def therm(self, dith=0):
         """The TDC's stage outputs for the conversion at reference edge k, with the dither shown then."""
         return (1 << self.code(dith)) - 1
@@ -180,6 +189,12 @@ class Plant:
             return JOHNSON[0]
         steps = math.floor((self.theta(t_s) - self.theta_stop) / 4.0) + Q3_RISE_INDEX
         return JOHNSON[steps % 8]
+
+    def q_level(self, t_s):
+        """hc_div8's Q3 (the /32 clock) at a time: high over the 16 oscillator periods after each STOP edge."""
+        if not self.running:
+            return 0
+        return int(math.floor((self.theta(t_s) - self.theta_stop) / (N_DIV / 2)) % 2 == 0)
 
     def div_edges(self, t_from_s, t_to_s):
         """[(t, q)] of the /32 clock (hc_div8's Q3) in [t_from, t_to), within [t_k - T/2, t_(k+1))."""

@@ -21,6 +21,7 @@ the next START). Half a cycle later the reference falls: clk_dig (its inverse) r
 """
 
 import json
+import math
 import os
 import sys
 import tempfile
@@ -244,7 +245,306 @@ async def job_track(dut, job):
     return {"cycles": n, "series": job["series"]}
 
 
-JOBS = {"step": job_step, "track": job_track}
+# ---- hc_digital in its chip: cold start, hold, the reference lost -----------------------------------
+
+T0_PS = 4000                 # reference edge 0 (the reset is released at 1 ns, as in the decks)
+JSTATE_SETUP_PS = 10         # jstate_i is set this long before the clk_dig edge that samples it
+READ_DELAY_PS = 20           # the codes are read this long after a clk_dig edge
+HOST_HALF_PS = 8000          # the host's clock, 62.5 MHz, while the host port is in use
+GLITCH_PS = (500, 1500)      # a glitch: the reference high from 0.5 to 1.5 ns after its falling edge
+STATES = {"bias": 0, "reg_fast": 1, "reg_settle": 2, "osc_start": 3, "band": 4, "fll": 5, "safe_lock": 6,
+          "cal": 7, "track": 8, "hold": 9, "direct": 10, "fault": 11}   # hc_pkg::seq_state_e
+ADDR = {"ctrl": 0x0, "status": 0xA, "codes": 0xC, "alpha_use": 0xD, "rho_use": 0xE, "gain_cal": 0xF}
+MODE = {"acquire": 0, "track": 1, "hold": 2}
+CTRL_RESET_FIELDS = 0b11_1000            # rtl/hc_regs.sv: recentre_en, cal_en, dith_en on
+
+
+def ps_of(t_s):
+    return T0_PS + int(round(t_s * 1e12))
+
+
+class Digital:
+    """rtl/hc_digital in its chip: the plant's reference, /32 clock, jstate and TDC on its ports, its
+    codes and enables back to the plant, the host's port on its own clock when a run asks for it.
+
+    analog: t_osc_s (the oscillator runs this long after bias_en and ldo_en are both high: the regulators'
+    measured start), phi_start_ps (STOP - START at the cycle it starts), fast_err_v and tau_f_s (vreg's
+    step when fast falls and R_F C_F's time constant: f moves by K_push fast_err exp(-t/tau_f)).
+    """
+
+    def __init__(self, dut, plant, analog, k_push_hz_per_v):
+        self.dut, self.plant, self.analog = dut, plant, analog
+        self.k_push = k_push_hz_per_v
+        self.now = 0
+        self.pending = (1 << plant.tdc.n) - 1        # the TDC's retimed stages before any conversion
+        self.rows = {key: [] for key in ("t_ps", "phi_ps", "code", "band", "fine", "lock", "lol", "state")}
+        self.t_en_ps = None                          # bias_en and ldo_en both high
+        self.t_fast_off_s = None
+        self.host_on, self.host_level, self.host_ops, self.host_results, self.host_op = False, 0, [], {}, None
+        self.ref_off = set()                         # cycles with no reference edges
+        self.glitches = set()                        # cycles with a glitch after their falling edge
+        self.lock_rise_ps = None
+        extra = plant.f_push_cycles
+        plant.f_push_cycles = lambda t0, t1: self._fast_settle_cycles(t0, t1) + (extra(t0, t1) if extra else 0.0)
+
+    def _fast_settle_cycles(self, t0, t1):
+        """The oscillator's extra phase over [t0, t1) while vreg settles after fast falls (cycles)."""
+        if self.t_fast_off_s is None or t1 <= self.t_fast_off_s:
+            return 0.0
+        a_hz = self.k_push * self.analog["fast_err_v"]
+        tau = self.analog["tau_f_s"]
+        u0, u1 = max(t0, self.t_fast_off_s) - self.t_fast_off_s, t1 - self.t_fast_off_s
+        return a_hz * tau * (math.exp(-u0 / tau) - math.exp(-u1 / tau))
+
+    async def wait_until(self, t_ps):
+        from cocotb.triggers import Timer
+
+        if t_ps > self.now:
+            await Timer(t_ps - self.now, "ps")
+            self.now = t_ps
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_ni.value = 0
+        dut.clk_i.value = 1                          # the reference is low: clk_dig high
+        dut.clk_div_i.value = 0
+        dut.clk_host_i.value = 0
+        dut.host_we_i.value = 0
+        dut.host_addr_i.value = 0
+        dut.host_wdata_i.value = 0
+        dut.jstate_i.value = self.plant.jstate(0.0)
+        dut.therm_i.value = self.pending
+        await self.wait_until(int(RESET_NS * 1000))
+        dut.rst_ni.value = 1
+        await self.wait_until(T0_PS)
+
+    def _known(self):
+        dut = self.dut
+        return all(sig.value.is_resolvable for sig in (dut.dith_o, dut.band_o, dut.fineb_o, dut.bias_en_o,
+                                                       dut.ldo_en_o, dut.ldo_fast_o, dut.lock_o, dut.lol_o))
+
+    def _start(self, t_s, extra=False):
+        """A START edge (reference rising): convert, present the last conversion, clk_dig falls; the
+        conversion's phi (ps) and code."""
+        dut, plant = self.dut, self.plant
+        dith = int(dut.dith_o.value) if dut.dith_o.value.is_resolvable else 0
+        dut.therm_i.value = self.pending
+        phi = plant.phi_at_ps(t_s) if extra else plant.phi_ps
+        code = plant.tdc.code(phi, dith) if plant.running else plant.tdc.n
+        self.pending = (1 << code) - 1
+        dut.clk_i.value = 0
+        return phi, code
+
+    def _record(self, phi, code):
+        dut, plant = self.dut, self.plant
+        lock, lol = int(dut.lock_o.value), int(dut.lol_o.value)
+        if lock and self.lock_rise_ps is None:
+            self.lock_rise_ps = self.now
+        if not lock:
+            self.lock_rise_ps = None
+        for key, value in (("t_ps", self.now), ("phi_ps", phi), ("code", code), ("band", plant.band),
+                           ("fine", plant.fine), ("lock", lock), ("lol", lol), ("state", int(dut.u_seq.state_q.value))):
+            self.rows[key].append(value)
+
+    def _codes(self, t_s):
+        """After a clk_dig rising edge: the codes and the enables reach the plant."""
+        dut, plant = self.dut, self.plant
+        if not self._known():
+            raise ModelError(f"an output of hc_digital is unknown (X or Z) at {self.now} ps")
+        fine = 127 - bin(int(dut.fineb_o.value)).count("1")
+        plant.set_codes(int(dut.band_o.value), fine, t_s)
+        if self.t_en_ps is None and int(dut.bias_en_o.value) and int(dut.ldo_en_o.value):
+            self.t_en_ps = self.now
+        if self.t_fast_off_s is None and self.t_en_ps is not None and not int(dut.ldo_fast_o.value):
+            self.t_fast_off_s = (self.now - T0_PS) * 1e-12
+
+    def _host_edge(self):
+        dut = self.dut
+        self.host_level ^= 1
+        dut.clk_host_i.value = self.host_level
+        if self.host_level == 0:                     # falling edge: finish the last op, set up the next
+            if self.host_op is not None and self.host_op[0] == "r":
+                self.host_results[self.host_op[2]] = int(dut.host_rdata_o.value)
+            self.host_op = None
+            dut.host_we_i.value = 0
+            if self.host_ops:
+                self.host_op = self.host_ops.pop(0)
+                kind, addr, arg = self.host_op
+                dut.host_addr_i.value = addr
+                if kind == "w":
+                    dut.host_we_i.value = 1
+                    dut.host_wdata_i.value = arg
+
+    async def cycle(self):
+        """One reference cycle, from its rising edge (now) to the next."""
+        dut, plant = self.dut, self.plant
+        k = plant.k
+        t_k = ps_of(k * edges.T_REF_S)
+        t_c = ps_of(k * edges.T_REF_S + edges.T_REF_S / 2)
+        t_next = t_k + int(edges.T_REF_S * 1e12)
+        ref_on = k not in self.ref_off
+        phi, code = self._start(plant.t_ref_s()) if ref_on else (math.nan, -1)
+        self._record(phi, code)
+        events = []                                   # (time ps, order, kind, argument)
+        if ref_on:
+            events += [(t_c - JSTATE_SETUP_PS, 1, "jstate", None), (t_c, 2, "clk", None)]
+            if k in self.glitches:
+                events += [(t_c + GLITCH_PS[0], 2, "glitch_rise", None),
+                           (t_c + GLITCH_PS[1] - JSTATE_SETUP_PS, 1, "jstate", None),
+                           (t_c + GLITCH_PS[1], 2, "clk", None)]
+        if self.host_on or self.host_ops or self.host_op:
+            t = t_k + (HOST_HALF_PS - (t_k - T0_PS) % HOST_HALF_PS) % HOST_HALF_PS
+            while t < t_next:
+                events.append((t, 3, "host", None))
+                t += HOST_HALF_PS
+        divs = [(ps_of(t), 0, "div", q) for t, q in plant.div_edges(plant.t_ref_s() - 0.5e-12, (t_next - T0_PS) * 1e-12)]
+        events.sort()
+        divs.sort()
+        while events or divs:
+            event = min(events[0] if events else (math.inf,), divs[0] if divs else (math.inf,))
+            (events if events and event == events[0] else divs).pop(0)
+            when, _, kind, arg = event
+            if when >= t_next:
+                continue
+            await self.wait_until(when)
+            if kind == "div":
+                dut.clk_div_i.value = arg
+            elif kind == "jstate":
+                dut.jstate_i.value = plant.jstate((when - T0_PS) * 1e-12)
+            elif kind == "glitch_rise":
+                self._start((when - T0_PS) * 1e-12, extra=True)
+            elif kind == "host":
+                self._host_edge()
+            elif kind == "clk":
+                dut.clk_i.value = 1
+                await self.wait_until(when + READ_DELAY_PS)
+                self._codes((when - T0_PS) * 1e-12)
+                t_from = (self.now - T0_PS) * 1e-12
+                dut.clk_div_i.value = plant.q_level(t_from)   # a /32 edge inside the read delay, now
+                divs = sorted((ps_of(t), 0, "div", q) for t, q in plant.div_edges(t_from, (t_next - T0_PS) * 1e-12))
+        await self.wait_until(t_next)
+        plant.next_cycle()
+        if (not plant.running and self.t_en_ps is not None
+                and self.now - self.t_en_ps >= self.analog["t_osc_s"] * 1e12):
+            plant.start_oscillator(self.analog["phi_start_ps"])
+
+    async def run(self, count, until=None):
+        """count cycles, or fewer when until(self) is true at a cycle's end; returns the cycles run."""
+        for n in range(count):
+            await self.cycle()
+            if until is not None and until(self):
+                return n + 1
+        return count
+
+    async def write(self, addr, data):
+        self.host_ops.append(("w", addr, data))
+        while self.host_ops or self.host_op is not None:
+            await self.cycle()
+
+    async def read(self, addr):
+        key = object()
+        self.host_ops.append(("r", addr, key))
+        while key not in self.host_results:
+            await self.cycle()
+        return self.host_results.pop(key)
+
+    def save(self, path):
+        np.savez(path, **{key: np.asarray(value, dtype=float) for key, value in self.rows.items()})
+
+
+def digital_plant(job):
+    """The plant of a run of hc_digital: the corner's law (shifted by the job's frequency offset), the
+    oscillator not running until its regulators are up."""
+    from model import params
+
+    record = params.BlockParams(**job["params"])
+    df = job.get("df_hz", 0.0)
+    plant = edges.Plant(record.tdc(), lambda band, fine: record.f_hz(band, fine) + df, 32, 64, 0.0, running=False)
+    analog = {"t_osc_s": job["t_osc_s"], "phi_start_ps": job["phi_start_ps"], "fast_err_v": job["fast_err_v"],
+              "tau_f_s": job["tau_f_s"]}
+    return record, plant, analog
+
+
+async def job_cold(dut, job):
+    """A cold start from reset: the sequencer by itself until lock (and cycles_after more), or max_cycles;
+    then the gains the calibration left, read through the host port."""
+    record, plant, analog = digital_plant(job)
+    chip = Digital(dut, plant, analog, record.k_push_hz_per_v)
+    await chip.reset()
+    locked_for = job["cycles_after"]
+    await chip.run(job["max_cycles"], until=lambda c: c.lock_rise_ps is not None
+                   and c.now - c.lock_rise_ps >= locked_for * edges.T_REF_S * 1e12)
+    result = {"lock_rise_ps": chip.lock_rise_ps, "t_rst_ps": int(RESET_NS * 1000)}
+    result |= await read_status(chip)
+    chip.save(job["series"])
+    return result
+
+
+HOST_WARM_CYCLES = 32        # the host's clock runs this long before its first read (its reset, the snapshot)
+SNAPSHOT_LAG = 16            # cycles by which the status registers may lag the codes driven
+
+
+async def read_status(chip):
+    """STATUS, CODES and the gains in use, read through the host port once its snapshot shows the codes the
+    logic drives (the status registers lag the logic by a few cycles of each clock)."""
+    chip.host_on = True
+    await chip.run(HOST_WARM_CYCLES)
+    for _ in range(4):
+        values = {name: await chip.read(ADDR[name]) for name in ("status", "codes", "alpha_use", "rho_use", "gain_cal")}
+        recent = {int(f) << 8 | int(b) for b, f in zip(chip.rows["band"][-SNAPSHOT_LAG:], chip.rows["fine"][-SNAPSHOT_LAG:])}
+        if values["codes"] in recent:
+            return values
+    raise ModelError(f"the host port's CODES {values['codes']:#06x} never showed a code driven in the "
+                     f"{SNAPSHOT_LAG} cycles before it")
+
+
+async def job_hold(dut, job):
+    """Design review L3: lock, hold (the host's command), the oscillator drifting by drift_hz while held, then
+    track again (the host's command), and a fixed run after it."""
+    record, plant, analog = digital_plant(job)
+    chip = Digital(dut, plant, analog, record.k_push_hz_per_v)
+    await chip.reset()
+    chip.host_on = True                              # the host's clock runs from the start (its reset)
+    await chip.run(job["max_cycles"], until=lambda c: c.lock_rise_ps is not None)
+    if chip.lock_rise_ps is None:
+        raise ModelError("hold run: no lock in the cold start")
+    await chip.run(job["cycles_locked"])
+    k_hold = plant.k
+    await chip.write(ADDR["ctrl"], CTRL_RESET_FIELDS | MODE["hold"])
+    law = plant.f_hz
+    plant.f_hz = lambda band, fine: law(band, fine) + job["drift_hz"]
+    await chip.run(job["cycles_held"])
+    k_resume = plant.k
+    await chip.write(ADDR["ctrl"], CTRL_RESET_FIELDS | MODE["track"])
+    await chip.run(job["cycles_after"])
+    chip.save(job["series"])
+    return {"k_hold": k_hold, "k_resume": k_resume}
+
+
+async def job_reference(dut, job):
+    """Design review L4: lock, then the reference stopped (or glitched) over some cycles, restored, and a fixed
+    run after it."""
+    record, plant, analog = digital_plant(job)
+    chip = Digital(dut, plant, analog, record.k_push_hz_per_v)
+    await chip.reset()
+    await chip.run(job["max_cycles"], until=lambda c: c.lock_rise_ps is not None)
+    if chip.lock_rise_ps is None:
+        raise ModelError("reference run: no lock in the cold start")
+    await chip.run(job["cycles_locked"])
+    k_bad = plant.k
+    bad = set(range(k_bad, k_bad + job["cycles_bad"]))
+    if job["disturb"] == "stopped":
+        chip.ref_off |= bad
+    else:
+        chip.glitches |= bad
+    await chip.run(job["cycles_bad"])
+    k_restore = plant.k
+    await chip.run(job["cycles_after"])
+    chip.save(job["series"])
+    return {"k_bad": k_bad, "k_restore": k_restore}
+
+
+JOBS = {"step": job_step, "track": job_track, "cold": job_cold, "hold": job_hold, "reference": job_reference}
 
 
 def _cocotb_entry():
@@ -334,9 +634,18 @@ TONE_AMP_S = 4e-12            # each tone's amplitude at the reference (31 tones
                               # 2 ps read the plan's 0.51 dB at 0.5 MHz as 1.13 dB: the fine bank's quantisation)
 TONE_PERIODS = 2              # periods of the tones read, their spectra added
 N_SUPPLY = 8000               # cycles of each ripple run: 64 periods of 1 MHz
-RELEASE_CYCLE = 4             # presets held over the first cycles, as in the loop decks
+RELEASE_CYCLE = 4             # the preset runs' release (hc_cosim_top's +release, as in the loop decks)
 SEEDS = {"ref": 11, "osc": 12, "tones": 13}
-ALPHA_G, RHO_G = 0.055, 3.9e-4  # the plan's targets after calibration (Loop equations)
+N_STARTS = 8                  # cold starts: 8 starting phases, each with its own frequency offset
+FLL_COUNT_HZ = edges.F0_HZ / (8 * 128)   # one jstate count over the FLL's 128 cycles: 3.906 MHz
+COLD_MAX_CYCLES = 3125        # a cold start is run 25 us at most
+LOCKED_CYCLES = 64            # and on for this long after lock
+HOLD_DRIFT_HZ = 1.5e6         # L3: the oscillator drifts this far while held (a temperature change)
+HOLD_CYCLES = 1000            # L3: 8 us held
+REF_STOP_CYCLES = 375         # L4: the reference stopped for 3 us
+REF_GLITCH_CYCLES = 12        # L4: a burst of 12 glitches
+RELOCK_CYCLES = 1250          # after a hold or the reference's return, 10 us at most to lock again
+CYCLES_LOCKED = 400           # locked this long before a hold or a lost reference
 
 
 def g_of(params):
@@ -344,40 +653,141 @@ def g_of(params):
     return params.k_dco_hz * edges.T_REF_S / (edges.F0_HZ * params.tdc_step_ps * 1e-12)
 
 
+def lock_time_us(t_ps, lock, t_rst_ps):
+    """The cold start's lock time: from reset to the reference edge at which lock_o was last seen rising, if it
+    is high at the end of the record (us); None if it is not."""
+    lock = np.asarray(lock, int)
+    if not len(lock) or lock[-1] != 1:
+        return None
+    low = np.nonzero(lock == 0)[0]
+    first = 0 if not len(low) else low[-1] + 1
+    return (float(np.asarray(t_ps, float)[first]) - t_rst_ps) / 1e6
+
+
+def worst_lock_us(times_us):
+    """The slowest of the cold starts; a start that never locked is worst of all (inf)."""
+    if not len(times_us):
+        raise ValueError("no cold start was run")
+    return max(math.inf if t is None else t for t in times_us)
+
+
 class Model:
-    """The corner's model runs: one build of the logic, one simulator run a job."""
+    """The corner's model runs: the logic built once for each top, one simulator run a job."""
 
-    def __init__(self, params, workdir, alpha, rho):
-        self.params, self.alpha, self.rho = params, alpha, rho
-        self.build_dir = Path(workdir) / "model_build"
-        self.runner = build("hc_cosim_top", COSIM_SOURCES, {"NTdc": params.tdc_n}, self.build_dir)
+    def __init__(self, params, workdir):
+        self.params = params
+        self.workdir = Path(workdir)
+        self.runners = {}
 
-    def track(self, name, cycles, dith=1, **options):
-        """A run from the lock codes at the lock point; returns its record's series."""
+    def runner(self, top):
+        if top not in self.runners:
+            sources = COSIM_SOURCES if top == "hc_cosim_top" else LOGIC_SOURCES
+            self.runners[top] = build(top, sources, {"NTdc": self.params.tdc_n}, self.workdir / top)
+        return self.runners[top]
+
+    def series(self, top, job, plusargs=()):
+        """Run a job; returns (its result, its record's series)."""
+        build_dir = self.workdir / top
+        runner = self.runner(top)
+        path = build_dir / f"{job['name']}_series.npz"
+        job = dict(job, series=str(path), params=self.params.asdict())
+        result = run_job(runner, top, build_dir, job, plusargs)
+        with np.load(path) as data:
+            return result, {key: data[key] for key in data.files}
+
+    def track(self, name, cycles, alpha, rho, dith=1, **options):
+        """A run from the lock codes at the lock point (hc_cosim_top's direct start)."""
         p = self.params
         plusargs = [f"+band={p.lock_band}", f"+fine={p.lock_fine}", f"+integ={p.lock_fine + 0.5:.6f}",
-                    f"+alpha={self.alpha:.6f}", f"+rho={self.rho:.8f}", f"+dith={dith}", "+preset_ps=1",
+                    f"+alpha={alpha:.6f}", f"+rho={rho:.8f}", f"+dith={dith}", "+preset_ps=1",
                     f"+release={RELEASE_CYCLE}"]
-        series = self.build_dir / f"{name}_series.npz"
-        job = {"kind": "track", "name": name, "params": p.asdict(), "band": p.lock_band, "fine": p.lock_fine,
-               "phi0_ps": p.tdc_offset_ps, "cycles": cycles, "release_cycle": RELEASE_CYCLE,
-               "series": str(series), **options}
-        run_job(self.runner, "hc_cosim_top", self.build_dir, job, plusargs)
-        with np.load(series) as data:
-            return {key: data[key] for key in data.files}
+        job = {"kind": "track", "name": name, "band": p.lock_band, "fine": p.lock_fine, "phi0_ps": p.tdc_offset_ps,
+               "cycles": cycles, "release_cycle": RELEASE_CYCLE, **options}
+        return self.series("hc_cosim_top", job, plusargs)[1]
+
+    def digital(self, kind, name, j=0, **options):
+        """A run of hc_digital from reset; j picks the starting phase and frequency offset."""
+        p = self.params
+        job = {"kind": kind, "name": name, "t_osc_s": max(p.t_vreg_s, p.t_vclk_s),
+               "phi_start_ps": j * edges.T_REF_S * 1e12 / N_STARTS, "df_hz": j * FLL_COUNT_HZ / N_STARTS,
+               "fast_err_v": p.vreg_fast_err_v, "tau_f_s": 1.0 / (2.0 * math.pi * p.ldo_rc_corner_hz),
+               "max_cycles": COLD_MAX_CYCLES, **options}
+        return self.series("hc_digital", job)
+
+
+def cold_starts(model):
+    """B4 and the lock_time row: cold starts at N_STARTS starting phases and frequency offsets."""
+    p = model.params
+    out, times, residuals, gains = {}, [], [], []
+    for j in range(N_STARTS):
+        result, rec = model.digital("cold", f"cold{j}", j=j, cycles_after=LOCKED_CYCLES)
+        times.append(lock_time_us(rec["t_ps"], rec["lock"], result["t_rst_ps"]))
+        closes = np.nonzero(rec["state"] == STATES["safe_lock"])[0]
+        if len(closes):
+            i = closes[0]
+            f = p.f_hz(int(rec["band"][i]), int(rec["fine"][i])) + j * FLL_COUNT_HZ / N_STARTS
+            residuals.append(abs(f - edges.F0_HZ))
+        gains.append((result["alpha_use"] / 256.0, result["rho_use"] / 65536.0,
+                      (result["gain_cal"] - 65536 * (result["gain_cal"] >= 32768)) / 4096.0,
+                      (result["status"] >> 13) & 1))
+    out["lock_us"] = worst_lock_us(times)
+    out["lock_best_us"] = min(t for t in times if t is not None) if any(t is not None for t in times) else math.inf
+    out["lock_unlocked_starts"] = float(sum(t is None for t in times))
+    out["fll_residual_mhz"] = max(residuals) / 1e6 if residuals else math.inf
+    alpha, rho, g_cal, cal_ok = gains[0]
+    out |= {"cal_alpha": alpha, "cal_rho": rho, "cal_g": g_cal, "cal_ok": float(min(gain[3] for gain in gains)),
+            "cal_alpha_g": alpha * g_of(p), "cal_rho_g": rho * g_of(p), "model_g": g_of(p)}
+    return out
+
+
+def relock_cycles(lock, k_from):
+    """Cycles from k_from to the cycle from which lock stays high to the end of the record; None if it does not
+    end high, or never dropped after k_from (then nothing was lost and nothing relocked)."""
+    lock = np.asarray(lock, int)[k_from:]
+    if not len(lock) or lock[-1] != 1 or lock.min() == 1:
+        return None
+    return int(np.nonzero(lock == 0)[0][-1] + 1)
+
+
+def hold_and_resume(model):
+    """L3: a hold (host) with the oscillator drifting, then track: the codes held, lol after the resume, the
+    time to lock again."""
+    result, rec = model.digital("hold", "hold", cycles_locked=CYCLES_LOCKED, cycles_held=HOLD_CYCLES,
+                                drift_hz=HOLD_DRIFT_HZ, cycles_after=RELOCK_CYCLES)
+    k_hold, k_resume = result["k_hold"], result["k_resume"]
+    held = slice(k_hold + 8, k_resume)               # the command is taken 3 to 4 cycles after its write
+    relock = relock_cycles(rec["lock"], k_resume)
+    return {"l3_hold_codes": float(len(set(zip(rec["band"][held], rec["fine"][held])))),
+            "l3_lock_in_hold": float(np.max(rec["lock"][held])),
+            "l3_lol_after_resume": float(np.max(rec["lol"][k_resume:])),
+            "l3_relock_us": math.inf if relock is None else relock * edges.T_REF_S * 1e6}
+
+
+def reference_lost(model, disturb, cycles_bad):
+    """L4: lock dropped and lol raised while the reference is bad; the time to lock again once it is back."""
+    result, rec = model.digital("reference", f"ref_{disturb}", disturb=disturb, cycles_locked=CYCLES_LOCKED,
+                                cycles_bad=cycles_bad, cycles_after=RELOCK_CYCLES)
+    k_bad, k_restore = result["k_bad"], result["k_restore"]
+    relock = relock_cycles(rec["lock"], k_bad)
+    return {f"l4_{disturb}_lol": float(np.max(rec["lol"][k_bad:])),
+            f"l4_{disturb}_lock_dropped": float(1 - np.min(rec["lock"][k_bad:])),
+            f"l4_{disturb}_relock_us": (math.inf if relock is None else
+                                        (k_bad + relock - k_restore) * edges.T_REF_S * 1e6)}
 
 
 def figures(params, workdir):
     """The model's rows and review figures at the corner, from runs with the real logic."""
     from model import noise, spur, supply
 
-    g = g_of(params)
-    alpha, rho = ALPHA_G / g, RHO_G / g
-    model = Model(params, workdir, alpha, rho)
-    out = {"model_g": g, "model_alpha": alpha, "model_rho": rho}
+    model = Model(params, workdir)
+    out = cold_starts(model)
+    out |= hold_and_resume(model)
+    out |= reference_lost(model, "stopped", REF_STOP_CYCLES)
+    out |= reference_lost(model, "glitched", REF_GLITCH_CYCLES)
+    alpha, rho = out["cal_alpha"], out["cal_rho"]        # the logic's own calibration, at this corner
 
     noisy = {"seed_ref": SEEDS["ref"], "seed_osc": SEEDS["osc"]}
-    run = model.track("rj", N_SETTLE + N_RJ, dith=1, **noisy)
+    run = model.track("rj", N_SETTLE + N_RJ, alpha, rho, dith=1, **noisy)
     out["rj_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
     fine_locked = run["fine"][N_SETTLE:]
     out["fine_change_mean"] = float(np.mean(np.abs(np.diff(fine_locked))))
@@ -385,13 +795,13 @@ def figures(params, workdir):
     out["kick_per_update_mrad"] = delta * 1e3
     out["spur_dbc"] = spur.spur_dbc(delta)
 
-    run = model.track("rj_nodither", N_SETTLE + N_RJ, dith=0, **noisy)
+    run = model.track("rj_nodither", N_SETTLE + N_RJ, alpha, rho, dith=0, **noisy)
     out["rj_nodither_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
 
     bins = tone_bins(N_TONES, *TONES)
     tones = {"n": N_TONES, "bins": bins, "amp_s": TONE_AMP_S, "seed": SEEDS["tones"]}
     n_tones = TONE_PERIODS * N_TONES
-    run = model.track("bandwidth", N_SETTLE + n_tones, dith=1, tones=tones)
+    run = model.track("bandwidth", N_SETTLE + n_tones, alpha, rho, dith=1, tones=tones)
     x = tone_series_s(N_SETTLE + n_tones + 1, N_TONES, bins, TONE_AMP_S, SEEDS["tones"])
     h = closed_loop(run["out_s"][N_SETTLE:], x[N_SETTLE:N_SETTLE + n_tones], bins, N_TONES)
     f_tones = np.array(bins) / (N_TONES * edges.T_REF_S)
@@ -399,9 +809,9 @@ def figures(params, workdir):
     out["peaking_db"] = peaking_db(h)
 
     fs = 1.0 / edges.T_REF_S
-    run = model.track("supply_osc", N_SETTLE + N_SUPPLY, dith=1, ripple="osc")
+    run = model.track("supply_osc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="osc")
     p_osc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
-    run = model.track("supply_loop", N_SETTLE + N_SUPPLY, dith=1, ripple="loop")
+    run = model.track("supply_loop", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="loop")
     p_loop = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
     p_buf = supply.buffer_phasor_s(params.buf_vclk_s_per_v, params.h_clk_1mhz)
     out["sij_osc_pp_ps"] = 2e12 * abs(p_osc)

@@ -5,7 +5,8 @@ be (a negative step, a band code of 70) is an error: nothing here has a default.
 
 Where each figure comes from (the blocks bench's modules, same run, same corner):
     oscillator   f_low_ghz, f_high_ghz, k_dco_khz, lock_band, lock_fine     (benches/meas_oscillator.py)
-    regulator    psrr_1mhz_db, vclk_psrr_1mhz_db, vreg_noise_nv_rthz         (benches/meas_regulator.py)
+    regulator    psrr_1mhz_db, vclk_psrr_1mhz_db, vreg_noise_nv_rthz, t_vreg_us, t_vclk_us, vreg_fast_err_mv,
+                 ldo_rc_corner_khz                                           (benches/meas_regulator.py)
     phase_noise  pn_devices_1mhz_dbc, k_push_mhz_per_v                        (benches/meas_phase_noise.py)
     reference    stop_start_sens_vclk_fs_per_mv                               (benches/meas_reference.py)
     tdc          tdc_step_ps, tdc_offset_ps, tdc_span_ps, tdc_n, tdc_dith1_lsb .. tdc_dith3_lsb
@@ -40,6 +41,10 @@ FIGURES = {
     "h_reg_1mhz": ("psrr_1mhz_db", None, 0.0, 1.0),           # |vreg/vdd| = 10^(-psrr/20)
     "h_clk_1mhz": ("vclk_psrr_1mhz_db", None, 0.0, 1.0),      # |vclk/vdd|
     "vreg_noise_v_rthz": ("vreg_noise_nv_rthz", 1e-9, 0.0, 1e-6),
+    "t_vreg_s": ("t_vreg_us", 1e-6, 0.0, 100e-6),
+    "t_vclk_s": ("t_vclk_us", 1e-6, 0.0, 100e-6),
+    "vreg_fast_err_v": ("vreg_fast_err_mv", 1e-3, -0.1, 0.1),
+    "ldo_rc_corner_hz": ("ldo_rc_corner_khz", 1e3, 10.0, 10e6),
     "pn_devices_1mhz_dbc": ("pn_devices_1mhz_dbc", 1, -200.0, -50.0),
     "k_push_hz_per_v": ("k_push_mhz_per_v", 1e6, -10e9, 10e9),
     "stop_start_vclk_s_per_v": ("stop_start_sens_vclk_fs_per_mv", 1e-12, -1e-9, 1e-9),   # fs/mV = 1e-12 s/V
@@ -150,6 +155,10 @@ class BlockParams(_TdcOf):
     h_reg_1mhz: float
     h_clk_1mhz: float
     vreg_noise_v_rthz: float
+    t_vreg_s: float
+    t_vclk_s: float
+    vreg_fast_err_v: float
+    ldo_rc_corner_hz: float
     pn_devices_1mhz_dbc: float
     k_push_hz_per_v: float
     stop_start_vclk_s_per_v: float

@@ -107,3 +107,18 @@ def test_an_oscillator_not_yet_running_gives_no_stop():
     plant.start_oscillator(-30.0)
     assert plant.phi_ps == pytest.approx(-30.0)
     assert plant.advance(32, 64) == pytest.approx(-30.0)
+
+
+def test_a_start_between_reference_edges_sees_the_nearest_stop():
+    plant = edges.Plant(TDC, line, 32, 64, 30.0)
+    assert plant.phi_at_ps(plant.t_ref_s()) == pytest.approx(30.0)
+    # 1 ns later the same STOP is 970 ps early: the nearest /32 edge is still that one (8 ns apart)
+    assert plant.phi_at_ps(plant.t_ref_s() + 1e-9) == pytest.approx(30.0 - 1000.0)
+    assert plant.phi_at_ps(plant.t_ref_s() + 5e-9) == pytest.approx(30.0 - 5000.0 + 8000.0)
+
+
+def test_q_level_agrees_with_the_edges():
+    plant = edges.Plant(TDC, line, 32, 64, 40.0)
+    t_stop = plant.t_ref_s() + 40e-12
+    assert plant.q_level(t_stop - 1e-12) == 0 and plant.q_level(t_stop + 1e-12) == 1
+    assert plant.q_level(t_stop + 4e-9 - 1e-12) == 1 and plant.q_level(t_stop + 4e-9 + 1e-12) == 0

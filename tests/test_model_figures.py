@@ -161,3 +161,28 @@ def test_bandwidth_needs_a_response_that_falls():
     f = np.array([1e5, 1e6, 1e7])
     with pytest.raises(ValueError):
         loop.bandwidth_hz(f, np.array([1.0, 0.9, 0.8]))
+
+
+# ---- lock time and relock ---------------------------------------------------------------------------
+
+def test_lock_time_is_the_last_rise_that_stays():
+    t = [1000 + 8000 * k for k in range(10)]                   # reference edges, ps; reset at 1000 ps
+    assert loop.lock_time_us(t, [0, 0, 0, 1, 1, 1, 1, 1, 1, 1], 1000) == pytest.approx(0.024)
+    # a lock that drops and comes back counts from its last rise
+    assert loop.lock_time_us(t, [0, 0, 1, 1, 0, 0, 1, 1, 1, 1], 1000) == pytest.approx(0.048)
+    # not locked at the end: no lock time
+    assert loop.lock_time_us(t, [0, 0, 1, 1, 1, 1, 1, 1, 1, 0], 1000) is None
+
+
+def test_worst_lock_is_the_slowest_and_a_start_that_never_locked_is_worst():
+    assert loop.worst_lock_us([12.7, 13.9, 12.8]) == 13.9
+    assert loop.worst_lock_us([12.7, None, 12.8]) == math.inf
+    with pytest.raises(ValueError):
+        loop.worst_lock_us([])
+
+
+def test_relock_counts_from_the_disturbance_to_the_last_rise():
+    lock = [1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1]
+    assert loop.relock_cycles(lock, 2) == 6        # from index 2 to index 8
+    assert loop.relock_cycles([1, 1, 1, 1], 1) is None           # never lost: nothing relocked
+    assert loop.relock_cycles([1, 0, 0, 0], 1) is None           # never back

@@ -17,12 +17,12 @@ def figures():
 def test_record_from_the_case_file():
     record = params.BlockParams.from_figures(figures())
     assert record.k_dco_hz == pytest.approx(344.9e3)
-    assert record.h_reg_1mhz == pytest.approx(10 ** (-48.57 / 20))
-    assert record.vreg_noise_v_rthz == pytest.approx(2.122e-9)
+    assert record.h_reg_1mhz == pytest.approx(10 ** (-49.13 / 20))
+    assert record.vreg_noise_v_rthz == pytest.approx(2.121e-9)
     assert record.stop_start_vclk_s_per_v == pytest.approx(60e-12)     # 60 fs/mV
     assert record.tdc_n == 40 and isinstance(record.tdc_n, int)
     assert record.tdc().dith_lsb == (0.0, 0.25, 0.5, 0.75)
-    assert record.kick_rad_per_code() == pytest.approx(5e-3)          # the larger of 5 and -4 mrad
+    assert record.kick_rad_per_code() == pytest.approx(0.359e-3)      # the larger of -0.359 and -0.057 mrad
 
 
 def test_law_passes_through_the_figures():
