@@ -51,12 +51,12 @@ def test_reference_series_has_that_spectrum():
     f, s = noise.psd(x, FS, 2 ** 12)
     at = (f > 1e6) & (f < 20e6)
     expected = 2 * 10 ** (-155 / 10) / (2 * math.pi * FS) ** 2
-    assert np.mean(s[at]) == pytest.approx(expected, rel=0.05)
+    assert np.mean(s[at]) / expected == pytest.approx(1.0, rel=0.05)
 
 
 def test_white_fm_step_and_its_spectrum():
     # sigma_t = f_m sqrt(L T)/f0: -120 dBc/Hz at 1 MHz, 8 ns, 4 GHz -> 2.236e-14 s
-    assert noise.sigma_osc_step_s(-120.0) == pytest.approx(1e6 * math.sqrt(1e-12 * 8e-9) / 4e9, rel=1e-9)
+    assert noise.sigma_osc_step_s(-120.0) / (1e6 * math.sqrt(1e-12 * 8e-9) / 4e9) == pytest.approx(1.0, rel=1e-9)
     steps = noise.osc_steps_s(-120.0, 2 ** 17, seed=3)
     phase_rad = np.cumsum(steps) * 2 * math.pi * edges.F0_HZ
     f, s = noise.psd(phase_rad, FS, 2 ** 12)
@@ -95,18 +95,19 @@ def test_kick_per_update_follows_the_codes_changes():
 def test_phasor_reads_amplitude_and_phase():
     k = np.arange(1000)
     x = 3e-12 * np.sin(2 * math.pi * 1e6 * k / FS + 0.4)
-    assert supply.phasor(x, 1e6, FS) == pytest.approx(3e-12 * np.exp(1j * (0.4 - math.pi / 2)), abs=1e-16)
+    assert supply.phasor(x, 1e6, FS) / 1e-12 == pytest.approx(3 * np.exp(1j * (0.4 - math.pi / 2)), abs=1e-4)
     # a series starting at cycle 250 of the same sine
-    assert supply.phasor(x[250:], 1e6, FS, k0=250) == pytest.approx(supply.phasor(x, 1e6, FS), abs=1e-16)
+    assert supply.phasor(x[250:], 1e6, FS, k0=250) / 1e-12 == pytest.approx(supply.phasor(x, 1e6, FS) / 1e-12, abs=1e-4)
     with pytest.raises(ValueError):
         supply.phasor(x[:100], 1e6, FS)
 
 
 def test_supply_sum_with_phases():
     # oscillator 0.6 ps (regulator's phase unknown: worst alignment), loop 0.2 ps and buffers 0.3 ps on vclk
-    assert supply.sij_pp_s(0.6e-12, 0.2e-12, 0.3e-12) == pytest.approx(2 * (0.6 + 0.5) * 1e-12)
-    assert supply.sij_pp_s(0.6e-12, 0.2e-12, -0.3e-12) == pytest.approx(2 * (0.6 + 0.1) * 1e-12)
-    assert supply.sij_pp_s(0.6e-12 * 1j, 0.2e-12, 0.3e-12j) == pytest.approx(2 * (0.6 + math.hypot(0.2, 0.3)) * 1e-12)
+    ps = 1e-12
+    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, 0.3 * ps) / ps == pytest.approx(2 * (0.6 + 0.5))
+    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, -0.3 * ps) / ps == pytest.approx(2 * (0.6 + 0.1))
+    assert supply.sij_pp_s(0.6j * ps, 0.2 * ps, 0.3j * ps) / ps == pytest.approx(2 * (0.6 + math.hypot(0.2, 0.3)))
 
 
 def test_the_model_sees_the_ripple_as_the_sine_it_is():
@@ -114,8 +115,8 @@ def test_the_model_sees_the_ripple_as_the_sine_it_is():
     k = np.arange(1000)
     series = [delay(i * edges.T_REF_S) for i in k]
     p = supply.phasor(series, supply.F_M_HZ, FS)
-    assert abs(p) == pytest.approx(100e-12 * 0.020 * 10 ** (-32 / 20), rel=1e-6)
-    assert supply.buffer_phasor_s(100e-12, 10 ** (-32 / 20)) == pytest.approx(p, rel=1e-6)
+    assert abs(p) / 1e-12 == pytest.approx(100 * 0.020 * 10 ** (-32 / 20), rel=1e-6)
+    assert supply.buffer_phasor_s(100e-12, 10 ** (-32 / 20)) / 1e-12 == pytest.approx(p / 1e-12, rel=1e-6)
     # pushing: the phase over a cycle is the integral of K A|H| sin
     cycles = supply.push_cycles(200e6, 10 ** (-40 / 20))
     t0, t1 = 0.3e-6, 0.3e-6 + 8e-9
