@@ -11,20 +11,26 @@ oscillator at ref falling k + 2.5: d = 2.5, and
 Nothing of L(z) is computed here: the logic is the RTL, the plant is edges.py, and the loop's figures come
 from what the two do together.
 
-In the simulator (cocotb 2.1 on Icarus 13), per reference cycle, at its rising edge: read the codes the
-logic's register took at the last falling edge and move the plant on with them; the plant converts with
-the dither the logic shows now; the logic's therm input shows the previous conversion (hc_tdc's retime at
-the next START). Half a cycle later the reference falls: clk_dig (its inverse) rises and the registers move.
+In the simulator (cocotb 2.1 on Icarus 13), per reference cycle: at its rising edge the plant converts with
+the dither the logic shows, and the logic's therm input shows the previous conversion (hc_tdc's retime at
+the next START); half a cycle later the reference falls, clk_dig (its inverse) rises, the registers move,
+and the codes they show reach the plant from that instant. Two tops:
+- rtl/hc_cosim_top (as the transistor and settling decks run it: presets and gains from its plusargs, the
+  direct start through the register port): the loop bench's step_response, and the runs from the lock
+  codes that give the jitter, the spur, the closed-loop response and the supply's paths;
+- rtl/hc_digital in its chip (class Digital): the /32 clock and hc_div8's Johnson state from the plant,
+  the oscillator running only once its regulators are up (their measured start), the host's port: the
+  cold starts (lock_time; finding B4), hold and resume (L3), the reference stopped and glitched (L4).
 
     step_response(...)     the loop bench's model run (benches/loop.py, row model_match)
-    run_job(job)           any run (a job: JSON), in a simulator started by cocotb's Icarus runner
+    figures(params, dir)   the blocks bench's model figures at a corner (benches/meas_loop_model.py)
+    run_job(...)           one job (JSON) in a simulator started by cocotb's Icarus runner
 """
 
 import json
 import math
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
