@@ -47,7 +47,7 @@ FIGURES = {
     "ldo_rc_corner_hz": ("ldo_rc_corner_khz", 1e3, 10.0, 10e6),
     "pn_devices_1mhz_dbc": ("pn_devices_1mhz_dbc", 1, -200.0, -50.0),
     "k_push_hz_per_v": ("k_push_mhz_per_v", 1e6, -10e9, 10e9),
-    "stop_start_vclk_s_per_v": ("stop_start_sens_vclk_fs_per_mv", 1e-12, -1e-9, 1e-9),   # fs/mV = 1e-12 s/V
+    "stop_start_vclk_s_per_v": ("stop_start_sens_vclk_fs_per_mv", 1e-12, -1e-7, 1e-7),   # fs/mV = 1e-12 s/V
     "tdc_step_ps": ("tdc_step_ps", 1, 0.1, 100.0),
     "tdc_offset_ps": ("tdc_offset_ps", 1, -1000.0, 1000.0),
     "tdc_span_ps": ("tdc_span_ps", 1, 1.0, 4000.0),
@@ -57,7 +57,7 @@ FIGURES = {
     "tdc_dith3_lsb": ("tdc_dith3_lsb", 1, 0.0, 1.0),
     "kick_up_rad": ("kick_up_mrad", 1e-3, -1.0, 1.0),
     "kick_down_rad": ("kick_down_mrad", 1e-3, -1.0, 1.0),
-    "buf_vclk_s_per_v": ("buf_vclk_fs_per_mv", 1e-12, -1e-9, 1e-9),
+    "buf_vclk_s_per_v": ("buf_vclk_fs_per_mv", 1e-12, -1e-7, 1e-7),
 }
 INTEGERS = {"lock_band", "lock_fine", "tdc_n"}
 STEP_FIELDS = ("k_dco_hz", "tdc_step_ps", "tdc_offset_ps", "tdc_span_ps", "tdc_n", "tdc_dith1_lsb", "tdc_dith2_lsb",

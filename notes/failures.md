@@ -352,3 +352,23 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — hc_retime (blocks bench, reference measurement): no sampling instant found at ss_125C_1v71 and ss_n40C_1v71, -40 C
+Run by hand for the loop model's figures (`HC_CORNER=ss_125C_1v71 python3 -m benches.blocks --only oscillator
+regulator phase_noise reference kick`, this branch, cells as on main): benches/meas_reference.py stopped with
+"retime_aperture at ss_125C_1v71, -40.0 C: a_fall not bracketed by -120.0..120.0 ps", so retime_margin_min_ps and
+stop_start_sens_vclk_fs_per_mv were not printed (release 1's run, before the junction areas, read 68.3 ps there).
+Why: not found here (hc_retime and its benches are not the model's). What changed: nothing in the cell; the model's
+figures at that corner took stop_start_sens_vclk_fs_per_mv from meas_reference.stop_start_sensitivity run alone
+(-326 fs/mV), and the case is on the pending list for the cell's owner.
+
+## 2026-12-21 — hc_buf: no full swing at ss_n40C_1v71 from the tank's swing (buf_vclk.sp: no output edge)
+The output buffers' pushing (benches/buf_vclk.sp, hc_buf into 70 fF on vclk -+ 10 mV, driven by
+v_reg + a_side sin(2 pi 4 GHz t) with a_side = amp_vpp_diff/4 = 0.79 V) found no output edge at ss_n40C_1v71:
+the copy on 1.49 V stayed below 0.07 V and the one on 1.51 V peaked at 0.80 V (at 1.50 V +- 1 mV: 0.33-0.42 V
+peaks, from 3 ns to 30 ns); at tt it switches rail to rail with -220 fs/mV. The same cell clocks STOP's last
+retime stage: the retime bench's STOP moved -3.75 ps/mV of vclk there (-0.53 ps/mV at ss_125C_1v71), which the
+model turns into the in-loop line of supply_jitter. Why: not found here (hc_buf is the regulators' and buffers'
+part; its duty at this corner was 39.3 % in the same run, from benches/osc_buf.sp's 3 ns window). What changed:
+nothing in the cell; benches/meas_kick.py stops at this corner (a measure that finds nothing is never a figure),
+and the case is on the pending list for the cell's owner.
