@@ -815,9 +815,11 @@ def figures(params, workdir):
     out["peaking_db"] = peaking_db(h)
 
     fs = 1.0 / edges.T_REF_S
-    run = model.track("supply_osc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="osc")
+    # with the noise sources on, as the chip has them: without them a ripple of a ps or two on STOP - START
+    # can sit inside the fine code's step and never reach the oscillator (ss_n40C_1v71: 0.12 ps p-p)
+    run = model.track("supply_osc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="osc", **noisy)
     p_osc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
-    run = model.track("supply_loop", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="loop")
+    run = model.track("supply_loop", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="loop", **noisy)
     p_loop = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
     p_buf = supply.buffer_phasor_s(params.buf_vclk_s_per_v, params.h_clk_1mhz)
     out["sij_osc_pp_ps"] = 2e12 * abs(p_osc)
