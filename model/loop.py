@@ -639,7 +639,8 @@ TONES = (100e3, 8e6, 16)      # from, to, a decade
 TONE_AMP_S = 4e-12            # each tone's amplitude at the reference (31 tones: 16 ps rms, inside the TDC's span;
                               # 2 ps read the plan's 0.51 dB at 0.5 MHz as 1.13 dB: the fine bank's quantisation)
 TONE_PERIODS = 2              # periods of the tones read, their spectra added
-N_SUPPLY = 8000               # cycles of each ripple run: 64 periods of 1 MHz
+N_SUPPLY = 32000              # cycles of each ripple run: 256 periods of 1 MHz (at 64 periods the noise moved
+                              # sij_pp_ps by -0.25 .. +0.07 ps over three seeds at ss_125C_1v71; 256: 2.84 ps)
 RELEASE_CYCLE = 4             # the preset runs' release (hc_cosim_top's +release, as in the loop decks)
 SEEDS = {"ref": 11, "osc": 12, "tones": 13}
 N_STARTS = 8                  # cold starts: 8 starting phases, each with its own frequency offset
