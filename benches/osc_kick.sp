@@ -14,9 +14,9 @@ Hairline-Clock oscillator bench: the code-update kick, the phase step a fine-cod
 * line (slope 2 pi df) over each window from t_settle after a step to the next; the kick is the line's jump
 * at the step: kick_up_mrad (Xa's, at t_up) and kick_down_mrad (Xb's, at t_dn, sign as seen on Xb).
 * Steps: trap, tmax = 1/(100 f_osc): 100 a cycle, not the 200 of a jitter bench, so that two copies run 16
-* cycles in under a minute (0.6-0.75 min over the corners). The kick is wanted to ~1 % of the plan's 15 mrad:
+* cycles in under a minute (0.59-0.73 min over the corners). The kick is wanted to ~1 % of the plan's 15 mrad:
 * the copies' crossings agree exactly before t_up, and the lines' rms residual after the steps
-* (kick_fit_urad) read 45-65 urad over the four corners (2-2.6 fs).
+* (kick_fit_urad) read 4-65 urad over the four corners (under 2.6 fs).
 * Figures printed here: f_b_hz (Xb before t_dn, Hz). Written: osc_kick_wave.txt (v(tp) - v(tn) of Xa and Xb,
 * each beside its own time column).
 .include ../levels/hc_dco.spice
