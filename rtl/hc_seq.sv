@@ -18,8 +18,9 @@
 //   calibration   hc_gain_cal: 126 cycles, 1.01 us (failure: cal_fail, set gains kept) (plan: 1.5)
 //   track         the phase loop at the calibrated gains; lock after 64 cycles within 3 LSB
 //                                                                                        (plan: 1.5)
-// so lock comes 1,713 cycles (13.7 us) after reset plus the phase's settling in track (plan: 14.1
-// us, limit 20 us).
+// 376 + 384 + 264 + 375 + 126 + 64 = 1,589 cycles (12.7 us) after reset, plus a cycle or two between
+// steps (plan: 14.1 us, limit 20 us); the rtl bench's cold starts lock 12.74 us after reset at each
+// corner's figures.
 // Track: loss of lock (hc_lock_det) raises lol and runs the FLL from the codes in use, then the
 // phase loop; lol falls when lock is seen again. Every entry to track masks loss of lock for
 // SlewCycles = 375 (3.0 us, the safe-gain lock's budget: the budgeted slew). Re-centring (the
@@ -28,7 +29,7 @@
 // step (BAND_STEP) back (hc_loop_filter FiltRecentre), with loss of lock masked; past band 0 or 63
 // it sets range_end instead.
 // Hold (host, or forced by the reference monitor): band, fine code = the integrator's integer part,
-// integrator frozen, TDC ignored. A forced hold ends when the monitor has seen 64 good reference
+// integrator frozen, TDC ignored. A forced hold ends when the monitor has seen at least 64 good reference
 // cycles: from track (or a hold the host asked for, once it asks for track) the FLL preset runs
 // from the held codes, then the phase loop (lol masked for SlewCycles); from an acquisition step
 // (band search to calibration), the acquisition restarts at band search. lol during a forced hold
@@ -120,8 +121,6 @@ module hc_seq
   logic        forced_q, forced_d;      // the hold was forced by the reference monitor
   logic        acq_hold_q, acq_hold_d;  // the forced hold interrupted an acquisition step
   logic        cal_ok_q, cal_ok_d;      // calibrated gains in use
-  logic [11:0] alpha_cal_q, alpha_cal_d;
-  logic [15:0] rho_cal_q, rho_cal_d;
   logic        lol_q, lol_d;
   logic        osc_dead_q, osc_dead_d, osc_fail_q, osc_fail_d, band_fail_q, band_fail_d;
   logic        fll_fail_q, fll_fail_d, safe_fail_q, safe_fail_d, cal_fail_q, cal_fail_d;
@@ -162,8 +161,6 @@ module hc_seq
     forced_d    = forced_q;
     acq_hold_d  = acq_hold_q;
     cal_ok_d    = cal_ok_q;
-    alpha_cal_d = alpha_cal_q;
-    rho_cal_d   = rho_cal_q;
     lol_d       = lol_q;
     osc_dead_d  = osc_dead_q;
     osc_fail_d  = osc_fail_q;
@@ -268,9 +265,7 @@ module hc_seq
           state_d     = StTrack;
           enter_track = 1'b1;
           if (cal_ok_i) begin
-            cal_ok_d    = 1'b1;
-            alpha_cal_d = cal_alpha_q4_8_i;
-            rho_cal_d   = cal_rho_q0_16_i;
+            cal_ok_d = 1'b1;       // hc_gain_cal holds its alpha and rho until its next calibration
           end else begin
             cal_fail_d = 1'b1;
           end
@@ -431,8 +426,6 @@ module hc_seq
       forced_q    <= 1'b0;
       acq_hold_q  <= 1'b0;
       cal_ok_q    <= 1'b0;
-      alpha_cal_q <= AlphaReset;
-      rho_cal_q   <= RhoReset;
       lol_q       <= 1'b0;
       osc_dead_q  <= 1'b0;
       osc_fail_q  <= 1'b0;
@@ -457,8 +450,6 @@ module hc_seq
       forced_q    <= forced_d;
       acq_hold_q  <= acq_hold_d;
       cal_ok_q    <= cal_ok_d;
-      alpha_cal_q <= alpha_cal_d;
-      rho_cal_q   <= rho_cal_d;
       lol_q       <= lol_d;
       osc_dead_q  <= osc_dead_d;
       osc_fail_q  <= osc_fail_d;
@@ -481,12 +472,17 @@ module hc_seq
   assign lock_mask_o      = mask_q != 9'd0;
   assign ref_mon_en_o     = in_loop || state_q == StHold;
   assign ref_near_o       = !(state_q == StBand || (state_q == StFll && !resume_q));
-  assign alpha_use_q4_8_o = cal_ok_q ? alpha_cal_q : cfg_i.alpha_q4_8;
-  assign rho_use_q0_16_o  = cal_ok_q ? rho_cal_q : cfg_i.rho_q0_16;
+  assign alpha_use_q4_8_o = cal_ok_q ? cal_alpha_q4_8_i : cfg_i.alpha_q4_8;
+  assign rho_use_q0_16_o  = cal_ok_q ? cal_rho_q0_16_i : cfg_i.rho_q0_16;
   assign bias_en_o        = bias_en_q;
   assign ldo_en_o         = ldo_en_q;
   assign ldo_fast_o       = ldo_fast_q;
   assign lol_o            = lol_q;
+
+  // fields the other blocks read (dither, pull, FLL and re-centring steps), and the integrator's fraction
+  logic unused_inputs;
+  assign unused_inputs = ^{cfg_i.dith_en, cfg_i.pull_q7_0, cfg_i.fll_gain_q4_4, cfg_i.band_step,
+                           integ_q7_18_i[17:0]};
 
   always_comb begin
     snap_o.status    = {2'd0, cal_ok_q, 1'b0, bad_mode_q, refused_q, range_end_q, cal_fail_q,
