@@ -1,7 +1,7 @@
 * hc_coil — the oscillator's centre-tapped differential coil as a pi model (never drawn; it stays
 * outside the drawn core): two coupled halves with series loss, and each port's oxide and substrate
 * shunt to vss.
-* Ports: tp tn  tank nodes (vreg +- 0.8-0.9 V swing: the tail-less pair swings each side to near 0 V); ct  centre tap, to vreg (0.8 V); vss  substrate.
+* Ports: tp tn  tank nodes (about vreg, each side from ~0.05 V to <= 1.95 V: the pair sits on a small resistive tail); ct  centre tap, to vreg (0.8 V); vss  substrate.
 * Budget (the plan, Blocks: hc_coil; finding O3): 1.5-2 nH differential; series R from Q = {q_coil}
 * at 4 GHz (the corner parameter: 11 tt, 10 ss, 12 ff).
 * Measured by: benches/osc_tank.sp (Q and inductance at 4 GHz) and the tuning figures of the blocks
