@@ -15,7 +15,9 @@ Hairline-Clock oscillator bench: free-running frequency, swing and core current 
 * A single period's crossing-interpolation noise is ~300 ppm, so one fine step (~75 ppm) is never
 * measured here as a difference of two windows: benches/meas_oscillator.py takes it from 127-step ranges.
 * Figures: f1_hz, f2_hz (Hz), swing1_vpp (V, differential peak to peak), i_core1_ma (mA from vreg),
-* i_clk1_ma (mA from vclk, three buffers), drift1_ppm, drift2_ppm.
+* i_clk1_ma (mA from vclk, three buffers), drift1_ppm, drift2_ppm, peak1_v, peak2_v (V, the highest of tp
+* and tn to ground in the window: on these ideal rails a check of where the peak is highest, not the
+* tank_peak figure, which benches/osc_peak.sp measures on the regulator).
 .include ../levels/hc_dco.spice
 .include ../cells/hc_coil.spice
 .include ../cells/hc_osc_core.spice
@@ -199,10 +201,13 @@ meas tran vhi max vd from=$&ta to=$&tb
 meas tran vlo min vd from=$&ta to=$&tb
 meas tran ireg avg i(vreg) from=$&ta to=$&tb
 meas tran iclk avg i(vclk) from=$&ta to=$&tb
+meas tran tpmax1 max v(xdut.tp) from=$&ta to=$&tb
+meas tran tnmax1 max v(xdut.tn) from=$&ta to=$&tb
 let swing1_vpp = vhi - vlo
 let i_core1_ma = -1000 * ireg
 let i_clk1_ma = -1000 * iclk
-print f1_hz drift1_ppm swing1_vpp i_core1_ma i_clk1_ma
+let peak1_v = max(tpmax1, tnmax1)
+print f1_hz drift1_ppm swing1_vpp i_core1_ma i_clk1_ma peak1_v
 if t_w2 < t_end
   meas tran tc when vd=0 rise=1 td=$&t_w2
   meas tran ti when vd=0 rise=$&nh td=$&t_w2
@@ -211,8 +216,11 @@ if t_w2 < t_end
   let drift2_ppm = 1e6 * abs((ti - tc) / (nh - 1) - (td - ti) / (n2 - nh)) * n_cyc / (td - tc)
   meas tran vhi2 max vd from=$&tc to=$&td
   meas tran vlo2 min vd from=$&tc to=$&td
+  meas tran tpmax2 max v(xdut.tp) from=$&tc to=$&td
+  meas tran tnmax2 max v(xdut.tn) from=$&tc to=$&td
   let swing2_vpp = vhi2 - vlo2
-  print f2_hz drift2_ppm swing2_vpp
+  let peak2_v = max(tpmax2, tnmax2)
+  print f2_hz drift2_ppm swing2_vpp peak2_v
 end
 .endc
 .end

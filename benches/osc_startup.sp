@@ -4,9 +4,13 @@ Hairline-Clock oscillator bench: small-signal start-up loop gain of hc_dco at on
 * Method: the DC point of the non-oscillating core (tp = tn ~ vreg), then an AC current of 1 A between
 * tn and tp: Y(f) = 1 / (v(tp) - v(tn)). At the zero of Im(Y) (the tank's resonance f_res), Re(Y) =
 * G_tank - g_m/2, where g_m is the pair device's transconductance at the DC point and G_tank all the
-* tank's conductance, including the pair's own g_ds. Start-up loop gain = (g_m/2) / G_tank. No kick
-* and no transient: the figure does not rest on how a run is started.
-* Figures: startup_gain, f_res_hz (Hz), g_tank_us (uS, differential), gm_ms (mS, one device).
+* tank's conductance, including the pair's own g_ds. Start-up loop gain = (g_m/2) / G_tank, worked out
+* from the two printed figures by benches/meas_oscillator.py (startup_gain, with its known-answer test). No
+* kick and no transient: the figure does not rest on how a run is started. With the pair's tail (hc_osc_core)
+* the DC point carries the tail's drop, so g_m is the pair's at its real V_GS; the tail node is a virtual
+* ground for this differential test.
+* Figures: g_re_us (uS, Re(Y) at f_res: negative when the pair overcomes the losses), gm_ms (mS, one pair
+* device at the DC point), f_res_hz (Hz, the zero of Im(Y)).
 .include ../levels/hc_dco.spice
 .include ../cells/hc_coil.spice
 .include ../cells/hc_osc_core.spice
@@ -178,8 +182,7 @@ let imy = imag(y)
 let rey = real(y)
 meas ac f_res_hz when imy=0 cross=1
 meas ac g_re find rey at=f_res_hz
-let g_tank_us = 1e6 * (g_re + gm_ms / 2000)
-let startup_gain = (gm_ms / 2000) / (g_re + gm_ms / 2000)
-print startup_gain f_res_hz g_tank_us gm_ms
+let g_re_us = 1e6 * g_re
+print g_re_us gm_ms f_res_hz
 .endc
 .end
