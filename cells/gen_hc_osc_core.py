@@ -98,7 +98,7 @@ def core():
     lines.append("* for the differential signal). The peak is highest at band 63 and start-up least at band 0 [P5], so the")
     lines.append("* tail is set from band_5: bands 0-31 (band_5 = 0) close the switch XMSW and see R_U || (R_L + R_on),")
     lines.append("* bands 32-63 see R_U alone. band_5 moves only with the band code, so the tail changes only with a band change.")
-    lines.append(f"XRU sf vss sky130_fd_pr__res_generic_po W={W_RU} L={L_RU}  $ 12.5 ohm (10.9 at ff's low R): lifts the swing's bottom ~0.1 V at ff, band 63 peaks 1.90 V on the regulator, not 2.07 V; costs start-up only at bands 32-63 (2.88 at ss_125C)")
+    lines.append(f"XRU sf vss sky130_fd_pr__res_generic_po W={W_RU} L={L_RU}  $ 12.5 ohm (10.9 at ff's low R): lifts the swing's bottom ~0.05 V, band 63 peaks 1.90 V at ff on the regulator, not 2.07 V; costs start-up only at bands 32-63 (2.88 at ss_125C)")
     lines.append(f"XMSW sf fon sl vss sky130_fd_pr__nfet_01v8_lvt W={W_SW} L=0.15 nf={NF_SW} {diffusion(W_SW, NF_SW)}  $ closed for bands 0-31, gate at vreg: R_on ~2.6 ohm at ff, ~7 ohm at ss_125C_1v71 (8 mA); W = 1000 keeps it near R_L")
     lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 2.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.4 ohm at ff, band 31 peaks 1.91 V (1.92 with 1.0 ohm); start-up 2.71 at band 0, ss_125C_1v71")
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")

@@ -352,3 +352,56 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — hc_osc_core: tank node at 2.07 V to ground at ff_n40C_1v89, band 63, on its regulator (rating 1.95 V; row tank_peak)
+The new tank-peak bench (benches/osc_peak.sp: hc_dco on hc_bias, hc_ldo and hc_ldo_clk, as the chip has it) read
+release 1's core (84 um pair, no tail) at 2.067 / 1.937 / 1.942 / 1.851 V at bands 63 / 31 / 32 / 0 at ff_n40C_1v89,
+1.916 V at tt, 1.776 V at ss_n40C_1v71, 1.722 V at ss_125C_1v71 (`benches.blocks --only oscillator` by hand, each
+corner, this core through the new bench). On ideal 0.800 V rails band 63 reads 2.013 V (review of release 1, R2):
+on the regulator vreg is 0.822 V there, since the core takes ~6.3 mA at the upper bands and hc_ldo's replica is
+sized for 7.7 mA. Why so high: a tail-less pair takes each node from ~0 V to ~2.5 x vreg. Changed: the attempts below.
+
+## 2026-12-21 — hc_osc_core, attempt 1 (not adopted): a pair finger off for the upper bands
+Pair width alone, as if a finger were off with an ideal switch, ff_n40C_1v89, band 63, fine 127, on the regulator:
+84 / 72 / 66 / 60 um read 2.067 / 2.030 / 2.017 / 1.981 V. The swing is voltage-limited, so 29 % less g_m takes only
+86 mV off, while start-up at band 32 (3.10 at ss_125C_1v71) would fall with g_m to ~2.2. Not adopted.
+
+## 2026-12-21 — hc_osc_core, attempt 2: resistive tail set from band_5, band 31 at 1.924 V at ff_n40C_1v89
+A resistor under the pair lifts the bottom of the swing and so lowers its top; start-up pays only through the
+pair's DC current (the tail is a virtual ground for the differential signal). Ideal tail, 84 um pair, ff band 63:
+8 ohm 1.896 V, 15 ohm 1.800 V, against 2.78 and 2.56 start-up at band 32, ss_125C_1v71. First sizes: pair 100 um,
+R_U 11 ohm (generic poly) for bands 32-63, R_U || (1.0 ohm + 1000 um lvt switch) for 0-31: bands 31 / 63 peaked
+1.924 / 1.913 V at ff, start-up 2.69 at band 0 at ss_125C_1v71. Band 31 (4.12-4.25 GHz at ff) needed more of
+the lower tail. Changed (attempt 3, kept): pair 104 um, R_L 2.6 ohm, R_U 12.5 ohm: 1.914 / 1.896 V at ff, start-up
+2.71 at band 0 at ss_125C_1v71 (figures of each corner in the next entries and the report of this change).
+
+## 2026-12-21 — hc_osc_core: the tail switch's gate driver closed the switch in 12 ns at ss_n40C_1v71
+With a 10 um pull-up, band_5 falling brought the switch's ~2 pF gate to 90 % after 12.4 ns and the tail settled
+after 15 ns, past an opened unit's ~8 ns. Now 40 um: 3.2 ns (tail settled at 3.9 ns); opening takes 0.5 ns (one
+ngspice transient of the driver, the switch and the tail resistors alone, 8 mA into the tail, not kept as a bench).
+
+## 2026-12-21 — hc_osc_core: band 32 starts below band 31 at ff and tt (carry overlap 132-172 %)
+The upper tail lowers the swing, and with it the tank's large-signal capacitance moves: at ff_n40C_1v89 band 32
+at fine 0 runs ~25 MHz below band 31 at fine 0. The carry's overlap reads 131.5 / 69.8 / 85.9 / 171.7 % at tt /
+ss_125C / ss_n40C / ff: no frequency is left uncovered, but the band code is no longer monotonic across 31 -> 32.
+The tuning law is now fitted per half (tune_fit_ppm 36-66 over the corners, against 4092 ppm for one law across
+the step at ff). A search over bands that assumes a smooth law (benches/loop.py's secant) sees the step.
+
+## 2026-12-21 — hc_buf: no output at ss_n40C_1v71 from the upper bands' swing (osc_buf.sp: measure t_r failed, a_side 0.746 V)
+The upper tail takes the swing at band 42, fine 64 at ss_n40C_1v71 from 3.43 to 2.98 V (differential p-p). hc_buf,
+with its junction areas (R1), needs about 0.80 V a side to toggle at 4 GHz there: 26 / 39 / 41 % duty at 0.80 / 0.85
+/ 0.90 V, no edge at 0.75 V (osc_buf.sp by hand). In hc_dco at (48, 64), near the lock codes, clk_p reaches 0.87 V
+(release 1's core: 1.36 V, 42.8 % duty). The core cannot give the slow corners back their swing at these bands
+while it meets tank_peak at ff with a band-set knob: R_U would have to fall to ~6 ohm (ff band 63 at ~1.95 V).
+Open (hc_buf's first stage, already at 39 % duty on release 1's swing); the oscillator measurement at ss_n40C_1v71
+fails at its osc_buf run until then. A drop in series with the coil's centre tap, set from band_5, would cost half
+the swing per volt of peak (ideal 5 ohm on release 1's core: 1.874 V at ff band 63, start-up 2.91 at band 32 at
+ss_125C_1v71, swing 3.22 V at ss_n40C (42, 64)); its bypass needs a gate above vreg + V_th, i.e. vdd in the core.
+
+## 2026-12-21 — hc_osc_core: phase noise at 1 MHz -118.6 dBc/Hz at tt with the tail (release 1: -119.3)
+`signoff sim signoff/hairline.toml blocks --corner tt_027C_1v80 -j 1 --samples 0` (lock codes 42, 66, on the upper
+tail): pair -121.5, tank -126.8, bank -137.3, buffers -164.5 and 'other' -123.4 dBc/Hz; 'other' holds the devices
+that meas_phase_noise.py's groups do not name, now the tail's. Without them the sum would read -120.3. Tried: a 4 pF
+MIM from the tail to vss, to shunt its noise at 2 f0: band 63 went back to 1.950 V at ff_n40C_1v89 (1.896 V without),
+since the tail's lift rides on its 2 f0 ripple. Not adopted; open: 0.75 dB more oscillator noise (its line in the
+plan's jitter budget, 0.2 ps, grows ~9 %), against pushing at the lock codes down from 202 to 8.5 MHz/V.
