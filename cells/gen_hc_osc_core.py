@@ -14,9 +14,9 @@ N_FINE = 127  # fine cells, thermometer
 # The pair and its band-set tail (design review of release 1, R2; review of the revised plan, P5). Each size's
 # reason is written beside its device in the netlist.
 W_PAIR, NF_PAIR = 104, 16  # um, fingers of one half of the cross-coupled pair
-W_RU, L_RU = 80, 20.7  # um: generic poly, 48.2 ohm/sq: 12.5 ohm, the upper bands' tail
+W_RU, L_RU = 80, 23.2  # um: generic poly, 48.2 ohm/sq: 14.0 ohm, the upper bands' tail
 W_SW, NF_SW = 1000, 200  # um, fingers: the lower bands' tail switch
-W_RL, L_RL = 96, 5.2  # um: 2.6 ohm in series with the switch
+W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
 
 BAND = [f"band_{k}" for k in range(N_BAND)]
@@ -90,7 +90,7 @@ def core():
     lines = [CORE]
     lines.append(wrap(["tp", "tn", "vreg", "vss", *BAND, *FINE], ".subckt hc_osc_core"))
     lines.append(f"XM1 tp tn sf vss sky130_fd_pr__nfet_01v8_lvt W={W_PAIR} L=0.15 nf={NF_PAIR} {diffusion(W_PAIR, NF_PAIR)}"
-                 "  $ gm 25 mS at ss_125C_1v71 on the lower bands' tail (V_GS ~0.75 V): start-up gain 2.71 at band 0 (63 closed units), 2.88 at band 32 on the upper tail")
+                 "  $ gm 24.6 mS at ss_125C_1v71 on the lower bands' tail (V_GS ~0.75 V): start-up gain 2.71 at band 0 (63 closed units), 2.86 at band 32 on the upper tail")
     lines.append(f"XM2 tn tp sf vss sky130_fd_pr__nfet_01v8_lvt W={W_PAIR} L=0.15 nf={NF_PAIR} {diffusion(W_PAIR, NF_PAIR)}  $ the pair's other half")
     lines.append("* The pair's tail sf: the swing of a tail-less pair runs from ~0 V to ~2.5 x vreg, past the 1.8 V devices'")
     lines.append("* 1.95 V at the upper bands of the fast corner [R2]; a resistor under the pair lifts the bottom of the swing")
@@ -98,12 +98,12 @@ def core():
     lines.append("* for the differential signal). The peak is highest at band 63 and start-up least at band 0 [P5], so the")
     lines.append("* tail is set from band_5: bands 0-31 (band_5 = 0) close the switch XMSW and see R_U || (R_L + R_on),")
     lines.append("* bands 32-63 see R_U alone. band_5 moves only with the band code, so the tail changes only with a band change.")
-    lines.append(f"XRU sf vss sky130_fd_pr__res_generic_po W={W_RU} L={L_RU}  $ 12.5 ohm (10.9 at ff's low R): lifts the swing's bottom ~0.05 V, band 63 peaks 1.90 V at ff on the regulator, not 2.07 V; costs start-up only at bands 32-63 (2.88 at ss_125C)")
+    lines.append(f"XRU sf vss sky130_fd_pr__res_generic_po W={W_RU} L={L_RU}  $ 14.0 ohm (12.2 at ff's low R): lifts the swing's bottom ~0.05 V, band 63 peaks 1.90 V at ff on the regulator, not 2.07 V; costs start-up only at bands 32-63 (2.86 at ss_125C)")
     lines.append(f"XMSW sf fon sl vss sky130_fd_pr__nfet_01v8_lvt W={W_SW} L=0.15 nf={NF_SW} {diffusion(W_SW, NF_SW)}  $ closed for bands 0-31, gate at vreg: R_on ~2.6 ohm at ff, ~7 ohm at ss_125C_1v71 (8 mA); W = 1000 keeps it near R_L")
-    lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 2.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.4 ohm at ff, band 31 peaks 1.91 V (1.92 with 1.0 ohm); start-up 2.71 at band 0, ss_125C_1v71")
+    lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 3.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.9 ohm at ff, band 31 peaks 1.92 V (1.93 with 2.6 ohm); start-up 2.71 at band 0, ss_125C_1v71")
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")
     lines.append(f"XMFN fon band_5 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 {diffusion(4, 1)}  $ band_5 = 1: opens the switch in 0.5 ns (ss_n40C_1v71): the tail is R_U alone")
-    lines.append("XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=9.4 L=9.4  $ 182 fF fixed: puts the all-open top (band 63) at ~4.4 GHz at tt with 2.0 nH")
+    lines.append("XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6  $ 152 fF fixed: band 32 back at 3.68 GHz (ss_125C, fine 0; release 1 3.67) with the 104 um pair; the top (band 63) at 4.50 GHz at tt")
     lines.append("* Coarse bank: bit k = 2^k identical unit cells (nu); two drivers a bit give the units' on and off levels.")
     for k in range(N_BAND):
         lines.append(f"XDB{k}A band_{k} bg_{k} vreg vss hc_osc_core_drv  $ band_{k} = 1 gives bg_{k} = 0: switches open, low C")
