@@ -405,3 +405,12 @@ that meas_phase_noise.py's groups do not name, now the tail's. Without them the 
 MIM from the tail to vss, to shunt its noise at 2 f0: band 63 went back to 1.950 V at ff_n40C_1v89 (1.896 V without),
 since the tail's lift rides on its 2 f0 ripple. Not adopted; open: 0.75 dB more oscillator noise (its line in the
 plan's jitter budget, 0.2 ps, grows ~9 %), against pushing at the lock codes down from 202 to 8.5 MHz/V.
+
+## 2026-12-21 — hc_osc_core: every band ~1.5 % lower with the 104 um pair and the tail; the regulator's core-admittance run lost its window at ss_125C_1v71
+`signoff sim signoff/hairline.toml blocks --corner ss_n40C_1v71,ff_n40C_1v89,ss_125C_1v71 -j 2 --samples 0`: band 32
+at fine 0 ran at 3.615 GHz at ss_125C_1v71 (release 1: 3.675), f_high 4.19 GHz, and benches/reg_core_admittance.sp
+(band 32, fine 64; 13 rising crossings wanted in the 3.5 ns after 9 ns) found no 13th: "measure tb1 ... out of
+interval", so the blocks bench stopped there. Changed: the fixed MIM 182 -> 152 fF, band 32 back at 3.67 GHz (that
+run now reads 3.695 GHz and passes). The higher frequencies raised band 31 at ff_n40C_1v89 to 1.932 V, so R_L
+2.6 -> 3.6 ohm and R_U 12.5 -> 14 ohm: band 31 / 63 at 1.920 / 1.902 V at ff, start-up 2.71 / 2.86 at band 0 / 32 at
+ss_125C_1v71 (osc_peak.sp and osc_startup.sp by hand). That window still counts on the frequency (open, its bench).
