@@ -405,6 +405,10 @@ that meas_phase_noise.py's groups do not name, now the tail's. Without them the 
 MIM from the tail to vss, to shunt its noise at 2 f0: band 63 went back to 1.950 V at ff_n40C_1v89 (1.896 V without),
 since the tail's lift rides on its 2 f0 ripple. Not adopted; open: 0.75 dB more oscillator noise (its line in the
 plan's jitter budget, 0.2 ps, grows ~9 %), against pushing at the lock codes down from 202 to 8.5 MHz/V.
+With the final sizes (signoff sim of the blocks bench at the four corners, 2026-12-21) the devices' sum at 1 MHz
+reads -118.5 / -119.3 / -117.7 / -119.6 dBc/Hz at tt / ff_n40C / ss_125C / ss_n40C (release 1's totals: -119.3,
+-119.9, -118.5, -120.4); pn_1mhz_dbc itself reads nan at tt and both slow corners, where pushing at the lock codes is
+now slightly negative and meas_phase_noise.py takes its logarithm (on the pending list).
 
 ## 2026-12-21 — hc_osc_core: every band ~1.5 % lower with the 104 um pair and the tail; the regulator's core-admittance run lost its window at ss_125C_1v71
 `signoff sim signoff/hairline.toml blocks --corner ss_n40C_1v71,ff_n40C_1v89,ss_125C_1v71 -j 2 --samples 0`: band 32
