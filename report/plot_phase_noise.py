@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from benches import deck  # noqa: E402
 
-OUT = deck.ROOT / "docs" / "phase_noise.png"
+OUT = deck.ROOT / "doc" / "phase_noise.png"
 LABELS = {"pair": "cross-coupled pair", "tank": "coil (tank loss)", "bank": "banks, switches, drivers",
           "buf": "clock buffers on the tank", "vreg": "vreg noise via pushing", "other": "other devices"}
 

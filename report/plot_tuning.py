@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("records", nargs="*", type=Path)
-    parser.add_argument("--out", type=Path, default=ROOT / "docs" / "tuning.png")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "tuning.png")
     args = parser.parse_args(argv)
     records = args.records or sorted((ROOT / "build" / "dev").glob("*/osc_tuning/tuning.json"))
     if not records:

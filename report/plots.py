@@ -27,7 +27,7 @@ def loop_run(corner=TT):
     return max(found, key=lambda pair: (pair[0] / "edges.txt").stat().st_mtime)
 
 
-def plot_lock(out=ROOT / "docs" / "lock_tt.png"):
+def plot_lock(out=ROOT / "doc" / "lock_tt.png"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

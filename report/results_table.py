@@ -48,7 +48,7 @@ def source(figure):
     return SOURCE.get(bench, bench)
 # Block figures that no locked row judges, shown beside the rows: (bench, figure, what, unit)
 EXTRA = [
-    ("blocks", "startup_gain", "Oscillator start-up loop gain, least of bands 0 and 63 (plan: >= 2.5)", ""),
+    ("blocks", "startup_gain", "Oscillator start-up loop gain, least of bands 0, 31, 32 and 63 (plan: >= 2.5)", ""),
     ("blocks", "k_dco_khz", "Fine step at 4.000 GHz (plan: 250-350 kHz)", "kHz"),
     ("blocks", "i_core_ma", "Oscillator core current", "mA"),
     ("blocks", "pushing_mhz_per_v", "Oscillator pushing at vreg", "MHz/V"),
