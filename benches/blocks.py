@@ -25,6 +25,7 @@ MEASUREMENTS = {
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",
+    "tdc": "benches.meas_tdc",
 }
 
 

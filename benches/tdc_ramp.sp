@@ -1,63 +1,92 @@
-Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(STOP) - t(START)
-* Question: at this corner, what code does hc_tdc give for known phi = t(STOP) - t(START) over its whole
-* span and past both end stops (START = the reference), how far does each dither code delay START, how
-* long does the middle arbiter take to decide, and what does the converter draw from its supply?
-* Stimulus: START and STOP from ideal 60 ps ramps through two unit inverters each (equal drivers, realistic
-* edges); dither from 0/vdd sources; each therm output loaded by 5 fF (the logic's input and wire); the
-* converter on its own vdd source (vdd_tdc).
-* Pass 1 (pilot, pilot = 1, 5.5 ns): four START edges t_pil = 1.2 ns apart with dither d = 0, 1, 2, 3, each
-* set t_dsw = 0.35 ns after its edge (the previous edge has left the dither cells, this one has not reached
-* them, at every corner), and STOP edges with them (phi = 0). From the line nodes' crossing times:
-* d_est = the step over vernier stages 2..12, used only to scale the ramp; dither d's delay = (sm13 -> s0)
-* with d minus (sm13 -> s0) with 0, the span of line that holds the dither cells and the half step.
-* Pass 2 (ramp, pilot = 0): START is the 125 MHz reference; STOP a clock of period t_ref + dphi whose first
-* edge leads START's by k_mid*dphi, so conversion k sees phi_k = (k - k_mid)*dphi, k = 0 .. n_ramp - 1.
-* dphi = g_ramp*d_est: the ramp spans +-k_mid*g_ramp = +-21.7 steps (a 40-stage converter's end stops are
-* at +-19.5), one point past each end; g_ramp is not a simple fraction, so the points fall at spread
-* places inside the steps. Dither stays 0.
-* Windows: conversion k is retimed at START edge k + 1 and read t_read = 1 ns later; the supply current is
-* the mean over conversions 1 .. n_ramp - 1.
-* Steps: trap with KLU, tmax 100 ps; trtol 0.2 in the pilot (dither delays within 0.2 ps, 0.025 step, of
-* trtol 0.05 at ff_n40C_1v89 and ss_n40C_1v71) and 1 in the ramp, so that a corner runs in 2-3 minutes.
-* Against the ramp at trtol 0.25 at tt (same pilot, same phi_k): codes equal at 9 of 13 points and one
-* apart at 4; step 9.24 against 9.47 ps, span 361 against 371 ps, ramp error 0.71 against 0.53 LSB.
-* Files (read by benches/tdc_post.py, in the run folder): pilot.txt (levels, times, d_est, dither delays),
-* ramp.txt (k, phi_k), therm.txt (therm_0..39 on a 0.5 ns grid), arbiters.txt (STOP line node and both
-* decision nodes of arbiters 16..23), supply.txt (mean current from vdd_tdc), meas.log (the measures).
+Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(STOP) - t(START), its dither delays and its slowest decision at a near tie
+* Question: at this corner, with START and STOP coming from hc_retime on the regulated clock rail as in the
+* loop, what code does hc_tdc give for a known phi = t(STOP) - t(START) over its whole span and past both
+* end stops (START = the reference), how far does each dither code delay START, how long does the slowest
+* arbiter take to decide when phi sits within 0.1 ps of a code boundary, and what does the converter draw?
+* Circuit (as levels/hc_pll.spice has it): hc_bias gives vref to hc_ldo_clk, whose rail vclk (1.50 V)
+* also carries the three hc_buf (their budget, 2.5 mA each: r_clk takes 7.5 mA). START: a reference edge
+* into hc_refin on vclk, whose output clocks and clears an hc_retime with d = vclk (the loop's START
+* flop). STOP: an identical copy of that path on the same rail. The TDC on vdd through a 0 V sense
+* source; each therm output loaded by 5 fF (the logic's input and wire); dither from 0/vdd sources (the
+* logic's levels). Only the reference edges and the dither are ideal.
+* The known phi: both paths are the same cells on one rail, driven by sources of the same shape, into the
+* TDC's start and stop pins, which are matched (the same pulse generator and one unit inverter each), so
+* t(STOP) - t(START) at the pins equals the sources' edge difference. The pilot prints the difference
+* at phi = 0 measured at the pins (pin_skew_ps: 0 up to the numerics; a mismatch sample moves it).
+* Pass 1 (pilot, 5.5 ns from the operating point): four START edges t_pil = 1.2 ns apart with dither
+* d = 0, 1, 2, 3, each set t_dsw after its source edge (the previous edge has left the dither cells,
+* this one has not reached them), one STOP edge with the first (phi = 0). From the line nodes'
+* crossings: d_est = the step over vernier stages 2..12 (it scales the ramp and the search); dither d's
+* delay = (sm13 -> s0) with d less the same with 0; STOP's time from its source edge to arbiter 19.
+* Pass 2 (search, review R4): one conversion from the operating point at phi; arbiter 19 (code 19 / 20,
+* nominally phi = -D/2) is read at the end of a window that closes t_dec after STOP reaches it:
+* START first (y above x) puts the boundary below phi. Bisection of [-d_est, 0] by count, n_search
+* conversions; the last runs a whole reference period and writes the middle arbiters' waveforms, so
+* its phi is within d_est/2^n_search (0.1 ps for d_est up to 12.8 ps) of the boundary.
+* Pass 3 (ramp): START is the 125 MHz reference; STOP a clock of period t_ref + dphi whose first edge
+* leads START's by k_mid*dphi, so conversion k sees phi_k = (k - k_mid)*dphi, k = 0 .. n_ramp - 1.
+* dphi = g_ramp*d_est: the ramp spans +-k_mid*g_ramp steps (a 40-stage converter's end stops are at
+* +-19.5), one point past each end; g_ramp is not a simple fraction, so the points fall at spread
+* places inside the steps. Dither stays 0. Conversion k is retimed at START edge k + 1 and read t_read
+* later; the supply current is the mean over conversions 1 .. n_ramp - 1.
+* Steps: trap with KLU, tmax 100 ps; trtol 0.2 in the pilot (dither delays within 0.2 ps of trtol 0.05)
+* and 1 in the search and the ramp (codes as at trtol 0.25 at tt).
+* Files (read by benches/tdc_post.py, in the run folder): pilot.txt (levels, times, d_est, dither
+* delays), search.txt (each search conversion's phi and decision), arbiters.txt (STOP line node and both
+* decision nodes of arbiters 16..23 in the last search conversion), ramp.txt (k, phi_k), therm.txt
+* (therm_0..39 on a 0.5 ns grid), supply.txt (mean current through the TDC's sense source), meas.log.
+* search = 0 leaves pass 2 out (the blocks bench's benches/meas_tdc.py, which needs no decision time).
 .include ../cells/hc_tdc.spice
+.include ../cells/hc_bias.spice
+.include ../cells/hc_ldo_clk.spice
+.include ../cells/hc_refin.spice
+.include ../cells/hc_retime.spice
 .option method=trap klu bypass=1 trtol=1
-.param t_ref=8n t0=0.5n t_edge=60p t_pil=1.2n t_dsw=0.35n t_off=1 pilot=1
-.param n_ramp=13 k_mid=6 g_ramp=3.62 dphi=34p
+.param t_ref=8n t0=0.5n t_edge=60p t_pil=1.2n t_dsw=0.4n t_dec=0.4n t_late=1u t_pilot=6.5n
+.param n_ramp=9 k_mid=4 g_ramp=5.43 n_search=4 r_search=0.8p trtol_p=0.2 search=1 ramp=1
+.param vclk_nom=1.5 i_clk=7.5m
 .csparam n_ramp={n_ramp}
 .csparam k_mid={k_mid}
 .csparam g_ramp={g_ramp}
+.csparam n_search={n_search}
+.csparam search={search}
+.csparam ramp={ramp*(1 - MC_MM_SWITCH)}
+.csparam r_search={r_search}
+.csparam trtol_p={trtol_p}
 .csparam t_ref={t_ref}
 .csparam t0={t0}
+.csparam t_edge={t_edge}
 .csparam t_pil={t_pil}
+.csparam t_dsw={t_dsw}
+.csparam t_dec={t_dec}
+.csparam t_late={t_late}
+.csparam t_pilot={t_pilot}
 .csparam vdd_v={vdd}
 .csparam t_read=1n
 
 Vdd vdd 0 {vdd}
-Vdd_tdc vdd_tdc 0 {vdd}
-* START: the reference in pass 2 in series with the pilot's edges in pass 1. A source that its pass does
-* not use has zero amplitude and its edges moved past the run (t_off), so that it places no breakpoints.
-Vs_ref s_src s_mid PULSE(0 {vdd*(1-pilot)} {t0+pilot*t_off} {t_edge} {t_edge} {t_ref/2-t_edge} {t_ref})
-Vs_pil s_mid 0 PULSE(0 {vdd*pilot} {t0+(1-pilot)*t_off} {t_edge} {t_edge} 0.5n {t_pil})
-* STOP: period t_ref + dphi, first edge k_mid*dphi ahead of START's: phi_k = (k - k_mid)*dphi
-Vp_ramp p_src p_mid PULSE(0 {vdd*(1-pilot)} {t0-k_mid*dphi+pilot*t_off} {t_edge} {t_edge} {t_ref/2-t_edge} {t_ref+dphi})
-Vp_pil p_mid 0 PULSE(0 {vdd*pilot} {t0+(1-pilot)*t_off} {t_edge} {t_edge} 0.5n {t_pil})
-* Dither: 0 in pass 2; in pass 1, d = 0, 1, 2, 3 for the four START edges, each set t_dsw after its edge
-Vd0 dith_0 0 PULSE(0 {vdd*pilot} {t0+t_pil+t_dsw+(1-pilot)*t_off} {t_edge} {t_edge} {t_pil-t_edge} {2*t_pil})
-Vd1 dith_1 0 PULSE(0 {vdd*pilot} {t0+2*t_pil+t_dsw+(1-pilot)*t_off} {t_edge} {t_edge} {2*t_pil-t_edge} 1u)
-* Drivers: two unit inverters each, as a flop's output stage would give
-XPS1 s1 s_src vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XNS1 s1 s_src 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPS2 start s1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XNS2 start s1 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XPP1 p1 p_src vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XNP1 p1 p_src 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPP2 stop p1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XNP2 stop p1 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+Vsense vdd vdd_tdc 0  $ the TDC's supply current (the same rail)
+* The clock rail, as in the loop.
+Xbias vdd 0 vdd vref ib_ldo hc_bias
+Rib ib_ldo 0 60k  $ hc_ldo's bias input in the loop: ~12 uA into ~0.7 V
+Xldoc vdd 0 vref vdd vclk hc_ldo_clk
+Rclk vclk 0 {vclk_nom/i_clk}  $ the rail's other loads: three hc_buf, 2.5 mA each
+.nodeset v(xbias.pg)={vdd-0.8}
+* START and STOP sources, set pass by pass in the control section (alter); here, the pilot's: four
+* START pulses (Vs4) and one STOP pulse (Vp), each 0.5 ns high; Vs (START's in passes 2 and 3) at 0.
+Vs4 s_src s_mid PWL(0 0 {t0} 0 {t0+t_edge} {vdd} {t0+0.5n} {vdd} {t0+0.5n+t_edge} 0
++ {t0+t_pil} 0 {t0+t_pil+t_edge} {vdd} {t0+t_pil+0.5n} {vdd} {t0+t_pil+0.5n+t_edge} 0
++ {t0+2*t_pil} 0 {t0+2*t_pil+t_edge} {vdd} {t0+2*t_pil+0.5n} {vdd} {t0+2*t_pil+0.5n+t_edge} 0
++ {t0+3*t_pil} 0 {t0+3*t_pil+t_edge} {vdd} {t0+3*t_pil+0.5n} {vdd} {t0+3*t_pil+0.5n+t_edge} 0)
+Vs s_mid 0 PULSE(0 0 {t_late} {t_edge} {t_edge} 0.5n {t_late})
+Vp p_src 0 PULSE(0 {vdd} {t0} {t_edge} {t_edge} 0.5n {t_late})
+Vd0 dith_0 0 PULSE(0 {vdd} {t0+t_pil+t_dsw} {t_edge} {t_edge} {t_pil-t_edge} {2*t_pil})
+Vd1 dith_1 0 PULSE(0 {vdd} {t0+2*t_pil+t_dsw} {t_edge} {t_edge} {2*t_pil-t_edge} {t_late})
+* START's path and STOP's, identical: hc_refin on vclk, then hc_retime cleared while its input is low.
+Xrs s_src s_rin vclk 0 hc_refin
+Xfs vclk s_rin s_rin start vclk 0 hc_retime
+Xrp p_src p_rin vclk 0 hc_refin
+Xfp vclk p_rin p_rin stop vclk 0 hc_retime
 
 Xdut start stop dith_0 dith_1
 + therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8 therm_9
@@ -109,14 +138,22 @@ C39 therm_39 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-* ---- pass 1: pilot (meas results go to meas.log, which the post checks for failed measures)
-option trtol=0.2
-tran 0.5n 5.5n 0 100p
 let half = vdd_v/2
-meas tran s2 when v(xdut.s2)=$&half rise=1 > meas.log
+* ---- pass 1: pilot (measures go to meas.log, which the post reads for failed measures)
+option trtol=$&trtol_p
+tran 0.5n $&t_pilot 0 100p
+rusage time totiter accept rejected
+let half_clk = v(vclk)[length(v(vclk)) - 1]/2
+meas tran src0 when v(s_src)=$&half rise=1 > meas.log
+meas tran pin_s when v(start)=$&half_clk rise=1 >> meas.log
+meas tran pin_p when v(stop)=$&half_clk rise=1 >> meas.log
+meas tran s2 when v(xdut.s2)=$&half rise=1 >> meas.log
 meas tran f2 when v(xdut.f2)=$&half rise=1 >> meas.log
 meas tran s12 when v(xdut.s12)=$&half rise=1 >> meas.log
 meas tran f12 when v(xdut.f12)=$&half rise=1 >> meas.log
+meas tran f19 when v(xdut.f19)=$&half fall=1 >> meas.log
+meas tran a19 when v(xdut.xa19.ab)=$&half rise=1 >> meas.log
+meas tran b19 when v(xdut.xa19.bb)=$&half rise=1 >> meas.log
 meas tran a0 when v(xdut.sm13)=$&half rise=1 >> meas.log
 meas tran a1 when v(xdut.sm13)=$&half rise=2 >> meas.log
 meas tran a2 when v(xdut.sm13)=$&half rise=3 >> meas.log
@@ -129,7 +166,12 @@ let d_est = ((f2 - s2) - (f12 - s12))/10
 let dith1 = (e1 - a1) - (e0 - a0)
 let dith2 = (e2 - a2) - (e0 - a0)
 let dith3 = (e3 - a3) - (e0 - a0)
+let pin_skew = pin_p - pin_s
+let t_to19 = f19 - src0
+let pred19 = a19 - b19
+let vclk_v = 2*half_clk
 echo "vdd_v $&vdd_v" > pilot.txt
+echo "vclk_v $&vclk_v" >> pilot.txt
 echo "t0_s $&t0" >> pilot.txt
 echo "t_ref_s $&t_ref" >> pilot.txt
 echo "t_read_s $&t_read" >> pilot.txt
@@ -138,29 +180,94 @@ echo "d_est_s $&d_est" >> pilot.txt
 echo "dith1_s $&dith1" >> pilot.txt
 echo "dith2_s $&dith2" >> pilot.txt
 echo "dith3_s $&dith3" >> pilot.txt
-let dphi_new = g_ramp * d_est
+echo "pin_skew_s $&pin_skew" >> pilot.txt
+echo "t_to19_s $&t_to19" >> pilot.txt
+echo "pred19_s $&pred19" >> pilot.txt
+echo "search_run $&search" >> pilot.txt
+echo "ramp_run $&ramp" >> pilot.txt
+* every arbiter's two latch inputs (the tap outputs) in the pilot: the code transitions (post)
+wrdata taps.txt v(xdut.xa0.ab) v(xdut.xa0.bb) v(xdut.xa1.ab) v(xdut.xa1.bb) v(xdut.xa2.ab) v(xdut.xa2.bb) v(xdut.xa3.ab) v(xdut.xa3.bb) v(xdut.xa4.ab) v(xdut.xa4.bb)
++ v(xdut.xa5.ab) v(xdut.xa5.bb) v(xdut.xa6.ab) v(xdut.xa6.bb) v(xdut.xa7.ab) v(xdut.xa7.bb) v(xdut.xa8.ab) v(xdut.xa8.bb) v(xdut.xa9.ab) v(xdut.xa9.bb)
++ v(xdut.xa10.ab) v(xdut.xa10.bb) v(xdut.xa11.ab) v(xdut.xa11.bb) v(xdut.xa12.ab) v(xdut.xa12.bb) v(xdut.xa13.ab) v(xdut.xa13.bb) v(xdut.xa14.ab) v(xdut.xa14.bb)
++ v(xdut.xa15.ab) v(xdut.xa15.bb) v(xdut.xa16.ab) v(xdut.xa16.bb) v(xdut.xa17.ab) v(xdut.xa17.bb) v(xdut.xa18.ab) v(xdut.xa18.bb) v(xdut.xa19.ab) v(xdut.xa19.bb)
++ v(xdut.xa20.ab) v(xdut.xa20.bb) v(xdut.xa21.ab) v(xdut.xa21.bb) v(xdut.xa22.ab) v(xdut.xa22.bb) v(xdut.xa23.ab) v(xdut.xa23.bb) v(xdut.xa24.ab) v(xdut.xa24.bb)
++ v(xdut.xa25.ab) v(xdut.xa25.bb) v(xdut.xa26.ab) v(xdut.xa26.bb) v(xdut.xa27.ab) v(xdut.xa27.bb) v(xdut.xa28.ab) v(xdut.xa28.bb) v(xdut.xa29.ab) v(xdut.xa29.bb)
++ v(xdut.xa30.ab) v(xdut.xa30.bb) v(xdut.xa31.ab) v(xdut.xa31.bb) v(xdut.xa32.ab) v(xdut.xa32.bb) v(xdut.xa33.ab) v(xdut.xa33.bb) v(xdut.xa34.ab) v(xdut.xa34.bb)
++ v(xdut.xa35.ab) v(xdut.xa35.bb) v(xdut.xa36.ab) v(xdut.xa36.bb) v(xdut.xa37.ab) v(xdut.xa37.bb) v(xdut.xa38.ab) v(xdut.xa38.bb) v(xdut.xa39.ab) v(xdut.xa39.bb)
+* Vectors live in the plot of the analysis that made them, so what the later passes need is kept
+* in variables.
+let dphi = g_ramp * d_est
+let lo = pred19 - r_search
+let hi = pred19 + r_search
+let t_win = t0 + t_to19 + t_dec
+set dphi = "$&dphi"
+set lo = "$&lo"
+set hi = "$&hi"
+set t_win = "$&t_win"
+* ---- pass 2: the search for a near tie at arbiter 19, dither 0
+alter @vd0[pulse] = [ 0 0 $&t_late $&t_edge $&t_edge 1n $&t_late ]
+alter @vd1[pulse] = [ 0 0 $&t_late $&t_edge $&t_edge 1n $&t_late ]
+alter @vs4[pwl] = [ 0 0 $&t_late 0 ]
+alter @vs[pulse] = [ 0 $&vdd_v $&t0 $&t_edge $&t_edge 4n $&t_late ]
+option trtol=1
+echo "j phi_s start_first gap_v" > search.txt
+let t_full = t0 + t_ref - t_edge
+set t_full = "$&t_full"
+set j = 1
+let n_run = n_search * search
+set n_run = "$&n_run"
+repeat $n_run
+  let phi = ($lo + $hi)/2
+  let t_p = t0 + phi
+  set phi = "$&phi"
+  alter @vp[pulse] = [ 0 $&vdd_v $&t_p $&t_edge $&t_edge 4n $&t_late ]
+  if $j < n_search
+    tran 0.5n $t_win 0 100p
+  else
+    tran 0.5n $t_full 0 100p
+  end
+  rusage time totiter accept rejected
+  let gap = v(xdut.d19)[length(time) - 1] - v(xdut.xa19.x)[length(time) - 1]
+  if gap > 0
+    set hi = $phi
+    echo "$j $phi 1 $&gap" >> search.txt
+  else
+    set lo = $phi
+    echo "$j $phi 0 $&gap" >> search.txt
+  end
+  let jn = $j + 1
+  set j = "$&jn"
+end
+if search > 0
+  echo "t0_s $&t0" > searchrun.txt
+  echo "t_end_s $t_full" >> searchrun.txt
+  wrdata arbiters.txt v(xdut.f16) v(xdut.d16) v(xdut.xa16.y) v(xdut.f17) v(xdut.d17) v(xdut.xa17.x)
+  + v(xdut.f18) v(xdut.d18) v(xdut.xa18.y) v(xdut.f19) v(xdut.d19) v(xdut.xa19.x)
+  + v(xdut.f20) v(xdut.d20) v(xdut.xa20.y) v(xdut.f21) v(xdut.d21) v(xdut.xa21.x)
+  + v(xdut.f22) v(xdut.d22) v(xdut.xa22.y) v(xdut.f23) v(xdut.d23) v(xdut.xa23.x)
+end
+* ---- pass 3: the ramp
+if ramp > 0
+option trtol=1
 echo "k phi_s" > ramp.txt
 let k = 0
 while k < n_ramp
-  let phi = (k - k_mid)*dphi_new
+  let phi = (k - k_mid)*$dphi
   echo "$&k $&phi" >> ramp.txt
   let k = k + 1
 end
+let w_hi = t_ref/2 - t_edge
+let t_p = t0 - k_mid*$dphi
+let t_per = t_ref + $dphi
+alter @vs[pulse] = [ 0 $&vdd_v $&t0 $&t_edge $&t_edge $&w_hi $&t_ref ]
+alter @vp[pulse] = [ 0 $&vdd_v $&t_p $&t_edge $&t_edge $&w_hi $&t_per ]
 let t_stop = t0 + n_ramp*t_ref + t_read
-alterparam pilot = 0
-alterparam dphi = $&dphi_new
-reset
-* ---- pass 2: the ramp
-option trtol=1
 tran 0.5n $&t_stop 0 100p
+rusage time totiter accept rejected
 let t_a = t0 + t_ref
 let t_b = t0 + n_ramp*t_ref
-meas tran i_tdc avg i(vdd_tdc) from=$&t_a to=$&t_b >> meas.log
+meas tran i_tdc avg i(vsense) from=$&t_a to=$&t_b >> meas.log
 echo "i_vdd_a $&i_tdc" > supply.txt
-wrdata arbiters.txt v(xdut.f16) v(xdut.d16) v(xdut.xa16.y) v(xdut.f17) v(xdut.d17) v(xdut.xa17.x)
-+ v(xdut.f18) v(xdut.d18) v(xdut.xa18.y) v(xdut.f19) v(xdut.d19) v(xdut.xa19.x)
-+ v(xdut.f20) v(xdut.d20) v(xdut.xa20.y) v(xdut.f21) v(xdut.d21) v(xdut.xa21.x)
-+ v(xdut.f22) v(xdut.d22) v(xdut.xa22.y) v(xdut.f23) v(xdut.d23) v(xdut.xa23.x)
 linearize v(therm_0) v(therm_1) v(therm_2) v(therm_3) v(therm_4) v(therm_5) v(therm_6) v(therm_7)
 + v(therm_8) v(therm_9) v(therm_10) v(therm_11) v(therm_12) v(therm_13) v(therm_14) v(therm_15)
 + v(therm_16) v(therm_17) v(therm_18) v(therm_19) v(therm_20) v(therm_21) v(therm_22) v(therm_23)
@@ -171,5 +278,6 @@ wrdata therm.txt v(therm_0) v(therm_1) v(therm_2) v(therm_3) v(therm_4) v(therm_
 + v(therm_16) v(therm_17) v(therm_18) v(therm_19) v(therm_20) v(therm_21) v(therm_22) v(therm_23)
 + v(therm_24) v(therm_25) v(therm_26) v(therm_27) v(therm_28) v(therm_29) v(therm_30) v(therm_31)
 + v(therm_32) v(therm_33) v(therm_34) v(therm_35) v(therm_36) v(therm_37) v(therm_38) v(therm_39)
+end
 .endc
 .end

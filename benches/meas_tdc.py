@@ -1,0 +1,42 @@
+"""The converter's figures that the loop model needs, at the corner: hc_tdc's step, lock point, span and dither.
+
+Method: the tdc bench's own deck, benches/tdc_ramp.sp, with its search and its ramp left out (search = 0,
+ramp = 0): its pilot alone, one transient of one conversion at phi = t(STOP) - t(START) = 0 with START
+and STOP from hc_retime on the regulated clock rail as in the loop, and three more START edges carrying
+dither codes 1, 2, 3. benches/tdc_post.py works the figures out of what the pilot wrote:
+    tdc_step_ps    W, the mean code width over the 40 arbiters' transitions phi_i (the phi above which
+                   arbiter i decides START first, from the crossings of its two latch inputs)
+    tdc_offset_ps  the lock point: the centre of code N/2, (phi_{N/2-1} + phi_{N/2})/2; 0 for an ideal
+                   converter (code N/2 means START and STOP together)
+    tdc_span_ps    phi_{N-1} - phi_0, the range of phi over which the code is off its end stops
+    tdc_n          the converter's stages N (its end stops are codes 0 and N)
+    tdc_dith1_lsb .. tdc_dith3_lsb   the delay of START by each dither code, over W (d/4 ideal)
+The tdc bench measures the same pilot and, against a known ramp, the step and span of its rows.
+A simulation that fails, a measure that finds nothing or a file the post cannot read raises
+deck.DeckError, so the blocks bench exits non-zero.
+"""
+
+from benches import deck
+from benches import tdc_post
+
+DECK = "benches/tdc_ramp.sp"
+RUN = "tdc_pilot"
+
+
+def measure():
+    deck.run(DECK, name=RUN, params={"search": 0, "ramp": 0})
+    try:
+        values, _, errors = tdc_post.figures(deck.workdir(RUN))
+    except (tdc_post.PostError, OSError) as error:
+        raise deck.DeckError(f"{DECK} pilot at {deck.corner_name()}: {error}") from error
+    if errors:
+        raise deck.DeckError(f"{DECK} pilot at {deck.corner_name()}: {'; '.join(errors)}")
+    return {
+        "tdc_step_ps": values["trans_step_ps"],
+        "tdc_offset_ps": values["offset_ps"],
+        "tdc_span_ps": values["trans_span_ps"],
+        "tdc_n": values["n_tdc"],
+        "tdc_dith1_lsb": values["dith1_lsb"],
+        "tdc_dith2_lsb": values["dith2_lsb"],
+        "tdc_dith3_lsb": values["dith3_lsb"],
+    }
