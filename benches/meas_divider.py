@@ -14,6 +14,8 @@ A simulation that fails or a measure that finds nothing raises deck.DeckError, s
 exits non-zero.
 """
 
+import math
+
 from benches import deck
 
 F_LIST_GHZ = (3, 4, 5, 6, 7, 8, 9, 10)  # the bench's f_1..f_8
@@ -22,16 +24,35 @@ N_STATES = 16
 JOIN_SAMPLES = 7  # the bench samples the state after 0..6 clocks
 
 
+def fmax_ghz(amps):
+    """The highest frequency of F_LIST_GHZ at and below which every listed frequency divides
+    (amp >= DIVIDES); 0 when the lowest does not. A frequency above the first failure counts for nothing."""
+    if len(amps) != len(F_LIST_GHZ):
+        raise deck.DeckError(f"div_fmax: {len(amps)} amplitudes for {len(F_LIST_GHZ)} frequencies")
+    fmax = 0.0
+    for f_ghz, amp in zip(F_LIST_GHZ, amps):
+        if not amp >= DIVIDES:  # a NaN does not divide either
+            break
+        fmax = float(f_ghz)
+    return fmax
+
+
+def join_clocks(raw):
+    """Clocks each start state took to join the ring, from the bench's counts of samples outside it
+    (whole numbers: a sample caught mid-transition means the window is wrong, not the state)."""
+    joins = []
+    for n, value in enumerate(raw):
+        if not math.isfinite(value) or abs(value - round(value)) > 0.05 or not 0 <= round(value) <= JOIN_SAMPLES:
+            raise deck.DeckError(f"div_join at {deck.corner_name()}: state {n} counted {value:.3f} samples")
+        joins.append(int(round(value)))
+    return joins
+
+
 def div2_fmax_ghz():
     """The highest listed input frequency at and below which hc_div2's output holds its f/2 component."""
     values, _ = deck.run("benches/div_fmax.sp", name="div_fmax")
-    amps = [values[f"div2_amp_{k}"] for k in range(1, len(F_LIST_GHZ) + 1)]
-    fmax = 0.0
-    for f_ghz, amp in zip(F_LIST_GHZ, amps):
-        if amp < DIVIDES:
-            break
-        fmax = float(f_ghz)
-    figures = {"div2_fmax_ghz": fmax}
+    amps = [_figure(values, f"div2_amp_{k}", "div_fmax") for k in range(1, len(F_LIST_GHZ) + 1)]
+    figures = {"div2_fmax_ghz": fmax_ghz(amps)}
     figures |= {f"div2_amp_{f_ghz}ghz": amp for f_ghz, amp in zip(F_LIST_GHZ, amps)}
     return figures
 
@@ -39,13 +60,17 @@ def div2_fmax_ghz():
 def div8_join_max_clk():
     """The most clocks any of the 16 start states of hc_div8 takes to join the legal ring."""
     values, _ = deck.run("benches/div_join.sp", name="div_join")
-    joins = [round(values[f"div8_join_{n}"]) for n in range(N_STATES)]
-    for n, raw in enumerate(values[f"div8_join_{n}"] for n in range(N_STATES)):
-        if abs(raw - round(raw)) > 0.05:  # a sample caught mid-transition: the window is wrong, not the state
-            raise deck.DeckError(f"div_join at {deck.corner_name()}: state {n} counted {raw:.3f} samples")
+    joins = join_clocks([_figure(values, f"div8_join_{n}", "div_join") for n in range(N_STATES)])
     return {"div8_join_max_clk": float(max(joins)),
             "div8_illegal_states_joined": float(sum(1 for j in joins if 0 < j < JOIN_SAMPLES))}
 
 
 def measure():
     return div2_fmax_ghz() | div8_join_max_clk()
+
+
+def _figure(values, name, bench):
+    """A figure the deck must have printed."""
+    if name not in values:
+        raise deck.DeckError(f"{bench} at {deck.corner_name()} printed no {name}")
+    return values[name]
