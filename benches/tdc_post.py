@@ -6,7 +6,7 @@ Run by signoff after the deck, from the project root, with $SIGNOFF_DIR the deck
     python3 -m benches.tdc_post build/dev/tt_027C_1v80/tdc_ramp      # a run by hand
 
 The deck writes into its folder: pilot.txt (`name value` lines: levels, times, d_est_s, dith1_s ..
-dith3_s, pin_skew_s, t_to19_s, pred19_s, and which passes ran: search_run, ramp_run), taps.txt (both
+dith3_s, pin_skew_s, t_to19_s, pred19_s, and which parts ran: dither_run, search_run, ramp_run), taps.txt (both
 latch inputs of every arbiter, the pilot's conversion at phi = 0), search.txt and searchrun.txt (the
 search's conversions; the last one's window), arbiters.txt (the STOP line node and both decision
 nodes of arbiters 16..23 in the last search conversion), ramp.txt (k, phi_k in s), therm.txt
@@ -23,10 +23,11 @@ to meas.log (none may have failed). Printed, as `name = number`:
     dnl_max_lsb       max over codes k = 1 .. N-1 of |(phi_k - phi_{k-1})/W - 1|. What the crossings do not
                       see is each latch's own offset behind its inputs; the search measures it at arbiter 19
                       (tie_resid_ps)
-    dith1_lsb .. dith3_lsb   each dither code's delay of START over W: d/4 ideal
+    dith1_lsb .. dith3_lsb   each dither code's delay of START over W: d/4 ideal (when the pilot carried them)
     dither_error_lsb  max over d = 1, 2, 3 of |dith_d_lsb - d/4|
     pin_skew_ps       t(stop pin) - t(start pin) at phi = 0 of the sources (0 up to the numerics)
-    vclk_v            the clock rail under the two flops and its load
+    vclk_v            the clock rail under the two flops and its load (at the pilot's end; it may not have
+                      moved more than 20 mV from the operating point, or the run raises)
   From the search (review R4; when it ran):
     tie_phi_ps        the middle of the final bracket of arbiter 19's boundary (no wider than 0.1 ps)
     tie_resid_ps      tie_phi - phi_19 (the search against the crossings: the latch's own offset)
@@ -55,8 +56,9 @@ import numpy as np
 
 TIE_ARBITER = 19      # the search's arbiter: code 19 / 20, the boundary below the lock point
 TIE_BRACKET_PS = 0.1  # the search must end within this of the boundary (design review of release 1, R4)
-PILOT_KEYS = {"vdd_v", "vclk_v", "t0_s", "t_ref_s", "t_read_s", "k_mid", "d_est_s", "dith1_s", "dith2_s",
-              "dith3_s", "pin_skew_s", "t_to19_s", "pred19_s", "search_run", "ramp_run"}
+RAIL_SETTLED_V = 0.02  # vclk may move no more than this over the pilot: a rail still starting is no bench
+PILOT_KEYS = {"vdd_v", "vclk_v", "vclk0_v", "t0_s", "t_ref_s", "t_read_s", "k_mid", "d_est_s", "dith1_s", "dith2_s",
+              "dith3_s", "pin_skew_s", "t_to19_s", "pred19_s", "dither_run", "search_run", "ramp_run"}
 
 
 class PostError(RuntimeError):
@@ -75,6 +77,9 @@ def read_pilot(folder):
         values[words[0]] = _float(words[1], f"pilot.txt line {number}")
     if PILOT_KEYS - values.keys():
         raise PostError(f"pilot.txt lacks {sorted(PILOT_KEYS - values.keys())}")
+    if abs(values["vclk_v"] - values["vclk0_v"]) > RAIL_SETTLED_V:
+        raise PostError(f"the clock rail moved from {values['vclk0_v']:.3f} V to {values['vclk_v']:.3f} V over the "
+                        "pilot: the operating point did not find the regulator running")
     return values
 
 
@@ -321,20 +326,19 @@ def figures(folder):
     pilot = read_pilot(folder)
     trans = transitions_ps(folder, pilot)
     w = trans_step_ps(trans)
-    dith = dither_lsb(pilot, w)
     values = {
         "trans_step_ps": w,
         "trans_span_ps": trans_span_ps(trans),
         "offset_ps": offset_ps(trans),
         "dnl_max_lsb": float(np.max(abs(dnl_lsb(trans)))),
-        "dith1_lsb": dith[0],
-        "dith2_lsb": dith[1],
-        "dith3_lsb": dith[2],
-        "dither_error_lsb": dither_error_lsb(dith),
         "pin_skew_ps": pilot["pin_skew_s"] * 1e12,
         "vclk_v": pilot["vclk_v"],
         "n_tdc": float(len(trans)),
     }
+    if pilot["dither_run"]:
+        dith = dither_lsb(pilot, w)
+        values |= {"dith1_lsb": dith[0], "dith2_lsb": dith[1], "dith3_lsb": dith[2],
+                   "dither_error_lsb": dither_error_lsb(dith)}
     errors, ramp = [], []
     if w <= 0:
         errors.append(f"the transitions fall with the stage (mean width {w:.3f} ps): START and STOP swapped?")

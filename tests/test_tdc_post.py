@@ -93,17 +93,17 @@ def bisect_rows(boundary_ps, lo, hi, n=4):
 
 
 def write_run(folder, trans_ps=None, code_of=None, dith=(0.25, 0.5, 0.75), decide_s=(0.05e-9, 0.40e-9, 0.12e-9),
-              search_rows=None, ramp=True, search=True, pin_skew_s=-0.3e-12):
+              search_rows=None, ramp=True, search=True, dither=True, pin_skew_s=-0.3e-12, vclk0=VCLK + 0.004):
     """Every file of a run; the ramp's codes from code_of(phi) (default: the transitions')."""
     trans_ps = ideal_transitions_ps() if trans_ps is None else np.asarray(trans_ps)
     code_of = code_of or code_of_transitions(trans_ps)
     w = (trans_ps[-1] - trans_ps[0]) / (N - 1) * 1e-12
     n_ramp = 2 * K_MID + 1
     phi = [(k - K_MID) * G_RAMP * D for k in range(n_ramp)]
-    pilot = {"vdd_v": VDD, "vclk_v": VCLK, "t0_s": T0, "t_ref_s": T_REF, "t_read_s": T_READ, "k_mid": K_MID,
+    pilot = {"vdd_v": VDD, "vclk_v": VCLK, "vclk0_v": vclk0, "t0_s": T0, "t_ref_s": T_REF, "t_read_s": T_READ, "k_mid": K_MID,
              "d_est_s": D, "dith1_s": dith[0] * w, "dith2_s": dith[1] * w, "dith3_s": dith[2] * w,
              "pin_skew_s": pin_skew_s, "t_to19_s": 2.2e-9, "pred19_s": trans_ps[19] * 1e-12,
-             "search_run": int(search), "ramp_run": int(ramp)}
+             "dither_run": int(dither), "search_run": int(search), "ramp_run": int(ramp)}
     (folder / "pilot.txt").write_text("".join(f"{k} {v:.8g}\n" for k, v in pilot.items()))
     write_taps(folder, trans_ps)
     if search:
@@ -301,6 +301,12 @@ def test_step_is_the_inverse_slope():
     assert tdc_post.step_ps(phi, code, N) == pytest.approx(2 * D * 1e12)
 
 
+def test_pilot_without_dither_edges_prints_no_dither_figures(tmp_path):
+    write_run(tmp_path, dither=False)
+    values, _, errors = tdc_post.figures(tmp_path)
+    assert errors == [] and "dither_error_lsb" not in values and "dith1_lsb" not in values
+
+
 def test_ramp_skipped_in_a_mismatch_sample_needs_no_ramp_files(tmp_path):
     write_run(tmp_path, ramp=False)
     values, ramp, errors = tdc_post.figures(tmp_path)
@@ -370,6 +376,12 @@ def test_bit_between_rails_raises(tmp_path):
     np.savetxt(tmp_path / "therm.txt", data, header=" ".join(header), comments="", fmt="%.9g")
     _, _, errors = tdc_post.figures(tmp_path)
     assert any("between the rails" in error for error in errors)
+
+
+def test_clock_rail_still_starting_raises(tmp_path):
+    write_run(tmp_path, vclk0=0.62)
+    with pytest.raises(tdc_post.PostError, match="clock rail"):
+        tdc_post.figures(tmp_path)
 
 
 def test_failed_measure_raises(tmp_path):

@@ -352,3 +352,24 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — tdc bench: START edges 2-4 of the pilot lost at ss_n40C_1v71 once START came from hc_refin and hc_retime (design review of release 1, R3)
+The pilot's four START edges 1.2 ns apart (0.5 ns source pulses) reached the pin ~1 ns wide at ss_n40C_1v71 (hc_refin's
+falling delay on vclk) and low for only ~0.24 ns; the converter's pulse generator rearms only after its input has been
+low through its slow delay pair (~1 ns there), so it gave one line pulse and the measures of the dither delays found
+nothing. The ideal 60 ps drivers of release 1 had hidden it. Changed: the pilot's edges are 2.4 ns apart (t_dsw 0.4 ns
+still between the previous pulse leaving the dither cells and the next reaching them, at every corner).
+
+## 2026-12-21 — tdc bench: the clock rail started from 0.62 V at ff_n40C_1v89 (STOP never rose in the pilot)
+With hc_bias and hc_ldo_clk in the bench, the operating point under `.nodeset v(xbias.pg)` alone put the bandgap in a
+wrong state at ff_n40C_1v89 (vref 1.87 V, vclk 0.62 V, then rising over the pilot to 1.42 V at 6 ns); the STOP flop
+never switched. Changed: `.nodeset v(vclk)=1.5` as well (as benches/reg_clk_step.sp and the loop deck have it): vref
+0.798-0.803 V and vclk 1.498-1.510 V at the operating point at the four corners; tdc_post.py now raises when vclk moves
+more than 20 mV over the pilot.
+
+## 2026-12-21 — tdc bench: the search for a near tie missed its bracket from the crossings' prediction (R4)
+Started at pred19 = A_19 - B_19 (arbiter 19's latch inputs in the pilot) -+ 0.4 ps, every search conversion at tt
+decided START first: the boundary lay 0.25-0.35 ps below the prediction (the latch's own offset, which the crossing
+times do not see; 0.05 ps at ss_125C_1v71). Changed: -+ 0.8 ps and four conversions (bracket 0.1 ps); tdc_post.py
+raises when the conversions do not bracket a boundary within 0.1 ps, and prints the searched boundary less the
+prediction (tie_resid_ps) as the measure of what the crossings leave out.
