@@ -12,7 +12,8 @@ corner's 4.000 GHz codes (meas_oscillator.lock_codes: its anchors and tuning law
    carries two clock buffers, tn one: ~5 fF of ~0.8 pF). Precision: isf_fit_resid_pct (readings about the
    fit) and isf_settle_pct (the last change of the shift before the next kick, a bound on what was left).
 2. Sources (benches/pn_noise.sp): at N_BIAS bias points x_j of the undisturbed copy's last cycle (tp and
-   tn pinned there), every device's noise as Norton current into the tank nodes.
+   tn pinned there), every device's noise as Norton current into the tank nodes; one ngspice run visits the
+   points in turn (the kit is read once: sixteen runs of their own spent most of their time reading it).
 3. Phase noise, noise through the ISF (Hajimiri and Lee), summed over independent devices d of a group:
      A, unfiltered and cyclostationary (the pair: its current reaches the tank directly, its size follows
         the cycle):  q_max^2 S_phi,d(f) (2 pi f)^2 = < |Gamma_tp H_p + Gamma_tn H_n|^2 S_d >(f0) + a_d(f)^2
@@ -110,21 +111,26 @@ def l_diff_h():
 
 def read_raw(path):
     """(names, rows x vectors) of an ngspice binary raw file (real data)."""
+    if not Path(path).is_file():
+        raise deck.DeckError(f"{path}: missing (the deck did not write it)")
     data = Path(path).read_bytes()
     cut = data.find(b"Binary:\n")
     if cut < 0:
         raise deck.DeckError(f"{path}: not a binary raw file")
     lines = data[:cut].decode(errors="replace").split("\n")
     field = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
-    n_var, n_pts = int(field["No. Variables"]), int(field["No. Points"])
+    try:
+        n_var, n_pts = int(field["No. Variables"]), int(field["No. Points"])
+        first = next(i for i, line in enumerate(lines) if line.startswith("Variables:")) + 1
+        names = [lines[first + k].split()[1] for k in range(n_var)]
+    except (KeyError, ValueError, IndexError, StopIteration) as error:
+        raise deck.DeckError(f"{path}: unreadable header ({error!r})") from None
     if "complex" in field.get("Flags", ""):
         raise deck.DeckError(f"{path}: complex data, expected real noise densities")
-    first = next(i for i, line in enumerate(lines) if line.startswith("Variables:")) + 1
-    names = [lines[first + k].split()[1] for k in range(n_var)]
-    values = np.frombuffer(data[cut + 8:cut + 8 + 8 * n_var * n_pts], dtype=np.float64)
-    if values.size != n_var * n_pts:
+    body = data[cut + 8:cut + 8 + 8 * n_var * n_pts]
+    if len(body) != 8 * n_var * n_pts:
         raise deck.DeckError(f"{path}: truncated")
-    return names, values.reshape(n_pts, n_var)
+    return names, np.frombuffer(body, dtype=np.float64).reshape(n_pts, n_var)
 
 
 def crossings(t, v):
@@ -318,19 +324,22 @@ def sources(band, fine, f0_hz, tp_bias, tn_bias, gamma_p, gamma_n):
     s_lf[d, f]  <|H_p|^2 S_d + |H_n|^2 S_d> over the slow sweep f_lf
     a_fl[d, f]  <Gamma_tp sqrt(S_fl,p,d) + Gamma_tn sqrt(S_fl,n,d)>, the ISF's mean against the flicker
     """
+    points = "\n".join(f".csparam v_tp_{j}={tp_bias[j]:.6f}\n.csparam v_tn_{j}={tn_bias[j]:.6f}\n"
+                        f".csparam g_p_{j}={gamma_p[j]:.6g}\n.csparam g_n_{j}={gamma_n[j]:.6g}" for j in range(N_BIAS))
+    params = dict(band=band, fine=fine, v_reg=V_REG, v_clk=V_CLK, n_bias=N_BIAS, f_0=f"{f0_hz:.10g}")
+    for stale in deck.workdir("pn_noise").glob("pn_*.raw"):
+        stale.unlink()  # a point the run did not write must not be read from an earlier run
+    values, _ = deck.run("benches/pn_noise.sp", name="pn_noise", params=params, extra=points)
+    if "i_w_total" not in values:
+        raise deck.DeckError("benches/pn_noise.sp printed no i_w_total")
+    folder = deck.workdir("pn_noise")
     acc = None
     for j in range(N_BIAS):
-        params = dict(band=band, fine=fine, v_reg=V_REG, v_clk=V_CLK, v_tp=f"{tp_bias[j]:.6f}",
-                      v_tn=f"{tn_bias[j]:.6f}", g_p=f"{gamma_p[j]:.6g}", g_n=f"{gamma_n[j]:.6g}", f_0=f"{f0_hz:.10g}")
-        values, _ = deck.run("benches/pn_noise.sp", name=f"pn_noise_{j:02d}", params=params)
-        if "i_w_total" not in values:
-            raise deck.DeckError("benches/pn_noise.sp printed no i_w_total")
-        folder = deck.workdir(f"pn_noise_{j:02d}")
-        w, _, _ = _spectra(folder, "pn_w.raw", 1, [f0_hz])
-        d, _, _ = _spectra(folder, "pn_d.raw", 2, [f0_hz, 3 * f0_hz])
-        c, _, _ = _spectra(folder, "pn_c.raw", 2, [2 * f0_hz, 4 * f0_hz])
-        p, p_fl, f_lf = _spectra(folder, "pn_p.raw", len(F_LF_HZ), F_LF_HZ)
-        n, n_fl, _ = _spectra(folder, "pn_n.raw", len(F_LF_HZ), F_LF_HZ)
+        w, _, _ = _spectra(folder, f"pn_w_{j}.raw", 1, [f0_hz])
+        d, _, _ = _spectra(folder, f"pn_d_{j}.raw", 2, [f0_hz, 3 * f0_hz])
+        c, _, _ = _spectra(folder, f"pn_c_{j}.raw", 2, [2 * f0_hz, 4 * f0_hz])
+        p, p_fl, f_lf = _spectra(folder, f"pn_p_{j}.raw", len(F_LF_HZ), F_LF_HZ)
+        n, n_fl, _ = _spectra(folder, f"pn_n_{j}.raw", len(F_LF_HZ), F_LF_HZ)
         if acc is None:
             devices = sorted(w)
             acc = dict(devices=devices, w=np.zeros(len(devices)), s_h=np.zeros((len(devices), 4)),

@@ -37,10 +37,11 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * t_ref + dphi whose first edge leads START's by k_mid*dphi, so conversion k sees
 * phi_k = (k - k_mid)*dphi, k = 0 .. n_ramp - 1. dphi = g_ramp*d_est: the ramp spans +-k_mid*g_ramp =
 * +-21.7 steps (a 40-stage converter's end stops are at +-19.5), one point past each end, and points at
-* 0 and +-10.85 steps, 0.35 step from the nearest code boundary. Dither stays 0. Conversion k is
-* retimed at START edge k + 1 and read t_read later; the supply current is the mean over conversions
-* 1 .. n_ramp - 1. Five conversions: the bench's share is 4 minutes, half of it usual, and a
-* conversion costs ~2,300 Newton iterations (~13-20 s); the code widths come from the pilot.
+* +-4.34 and +-13.02 steps. Dither stays 0. Conversion k is retimed at START edge k + 1 and read t_read
+* later; the supply current is the mean over conversions 1 .. n_ramp - 1. Six conversions: the bench's
+* share is 4 minutes, half of it usual, and a conversion costs ~2,300 Newton iterations (13-20 s on this
+* machine as loaded); the code widths come from the pilot. (Five, with one at phi = 0 and a symmetric
+* pair, read a ramp error of 0 at tt: the fitted step absorbed the pair's error.)
 * search and ramp default to the kit's mismatch switch: a mismatch sample (the tdc_dnl row's) runs the
 * pilot and the search, a nominal corner the pilot and the ramp.
 * Steps: trap with KLU, tmax 100 ps; trtol 0.2 in the pilot (its crossings within ~0.3 ps: the dither
@@ -58,7 +59,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 .include ../cells/hc_retime.spice
 .option method=trap klu trtol=1  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
 .param t_ref=8n t0=0.5n t_edge=60p t_pil=2.4n t_dsw=0.4n t_dec=0.4n t_late=1u
-.param n_ramp=5 k_mid=2 g_ramp=10.85 n_search=4 r_search=0.8p trtol_p=0.2
+.param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=4 r_search=0.8p trtol_p=0.2
 .param search={MC_MM_SWITCH} ramp={1 - MC_MM_SWITCH} dither=0
 .param vclk_nom=1.5 i_clk=7.5m
 .csparam n_ramp={n_ramp}

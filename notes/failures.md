@@ -361,11 +361,13 @@ nothing. The ideal 60 ps drivers of release 1 had hidden it. Changed: the pilot'
 still between the previous pulse leaving the dither cells and the next reaching them, at every corner).
 
 ## 2026-12-21 — tdc bench: the clock rail started from 0.62 V at ff_n40C_1v89 (STOP never rose in the pilot)
-With hc_bias and hc_ldo_clk in the bench, the operating point under `.nodeset v(xbias.pg)` alone put the bandgap in a
-wrong state at ff_n40C_1v89 (vref 1.87 V, vclk 0.62 V, then rising over the pilot to 1.42 V at 6 ns); the STOP flop
-never switched. Changed: `.nodeset v(vclk)=1.5` as well (as benches/reg_clk_step.sp and the loop deck have it): vref
-0.798-0.803 V and vclk 1.498-1.510 V at the operating point at the four corners; tdc_post.py now raises when vclk moves
-more than 20 mV over the pilot.
+With hc_bias and hc_ldo_clk in the bench, the operating point put the bandgap in a wrong state at ff_n40C_1v89 (vref
+1.87 V, vclk 0.62 V, then rising over the pilot to 1.42 V at 6 ns); the STOP flop never switched. Why: the deck's
+`.option bypass=1` (kept from release 1's bench, where it saved nothing measurable): with it ngspice's dynamic gmin
+stepping failed and true gmin stepping ended in that state, whatever the nodesets (pg, vclk, vref, na, nq, pgc; also
+tried itl1 = 1000, rshunt, looser vntol and abstol, source stepping). The same circuit without bypass converged by
+dynamic gmin stepping to vref 0.799 V, vclk 1.507 V. Changed: no bypass; `.nodeset` of pg and vclk as the loop deck
+has; tdc_post.py raises when vclk moves more than 20 mV over the pilot.
 
 ## 2026-12-21 — tdc bench: the search for a near tie missed its bracket from the crossings' prediction (R4)
 Started at pred19 = A_19 - B_19 (arbiter 19's latch inputs in the pilot) -+ 0.4 ps, every search conversion at tt
