@@ -1,11 +1,15 @@
-Hairline-Clock phase-noise bench: every device's noise in hc_dco at one bias point of the cycle, as current into the pinned tank nodes
+Hairline-Clock phase-noise bench: every device's noise in hc_dco at the bias points of the cycle, as current into the pinned tank nodes
 * Question: with the tank nodes held at the voltages they pass through at phase x of the running cycle
-* (v_tp, v_tn), what noise current does each device of hc_dco (pair, coil, banks and their drivers,
+* (v_tp, v_tn), at each of n_bias phases x_j, what noise current does each device of hc_dco (pair, coil, banks and their drivers,
 * clock buffers) put into tp and tn? These are the cyclostationary noise sources at that bias point
 * (Norton: the short-circuit current at the tank nodes, the quantity the ISF converts into phase).
 * Circuit: one hc_dco at the codes, vreg and vclk ideal (noiseless: the regulator's noise enters through
 * pushing, in benches/meas_phase_noise.py), the serialiser loads; tp and tn pinned by ideal sources Vtp, Vtn
 * at the bias point; nodes behind capacitors (bank units, buffer inputs) keep their DC bias.
+* Bias points: v_tp_J, v_tn_J, g_p_J, g_n_J for J = 0 .. n_bias - 1 (benches/meas_phase_noise.py adds them
+* as .csparam lines; run alone, the deck has one point from v_tp, v_tn, g_p, g_n). One run visits them all:
+* Vtp, Vtn and the weights are altered between points, so the kit is read once (16 runs of their own
+* spent ~80 s of the bench's 90 s in reading it).
 * Outputs, 1 V per A: i_w = g_p*i(Vtp) + g_n*i(Vtn), the current weighted by the ISF of each node at
 * this phase (g_p = Gamma_tp(x), g_n = Gamma_tn(x) = Gamma_tp(x + pi)); i_d = i(Vtp) - i(Vtn) and
 * i_c = i(Vtp) + i(Vtn), the differential and common-mode currents; i_p = i(Vtp), i_n = i(Vtn).
@@ -16,7 +20,7 @@ Hairline-Clock phase-noise bench: every device's noise in hc_dco at one bias poi
 *     inputs), at the harmonics that the ISF's odd (differential) and even (common-mode) parts fold down;
 *   i_p and i_n from 10 kHz to 100 MHz, 4 points a decade: the slow noise, flicker included, that the
 *     ISF's mean turns into 1/f^3 phase noise.
-* Written: pn_w.raw, pn_d.raw, pn_c.raw, pn_p.raw, pn_n.raw (the spectral density plots: each device's
+* Written for each point J: pn_w_J.raw, pn_d_J.raw, pn_c_J.raw, pn_p_J.raw, pn_n_J.raw (the spectral density plots: each device's
 * output noise and each of its generators, V/rtHz = A/rtHz; 'setplot previous' skips a sweep's
 * integrated-noise plot); printed here: i_w_total (A/rtHz at f_0, all devices), for the log.
 .include ../levels/hc_dco.spice
@@ -24,6 +28,12 @@ Hairline-Clock phase-noise bench: every device's noise in hc_dco at one bias poi
 .include ../cells/hc_osc_core.spice
 .include ../cells/hc_buf.spice
 .param band=32 fine=64 v_reg=0.8 v_clk=1.50 v_tp=0.8 v_tn=0.8 g_p=1 g_n=0 f_0=4e9
+.param n_bias=1
+.csparam n_bias={n_bias}
+.csparam v_tp_0={v_tp}
+.csparam v_tn_0={v_tn}
+.csparam g_p_0={g_p}
+.csparam g_n_0={g_n}
 .csparam f_0={f_0}
 .csparam f_2={2*f_0}
 .csparam f_3={3*f_0}
@@ -48,11 +58,12 @@ Cln clk_n 0 70f  $ same
 Cld clk_d 0 20f  $ divider input (estimate)
 Vtp xdut.tp 0 dc {v_tp} ac 1  $ tp pinned at the bias point (ac 1: .noise needs an input source)
 Vtn xdut.tn 0 dc {v_tn} ac 1  $ tn pinned at the bias point
-Hw i_w 0 poly(2) Vtp Vtn 0 {g_p} {g_n}  $ ISF-weighted current, 1 V per A
-Hd i_d 0 poly(2) Vtp Vtn 0 1 -1  $ differential current, 1 V per A
-Hc i_c 0 poly(2) Vtp Vtn 0 1 1  $ common-mode current, 1 V per A
 Hp i_p 0 Vtp 1  $ current into tp, 1 V per A
 Hn i_n 0 Vtn 1  $ current into tn, 1 V per A
+Ewp i_w i_wn i_p 0 {g_p}  $ ISF-weighted current g_p*i_p + g_n*i_n, 1 V per A (gains altered point by point)
+Ewn i_wn 0 i_n 0 {g_n}
+Hd i_d 0 poly(2) Vtp Vtn 0 1 -1  $ differential current, 1 V per A
+Hc i_c 0 poly(2) Vtp Vtn 0 1 1  $ common-mode current, 1 V per A
 
 * Codes: band_k = bit k of band; fineb_k = 0 while k < fine (thermometer, active low), logic levels 0 / vdd.
 Vb0 band_0 0 {vdd*(floor(band/1) - 2*floor(band/2))}
@@ -190,21 +201,35 @@ Vf125 fineb_125 0 {fine > 125 ? 0 : vdd}
 Vf126 fineb_126 0 {fine > 126 ? 0 : vdd}
 
 .control
-noise v(i_w) vtp lin 1 $&f_0 $&f_0 1
-let i_w_total = onoise_spectrum
-print i_w_total
-write pn_w.raw
-noise v(i_d) vtp lin 2 $&f_0 $&f_3 1
-setplot previous
-write pn_d.raw
-noise v(i_c) vtp lin 2 $&f_2 $&f_4 1
-setplot previous
-write pn_c.raw
-noise v(i_p) vtp dec 4 10k 100meg 1
-setplot previous
-write pn_p.raw
-noise v(i_n) vtn dec 4 10k 100meg 1
-setplot previous
-write pn_n.raw
+set j = 0
+repeat $&n_bias
+  let v1 = v_tp_$j
+  let v2 = v_tn_$j
+  let w1 = g_p_$j
+  let w2 = g_n_$j
+  alter @vtp[dc] = $&v1
+  alter @vtn[dc] = $&v2
+  alter @ewp[gain] = $&w1
+  alter @ewn[gain] = $&w2
+  noise v(i_w) vtp lin 1 $&f_0 $&f_0 1
+  let i_w_total = onoise_spectrum
+  print i_w_total
+  write pn_w_{$j}.raw
+  noise v(i_d) vtp lin 2 $&f_0 $&f_3 1
+  setplot previous
+  write pn_d_{$j}.raw
+  noise v(i_c) vtp lin 2 $&f_2 $&f_4 1
+  setplot previous
+  write pn_c_{$j}.raw
+  noise v(i_p) vtp dec 4 10k 100meg 1
+  setplot previous
+  write pn_p_{$j}.raw
+  noise v(i_n) vtn dec 4 10k 100meg 1
+  setplot previous
+  write pn_n_{$j}.raw
+  destroy all
+  let jn = $j + 1
+  set j = "$&jn"
+end
 .endc
 .end

@@ -30,7 +30,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * Pass 2, search (review R4; search = 1: the mismatch samples, and meas_tdc.py): one conversion from the
 * operating point at phi; arbiter 19 (code 19 / 20) is read at the end of a window that closes t_dec
 * after STOP reaches it: START first (y above x) puts the boundary below phi. Bisection of
-* pred19 -+ r_search by count, n_search conversions (1.6 ps / 2^4 = 0.1 ps); the last runs a whole
+* pred19 -+ r_search by count, n_search conversions (3.2 ps / 2^5 = 0.1 ps); the last runs a whole
 * reference period and writes the middle arbiters' waveforms. tdc_post.py checks that the conversions
 * bracket the boundary within 0.1 ps and takes the slowest decision in the last one.
 * Pass 3, ramp (ramp = 1: the nominal corners): START is the 125 MHz reference; STOP a clock of period
@@ -59,7 +59,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 .include ../cells/hc_retime.spice
 .option method=trap klu trtol=1  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
 .param t_ref=8n t0=0.5n t_edge=60p t_pil=2.4n t_dsw=0.4n t_dec=0.4n t_late=1u
-.param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=4 r_search=0.8p trtol_p=0.2
+.param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=5 r_search=1.6p trtol_p=0.2
 .param search={MC_MM_SWITCH} ramp={1 - MC_MM_SWITCH} dither=0
 .param vclk_nom=1.5 i_clk=7.5m
 .csparam n_ramp={n_ramp}

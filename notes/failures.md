@@ -372,6 +372,8 @@ has; tdc_post.py raises when vclk moves more than 20 mV over the pilot.
 ## 2026-12-21 — tdc bench: the search for a near tie missed its bracket from the crossings' prediction (R4)
 Started at pred19 = A_19 - B_19 (arbiter 19's latch inputs in the pilot) -+ 0.4 ps, every search conversion at tt
 decided START first: the boundary lay 0.25-0.35 ps below the prediction (the latch's own offset, which the crossing
-times do not see; 0.05 ps at ss_125C_1v71). Changed: -+ 0.8 ps and four conversions (bracket 0.1 ps); tdc_post.py
-raises when the conversions do not bracket a boundary within 0.1 ps, and prints the searched boundary less the
-prediction (tie_resid_ps) as the measure of what the crossings leave out.
+times do not see, and the two passes' numerics: trtol 0.2 in the pilot, 1 in the search). With -+ 0.8 ps and four
+conversions the residual read -0.45, -0.35 and +0.55 ps at tt, ss_125C and ss_n40C, and at ff_n40C_1v89 every
+conversion decided STOP first (residual above +0.7 ps). Changed: -+ 1.6 ps and five conversions (bracket 0.1 ps);
+tdc_post.py raises when the conversions do not bracket a boundary within 0.1 ps, and prints the searched boundary
+less the prediction (tie_resid_ps): what the crossings leave out, numerics included.
