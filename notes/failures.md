@@ -377,3 +377,22 @@ conversions the residual read -0.45, -0.35 and +0.55 ps at tt, ss_125C and ss_n4
 conversion decided STOP first (residual above +0.7 ps). Changed: -+ 1.6 ps and five conversions (bracket 0.1 ps);
 tdc_post.py raises when the conversions do not bracket a boundary within 0.1 ps, and prints the searched boundary
 less the prediction (tie_resid_ps): what the crossings leave out, numerics included.
+
+## 2026-12-21 — tdc bench: 4.4 min at tt with the R3 paths, a pilot, a search and a nine-point ramp (plan: 4 min, usual <= 2)
+`signoff sim ... tdc --corner tt_027C_1v80 -j 1` took 4 min 26 s (34,000 Newton iterations: pilot 5,600, search
+7,600, ramp 20,800, ~2,300 a conversion at trtol 1; 7.5 ms an iteration on this machine under a load of ~7). Tried:
+trtol 2 in the ramp (one code of seven moved at tt), reltol 2e-3 (one of five), chgtol 1e-13 (codes 4 off), bypass (no
+fewer iterations; it broke the operating point at ff), saving only the read nodes (12 % faster, kept). Changed: the
+dither edges and the search left the nominal run: dither and the near-tie decision are measured in the blocks bench
+(benches/meas_tdc.py, pilot with dither and search), the search also in the mismatch samples; the nominal run is a
+one-conversion pilot and a six-point ramp (~17,000 iterations at tt): 2.1-3.0 min a corner under a load of ~6, so
+its minutes are 6, not the plan's 4 (a five-point ramp read a ramp error of 0 at tt: its fitted step absorbed the
+symmetric pair's error).
+
+## 2026-12-21 — phase-noise bench: 4.7 min at tt in the blocks bench (its share ~4); the .noise points ran as 16 decks
+Measured with the codes 35/87 and 2.122 nV/rtHz given: ISF transient 194 s, .noise 62 s, pushing 26 s. The sixteen
+bias points were sixteen ngspice runs, each reading the kit. Changed: benches/pn_noise.sp visits the points in one
+run (Vtp, Vtn and the ISF weights, now two VCVS gains, altered point by point): .noise 26 s, total 3.7 min;
+pn_1mhz_dbc -119.21511 before and -119.21512 dBc/Hz after, every group's figure the same to 1e-5 dB. The ISF
+transient (3 copies x 24.6 cycles x 200 steps) is left as it is: fewer kicks or steps would trade the figure's
+accuracy, which the plan's 20 kicks and 200 steps a cycle set.
