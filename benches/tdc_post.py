@@ -30,7 +30,11 @@ to meas.log (none may have failed). Printed, as `name = number`:
                       moved more than 20 mV from the operating point, or the run raises)
   From the search (review R4; when it ran):
     tie_phi_ps        the middle of the final bracket of arbiter 19's boundary (no wider than 0.1 ps)
-    tie_resid_ps      tie_phi - phi_19 (the search against the crossings: the latch's own offset)
+    tie_resid_ps      tie_phi - phi_19 (the search against the crossings: the latch's own offset, and the
+                      two passes' numerics, trtol 0.2 and 1)
+    tie_in_bracket_ps the same bracket in the latch's own input difference A_19 - B_19, read in each search
+                      conversion: how near the latch came to its threshold (negative: the numerics, ~1 ps
+                      from one conversion to the next, reordered the conversions)
     decide_ns         the slowest of arbiters 16..23 in the last search conversion (within the bracket's
                       width of the boundary): the last time |x - y| rises through vdd/2, after its STOP
                       edge; undecided at the window's end reads a whole reference period
@@ -179,32 +183,37 @@ def dither_error_lsb(dith):
 # ---- the search: the near tie and the slowest decision ----------------------------------------------
 
 def tie_search(folder):
-    """(tie_phi_ps, bracket_ps, last_phi_ps) from search.txt: the bracket of arbiter 19's boundary."""
+    """From search.txt, the bracket of arbiter 19's boundary: (tie_phi_ps, bracket_ps, last_phi_ps,
+    in_bracket_ps). in_bracket_ps is the same bracket in the latch's own input difference delta_in = A_19 - B_19
+    (START first for delta_in below the latch's threshold): the least delta_in of the STOP-first conversions
+    less the greatest of the START-first ones; negative when the numerics reorder them."""
     lines = _lines(Path(folder) / "search.txt")
-    if not lines or lines[0].split() != ["j", "phi_s", "start_first", "gap_v"]:
-        raise PostError("search.txt: the first line must be `j phi_s start_first gap_v`")
+    if not lines or lines[0].split() != ["j", "phi_s", "start_first", "gap_v", "delta_in_s"]:
+        raise PostError("search.txt: the first line must be `j phi_s start_first gap_v delta_in_s`")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != 4 or _float(words[0], f"search.txt line {number}") != len(rows) + 1:
-            raise PostError(f"search.txt line {number}: expected `{len(rows) + 1} phi first gap`, got {line!r}")
-        first = _float(words[2], f"search.txt line {number}")
+        where = f"search.txt line {number}"
+        if len(words) != 5 or _float(words[0], where) != len(rows) + 1:
+            raise PostError(f"{where}: expected `{len(rows) + 1} phi first gap delta_in`, got {line!r}")
+        first = _float(words[2], where)
         if first not in (0, 1):
-            raise PostError(f"search.txt line {number}: start_first is {words[2]!r}, not 0 or 1")
-        rows.append((_float(words[1], f"search.txt line {number}") * 1e12, first))
+            raise PostError(f"{where}: start_first is {words[2]!r}, not 0 or 1")
+        rows.append((_float(words[1], where) * 1e12, first, _float(words[4], where) * 1e12))
     if not rows:
         raise PostError("search.txt: no conversions")
-    stop_first = [phi for phi, first in rows if first == 0]
-    start_first = [phi for phi, first in rows if first == 1]
+    stop_first = [(phi, din) for phi, first, din in rows if first == 0]
+    start_first = [(phi, din) for phi, first, din in rows if first == 1]
     if not stop_first or not start_first:
         raise PostError(f"search.txt: every conversion decided {'START' if start_first else 'STOP'} first: "
                         "the search did not bracket a boundary")
-    lo, hi = max(stop_first), min(start_first)
+    lo, hi = max(p for p, _ in stop_first), min(p for p, _ in start_first)
     if lo >= hi:
         raise PostError(f"search.txt: STOP first at {lo:.4f} ps but START first at {hi:.4f} ps (not monotonic)")
     if hi - lo > TIE_BRACKET_PS * (1 + 1e-6):
         raise PostError(f"search.txt: the bracket is {hi - lo:.4f} ps wide, more than {TIE_BRACKET_PS} ps")
-    return (lo + hi) / 2, hi - lo, rows[-1][0]
+    in_bracket = min(d for _, d in stop_first) - max(d for _, d in start_first)
+    return (lo + hi) / 2, hi - lo, rows[-1][0], in_bracket
 
 
 def decide_ns(folder, pilot):
@@ -344,9 +353,9 @@ def figures(folder):
         errors.append(f"the transitions fall with the stage (mean width {w:.3f} ps): START and STOP swapped?")
     if pilot["search_run"]:
         try:
-            tie, _, _ = tie_search(folder)
+            tie, _, _, in_bracket = tie_search(folder)
             values |= {"tie_phi_ps": tie, "tie_resid_ps": tie - trans[TIE_ARBITER],
-                       "decide_ns": decide_ns(folder, pilot)}
+                       "tie_in_bracket_ps": in_bracket, "decide_ns": decide_ns(folder, pilot)}
         except (PostError, OSError) as error:
             errors.append(f"search: {error}")
     if pilot["ramp_run"]:

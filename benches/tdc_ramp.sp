@@ -32,7 +32,10 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * after STOP reaches it: START first (y above x) puts the boundary below phi. Bisection of
 * pred19 -+ r_search by count, n_search conversions (3.2 ps / 2^5 = 0.1 ps); the last runs a whole
 * reference period and writes the middle arbiters' waveforms. tdc_post.py checks that the conversions
-* bracket the boundary within 0.1 ps and takes the slowest decision in the last one.
+* bracket the boundary within 0.1 ps and takes the slowest decision in the last one. Each conversion also
+* writes delta_in = A_19 - B_19, the latch's own input difference: the numerics move it by up to ~1 ps
+* against phi from one conversion to the next (trtol 1), so post prints how near the last conversion's
+* latch came to its threshold in that measure as well (tie_in_bracket_ps).
 * Pass 3, ramp (ramp = 1: the nominal corners): START is the 125 MHz reference; STOP a clock of period
 * t_ref + dphi whose first edge leads START's by k_mid*dphi, so conversion k sees
 * phi_k = (k - k_mid)*dphi, k = 0 .. n_ramp - 1. dphi = g_ramp*d_est: the ramp spans +-k_mid*g_ramp =
@@ -253,7 +256,7 @@ alter @vd1[pulse] = [ 0 0 $&t_late $&t_edge $&t_edge 1n $&t_late ]
 alter @vs4[pwl] = [ 0 0 $&t_late 0 ]
 alter @vs[pulse] = [ 0 $&vdd_v $&t0 $&t_edge $&t_edge 4n $&t_late ]
 option trtol=1
-echo "j phi_s start_first gap_v" > search.txt
+echo "j phi_s start_first gap_v delta_in_s" > search.txt
 let t_full = t0 + t_ref - t_edge
 set t_full = "$&t_full"
 set j = 1
@@ -270,12 +273,15 @@ repeat $n_run
     tran 0.5n $t_full 0 100p
   end
     let gap = v(xdut.d19)[length(time) - 1] - v(xdut.xa19.x)[length(time) - 1]
+    meas tran a19s when v(xdut.xa19.ab)=$&half rise=1 >> meas.log
+    meas tran b19s when v(xdut.xa19.bb)=$&half rise=1 >> meas.log
+    let din = a19s - b19s
   if gap > 0
     set hi = $phi
-    echo "$j $phi 1 $&gap" >> search.txt
+    echo "$j $phi 1 $&gap $&din" >> search.txt
   else
     set lo = $phi
-    echo "$j $phi 0 $&gap" >> search.txt
+    echo "$j $phi 0 $&gap $&din" >> search.txt
   end
   let jn = $j + 1
   set j = "$&jn"

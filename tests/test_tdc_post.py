@@ -75,10 +75,11 @@ def write_arbiters(folder, decide_s=(0.05e-9, 0.40e-9, 0.12e-9), t_end=T0 + T_RE
     (folder / "searchrun.txt").write_text(f"t0_s {T0:.6g}\nt_end_s {t_end:.6g}\n")
 
 
-def write_search(folder, rows):
-    """search.txt from [(phi_ps, start_first)]."""
-    text = "j phi_s start_first gap_v\n" + "".join(
-        f"{j} {phi * 1e-12:.6g} {first} {1.7 if first else -1.7}\n" for j, (phi, first) in enumerate(rows, 1))
+def write_search(folder, rows, offset_ps=-5.0):
+    """search.txt from [(phi_ps, start_first)]; the latch's input difference delta_in = offset - phi."""
+    text = "j phi_s start_first gap_v delta_in_s\n" + "".join(
+        f"{j} {phi * 1e-12:.6g} {first} {1.7 if first else -1.7} {(offset_ps - phi) * 1e-12:.6g}\n"
+        for j, (phi, first) in enumerate(rows, 1))
     (folder / "search.txt").write_text(text)
 
 
@@ -222,13 +223,25 @@ def test_search_brackets_the_boundary(tmp_path):
     boundary = trans[19] + 0.23
     rows = bisect_rows(boundary, trans[19] - 0.8, trans[19] + 0.8)
     write_run(tmp_path, trans_ps=trans, search_rows=rows)
-    tie, bracket, last = tdc_post.tie_search(tmp_path)
+    tie, bracket, last, in_bracket = tdc_post.tie_search(tmp_path)
     assert bracket == pytest.approx(0.1)
+    assert in_bracket == pytest.approx(0.1)            # delta_in moves with phi, the other way
     assert abs(tie - boundary) <= 0.05
     assert last == pytest.approx(rows[-1][0])
     values, _, _ = tdc_post.figures(tmp_path)
     assert values["tie_resid_ps"] == pytest.approx(tie - trans[19])
     assert values["tie_resid_ps"] > 0            # the boundary lies above the crossings' phi_19
+
+
+def test_search_in_bracket_reads_reordered_numerics_as_negative(tmp_path):
+    rows = bisect_rows(-5.3, -6.1, -4.5)
+    write_search(tmp_path, rows)
+    text = (tmp_path / "search.txt").read_text().split("\n")
+    last = text[len(rows)].split()
+    last[4] = f"{float(last[4]) + (0.5e-12 if last[2] == '1' else -0.5e-12):.6g}"   # the last one 0.5 ps off
+    text[len(rows)] = " ".join(last)
+    (tmp_path / "search.txt").write_text("\n".join(text))
+    assert tdc_post.tie_search(tmp_path)[3] == pytest.approx(0.1 - 0.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("rows, match", [
@@ -346,7 +359,7 @@ def test_pilot_lacking_a_key_raises(tmp_path):
 
 
 @pytest.mark.parametrize("name, old, new", [("ramp.txt", "\n3 ", "\n3 x"), ("pilot.txt", "d_est_s ", "d_est_s nan"),
-                                            ("search.txt", "\n2 ", "\n2 1 ")])
+                                            ("search.txt", "\n2 ", "\n2 1 "), ("search.txt", "\n3 ", "\n3 x")])
 def test_garbled_line_raises(tmp_path, name, old, new):
     write_run(tmp_path)
     text = (tmp_path / name).read_text().replace(old, new, 1)
