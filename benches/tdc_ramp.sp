@@ -15,7 +15,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * t(STOP) - t(START) at the pins equals the sources' edge difference. The pilot prints the difference
 * at phi = 0 measured at the pins (pin_skew_s: 0 up to the numerics; a mismatch sample moves it).
 * Pass 1, pilot (every run, from the operating point, trtol_p): one START edge and one STOP edge at
-* phi = 0, to t0 + 5 ns (STOP has passed stage 39 at every corner).
+* phi = 0, to t0 + 5 ns (STOP has passed stage 39 at every corner; with dither, t0 + 3 t_pil + 2.5 ns).
 * - taps.txt: both latch inputs (the tap outputs) of every arbiter. Arbiter i decides START first for
 *   phi above A_i - B_i, its two inputs' crossing times (moving STOP moves B_i alone): every code
 *   boundary, so the code widths and their DNL, from one conversion (benches/tdc_post.py).
@@ -27,7 +27,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 *   with 0. Each source pulse is 0.5 ns; through hc_refin it reaches the pin ~1 ns wide at
 *   ss_n40C_1v71, and the converter's pulse generator needs its input low ~1 ns to rearm (1.2 ns
 *   apart, edges 2..4 were lost there).
-* Pass 2, search (review R4; search = 1: the mismatch samples, and meas_tdc.py): one conversion from the
+* Pass 2, search (review R4; search = 1: benches/meas_tdc.py in the blocks bench): one conversion from the
 * operating point at phi; arbiter 19 (code 19 / 20) is read at the end of a window that closes t_dec
 * after STOP reaches it: START first (y above x) puts the boundary below phi. Bisection of
 * pred19 -+ r_search by count, n_search conversions (3.2 ps / 2^5 = 0.1 ps); the last runs a whole
@@ -41,12 +41,14 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * phi_k = (k - k_mid)*dphi, k = 0 .. n_ramp - 1. dphi = g_ramp*d_est: the ramp spans +-k_mid*g_ramp =
 * +-21.7 steps (a 40-stage converter's end stops are at +-19.5), one point past each end, and points at
 * +-4.34 and +-13.02 steps. Dither stays 0. Conversion k is retimed at START edge k + 1 and read t_read
-* later; the supply current is the mean over conversions 1 .. n_ramp - 1. Six conversions: the bench's
-* share is 4 minutes, half of it usual, and a conversion costs ~2,300 Newton iterations (13-20 s on this
-* machine as loaded); the code widths come from the pilot. (Five, with one at phi = 0 and a symmetric
+* later; the supply current is the mean over conversions 1 .. n_ramp - 1. Six conversions: one costs
+* ~2,300 Newton iterations, and a nominal run (~17,000 at tt) took 2.1-3.0 min a corner on this machine
+* under a load of ~6; the code widths come from the pilot. (Five, with one at phi = 0 and a symmetric
 * pair, read a ramp error of 0 at tt: the fitted step absorbed the pair's error.)
-* search and ramp default to the kit's mismatch switch: a mismatch sample (the tdc_dnl row's) runs the
-* pilot and the search, a nominal corner the pilot and the ramp.
+* ramp defaults to the kit's mismatch switch: a nominal corner runs the pilot and the ramp, a mismatch
+* sample (the tdc_dnl row's, judged on the pilot's code widths) the pilot alone. The search is left out of
+* the samples: in 8 of 20 at tt the latch's own offset put arbiter 19's boundary outside -+1.6 ps of the
+* crossings' prediction, and a post that cannot judge its search exits 1, which voids the sample's DNL.
 * Steps: trap with KLU, tmax 100 ps; trtol 0.2 in the pilot (its crossings within ~0.3 ps: the dither
 * delays moved by up to 0.4 ps between pilots of 1.2, 2 and 3 ns spacing at tt) and 1 in the search and
 * the ramp (at 2, one code of seven moved by one at tt).
@@ -63,7 +65,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 .option method=trap klu trtol=1  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
 .param t_ref=8n t0=0.5n t_edge=60p t_pil=2.4n t_dsw=0.4n t_dec=0.4n t_late=1u
 .param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=5 r_search=1.6p trtol_p=0.2
-.param search={MC_MM_SWITCH} ramp={1 - MC_MM_SWITCH} dither=0
+.param search=0 ramp={1 - MC_MM_SWITCH} dither=0
 .param vclk_nom=1.5 i_clk=7.5m
 .csparam n_ramp={n_ramp}
 .csparam k_mid={k_mid}

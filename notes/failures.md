@@ -396,3 +396,16 @@ run (Vtp, Vtn and the ISF weights, now two VCVS gains, altered point by point): 
 pn_1mhz_dbc -119.21511 before and -119.21512 dBc/Hz after, every group's figure the same to 1e-5 dB. The ISF
 transient (3 copies x 24.6 cycles x 200 steps) is left as it is: fewer kicks or steps would trade the figure's
 accuracy, which the plan's 20 kicks and 200 steps a cycle set.
+
+## 2026-12-21 — hc_tdc: DNL 1.0-1.4 LSB under mismatch at tt, no trim (stretch row tdc_dnl, <= 0.5 LSB)
+First measured with the code widths from one conversion (the tdc bench's pilot: each arbiter's transition phi_i =
+A_i - B_i from its two latch inputs' crossings), `signoff sim ... tdc --corner tt_027C_1v80 -j 2 --samples 20`: the
+20 samples read 0.87-1.51 LSB (nominal 0.13-0.24 LSB at the four corners, an even/odd alternation of the widths from
+celln's and cellp's different D). The widths of one sample spread with sigma ~5 ps (0.5 LSB) and alternate large and
+small, with some below zero (bubbles): each transition carries its own offset of ~3.5 ps sigma, the two tap inverters
+before each arbiter (0.42/0.84 um, minimum length) against each other, while the elements' mismatch only walks the
+line (INL, not DNL). Not changed in this release: the fix is in the taps and the arbiter inputs (about 3.5 times less
+offset needs ~12 times their area, which loads the lines and moves D and the loop's numbers), a design step of its own.
+The crossings do not see each latch's own offset: the search at arbiter 19 put the boundary -1.45 to +1.05 ps from the
+crossings' prediction in 12 samples and beyond +1.6 ps in the other 8 (up to ~0.2 LSB more on the widths beside it).
+Those 8 posts exited 1 and voided their DNL ("8 of 20 runs gave no value"): the samples now run the pilot alone.
