@@ -17,7 +17,10 @@ codes 1, 2, 3; its search bisects phi around arbiter 19's boundary by count (fiv
     tdc_decide_ns  the slowest of arbiters 16..23 to decide after its STOP edge, in the search's last
                    conversion (within 0.1 ps of the code 19 / 20 boundary); row review_o5_decide
     tdc_tie_resid_ps  the searched boundary less the pilot's phi_19: the latch's own offset, which the
-                   code widths from the crossings do not see
+                   code widths from the crossings do not see (and the two passes' numerics)
+    tdc_tie_in_bracket_ps  the search's bracket in the latch's own input difference A_19 - B_19 (0.2-2.9 ps
+                   at the four corners on 2026-12-21, where phi's bracket was 0.1 ps: the search's numerics,
+                   trtol 1, move the line delays that much from one conversion to the next)
 The tdc bench measures the same pilot and, against a known ramp, the step and span of its rows.
 A simulation that fails, a measure that finds nothing or a file the post cannot read raises
 deck.DeckError, so the blocks bench exits non-zero.
@@ -49,4 +52,5 @@ def measure():
         "tdc_dither_error_lsb": values["dither_error_lsb"],
         "tdc_decide_ns": values["decide_ns"],
         "tdc_tie_resid_ps": values["tie_resid_ps"],
+        "tdc_tie_in_bracket_ps": values["tie_in_bracket_ps"],
     }

@@ -384,7 +384,7 @@ less the prediction (tie_resid_ps): what the crossings leave out, numerics inclu
 trtol 2 in the ramp (one code of seven moved at tt), reltol 2e-3 (one of five), chgtol 1e-13 (codes 4 off), bypass (no
 fewer iterations; it broke the operating point at ff), saving only the read nodes (12 % faster, kept). Changed: the
 dither edges and the search left the nominal run: dither and the near-tie decision are measured in the blocks bench
-(benches/meas_tdc.py, pilot with dither and search), the search also in the mismatch samples; the nominal run is a
+(benches/meas_tdc.py, pilot with dither and search); a mismatch sample runs the pilot alone; the nominal run is a
 one-conversion pilot and a six-point ramp (~17,000 iterations at tt): 2.1-3.0 min a corner under a load of ~6, so
 its minutes are 6, not the plan's 4 (a five-point ramp read a ramp error of 0 at tt: its fitted step absorbed the
 symmetric pair's error).
