@@ -1,6 +1,6 @@
 """The `blocks` bench: every block measured at the sign-off corner, one deck after another.
 
-Each measurement is a module of model/ with measure() -> {figure: value}; it runs plain decks of
+Each measurement is a module of benches/ with measure() -> {figure: value}; it runs plain decks of
 benches/ through benches.deck and works the figures out of what they print. A measurement whose measure()
 takes `measured` is handed the figures measured before it in this run, at this corner (the phase noise
 takes the oscillator's 4.000 GHz codes and the regulator's noise from there); nothing is kept between runs. Figures are printed as
@@ -25,6 +25,7 @@ MEASUREMENTS = {
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",
+    "tdc": "benches.meas_tdc",
     "kick": "benches.meas_kick",              # the oscillator's lock codes and swing, measured above
     "loop_model": "benches.meas_loop_model",  # last: its record takes the figures of every module above
 }

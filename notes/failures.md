@@ -486,3 +486,60 @@ interval", so the blocks bench stopped there. Changed: the fixed MIM 182 -> 152 
 run now reads 3.695 GHz and passes). The higher frequencies raised band 31 at ff_n40C_1v89 to 1.932 V, so R_L
 2.6 -> 3.6 ohm and R_U 12.5 -> 14 ohm: band 31 / 63 at 1.920 / 1.902 V at ff, start-up 2.71 / 2.86 at band 0 / 32 at
 ss_125C_1v71 (osc_peak.sp and osc_startup.sp by hand). That window still counts on the frequency (open, its bench).
+
+## 2026-12-21 — tdc bench: START edges 2-4 of the pilot lost at ss_n40C_1v71 once START came from hc_refin and hc_retime (design review of release 1, R3)
+The pilot's four START edges 1.2 ns apart (0.5 ns source pulses) reached the pin ~1 ns wide at ss_n40C_1v71 (hc_refin's
+falling delay on vclk) and low for only ~0.24 ns; the converter's pulse generator rearms only after its input has been
+low through its slow delay pair (~1 ns there), so it gave one line pulse and the measures of the dither delays found
+nothing. The ideal 60 ps drivers of release 1 had hidden it. Changed: the pilot's edges are 2.4 ns apart (t_dsw 0.4 ns
+still between the previous pulse leaving the dither cells and the next reaching them, at every corner).
+
+## 2026-12-21 — tdc bench: the clock rail started from 0.62 V at ff_n40C_1v89 (STOP never rose in the pilot)
+With hc_bias and hc_ldo_clk in the bench, the operating point put the bandgap in a wrong state at ff_n40C_1v89 (vref
+1.87 V, vclk 0.62 V, then rising over the pilot to 1.42 V at 6 ns); the STOP flop never switched. Why: the deck's
+`.option bypass=1` (kept from release 1's bench, where it saved nothing measurable): with it ngspice's dynamic gmin
+stepping failed and true gmin stepping ended in that state, whatever the nodesets (pg, vclk, vref, na, nq, pgc; also
+tried itl1 = 1000, rshunt, looser vntol and abstol, source stepping). The same circuit without bypass converged by
+dynamic gmin stepping to vref 0.799 V, vclk 1.507 V. Changed: no bypass; `.nodeset` of pg and vclk as the loop deck
+has; tdc_post.py raises when vclk moves more than 20 mV over the pilot.
+
+## 2026-12-21 — tdc bench: the search for a near tie missed its bracket from the crossings' prediction (R4)
+Started at pred19 = A_19 - B_19 (arbiter 19's latch inputs in the pilot) -+ 0.4 ps, every search conversion at tt
+decided START first: the boundary lay 0.25-0.35 ps below the prediction (the latch's own offset, which the crossing
+times do not see, and the two passes' numerics: trtol 0.2 in the pilot, 1 in the search). With -+ 0.8 ps and four
+conversions the residual read -0.45, -0.35 and +0.55 ps at tt, ss_125C and ss_n40C, and at ff_n40C_1v89 every
+conversion decided STOP first (residual above +0.7 ps). Changed: -+ 1.6 ps and five conversions (bracket 0.1 ps);
+tdc_post.py raises when the conversions do not bracket a boundary within 0.1 ps, and prints the searched boundary
+less the prediction (tie_resid_ps): what the crossings leave out, numerics included.
+
+## 2026-12-21 — tdc bench: 4.4 min at tt with the R3 paths, a pilot, a search and a nine-point ramp (plan: 4 min, usual <= 2)
+`signoff sim ... tdc --corner tt_027C_1v80 -j 1` took 4 min 26 s (34,000 Newton iterations: pilot 5,600, search
+7,600, ramp 20,800, ~2,300 a conversion at trtol 1; 7.5 ms an iteration on this machine under a load of ~7). Tried:
+trtol 2 in the ramp (one code of seven moved at tt), reltol 2e-3 (one of five), chgtol 1e-13 (codes 4 off), bypass (no
+fewer iterations; it broke the operating point at ff), saving only the read nodes (12 % faster, kept). Changed: the
+dither edges and the search left the nominal run: dither and the near-tie decision are measured in the blocks bench
+(benches/meas_tdc.py, pilot with dither and search); a mismatch sample runs the pilot alone; the nominal run is a
+one-conversion pilot and a six-point ramp (~17,000 iterations at tt): 2.1-3.0 min a corner under a load of ~6, so
+its minutes are 6, not the plan's 4 (a five-point ramp read a ramp error of 0 at tt: its fitted step absorbed the
+symmetric pair's error).
+
+## 2026-12-21 — phase-noise bench: 4.7 min at tt in the blocks bench (its share ~4); the .noise points ran as 16 decks
+Measured with the codes 35/87 and 2.122 nV/rtHz given: ISF transient 194 s, .noise 62 s, pushing 26 s. The sixteen
+bias points were sixteen ngspice runs, each reading the kit. Changed: benches/pn_noise.sp visits the points in one
+run (Vtp, Vtn and the ISF weights, now two VCVS gains, altered point by point): .noise 26 s, total 3.7 min;
+pn_1mhz_dbc -119.21511 before and -119.21512 dBc/Hz after, every group's figure the same to 1e-5 dB. The ISF
+transient (3 copies x 24.6 cycles x 200 steps) is left as it is: fewer kicks or steps would trade the figure's
+accuracy, which the plan's 20 kicks and 200 steps a cycle set.
+
+## 2026-12-21 — hc_tdc: DNL 1.0-1.4 LSB under mismatch at tt, no trim (stretch row tdc_dnl, <= 0.5 LSB)
+First measured with the code widths from one conversion (the tdc bench's pilot: each arbiter's transition phi_i =
+A_i - B_i from its two latch inputs' crossings), `signoff sim ... tdc --corner tt_027C_1v80 -j 2 --samples 20`: the
+20 samples read 0.87-1.51 LSB (nominal 0.13-0.24 LSB at the four corners, an even/odd alternation of the widths from
+celln's and cellp's different D). The widths of one sample spread with sigma ~5 ps (0.5 LSB) and alternate large and
+small, with some below zero (bubbles): each transition carries its own offset of ~3.5 ps sigma, the two tap inverters
+before each arbiter (0.42/0.84 um, minimum length) against each other, while the elements' mismatch only walks the
+line (INL, not DNL). Not changed in this release: the fix is in the taps and the arbiter inputs (about 3.5 times less
+offset needs ~12 times their area, which loads the lines and moves D and the loop's numbers), a design step of its own.
+The crossings do not see each latch's own offset: the search at arbiter 19 put the boundary -1.45 to +1.05 ps from the
+crossings' prediction in 12 samples and beyond +1.6 ps in the other 8 (up to ~0.2 LSB more on the widths beside it).
+Those 8 posts exited 1 and voided their DNL ("8 of 20 runs gave no value"): the samples now run the pilot alone.
