@@ -3,11 +3,21 @@
 The plan, Budgets (power): logic 1.0 mA at 1.8 V (1.8 mW) of the loop's 36 mW. The synthesised
 logic is hc_digital with every block under it (rtl/: dither, TDC decode, PI filter and its 127-cell
 thermometer code register, sequencer, band search, FLL, gain calibration, lock detector, reference
-monitor, jstate counter, register port), without the simulation-only co-simulation top. Conditions, stated:
+monitor, jstate counter, register port, and the clock gates, rtl/hc_clock_gate.sv, each synthesised
+to the kit's sky130_fd_sc_hd__dlclkp_1), without the simulation-only co-simulation top. Conditions, stated:
   - Liberty sky130_fd_sc_hd__tt_025C_1v80 (tt, 1.80 V, 25 C), the kit's typical library;
   - clk_dig and the /32 clock at 125 MHz (8 ns), ideal clocks (no clock tree: the flow adds it);
     clk_host stopped once the loop is started (a host that polls adds its own domain's clock power,
     which is not in this figure);
+  - what the figure includes: every cell of the netlist: its registers (internal power, their clock
+    pins' included), its combinational cells, and its clock gates with the nets they drive (the gated
+    clocks, to the registers' clock pins, are switching power of the gates); the nets of the two clock
+    ports themselves (no cell drives them: the flow's clock tree will) and the tree are not in it;
+  - the gated clocks: OpenSTA propagates clk_dig through each gate (each gate's output must carry it),
+    and every gate's output is annotated from the netlist's simulation like any other pin (its
+    activity must come from the VCD), so a register behind a closed gate is charged no clock power;
+    each gate's share of clk_dig's edges that it passed in the dumped cycles is printed from that
+    activity (gate_open_share, by the gate's instance);
   - the loop locked in track (tests/rtl/activity_tb.sv, started by the register port's direct start;
     the share of the dumped cycles with lock_o high is checked to be 1): the TDC outputs of a locked
     loop at tt with dither on and 1 ps rms of phase jitter (the toggles a cycle it measured are
@@ -18,7 +28,8 @@ monitor, jstate counter, register port), without the simulation-only co-simulati
     first and is not used: through the ones count's and the multipliers' reconvergent XOR trees
     it gives 40 to 100 transitions a clock on inner nets and some 130 mW in all.
 The same loop is run on the RTL first; the netlist must end on the same phase to the last digit,
-or no figure is given. Prints `logic_power_mw = P` (internal + switching + leakage) and its parts.
+or no figure is given. Prints `logic_power_mw = P` (internal + switching + leakage), its parts (the
+clock group is the gates'), the cell, register and gate counts, and each gate's open share.
 The transistor loop bench adds logic_power_mw to the loop's 1.8 V supply power, stated as such.
 
     python3 -m benches.logic_power       # writes build/logic_power/
@@ -63,8 +74,9 @@ def run(command, folder, log_name):
 
 
 def synthesise(folder, lib):
-    """Yosys with read_slang: hc_digital flattened and mapped to sky130_fd_sc_hd, asserting that no latch is
-    inferred or mapped; returns (netlist, cells, flops, area)."""
+    """Yosys with read_slang (which defines SYNTHESIS, so each hc_clock_gate is the kit's dlclkp cell):
+    hc_digital flattened and mapped to sky130_fd_sc_hd, asserting that no latch is inferred or mapped
+    other than the gates' cells; returns (netlist, cells, flops, area)."""
     netlist = folder / f"{TOP}.v"
     sources = " ".join(str(ROOT / s) for s in SOURCES)
     script = f"""
@@ -78,7 +90,7 @@ abc -liberty {lib} {DONT_USE}
 setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
-select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlrt* t:sky130_fd_sc_hd__dlclkp* t:sky130_fd_sc_hd__sdlclkp*
+select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlrt* t:sky130_fd_sc_hd__sdlclkp*
 tee -o stat.txt stat -liberty {lib}
 check -assert
 write_verilog -noattr -noexpr {netlist}
@@ -86,6 +98,25 @@ write_verilog -noattr -noexpr {netlist}
     (folder / "synth.ys").write_text(script)
     run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], folder, "yosys.out")
     return (netlist, *parse_stat((folder / "stat.txt").read_text()))
+
+
+GATE_CELL = "sky130_fd_sc_hd__dlclkp_1"
+
+
+def clock_gates(netlist_text):
+    """The instances of every dlclkp cell in a netlist, by their hc_clock_gate (u_band_search.u_cg for
+    u_band_search.u_cg.u_icg), sorted. Each must be an hc_clock_gate's cell (instance name ending in
+    .u_icg), or the netlist holds a latch that the RTL did not ask for: PowerError; so does a netlist
+    with no gate at all (the gates were not synthesised as cells)."""
+    gates = []
+    for inst in re.findall(rf"(?m)^\s*{GATE_CELL}\s+(\S+)\s*\(", netlist_text):
+        name = inst.lstrip("\\")
+        if not name.endswith(".u_icg"):
+            raise PowerError(f"a {GATE_CELL} that is no hc_clock_gate's cell: {inst}")
+        gates.append(name.removesuffix(".u_icg"))
+    if not gates:
+        raise PowerError(f"no {GATE_CELL} in the netlist: the clock gates were not synthesised")
+    return sorted(gates)
 
 
 def parse_stat(stat):
@@ -131,11 +162,32 @@ create_clock -name clk_div -period {CLK_DIG_PERIOD_NS} [get_ports clk_div_i]
 set_power_activity -input -activity 0 -duty 0.5
 read_vcd -scope activity_tb/dut activity.vcd
 report_activity_annotation
+foreach pin [get_pins -of_objects [get_cells -filter "ref_name == {GATE_CELL}" *] -filter "direction == output"] {{
+  puts "gate [get_full_name $pin] clocks [get_full_name [get_property $pin clocks]] activity [get_property $pin activity]"
+}}
 report_power -digits 6
 """
     (folder / "power.tcl").write_text(script)
     text = run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], folder, "sta.log")
     return parse_power(text)
+
+
+def parse_gates(text, gates, clock="clk_dig", period_ns=CLK_DIG_PERIOD_NS):
+    """{gate: share of the clock's rising edges that it passed} from the power run's `gate PIN clocks C
+    activity A DUTY SOURCE` lines (OpenSTA's pin properties of each gate's GCLK): every gate of `gates` must
+    carry the clock (OpenSTA propagates it through the gate) and an activity read from the VCD; the
+    share is A (transitions a second) x period / 2. A gate missing, on another clock or with an activity
+    that the simulation did not give raises PowerError."""
+    seen = {}
+    for pin, clocks, activity, source in re.findall(
+            r"(?m)^gate (\S+)/GCLK clocks (\S*) activity ([-\d.eE+]+) [-\d.eE+]+ (\w+)$", text):
+        gate = pin.removesuffix(".u_icg")
+        if clocks != clock or source != "vcd":
+            raise PowerError(f"gate {gate}: clock '{clocks}', activity from '{source}' (want {clock}, vcd)")
+        seen[gate] = float(activity) * period_ns * 1e-9 / 2
+    if set(seen) != set(gates):
+        raise PowerError(f"gates in the power run {sorted(seen)}, in the netlist {sorted(gates)}")
+    return seen
 
 
 def parse_power(text):
@@ -160,14 +212,21 @@ def logic_power_mw(folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     lib = kit_file("lib", LIB_NAME)
     netlist, cells, flops, area = synthesise(folder, lib)
+    gates = clock_gates(netlist.read_text())
     toggles = simulate(folder, netlist)
     groups, unannotated = report_power(folder, lib, netlist)
     if unannotated:
         raise PowerError(f"{unannotated} pins without simulated activity (see {folder / 'sta.log'})")
+    shares = parse_gates((folder / "sta.log").read_text(), gates)
     internal, switching, leakage, total = groups["total"]
-    return {"logic_power_mw": total * 1e3, "logic_sequential_mw": groups["sequential"][3] * 1e3,
-            "logic_combinational_mw": groups["combinational"][3] * 1e3, "logic_leakage_mw": leakage * 1e3,
-            "logic_cells": cells, "logic_flops": flops, "logic_area_um2": area, "therm_toggles_per_cycle": toggles}
+    figures = {"logic_power_mw": total * 1e3, "logic_sequential_mw": groups["sequential"][3] * 1e3,
+               "logic_combinational_mw": groups["combinational"][3] * 1e3,
+               "logic_clock_gates_mw": groups.get("clock", [0.0] * 4)[3] * 1e3, "logic_leakage_mw": leakage * 1e3,
+               "logic_cells": cells, "logic_flops": flops, "logic_clock_gates": len(gates), "logic_area_um2": area,
+               "therm_toggles_per_cycle": toggles}
+    for gate in sorted(gates):
+        figures[f"gate_open_share[{gate}]"] = shares[gate]
+    return figures
 
 
 def main():

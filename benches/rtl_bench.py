@@ -43,7 +43,7 @@ TESTS = ROOT / "tests" / "rtl"
 RTL = ROOT / "rtl"
 
 # hc_digital and every block under it, in compile order (the package first); hc_cosim_top after them
-LOGIC = ["hc_pkg.sv", "hc_sync.sv", "hc_rst_sync.sv", "hc_regs.sv", "hc_dither.sv", "hc_tdc_decode.sv",
+LOGIC = ["hc_pkg.sv", "hc_clock_gate.sv", "hc_sync.sv", "hc_rst_sync.sv", "hc_regs.sv", "hc_dither.sv", "hc_tdc_decode.sv",
          "hc_loop_filter.sv", "hc_jcount.sv", "hc_ref_mon.sv", "hc_band_search.sv", "hc_fll.sv", "hc_gain_cal.sv",
          "hc_lock_det.sv", "hc_seq.sv", "hc_digital.sv"]
 COSIM = LOGIC + ["hc_cosim_top.sv"]
@@ -53,9 +53,9 @@ COSIM_PLUSARGS = ["+band=40", "+fine=30", "+integ=30.5", "+alpha=0.73", "+rho=0.
 # (build name, top, parameters, sources, cocotb modules, plusargs)
 # hc_tdc has 40 stages (cells/hc_tdc.spice, n_tdc); the decoder is also built at 64 to keep NTdc a parameter
 TOPS = [
-    ("decode_n40", "hc_tdc_decode", {"NTdc": 40}, ["hc_tdc_decode.sv"], ["tb_decode"], []),
-    ("decode_n64", "hc_tdc_decode", {"NTdc": 64}, ["hc_tdc_decode.sv"], ["tb_decode"], []),
-    ("filter", "hc_loop_filter", {}, ["hc_pkg.sv", "hc_loop_filter.sv"], ["tb_filter"], []),
+    ("decode_n40", "hc_tdc_decode", {"NTdc": 40}, ["hc_clock_gate.sv", "hc_tdc_decode.sv"], ["tb_decode"], []),
+    ("decode_n64", "hc_tdc_decode", {"NTdc": 64}, ["hc_clock_gate.sv", "hc_tdc_decode.sv"], ["tb_decode"], []),
+    ("filter", "hc_loop_filter", {}, ["hc_pkg.sv", "hc_clock_gate.sv", "hc_loop_filter.sv"], ["tb_filter"], []),
     ("digital_n40", "hc_digital", {"NTdc": 40}, LOGIC, ["tb_digital", "tb_acquire", "tb_modes"], []),
     ("cosim_n40", "hc_cosim_top", {"NTdc": 40}, COSIM, ["tb_cosim"], COSIM_PLUSARGS),
 ]

@@ -14,11 +14,18 @@
 // Only legal codes count (O1): a step whose count held an illegal jstate code or a stopped /32
 // clock (jvalid_i low) is refused and run again, up to Retries times; then the search fails
 // (fail_o with done_o, band at the result so far).
+// Clock (the plan, Budgets: power): the registers run on a gated clk_dig (hc_clock_gate), open while
+// clk_en_i (the sequencer: its band-search step, or the cycle that starts it) is high or a search is
+// still under way or ending (busy_q, done_q), so a search that the sequencer left (a forced hold, a
+// direct start, a stopped oscillator) runs to its end as with a free clock. Closed, the block is idle
+// and keeps its values: no register would change on that edge (idle: busy_q and done_q low, start_i
+// low, which clk_en_i covers). So in track and hold its 34 registers take no clock.
 // Bench: the rtl bench (cold start at every corner; illegal codes; a stopped oscillator).
 
 module hc_band_search (
   input  logic              clk_i,      // clk_dig
   input  logic              rst_ni,
+  input  logic              clk_en_i,   // the sequencer's band-search step (and its start): clock on
   input  logic              start_i,    // one cycle: begin a search
   input  logic signed [3:0] jstep_i,    // hc_jcount's phase step this cycle
   input  logic              jvalid_i,   // the step is from two legal codes and the /32 clock runs
@@ -39,12 +46,21 @@ module hc_band_search (
   logic [1:0]        retry_q;
   logic              done_q, fail_q;
   logic              counting;
+  logic              clk_gated;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg (
+    .clk_i,
+    .en_i      (clk_en_i | busy_q | done_q),
+    .test_en_i (1'b0),
+    .clk_o     (clk_gated)
+  );
 
   assign counting = cyc_q >= SettleCycles;
   assign sum      = counting ? sum_q + 10'(jstep_i) : sum_q;
   assign refused  = refused_q | (counting & ~jvalid_i);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       busy_q    <= 1'b0;
       result_q  <= 6'd0;

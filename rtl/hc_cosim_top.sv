@@ -19,7 +19,7 @@
 // alpha and rho defaults are the plan's targets at tt (alpha*g ~ 0.055, rho*g ~ 3.9e-4 with
 // g ~ 0.075); pull 40 LSB is about 12 MHz at 300 kHz a code. NTdc (N_TDC) is a parameter:
 // iverilog -g2012 -s hc_cosim_top -P hc_cosim_top.NTdc=40, with the sources in this order:
-//   rtl/hc_pkg.sv rtl/hc_sync.sv rtl/hc_rst_sync.sv rtl/hc_regs.sv rtl/hc_dither.sv
+//   rtl/hc_pkg.sv rtl/hc_clock_gate.sv rtl/hc_sync.sv rtl/hc_rst_sync.sv rtl/hc_regs.sv rtl/hc_dither.sv
 //   rtl/hc_tdc_decode.sv rtl/hc_loop_filter.sv rtl/hc_jcount.sv rtl/hc_ref_mon.sv
 //   rtl/hc_band_search.sv rtl/hc_fll.sv rtl/hc_gain_cal.sv rtl/hc_lock_det.sv rtl/hc_seq.sv
 //   rtl/hc_digital.sv rtl/hc_cosim_top.sv

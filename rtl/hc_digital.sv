@@ -8,6 +8,14 @@
 // the host's; clk_div_i, the /32 clock (hc_div8's q), which runs only while the oscillator does.
 // rst_ni resets all three domains at once; each releases on the second edge of its own clock
 // (hc_rst_sync), so the /32 domain stays in reset until the oscillator runs.
+// Clock gating (the plan, Budgets: power): registers that are idle in track take clk_dig through clock
+// gates (hc_clock_gate: the kit's latch-based gate in synthesis), each open only when its registers
+// may change: band search, FLL and gain calibration in their own steps (the sequencer's state) and
+// until each is idle; the configuration copy and the status snapshot in the cycles in which they load
+// (hc_regs); the code register when the band or fine code changes (hc_loop_filter); the TDC's input
+// register when the TDC's code changes (hc_tdc_decode). A closed gate skips only edges at which no
+// register behind it would change, so the logic does what it did with one free clk_dig. Each gate's
+// scan test enable is tied low until the flow's scan insertion (release 4).
 // Ports and levels: all 1.8 V CMOS logic. therm_i from hc_tdc, retimed at ref rising; jstate_i from
 // hc_div8, asynchronous (one bit changes an edge, so it is synchronised bit by bit); dith_o to hc_tdc;
 // band_o and fineb_o to hc_osc_core's banks (fineb_o active low: bit i = 0 while the fine code > i);
@@ -138,12 +146,13 @@ module hc_digital
   );
 
   // ---- acquisition blocks
-  logic       bs_start, bs_done, bs_fail;
+  logic       bs_clk_en, bs_start, bs_done, bs_fail;
   logic [5:0] bs_band;
 
   hc_band_search u_band_search (
     .clk_i,
     .rst_ni   (rst_dig_n),
+    .clk_en_i (bs_clk_en),
     .start_i  (bs_start),
     .jstep_i  (jstep),
     .jvalid_i (jvalid),
@@ -152,13 +161,14 @@ module hc_digital
     .fail_o   (bs_fail)
   );
 
-  logic       fll_start, fll_done, fll_fail;
+  logic       fll_clk_en, fll_start, fll_done, fll_fail;
   logic [5:0] fll_band_start, fll_band;
   logic [6:0] fll_fine_start, fll_fine;
 
   hc_fll u_fll (
     .clk_i,
     .rst_ni          (rst_dig_n),
+    .clk_en_i        (fll_clk_en),
     .start_i         (fll_start),
     .band_i          (fll_band_start),
     .fine_i          (fll_fine_start),
@@ -172,7 +182,7 @@ module hc_digital
     .fail_o          (fll_fail)
   );
 
-  logic               cal_start, cal_active, cal_done, cal_ok;
+  logic               cal_clk_en, cal_start, cal_active, cal_done, cal_ok;
   logic signed [2:0]  cal_step;
   logic [11:0]        cal_alpha_q4_8;
   logic [15:0]        cal_rho_q0_16;
@@ -181,6 +191,7 @@ module hc_digital
   hc_gain_cal u_gain_cal (
     .clk_i,
     .rst_ni       (rst_dig_n),
+    .clk_en_i     (cal_clk_en),
     .start_i      (cal_start),
     .e_q8_2_i     (e_q8_2),
     .end_stop_i   (end_stop),
@@ -235,10 +246,12 @@ module hc_digital
     .band_i            (band),
     .fine_i            (fine),
     .integ_q7_18_i     (integ_q7_18),
+    .bs_clk_en_o       (bs_clk_en),
     .bs_start_o        (bs_start),
     .bs_band_i         (bs_band),
     .bs_done_i         (bs_done),
     .bs_fail_i         (bs_fail),
+    .fll_clk_en_o      (fll_clk_en),
     .fll_start_o       (fll_start),
     .fll_band_start_o  (fll_band_start),
     .fll_fine_start_o  (fll_fine_start),
@@ -246,6 +259,7 @@ module hc_digital
     .fll_fine_i        (fll_fine),
     .fll_done_i        (fll_done),
     .fll_fail_i        (fll_fail),
+    .cal_clk_en_o      (cal_clk_en),
     .cal_start_o       (cal_start),
     .cal_active_i      (cal_active),
     .cal_done_i        (cal_done),

@@ -17,6 +17,11 @@
 // second move (fll_gain is K at tt; K spreads -3 to +4 % over the corners) plus half a code.
 // A count that held an illegal jstate code or a stopped /32 clock (jvalid_i low) is refused: fail_o
 // with done_o, codes left where they are. Fine codes are clamped to 0..127.
+// Clock (the plan, Budgets: power): the registers run on a gated clk_dig (hc_clock_gate), open while
+// clk_en_i (the sequencer: its FLL step, or the cycle that starts it) is high or a preset is still
+// under way or ending (busy_q, done_q), so a preset that the sequencer left runs to its end as with a
+// free clock. Closed, the block is idle and keeps its values (no register would change on that edge).
+// So in track and hold its 37 registers take no clock; a loss of lock in track opens it with start_i.
 // Bench: the rtl bench (cold start at every corner: |f - f0| at the FLL's end; hold and resume).
 
 module hc_fll
@@ -24,6 +29,7 @@ module hc_fll
 (
   input  logic              clk_i,            // clk_dig
   input  logic              rst_ni,
+  input  logic              clk_en_i,         // the sequencer's FLL step (and its start): clock on
   input  logic              start_i,          // one cycle: begin at band_i, fine_i
   input  logic [5:0]        band_i,
   input  logic [6:0]        fine_i,
@@ -51,6 +57,15 @@ module hc_fll
   logic signed [15:0] fine_new, fine_near, half_step;
   logic [5:0]         band_near;
   logic [6:0]         fine_clamped;
+  logic               clk_gated;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg (
+    .clk_i,
+    .en_i      (clk_en_i | busy_q | done_q),
+    .test_en_i (1'b0),
+    .clk_o     (clk_gated)
+  );
 
   assign counting  = cyc_q >= SettleCycles;
   assign sum       = counting ? sum_q + 11'(jstep_i) : sum_q;
@@ -86,7 +101,7 @@ module hc_fll
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       busy_q    <= 1'b0;
       second_q  <= 1'b0;

@@ -24,12 +24,19 @@
 // at g above about 0.15 with its fractional part near 0.5, and then reads as a failure.
 // Total: 108 cycles of steps + 17 of division + 1 = 126 cycles, 1.0 us. acc is kept after the
 // calibration as g_q4_12_o (cleared at the next start).
+// Clock (the plan, Budgets: power): the registers run on a gated clk_dig (hc_clock_gate), open while
+// clk_en_i (the sequencer: its calibration step, or the cycle that starts it) is high or a calibration
+// is still under way or ending (state_q not idle, done_q), so one that the sequencer left (a forced
+// hold, a direct start) runs to its end as with a free clock and is idle when the next starts. Closed,
+// the block is idle and keeps its values: alpha_q4_8_o, rho_q0_16_o and g_q4_12_o hold the last
+// calibration through track, and its 75 registers take no clock there.
 // Bench: the rtl bench (cold start at every corner: alpha*g and rho*g after calibration; g out of
 // range; a TDC that never moves).
 
 module hc_gain_cal (
   input  logic               clk_i,          // clk_dig
   input  logic               rst_ni,
+  input  logic               clk_en_i,       // the sequencer's calibration step (and its start): clock on
   input  logic               start_i,        // one cycle: begin (loop near lock)
   input  logic signed [9:0]  e_q8_2_i,       // hc_tdc_decode's e, the conversion the code register takes now
   input  logic               end_stop_i,     // TDC at code 0 or NTdc
@@ -77,6 +84,15 @@ module hc_gain_cal (
   logic [11:0]        alpha_q;
   logic [20:0]        rho_prod;             // alpha_q4_8 x RhoPerAlpha + 2^7
   logic               near;
+  logic               clk_gated;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg (
+    .clk_i,
+    .en_i      (clk_en_i | (state_q != CalIdle) | done_q),
+    .test_en_i (1'b0),
+    .clk_o     (clk_gated)
+  );
 
   assign seg_len     = (seg_q == 2'd0 || seg_q == 2'd3) ? HalfCycles : FullCycles;
   assign measuring   = (seg_q == 2'd1 || seg_q == 2'd2) && cyc_q >= SkipCycles;
@@ -87,7 +103,7 @@ module hc_gain_cal (
   assign rem_shift   = {rem_q, numquo_q[NumBits-1]};
   assign quo_bit     = rem_shift >= {1'b0, divisor};
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= CalIdle;
       seg_q       <= 2'd0;
@@ -166,7 +182,7 @@ module hc_gain_cal (
 
   // The quotient is complete once CalDiv ends; alpha is taken from it then (a failed calibration
   // leaves the last good one).
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       alpha_q <= '0;
     end else if (state_q == CalDiv && bit_q == 5'd0) begin

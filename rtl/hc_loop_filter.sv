@@ -196,14 +196,38 @@ module hc_loop_filter
     end
   end
 
+  // The code register (band, fine code and the bank's thermometer) changes only when the band or the
+  // fine code does: in track about one cycle in four. Its 140 registers take clk_dig through a gate
+  // open in those cycles alone (the plan, Budgets: power); the thermometer is still the register that
+  // drives the bank, so no glitch of the decoder reaches it. Exact: fineb_q is always the thermometer
+  // of fine_q (both are loaded from fine_d together, and reset to code 64 together), so an edge at
+  // which band and fine code keep their values would change none of them.
+  logic codes_load, clk_codes;
+
+  assign codes_load = fine_d != fine_q || band_d != band_q;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_codes (
+    .clk_i,
+    .en_i      (codes_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_codes)
+  );
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       integ_q <= IntegReset;
+    end else begin
+      integ_q <= integ_d;
+    end
+  end
+
+  always_ff @(posedge clk_codes or negedge rst_ni) begin
+    if (!rst_ni) begin
       fine_q  <= FineMid;
       fineb_q <= ~{63'd0, {64{1'b1}}};
       band_q  <= BandMid;
     end else begin
-      integ_q <= integ_d;
       fine_q  <= fine_d;
       fineb_q <= fineb_d;
       band_q  <= band_d;

@@ -85,7 +85,9 @@
 //
 // Clock domains: clk_host (the registers, their read port, the snapshot's host copy) and clk_dig
 // (the configuration copy, the command, the snapshot). Every crossing goes through hc_sync; the
-// data beside a synchronised count or toggle is stable when it is read.
+// data beside a synchronised count or toggle is stable when it is read. On the clk_dig side the copy
+// and the snapshot take clk_dig through clock gates (hc_clock_gate) open only in the cycles in which
+// they load, so that a loop in track with a quiet host clocks none of their 200 registers.
 // Bench: the rtl bench (register cases: bad writes, writes during acquisition, read-back).
 
 module hc_regs
@@ -251,7 +253,23 @@ module hc_regs
     cfg_host.band_step          = band_step_q;
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The copy and the command's fields change only on a new write count or a new command: their
+  // registers take clk_dig through a gate open in those cycles alone (the plan, Budgets: power), so
+  // in track with no write they take no clock. cmd_valid_q, which falls the cycle after, stays on clk_dig.
+  logic cmd_new, cfg_load, clk_cfg;
+
+  assign cmd_new  = ctrl_req_dig != ctrl_ack_q;
+  assign cfg_load = wr_cnt_dig != wr_seen_q || cmd_new;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_cfg (
+    .clk_i,
+    .en_i      (cfg_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_cfg)
+  );
+
+  always_ff @(posedge clk_cfg or negedge rst_ni) begin
     if (!rst_ni) begin
       wr_seen_q                <= 3'd0;
       cfg_q.dith_en            <= CtrlReset[3];
@@ -267,19 +285,17 @@ module hc_regs
       cfg_q.fll_gain_q4_4      <= FllGainReset;
       cfg_q.band_step          <= BandStepReset;
       ctrl_ack_q               <= 1'b0;
-      cmd_valid_q              <= 1'b0;
       cmd_mode_q               <= ModeAcquire;
       cmd_direct_q             <= 1'b0;
     end else begin
       // Copied on a new write count or a new command, whichever is seen first: every write made
       // before the command is then stable, so the command finds its fields in cfg_q.
-      if (wr_cnt_dig != wr_seen_q || ctrl_req_dig != ctrl_ack_q) begin
+      if (cfg_load) begin
         wr_seen_q <= wr_cnt_dig;
         cfg_q     <= cfg_host;
       end
       // A CTRL command: its fields are stable (no CTRL write is accepted until this one is acknowledged).
-      cmd_valid_q <= ctrl_req_dig != ctrl_ack_q;
-      if (ctrl_req_dig != ctrl_ack_q) begin
+      if (cmd_new) begin
         ctrl_ack_q   <= ctrl_req_dig;
         cmd_mode_q   <= mode_e'(ctrl_q[1:0]);
         cmd_direct_q <= ctrl_q[2];
@@ -287,12 +303,34 @@ module hc_regs
     end
   end
 
-  // Snapshot: a new one only once the host has taken the last (its acknowledgement came back).
   always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cmd_valid_q <= 1'b0;
+    end else begin
+      cmd_valid_q <= cmd_new;
+    end
+  end
+
+  // Snapshot: a new one only once the host has taken the last (its acknowledgement came back). Its
+  // registers take clk_dig through a gate open in those cycles alone: with the host's clock stopped
+  // (a host that does not poll) they take none.
+  logic snap_take, clk_snap;
+
+  assign snap_take = snap_ack_dig == snap_req_q;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_snap (
+    .clk_i,
+    .en_i      (snap_take),
+    .test_en_i (1'b0),
+    .clk_o     (clk_snap)
+  );
+
+  always_ff @(posedge clk_snap or negedge rst_ni) begin
     if (!rst_ni) begin
       snap_dig_q <= '0;
       snap_req_q <= 1'b0;
-    end else if (snap_ack_dig == snap_req_q) begin
+    end else if (snap_take) begin
       snap_dig_q <= snap_i;
       snap_req_q <= ~snap_req_q;
     end

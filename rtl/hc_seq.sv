@@ -61,10 +61,12 @@ module hc_seq
   input  logic [5:0]         band_i,             // the filter's codes now
   input  logic [6:0]         fine_i,
   input  logic [24:0]        integ_q7_18_i,
+  output logic               bs_clk_en_o,        // clock on: band search (its step, or starting it)
   output logic               bs_start_o,
   input  logic [5:0]         bs_band_i,
   input  logic               bs_done_i,
   input  logic               bs_fail_i,
+  output logic               fll_clk_en_o,       // clock on: FLL (its step, or starting it)
   output logic               fll_start_o,
   output logic [5:0]         fll_band_start_o,
   output logic [6:0]         fll_fine_start_o,
@@ -72,6 +74,7 @@ module hc_seq
   input  logic [6:0]         fll_fine_i,
   input  logic               fll_done_i,
   input  logic               fll_fail_i,
+  output logic               cal_clk_en_o,       // clock on: gain calibration (its step, or starting it)
   output logic               cal_start_o,
   input  logic               cal_active_i,
   input  logic               cal_done_i,
@@ -468,6 +471,11 @@ module hc_seq
   end
 
   // ---- outputs
+  // The acquisition blocks' clocks (hc_clock_gate in each): on in their own step and in the cycle that
+  // starts it; each block keeps its clock on by itself until it is idle (the plan, Budgets: power).
+  assign bs_clk_en_o      = state_q == StBand || bs_start_o;
+  assign fll_clk_en_o     = state_q == StFll || fll_start_o;
+  assign cal_clk_en_o     = state_q == StCal || cal_start_o;
   assign lock_en_o        = state_q == StTrack;
   assign lock_mask_o      = mask_q != 9'd0;
   assign ref_mon_en_o     = in_loop || state_q == StHold;

@@ -39,13 +39,35 @@ module hc_tdc_decode #(
   logic [6:0]        code;
   logic signed [9:0] offset_q8_0;  // code - mid, whole LSB
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The TDC's code changes in about one cycle in three in track (a locked loop's phase moves by a
+  // step now and then): therm_q takes clk_dig through a gate open only when therm_i differs from it
+  // (the plan, Budgets: power), so an edge that would not change it is not taken. dith_q, which changes
+  // most cycles, stays on clk_dig.
+  logic therm_load, clk_therm;
+
+  assign therm_load = therm_i != therm_q;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_therm (
+    .clk_i,
+    .en_i      (therm_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_therm)
+  );
+
+  always_ff @(posedge clk_therm or negedge rst_ni) begin
     if (!rst_ni) begin
       therm_q <= ThermMid;  // e = 0 out of reset
-      dith_q  <= 2'd0;
     end else begin
       therm_q <= therm_i;
-      dith_q  <= dith_i;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      dith_q <= 2'd0;
+    end else begin
+      dith_q <= dith_i;
     end
   end
 
