@@ -172,18 +172,21 @@ report_power -digits 6
     return parse_power(text)
 
 
-def parse_gates(text, gates, clock="clk_dig", period_ns=CLK_DIG_PERIOD_NS):
-    """{gate: share of the clock's rising edges that it passed} from the power run's `gate PIN clocks C
+CLOCKS = {"clk_dig": "clk_i", "clk_div": "clk_div_i"}   # the power run's clocks (both 125 MHz) and their ports
+
+
+def parse_gates(text, gates, period_ns=CLK_DIG_PERIOD_NS):
+    """{gate: share of its clock's rising edges that it passed} from the power run's `gate PIN clocks C
     activity A DUTY SOURCE` lines (OpenSTA's pin properties of each gate's GCLK): every gate of `gates` must
-    carry the clock (OpenSTA propagates it through the gate) and an activity read from the VCD; the
-    share is A (transitions a second) x period / 2. A gate missing, on another clock or with an activity
-    that the simulation did not give raises PowerError."""
+    carry one of the run's clocks (OpenSTA propagates it through the gate) and an activity read from the
+    VCD; the share is A (transitions a second) x period / 2. A gate missing, on no clock or on two, or
+    with an activity that the simulation did not give raises PowerError."""
     seen = {}
     for pin, clocks, activity, source in re.findall(
             r"(?m)^gate (\S+)/GCLK clocks (\S*) activity ([-\d.eE+]+) [-\d.eE+]+ (\w+)$", text):
-        gate = pin.removesuffix(".u_icg")
-        if clocks != clock or source != "vcd":
-            raise PowerError(f"gate {gate}: clock '{clocks}', activity from '{source}' (want {clock}, vcd)")
+        gate = pin.replace("\\", "").removesuffix(".u_icg")
+        if clocks not in CLOCKS or source != "vcd":
+            raise PowerError(f"gate {gate}: clock '{clocks}', activity from '{source}' (want one of {sorted(CLOCKS)}, vcd)")
         seen[gate] = float(activity) * period_ns * 1e-9 / 2
     if set(seen) != set(gates):
         raise PowerError(f"gates in the power run {sorted(seen)}, in the netlist {sorted(gates)}")

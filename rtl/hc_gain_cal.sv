@@ -73,6 +73,7 @@ module hc_gain_cal (
   logic signed [15:0] acc_q;
   logic               bad_q;
   logic               measuring, second_half;
+  logic signed [9:0]  e_cal;                // e in the cycles that read it, else 0
   logic signed [15:0] e_ext;
   logic [NumBits-1:0] numquo_q;             // the numerator shifts out as the quotient shifts in
   logic [11:0]        rem_q;
@@ -97,8 +98,11 @@ module hc_gain_cal (
   assign seg_len     = (seg_q == 2'd0 || seg_q == 2'd3) ? HalfCycles : FullCycles;
   assign measuring   = (seg_q == 2'd1 || seg_q == 2'd2) && cyc_q >= SkipCycles;
   assign second_half = cyc_q >= SignCycle;
-  assign e_ext       = 16'(e_q8_2_i);
-  assign near        = !end_stop_i && e_q8_2_i <= NearQ8_2 && e_q8_2_i >= -NearQ8_2;
+  // e is read only while a calibration steps or starts: outside those cycles the sums below see 0, so
+  // that e, which changes every cycle in track, does not move them (the plan, Budgets: power)
+  assign e_cal       = (state_q == CalStep || start_i) ? e_q8_2_i : '0;
+  assign e_ext       = 16'(e_cal);
+  assign near        = !end_stop_i && e_cal <= NearQ8_2 && e_cal >= -NearQ8_2;
   assign divisor     = acc_q[11:0];
   assign rem_shift   = {rem_q, numquo_q[NumBits-1]};
   assign quo_bit     = rem_shift >= {1'b0, divisor};

@@ -48,17 +48,43 @@ module hc_jcount (
 
   hc_sync u_sync_tgl (.clk_i, .rst_ni(rst_raw_ni), .d_i(tgl_div_q), .q_o(tgl_dig));
 
+  // still_q stands at 0 while the /32 clock runs (and at DeadCycles while it is stopped): it takes
+  // clk_dig through a gate open only when it would change (the plan, Budgets: power; exact).
+  logic [2:0] still_d;
+  logic       still_load, clk_still;
+
+  always_comb begin
+    still_d = still_q;
+    if (tgl_dig != tgl_last_q) begin
+      still_d = 3'd0;
+    end else if (still_q < DeadCycles) begin
+      still_d = still_q + 3'd1;
+    end
+  end
+
+  assign still_load = still_d != still_q;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_still (
+    .clk_i,
+    .en_i      (still_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_still)
+  );
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       tgl_last_q <= 1'b0;
-      still_q    <= DeadCycles;
     end else begin
       tgl_last_q <= tgl_dig;
-      if (tgl_dig != tgl_last_q) begin
-        still_q <= 3'd0;
-      end else if (still_q < DeadCycles) begin
-        still_q <= still_q + 3'd1;
-      end
+    end
+  end
+
+  always_ff @(posedge clk_still or negedge rst_ni) begin
+    if (!rst_ni) begin
+      still_q <= DeadCycles;
+    end else begin
+      still_q <= still_d;
     end
   end
 

@@ -72,7 +72,7 @@ module hc_loop_filter
   logic signed [30:0] pull_q13_18;
   logic [24:0]        integ_q, integ_d;
   logic [6:0]         fine_q, fine_d;
-  logic [126:0]       fineb_q, fineb_d;
+  logic [126:0]       fineb_q, fineb_d;  // fineb_q: the groups' registers below
   logic [5:0]         band_q, band_d;
   logic               at_end_stop;
   logic               integ_sum_neg, integ_sum_over, y_neg, y_over;
@@ -86,9 +86,26 @@ module hc_loop_filter
   logic signed [26:0] recentre_sum;    // integ -+ step: -128 .. 255
   logic [24:0]        integ_recentre;
 
-  assign at_end_stop    = end_lo_i | end_hi_i;
-  assign p_alpha_q12_10 = e_q8_2_i * $signed({1'b0, alpha_q4_8_i});
-  assign p_rho_q8_18    = e_q8_2_i * $signed({1'b0, rho_q0_16_i});
+  // The products in two parts, e = 4 e_whole + e_quarter, each part exact, their sum the same product:
+  // the dither moves e's quarter bits every cycle, but its whole part only when the TDC's code changes
+  // (about one cycle in three in track), so the large products of e_whole stand still most cycles and
+  // only the small ones of e_quarter and the sums move (the plan, Budgets: power).
+  logic signed [7:0]  e_whole;         // e's whole LSB (floor), -64 .. 63
+  logic [1:0]         e_quarter;       // e's quarter LSB, 0 .. 3
+  logic signed [20:0] pa_whole_q12_8;  // alpha*e_whole: |.| < 64 x 16
+  logic [13:0]        pa_quarter_q4_10; // alpha*e_quarter/4: < 3 x 16 / 4
+  logic signed [24:0] pr_whole_q8_16;  // rho*e_whole: |.| < 64
+  logic [17:0]        pr_quarter_q0_18; // rho*e_quarter/4: < 3/4
+
+  assign at_end_stop      = end_lo_i | end_hi_i;
+  assign e_whole          = e_q8_2_i[9:2];
+  assign e_quarter        = e_q8_2_i[1:0];
+  assign pa_whole_q12_8   = e_whole * $signed({1'b0, alpha_q4_8_i});
+  assign pa_quarter_q4_10 = e_quarter * alpha_q4_8_i;
+  assign pr_whole_q8_16   = e_whole * $signed({1'b0, rho_q0_16_i});
+  assign pr_quarter_q0_18 = e_quarter * rho_q0_16_i;
+  assign p_alpha_q12_10   = (22'(pa_whole_q12_8) <<< 2) + $signed({8'd0, pa_quarter_q4_10});
+  assign p_rho_q8_18      = (26'(pr_whole_q8_16) <<< 2) + $signed({8'd0, pr_quarter_q0_18});
 
   // Integrator: add rho*e unless at an end stop; clamp to [0, 128).
   assign integ_sum_q9_18 = $signed({2'b00, integ_q}) + 27'(p_rho_q8_18);
@@ -196,17 +213,36 @@ module hc_loop_filter
     end
   end
 
-  // The code register (band, fine code and the bank's thermometer) changes only when the band or the
-  // fine code does: in track about one cycle in four. Its 140 registers take clk_dig through a gate
-  // open in those cycles alone (the plan, Budgets: power); the thermometer is still the register that
-  // drives the bank, so no glitch of the decoder reaches it. Exact: fineb_q is always the thermometer
-  // of fine_q (both are loaded from fine_d together, and reset to code 64 together), so an edge at
-  // which band and fine code keep their values would change none of them.
-  logic codes_load, clk_codes;
+  // Clock gating (the plan, Budgets: power). Each register group below takes clk_dig through a gate open
+  // only when one of its registers would change, so a closed gate skips only edges that would leave the
+  // group as it is (exact). In track:
+  //   - the integrator's low IntegLoBits (below 1/64 of a fine LSB) change most cycles: on clk_dig;
+  //     its upper bits, the integer part among them, about one cycle in eight: gated;
+  //   - band and fine code change about one cycle in four (gated), and the bank's thermometer then
+  //     changes in one or two of its FinebGroups groups of FinebGroupBits cells: each group gated on
+  //     its own. The thermometer is still the register that drives the bank, so no glitch of the
+  //     decoder reaches it.
+  localparam int unsigned IntegLoBits    = 12;
+  localparam int unsigned FinebGroupBits = 16;
+  localparam int unsigned FinebGroups    = (FineMax + FinebGroupBits - 1) / FinebGroupBits;  // 8
+  localparam logic [126:0] FinebReset    = ~{63'd0, {64{1'b1}}};                        // code 64
 
-  assign codes_load = fine_d != fine_q || band_d != band_q;
+  logic [IntegLoBits-1:0] integ_lo_q;
+  logic [24:IntegLoBits]  integ_hi_q;
+  logic                   integ_hi_load, codes_load, clk_integ_hi, clk_codes;
+
+  assign integ_q       = {integ_hi_q, integ_lo_q};
+  assign integ_hi_load = integ_d[24:IntegLoBits] != integ_hi_q;
+  assign codes_load    = fine_d != fine_q || band_d != band_q;
 
   // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_integ_hi (
+    .clk_i,
+    .en_i      (integ_hi_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_integ_hi)
+  );
+
   hc_clock_gate u_cg_codes (
     .clk_i,
     .en_i      (codes_load),
@@ -216,22 +252,56 @@ module hc_loop_filter
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q <= IntegReset;
+      integ_lo_q <= IntegReset[IntegLoBits-1:0];
     end else begin
-      integ_q <= integ_d;
+      integ_lo_q <= integ_d[IntegLoBits-1:0];
+    end
+  end
+
+  always_ff @(posedge clk_integ_hi or negedge rst_ni) begin
+    if (!rst_ni) begin
+      integ_hi_q <= IntegReset[24:IntegLoBits];
+    end else begin
+      integ_hi_q <= integ_d[24:IntegLoBits];
     end
   end
 
   always_ff @(posedge clk_codes or negedge rst_ni) begin
     if (!rst_ni) begin
-      fine_q  <= FineMid;
-      fineb_q <= ~{63'd0, {64{1'b1}}};
-      band_q  <= BandMid;
+      fine_q <= FineMid;
+      band_q <= BandMid;
     end else begin
-      fine_q  <= fine_d;
-      fineb_q <= fineb_d;
-      band_q  <= band_d;
+      fine_q <= fine_d;
+      band_q <= band_d;
     end
+  end
+
+  for (genvar g = 0; g < FinebGroups; g++) begin : gen_fineb
+    localparam int unsigned Lo = g * FinebGroupBits;
+    localparam int unsigned Hi = (g + 1) * FinebGroupBits > FineMax ? FineMax - 1 : (g + 1) * FinebGroupBits - 1;
+
+    logic [Hi:Lo] group_q;
+    logic         group_load, clk_group;
+
+    assign group_load = fineb_d[Hi:Lo] != group_q;
+
+    // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+    hc_clock_gate u_cg (
+      .clk_i,
+      .en_i      (group_load),
+      .test_en_i (1'b0),
+      .clk_o     (clk_group)
+    );
+
+    always_ff @(posedge clk_group or negedge rst_ni) begin
+      if (!rst_ni) begin
+        group_q <= FinebReset[Hi:Lo];
+      end else begin
+        group_q <= fineb_d[Hi:Lo];
+      end
+    end
+
+    assign fineb_q[Hi:Lo] = group_q;
   end
 
   // The fractional part of y is dropped: the fine code is its integer part.

@@ -94,30 +94,60 @@ module hc_ref_mon (
       zero_last_q <= 1'b0;
       win_q       <= 4'd0;
       win_sum_q   <= 6'd0;
-      ref_ok_q    <= 1'b1;
-      good_q      <= 7'd0;
     end else begin
       cnt_last_q  <= cnt_now;
       zero_last_q <= en_div && d == 3'd0;
       if (!en_div) begin
         win_q     <= 4'd0;
         win_sum_q <= 6'd0;
-        ref_ok_q  <= 1'b1;
-        good_q    <= 7'd0;
       end else begin
         win_q     <= window_end ? 4'd0 : win_q + 4'd1;
         win_sum_q <= win_sum;
-        if (cycle_bad || window_bad) begin
-          ref_ok_q <= 1'b0;
-          good_q   <= 7'd0;
-        end else if (!ref_ok_q) begin
-          good_q <= good_q + 7'd1;
-          if (good_q + 7'd1 >= GoodCycles) begin
-            ref_ok_q <= 1'b1;
-            good_q   <= 7'd0;
-          end
-        end
       end
+    end
+  end
+
+  // The verdict and the count of good cycles stand still while the reference is good (or not judged):
+  // they take the /32 clock through a gate open only when one of them would change (the plan, Budgets:
+  // power); exact, since a closed gate skips only edges that would leave both as they are.
+  logic       ref_ok_d, ok_load, clk_ok;
+  logic [6:0] good_d;
+
+  always_comb begin
+    ref_ok_d = ref_ok_q;
+    good_d   = good_q;
+    if (!en_div) begin
+      ref_ok_d = 1'b1;
+      good_d   = 7'd0;
+    end else if (cycle_bad || window_bad) begin
+      ref_ok_d = 1'b0;
+      good_d   = 7'd0;
+    end else if (!ref_ok_q) begin
+      good_d = good_q + 7'd1;
+      if (good_q + 7'd1 >= GoodCycles) begin
+        ref_ok_d = 1'b1;
+        good_d   = 7'd0;
+      end
+    end
+  end
+
+  assign ok_load = {ref_ok_d, good_d} != {ref_ok_q, good_q};
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_ok (
+    .clk_i     (clk_div_i),
+    .en_i      (ok_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_ok)
+  );
+
+  always_ff @(posedge clk_ok or negedge rst_div_ni) begin
+    if (!rst_div_ni) begin
+      ref_ok_q <= 1'b1;
+      good_q   <= 7'd0;
+    end else begin
+      ref_ok_q <= ref_ok_d;
+      good_q   <= good_d;
     end
   end
 

@@ -108,7 +108,7 @@ module hc_seq
   localparam logic [8:0]  OscStartCycles  = 9'd64;
   localparam logic [8:0]  SafeCycles      = 9'd375;
   localparam logic [8:0]  SlewCycles      = 9'd375;
-  localparam logic [8:0]  RecentreCycles  = 9'd256;
+  localparam logic [7:0]  RecentreLast    = 8'd255;    // RecentreCycles - 1: 256 cycles near an end
   localparam logic [6:0]  NearEndCodes    = 7'd8;
   localparam logic signed [9:0] NearQ8_2  = 10'sd16;   // |e| <= 4 LSB at the end of the safe-gain lock
   localparam logic [15:0] CycleReset      = 16'd2;     // the edge index at which this domain leaves reset
@@ -116,10 +116,10 @@ module hc_seq
 
   seq_state_e  state_q, state_d;
   mode_e       mode_q, mode_d;
-  logic [8:0]  cnt_q, cnt_d;            // cycles in the present step
-  logic [15:0] cycle_q;                 // clk_dig edge index, saturating
+  logic [8:0]  cnt_q, cnt_d, cnt_next;  // cycles in the present step (steps that end by a count)
+  logic [15:0] cycle_q;                 // clk_dig edge index, saturating (below: two registers)
   logic [8:0]  mask_q, mask_d;          // cycles of slew mask left
-  logic [8:0]  near_end_q, near_end_d;  // cycles running with the fine code near an end
+  logic [7:0]  near_end_q, near_end_d;  // cycles running with the fine code near an end, 0..255
   logic        resume_q, resume_d;      // the FLL is a resume: track follows it
   logic        forced_q, forced_d;      // the hold was forced by the reference monitor
   logic        acq_hold_q, acq_hold_d;  // the forced hold interrupted an acquisition step
@@ -128,8 +128,8 @@ module hc_seq
   logic        osc_dead_q, osc_dead_d, osc_fail_q, osc_fail_d, band_fail_q, band_fail_d;
   logic        fll_fail_q, fll_fail_d, safe_fail_q, safe_fail_d, cal_fail_q, cal_fail_d;
   logic        range_end_q, range_end_d, refused_q, refused_d, bad_mode_q, bad_mode_d;
-  logic        bias_en_q, ldo_en_q, ldo_fast_q;
-  logic        in_start, in_loop, acquiring, step_end, near_lock, near_end;
+  logic        bias_en_q, ldo_en_q, ldo_fast_q, bias_en_d, ldo_en_d, ldo_fast_d;
+  logic        in_start, in_loop, acquiring, counted, step_end, near_lock, near_end;
   logic        enter_track;
 
   // states in which a host mode command is refused
@@ -141,6 +141,8 @@ module hc_seq
                       state_q == StCal || state_q == StDirect) && !(state_q == StFll && resume_q);
   assign near_lock = !end_stop_i && e_q8_2_i <= NearQ8_2 && e_q8_2_i >= -NearQ8_2;
   assign near_end  = fine_i <= NearEndCodes || fine_i >= 7'(FineMax) - NearEndCodes;
+  // the steps that end by a count of cycles: only they advance cnt_q (it is cleared on entering each)
+  assign counted   = in_start || state_q == StSafeLock;
 
   always_comb begin
     case (state_q)
@@ -157,9 +159,9 @@ module hc_seq
   always_comb begin
     state_d     = state_q;
     mode_d      = mode_q;
-    cnt_d       = cnt_q + 9'd1;
+    cnt_d       = counted ? cnt_q + 9'd1 : cnt_q;
     mask_d      = mask_q != 9'd0 ? mask_q - 9'd1 : 9'd0;
-    near_end_d  = 9'd0;
+    near_end_d  = 8'd0;
     resume_d    = resume_q;
     forced_d    = forced_q;
     acq_hold_d  = acq_hold_q;
@@ -286,9 +288,9 @@ module hc_seq
           fll_start_o      = 1'b1;
           filt_mode_o      = FiltHold;
         end else if (cfg_i.recentre_en && near_end && mask_q == 9'd0) begin
-          near_end_d = near_end_q + 9'd1;
-          if (near_end_q == RecentreCycles - 9'd1) begin
-            near_end_d = 9'd0;
+          near_end_d = near_end_q + 8'd1;
+          if (near_end_q == RecentreLast) begin
+            near_end_d = 8'd0;
             if (recentre_up_o ? band_i == 6'(BandMax) : band_i == 6'd0) begin
               range_end_d = 1'b1;
             end else begin
@@ -417,14 +419,40 @@ module hc_seq
   end
 
   // ---- registers
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The analog enables, registered from the next state; the step's count, cleared on a change of state.
+  assign bias_en_d  = 1'b1;
+  assign ldo_en_d   = state_d != StBias;
+  assign ldo_fast_d = state_d == StRegFast;
+  assign cnt_next   = state_d != state_q ? 9'd0 : cnt_d;
+
+  // Clock gating (the plan, Budgets: power). In track nothing here changes for most cycles (the state,
+  // the flags, the slew mask once run out, the near-end count while the code is clear of the ends), so
+  // these registers take clk_dig through a gate open only when one of them would change: exact, since
+  // a closed gate skips only edges that would leave every one as it is.
+  logic state_load, clk_state;
+
+  assign state_load = {state_d, mode_d, cnt_next, mask_d, near_end_d, resume_d, forced_d, acq_hold_d,
+                       cal_ok_d, lol_d, osc_dead_d, osc_fail_d, band_fail_d, fll_fail_d, safe_fail_d,
+                       cal_fail_d, range_end_d, refused_d, bad_mode_d, bias_en_d, ldo_en_d, ldo_fast_d} !=
+                      {state_q, mode_q, cnt_q, mask_q, near_end_q, resume_q, forced_q, acq_hold_q,
+                       cal_ok_q, lol_q, osc_dead_q, osc_fail_q, band_fail_q, fll_fail_q, safe_fail_q,
+                       cal_fail_q, range_end_q, refused_q, bad_mode_q, bias_en_q, ldo_en_q, ldo_fast_q};
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_state (
+    .clk_i,
+    .en_i      (state_load),
+    .test_en_i (1'b0),
+    .clk_o     (clk_state)
+  );
+
+  always_ff @(posedge clk_state or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= StBias;
       mode_q      <= ModeAcquire;
       cnt_q       <= 9'd0;
-      cycle_q     <= CycleReset;
       mask_q      <= 9'd0;
-      near_end_q  <= 9'd0;
+      near_end_q  <= 8'd0;
       resume_q    <= 1'b0;
       forced_q    <= 1'b0;
       acq_hold_q  <= 1'b0;
@@ -445,8 +473,7 @@ module hc_seq
     end else begin
       state_q     <= state_d;
       mode_q      <= mode_d;
-      cnt_q       <= state_d != state_q ? 9'd0 : cnt_d;
-      cycle_q     <= cycle_q == 16'hFFFF ? cycle_q : cycle_q + 16'd1;
+      cnt_q       <= cnt_next;
       mask_q      <= mask_d;
       near_end_q  <= near_end_d;
       resume_q    <= resume_d;
@@ -463,10 +490,53 @@ module hc_seq
       range_end_q <= range_end_d;
       refused_q   <= refused_d;
       bad_mode_q  <= bad_mode_d;
-      // analog enables, registered from the next state
-      bias_en_q   <= 1'b1;
-      ldo_en_q    <= state_d != StBias;
-      ldo_fast_q  <= state_d == StRegFast;
+      bias_en_q   <= bias_en_d;
+      ldo_en_q    <= ldo_en_d;
+      ldo_fast_q  <= ldo_fast_d;
+    end
+  end
+
+  // The clk_dig edge index, counting up to 65535 and holding there (524 us after reset), in two
+  // registers with a gate each: the low CycleLoBits count every edge until it holds, the rest only at
+  // the low part's carry (one edge in 16), so the count costs the clock of 4 registers, not 16, and
+  // none once it holds.
+  localparam int unsigned CycleLoBits = 4;
+  logic [CycleLoBits-1:0]  cycle_lo_q;
+  logic [15:CycleLoBits]   cycle_hi_q;
+  logic                    cycle_run, cycle_carry, clk_cycle_lo, clk_cycle_hi;
+
+  assign cycle_q     = {cycle_hi_q, cycle_lo_q};
+  assign cycle_run   = cycle_q != 16'hFFFF;
+  assign cycle_carry = cycle_run && cycle_lo_q == '1;
+
+  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+  hc_clock_gate u_cg_cycle_lo (
+    .clk_i,
+    .en_i      (cycle_run),
+    .test_en_i (1'b0),
+    .clk_o     (clk_cycle_lo)
+  );
+
+  hc_clock_gate u_cg_cycle_hi (
+    .clk_i,
+    .en_i      (cycle_carry),
+    .test_en_i (1'b0),
+    .clk_o     (clk_cycle_hi)
+  );
+
+  always_ff @(posedge clk_cycle_lo or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cycle_lo_q <= CycleReset[CycleLoBits-1:0];
+    end else if (cycle_run) begin
+      cycle_lo_q <= cycle_lo_q + 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_cycle_hi or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cycle_hi_q <= CycleReset[15:CycleLoBits];
+    end else if (cycle_carry) begin
+      cycle_hi_q <= cycle_hi_q + 1'b1;
     end
   end
 
