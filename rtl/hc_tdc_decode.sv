@@ -40,27 +40,39 @@ module hc_tdc_decode #(
   logic signed [9:0] offset_q8_0;  // code - mid, whole LSB
 
   // The TDC's code changes in about one cycle in three in track (a locked loop's phase moves by a
-  // step now and then): therm_q takes clk_dig through a gate open only when therm_i differs from it
-  // (the plan, Budgets: power), so an edge that would not change it is not taken. dith_q, which changes
-  // most cycles, stays on clk_dig.
-  logic therm_load, clk_therm;
+  // step now and then), and then in one or two stages near the middle: therm_q is held in groups of
+  // ThermGroupBits stages, each taking clk_dig through a gate open only when therm_i differs from it
+  // in that group (the plan, Budgets: power), so an edge that would not change a group is not taken
+  // (exact). dith_q, which changes most cycles, stays on clk_dig.
+  localparam int unsigned ThermGroupBits = 8;
+  localparam int unsigned ThermGroups    = (NTdc + ThermGroupBits - 1) / ThermGroupBits;
 
-  assign therm_load = therm_i != therm_q;
+  for (genvar g = 0; g < ThermGroups; g++) begin : gen_therm
+    localparam int unsigned Lo = g * ThermGroupBits;
+    localparam int unsigned Hi = (g + 1) * ThermGroupBits > NTdc ? NTdc - 1 : (g + 1) * ThermGroupBits - 1;
 
-  // test_en_i: no scan chain before the flow's release (hc_clock_gate)
-  hc_clock_gate u_cg_therm (
-    .clk_i,
-    .en_i      (therm_load),
-    .test_en_i (1'b0),
-    .clk_o     (clk_therm)
-  );
+    logic [Hi:Lo] group_q;
+    logic         group_load, clk_group;
 
-  always_ff @(posedge clk_therm or negedge rst_ni) begin
-    if (!rst_ni) begin
-      therm_q <= ThermMid;  // e = 0 out of reset
-    end else begin
-      therm_q <= therm_i;
+    assign group_load = therm_i[Hi:Lo] != group_q;
+
+    // test_en_i: no scan chain before the flow's release (hc_clock_gate)
+    hc_clock_gate u_cg (
+      .clk_i,
+      .en_i      (group_load),
+      .test_en_i (1'b0),
+      .clk_o     (clk_group)
+    );
+
+    always_ff @(posedge clk_group or negedge rst_ni) begin
+      if (!rst_ni) begin
+        group_q <= ThermMid[Hi:Lo];  // e = 0 out of reset
+      end else begin
+        group_q <= therm_i[Hi:Lo];
+      end
     end
+
+    assign therm_q[Hi:Lo] = group_q;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
