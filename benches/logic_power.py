@@ -172,15 +172,17 @@ report_power -digits 6
     return parse_power(text)
 
 
-CLOCKS = {"clk_dig": "clk_i", "clk_div": "clk_div_i"}   # the power run's clocks (both 125 MHz) and their ports
+CLOCKS = ("clk_dig", "clk_div")   # the power run's clocks (clk_i, clk_div_i; both 125 MHz)
 
 
 def parse_gates(text, gates, period_ns=CLK_DIG_PERIOD_NS):
     """{gate: share of its clock's rising edges that it passed} from the power run's `gate PIN clocks C
     activity A DUTY SOURCE` lines (OpenSTA's pin properties of each gate's GCLK): every gate of `gates` must
     carry one of the run's clocks (OpenSTA propagates it through the gate) and an activity read from the
-    VCD; the share is A (transitions a second) x period / 2. A gate missing, on no clock or on two, or
-    with an activity that the simulation did not give raises PowerError."""
+    VCD; the share is A (transitions a second) x period / 2. OpenSTA counts a net's first value in the
+    dump as half a transition, so a share reads up to 1/(4 x the dumped cycles) high (0.000125 for a
+    closed gate over 2,000 cycles). A gate missing, on no clock or on two, or with an activity that the
+    simulation did not give raises PowerError."""
     seen = {}
     for pin, clocks, activity, source in re.findall(
             r"(?m)^gate (\S+)/GCLK clocks (\S*) activity ([-\d.eE+]+) [-\d.eE+]+ (\w+)$", text):

@@ -287,9 +287,72 @@ def test_parse_stat_refuses_what_is_missing(text):
         logic_power.parse_stat(text)
 
 
+NETLIST = """module hc_digital(clk_i);
+  sky130_fd_sc_hd__dfrtp_1 _101_ (
+    .CLK(\\u_seq.clk_state ),
+    .D(_55_),
+    .Q(\\u_seq.state_q [0]),
+    .RESET_B(rst_dig_n)
+  );
+  sky130_fd_sc_hd__dlclkp_1 \\u_seq.u_cg_state.u_icg  (
+    .CLK(clk_i),
+    .GATE(\\u_seq.state_load ),
+    .GCLK(\\u_seq.clk_state )
+  );
+  sky130_fd_sc_hd__dlclkp_1 \\u_filter.gen_fineb[3].u_cg.u_icg  (
+    .CLK(clk_i),
+    .GATE(\\u_filter.gen_fineb[3].group_load ),
+    .GCLK(\\u_filter.gen_fineb[3].clk_group )
+  );
+endmodule
+"""
+
+
+def test_clock_gates_known_answer():
+    assert logic_power.clock_gates(NETLIST) == ["u_filter.gen_fineb[3].u_cg", "u_seq.u_cg_state"]
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("u_cg_state.u_icg ", "u_latch "),        # a latch of no gate
+                                  NETLIST.replace("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__buf_1"),
+                                  ""])
+def test_clock_gates_refuse_other_latches_and_none(text):
+    with pytest.raises(logic_power.PowerError):
+        logic_power.clock_gates(text)
+
+
+GATE_LINES = """Annotated 22780 pin activities.
+gate u_seq.u_cg_state.u_icg/GCLK clocks clk_dig activity 5.87812e+07 0.117 vcd
+gate u_filter.gen_fineb[3].u_cg.u_icg/GCLK clocks clk_dig activity 3.12500e+04 0.000 vcd
+gate u_ref_mon.u_cg_ok.u_icg/GCLK clocks clk_div activity 2.50000e+08 0.500 vcd
+"""
+GATES = ["u_filter.gen_fineb[3].u_cg", "u_ref_mon.u_cg_ok", "u_seq.u_cg_state"]
+
+
+def test_parse_gates_known_answer():
+    shares = logic_power.parse_gates(GATE_LINES, GATES)
+    # 5.87812e7 transitions a second at 8 ns: 0.235 of the clock's rising edges; 2.5e8: every one
+    assert shares == {"u_seq.u_cg_state": pytest.approx(0.2351248), "u_filter.gen_fineb[3].u_cg": pytest.approx(0.000125),
+                      "u_ref_mon.u_cg_ok": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("text,gates", [
+    (GATE_LINES.replace("clocks clk_dig activity 5.8", "clocks  activity 5.8"), GATES),          # no clock: not propagated
+    (GATE_LINES.replace("clocks clk_dig activity 5.8", "clocks clk_host activity 5.8"), GATES),  # another clock
+    (GATE_LINES.replace("0.117 vcd", "0.117 propagated"), GATES),                                # activity not simulated
+    (GATE_LINES.replace("0.500 vcd", "0.500 clock"), GATES),
+    (GATE_LINES, GATES + ["u_fll.u_cg"]),                                                         # a gate not reported
+    (GATE_LINES, GATES[1:]),                                                                      # a gate not in the netlist
+    (GATE_LINES.replace("activity 5.87812e+07", "activity"), GATES),                               # garbled line
+    ("", GATES)])
+def test_parse_gates_refuses_what_is_missing_or_wrong(text, gates):
+    with pytest.raises(logic_power.PowerError):
+        logic_power.parse_gates(text, gates)
+
+
 def test_logic_sources_exist_in_order():
     names = [Path(s).name for s in logic_power.SOURCES]
     assert names[0] == "hc_pkg.sv" and names[-1] == "hc_digital.sv"
+    assert names.index("hc_clock_gate.sv") < min(names.index(n) for n in names if n not in ("hc_pkg.sv", "hc_clock_gate.sv"))
     assert all((rtl_bench.RTL / n).exists() for n in names)
     assert not math.isnan(logic_power.CLK_DIG_PERIOD_NS)
 
