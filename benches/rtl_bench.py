@@ -10,7 +10,8 @@ Builds each top of rtl/ under build/rtl with cocotb's Python runner and runs its
                                                                 and band search that cannot finish)
                                                    tb_modes    (hold, the reference lost, the oscillator
                                                                 stopped, loss of lock, re-centring, bad
-                                                                register writes, reset)
+                                                                register writes, reset, the clock gates'
+                                                                sleep in track and wake with their steps)
   cosim_n40               hc_cosim_top             tb_cosim    (as the transistor decks drive it)
 and prints
 
@@ -72,7 +73,7 @@ EXPECTED = {
                    "illegal_jstate_refused", "divider_stuck_illegal", "oscillator_never_starts"],
     "tb_modes": ["hold_and_resume", "reference_stopped", "reference_glitched", "reference_single_glitch",
                  "reference_far_off", "oscillator_stopped", "loss_by_frequency_count", "loss_by_end_stop",
-                 "recentre_on_ramp", "bad_register_writes", "reset_no_unknown"],
+                 "recentre_on_ramp", "bad_register_writes", "reset_no_unknown", "gated_blocks_wake"],
     "tb_cosim": ["presets_and_first_update"],
 }
 

@@ -12,13 +12,18 @@
   moves and the loop stays locked;
 - bad register writes: an undefined mode, a mode written during acquisition, a CTRL write in flight,
   a read-only address; what rtl/hc_regs.sv states each leaves;
-- reset: no output bit unknown (X or Z) from reset on, the read port included.
+- reset: no output bit unknown (X or Z) from reset on, the read port included;
+- the clock gates (rtl/hc_clock_gate.sv): band search, FLL and gain calibration take no clock in track,
+  and each takes clk_dig at every edge of its step from the step's first (a loss of lock in track wakes
+  the FLL; an acquire command in track wakes all three in turn).
 """
 
 import cocotb
+from cocotb.triggers import RisingEdge
+from cocotb.utils import get_sim_time
 
 import reference as ref
-from chip import ADDR, T_REF_PS, Chip, ST, ctrl, first_time, status_bits
+from chip import ADDR, READ_DELAY_PS, T_REF_PS, Chip, ST, ctrl, first_time, status_bits
 
 TT = ref.load_corners()["tt_027C_1v80"]
 GOOD_CYCLES = 64            # the plan: good reference cycles before the hold the monitor forced ends
@@ -309,3 +314,83 @@ async def reset_no_unknown(dut):
             unknown.append((chip.t, addr))
     unknown += [(t, None) for t in chip.unknown]
     assert not unknown, f"unknown output bits at {unknown[:5]}"
+
+
+GATED = {"band": "u_band_search", "fll": "u_fll", "cal": "u_gain_cal"}   # the blocks behind a gate, by their step
+SLEEP_CYCLES = 300          # a stretch of track, past the slew mask, in which no acquisition block may take a clock
+
+
+async def record_edges(signal, times, t0_ps):
+    """Add the time (ps, from t0_ps: the chip's own time, which starts with the case) of every rising edge of a
+    gated clock."""
+    while True:
+        await RisingEdge(signal)
+        times.add(round(get_sim_time("ps") - t0_ps))
+
+
+def step_edges(chip, state, after_ps):
+    """The clk_dig edges (ps) of the sequencer's first run of state after after_ps: from the edge that entered
+    it to the last edge before it left (the states are read READ_DELAY_PS after each edge)."""
+    t_in = first_time(chip.states, state, after_ps)
+    assert t_in is not None, f"the sequencer never entered {state} after {after_ps} ps"
+    t_out = next(t for t, s in chip.states if t > t_in and s != ST[state])
+    return list(range(t_in - READ_DELAY_PS, t_out - READ_DELAY_PS, T_REF_PS))
+
+
+def asleep(edges, t_from, t_to):
+    """The gated clocks' edges within [t_from, t_to): {step: count}."""
+    return {step: sum(t_from <= t < t_to for t in times) for step, times in edges.items()}
+
+
+@cocotb.test()
+async def gated_blocks_wake(dut):
+    """Clock gates: band search, FLL and calibration sleep in track; a loss of lock wakes the FLL at its step's
+    first edge; an acquire command in track wakes band search, FLL and calibration in turn; each takes every
+    edge of its step, and the loop relocks."""
+    edges = {step: set() for step in GATED}
+    t0_ps = get_sim_time("ps")            # the chip below counts its time from here
+    for step, block in GATED.items():
+        cocotb.start_soon(record_edges(getattr(dut, block).clk_gated, edges[step], t0_ps))
+    chip = await locked(dut, "wake")
+    problems = []
+
+    async def sleeping(label):
+        t0 = chip.t
+        await chip.cycles(SLEEP_CYCLES)
+        count = asleep(edges, t0, chip.t)
+        dut._log.info("%s: gated clocks' edges over %d cycles of track %s", label, SLEEP_CYCLES, count)
+        if any(count.values()) or chip.states[-1][1] != ST["track"]:
+            problems.append(f"{label}: in track {chip.states[-1][1] == ST['track']}, edges {count}")
+
+    def awake(step, after_ps, label):
+        want = step_edges(chip, step, after_ps)
+        missed = [t for t in want if t not in edges[step]]
+        dut._log.info("%s: %s step of %d edges from %.3f us, %d without the block's clock", label, step, len(want),
+                      want[0] / 1e6, len(missed))
+        if missed:
+            problems.append(f"{label}: {step} took no clock at {len(missed)} of its step's {len(want)} edges, "
+                            f"first at {missed[0]} ps (the step began at {want[0]} ps)")
+
+    await sleeping("locked")
+    # a loss of lock in track (a 25 MHz step, as loss_by_end_stop): the FLL wakes with its step
+    t_step = chip.t
+    chip.drift_hz = lambda t: 25e6 if t >= t_step else 0.0
+    if await wait_for(chip, lambda: lol(chip), 300 * 8) is None:
+        raise AssertionError("no loss of lock after the 25 MHz step")
+    if await wait_for(chip, lambda: lock(chip) and not lol(chip), RELOCK_US * 1000) is None:
+        raise AssertionError("no relock after the loss of lock")
+    awake("fll", t_step, "loss of lock")
+    await chip.cycles(SLEW_CYCLES)
+    await sleeping("relocked")
+    # an acquire command in track: band search, FLL and calibration wake in turn
+    t_cmd = chip.t
+    await chip.write(ADDR["ctrl"], ctrl("acquire"))
+    if await wait_for(chip, lambda: chip.states[-1][1] == ST["band"], 4 * 1000) is None:
+        raise AssertionError("the acquire command did not lead to band search")
+    if await wait_for(chip, lambda: lock(chip), 20 * 1000) is None:
+        raise AssertionError("no lock after the acquire command")
+    for step in ("band", "fll", "cal"):
+        awake(step, t_cmd, "acquire")
+    await chip.cycles(SLEW_CYCLES)
+    await sleeping("locked again")
+    assert not problems, "; ".join(problems)
