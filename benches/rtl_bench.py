@@ -20,9 +20,14 @@ and prints
     cold_lock_us_max = L          the cold starts' (tb_acquire, the four corners' plants): latest lock
     fll_residual_mhz_max = F      largest |f - f0| when the phase loop closed
     cal_gain_error_pct_max = G    largest error of alpha*g or rho*g from the plan's targets
+    logic_power_mw = P            the logic's power at tt in track (benches/logic_power.py: hc_digital
+                                  synthesised to sky130_fd_sc_hd, OpenSTA with a locked loop's activity;
+                                  that file states what the figure includes), and beside it
+    logic_flops = N, logic_clock_gates = G   the synthesised netlist's registers and clock gates
     wall_min = T      the bench's wall time
 The three cold-start figures are printed only when all four corners' cold starts gave them (a corner
-that did not lock gives none, and the figure is then not printed).
+that did not lock gives none, and the figure is then not printed). The power figures are printed only
+when the power run gave them (its error is printed instead).
 
 Every expected case is listed below (EXPECTED); the results file of each top is read case by case. It
 exits non-zero only when the bench could not run: a build that fails or a results file that is
@@ -180,6 +185,14 @@ def main():
     print(f"tests = {total_tests}")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
+    from benches import logic_power   # it reads this module's LOGIC: imported here, not at the top
+    try:
+        power = logic_power.logic_power_mw(BUILD / "power")
+    except (logic_power.PowerError, OSError, KeyError) as error:
+        print(f"logic power failed: {error}", file=sys.stderr)
+    else:
+        for key in ("logic_power_mw", "logic_flops", "logic_clock_gates"):
+            print(f"{key} = {power[key]:.4g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
     return 0
 
