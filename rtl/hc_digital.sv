@@ -8,14 +8,21 @@
 // the host's; clk_div_i, the /32 clock (hc_div8's q), which runs only while the oscillator does.
 // rst_ni resets all three domains at once; each releases on the second edge of its own clock
 // (hc_rst_sync), so the /32 domain stays in reset until the oscillator runs.
-// Clock gating (the plan, Budgets: power): registers that are idle in track take clk_dig through clock
-// gates (hc_clock_gate: the kit's latch-based gate in synthesis), each open only when its registers
-// may change: band search, FLL and gain calibration in their own steps (the sequencer's state) and
-// until each is idle; the configuration copy and the status snapshot in the cycles in which they load
-// (hc_regs); the code register when the band or fine code changes (hc_loop_filter); the TDC's input
-// register when the TDC's code changes (hc_tdc_decode). A closed gate skips only edges at which no
-// register behind it would change, so the logic does what it did with one free clk_dig. Each gate's
-// scan test enable is tied low until the flow's scan insertion (release 4).
+// Clock gating (the plan, Budgets: power): registers that stand still in track take their clock
+// through clock gates (hc_clock_gate: the kit's latch-based sky130_fd_sc_hd__dlclkp_1 in synthesis),
+// each open only in the cycles in which its registers may change:
+//   - band search, FLL and gain calibration: in their own steps (the sequencer's state and the cycle
+//     that starts each) and until each is idle;
+//   - the configuration copy and the status snapshot (hc_regs): in the cycles in which they load;
+//   - every other group, when one of its registers would change (its next value differs): the
+//     sequencer's state, flags and counts, and the upper bits of its edge counter (hc_seq); the lock
+//     detector's run, end-stop count and jstate sum, and its window's upper bits (hc_lock_det); the
+//     integrator's upper bits, band and fine code, and the fine bank's thermometer in groups of 16
+//     (hc_loop_filter); the TDC's input register in groups of 8 (hc_tdc_decode); the reference
+//     monitor's verdict (hc_ref_mon, on the /32 clock); the stopped-clock count (hc_jcount).
+// A closed gate skips only edges at which no register behind it would change, so the logic does
+// what it did with free clocks (the rtl bench's cases, unchanged). The gates' scan test enables are
+// tied low until the flow's scan insertion. Power at tt in track: benches/logic_power.py.
 // Ports and levels: all 1.8 V CMOS logic. therm_i from hc_tdc, retimed at ref rising; jstate_i from
 // hc_div8, asynchronous (one bit changes an edge, so it is synchronised bit by bit); dith_o to hc_tdc;
 // band_o and fineb_o to hc_osc_core's banks (fineb_o active low: bit i = 0 while the fine code > i);

@@ -42,6 +42,11 @@
 // the first clk_dig edge after rst_ni rises; the domain leaves reset at edge 2, so cycle_q reads
 // 2 there), where the code register makes its first closed-loop update, from the conversion
 // sampled at ref rising RELEASE - 2; then track at the set gains (calibration skipped).
+// Clock gating (the plan, Budgets: power): the registers take clk_dig through a gate open only when one
+// of them would change; cnt_q counts only in the steps that end by a count (cleared on entering each),
+// so it stands still in track; the edge counter cycle_q is two gated registers. The acquisition blocks'
+// clock enables (bs_clk_en_o, fll_clk_en_o, cal_clk_en_o) are high in each block's step and in the
+// cycle that starts it.
 // Bench: the rtl bench (cold start at every corner, hold and resume, the reference lost, the
 // stopped oscillator, bad register writes, direct start).
 

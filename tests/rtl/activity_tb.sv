@@ -11,6 +11,12 @@
 // the figure). The loop runs SettleCycles, then DumpCycles are dumped to activity.vcd.
 // Timing as tests/rtl/chip.py: therm of conversion k-1 presented at ref rising k, the code register
 // updates at ref falling k+0.5, the plant runs half a cycle on each code.
+// The gated clocks: the dump holds every net of the dut, the clock gates' outputs among them (in the
+// netlist, each sky130_fd_sc_hd__dlclkp_1's GCLK), so OpenSTA reads each gated clock's activity from
+// this run like any other pin's, and a register behind a closed gate is charged no clock power. The
+// dumped cycles are those of a loop in track 3.5 to 19.5 us after its release: the sequencer's edge
+// counter still counts there (its low 4 bits take every edge, about 30 uW; it holds from 524 us on);
+// band search, FLL, calibration, the configuration copy and the snapshot (clk_host stopped) sleep.
 
 `timescale 1ns / 1ps
 
