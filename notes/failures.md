@@ -486,3 +486,23 @@ interval", so the blocks bench stopped there. Changed: the fixed MIM 182 -> 152 
 run now reads 3.695 GHz and passes). The higher frequencies raised band 31 at ff_n40C_1v89 to 1.932 V, so R_L
 2.6 -> 3.6 ohm and R_U 12.5 -> 14 ohm: band 31 / 63 at 1.920 / 1.902 V at ff, start-up 2.71 / 2.86 at band 0 / 32 at
 ss_125C_1v71 (osc_peak.sp and osc_startup.sp by hand). That window still counts on the frequency (open, its bench).
+
+## 2026-12-21 — logic: 4.91 mW at tt against the plan's 1.8 mW (1.0 mA); clock gating brings it to 1.66 mW
+`python3 -m benches.logic_power` on release 2's logic: 4.907 mW (sequential 4.069, combinational 0.838), 961 flops of
+which 756 on clk_dig and the /32 clock, every one taking every edge (5.16 uW each with its data still); 205 on
+clk_host, stopped in the figure. Why: one free clock for registers that stand still in track. Changed (rtl/): clock
+gates (rtl/hc_clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis, a latch model in simulation, scan
+test enable tied low), each open only when its registers may change: band search, FLL and calibration in their
+steps (the sequencer's state) until idle; the configuration copy and snapshot when they load; every other group when
+its next value differs (sequencer, lock detector, integrator's upper bits, code register, the thermometer in groups
+of 16, the TDC's input register in groups of 8, the reference monitor's verdict, the stopped-clock count). First
+round (acquisition blocks, copy, snapshot, code register, TDC register): 2.53 mW, short of the line; with the rest,
+the products of e split into whole and quarter parts (the dither no longer moves the large ones) and the calibration
+reading e only while it steps: 1.657 mW (sequential 0.785, combinational 0.758, gates 0.114), 961 flops, 98 still on
+a free clock, 658 behind 27 gates; cells 5,990 -> 6,639, area 58,347 -> 61,899 um2 (same command). Flops without
+reset were not taken: sky130_fd_sc_hd__dfxtp_1 costs 5.09 uW at 125 MHz against dfrtp_1's 5.16 (OpenSTA, one cell),
+1.3 %, and the reset keeps every output known from reset. What the figure leaves out: the clock tree (the flow's),
+glitches (zero-delay activity), and the host domain and snapshot loads of a host that polls. Timing not judged here:
+the power netlist is unsized, so at ss_100C_1v60 its longest paths miss 8 ns by far both before and after (release 2:
+54.2 ns to a register; now 50.2 ns to a gate's enable, 50.1 ns to a register), and hold at the gated registers
+waits for the tree's balance: both are the flow's (release 4) to close.
