@@ -10,7 +10,8 @@ Builds each top of rtl/ under build/rtl with cocotb's Python runner and runs its
                                                                 and band search that cannot finish)
                                                    tb_modes    (hold, the reference lost, the oscillator
                                                                 stopped, loss of lock, re-centring, bad
-                                                                register writes, reset)
+                                                                register writes, reset, the clock gates'
+                                                                sleep in track and wake with their steps)
   cosim_n40               hc_cosim_top             tb_cosim    (as the transistor decks drive it)
 and prints
 
@@ -19,9 +20,14 @@ and prints
     cold_lock_us_max = L          the cold starts' (tb_acquire, the four corners' plants): latest lock
     fll_residual_mhz_max = F      largest |f - f0| when the phase loop closed
     cal_gain_error_pct_max = G    largest error of alpha*g or rho*g from the plan's targets
+    logic_power_mw = P            the logic's power at tt in track (benches/logic_power.py: hc_digital
+                                  synthesised to sky130_fd_sc_hd, OpenSTA with a locked loop's activity;
+                                  that file states what the figure includes), and beside it
+    logic_flops = N, logic_clock_gates = G   the synthesised netlist's registers and clock gates
     wall_min = T      the bench's wall time
 The three cold-start figures are printed only when all four corners' cold starts gave them (a corner
-that did not lock gives none, and the figure is then not printed).
+that did not lock gives none, and the figure is then not printed). The power figures are printed only
+when the power run gave them (its error is printed instead).
 
 Every expected case is listed below (EXPECTED); the results file of each top is read case by case. It
 exits non-zero only when the bench could not run: a build that fails or a results file that is
@@ -42,10 +48,17 @@ BUILD = ROOT / "build" / "rtl"
 TESTS = ROOT / "tests" / "rtl"
 RTL = ROOT / "rtl"
 
-# hc_digital and every block under it, in compile order (the package first); hc_cosim_top after them
-LOGIC = ["hc_pkg.sv", "hc_sync.sv", "hc_rst_sync.sv", "hc_regs.sv", "hc_dither.sv", "hc_tdc_decode.sv",
-         "hc_loop_filter.sv", "hc_jcount.sv", "hc_ref_mon.sv", "hc_band_search.sv", "hc_fll.sv", "hc_gain_cal.sv",
-         "hc_lock_det.sv", "hc_seq.sv", "hc_digital.sv"]
+def logic_files(filelist=ROOT / "rtl" / "hc_digital.f"):
+    """hc_digital and every block under it, in compile order, from rtl/hc_digital.f (names relative to rtl/)."""
+    names = [line.strip() for line in filelist.read_text().split("\n")]
+    names = [name for name in names if name and not name.startswith("//")]
+    missing = [name for name in names if not (filelist.parent / name).is_file()]
+    if not names or missing:
+        raise RuntimeError(f"{filelist}: {'no file listed' if not names else f'listed but missing: {missing}'}")
+    return names
+
+
+LOGIC = logic_files()
 COSIM = LOGIC + ["hc_cosim_top.sv"]
 COSIM_PLUSARGS = ["+band=40", "+fine=30", "+integ=30.5", "+alpha=0.73", "+rho=0.0052", "+pull=40", "+dith=1",
                   "+preset_ps=1"]   # tests/rtl/tb_cosim.py's presets (not hc_digital's reset codes)
@@ -53,9 +66,9 @@ COSIM_PLUSARGS = ["+band=40", "+fine=30", "+integ=30.5", "+alpha=0.73", "+rho=0.
 # (build name, top, parameters, sources, cocotb modules, plusargs)
 # hc_tdc has 40 stages (cells/hc_tdc.spice, n_tdc); the decoder is also built at 64 to keep NTdc a parameter
 TOPS = [
-    ("decode_n40", "hc_tdc_decode", {"NTdc": 40}, ["hc_tdc_decode.sv"], ["tb_decode"], []),
-    ("decode_n64", "hc_tdc_decode", {"NTdc": 64}, ["hc_tdc_decode.sv"], ["tb_decode"], []),
-    ("filter", "hc_loop_filter", {}, ["hc_pkg.sv", "hc_loop_filter.sv"], ["tb_filter"], []),
+    ("decode_n40", "hc_tdc_decode", {"NTdc": 40}, ["hc_clock_gate.sv", "hc_tdc_decode.sv"], ["tb_decode"], []),
+    ("decode_n64", "hc_tdc_decode", {"NTdc": 64}, ["hc_clock_gate.sv", "hc_tdc_decode.sv"], ["tb_decode"], []),
+    ("filter", "hc_loop_filter", {}, ["hc_pkg.sv", "hc_clock_gate.sv", "hc_loop_filter.sv"], ["tb_filter"], []),
     ("digital_n40", "hc_digital", {"NTdc": 40}, LOGIC, ["tb_digital", "tb_acquire", "tb_modes"], []),
     ("cosim_n40", "hc_cosim_top", {"NTdc": 40}, COSIM, ["tb_cosim"], COSIM_PLUSARGS),
 ]
@@ -72,7 +85,7 @@ EXPECTED = {
                    "illegal_jstate_refused", "divider_stuck_illegal", "oscillator_never_starts"],
     "tb_modes": ["hold_and_resume", "reference_stopped", "reference_glitched", "reference_single_glitch",
                  "reference_far_off", "oscillator_stopped", "loss_by_frequency_count", "loss_by_end_stop",
-                 "recentre_on_ramp", "bad_register_writes", "reset_no_unknown"],
+                 "recentre_on_ramp", "bad_register_writes", "reset_no_unknown", "gated_blocks_wake"],
     "tb_cosim": ["presets_and_first_update"],
 }
 
@@ -179,6 +192,14 @@ def main():
     print(f"tests = {total_tests}")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
+    from benches import logic_power   # it reads this module's LOGIC: imported here, not at the top
+    try:
+        power = logic_power.logic_power_mw(BUILD / "power")
+    except (logic_power.PowerError, OSError, KeyError) as error:
+        print(f"logic power failed: {error}", file=sys.stderr)
+    else:
+        for key in ("logic_power_mw", "logic_flops", "logic_clock_gates"):
+            print(f"{key} = {power[key]:.4g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
     return 0
 

@@ -35,14 +35,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import rtl_bench
 from model import edges
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 # the logic's sources in the order rtl/hc_cosim_top.sv gives them
-LOGIC_SOURCES = ["hc_pkg.sv", "hc_sync.sv", "hc_rst_sync.sv", "hc_regs.sv", "hc_dither.sv", "hc_tdc_decode.sv",
-                 "hc_loop_filter.sv", "hc_jcount.sv", "hc_ref_mon.sv", "hc_band_search.sv", "hc_fll.sv",
-                 "hc_gain_cal.sv", "hc_lock_det.sv", "hc_seq.sv", "hc_digital.sv"]
+LOGIC_SOURCES = rtl_bench.LOGIC   # rtl/hc_digital.f: hc_digital and every block under it, in compile order
 COSIM_SOURCES = LOGIC_SOURCES + ["hc_cosim_top.sv"]
 HALF_NS = edges.T_REF_S / 2 * 1e9
 T_REF0_NS = 4.0          # the first reference edge in the simulator (the decks' reset is released at 1 ns)
