@@ -21,6 +21,7 @@ from benches import deck
 # In order: the oscillator's supply admittance feeds the regulator's rejection, so it comes first.
 MEASUREMENTS = {
     "oscillator": "benches.meas_oscillator",
+    "buffer": "benches.meas_buffer",
     "regulator": "benches.meas_regulator",
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",

@@ -184,8 +184,6 @@ def measure():
     freq = {(row[0], row[1]): row for row in rows}
     push = free_run(B_PUSH, N_PUSH, vreg=V_REG + DV_PUSH, name="osc_push")
     start = [startup(0), startup(63)]
-    buf, _ = deck.run("benches/osc_buf.sp", name="osc_buf",
-                      params=dict(f_osc=F_LOCK_HZ, a_side=freq[(B_PUSH, N_PUSH)][3] / 4, v_reg=V_REG, v_clk=V_CLK))
     tank, _ = deck.run("benches/osc_tank.sp", name="osc_tank")
     figures = {
         "f_low_ghz": float(table.min()) / 1e9,
@@ -210,9 +208,6 @@ def measure():
         "tune_drift_ppm": float(max(row[5] for row in rows)),
         "l_coil_nh": tank["l_coil_nh"],
         "q_coil_meas": tank["q_coil_meas"],
-        "buf_duty_pct": buf["buf_duty_pct"],
-        "buf_i_ma": buf["buf_i_ma"],
-        "buf_c_tank_ff": buf["buf_c_tank_ff"],
     }
     _record(rows + carry_rows, p, table, figures, steps_by_band)
     return figures
