@@ -23,6 +23,7 @@ MEASUREMENTS = {
     "oscillator": "benches.meas_oscillator",
     "buffer": "benches.meas_buffer",
     "regulator": "benches.meas_regulator",
+    "stability": "benches.meas_stability",
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",

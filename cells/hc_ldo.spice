@@ -12,7 +12,8 @@
 * 1 MHz; 0.5 mA own.
 * Measured by: the blocks bench, benches/meas_regulator.py: benches/reg_core_admittance.sp (the core's
 * load), benches/reg_psrr.sp (psrr_min_db, vreg_v, ldo_headroom_v, noise, currents),
-* benches/reg_supply_tran.sp (the 1 MHz transient with the core running), benches/reg_startup.sp.
+* benches/reg_supply_tran.sp (the 1 MHz transient with the core running), benches/reg_startup.sp;
+* benches/meas_stability.py: benches/reg_ldo_loop.sp (ldo_pm_deg, ldo_ugf_mhz: the replica loop cut at XM2's gate).
 * Isolated p-wells [L5]: each lvt follower sits in its own p-well over a deep n-well on vdd, body on
 * its source (XMRF on vrep, XMPS on vreg); the pass well's junction to the deep n-well is Cdw.
 .subckt hc_ldo vdd vss vref en fast vreg ib
@@ -29,7 +30,7 @@ XM1 d1 vref tl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58
 XM2 vg vrep tl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4  $ inverting input (vrep up, vg down)
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  $ mirror diode: carries the whole tail while slewing up; L = 2 for gain
 XM4 vg d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  $ mirror output: vg up to vdd - 0.15 V (1.44 V needed at ss -40 C, 1.71 V)
-XCC vg vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF: replica loop crossing 73-150 MHz with 71-73 deg of phase margin (fast on: 2-3 MHz)
+XCC vg vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF: replica loop crossing 70-143 MHz with 70.4-72.4 deg of phase margin over the core's loads; fast on: 2.5 MHz, 114 deg at tt (benches/reg_ldo_loop.sp)
 * Replica follower and its cascode: the same devices as the pass pair, 1/28 of their width.
 XMRF xr vg vrep vrep sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9  $ replica lvt follower, body on its source (own p-well)
 XMRC vdd vc xr vss sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=2  $ replica of the native cascode: same V_DS on both followers (0.5 V), so DC matches

@@ -352,3 +352,16 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — hc_ldo_clk: phase margin 31.8-53 deg, least 31.8 at ff_n40C_1v89 and 1.5 mA (row review_r5_ldo_clk_pm: >= 45)
+Measured for the first time with every loop cut at vclk (benches/reg_clk_loop.sp, Middlebrook's double
+injection, no load to 8 mA): below 45 deg at every corner. Why: the keeper (a bleed switched off by a copy of
+XM5's current) was a second path from o1 to vclk with its own pole at q; it raised the gain and cost ~15 deg
+at 1-2 mA (with it held off, 48-52 deg there); at 8 mA the crossing reached ~200 MHz at ff, near the pass
+gate's and o1's poles. Changed: a constant bleed (the keeper's mirror without XM5b, 1.2-2.5 mA over the
+corners), R_Z 18 -> 12 kohm (crossing 39-187 MHz), XCS 15 -> 11 pF: least 50.9-51.3 deg at the four corners.
+Load step (0 -> 6 mA in 1 ns) 24.5-44.9 mV, settling 5.0-13.7 ns, release 22.9-40.9 mV and 7.1-26.8 ns (before:
+25.6-44.2 mV, 3.7-14.1 ns, 32.8-54.8 mV, 15.0-30.7 ns). Cost: the bleed runs at every load, so hc_ldo_clk's own
+current at 8 mA is 1.7-2.9 mA (plan: 0.3 mA). Tried: mirror ratio 31 (pass gate pole up; settling 2-4 ns longer),
+C_Z x 2 or x 1.5 (+6-8 deg, settling +4-14 ns), decoupling x 1.5 (+5-10 deg, ~0.02 mm2 more), a filtered keeper
+(q pole low: release settling 36-180 ns), an exact x 100 bleed with L = 0.5 (46-48 deg with no load).
