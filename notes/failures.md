@@ -365,3 +365,16 @@ Load step (0 -> 6 mA in 1 ns) 24.5-44.9 mV, settling 5.0-13.7 ns, release 22.9-4
 current at 8 mA is 1.7-2.9 mA (plan: 0.3 mA). Tried: mirror ratio 31 (pass gate pole up; settling 2-4 ns longer),
 C_Z x 2 or x 1.5 (+6-8 deg, settling +4-14 ns), decoupling x 1.5 (+5-10 deg, ~0.02 mm2 more), a filtered keeper
 (q pole low: release settling 36-180 ns), an exact x 100 bleed with L = 0.5 (46-48 deg with no load).
+
+## 2026-12-21 — hc_buf: duty 44.7-53.2 % at the serialiser's input on the running tank (row review_duty: 47-53 %)
+First run of benches/buf_duty.sp (hc_dco at band 32, fine 64 on hc_ldo, the three buffers on hc_ldo_clk's rail,
+clk_p and clk_n into 50 + 20 fF): 53.1 / 50.6 / 44.7 / 49.2 % at tt / ss_125C / ss_n40C / ff_n40C; the sine-driven
+bench read 49.9 / 47.7 / 26.4 / 46.2 %, so it was no stand-in. Why: with junction areas on every device the
+small chain's edges slowed (~50 ps at ss -40 C on 1.5 V), and each stage's rise-fall difference, which moves
+with process and temperature, became a few per cent of the period; the stages' errors no longer cancelled.
+The duty at ss_n40C also still crept (~0.1 %/ns) 15 ns after the start, with the clock rail recovering from the
+buffers' load step. Changed: every stage about twice as wide (first 8/4 um, 52 fF coupling, 30 kohm self-bias;
+then 13.2/8.6, 20/10, 40/21 um), the third stage's p/n 2 to centre; the bench's window at 20-25 ns. Now 51.2 /
+49.0 / 49.4 / 50.7 % at the 4.000 GHz codes (by hand, four corners); 10.0-10.8 fF on the tank (budget 15),
+1.5-1.7 mA a buffer (budget 2.5). Sizes were chosen on captured tank waveforms driving the buffers alone and
+confirmed on the whole bench.
