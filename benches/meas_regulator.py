@@ -41,17 +41,24 @@ BAND_V = 5e-3  # the clock rail's settling band (hc_ldo_clk's budget: within 5 m
 OP_TOL_V = {"vref": 0.003, "vreg": 0.005, "vclk": 0.005}  # AC operating point against the start-up's
 
 
-def core_admittance():
-    """Y_core = g_core + j 2 pi f c_core of the oscillating core on vreg, and its current i_core."""
-    values, _ = deck.run("benches/reg_core_admittance.sp", name="reg_core_admittance",
-                         params=dict(band=BAND, fine=FINE, v_reg=V_REG, v_clk=V_CLK, dv=DV_STEP))
+def check_core(values):
+    """The core's load from its bench's figures; a core that is not running (current, slope, frequency out of
+    range) raises."""
     core = {key: values[key] for key in ("i_core_ma", "g_core_ms", "c_core_pf", "f_core_ghz")}
     if not (1.0 < core["i_core_ma"] < 20.0 and core["g_core_ms"] > 0.0 and 3.0 < core["f_core_ghz"] < 5.5):
         raise deck.DeckError(f"reg_core_admittance at {deck.corner_name()}: the core is not running as a load: {core}")
     return core
 
 
-def _load_params(core):
+def core_admittance():
+    """Y_core = g_core + j 2 pi f c_core of the oscillating core on vreg, and its current i_core."""
+    values, _ = deck.run("benches/reg_core_admittance.sp", name="reg_core_admittance",
+                         params=dict(band=BAND, fine=FINE, v_reg=V_REG, v_clk=V_CLK, dv=DV_STEP))
+    return check_core(values)
+
+
+def load_params(core):
+    """The core's load as the decks' parameters, in A, S and F (a negative capacitance is taken as none)."""
     return dict(i_core=f"{core['i_core_ma'] * 1e-3:.6g}", g_core=f"{core['g_core_ms'] * 1e-3:.6g}",
                 c_core=f"{max(core['c_core_pf'], 0.0) * 1e-12:.6g}", v_core=V_REG)
 
@@ -59,7 +66,7 @@ def _load_params(core):
 def startup(core):
     """Settling from en with fast for T_FAST; settled vref, vreg, vclk; the clock rail's load step."""
     values, _ = deck.run("benches/reg_startup.sp", name="reg_startup",
-                         params=dict(_load_params(core), i_clk=I_CLK, i_clk_low=I_CLK_LOW, vclk_nom=V_CLK,
+                         params=dict(load_params(core), i_clk=I_CLK, i_clk_low=I_CLK_LOW, vclk_nom=V_CLK,
                                      t_fast=T_FAST))
     return values
 
@@ -67,7 +74,7 @@ def startup(core):
 def psrr(core):
     """psrr_db(f) = -20 log10 |v_reg / v_dd| with the core's admittance; noise; DC point; currents."""
     values, _ = deck.run("benches/reg_psrr.sp", name="reg_psrr",
-                         params=dict(_load_params(core), i_clk=I_CLK, vclk_nom=V_CLK))
+                         params=dict(load_params(core), i_clk=I_CLK, vclk_nom=V_CLK))
     return values
 
 
@@ -104,10 +111,15 @@ def measure():
     core = core_admittance()
     start = startup(core)
     ac = psrr(core)
-    check_operating_point(ac, start)
     step = clock_step()
-    check_step_operating_point(step, start)
     tran = psrr_tran()
+    return figures(core, start, ac, step, tran)
+
+
+def figures(core, start, ac, step, tran):
+    """The regulator bench's figures from its five decks' printed figures, once both DC points are checked."""
+    check_operating_point(ac, start)
+    check_step_operating_point(step, start)
     return {
         "psrr_min_db": ac["psrr_min_db"],
         "psrr_100khz_db": ac["psrr_100khz_db"],
