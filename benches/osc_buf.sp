@@ -1,8 +1,10 @@
 Hairline-Clock oscillator bench: hc_buf driven by the tank's swing, into the serialiser's load
-* Question: at this corner, what load does one hc_buf put on its tank node, what duty cycle does it
-* give at 4 GHz, and what current does it draw from the clock rail?
+* Question: at this corner, what load does one hc_buf put on its tank node, what current does it draw from
+* the clock rail, and what duty cycle does a pure sine give it at 4 GHz? (The duty of record is the running
+* tank's: benches/buf_duty.sp; the tank's waveform is no sine, and the two differ by up to 20 points.)
 * Stimulus: in = v_reg + a_side * sin(2 pi f_osc t), the tank node's waveform at the measured swing
-* (a_side per side); vdd = v_clk; out loaded by 70 fF (50 fF clock input + 20 fF of wire).
+* (a_side per side: a quarter of the running tank's differential swing, benches/meas_buffer.py); vdd = v_clk;
+* out loaded by 70 fF (50 fF clock input + 20 fF of wire).
 * Window: cycles n_skip .. n_skip + n_cyc (the coupling capacitor's self-bias settles first); 50 steps a
 * cycle for the edges, trap.
 * Figures: buf_duty_pct (% of the period out is above v_clk/2), buf_i_ma (mA from vdd),
