@@ -12,7 +12,8 @@ Hairline-Clock retime bench: the sampling instant of hc_retime, for each clock i
 * Window: q of each flop is read 0.3 ns (clock a) or 0.4 ns (clock b) after that edge: after its own
 *   clock-to-output delay and before the next edge's.
 * Figures: ap_ta, ap_tb (s): the clock edges; ap_x_* : q after the edge as a share of vclk. New data
-*   was taken when q is at the data's new level (above 0.5 for a rising edge, below for a falling one).
+*   was taken when q has moved a quarter of the swing towards the data's new level (benches/meas_reference.py:
+*   at ss -40 C a falling q reaches only ~0.57 vclk within the 4 GHz clock's high phase).
 * Time step: 50 a 4 GHz cycle; trap.
 .include ../cells/hc_buf.spice
 .include ../cells/hc_div2.spice

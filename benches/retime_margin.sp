@@ -12,8 +12,10 @@ Hairline-Clock retime bench: where the divided edges land in each retime stage's
 * Stimulus: the tank node as an ideal sine (v_reg + a_side sin, 4 GHz) into hc_buf on vclk (the
 *   divider's clock buffer); hc_div2, hc_div2, hc_div8 on vdd; the retime flops and START's hc_refin
 *   on vclk (ideal, hc_ldo_clk's 1.50 V). hc_div8 starts in the legal state 0000 so q rises at the
-*   fourth 1 GHz edge. The reference: 125 MHz, 0/vdd, 1 ns (10-90 %) edges, rising through vdd/2 at
-*   t_ref + k 8 ns. STOP and START each drive 10 fF (the TDC's input, estimate).
+*   fourth 1 GHz edge. The reference: 125 MHz from an ideal source, 0/vdd, 1 ns (10-90 %) edges, rising
+*   through vdd/2 at t_ref + k 8 ns, through the pad (benches/ref_pad.spice) to both hc_refin as the chip
+*   has them (START's on vclk; the logic's on vdd, into c_dig). STOP and START each drive 10 fF (the TDC's
+*   input, estimate).
 * Window: from t0 (the dividers settled): the first rising and falling data edge of each stage and the
 *   first sampling edge of its clock after t0.
 * Figures (ps): dx_S_P = t(data of stage S, polarity P, crossing half its swing) - t(first rising
@@ -27,8 +29,9 @@ Hairline-Clock retime bench: where the divided edges land in each retime stage's
 .include ../cells/hc_div8.spice
 .include ../cells/hc_retime.spice
 .include ../cells/hc_refin.spice
+.include ref_pad.spice
 * vclk: hc_ldo_clk's output (its header: 1.50 V); the tank: vreg 0.8 V, 0.84 V a side (hc_buf's bench)
-.param vclk=1.50 f_osc=4e9 v_reg=0.8 a_side=0.84 t0=3n t_ref=3.5n t_end=12.5n c_tdc=10f
+.param vclk=1.50 f_osc=4e9 v_reg=0.8 a_side=0.84 t0=3n t_ref=3.5n t_end=12.5n c_tdc=10f c_dig=10f
 
 Vdd1 vd1 0 {vdd}
 Vdd2 vd2 0 {vdd}
@@ -47,8 +50,11 @@ Xr2 r1 qb2 vclk r2 vclk 0 hc_retime  $ stage 2: 2 GHz, qb of the first hc_div2
 Xr3 r2 c4 vclk stop vclk 0 hc_retime  $ stage 3: 4 GHz, hc_buf
 Cstop stop 0 {c_tdc}
 * START: the reference through its own hc_refin on vclk and an identical flop, cleared while ref is low
-Vref ref 0 pulse(0 {vdd} {t_ref - 0.625n} 1.25n 1.25n 2.75n 8n)
-Xrin ref rin vclk 0 hc_refin
+Vref ref 0 pulse(0 {vdd} {t_ref - 0.625n} 1.25n 1.25n 2.75n 8n)  $ the ideal source
+Xpad ref pad 0 ref_pad
+Xrd pad rd vdd 0 hc_refin  $ the logic's clock buffer, on vdd
+Crd rd 0 {c_dig}  $ the logic's clock input and its wire (estimate)
+Xrin pad rin vclk 0 hc_refin
 Xst vclk rin rin start vclk 0 hc_retime
 Cstart start 0 {c_tdc}
 

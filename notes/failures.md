@@ -378,3 +378,13 @@ then 13.2/8.6, 20/10, 40/21 um), the third stage's p/n 2 to centre; the bench's 
 49.0 / 49.4 / 50.7 % at the 4.000 GHz codes (by hand, four corners); 10.0-10.8 fF on the tank (budget 15),
 1.5-1.7 mA a buffer (budget 2.5). Sizes were chosen on captured tank waveforms driving the buffers alone and
 confirmed on the whole bench.
+
+## 2026-12-21 — retime aperture bench: no sampling instant at ss_125C_1v71 and ss_n40C_1v71 ("a_fall not bracketed")
+The blocks bench's reference measurement stopped at both slow corners, with the buffer of release 1 as well
+as the new one (so since the junction areas): the 4 GHz flop's q, taking a falling data edge, fell only to
+~0.57 vclk within the clock's ~120 ps high phase at -40 C (its slave completes the fall at the next edge), and
+the bench counted an edge as taken only below 0.5 vclk, so no offset was ever "taken" and the bisection ran
+out of its bracket. An edge not taken leaves q at its old level until the next edge. Changed
+(benches/meas_reference.py): taken when q has moved a quarter of the swing by the read time. hc_retime itself is
+unchanged; its slow falling q at 4 GHz, ss -40 C, is noted here for its owner (STOP's rising edge, which the
+TDC uses, switches fully: 0.95 vclk at the read time).
