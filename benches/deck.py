@@ -17,6 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hairline.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"  # corners run by hand only, never under signoff
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line|^Undefined parameter|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
@@ -29,8 +30,14 @@ class DeckError(RuntimeError):
 
 
 def corners():
-    """{name: corner table} from the locked limits file."""
-    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    """{name: corner table} from the locked limits file; by hand only (no $SIGNOFF_CORNER), also the crossing
+    corner of benches/crossings.toml that $HC_CORNER names (a corner the specification's ranges allow that the
+    locked table does not hold)."""
+    table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    name = os.environ.get("HC_CORNER")
+    if "SIGNOFF_CORNER" not in os.environ and name and name not in table:
+        table |= {entry["name"]: entry for entry in tomllib.loads(CROSSINGS.read_text())["corner"] if entry["name"] == name}
+    return table
 
 
 def corner_name():

@@ -9,7 +9,7 @@ Hairline-Clock regulator bench: hc_ldo_clk's loop gain at one clock-rail load, b
 * Injection: Vlb (0 V DC, so the DC point is the closed loop's) joins vclk_lb to vclk; Ilb (0 A DC) feeds
 *   vclk. Run 1: Vlb ac 1, Ilb ac 0; run 2: Vlb ac 0, Ilb ac 1. benches/meas_stability.py forms
 *   T = (T_v T_i - 1)/(T_v + T_i + 2), T_v = -v(vclk)/v(vclk_lb) (run 1), T_i = -(1 + i(vlb))/i(vlb) (run 2).
-* Stimulus: vdd = {vdd}; hc_bias with en = vdd gives vref (.nodeset puts its bandgap on the powered-up
+* Stimulus: vdd = {vdd}; hc_bias with en = vdd gives vref (source stepping puts its bandgap on the powered-up
 *   state; benches/meas_stability.py checks vref); hc_ldo_clk on the same supply; its load is a resistor
 *   taking i_load at vclk_nom (a buffer's current scales with its rail), none at i_load = 0 (the bleed alone).
 * Sweep: 1 kHz to 10 GHz, 40 points a decade.
@@ -26,7 +26,9 @@ Xclk vdd 0 vref vdd vclk vclk_lb hc_ldo_clk_lb
 Vlb vclk_lb vclk dc 0 ac 1  $ the series injection, from the sensing side y = vclk_lb to the driving side x = vclk
 Ilb 0 vclk dc 0 ac 0  $ the shunt injection into x
 Rload vclk 0 {i_load > 0 ? vclk_nom/i_load : 1e12}  $ the clock rail's load
-.nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5 v(vclk_lb)=1.5 v(xclk.pgc)={vdd-0.75} v(xclk.o1)=0.6  $ both sides of the cut on the powered-up rail; the pass gate and o1 near their working points (no gmin stepping)
+* DC point by source stepping: every supply ramps from 0 as at power-up, so the bandgap's start-up acts (a fixed
+* .nodeset landed the solver on a non-physical point at ff_125C_1v71: notes/failures.md)
+.option noopiter gminsteps=0
 
 .control
 op

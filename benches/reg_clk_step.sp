@@ -1,8 +1,9 @@
 Hairline-Clock regulator bench: hc_ldo_clk's response to a clock-rail load step from no load and its release
 * Question: when the clock buffers start (the rail's load goes from nothing to i_step within t_r), how far
 * does vclk move and how soon is it within band of its new value; and the same when the load goes away?
-* Stimulus: vdd = {vdd} from the DC point (hc_bias with en = vdd gives vref; .nodeset puts its bandgap on the
-* powered-up state, which benches/meas_regulator.py checks against the start-up bench's vref); hc_ldo_clk
+* Stimulus: vdd = {vdd} from the DC point (hc_bias with en = vdd gives vref; the DC point is found by source
+* stepping, i.e. as the supply ramps up, so the bandgap is on its powered-up state, which
+* benches/meas_regulator.py checks against the start-up bench's vref); hc_ldo_clk
 * with no load; at t_on a current sink on vclk ramps 0 -> i_step in t_r (the buffers' current does not
 * follow the rail within a few ns), holds to t_off and ramps back to 0 in t_r.
 * Windows: v_idle = mean of vclk over the 10 ns before t_on; v_load = mean over the 20 ns before t_off;
@@ -28,7 +29,9 @@ Xbias vdd 0 vdd vref ib hc_bias  $ en = vdd
 Rib ib 0 60k  $ stands in for hc_ldo's bias diode (~0.7 V at ~12 uA), which this bench leaves out
 Xclk vdd_c 0 vref vdd vclk hc_ldo_clk
 Iload vclk 0 pwl(0 0 {t_on} 0 {t_on + t_r} {i_step} {t_off} {i_step} {t_off + t_r} 0)  $ the clock buffers' current
-.nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5
+* DC point by source stepping: every supply ramps from 0 as at power-up, so the bandgap's start-up acts (a fixed
+* .nodeset landed the solver on a non-physical point at ff_125C_1v71: notes/failures.md)
+.option noopiter gminsteps=0
 
 .option method=trap
 .control

@@ -388,3 +388,21 @@ out of its bracket. An edge not taken leaves q at its old level until the next e
 (benches/meas_reference.py): taken when q has moved a quarter of the swing by the read time. hc_retime itself is
 unchanged; its slow falling q at 4 GHz, ss -40 C, is noted here for its owner (STOP's rising edge, which the
 TDC uses, switches fully: 0.95 vclk at the read time).
+
+## 2026-12-21 — regulator benches at the crossing corner ff_125C_1v71: "Timestep too small; initial timepoint" in reg_clk_step.sp
+Reported from a blocks run at ff, 125 C, 1.71 V, high R and C (a corner the specification allows, not in the
+locked table; now benches/crossings.toml). By hand (benches.blocks --only regulator, this tree and the tree
+this branch started from) the bench passed, but its DC point needed gmin stepping: the .nodeset put the
+bandgap's PMOS gates at vdd - 0.8 = 0.91 V, 0.33 V from the 1.24 V they settle at there. Started from the
+all-off guess (pg at vdd) the solver returned a non-physical point (Q2's emitter node at -222 V, vref 1.68 V)
+and the transient failed at its first time point, as reported. The bias is not at fault: from power-up
+(benches/reg_startup.sp) it settles at vref 0.797 V at this corner. The benches were: a fixed nodeset that does
+not follow the corner, and no check of the DC point before the transient. Changed: the benches of hc_bias and
+hc_ldo_clk alone (reg_clk_step, reg_clk_loop) find their DC point by source stepping (.option noopiter
+gminsteps=0: the supplies ramp from 0, so the start-up acts), which gives the powered-up state from any guess;
+same figures at the four locked corners. Not for the benches that hold hc_ldo: ramped together with en and no
+fast, hc_ldo came up at vreg 0.47 V at ss_n40C_1v71 (its own start is en, then fast); reg_psrr and reg_ldo_loop
+keep the nodeset, and their DC points are checked (against the start-up bench; vref and vreg of the loop cases).
+Also seen at this corner (not a locked one): the clock rail's rejection at 1 MHz is 19.3 dB (21.4 dB with the
+keeper of release 1) against the plan's 25 dB at every corner: at 125 C and 1.71 V the pass device, carrying
+the load and the bleed, sits deep in triode. Open.
