@@ -1,10 +1,13 @@
-"""benches/meas_buffer.py on synthetic duty files: clocks of known duty written as benches/buf_duty.sp writes them.
+"""benches/meas_buffer.py on duty files of known duty, written as benches/buf_duty.sp writes them: one in tests/cases/
+(tests/cases/gen_duty_case.py), the others made in each test.
 
 Known answers: a trapezoid clock of period T, high (between the half-rail crossings) for d T, sampled on an
 uneven time grid, must read d to 0.05 %; the worse of two outputs is the one farther from 50 %, below or above;
 the threshold is half the rail's mean; swapped columns, a garbled or short file, a missing file and an output that
 never switches must raise.
 """
+
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -122,3 +125,12 @@ def test_window_leaves_out_the_start(tmp_path):
     assert figures["buf_duty_pct"] == pytest.approx(51.0, abs=0.05)
     with pytest.raises(mb.DutyError):
         mb.duty_figures(wave, t_a=t[-1] + T)
+
+
+def test_known_case_file():
+    # tests/cases/buf_duty_known.txt (tests/cases/gen_duty_case.py): clk_p 46.0 %, clk_n 52.5 %, window 20-25 ns
+    wave = mb.read_duty(Path(__file__).resolve().parent / "cases" / "buf_duty_known.txt")
+    figures = mb.duty_figures(wave, mb.T_A, mb.T_B)
+    assert figures["buf_duty_p_pct"] == pytest.approx(46.0, abs=0.05)
+    assert figures["buf_duty_n_pct"] == pytest.approx(52.5, abs=0.05)
+    assert figures["buf_duty_pct"] == pytest.approx(46.0, abs=0.05)
