@@ -21,7 +21,9 @@ from benches import deck
 # In order: the oscillator's supply admittance feeds the regulator's rejection, so it comes first.
 MEASUREMENTS = {
     "oscillator": "benches.meas_oscillator",
+    "buffer": "benches.meas_buffer",
     "regulator": "benches.meas_regulator",
+    "stability": "benches.meas_stability",
     "phase_noise": "benches.meas_phase_noise",
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",

@@ -407,13 +407,6 @@ def measure():
     (folder / "record.json").write_text(json.dumps(record, indent=1))
     out, laws, table, steps_by_band = figures(read_record(folder / "record.json"))
     _plot_record(folder, record, laws, table, steps_by_band, out)
-    buf, _ = deck.run("benches/osc_buf.sp", name="osc_buf",
-                      params=dict(f_osc=F_LOCK_HZ, a_side=freq[(B_PUSH, N_PUSH)][3] / 4, v_reg=V_REG, v_clk=V_CLK))
-    out |= {
-        "buf_duty_pct": buf["buf_duty_pct"],
-        "buf_i_ma": buf["buf_i_ma"],
-        "buf_c_tank_ff": buf["buf_c_tank_ff"],
-    }
     return out
 
 

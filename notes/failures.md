@@ -563,3 +563,57 @@ glitches (zero-delay activity), and the host domain and snapshot loads of a host
 the power netlist is unsized, so at ss_100C_1v60 its longest paths miss 8 ns by far both before and after (release 2:
 54.2 ns to a register; now 50.2 ns to a gate's enable, 50.1 ns to a register), and hold at the gated registers
 waits for the tree's balance: both are the flow's (release 4) to close.
+
+## 2026-12-21 — hc_ldo_clk: phase margin 31.8-53 deg, least 31.8 at ff_n40C_1v89 and 1.5 mA (row review_r5_ldo_clk_pm: >= 45)
+Measured for the first time with every loop cut at vclk (benches/reg_clk_loop.sp, Middlebrook's double
+injection, no load to 8 mA): below 45 deg at every corner. Why: the keeper (a bleed switched off by a copy of
+XM5's current) was a second path from o1 to vclk with its own pole at q; it raised the gain and cost ~15 deg
+at 1-2 mA (with it held off, 48-52 deg there); at 8 mA the crossing reached ~200 MHz at ff, near the pass
+gate's and o1's poles. Changed: a constant bleed (the keeper's mirror without XM5b, 1.2-2.5 mA over the
+corners), R_Z 18 -> 12 kohm (crossing 39-187 MHz), XCS 15 -> 11 pF: least 50.9-51.3 deg at the four corners.
+Load step (0 -> 6 mA in 1 ns) 24.5-44.9 mV, settling 5.0-13.7 ns, release 22.9-40.9 mV and 7.1-26.8 ns (before:
+25.6-44.2 mV, 3.7-14.1 ns, 32.8-54.8 mV, 15.0-30.7 ns). Cost: the bleed runs at every load, so hc_ldo_clk's own
+current at 8 mA is 1.7-2.9 mA (plan: 0.3 mA). Tried: mirror ratio 31 (pass gate pole up; settling 2-4 ns longer),
+C_Z x 2 or x 1.5 (+6-8 deg, settling +4-14 ns), decoupling x 1.5 (+5-10 deg, ~0.02 mm2 more), a filtered keeper
+(q pole low: release settling 36-180 ns), an exact x 100 bleed with L = 0.5 (46-48 deg with no load).
+
+## 2026-12-21 — hc_buf: duty 44.7-53.2 % at the serialiser's input on the running tank (row review_duty: 47-53 %)
+First run of benches/buf_duty.sp (hc_dco at band 32, fine 64 on hc_ldo, the three buffers on hc_ldo_clk's rail,
+clk_p and clk_n into 50 + 20 fF): 53.1 / 50.6 / 44.7 / 49.2 % at tt / ss_125C / ss_n40C / ff_n40C; the sine-driven
+bench read 49.9 / 47.7 / 26.4 / 46.2 %, so it was no stand-in. Why: with junction areas on every device the
+small chain's edges slowed (~50 ps at ss -40 C on 1.5 V), and each stage's rise-fall difference, which moves
+with process and temperature, became a few per cent of the period; the stages' errors no longer cancelled.
+The duty at ss_n40C also still crept (~0.1 %/ns) 15 ns after the start, with the clock rail recovering from the
+buffers' load step. Changed: every stage about twice as wide (first 8/4 um, 52 fF coupling, 30 kohm self-bias;
+then 13.2/8.6, 20/10, 40/21 um), the third stage's p/n 2 to centre; the bench's window at 20-25 ns. Now 51.2 /
+49.0 / 49.4 / 50.7 % at the 4.000 GHz codes (by hand, four corners); 10.0-10.8 fF on the tank (budget 15),
+1.5-1.7 mA a buffer (budget 2.5). Sizes were chosen on captured tank waveforms driving the buffers alone and
+confirmed on the whole bench.
+
+## 2026-12-21 — retime aperture bench: no sampling instant at ss_125C_1v71 and ss_n40C_1v71 ("a_fall not bracketed")
+The blocks bench's reference measurement stopped at both slow corners, with the buffer of release 1 as well
+as the new one (so since the junction areas): the 4 GHz flop's q, taking a falling data edge, fell only to
+~0.57 vclk within the clock's ~120 ps high phase at -40 C (its slave completes the fall at the next edge), and
+the bench counted an edge as taken only below 0.5 vclk, so no offset was ever "taken" and the bisection ran
+out of its bracket. An edge not taken leaves q at its old level until the next edge. Changed
+(benches/meas_reference.py): taken when q has moved a quarter of the swing by the read time. hc_retime itself is
+unchanged; its slow falling q at 4 GHz, ss -40 C, is noted here for its owner (STOP's rising edge, which the
+TDC uses, switches fully: 0.95 vclk at the read time).
+
+## 2026-12-21 — regulator benches at the crossing corner ff_125C_1v71: "Timestep too small; initial timepoint" in reg_clk_step.sp
+Reported from a blocks run at ff, 125 C, 1.71 V, high R and C (a corner the specification allows, not in the
+locked table; now benches/crossings.toml). By hand (benches.blocks --only regulator, this tree and the tree
+this branch started from) the bench passed, but its DC point needed gmin stepping: the .nodeset put the
+bandgap's PMOS gates at vdd - 0.8 = 0.91 V, 0.33 V from the 1.24 V they settle at there. Started from the
+all-off guess (pg at vdd) the solver returned a non-physical point (Q2's emitter node at -222 V, vref 1.68 V)
+and the transient failed at its first time point, as reported. The bias is not at fault: from power-up
+(benches/reg_startup.sp) it settles at vref 0.797 V at this corner. The benches were: a fixed nodeset that does
+not follow the corner, and no check of the DC point before the transient. Changed: the benches of hc_bias and
+hc_ldo_clk alone (reg_clk_step, reg_clk_loop) find their DC point by source stepping (.option noopiter
+gminsteps=0: the supplies ramp from 0, so the start-up acts), which gives the powered-up state from any guess;
+same figures at the four locked corners. Not for the benches that hold hc_ldo: ramped together with en and no
+fast, hc_ldo came up at vreg 0.47 V at ss_n40C_1v71 (its own start is en, then fast); reg_psrr and reg_ldo_loop
+keep the nodeset, and their DC points are checked (against the start-up bench; vref and vreg of the loop cases).
+Also seen at this corner (not a locked one): the clock rail's rejection at 1 MHz is 19.3 dB (21.4 dB with the
+keeper of release 1) against the plan's 25 dB at every corner: at 125 C and 1.71 V the pass device, carrying
+the load and the bleed, sits deep in triode. Open.
