@@ -1,19 +1,26 @@
 # Hairline-Clock: the README's two commands and the pieces behind them.
-#   make main    the transistor loop at the typical corner, its figures and the rows' table
-#   make test    what CI runs: the project's tests, then the sign-off, then the open items
+#   make main           the whole transistor loop at the typical corner (41 cycles after release), its figures
+#   make loop-corners   the same at the other three corners
+#   make test           what CI runs: the project's tests, then the sign-off, then the open items
 SHELL  := bash
 PYTHON ?= python3
 CONFIG := signoff/hairline.toml
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT     := tt_027C_1v80
+OTHER_CORNERS := ss_125C_1v71 ss_n40C_1v71 ff_n40C_1v89
+# the whole transistor loop: every analog block and the logic, 41 cycles after release (benches/loop.py);
+# outside the sign-off (about 55 minutes a corner), each run's figures or failure in build/loop_record/CORNER.txt
+WHOLE_LOOP = $(PYTHON) -m benches.loop --cycles 41 --record build/loop_record/$$corner.txt
 
-.PHONY: main test pytest signoff report table rtl power plots clean
+.PHONY: main loop-corners test pytest signoff report table rtl power plots clean
 
 main:
-	signoff sim $(CONFIG) loop --corner $(TT)
-	cat build/signoff/hairline.sim.loop/spec/table.md
-	$(PYTHON) -m report.plots lock
+	corner=$(TT); HC_CORNER=$$corner $(WHOLE_LOOP); status=$$?; cat build/loop_record/$$corner.txt; exit $$status
+
+loop-corners:
+	status=0; for corner in $(OTHER_CORNERS); do \
+	  HC_CORNER=$$corner $(WHOLE_LOOP) || status=1; cat build/loop_record/$$corner.txt; done; exit $$status
 
 test: pytest
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -36,6 +43,7 @@ rtl:
 power:
 	$(PYTHON) -m benches.logic_power
 
+# the lock plot (doc/lock_tt.png) from the last settle and loop runs at tt
 plots:
 	$(PYTHON) -m report.plots all
 

@@ -1,52 +1,71 @@
-"""The `loop` bench: the whole PLL in transistors with the real logic, from its locking start state.
+"""The `loop` bench: the loop's transistor run (the specification, 'The loop's two runs'), and the whole
+40-cycle transistor loop that `make main` and `make loop-corners` run outside the sign-off.
 
-The specification, 'The transistor run': one run per corner of at least 40 reference cycles after the
-loop is released (45 or more in all), started on the band, fine code and integrator at which the loop
-locks at that corner, with the reference edge 100 ps (+-10 ps) from the lock point. Benches share no
-results, so the figures that the start state needs are measured here, at the corner:
+Every analog block is transistors (levels/hc_pll.spice) and the logic is real (hc_cosim_top in d_cosim),
+started on the band, fine code and integrator at which the loop locks at the corner, with the reference
+edge 100 ps (+-10 ps) from the lock point. Benches share no results, so what the start state and the model
+need is measured here, at the corner:
 
 1. the band and fine code whose free-running frequency is nearest f0 = 32 x 125 MHz, and the fine step
    K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step and charge
    tolerance, since trap's reading of an LC frequency depends on them; a search by count);
-2. a probe: benches/loop_pll.sp held at those codes for release_cycle cycles. It gives where STOP
+2. the TDC step (benches/tdc_ramp.sp and benches.tdc_post, the tdc bench's ramp), which the model needs;
+3. a probe: benches/loop_pll.sp held at those codes for RELEASE_CYCLE cycles. It gives where STOP
    falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
    (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
    settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift);
-3. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
+4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
    code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
    that before release the run is the probe again: nothing else that reaches the oscillator changes;
-4. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
-5. the run: released at release_cycle, then cycles_after >= 40 cycles.
+5. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
+6. the run: released at RELEASE_CYCLE, then cycles_after cycles: ten for the bench (about 120 ns), 41 for
+   the whole loop (`--cycles 41`).
 
-Figures: phase_error_ps (largest |STOP - START| over the last 10 cycles), phase_start_ps, cycles,
-power_mw = the 1.8 V supply's power over the last 10 cycles plus the logic's power from OpenSTA at tt
-(benches.logic_power, stated as such), its two parts, the start state (band, fine, integ, f_held_ghz),
-and wall_min. The run's edges are kept in its folder (edges.txt) for the lock plot (report.plots).
+Figures (the functions below, from the run's edges.txt and tank.txt):
+- count_errors: reference cycles, from the release cycle on, whose STOP is not 32 tank periods after the
+  last (rising zero crossings of the tank's differential voltage between consecutive STOP edges); a cycle
+  with no STOP edge of its own counts;
+- wrong_sign_cycles: cycles from the third after release to the tenth in which |STOP - START| does not fall;
+- power_mw: the 1.8 V supply's mean power over the last 10 cycles plus the logic's power from OpenSTA at
+  tt (benches.logic_power, stated as such), and its two parts;
+- step_error_pct (step_error_pct() below): the model against this run; printed once the model is wired;
+- the whole loop's run also prints phase_error_ps (largest |STOP - START| over the last 10 cycles).
+Also printed: the start state, the TDC step, the codes held before release, and wall_min. The run's edges
+stay in its folder (edges.txt) for the lock plot (report.plots). With --record FILE, the figures, or the
+failure, are written to FILE with the command, corner, commit and time.
 """
 
+import argparse
+import datetime
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from benches import deck, logic_power, meas_oscillator
+import numpy as np
+
+from benches import deck, logic_power, meas_oscillator, tdc_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/loop_pll.sp"
 RTL = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv", "rtl/hc_cosim_top.sv"]
 F0_HZ = 4.0e9               # 32 x 125 MHz
 T_REF_NS = 8.0
+PERIODS = 32                # tank periods a reference cycle
 PHI_START_PS = 100.0        # the specification's start: the reference edge 100 ps from the lock point
 PHI_START_TOL_PS = 10.0
 RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns)
-CYCLES_AFTER = 41           # >= 40 after release, 45 in all
+CYCLES_AFTER = 10           # the transistor run: ten reference cycles after release
+WHOLE_LOOP_CYCLES = 41      # the whole transistor loop (make main): >= 40 after release, 45 in all
+LAST_CYCLES = 10            # the lock figure's window
+DELAY_CYCLES = 3            # the loop's delay, d = 2.5 cycles (the plan, Loop equations): the first cycle it moves
 TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
 OPTIONS = "chgtol=1e-13"    # and its charge tolerance, which hc_dco's runs here share
 T_REF0_PROBE_NS = 6.0       # the probe's first reference edge; the run's lies within +-4 ns of it
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
-ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): release 1 has no gain calibration
+ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): no gain calibration in these runs
 N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])
 
 
@@ -103,16 +122,125 @@ def read_edges(folder):
     for line in path.read_text().split("\n")[1:]:
         if line.strip():
             words = line.split()
-            if len(words) != 4:
-                raise LoopError(f"{path}: unread line {line!r}")
-            rows.append((int(float(words[0])), float(words[1]), float(words[2]), float(words[3])))
+            try:
+                if len(words) != 4:
+                    raise ValueError
+                rows.append((int(float(words[0])), float(words[1]), float(words[2]), float(words[3])))
+            except ValueError:
+                raise LoopError(f"{path}: unread line {line!r}") from None
     return rows
+
+
+def rising_crossings(t, v, level):
+    """Times at which v crosses level going up, by linear interpolation between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def read_columns(path, names):
+    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale, header `time name ...`."""
+    path = Path(path)
+    if not path.exists():
+        raise LoopError(f"{path} is missing: the deck wrote no waveform")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0].split() != ["time", *names]:
+        raise LoopError(f"{path.name}: the first line must be `time {' '.join(names)}`")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise LoopError(f"{path.name}: unread line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 10:
+        raise LoopError(f"{path.name}: expected {len(names) + 1} columns and at least 10 rows")
+    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
+
+
+def count_errors(edges, tank_up_s, first_cycle, last_cycle, periods=PERIODS):
+    """Reference cycles first_cycle..last_cycle whose STOP is not `periods` tank periods after the last STOP.
+
+    edges: rows of read_edges; tank_up_s: the tank's differential rising crossings (s). The periods between
+    two STOP edges are the crossings in [STOP k-1, STOP k). A cycle missing from edges, or with no STOP edge
+    of its own (the deck's search then finds the next cycle's, so that cycle holds twice the periods and
+    the next none), counts as an error.
+    """
+    stop = {cycle: t_stop for cycle, _, t_stop, _ in edges}
+    tank_up_s = np.sort(np.asarray(tank_up_s, float))
+    errors = 0
+    for cycle in range(first_cycle, last_cycle + 1):
+        if cycle not in stop or cycle - 1 not in stop:
+            errors += 1
+            continue
+        inside = np.count_nonzero((tank_up_s >= stop[cycle - 1]) & (tank_up_s < stop[cycle]))
+        errors += inside != periods
+    return errors
+
+
+def wrong_sign_cycles(edges, release_cycle, first=DELAY_CYCLES, last=CYCLES_AFTER):
+    """Cycles release + first .. release + last in which |STOP - START| does not fall from the cycle before.
+
+    The specification's lock_sign: judged on the phase itself, since after the first update the fine code's
+    own steps are the proportional path unwinding (design review of the revised plan, P2). A cycle missing
+    from edges counts.
+    """
+    phi = {cycle: value for cycle, _, _, value in edges}
+    wrong = 0
+    for cycle in range(release_cycle + first, release_cycle + last + 1):
+        if cycle not in phi or cycle - 1 not in phi:
+            wrong += 1
+        else:
+            wrong += abs(phi[cycle]) >= abs(phi[cycle - 1])
+    return wrong
+
+
+def step_error_pct(phi_run, phi_model, release_cycle, first=DELAY_CYCLES, last=CYCLES_AFTER):
+    """The specification's model_match figure: the model against the transistor run from the same start.
+
+    phi_run, phi_model: {cycle: STOP - START (ps)}, cycles numbered as edges.txt. Over the cycles after the
+    loop's delay (release + first .. release + last): RMS of (model - run) as a share (%) of the RMS of the
+    run's change from its start (phi_run at the release cycle).
+    """
+    cycles = range(release_cycle + first, release_cycle + last + 1)
+    missing = [c for c in [release_cycle, *cycles] if c not in phi_run or (c != release_cycle and c not in phi_model)]
+    if missing:
+        raise LoopError(f"cycles {missing} are missing from the run or the model")
+    diff = np.array([phi_model[c] - phi_run[c] for c in cycles])
+    change = np.array([phi_run[c] - phi_run[release_cycle] for c in cycles])
+    rms_change = np.sqrt(np.mean(change ** 2))
+    if rms_change == 0:
+        raise LoopError("the run's STOP - START did not move after the loop's delay: no step to compare")
+    return 100.0 * np.sqrt(np.mean(diff ** 2)) / rms_change
+
+
+def phase_error_ps(edges, release_cycle, least_cycles=40, last=LAST_CYCLES):
+    """The largest |STOP - START| (ps) over the last `last` of >= least_cycles cycles after release.
+
+    A run with fewer cycles after release, or with a cycle missing, is refused.
+    """
+    phi = {cycle: value for cycle, _, _, value in edges}
+    after = sorted(cycle for cycle in phi if cycle > release_cycle)
+    if len(after) < least_cycles:
+        raise LoopError(f"{len(after)} cycles after release: the lock figure needs at least {least_cycles}")
+    if after != list(range(release_cycle + 1, release_cycle + 1 + len(after))):
+        raise LoopError("a cycle after release is missing from the edges")
+    return max(abs(phi[cycle]) for cycle in after[-last:])
+
+
+def tdc_step_ps():
+    """The TDC step at the corner: the tdc bench's ramp (benches/tdc_ramp.sp) and its least-squares slope."""
+    folder = deck.workdir("loop_tdc")
+    deck.run("benches/tdc_ramp.sp", name="loop_tdc")
+    try:
+        values, _ = tdc_post.figures(folder)
+    except tdc_post.PostError as error:
+        raise LoopError(f"TDC step: {error}") from None
+    return values["step_ps"]
 
 
 def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
     """The loop deck; t_tail_ns after the last reference edge must hold that cycle's STOP edge."""
     folder = deck.workdir(name)
-    (folder / "edges.txt").unlink(missing_ok=True)
+    for stale in ("edges.txt", "codes.txt", "tank.txt"):
+        (folder / stale).unlink(missing_ok=True)
     compile_logic(folder)
     params = {"band": band, "t_ref0_ns": f"{t_ref0_ns:.6f}", "release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after,
               "t_tail_ns": t_tail_ns}
@@ -144,42 +272,95 @@ def start_state():
             "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop)}
 
 
-def measure():
+def measure(cycles_after=CYCLES_AFTER, model_figures=True):
+    """The transistor run and its figures; model_figures: also the block figures the model needs (the bench)."""
+    if cycles_after < CYCLES_AFTER:
+        raise LoopError(f"the transistor run needs at least {CYCLES_AFTER} cycles after release, not {cycles_after}")
+    step_ps = tdc_step_ps() if model_figures else None
     state = start_state()
-    figures, edges, folder = run_deck("loop_run", state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
-                                      cycles_after=CYCLES_AFTER)
+    name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
+    figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
+                                      cycles_after=cycles_after)
     phase_start = figures["phase_start_ps"]
     if abs(phase_start - PHI_START_PS) > PHI_START_TOL_PS:
         raise LoopError(f"the run started {phase_start:.1f} ps from the lock point, not {PHI_START_PS:.0f} +- "
                         f"{PHI_START_TOL_PS:.0f} ps (start state {state}; edges in {folder})")
+    wave = read_columns(folder / "tank.txt", ["tank"])
+    tank_up = rising_crossings(wave["time"], wave["tank"], 0.0)
     supply_mw = deck.corner()["vdd"] * figures["i_vdd_ma"]
     logic_mw = logic_power.logic_power_mw()["logic_power_mw"]
-    return {
-        "phase_error_ps": figures["phase_error_ps"],
-        "phase_start_ps": phase_start,
-        "cycles": figures["cycles"],
+    found = {
+        "count_errors": count_errors(edges, tank_up, RELEASE_CYCLE, RELEASE_CYCLE + cycles_after),
+        "wrong_sign_cycles": wrong_sign_cycles(edges, RELEASE_CYCLE),
         "power_mw": supply_mw + logic_mw,
         "supply_power_mw": supply_mw,
         "logic_power_tt_mw": logic_mw,
+    }
+    if cycles_after >= 40:
+        found["phase_error_ps"] = phase_error_ps(edges, RELEASE_CYCLE)
+    found |= {
+        "phase_start_ps": phase_start,
+        "phase_end_ps": edges[-1][3],
+        "cycles": cycles_after,
         "band": state["band"],
         "fine": state["fine"],
         "integ": state["integ"],
         "k_dco_khz": state["k_dco_hz"] / 1e3,
         "f_held_ghz": state["f_held_hz"] / 1e9,
         "f_held_run_ghz": figures["f_held_hz"] / 1e9,
+        "held_fine_min": figures["held_fine_min"],
+        "held_fine_max": figures["held_fine_max"],
     }
+    if step_ps is not None:
+        found["tdc_step_ps"] = step_ps
+    return found
 
 
-def main():
+def record(path, argv, began, figures=None, error=None):
+    """The run's record (the whole loop's: make main, make loop-corners), failures too."""
+    def git(*args):
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else "unknown"
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    lines = [
+        f"Transistor loop at {deck.corner_name()} (benches/loop.py): schematic netlist, every analog block in transistors,",
+        "the logic in d_cosim",
+        f"command: python3 -m benches.loop {' '.join(argv)}",
+        f"started: {datetime.datetime.fromtimestamp(began, datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, "
+        f"commit {git('rev-parse', '--short', 'HEAD')}{dirty}",
+        f"wall_min = {(time.time() - began) / 60:.3f}",
+    ]
+    if error is not None:
+        lines.append(f"result: FAILED: {error}")
+    else:
+        lines.append("result: figures")
+        lines += [f"{key} = {value:.6g}" for key, value in figures.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="The transistor run at the corner ($SIGNOFF_CORNER or $HC_CORNER).")
+    parser.add_argument("--cycles", type=int, default=CYCLES_AFTER,
+                        help=f"reference cycles after release: {CYCLES_AFTER} (the loop bench) or "
+                             f"{WHOLE_LOOP_CYCLES} (the whole loop, without the model's block figures)")
+    parser.add_argument("--record", help="write the figures, or the failure, to this file")
+    args = parser.parse_args(argv)
     began = time.time()
     try:
-        figures = measure()
+        figures = measure(args.cycles, model_figures=args.cycles == CYCLES_AFTER)
     except (deck.DeckError, LoopError, logic_power.PowerError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        if args.record:
+            record(args.record, argv, began, error=error)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
+    if args.record:
+        record(args.record, argv, began, figures)
     return 0
 
 

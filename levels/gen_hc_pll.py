@@ -1,6 +1,11 @@
-"""Write levels/hc_pll.spice (the whole PLL in transistors) and benches/loop_pll.sp (its loop deck).
+"""Write levels/hc_pll.spice (the whole PLL in transistors) and the decks of the loop's two runs.
 
-Both hold long port and node lists (6 band, 127 fine and n_tdc converter bits), which this script
+    levels/hc_pll.spice       the PLL less its logic, for the transistor run
+    benches/loop_pll.sp       the transistor run (bench loop, benches/loop.py)
+    benches/settle_chain.sp   the settling run's fit: the /32 edge's delay through the real chain (bench settle)
+    benches/settle_loop.sp    the settling run (bench settle, benches/settle.py)
+
+All hold long port and node lists (6 band, 127 fine and n_tdc converter bits), which this script
 writes from the counts of the blocks' own generators. Run it after a port of a block changes:
 
     python3 levels/gen_hc_pll.py
@@ -79,16 +84,109 @@ def digital_lists():
     return ins, outs
 
 
-DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the real logic in d_cosim, from the locking codes
+def reference_lines():
+    """The reference as the chip has it: the slowest edge allowed, through the pad (benches/ref_pad.spice)."""
+    return [
+        "* ---- the reference: 125 MHz from a source with the slowest edge allowed, 1 ns from 10 to 90 % (ramps of",
+        "* ref_edge_ns = 1.25 ns from 0 to 100 %), centred on t_ref0_ns + k 8 ns, through the pad's 50 ohm and 1 pF",
+        "Vref ref_src 0 PULSE(0 {vdd} {(t_ref0_ns - ref_edge_ns / 2) * 1e-9} {ref_edge_ns * 1e-9} {ref_edge_ns * 1e-9}",
+        "+ {(4 - ref_edge_ns) * 1e-9} 8e-9)",
+        "Xpad ref_src ref 0 ref_pad",
+    ]
+
+
+def control_lines():
+    """Enables, reset and the loop's release, as the logic's sequencer leaves them for these runs."""
+    return [
+        "Vdd vpwr 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vfast fast 0 0",
+        "Vrst rst_n 0 PWL(0 0 1n 0 1.02n {vdd})",
+        "Vrun run 0 PWL(0 0 {t_release} 0 {t_release + 20e-12} {vdd})",
+    ]
+
+
+def code_lines():
+    """The fine code that the bank's inputs carry, as a voltage (0..127 V): the record of the code from time 0."""
+    terms = [f"v({f})" for f in FINE]
+    return [
+        "* the fine code on the bank's inputs (fineb_k active low), 0..127 V: recorded from time 0 (design review of",
+        "* release 1, R8: the presets the oscillator sees before release)",
+        wrap([*(f"{t} +" for t in terms[:-1]), f"{terms[-1]})", "/ v(vpwr)"], "Bcode code 0 V = 127 - (", width=110),
+    ]
+
+
+def logic_lines():
+    """hc_cosim_top in Icarus through d_cosim; dith and the fine bank bridged back, band left unbridged."""
+    ins, outs = digital_lists()
+    dins = [f"d{n}" for n in ins]
+    fine_bridged = [f"d{f}" for f in reversed(FINE)]
+    return [
+        "* ---- the logic: hc_cosim_top in Icarus through d_cosim",
+        wrap(["[", *ins, "]", "[", *dins, "]", "logic_in"], "Ain"),
+        wrap(["[", *dins, "]", "[", *outs, "]", "hc_logic"], "Alogic"),
+        wrap(["[", "ddith_1", "ddith_0", *fine_bridged, "]", "[", "dith_1", "dith_0", *reversed(FINE), "]", "logic_out"], "Aout"),
+        ".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)",
+        '.model hc_logic d_cosim(simulation="ivlng" sim_args=["hc_cosim_top.vvp" "+band=36" "+fine=64" "+integ=64.5"',
+        '+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"] delay=1e-12 queue_size=512)',
+    ]
+
+
+def band_lines():
+    return [f"V{b} {b} 0 {{vdd * (floor(band / {2 ** k}) - 2 * floor(band / {2 ** (k + 1)}))}}" for k, b in enumerate(BAND)]
+
+
+def edges_lines(start, stop):
+    """The control lines that write edges.txt and codes.txt: one line a reference cycle, from cycle 1."""
+    return [
+        "* each reference cycle k: START's rising edge after t_k - 2 ns, and the first STOP rising edge after",
+        "* START - 2 ns; both at vclk/2 (STOP and START swing on vclk). One line a cycle in edges.txt, and the",
+        "* fine code at START in codes.txt.",
+        "let ncyc = release_cycle + cycles_after",
+        "let half_vclk = 0.75",
+        "let phi = vector(ncyc + 1)",
+        "let tstop = vector(ncyc + 1)",
+        'echo "cycle t_start_s t_stop_s stop_minus_start_ps" > edges.txt',
+        'echo "cycle fine_code" > codes.txt',
+        "let k = 1",
+        "while k <= ncyc",
+        "  let t_from = (t_ref0_ns + k * 8 - 2) * 1e-9",
+        f"  meas tran t_start_k when v({start})=$&half_vclk rise=1 td=$&t_from",
+        "  let t_from2 = t_start_k - 2e-9",
+        f"  meas tran t_stop_k when v({stop})=$&half_vclk rise=1 td=$&t_from2",
+        "  meas tran code_k find v(code) at=$&t_start_k",
+        "  let phi_k = (t_stop_k - t_start_k) * 1e12",
+        "  let phi[k] = phi_k",
+        "  let tstop[k] = t_stop_k",
+        '  echo "$&k $&t_start_k $&t_stop_k $&phi_k" >> edges.txt',
+        '  echo "$&k $&code_k" >> codes.txt',
+        "  let k = k + 1",
+        "end",
+        "let phase_start_ps = phi[release_cycle]",
+        "* the fine code held before release: least and most from the presets' time to the release cycle's edge",
+        "let t_held_a = 0.1e-9",
+        "let t_held_b = (t_ref0_ns + release_cycle * 8) * 1e-9",
+        "meas tran held_fine_min min v(code) from=$&t_held_a to=$&t_held_b",
+        "meas tran held_fine_max max v(code) from=$&t_held_a to=$&t_held_b",
+        "print phase_start_ps held_fine_min held_fine_max",
+    ]
+
+
+DECK_HEAD = """Hairline-Clock transistor run: hc_pll in transistors with the real logic in d_cosim, from the locking codes
 * GENERATED by levels/gen_hc_pll.py (node lists): edit the generator, not this file.
-* Question (the specification, 'The transistor run'): started on the band, fine code and integrator at which
-* the loop locks at this corner, with the reference edge 100 ps from the lock point (STOP 100 ps after
-* START at the TDC's pins), does the loop pull the phase in within >= 40 reference cycles after release?
-* Figures: phase_start_ps (STOP - START at the release cycle), f_held_hz (the oscillator's frequency over the
-* last held cycle: 32 periods between the STOP edges of cycles release_cycle - 1 and release_cycle),
-* phase_error_ps (largest |STOP - START| over the last 10 cycles), cycles (after release), i_vdd_ma (mean
-* 1.8 V supply current over the last 10 cycles), and, for each cycle, the START and STOP edge times and
-* STOP - START in edges.txt (benches/loop.py reads it).
+* Question (the specification, 'The loop's two runs': the transistor run): started on the band, fine code and
+* integrator at which the loop locks at this corner, with the reference edge 100 ps from the lock point (STOP
+* 100 ps after START at the TDC's pins), what does every analog block in transistors do over cycles_after
+* reference cycles after release: does each STOP come 32 tank periods after the last, does |STOP - START|
+* fall, what does the 1.8 V supply give? (cycles_after = 10 for the loop bench; 41 for the whole 40-cycle run,
+* `make main`.)
+* Figures, printed here: phase_start_ps (STOP - START at the release cycle), f_held_hz (the oscillator's
+* frequency over the last held cycle: 32 periods between the STOP edges of cycles release_cycle - 1 and
+* release_cycle), held_fine_min, held_fine_max (the fine code on the bank from 0.1 ns to the release cycle's
+* reference edge), i_vdd_ma (mean 1.8 V supply current over the last 10 cycles). Files: edges.txt (each
+* cycle's START and STOP edge times and STOP - START), codes.txt (the fine code at each START), tank.txt
+* (the tank's differential voltage at every time point); benches/loop.py computes the figures of record.
 * benches/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
 * logic's presets into the d_cosim card's plusargs (+band +fine +integ) and runs this deck.
 * Start: the operating point holds the band (below) and fine code 0; the tank starts from a small .ic. d_cosim
@@ -98,45 +196,38 @@ DECK_HEAD = """Hairline-Clock transistor loop: hc_pll in transistors with the re
 * (benches/loop.py's probe) tells where STOP will be, and the reference is placed 100 ps before it.
 * run rises 1 ns after the release cycle's reference edge, so the code register's first closed-loop
 * update uses that cycle's conversion.
-* Band: the release-1 logic holds the band at its preset; the deck drives band_0..band_5 with the same
+* Band: the logic holds the band at its preset in these runs; the deck drives band_0..band_5 with the same
 * preset as DC levels, so that the operating point holds the opened coarse bits' bias (it settles over
 * ~8 ns after a band change); the logic's band outputs are left unbridged (dband_*).
-* d_cosim (as benches/loop_behav.sp): the logic is compiled by benches/loop.py into the run folder as
-* hc_cosim_top.vvp with NTdc = n_tdc; bridges and d_cosim delays are 1 ps; dac_bridges ramp in 10 ps.
-* The analogue supply node is vpwr. Time step: at most tmax_ps (6.25 ps: 40 a 4 GHz cycle; trap reads the
-* oscillator ~0.2 % slow at that step, the same in the probe and the run, so the probe's frequency is the
-* run's), trap."""
+* d_cosim: the logic is compiled by benches/loop.py into the run folder as hc_cosim_top.vvp with NTdc = n_tdc
+* (the first sim_arg names it; the rest are hc_cosim_top's plusargs); Icarus's shim passes at most 32 bits a
+* port, so hc_cosim_top cuts the buses and d_cosim joins them in declaration order; bridges and d_cosim
+* delays are 1 ps; dac_bridges ramp in 10 ps; queue_size covers every input that can change at one point.
+* The analogue supply node is vpwr (numparam would read a node named vdd in a B-source as the parameter).
+* Time step: at most tmax_ps (6.25 ps: 40 a 4 GHz cycle; trap reads the oscillator ~0.2 % slow at that step,
+* the same in the probe and the run, so the probe's frequency is the run's), trap."""
 
 
 def deck():
-    ins, outs = digital_lists()
-    dins = [f"d{n}" for n in ins]
-    fine_bridged = [f"d{f}" for f in reversed(FINE)]
     lines = [DECK_HEAD, ".include ../levels/hc_pll.spice", ".include ../levels/hc_dco.spice"]
     lines += [f".include ../cells/{cell}.spice" for cell in (
         "hc_bias", "hc_ldo", "hc_ldo_clk", "hc_coil", "hc_osc_core", "hc_buf", "hc_div2", "hc_div8",
         "hc_retime", "hc_refin", "hc_tdc")]
     lines += [
+        ".include ref_pad.spice",
         "",
-        "* ---- timing of the run (benches/loop.py sets band, t_ref0_ns and the plusargs; t_tail_ns: time after the last",
-        "* reference edge, which must hold that cycle's STOP edge)",
-        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=4 cycles_after=41 tmax_ps=6.25 t_tail_ns=2.5",
+        "* ---- timing of the run (benches/loop.py sets band, t_ref0_ns, cycles_after and the plusargs; t_tail_ns: time",
+        "* after the last reference edge, which must hold that cycle's STOP edge)",
+        ".param band=36 t_ref0_ns=4 ref_edge_ns=1.25 release_cycle=4 cycles_after=10 tmax_ps=6.25 t_tail_ns=2.5",
         ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",
         ".param t_end='(t_ref0_ns + (release_cycle + cycles_after) * 8 + t_tail_ns) * 1e-9'",
         ".csparam t_ref0_ns={t_ref0_ns} release_cycle={release_cycle} cycles_after={cycles_after} vsupply={vdd}",
         "",
-        "* ---- supply, reference (1 ns 10-90 % edges: the slowest that hc_refin accepts), enables, reset, run",
-        "Vdd vpwr 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Vfast fast 0 0",
-        "Vref ref 0 PULSE(0 {vdd} {(t_ref0_ns - ref_edge_ns / 2) * 1e-9} {ref_edge_ns * 1e-9} {ref_edge_ns * 1e-9}",
-        "+ {(4 - ref_edge_ns) * 1e-9} 8e-9)",
-        "Vrst rst_n 0 PWL(0 0 1n 0 1.02n {vdd})",
-        "Vrun run 0 PWL(0 0 {t_release} 0 {t_release + 20e-12} {vdd})",
-    ]
-    for k, b in enumerate(BAND):
-        lines.append(f"V{b} {b} 0 {{vdd * (floor(band / {2 ** k}) - 2 * floor(band / {2 ** (k + 1)}))}}")
-    lines += [
+        "* ---- supply, enables, reset, run",
+        *control_lines(),
+        *band_lines(),
+        "",
+        *reference_lines(),
         "",
         "* ---- the PLL, and the serialiser's clock inputs (50 fF + 20 fF of wire each, the specification)",
         wrap(["vpwr", "0", "en", "fast", "ref", *BAND, *FINE, *DITH, *THERM, "ref_dig", *JS, "clk_p", "clk_n", "hc_pll"],
@@ -150,15 +241,9 @@ def deck():
         "* the bandgap has an all-off DC solution, and the clock rail's search can stray: start the solver near",
         "* the working point (as the regulator bench does)",
         ".nodeset v(xpll.xbias.pg)={vdd - 0.8} v(xpll.vclk)=1.5",
+        *code_lines(),
         "",
-        "* ---- the logic: hc_cosim_top in Icarus through d_cosim",
-        wrap(["[", *ins, "]", "[", *dins, "]", "logic_in"], "Ain"),
-        wrap(["[", *dins, "]", "[", *outs, "]", "hc_logic"], "Alogic"),
-        wrap(["[", "ddith_1", "ddith_0", *fine_bridged, "]", "[", "dith_1", "dith_0", *reversed(FINE), "]", "logic_out"], "Aout"),
-        ".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)",
-        '.model hc_logic d_cosim(simulation="ivlng" sim_args=["hc_cosim_top.vvp" "+band=36" "+fine=64" "+integ=64.5"',
-        '+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"] delay=1e-12 queue_size=512)',
+        *logic_lines(),
         "",
         "* KLU; node and current tolerances of 100 uV and 100 pA: ps edges on 1.5-1.8 V swings need no finer.",
         "* chgtol 0.1 pC: with the 10 fC default the deck rejected ~1,000 time points in its first 20.5 ns at tt",
@@ -166,44 +251,208 @@ def deck():
         "* bench gives the same codes, step, span and dither delays with and without it, and hc_dco's free-running",
         "* frequency moves by +40 ppm (notes/failures.md, the loop bench's time-out).",
         ".option method=trap klu vntol=1e-4 abstol=1e-10 chgtol=1e-13",
-        ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd) v(xpll.xdco.tp) v(xpll.xdco.tn)",
+        ".save v(ref) v(xpll.start) v(xpll.stop) i(vdd) v(xpll.xdco.tp) v(xpll.xdco.tn) v(code)",
         ".tran 1p {t_end} 0 {tmax_ps * 1e-12}",
         "",
         ".control",
         "run",
-        "* each reference cycle k: START's rising edge after t_k - 2 ns, and the first STOP rising edge after",
-        "* START - 2 ns; both at vclk/2 (STOP and START swing on vclk). One line a cycle in edges.txt.",
-        "let ncyc = release_cycle + cycles_after",
-        "let half_vclk = 0.75",
-        "let phi = vector(ncyc + 1)",
-        "let tstop = vector(ncyc + 1)",
-        'echo "cycle t_start_s t_stop_s stop_minus_start_ps" > edges.txt',
-        "let k = 1",
-        "while k <= ncyc",
-        "  let t_from = (t_ref0_ns + k * 8 - 2) * 1e-9",
-        "  meas tran t_start_k when v(xpll.start)=$&half_vclk rise=1 td=$&t_from",
-        "  let t_from2 = t_start_k - 2e-9",
-        "  meas tran t_stop_k when v(xpll.stop)=$&half_vclk rise=1 td=$&t_from2",
-        "  let phi_k = (t_stop_k - t_start_k) * 1e12",
-        "  let phi[k] = phi_k",
-        "  let tstop[k] = t_stop_k",
-        '  echo "$&k $&t_start_k $&t_stop_k $&phi_k" >> edges.txt',
-        "  let k = k + 1",
-        "end",
-        "let phase_start_ps = phi[release_cycle]",
+        *edges_lines("xpll.start", "xpll.stop"),
         "* the oscillator's frequency at release: the 32 periods between the last two held STOP edges (it is",
         "* still rising over the held cycles as the rails settle, so an earlier window reads it low)",
         "let f_held_hz = 32 / (tstop[release_cycle] - tstop[release_cycle - 1])",
-        "print phase_start_ps f_held_hz",
+        "print f_held_hz",
+        "* the tank's differential voltage at every time point, for the period count between STOP edges",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let tank = v(xpll.xdco.tp) - v(xpll.xdco.tn)",
+        "wrdata tank.txt tank",
         "if cycles_after >= 10",
-        "  let phase_error_ps = vecmax(abs(phi[ncyc - 9, ncyc]))",
-        "  let cycles = cycles_after",
         "  let t_from = (t_ref0_ns + (ncyc - 10) * 8) * 1e-9",
         "  let t_to = (t_ref0_ns + ncyc * 8) * 1e-9",
         "  meas tran i_vdd_avg avg i(vdd) from=$&t_from to=$&t_to",
         "  let i_vdd_ma = -i_vdd_avg * 1e3",
-        "  print phase_error_ps cycles i_vdd_ma",
+        "  print i_vdd_ma",
         "end",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+CHAIN_HEAD = """Hairline-Clock settling run's fit: the oscillator's chain held on the locking codes, on the loop's own rails
+* GENERATED by levels/gen_hc_pll.py (node lists): edit the generator, not this file.
+* Question: at this corner, held on the locking band and fine code, how long after the tank's differential
+* rising crossing does the 4 GHz clock c4 (hc_buf) rise, at the edge that retimes the /32 edge into STOP; how
+* steep is that edge; and what do the oscillator's blocks draw from vreg and vclk? The settling run
+* (benches/settle_loop.sp) puts a behavioural oscillator and divider chain in their place, fitted to these,
+* and keeps STOP's last flop in transistors, clocked like this one and driving the TDC's real pin: there it
+* measures the flop's clock-to-output delay, so the tank-to-STOP delay is the sum of the two runs' parts.
+* The circuit is hc_pll's (levels/hc_pll.spice) from the tank to the last STOP flop, on hc_bias, hc_ldo and
+* hc_ldo_clk, with the codes held by DC sources in place of the logic and two 0 V sources that meter the
+* oscillator's supplies: Vmreg (the core, from vreg) and Vmclk (hc_dco's three buffers and the three STOP retime
+* flops, from vclk). The START path, the TDC and the reference are left out: nothing here reaches them.
+* Window: the last two STOP edges of the run (the rails settle in ~10 ns); the supplies' means over the last
+* 8 ns.
+* Figures, printed here: vclk_v, vreg_v, i_core_ma (from vreg), i_chain_ma (from vclk, the blocks that the
+* settling run makes behavioural). File: chain.txt (tank, c4 and STOP at every time point), from which
+* benches/settle.py takes each STOP edge, the c4 edge before it and the tank crossing before that.
+* Steps and numerics: the transistor run's (tmax 6.25 ps, trap, KLU, chgtol 0.1 pC: benches/loop_pll.sp)."""
+
+
+def chain_deck():
+    lines = [CHAIN_HEAD, ".include ../levels/hc_dco.spice"]
+    lines += [f".include ../cells/{cell}.spice" for cell in (
+        "hc_bias", "hc_ldo", "hc_ldo_clk", "hc_coil", "hc_osc_core", "hc_buf", "hc_div2", "hc_div8", "hc_retime")]
+    fine_dc = [f"V{f} {f} 0 {{fine > {k} ? 0 : vdd}}" for k, f in enumerate(FINE)]
+    lines += [
+        "",
+        ".param band=36 fine=64 t_end_ns=26 tmax_ps=6.25",
+        ".csparam t_end_ns={t_end_ns}",
+        "",
+        "Vdd vpwr 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vfast fast 0 0",
+        *band_lines(),
+        "* fine code: fineb_k low (cell on) for k < fine, at logic levels",
+        *fine_dc,
+        "",
+        "* ---- hc_pll's blocks and nets from the tank to STOP (levels/hc_pll.spice), the oscillator's supplies metered",
+        "Xbias vpwr 0 en vref ib_ldo hc_bias",
+        "Xldo vpwr 0 vref en fast vreg ib_ldo hc_ldo",
+        "Xldoc vpwr 0 vref en vclk hc_ldo_clk",
+        "Vmreg vreg vreg_dco 0  $ meters the core's current",
+        "Vmclk vclk vclk_chain 0  $ meters hc_dco's buffers and the STOP retime flops",
+        wrap(["vreg_dco", "vclk_chain", "0", *BAND, *FINE, "clk_p", "clk_n", "c4", "hc_dco"], "Xdco"),
+        "Clp clk_p 0 70f  $ the serialiser's clock inputs, 50 fF + 20 fF of wire each",
+        "Cln clk_n 0 70f",
+        "Xd1 c4 q2 qb2 vpwr 0 hc_div2",
+        "Xd2 q2 q1 qb1 vpwr 0 hc_div2",
+        "Xd8 q1 d32 js_0 js_1 js_2 js_3 vpwr 0 hc_div8",
+        "Xr1 d32 q1 vclk_chain r1 vclk_chain 0 hc_retime",
+        "Xr2 r1 qb2 vclk_chain r2 vclk_chain 0 hc_retime",
+        "Xr3 r2 c4 vclk_chain stop vclk_chain 0 hc_retime",
+        ".ic v(xdco.tp)=0.81 v(xdco.tn)=0.79",
+        ".nodeset v(xbias.pg)={vdd - 0.8} v(vclk)=1.5",
+        "",
+        ".option method=trap klu vntol=1e-4 abstol=1e-10 chgtol=1e-13",
+        ".save v(xdco.tp) v(xdco.tn) v(c4) v(stop) v(vclk) v(vreg) i(vmreg) i(vmclk)",
+        ".tran 1p {t_end_ns * 1e-9} 0 {tmax_ps * 1e-12}",
+        "",
+        ".control",
+        "run",
+        "let t_b = t_end_ns * 1e-9",
+        "let t_a = t_b - 8e-9",
+        "meas tran vclk_v avg v(vclk) from=$&t_a to=$&t_b",
+        "meas tran vreg_v avg v(vreg) from=$&t_a to=$&t_b",
+        "meas tran i_core_a avg i(vmreg) from=$&t_a to=$&t_b",
+        "meas tran i_chain_a avg i(vmclk) from=$&t_a to=$&t_b",
+        "let i_core_ma = i_core_a * 1e3",
+        "let i_chain_ma = i_chain_a * 1e3",
+        "print vclk_v vreg_v i_core_ma i_chain_ma",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let tank = v(xdco.tp) - v(xdco.tn)",
+        "let c4 = v(c4)",
+        "let stop = v(stop)",
+        "wrdata chain.txt tank c4 stop",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+SETTLE_HEAD = """Hairline-Clock settling run: behavioural oscillator and divider chain, every other block in transistors, the real logic
+* GENERATED by levels/gen_hc_pll.py (node lists): edit the generator, not this file.
+* Question (the specification, 'The loop's two runs': the settling run): started on the band, fine code and
+* integrator at which the loop locks at this corner, with the reference edge 100 ps from the lock point (STOP
+* 100 ps after START at the TDC's pins), how far is STOP from START over the last 10 of cycles_after >= 40
+* reference cycles after release?
+* Blocks: transistors for hc_bias, hc_ldo (its vreg loaded by the core's mean current), hc_ldo_clk (vclk, loaded
+* by the mean current of the blocks made behavioural), the logic's hc_refin on vdd, START's hc_refin on vclk and
+* its hc_retime, STOP's last hc_retime on vclk, and hc_tdc; behavioural: the oscillator and its divider chain up
+* to the last STOP flop's clock (benches/behav_dco_div.spice), fitted at this corner by benches/settle.py:
+* f_fine_hz and k_dco_hz from hc_dco's runs near the locking code, delay_s and t_edge_s (hc_buf's delay and edge)
+* and the two currents from benches/settle_chain.sp. The logic, hc_cosim_top in d_cosim, as in the transistor run.
+* STOP leaves through the same hc_retime as START (d held high, clocked and cleared by its clock), as in the
+* chip's last stage, into the TDC's real pin.
+* Start: benches/settle.py runs this deck once to the release cycle (the probe) with phase0_deg set from the
+* fit, then again with the /32 phase moved so that STOP comes 100 ps after START at the release cycle: before
+* release nothing depends on the reference's phase, and the behavioural phase moves STOP and nothing else.
+* Figures, printed here: phase_start_ps (STOP - START at the release cycle), held_fine_min, held_fine_max (the
+* fine code on the bank from 0.1 ns to the release cycle's reference edge), stop_clk_q_ps (p32 to STOP at the
+* release cycle: the last flop's clock-to-output delay). Files: edges.txt (each cycle's START and STOP edge
+* times and STOP - START), codes.txt (the fine code at each START); benches/settle.py computes the figure of
+* record, phase_error_ps, from edges.txt.
+* Steps (the plan, Sign-off and CI time; as benches/tdc_ramp.sp): trap, KLU, tmax 100 ps, trtol 1, device
+* bypass: no 4 GHz edge sets the step, and the /32 edges fall on d_osc's events. Against trtol 0.2, tmax 10 ps
+* and no bypass (tt, the probe's four cycles: 2.6x the time), START came 4.8 ps early and STOP 1.2 ps late,
+* the same in every cycle within 0.3 ps, so the lock point moves with them and the figure does not; trtol 0.5
+* halved the offset for 1.25x the time; the transistor run's node and charge tolerances (vntol 100 uV, chgtol
+* 0.1 pC) moved STOP by 10 ps and are not used here. adc_bridge reads at time points, so the logic's clock
+* is late by up to one step; its code update moves the phase by the step's K x (time late), under 0.1 ps a
+* cycle. The analogue supply node is vpwr."""
+
+
+def settle_deck():
+    lines = [SETTLE_HEAD]
+    lines += [f".include ../cells/{cell}.spice" for cell in (
+        "hc_bias", "hc_ldo", "hc_ldo_clk", "hc_retime", "hc_refin", "hc_tdc")]
+    lines += [
+        ".include ref_pad.spice",
+        ".include behav_dco_div.spice",
+        "",
+        "* ---- timing of the run and the fit (benches/settle.py sets them at the corner)",
+        ".param t_ref0_ns=6 ref_edge_ns=1.25 release_cycle=4 cycles_after=40 t_tail_ns=2.5 tmax_ps=100",
+        ".param f_fine_hz=4e9 k_dco_hz=345e3 fine_ref=64 delay_s=60e-12 t_edge_s=25e-12 phase0_deg=0",
+        ".param i_core_a=7e-3 i_chain_a=8e-3",
+        ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",
+        ".param t_end='(t_ref0_ns + (release_cycle + cycles_after) * 8 + t_tail_ns) * 1e-9'",
+        ".csparam t_ref0_ns={t_ref0_ns} release_cycle={release_cycle} cycles_after={cycles_after}",
+        "",
+        "* ---- supply, enables, reset, run",
+        *control_lines(),
+        "",
+        *reference_lines(),
+        "",
+        "* ---- rails: bias, the oscillator's regulator and the clock rail, each loaded as the chip loads it",
+        "Xbias vpwr 0 en vref ib_ldo hc_bias",
+        "Xldo vpwr 0 vref en fast vreg ib_ldo hc_ldo",
+        "Ireg vreg 0 {i_core_a}  $ the oscillating core's mean current (chain run)",
+        "Xldoc vpwr 0 vref en vclk hc_ldo_clk",
+        "Iclk vclk 0 {i_chain_a}  $ hc_dco's three buffers and the STOP retime flops, mean (chain run)",
+        "",
+        "* ---- START: the logic's clock buffer on vdd, START's buffer and flop on vclk (as levels/hc_pll.spice)",
+        "Xrind ref ref_dig vpwr 0 hc_refin",
+        "Xrins ref rins vclk 0 hc_refin",
+        "Xst vclk rins rins start vclk 0 hc_retime",
+        "",
+        "* ---- STOP: the behavioural oscillator and divider chain, then the last retime flop in transistors",
+        *code_lines(),
+        "Xdco code p32 vclk 0 behav_dco_div f_fine_hz={f_fine_hz} k_dco_hz={k_dco_hz} fine_ref={fine_ref}",
+        "+ delay_s={delay_s} t_edge_s={t_edge_s} phase0_deg={phase0_deg}",
+        "Xsp vclk p32 p32 stop vclk 0 hc_retime",
+        "",
+        "* ---- the converter",
+        wrap(["start", "stop", *DITH, *THERM, "vpwr", "0", "hc_tdc"], "Xtdc"),
+        ".nodeset v(xbias.pg)={vdd - 0.8} v(vclk)=1.5",
+        "",
+        *logic_lines(),
+        "",
+        ".option method=trap klu bypass=1 trtol=1",
+        ".save v(ref) v(start) v(stop) v(p32) v(code) v(vclk) i(vdd)",
+        ".tran 10p {t_end} 0 {tmax_ps * 1e-12}",
+        "",
+        ".control",
+        "run",
+        *edges_lines("start", "stop"),
+        "let t_from3 = tstop[release_cycle] - 1e-9",
+        "meas tran t_p32 when v(p32)=$&half_vclk rise=1 td=$&t_from3",
+        "let stop_clk_q_ps = (tstop[release_cycle] - t_p32) * 1e12",
+        "print stop_clk_q_ps",
         "rusage time",
         ".endc",
         ".end",
@@ -215,4 +464,6 @@ def deck():
 if __name__ == "__main__":
     (ROOT / "levels" / "hc_pll.spice").write_text(pll())
     (ROOT / "benches" / "loop_pll.sp").write_text(deck())
-    print(f"wrote levels/hc_pll.spice and benches/loop_pll.sp: n_tdc = {N_TDC}")
+    (ROOT / "benches" / "settle_chain.sp").write_text(chain_deck())
+    (ROOT / "benches" / "settle_loop.sp").write_text(settle_deck())
+    print(f"wrote levels/hc_pll.spice, benches/loop_pll.sp, benches/settle_chain.sp and benches/settle_loop.sp: n_tdc = {N_TDC}")

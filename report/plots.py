@@ -1,10 +1,13 @@
 """The project's plots (doc/*.png), each made from the run folders of a sign-off run.
 
-    python3 -m report.plots lock     # doc/lock_tt.png from the loop bench's run at tt
+    python3 -m report.plots lock     # doc/lock_tt.png from the settle and loop benches' runs at tt
     python3 -m report.plots all      # every plot whose runs are there
 
-A plot is made only from a run that exists; a missing run is an error, never an empty plot. Each plot's
-title names the run that made it.
+The lock plot shows both of the loop's runs (the specification, 'The loop's two runs') from the same kind
+of start: the settling run (bench settle: behavioural oscillator and dividers, the rest transistors) over
+its >= 40 cycles, and the transistor run (bench loop: every analog block) over its ten, with the fine code
+on the bank at each START below. A plot is made only from runs that exist; a missing run is an error, never
+an empty plot. Its title names the runs that made it.
 """
 
 import argparse
@@ -13,49 +16,64 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = "tt_027C_1v80"
-# signoff run, then signoff sim (the README's main command)
-RUNS = {"signoff run": ROOT / "build/signoff/hairline/spec", "signoff sim": ROOT / "build/signoff/hairline.sim.loop/spec"}
+# signoff run, then signoff sim (while designing): each bench's run folders
+RUNS = {"signoff run": ROOT / "build/signoff/hairline/spec", "signoff sim": ROOT / "build/signoff/hairline.sim.{bench}/spec"}
 LOCK_LIMIT_PS = 40.0
 
 
-def loop_run(corner=TT):
-    """(folder, label) of the newest loop run at the corner."""
-    found = [(path / "loop/{}/loop_run".format(corner), label) for label, path in RUNS.items()]
+def newest_run(bench, run, corner=TT):
+    """(folder, label) of the newest run folder of a bench at the corner that holds edges.txt."""
+    found = [(Path(str(path).format(bench=bench)) / bench / corner / run, label) for label, path in RUNS.items()]
     found = [(folder, label) for folder, label in found if (folder / "edges.txt").exists()]
     if not found:
-        raise FileNotFoundError(f"no loop run at {corner} with edges.txt under {', '.join(str(p) for p in RUNS.values())}")
+        raise FileNotFoundError(f"no {bench} run at {corner} with edges.txt ({run}) under build/signoff")
     return max(found, key=lambda pair: (pair[0] / "edges.txt").stat().st_mtime)
 
 
-def plot_lock(out=ROOT / "docs" / "lock_tt.png"):
+def read_codes(folder):
+    """{cycle: fine code at START} from codes.txt."""
+    rows = [line.split() for line in (folder / "codes.txt").read_text().split("\n")[1:] if line.strip()]
+    return {int(float(cycle)): float(code) for cycle, code in rows}
+
+
+def plot_lock(out=ROOT / "doc" / "lock_tt.png"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     from benches.loop import RELEASE_CYCLE, read_edges
-    folder, label = loop_run()
-    edges = read_edges(folder)
-    after = [(cycle - RELEASE_CYCLE, phi) for cycle, _, _, phi in edges if cycle >= RELEASE_CYCLE]
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot([c for c, _ in after], [p for _, p in after], "o-", ms=3, lw=1)
-    last = after[-10:]
-    ax.axvspan(last[0][0] - 0.5, last[-1][0] + 0.5, color="0.9", label="last 10 cycles (the lock figure)")
+    runs = [("settle", "settle_run", "settling run (settle)", "o-"), ("loop", "loop_run", "transistor run (loop)", "s-")]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True, height_ratios=[2, 1])
+    labels = []
+    for bench, run, name, style in runs:
+        folder, label = newest_run(bench, run)
+        labels.append(f"{bench}: {label}")
+        edges = read_edges(folder)
+        after = [(cycle - RELEASE_CYCLE, phi) for cycle, _, _, phi in edges if cycle >= RELEASE_CYCLE]
+        top.plot([c for c, _ in after], [p for _, p in after], style, ms=3, lw=1, label=name)
+        codes = read_codes(folder)
+        bottom.step([c - RELEASE_CYCLE for c in sorted(codes) if c >= RELEASE_CYCLE],
+                    [codes[c] for c in sorted(codes) if c >= RELEASE_CYCLE], where="post", lw=1, label=name)
+        if bench == "settle":
+            last = after[-10:]
+            top.axvspan(last[0][0] - 0.5, last[-1][0] + 0.5, color="0.9", label="last 10 cycles (the lock figure)")
     for sign in (1, -1):
-        ax.axhline(sign * LOCK_LIMIT_PS, color="r", ls="--", lw=0.8, label="lock row's limit" if sign > 0 else None)
-    ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("reference cycles after release")
-    ax.set_ylabel("STOP - START at the TDC (ps)")
-    ax.set_title(f"Transistor loop, {TT}, schematic netlist ({label})", fontsize=9)
-    ax.legend(fontsize=7, loc="upper right")
+        top.axhline(sign * LOCK_LIMIT_PS, color="r", ls="--", lw=0.8, label="lock rows' limit" if sign > 0 else None)
+    top.axhline(0, color="k", lw=0.5)
+    top.set_ylabel("STOP - START at the TDC (ps)")
+    top.legend(fontsize=7, loc="upper right")
+    bottom.set_xlabel("reference cycles after release")
+    bottom.set_ylabel("fine code")
+    top.set_title(f"The loop's two runs at {TT}, schematic netlist ({'; '.join(labels)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
-    print(f"wrote {out.relative_to(ROOT)} from {folder.relative_to(ROOT)}")
+    print(f"wrote {out.relative_to(ROOT)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("which", choices=["lock", "all"])
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         plot_lock()
     except FileNotFoundError as error:

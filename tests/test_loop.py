@@ -1,9 +1,52 @@
-"""The loop bench's start-state arithmetic (benches/loop.py): where the reference goes, and the held frequency."""
+"""The transistor run's measurement functions (benches/loop.py): known answers.
 
+Runs of the loop are made here from the plan's loop equations (the plan, Loop equations: d = 2.5, tt's
+delta 9.24 ps, alpha*g 0.055, rho*g 3.9e-4, a 100 ps start), so each figure has a known answer: a falling
+run, the proportional path unwinding (design review of the revised plan, P2), an inverted loop, a model
+whose loop gain is 1.25 times the transistors' (P3), a start 1 ps a cycle off in frequency.
+"""
+
+import math
+
+import numpy as np
 import pytest
 
 from benches import loop
 
+RELEASE = loop.RELEASE_CYCLE
+DELTA_PS = 9.24
+ALPHA_G, RHO_G = 0.055, 3.9e-4
+T0_S = 250e-12            # a 4 GHz tank period
+
+
+def plan_run(alpha_g=ALPHA_G, rho_g=RHO_G, phi0_ps=100.0, cycles=10, drift_ps=0.0, g=None, frac=0.5):
+    """{cycle: STOP - START (ps)} from the plan's loop equations, cycles 1 .. RELEASE + cycles.
+
+    e[k] = phi[k]/delta; y[k] = alpha e[k] + rho sum(e) from the release cycle on; the code register takes
+    y[k] at the reference's falling edge k + 2.5, so the oscillator runs half of cycle k -> k + 1 on y[k-3]
+    and half on y[k-2]: phi[k+1] = phi[k] - g delta (y[k-3] + y[k-2])/2 + drift. With g given, the code is
+    the thermometer's integer floor(frac + y) (y in fine codes, alpha = alpha_g/g), as the bank takes it.
+    """
+    phi, y, total = {}, {}, 0.0
+    value = phi0_ps
+    for cycle in range(1, RELEASE + cycles + 1):
+        phi[cycle] = value
+        if cycle >= RELEASE:
+            e = value / DELTA_PS
+            total += e
+            if g is None:
+                y[cycle] = alpha_g * e + rho_g * total          # g y, in units of e
+            else:
+                y[cycle] = g * math.floor(frac + (alpha_g * e + rho_g * total) / g)
+        value = value - DELTA_PS * (y.get(cycle - 3, 0.0) + y.get(cycle - 2, 0.0)) / 2 + drift_ps
+    return phi
+
+
+def edges_of(phi):
+    return [(cycle, 8e-9 * cycle, 8e-9 * cycle + value * 1e-12, value) for cycle, value in sorted(phi.items())]
+
+
+# ---- the start state's arithmetic
 
 def test_reference_placed_100_ps_before_stop():
     # START at 36.0 ns, STOP at 36.5 ns: move the reference 400 ps later
@@ -17,12 +60,147 @@ def test_shift_stays_within_half_a_period():
         assert abs(loop.reference_shift_ns(30e-9, t_stop)) <= loop.T_REF_NS / 2
 
 
+# ---- files
+
 def test_edges_file_is_read_or_refused(tmp_path):
     (tmp_path / "edges.txt").write_text("cycle t_start_s t_stop_s stop_minus_start_ps\n1 1e-9 1.1e-9 100\n")
     assert loop.read_edges(tmp_path) == [(1, 1e-9, 1.1e-9, 100.0)]
     (tmp_path / "edges.txt").write_text("cycle t_start_s t_stop_s stop_minus_start_ps\n1 1e-9 failed\n")
     with pytest.raises(loop.LoopError):
         loop.read_edges(tmp_path)
+    (tmp_path / "edges.txt").write_text("cycle t_start_s t_stop_s stop_minus_start_ps\n1 1e-9 1.1e-9 x\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_edges(tmp_path)
     (tmp_path / "edges.txt").unlink()
     with pytest.raises(loop.LoopError):
         loop.read_edges(tmp_path)
+
+
+def test_waveform_file_is_read_or_refused(tmp_path):
+    rows = "\n".join(f"{k * 1e-12:.6e} {math.sin(k / 5):.6f}" for k in range(50))
+    (tmp_path / "tank.txt").write_text("time tank\n" + rows + "\n")
+    wave = loop.read_columns(tmp_path / "tank.txt", ["tank"])
+    assert wave["time"][3] == pytest.approx(3e-12) and wave["tank"][5] == pytest.approx(math.sin(1.0), abs=1e-6)
+    (tmp_path / "tank.txt").write_text("time tank\n" + rows.replace("0.0", "nan?", 1) + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_columns(tmp_path / "tank.txt", ["tank"])
+    (tmp_path / "tank.txt").write_text("time v(stop)\n" + rows + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_columns(tmp_path / "tank.txt", ["tank"])
+    with pytest.raises(loop.LoopError):
+        loop.read_columns(tmp_path / "none.txt", ["tank"])
+
+
+def test_rising_crossings_of_a_sine():
+    t = np.linspace(0, 1e-9, 4001)
+    v = np.sin(2 * np.pi * 4e9 * t - 0.3)
+    up = loop.rising_crossings(t, v, 0.0)
+    # rising zero crossings at (0.3/2pi + n)/4 GHz; falling ones are not taken
+    assert up == pytest.approx([(0.3 / (2 * np.pi) + n) / 4e9 for n in range(4)], abs=0.05e-12)
+
+
+# ---- count_errors
+
+def stop_run(periods, delay_s=90e-12, cycles_from=1):
+    """Tank crossings every T0 and edges whose STOP comes `periods[i]` periods after the last, delay_s after a crossing."""
+    index = np.cumsum([3, *periods])
+    tank_up = T0_S * np.arange(index[-1] + 10)
+    edges = [(cycles_from + i, T0_S * n, T0_S * n + delay_s, delay_s * 1e12) for i, n in enumerate(index)]
+    return edges, tank_up
+
+
+def test_count_errors_32_periods_are_not_errors():
+    edges, tank_up = stop_run([32] * 13)
+    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 0
+
+
+@pytest.mark.parametrize("wrong", [31, 33])
+def test_count_errors_31_or_33_periods_are_errors(wrong):
+    edges, tank_up = stop_run([32] * 6 + [wrong] + [32] * 6)
+    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 1
+    # a wrong count before the first judged cycle is not the run's
+    edges, tank_up = stop_run([wrong] + [32] * 12)
+    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 0
+
+
+def test_count_errors_missing_stop_edge_is_an_error():
+    edges, tank_up = stop_run([32] * 13)
+    # cycle 8 has no STOP edge: the deck's search finds cycle 9's, so 8 holds 64 periods and 9 none
+    gone = [(c, ts, edges[c][2] if c == 8 else tp, phi) for c, ts, tp, phi in edges]
+    assert loop.count_errors(gone, tank_up, RELEASE, 14) == 2
+    # a cycle missing from the edges (a short file) counts too
+    assert loop.count_errors(edges[:-2], tank_up, RELEASE, 14) == 2
+
+
+# ---- wrong_sign_cycles
+
+def test_wrong_sign_falling_run_reads_zero():
+    phi = plan_run()
+    assert phi[RELEASE + 3] < phi[RELEASE + 2] and phi[RELEASE + 10] < 70
+    assert loop.wrong_sign_cycles(edges_of(phi), RELEASE) == 0
+    # from below the lock point the phase rises to it: |phi| falls, still no wrong sign
+    assert loop.wrong_sign_cycles(edges_of(plan_run(phi0_ps=-100.0)), RELEASE) == 0
+
+
+def test_wrong_sign_p2_proportional_path_unwinding_reads_zero():
+    # design review of the revised plan, P2: integer codes at g = 0.08; after the first update every code
+    # step is 0 or -1 (the proportional path unwinding, not correcting), yet |phi| falls every cycle
+    g = 0.08
+    phi = plan_run(g=g)
+    codes = [math.floor(0.5 + (ALPHA_G * phi[c] / DELTA_PS) / g) for c in range(RELEASE + 1, RELEASE + 8)]
+    assert all(step in (0, -1) for step in np.diff(codes)) and -1 in np.diff(codes)
+    assert loop.wrong_sign_cycles(edges_of(phi), RELEASE) == 0
+
+
+def test_wrong_sign_inverted_loop_reads_above_zero():
+    phi = plan_run(alpha_g=-ALPHA_G, rho_g=-RHO_G)
+    assert loop.wrong_sign_cycles(edges_of(phi), RELEASE) == 8
+    # a loop that is only open (a held code) reads every judged cycle
+    assert loop.wrong_sign_cycles(edges_of(plan_run(alpha_g=0, rho_g=0)), RELEASE) == 8
+
+
+def test_wrong_sign_missing_cycle_counts():
+    edges = [row for row in edges_of(plan_run()) if row[0] != RELEASE + 6]
+    assert loop.wrong_sign_cycles(edges, RELEASE) == 2
+
+
+# ---- step_error_pct (the specification's model_match; design review of the revised plan, P3)
+
+def test_step_error_model_of_gain_1_25_reads_about_23_pct():
+    run = plan_run()
+    model = plan_run(alpha_g=1.25 * ALPHA_G, rho_g=1.25 * RHO_G)
+    assert loop.step_error_pct(run, model, RELEASE) == pytest.approx(23.5, abs=1.0)
+    # the same gain error the other way reads less (19 %) and passes; the figure is not symmetric in r
+    low = plan_run(alpha_g=0.8 * ALPHA_G, rho_g=0.8 * RHO_G)
+    assert loop.step_error_pct(run, low, RELEASE) == pytest.approx(19.2, abs=1.0)
+
+
+def test_step_error_equal_runs_read_zero():
+    run = plan_run()
+    assert loop.step_error_pct(run, dict(run), RELEASE) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_start_1_ps_a_cycle_off_in_frequency_is_seen():
+    run = plan_run()
+    model = plan_run(drift_ps=1.0)
+    assert loop.step_error_pct(run, model, RELEASE) > 20
+
+
+def test_step_error_refuses_missing_cycles_and_a_still_run():
+    run = plan_run()
+    model = {c: v for c, v in plan_run().items() if c != RELEASE + 5}
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct(run, model, RELEASE)
+    still = {c: 100.0 for c in run}
+    with pytest.raises(loop.LoopError):
+        loop.step_error_pct(still, still, RELEASE)
+
+
+# ---- the whole loop's lock figure
+
+def test_phase_error_last_10_of_at_least_40():
+    phi = plan_run(cycles=41)
+    edges = edges_of(phi)
+    assert loop.phase_error_ps(edges, RELEASE) == pytest.approx(max(abs(phi[c]) for c in range(RELEASE + 32, RELEASE + 42)))
+    with pytest.raises(loop.LoopError):
+        loop.phase_error_ps(edges_of(plan_run(cycles=39)), RELEASE)
