@@ -204,3 +204,13 @@ def test_phase_error_last_10_of_at_least_40():
     assert loop.phase_error_ps(edges, RELEASE) == pytest.approx(max(abs(phi[c]) for c in range(RELEASE + 32, RELEASE + 42)))
     with pytest.raises(loop.LoopError):
         loop.phase_error_ps(edges_of(plan_run(cycles=39)), RELEASE)
+
+
+def test_step_error_window_is_the_cycles_after_the_delay():
+    run = plan_run()
+    # a model off only before the loop's delay (cycles release+1, +2) reads 0; one off only at the tenth reads
+    early = dict(run) | {RELEASE + 1: run[RELEASE + 1] + 5, RELEASE + 2: run[RELEASE + 2] + 5}
+    assert loop.step_error_pct(run, early, RELEASE) == pytest.approx(0.0, abs=1e-9)
+    late = dict(run) | {RELEASE + 10: run[RELEASE + 10] + 5}
+    change = [run[c] - run[RELEASE] for c in range(RELEASE + 3, RELEASE + 11)]
+    assert loop.step_error_pct(run, late, RELEASE) == pytest.approx(100 * 5 / np.sqrt(8 * np.mean(np.square(change))))
