@@ -9,7 +9,8 @@ need is measured here, at the corner:
 1. the band and fine code whose free-running frequency is nearest f0 = 32 x 125 MHz, and the fine step
    K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step and charge
    tolerance, since trap's reading of an LC frequency depends on them; a search by count);
-2. the TDC step (benches/tdc_ramp.sp and benches.tdc_post, the tdc bench's ramp), which the model needs;
+2. the TDC's transfer (benches/tdc_ramp.sp and benches.tdc_post, the tdc bench's ramp: step, span, dither
+   delays, and the lock point of its least-squares line), which the model needs;
 3. a probe: benches/loop_pll.sp held at those codes for RELEASE_CYCLE cycles. It gives where STOP
    falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
    (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
@@ -28,9 +29,13 @@ Figures (the functions below, from the run's edges.txt and tank.txt):
 - wrong_sign_cycles: cycles from the third after release to the tenth in which |STOP - START| does not fall;
 - power_mw: the 1.8 V supply's mean power over the last 10 cycles plus the logic's power from OpenSTA at
   tt (benches.logic_power, stated as such), and its two parts;
-- step_error_pct (step_error_pct() below): the model against this run; printed once the model is wired;
+- step_error_pct: the model (model/loop.py's step_response, the real logic under cocotb) run from this run's
+  start (STOP - START at the release cycle), codes and held frequency, with the TDC's transfer and K measured
+  here; the RMS over the cycles after the loop's delay (the third after release to the tenth) of the
+  difference in STOP - START, as a share of the RMS of this run's change from its start;
 - the whole loop's run also prints phase_error_ps (largest |STOP - START| over the last 10 cycles).
-Also printed: the start state, the TDC step, the codes held before release, and wall_min. The run's edges
+Also printed: the start state, the TDC's transfer, the model's last phase, the codes held before release, and
+wall_min. The model's phases go to model_phi.txt in the run's folder. The run's edges
 stay in its folder (edges.txt) for the lock plot (report.plots). With --record FILE, the figures, or the
 failure, are written to FILE with the command, corner, commit and time.
 """
@@ -225,15 +230,49 @@ def phase_error_ps(edges, release_cycle, least_cycles=40, last=LAST_CYCLES):
     return max(abs(phi[cycle]) for cycle in after[-last:])
 
 
-def tdc_step_ps():
-    """The TDC step at the corner: the tdc bench's ramp (benches/tdc_ramp.sp) and its least-squares slope."""
+def tdc_offset_ps(ramp, n_tdc):
+    """The TDC's lock point (ps): where the least-squares line through the ramp's codes crosses code n_tdc // 2.
+
+    ramp: [(phi_s, code)] from the tdc bench's known ramp (benches.tdc_post); only the points off the end stops
+    (0 < code < n_tdc) are fitted. The model's hc_tdc (model/edges.py) reads code n//2 over offset +- D/2.
+    """
+    points = [(phi, code) for phi, code in ramp if 0 < code < n_tdc]
+    if len(points) < 3:
+        raise LoopError(f"the TDC ramp has {len(points)} points off its end stops: too few for a line")
+    phi_ps, code = np.array(points, float).T
+    phi_ps = phi_ps * 1e12
+    slope, intercept = np.polyfit(phi_ps, code, 1)
+    if slope <= 0:
+        raise LoopError(f"the TDC's code falls as STOP comes later (slope {slope:.4g} a ps): a swapped edge")
+    return (n_tdc // 2 - intercept) / slope
+
+
+def tdc_figures():
+    """The TDC's transfer at the corner, as the model's record takes it: the tdc bench's ramp (benches/tdc_ramp.sp,
+    benches.tdc_post) for the step, span and dither delays, and its line's lock point (tdc_offset_ps)."""
     folder = deck.workdir("loop_tdc")
     deck.run("benches/tdc_ramp.sp", name="loop_tdc")
     try:
-        values, _ = tdc_post.figures(folder)
+        values, ramp = tdc_post.figures(folder)
     except tdc_post.PostError as error:
-        raise LoopError(f"TDC step: {error}") from None
-    return values["step_ps"]
+        raise LoopError(f"TDC: {error}") from None
+    return {"tdc_step_ps": values["step_ps"], "tdc_offset_ps": tdc_offset_ps(ramp, N_TDC), "tdc_span_ps": values["span_ps"],
+            "tdc_n": N_TDC, "tdc_dith1_lsb": values["dith1_lsb"], "tdc_dith2_lsb": values["dith2_lsb"],
+            "tdc_dith3_lsb": values["dith3_lsb"]}
+
+
+def model_phi(tdc, state, phase_start_ps, f_held_hz, cycles_after):
+    """The model (model/loop.py) from the run's start, codes and held frequency: {cycle: STOP - START (ps)}."""
+    from model import loop as model_loop, params as model_params
+    try:
+        record = model_params.LoopStepParams.from_figures(tdc | {"k_dco_khz": state["k_dco_hz"] / 1e3})
+        phi = model_loop.step_response(record, state["band"], state["fine"], state["integ"], ALPHA, RHO,
+                                       phase_start_ps, f_held_hz, RELEASE_CYCLE, cycles_after, deck.workdir("loop_model"))
+    except (model_params.ParamsError, model_loop.ModelError, ValueError) as error:
+        raise LoopError(f"the model's run: {error}") from None
+    if len(phi) != RELEASE_CYCLE + cycles_after:
+        raise LoopError(f"the model gave {len(phi)} cycles, not {RELEASE_CYCLE + cycles_after}")
+    return {cycle: value for cycle, value in enumerate(phi, 1)}
 
 
 def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
@@ -276,7 +315,7 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
     """The transistor run and its figures; model_figures: also the block figures the model needs (the bench)."""
     if cycles_after < CYCLES_AFTER:
         raise LoopError(f"the transistor run needs at least {CYCLES_AFTER} cycles after release, not {cycles_after}")
-    step_ps = tdc_step_ps() if model_figures else None
+    tdc = tdc_figures() if model_figures else None
     state = start_state()
     name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
     figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
@@ -311,8 +350,13 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
         "held_fine_min": figures["held_fine_min"],
         "held_fine_max": figures["held_fine_max"],
     }
-    if step_ps is not None:
-        found["tdc_step_ps"] = step_ps
+    if tdc is not None:
+        phi_model = model_phi(tdc, state, phase_start, figures["f_held_hz"], cycles_after)
+        found["step_error_pct"] = step_error_pct({cycle: phi for cycle, _, _, phi in edges}, phi_model, RELEASE_CYCLE)
+        found["model_phase_end_ps"] = phi_model[RELEASE_CYCLE + cycles_after]
+        found |= {key: value for key, value in tdc.items() if key != "tdc_n"}
+        (folder / "model_phi.txt").write_text("cycle stop_minus_start_ps\n" +
+                                              "".join(f"{c} {v:.6g}\n" for c, v in sorted(phi_model.items())))
     return found
 
 

@@ -214,3 +214,26 @@ def test_step_error_window_is_the_cycles_after_the_delay():
     late = dict(run) | {RELEASE + 10: run[RELEASE + 10] + 5}
     change = [run[c] - run[RELEASE] for c in range(RELEASE + 3, RELEASE + 11)]
     assert loop.step_error_pct(run, late, RELEASE) == pytest.approx(100 * 5 / np.sqrt(8 * np.mean(np.square(change))))
+
+
+# ---- the TDC's lock point for the model (from the tdc bench's ramp)
+
+def staircase(offset_ps, step_ps=9.24, n=40, points=241, reach_ps=260.0):
+    """(phi_s, code) of an ideal converter whose code n//2 is centred on offset_ps; end stops 0 and n."""
+    phi = np.linspace(-reach_ps, reach_ps, points) + 0.37
+    code = np.clip(n // 2 + np.round((phi - offset_ps) / step_ps), 0, n).astype(int)
+    return list(zip(phi * 1e-12, code))
+
+
+@pytest.mark.parametrize("offset", [0.0, 6.5, -11.0])
+def test_tdc_offset_is_the_lock_point(offset):
+    # the ramp passes both end stops (+-185 ps at 9.24 ps and 40 stages); those points are left out of the line
+    assert loop.tdc_offset_ps(staircase(offset), 40) == pytest.approx(offset, abs=0.3)
+
+
+def test_tdc_offset_refuses_a_swapped_edge_and_a_short_ramp():
+    swapped = [(-phi, code) for phi, code in staircase(0.0)]
+    with pytest.raises(loop.LoopError):
+        loop.tdc_offset_ps(swapped, 40)
+    with pytest.raises(loop.LoopError):
+        loop.tdc_offset_ps(staircase(0.0)[:2], 40)
