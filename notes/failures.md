@@ -352,3 +352,11 @@ Why: the cell was sized at tt (k_dco 345 kHz; 0.53 um gave 367); the MOS capacit
 the cold slow corner (signoff run of 2026-12-21 00:02 UTC: 345 tt, 336 ss_125C, 357 ss_n40C, 334 kHz ff). The
 fine_step row (<= 500 kHz at every code) is met at every corner; the plan's 350 kHz is missed by 2 % at one
 corner and left so in release 1: the loop gain calibration of the second release takes K as measured.
+
+## 2026-12-21 — settle bench: the chain run stopped at its DC point under the sign-off's header
+"Error: 6.34141e+197, 2 out of range for ^" in hc_ldo_clk's kit resistor (xrbot's body expression), at the
+first Newton iteration; ngspice went on by gmin stepping, but the deck runner rightly takes an error as a failed
+run, so the bench read "not measured" at tt. It did not happen with the header written by hand. Why: the deck's
+nodeset on vclk (1.5 V, copied from the transistor run's deck) put that iteration where the expression
+overflows. Fix: the settle decks set only the bandgap's nodeset; without the vclk one the rail's DC point is
+1.527 V at tt, as with it (the settling run's DC point: 1.509 V under its fitted 8 mA).
