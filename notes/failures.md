@@ -359,4 +359,4 @@ first Newton iteration; ngspice went on by gmin stepping, but the deck runner ri
 run, so the bench read "not measured" at tt. It did not happen with the header written by hand. Why: the deck's
 nodeset on vclk (1.5 V, copied from the transistor run's deck) put that iteration where the expression
 overflows. Fix: the settle decks set only the bandgap's nodeset; without the vclk one the rail's DC point is
-1.527 V at tt, as with it (the settling run's DC point: 1.509 V under its fitted 8 mA).
+1.527 V at tt, as with it (the settling deck with an 8 mA load on vclk: 1.509 V).
