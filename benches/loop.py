@@ -275,14 +275,15 @@ def model_phi(tdc, state, phase_start_ps, f_held_hz, cycles_after):
     return {cycle: value for cycle, value in enumerate(phi, 1)}
 
 
-def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
-    """The loop deck; t_tail_ns after the last reference edge must hold that cycle's STOP edge."""
+def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+    """The loop deck; each cycle's STOP is looked for from stop_from_ns before its START, and t_tail_ns after the
+    last reference edge must hold that cycle's STOP edge."""
     folder = deck.workdir(name)
     for stale in ("edges.txt", "codes.txt", "tank.txt"):
         (folder / stale).unlink(missing_ok=True)
     compile_logic(folder)
     params = {"band": band, "t_ref0_ns": f"{t_ref0_ns:.6f}", "release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after,
-              "t_tail_ns": t_tail_ns}
+              "stop_from_ns": stop_from_ns, "t_tail_ns": t_tail_ns}
     figures, _ = deck.run(DECK, name=name, params=params, edits=edits(band, fine, integ))
     return figures, read_edges(folder), folder
 
@@ -300,8 +301,9 @@ def reference_shift_ns(t_start_s, t_stop_s):
 def start_state():
     """Band, held fine code, integrator preset, the reference's delay, and what the probe saw."""
     band, fine, k_hz, _ = lock_codes()
-    # the probe's STOP may fall up to 6 ns after START (the deck looks from START - 2 ns)
-    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, t_tail_ns=6.5)
+    # the probe's STOP may fall anywhere in the period: the deck looks from START - 6 ns to the run's end, 2.5 ns
+    # after the release cycle's reference edge
+    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, stop_from_ns=6.0)
     f_held = figures["f_held_hz"]
     integ = fine + (F0_HZ - f_held) / k_hz
     if not 0 <= integ < 127:

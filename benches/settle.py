@@ -132,12 +132,13 @@ def fit_chain(band, fine):
     }
 
 
-def run_settle(name, params, band, fine, integ, cycles_after, t_tail_ns):
+def run_settle(name, params, band, fine, integ, cycles_after, stop_from_ns):
+    """The settling deck; each cycle's STOP is looked for from stop_from_ns before its START."""
     folder = deck.workdir(name)
     for stale in ("edges.txt", "codes.txt"):
         (folder / stale).unlink(missing_ok=True)
     loop.compile_logic(folder)
-    run_params = params | {"release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after, "t_tail_ns": t_tail_ns}
+    run_params = params | {"release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after, "stop_from_ns": stop_from_ns}
     figures, _ = deck.run(SETTLE_DECK, name=name, params=run_params, edits=loop.edits(band, fine, integ))
     return figures, loop.read_edges(folder), folder
 
@@ -156,12 +157,12 @@ def measure(cycles_after=CYCLES_AFTER):
     params = {"t_ref0_ns": T_REF0_NS, "f_fine_hz": f"{f_fine:.9g}", "k_dco_hz": f"{k_hz:.9g}", "fine_ref": fine,
               "delay_s": f"{chain['delay_s']:.6g}", "t_edge_s": f"{chain['rise_s']:.6g}",
               "i_core_a": f"{chain['i_core_ma'] * 1e-3:.6g}", "i_chain_a": f"{chain['i_chain_ma'] * 1e-3:.6g}"}
-    # the probe: to the release cycle; its STOP may fall up to 6 ns after START (the deck looks from START - 2 ns)
-    _, edges, _ = run_settle("settle_probe", params | {"phase0_deg": f"{phase0:.9f}"}, band, fine, integ, 0, 6.5)
+    # the probe: to the release cycle; its STOP may fall anywhere in the period (the deck looks from START - 6 ns)
+    _, edges, _ = run_settle("settle_probe", params | {"phase0_deg": f"{phase0:.9f}"}, band, fine, integ, 0, 6.0)
     _, t_start, t_stop, _ = next(row for row in edges if row[0] == RELEASE_CYCLE)
     phase0 = shifted_phase0_deg(phase0, f32, stop_shift_s(t_start, t_stop))
     figures, edges, folder = run_settle("settle_run", params | {"phase0_deg": f"{phase0:.9f}"}, band, fine, integ,
-                                        cycles_after, 2.5)
+                                        cycles_after, 2.0)
     phase_start = figures["phase_start_ps"]
     if abs(phase_start - PHI_START_PS) > PHI_START_TOL_PS:
         raise SettleError(f"the run started {phase_start:.1f} ps from the lock point, not {PHI_START_PS:.0f} +- "
