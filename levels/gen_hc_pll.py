@@ -392,14 +392,18 @@ SETTLE_HEAD = """Hairline-Clock settling run: behavioural oscillator and divider
 * release cycle: the last flop's clock-to-output delay). Files: edges.txt (each cycle's START and STOP edge
 * times and STOP - START), codes.txt (the fine code at each START); benches/settle.py computes the figure of
 * record, phase_error_ps, from edges.txt.
-* Steps (the plan, Sign-off and CI time; as benches/tdc_ramp.sp): trap, KLU, tmax 100 ps, trtol 1, device
-* bypass: no 4 GHz edge sets the step, and the /32 edges fall on d_osc's events. Against trtol 0.2, tmax 10 ps
-* and no bypass (tt, the probe's four cycles: 2.6x the time), START came 4.8 ps early and STOP 1.2 ps late,
-* the same in every cycle within 0.3 ps, so the lock point moves with them and the figure does not; trtol 0.5
-* halved the offset for 1.25x the time; the transistor run's node and charge tolerances (vntol 100 uV, chgtol
-* 0.1 pC) moved STOP by 10 ps and are not used here. adc_bridge reads at time points, so the logic's clock
-* is late by up to one step; its code update moves the phase by the step's K x (time late), under 0.1 ps a
-* cycle. The analogue supply node is vpwr."""
+* Steps (the plan, Sign-off and CI time): trap, KLU and device bypass as benches/tdc_ramp.sp, trtol 2, tmax
+* 200 ps, and a charge tolerance of 3 fC: no 4 GHz edge sets the step, and the /32 edges fall on d_osc's events.
+* At tt, closed loop, 18 cycles (times relative; each run beside another on a shared machine), against a run
+* at 1 fC (taken as the reference):
+*   TDC bench's (trtol 1, tmax 100 ps, 10 fC): START's period off by up to 12 ps in some cycles (the
+*     flops' and Schmitt's small nodes hold less than 10 fC, so their edges escape the truncation test), 1.0x;
+*   trtol 1, tmax 100 ps, no bypass: still up to 9 ps, 1.25x;
+*   3 fC, trtol 1, tmax 100 ps: within 1 ps, 1.36x;  5 fC: within 2.5 ps, 1.1x;
+*   3 fC, trtol 2, tmax 200 ps (used): within 1 ps, STOP - START 1-2 ps above the reference's, 1.26x;
+*   1 fC: 1.85x. The transistor run's tolerances (vntol 100 uV, chgtol 0.1 pC) moved STOP by 10 ps.
+* adc_bridge reads at time points, so the logic's clock is late by up to one step; its code update moves the
+* phase by the step's K x (time late), under 0.1 ps a cycle. The analogue supply node is vpwr."""
 
 
 def settle_deck():
@@ -411,7 +415,7 @@ def settle_deck():
         ".include behav_dco_div.spice",
         "",
         "* ---- timing of the run and the fit (benches/settle.py sets them at the corner)",
-        ".param t_ref0_ns=6 ref_edge_ns=1.25 release_cycle=4 cycles_after=40 t_tail_ns=2.5 tmax_ps=100 stop_from_ns=2",
+        ".param t_ref0_ns=6 ref_edge_ns=1.25 release_cycle=4 cycles_after=40 t_tail_ns=2.5 tmax_ps=200 stop_from_ns=2",
         ".param f_fine_hz=4e9 k_dco_hz=345e3 fine_ref=64 delay_s=60e-12 t_edge_s=25e-12 phase0_deg=0",
         ".param i_core_a=7e-3 i_chain_a=8e-3",
         ".param t_release='(t_ref0_ns + release_cycle * 8 + 1) * 1e-9'",
@@ -448,7 +452,7 @@ def settle_deck():
         "",
         *logic_lines(),
         "",
-        ".option method=trap klu bypass=1 trtol=1",
+        ".option method=trap klu bypass=1 trtol=2 chgtol=3e-15",
         ".save v(ref) v(start) v(stop) v(p32) v(code) v(vclk) i(vdd)",
         ".tran 10p {t_end} 0 {tmax_ps * 1e-12}",
         "",

@@ -360,3 +360,12 @@ run, so the bench read "not measured" at tt. It did not happen with the header w
 nodeset on vclk (1.5 V, copied from the transistor run's deck) put that iteration where the expression
 overflows. Fix: the settle decks set only the bandgap's nodeset; without the vclk one the rail's DC point is
 1.527 V at tt, as with it (the settling deck with an 8 mA load on vclk: 1.509 V).
+
+## 2026-12-21 — settle bench: START's timing off by up to 12 ps in some cycles of the settling run (tt)
+The first settling run at tt read phase_error_ps = 16.9 ps, but START's period, from an ideal 8 ns source,
+was off by up to +-12 ps in a third of the cycles, and those cycles made the phase jump by as much (the
+largest of the last 10 was one of them). Why: the deck had the TDC bench's step control (trtol 1, tmax 100 ps,
+the default 10 fC charge tolerance); the nodes of hc_refin's Schmitt stage and of the retime flops hold less
+than 10 fC, so their edges escaped the truncation test and fell where the time points happened to be. Fix:
+charge tolerance 3 fC, trtol 2, tmax 200 ps: START's period within 1 ps in the 18-cycle comparison at tt,
+STOP - START within 1-2 ps of a 1 fC run, 1.26x the time (the comparison is in benches/settle_loop.sp).
