@@ -54,7 +54,6 @@ from benches import deck, logic_power, meas_oscillator, tdc_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/loop_pll.sp"
-RTL = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv", "rtl/hc_cosim_top.sv"]
 F0_HZ = 4.0e9               # 32 x 125 MHz
 T_REF_NS = 8.0
 PERIODS = 32                # tank periods a reference cycle
@@ -67,7 +66,9 @@ LAST_CYCLES = 10            # the lock figure's window
 DELAY_CYCLES = 3            # the loop's delay, d = 2.5 cycles (the plan, Loop equations): the first cycle it moves
 TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
 OPTIONS = "chgtol=1e-13"    # and its charge tolerance, which hc_dco's runs here share
-T_REF0_PROBE_NS = 6.0       # the probe's first reference edge; the run's lies within +-4 ns of it
+T_REF0_PROBE_NS = 7.0       # the probe's first reference edge; the run's lies within +-4 ns of it, so the logic's first
+                            # clock edge (the reference's first fall) comes after 7 ns, past reset (1 ns) and the
+                            # presets that hc_cosim_top loads before its first edge
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
 ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): no gain calibration in these runs
@@ -78,10 +79,17 @@ class LoopError(RuntimeError):
     """The start state could not be set up as the specification asks."""
 
 
+def rtl_sources():
+    """Every file of rtl/, packages first (iverilog needs a package before its users)."""
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    packages = [f for f in files if re.search(r"(?m)^\s*package\s+\w+", f.read_text())]
+    return packages + [f for f in files if f not in packages]
+
+
 def compile_logic(folder):
     """hc_cosim_top for Icarus, in the folder where ngspice runs (d_cosim's sim_args name the file)."""
     command = ["iverilog", "-g2012", "-s", "hc_cosim_top", "-P", f"hc_cosim_top.NTdc={N_TDC}",
-               "-o", str(folder / "hc_cosim_top.vvp"), *[str(ROOT / f) for f in RTL]]
+               "-o", str(folder / "hc_cosim_top.vvp"), *[str(f) for f in rtl_sources()]]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise LoopError(f"iverilog failed: {done.stdout}{done.stderr}")
@@ -114,7 +122,7 @@ def edits(band, fine, integ):
     """The d_cosim card's plusargs: the logic's presets and gains."""
     default = '"+band=36" "+fine=64" "+integ=64.5"\n+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"'
     mine = (f'"+band={band}" "+fine={fine}" "+integ={integ:.6f}"\n'
-            f'+ "+alpha={ALPHA}" "+rho={RHO}" "+pull={PULL}" "+dith=1" "+preset_ps=1"')
+            f'+ "+alpha={ALPHA}" "+rho={RHO}" "+pull={PULL}" "+dith=1" "+preset_ps=1" "+release={RELEASE_CYCLE}"')
     return {default: mine}
 
 
