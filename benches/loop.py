@@ -24,8 +24,9 @@ need is measured here, at the corner:
 
 Figures (the functions below, from the run's edges.txt and tank.txt):
 - count_errors: reference cycles, from the release cycle on, whose STOP is not 32 tank periods after the
-  last (rising zero crossings of the tank's differential voltage between consecutive STOP edges); a cycle
-  with no STOP edge of its own counts;
+  last (rising zero crossings of the tank's differential voltage between consecutive STOP edges, every rising
+  crossing of STOP counted); a cycle with no STOP edge of its own, or with two, counts; stop_glitches: STOP's
+  rising crossings that are no /32 edge (a runt on its falling edge), from the last held cycle on;
 - wrong_sign_cycles: cycles from the third after release to the tenth in which |STOP - START| does not fall;
 - power_mw: the 1.8 V supply's mean power over the last 10 cycles plus the logic's power from OpenSTA at
   tt (benches.logic_power, stated as such), and its two parts;
@@ -65,6 +66,7 @@ WHOLE_LOOP_CYCLES = 41      # the whole transistor loop (make main): >= 40 after
 LAST_CYCLES = 10            # the lock figure's window
 DELAY_CYCLES = 3            # the loop's delay, d = 2.5 cycles (the plan, Loop equations): the first cycle it moves
 TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
+HALF_VCLK = 0.75            # where the decks read START and STOP: half the clock rail's 1.50 V
 OPTIONS = "chgtol=1e-13"    # and its charge tolerance, which hc_dco's runs here share
 T_REF0_PROBE_NS = 7.0       # the probe's first reference edge; the run's lies within +-4 ns of it, so the logic's first
                             # clock edge (the reference's first fall) comes after 7 ns, past reset (1 ns) and the
@@ -168,22 +170,40 @@ def read_columns(path, names):
     return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
 
 
-def count_errors(edges, tank_up_s, first_cycle, last_cycle, periods=PERIODS):
+def stop_edges(t, stop, level, low_min_s=2e-9):
+    """(edges, glitches): STOP's rising crossings of level, split into the /32 edges (STOP low for at least
+    low_min_s before, or never high before) and the others (a runt on a falling edge that rises again)."""
+    up = rising_crossings(t, stop, level)
+    down = rising_crossings(t, -np.asarray(stop, float), -level)
+    edges, glitches = [], []
+    for t_up in up:
+        falls = down[down < t_up]
+        (edges if not len(falls) or t_up - falls[-1] >= low_min_s else glitches).append(t_up)
+    return np.array(edges), np.array(glitches)
+
+
+def count_errors(starts, stop_up_s, tank_up_s, first_cycle, last_cycle, periods=PERIODS):
     """Reference cycles first_cycle..last_cycle whose STOP is not `periods` tank periods after the last STOP.
 
-    edges: rows of read_edges; tank_up_s: the tank's differential rising crossings (s). The periods between
-    two STOP edges are the crossings in [STOP k-1, STOP k). A cycle missing from edges, or with no STOP edge
-    of its own (the deck's search then finds the next cycle's, so that cycle holds twice the periods and
-    the next none), counts as an error.
+    starts: {cycle: START's rising edge (s)}; stop_up_s: every rising crossing of STOP in the run (a runt
+    that rises again counts as an edge); tank_up_s: the tank's differential rising crossings. Cycle k's STOP
+    edges are those in [START_k - 2 ns, START_k + 6 ns); the cycle is an error unless it holds exactly one,
+    and that one has `periods` tank crossings in [the STOP edge before it, itself). A cycle missing from
+    starts counts as an error.
     """
-    stop = {cycle: t_stop for cycle, _, t_stop, _ in edges}
+    stop_up_s = np.sort(np.asarray(stop_up_s, float))
     tank_up_s = np.sort(np.asarray(tank_up_s, float))
     errors = 0
     for cycle in range(first_cycle, last_cycle + 1):
-        if cycle not in stop or cycle - 1 not in stop:
+        if cycle not in starts:
             errors += 1
             continue
-        inside = np.count_nonzero((tank_up_s >= stop[cycle - 1]) & (tank_up_s < stop[cycle]))
+        mine = stop_up_s[(stop_up_s >= starts[cycle] - 2e-9) & (stop_up_s < starts[cycle] + 6e-9)]
+        before = stop_up_s[stop_up_s < starts[cycle] - 2e-9]
+        if len(mine) != 1 or not len(before):
+            errors += 1
+            continue
+        inside = np.count_nonzero((tank_up_s >= before[-1]) & (tank_up_s < mine[0]))
         errors += inside != periods
     return errors
 
@@ -334,12 +354,18 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
     if abs(phase_start - PHI_START_PS) > PHI_START_TOL_PS:
         raise LoopError(f"the run started {phase_start:.1f} ps from the lock point, not {PHI_START_PS:.0f} +- "
                         f"{PHI_START_TOL_PS:.0f} ps (start state {state}; edges in {folder})")
-    wave = read_columns(folder / "tank.txt", ["tank"])
+    wave = read_columns(folder / "tank.txt", ["tank", "stop"])
     tank_up = rising_crossings(wave["time"], wave["tank"], 0.0)
+    stop_up = rising_crossings(wave["time"], wave["stop"], HALF_VCLK)
+    glitches = stop_edges(wave["time"], wave["stop"], HALF_VCLK)[1]
+    t_judged = next(t_start for cycle, t_start, _, _ in edges if cycle == RELEASE_CYCLE - 1) - 2e-9
+    stop_glitches = int(np.count_nonzero(glitches >= t_judged))
     supply_mw = deck.corner()["vdd"] * figures["i_vdd_ma"]
     logic_mw = logic_power.logic_power_mw()["logic_power_mw"]
     found = {
-        "count_errors": count_errors(edges, tank_up, RELEASE_CYCLE, RELEASE_CYCLE + cycles_after),
+        "count_errors": count_errors({cycle: t_start for cycle, t_start, _, _ in edges}, stop_up, tank_up, RELEASE_CYCLE,
+                                     RELEASE_CYCLE + cycles_after),
+        "stop_glitches": stop_glitches,
         "wrong_sign_cycles": wrong_sign_cycles(edges, RELEASE_CYCLE),
         "power_mw": supply_mw + logic_mw,
         "supply_power_mw": supply_mw,

@@ -15,7 +15,8 @@ here, at the corner:
    core from vreg and of the blocks that the settling run makes behavioural from vclk. The settling run
    keeps the last STOP flop in transistors, clocked by the fitted c4 edge and driving the TDC's real pin,
    and measures its clock-to-output delay there (stop_clk_q_ps): the /32 edge's delay from the tank to
-   STOP at the TDC's pin is stop_delay_ps = c4_delay_ps + stop_clk_q_ps;
+   STOP at the TDC's pin is stop_delay_ps = c4_delay_ps + stop_clk_q_ps. chain_stop_glitches counts STOP's
+   rising crossings after 10 ns that are no /32 edge (a runt on its falling edge);
 3. the probe: benches/settle_loop.sp to the release cycle, with the /32 phase set from the fit;
 4. the run: the same deck with the /32 phase moved so that STOP comes 100 ps after START at the release
    cycle, the integrator preset integ = fine + (f0 - f_fine)/K (the behavioural oscillator follows that
@@ -34,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck, loop
-from benches.loop import phase_error_ps, read_columns, rising_crossings
+from benches.loop import phase_error_ps, read_columns, rising_crossings, stop_edges
 
 CHAIN_DECK = "benches/settle_chain.sp"
 SETTLE_DECK = "benches/settle_loop.sp"
@@ -55,13 +56,13 @@ class SettleError(RuntimeError):
 
 
 def chain_edges(t, tank, c4, stop, vclk, t_from):
-    """For each STOP rising edge after t_from: (delay_s, clk_q_s, rise_s).
+    """For each /32 edge of STOP after t_from (benches.loop.stop_edges: a runt is none): (delay_s, clk_q_s, rise_s).
 
     delay_s: tank's differential rising crossing -> the c4 rising edge that retimed STOP (hc_buf's delay);
     clk_q_s: that c4 edge -> STOP (the last flop); rise_s: that c4 edge from 10 to 90 % of vclk. Edges are
     taken at vclk/2; the c4 edge is the last before STOP, the tank crossing the last before the c4 edge.
     """
-    stops = rising_crossings(t, stop, vclk / 2)
+    stops = stop_edges(t, stop, vclk / 2)[0]
     stops = stops[stops > t_from]
     if not len(stops):
         raise SettleError(f"the chain run has no STOP edge after {t_from * 1e9:.2f} ns")
@@ -120,11 +121,14 @@ def fit_chain(band, fine):
     if len(found) < 2:
         raise SettleError(f"the chain run has {len(found)} STOP edge after {CHAIN_SETTLE_NS:.0f} ns, not two")
     delay, clk_q, rise = (np.array(column) for column in zip(*found))
+    glitches = stop_edges(wave["time"], wave["stop"], figures["vclk_v"] / 2)[1]
+    glitches = glitches[glitches > CHAIN_SETTLE_NS * 1e-9]
     return {
         "delay_s": float(delay.mean()),
         "clk_q_s": float(clk_q.mean()),
         "rise_s": float(rise.mean()),
         "drift_ps": float((np.ptp(delay + clk_q)) * 1e12),
+        "stop_glitches": len(glitches),
         "vclk_v": figures["vclk_v"],
         "vreg_v": figures["vreg_v"],
         "i_core_ma": figures["i_core_ma"],
@@ -181,6 +185,7 @@ def measure(cycles_after=CYCLES_AFTER):
         "c4_rise_ps": chain["rise_s"] * 1e12,
         "stop_clk_q_ps": figures["stop_clk_q_ps"],
         "chain_drift_ps": chain["drift_ps"],
+        "chain_stop_glitches": chain["stop_glitches"],
         "vclk_v": chain["vclk_v"],
         "i_core_ma": chain["i_core_ma"],
         "i_chain_ma": chain["i_chain_ma"],

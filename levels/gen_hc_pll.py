@@ -187,7 +187,7 @@ DECK_HEAD = """Hairline-Clock transistor run: hc_pll in transistors with the rea
 * release_cycle), held_fine_min, held_fine_max (the fine code on the bank from 0.1 ns to the release cycle's
 * reference edge), i_vdd_ma (mean 1.8 V supply current over the last 10 cycles). Files: edges.txt (each
 * cycle's START and STOP edge times and STOP - START), codes.txt (the fine code at each START), tank.txt
-* (the tank's differential voltage at every time point); benches/loop.py computes the figures of record.
+* (the tank's differential voltage and STOP at every time point); benches/loop.py computes the figures of record.
 * benches/loop.py finds the locking codes and the reference's delay (t_ref0_ns) at the corner, writes the
 * logic's presets into the d_cosim card's plusargs (+band +fine +integ) and runs this deck.
 * Start: the operating point holds the band (below) and fine code 0; the tank starts from a small .ic. d_cosim
@@ -263,11 +263,12 @@ def deck():
         "* still rising over the held cycles as the rails settle, so an earlier window reads it low)",
         "let f_held_hz = 32 / (tstop[release_cycle] - tstop[release_cycle - 1])",
         "print f_held_hz",
-        "* the tank's differential voltage at every time point, for the period count between STOP edges",
+        "* the tank's differential voltage and STOP at every time point, for the period count between STOP edges",
         "set wr_singlescale",
         "set wr_vecnames",
         "let tank = v(xpll.xdco.tp) - v(xpll.xdco.tn)",
-        "wrdata tank.txt tank",
+        "let stop = v(xpll.stop)",
+        "wrdata tank.txt tank stop",
         "if cycles_after >= 10",
         "  let t_from = (t_ref0_ns + (ncyc - 10) * 8) * 1e-9",
         "  let t_to = (t_ref0_ns + ncyc * 8) * 1e-9",

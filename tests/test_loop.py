@@ -99,37 +99,59 @@ def test_rising_crossings_of_a_sine():
     assert up == pytest.approx([(0.3 / (2 * np.pi) + n) / 4e9 for n in range(4)], abs=0.05e-12)
 
 
-# ---- count_errors
+# ---- count_errors and STOP's edges
 
-def stop_run(periods, delay_s=90e-12, cycles_from=1):
-    """Tank crossings every T0 and edges whose STOP comes `periods[i]` periods after the last, delay_s after a crossing."""
+def stop_run(periods, delay_s=90e-12):
+    """Tank crossings every T0; STOP edges each `periods[i]` periods after the last, delay_s after a crossing;
+    START edges 8 ns apart, 100 ps before each 32-period STOP (so a wrong count stays in its cycle's window).
+    Returns (starts {cycle: t}, stop rising edges, tank crossings), cycles from 1."""
     index = np.cumsum([3, *periods])
     tank_up = T0_S * np.arange(index[-1] + 10)
-    edges = [(cycles_from + i, T0_S * n, T0_S * n + delay_s, delay_s * 1e12) for i, n in enumerate(index)]
-    return edges, tank_up
+    stops = T0_S * index + delay_s
+    starts = {cycle: stops[0] - 100e-12 + 8e-9 * (cycle - 1) for cycle in range(1, len(stops) + 1)}
+    return starts, stops, tank_up
 
 
 def test_count_errors_32_periods_are_not_errors():
-    edges, tank_up = stop_run([32] * 13)
-    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 0
+    starts, stops, tank_up = stop_run([32] * 13)
+    assert loop.count_errors(starts, stops, tank_up, RELEASE, 14) == 0
 
 
 @pytest.mark.parametrize("wrong", [31, 33])
 def test_count_errors_31_or_33_periods_are_errors(wrong):
-    edges, tank_up = stop_run([32] * 6 + [wrong] + [32] * 6)
-    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 1
+    starts, stops, tank_up = stop_run([32] * 6 + [wrong] + [32] * 6)
+    # the cycle of the wrong count, and each later STOP is still 32 after the last: one error
+    assert loop.count_errors(starts, stops, tank_up, RELEASE, 14) == 1
     # a wrong count before the first judged cycle is not the run's
-    edges, tank_up = stop_run([wrong] + [32] * 12)
-    assert loop.count_errors(edges, tank_up, RELEASE, 14) == 0
+    starts, stops, tank_up = stop_run([wrong] + [32] * 12)
+    assert loop.count_errors(starts, stops, tank_up, RELEASE, 14) == 0
 
 
 def test_count_errors_missing_stop_edge_is_an_error():
-    edges, tank_up = stop_run([32] * 13)
-    # cycle 8 has no STOP edge: the deck's search finds cycle 9's, so 8 holds 64 periods and 9 none
-    gone = [(c, ts, edges[c][2] if c == 8 else tp, phi) for c, ts, tp, phi in edges]
-    assert loop.count_errors(gone, tank_up, RELEASE, 14) == 2
-    # a cycle missing from the edges (a short file) counts too
-    assert loop.count_errors(edges[:-2], tank_up, RELEASE, 14) == 2
+    starts, stops, tank_up = stop_run([32] * 13)
+    # cycle 8 has no STOP edge: it holds none, and cycle 9's is 64 periods after the last
+    assert loop.count_errors(starts, np.delete(stops, 7), tank_up, RELEASE, 14) == 2
+    # a cycle missing from the starts (a short file) counts too
+    short = {cycle: t for cycle, t in starts.items() if cycle < 13}
+    assert loop.count_errors(short, stops, tank_up, RELEASE, 14) == 2
+
+
+def test_count_errors_runt_that_rises_again_is_an_error():
+    starts, stops, tank_up = stop_run([32] * 13)
+    runt = stops[7] + 3.8e-9          # STOP's falling edge dips and rises again 3.8 ns after cycle 8's edge
+    assert loop.count_errors(starts, np.sort(np.append(stops, runt)), tank_up, RELEASE, 14) == 2
+
+
+def test_stop_edges_splits_runts_from_32_edges():
+    t = np.arange(0, 24e-9, 1e-12)
+    stop = np.where((t % 8e-9 > 1e-9) & (t % 8e-9 < 5e-9), 1.5, 0.0)
+    # a runt on the second falling edge: down to 0.3 V for 40 ps, back to 1.2 V for 60 ps, then down
+    dip = (t > 13.0e-9) & (t < 13.04e-9)
+    back = (t >= 13.04e-9) & (t < 13.1e-9)
+    stop = np.where(dip, 0.3, np.where(back, 1.2, np.where((t >= 13.1e-9) & (t < 13.2e-9), 0.0, stop)))
+    edges, runts = loop.stop_edges(t, stop, 0.75)
+    assert edges == pytest.approx([1e-9, 9e-9, 17e-9], abs=2e-12)
+    assert runts == pytest.approx([13.04e-9], abs=2e-12)
 
 
 # ---- wrong_sign_cycles
