@@ -369,3 +369,17 @@ the default 10 fC charge tolerance); the nodes of hc_refin's Schmitt stage and o
 than 10 fC, so their edges escaped the truncation test and fell where the time points happened to be. Fix:
 charge tolerance 3 fC, trtol 2, tmax 200 ps: START's period within 1 ps in the 18-cycle comparison at tt,
 STOP - START within 1-2 ps of a 1 fC run, 1.26x the time (the comparison is in benches/settle_loop.sp).
+
+## 2026-12-21 — STOP chain (hc_div8, hc_retime): a runt on STOP's falling edge at ss_125C_1v71
+The settle bench's chain run (benches/settle_chain.sp: hc_dco held on band 50, fine 75, the dividers and the
+three STOP retime flops on hc_ldo_clk) showed STOP falling, rising again through vclk/2 (to 0.95 V) and
+falling, 3.8 ns after the /32 edge at 24.05 ns, and dipping to 1.03 V and back to 1.22 V on an earlier falling
+edge (16.05 ns); the same with the kit's default charge tolerance. Why: the /32 data's falling edge reaches
+the 4 GHz stage (r2) only 33-39 ps before c4's rising edge, inside that flop's aperture, while its rising edge
+arrives 210-233 ps before: each stage's flop (and hc_div8's q) falls 50-75 ps sooner after its clock than it
+rises (r2 high for 3.924 ns, d32 for 4.047 ns, not 4.000), so the falling edge drifts to the far end of the
+4 GHz window. The retime margin bench (review_o4_retime, 68 ps at this corner) judges the rising edge only.
+Not changed here (the cells are not the runs'): the transistor run counts such a runt as a STOP edge, so a
+cycle holding one is a count error, and prints stop_glitches; the settle fit takes /32 edges only and prints
+chain_stop_glitches. The fix belongs to the chain: both data edges inside the window at every stage, and a
+margin bench that judges both.
