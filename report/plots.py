@@ -5,8 +5,8 @@
 
 The lock plot shows both of the loop's runs (the specification, 'The loop's two runs') from the same kind
 of start: the settling run (bench settle: behavioural oscillator and dividers, the rest transistors) over
-its >= 40 cycles, and the transistor run (bench loop: every analog block) over its ten, with the fine code
-on the bank at each START below. A plot is made only from runs that exist; a missing run is an error, never
+its >= 40 cycles, and the transistor run (bench loop: every analog block) over its ten with the model's run
+from the same start (model_match), and the fine code on the bank at each START below. A plot is made only from runs that exist; a missing run is an error, never
 an empty plot. Its title names the runs that made it.
 """
 
@@ -54,6 +54,12 @@ def plot_lock(out=ROOT / "doc" / "lock_tt.png"):
         codes = read_codes(folder)
         bottom.step([c - RELEASE_CYCLE for c in sorted(codes) if c >= RELEASE_CYCLE],
                     [codes[c] for c in sorted(codes) if c >= RELEASE_CYCLE], where="post", lw=1, label=name)
+        model = folder / "model_phi.txt"
+        if bench == "loop" and model.exists():
+            rows = [line.split() for line in model.read_text().split("\n")[1:] if line.strip()]
+            top.plot([int(c) - RELEASE_CYCLE for c, _ in rows if int(c) >= RELEASE_CYCLE],
+                     [float(p) for c, p in rows if int(c) >= RELEASE_CYCLE], "s--", ms=2, lw=0.8, color="0.4",
+                     label="model from the transistor run's start")
         if bench == "settle":
             last = after[-10:]
             top.axvspan(last[0][0] - 0.5, last[-1][0] + 0.5, color="0.9", label="last 10 cycles (the lock figure)")
