@@ -383,3 +383,14 @@ Not changed here (the cells are not the runs'): the transistor run counts such a
 cycle holding one is a count error, and prints stop_glitches; the settle fit takes /32 edges only and prints
 chain_stop_glitches. The fix belongs to the chain: both data edges inside the window at every stage, and a
 margin bench that judges both.
+
+## 2026-12-21 — loop bench: model_match missed at every corner (step_error_pct 35.8-46.5 %, limit 20 %)
+The model (model/loop.py's step_response) from the transistor run's start, codes and held frequency reached the
+release cycle +23.9 / +15.2 / +4.4 / -5.6 ps off the run's start (tt / ss_125C / ss_n40C / ff_n40C) and then
+fell 1.11-1.51 times as fast as the run, relative to its start. Why: before release the logic shows the filter's
+reset code (fine 64) for two cycles (design review of release 1, R8), which moves both the run and the model,
+while the model places its start for a constant held frequency; and the model's K, like the run's integrator
+preset, is hc_dco's on ideal rails, while the loop holds 1.2-5.9 MHz off hc_dco's frequency at the same codes
+(at ss_n40C_1v71 hc_dco's K is 3 % lower at the loop's 0.781 V vreg than at 0.8 V: not the whole of it). Not
+changed yet: the logic's R8 fix is on its own branch; the tuning near the locking code on the loop's own rails
+and loads is the next step for both the preset and the model. The figure's known-answer tests pass.
