@@ -1,52 +1,79 @@
-"""The `loop` bench: the whole PLL in transistors with the real logic, from its locking start state.
+"""The `loop` bench: the loop's transistor run (the specification, 'The loop's two runs'), and the whole
+40-cycle transistor loop that `make main` and `make loop-corners` run outside the sign-off.
 
-The specification, 'The transistor run': one run per corner of at least 40 reference cycles after the
-loop is released (45 or more in all), started on the band, fine code and integrator at which the loop
-locks at that corner, with the reference edge 100 ps (+-10 ps) from the lock point. Benches share no
-results, so the figures that the start state needs are measured here, at the corner:
+Every analog block is transistors (levels/hc_pll.spice) and the logic is real (hc_cosim_top in d_cosim),
+started on the band, fine code and integrator at which the loop locks at the corner, with the reference
+edge 100 ps (+-10 ps) from the lock point. Benches share no results, so what the start state and the model
+need is measured here, at the corner:
 
 1. the band and fine code whose free-running frequency is nearest f0 = 32 x 125 MHz, and the fine step
    K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step and charge
    tolerance, since trap's reading of an LC frequency depends on them; a search by count);
-2. a probe: benches/loop_pll.sp held at those codes for release_cycle cycles. It gives where STOP
+2. the TDC's transfer (benches/meas_tdc.py, as the blocks bench measures it: the tdc bench's pilot, one
+   conversion, gives every code boundary, so the step, span, lock point and dither delays), which the model needs;
+3. a probe: benches/loop_pll.sp held at those codes for RELEASE_CYCLE cycles. It gives where STOP
    falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
    (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
    settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift);
-3. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
+4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
    code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
    that before release the run is the probe again: nothing else that reaches the oscillator changes;
-4. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
-5. the run: released at release_cycle, then cycles_after >= 40 cycles.
+5. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
+6. the run: released at RELEASE_CYCLE, then cycles_after cycles: ten for the bench (about 120 ns), 41 for
+   the whole loop (`--cycles 41`).
 
-Figures: phase_error_ps (largest |STOP - START| over the last 10 cycles), phase_start_ps, cycles,
-power_mw = the 1.8 V supply's power over the last 10 cycles plus the logic's power from OpenSTA at tt
-(benches.logic_power, stated as such), its two parts, the start state (band, fine, integ, f_held_ghz),
-and wall_min. The run's edges are kept in its folder (edges.txt) for the lock plot (report.plots).
+Figures (the functions below, from the run's edges.txt and tank.txt):
+- count_errors: reference cycles, from the release cycle on, whose STOP is not 32 tank periods after the
+  last (rising zero crossings of the tank's differential voltage between consecutive STOP edges, every rising
+  crossing of STOP counted); a cycle with no STOP edge of its own, or with two, counts; stop_glitches: STOP's
+  rising crossings that are no /32 edge (a runt on its falling edge), from the last held cycle on;
+- wrong_sign_cycles: cycles from the third after release to the tenth in which |STOP - START| does not fall;
+- power_mw: the 1.8 V supply's mean power over the last 10 cycles plus the logic's power from OpenSTA at
+  tt (benches.logic_power, stated as such), and its two parts;
+- step_error_pct: the model (model/loop.py's step_response, the real logic under cocotb) run from this run's
+  start (STOP - START at the release cycle), codes and held frequency, with the TDC's transfer and K measured
+  here; the RMS over the cycles after the loop's delay (the third after release to the tenth) of the
+  difference in STOP - START, as a share of the RMS of this run's change from its start;
+- the whole loop's run also prints phase_error_ps (largest |STOP - START| over the last 10 cycles).
+Also printed: the start state, the TDC's transfer, the model's last phase, the codes held before release, and
+wall_min. The model's phases go to model_phi.txt in the run's folder. The run's edges
+stay in its folder (edges.txt) for the lock plot (report.plots). With --record FILE, the figures, or the
+failure, are written to FILE with the command, corner, commit and time.
 """
 
+import argparse
+import datetime
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from benches import deck, logic_power, meas_oscillator
+import numpy as np
+
+from benches import deck, logic_power, meas_oscillator, meas_tdc, rtl_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/loop_pll.sp"
-RTL = ["rtl/hc_dither.sv", "rtl/hc_tdc_decode.sv", "rtl/hc_loop_filter.sv", "rtl/hc_digital.sv", "rtl/hc_cosim_top.sv"]
 F0_HZ = 4.0e9               # 32 x 125 MHz
 T_REF_NS = 8.0
+PERIODS = 32                # tank periods a reference cycle
 PHI_START_PS = 100.0        # the specification's start: the reference edge 100 ps from the lock point
 PHI_START_TOL_PS = 10.0
 RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns)
-CYCLES_AFTER = 41           # >= 40 after release, 45 in all
+CYCLES_AFTER = 10           # the transistor run: ten reference cycles after release
+WHOLE_LOOP_CYCLES = 41      # the whole transistor loop (make main): >= 40 after release, 45 in all
+LAST_CYCLES = 10            # the lock figure's window
+DELAY_CYCLES = 3            # the loop's delay, d = 2.5 cycles (the plan, Loop equations): the first cycle it moves
 TMAX_PS = 6.25              # the loop deck's largest time step (benches/loop_pll.sp)
+HALF_VCLK = 0.75            # where the decks read START and STOP: half the clock rail's 1.50 V
 OPTIONS = "chgtol=1e-13"    # and its charge tolerance, which hc_dco's runs here share
-T_REF0_PROBE_NS = 6.0       # the probe's first reference edge; the run's lies within +-4 ns of it
+T_REF0_PROBE_NS = 7.0       # the probe's first reference edge; the run's lies within +-4 ns of it, so the logic's first
+                            # clock edge (the reference's first fall) comes after 7 ns, past reset (1 ns) and the
+                            # presets that hc_cosim_top loads before its first edge
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
-ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): release 1 has no gain calibration
+ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): no gain calibration in these runs
 N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])
 
 
@@ -54,10 +81,15 @@ class LoopError(RuntimeError):
     """The start state could not be set up as the specification asks."""
 
 
+def rtl_sources():
+    """hc_cosim_top and the logic under it, in compile order (rtl/hc_digital.f, as the rtl bench builds them)."""
+    return [ROOT / "rtl" / name for name in rtl_bench.COSIM]
+
+
 def compile_logic(folder):
     """hc_cosim_top for Icarus, in the folder where ngspice runs (d_cosim's sim_args name the file)."""
     command = ["iverilog", "-g2012", "-s", "hc_cosim_top", "-P", f"hc_cosim_top.NTdc={N_TDC}",
-               "-o", str(folder / "hc_cosim_top.vvp"), *[str(ROOT / f) for f in RTL]]
+               "-o", str(folder / "hc_cosim_top.vvp"), *[str(f) for f in rtl_sources()]]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise LoopError(f"iverilog failed: {done.stdout}{done.stderr}")
@@ -90,7 +122,7 @@ def edits(band, fine, integ):
     """The d_cosim card's plusargs: the logic's presets and gains."""
     default = '"+band=36" "+fine=64" "+integ=64.5"\n+ "+alpha=0.73" "+rho=0.0052" "+pull=40" "+dith=1" "+preset_ps=1"'
     mine = (f'"+band={band}" "+fine={fine}" "+integ={integ:.6f}"\n'
-            f'+ "+alpha={ALPHA}" "+rho={RHO}" "+pull={PULL}" "+dith=1" "+preset_ps=1"')
+            f'+ "+alpha={ALPHA}" "+rho={RHO}" "+pull={PULL}" "+dith=1" "+preset_ps=1" "+release={RELEASE_CYCLE}"')
     return {default: mine}
 
 
@@ -103,19 +135,161 @@ def read_edges(folder):
     for line in path.read_text().split("\n")[1:]:
         if line.strip():
             words = line.split()
-            if len(words) != 4:
-                raise LoopError(f"{path}: unread line {line!r}")
-            rows.append((int(float(words[0])), float(words[1]), float(words[2]), float(words[3])))
+            try:
+                if len(words) != 4:
+                    raise ValueError
+                rows.append((int(float(words[0])), float(words[1]), float(words[2]), float(words[3])))
+            except ValueError:
+                raise LoopError(f"{path}: unread line {line!r}") from None
     return rows
 
 
-def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, t_tail_ns=2.5):
-    """The loop deck; t_tail_ns after the last reference edge must hold that cycle's STOP edge."""
+def rising_crossings(t, v, level):
+    """Times at which v crosses level going up, by linear interpolation between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def read_columns(path, names):
+    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale, header `time name ...`."""
+    path = Path(path)
+    if not path.exists():
+        raise LoopError(f"{path} is missing: the deck wrote no waveform")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0].split() != ["time", *names]:
+        raise LoopError(f"{path.name}: the first line must be `time {' '.join(names)}`")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise LoopError(f"{path.name}: unread line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 10:
+        raise LoopError(f"{path.name}: expected {len(names) + 1} columns and at least 10 rows")
+    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
+
+
+def stop_edges(t, stop, level, low_min_s=2e-9):
+    """(edges, glitches): STOP's rising crossings of level, split into the /32 edges (STOP low for at least
+    low_min_s before, or never high before) and the others (a runt on a falling edge that rises again)."""
+    up = rising_crossings(t, stop, level)
+    down = rising_crossings(t, -np.asarray(stop, float), -level)
+    edges, glitches = [], []
+    for t_up in up:
+        falls = down[down < t_up]
+        (edges if not len(falls) or t_up - falls[-1] >= low_min_s else glitches).append(t_up)
+    return np.array(edges), np.array(glitches)
+
+
+def count_errors(starts, stop_up_s, tank_up_s, first_cycle, last_cycle, periods=PERIODS):
+    """Reference cycles first_cycle..last_cycle whose STOP is not `periods` tank periods after the last STOP.
+
+    starts: {cycle: START's rising edge (s)}; stop_up_s: every rising crossing of STOP in the run (a runt
+    that rises again counts as an edge); tank_up_s: the tank's differential rising crossings. Cycle k's STOP
+    edges are those in [START_k - 2 ns, START_k + 6 ns); the cycle is an error unless it holds exactly one,
+    and that one has `periods` tank crossings in [the STOP edge before it, itself). A cycle missing from
+    starts counts as an error.
+    """
+    stop_up_s = np.sort(np.asarray(stop_up_s, float))
+    tank_up_s = np.sort(np.asarray(tank_up_s, float))
+    errors = 0
+    for cycle in range(first_cycle, last_cycle + 1):
+        if cycle not in starts:
+            errors += 1
+            continue
+        mine = stop_up_s[(stop_up_s >= starts[cycle] - 2e-9) & (stop_up_s < starts[cycle] + 6e-9)]
+        before = stop_up_s[stop_up_s < starts[cycle] - 2e-9]
+        if len(mine) != 1 or not len(before):
+            errors += 1
+            continue
+        inside = np.count_nonzero((tank_up_s >= before[-1]) & (tank_up_s < mine[0]))
+        errors += inside != periods
+    return errors
+
+
+def wrong_sign_cycles(edges, release_cycle, first=DELAY_CYCLES, last=CYCLES_AFTER):
+    """Cycles release + first .. release + last in which |STOP - START| does not fall from the cycle before.
+
+    The specification's lock_sign: judged on the phase itself, since after the first update the fine code's
+    own steps are the proportional path unwinding (design review of the revised plan, P2). A cycle missing
+    from edges counts.
+    """
+    phi = {cycle: value for cycle, _, _, value in edges}
+    wrong = 0
+    for cycle in range(release_cycle + first, release_cycle + last + 1):
+        if cycle not in phi or cycle - 1 not in phi:
+            wrong += 1
+        else:
+            wrong += abs(phi[cycle]) >= abs(phi[cycle - 1])
+    return wrong
+
+
+def step_error_pct(phi_run, phi_model, release_cycle, first=DELAY_CYCLES, last=CYCLES_AFTER):
+    """The specification's model_match figure: the model against the transistor run from the same start.
+
+    phi_run, phi_model: {cycle: STOP - START (ps)}, cycles numbered as edges.txt. Over the cycles after the
+    loop's delay (release + first .. release + last): RMS of (model - run) as a share (%) of the RMS of the
+    run's change from its start (phi_run at the release cycle).
+    """
+    cycles = range(release_cycle + first, release_cycle + last + 1)
+    missing = [c for c in [release_cycle, *cycles] if c not in phi_run or (c != release_cycle and c not in phi_model)]
+    if missing:
+        raise LoopError(f"cycles {missing} are missing from the run or the model")
+    diff = np.array([phi_model[c] - phi_run[c] for c in cycles])
+    change = np.array([phi_run[c] - phi_run[release_cycle] for c in cycles])
+    rms_change = np.sqrt(np.mean(change ** 2))
+    if rms_change == 0:
+        raise LoopError("the run's STOP - START did not move after the loop's delay: no step to compare")
+    return 100.0 * np.sqrt(np.mean(diff ** 2)) / rms_change
+
+
+def phase_error_ps(edges, release_cycle, least_cycles=40, last=LAST_CYCLES):
+    """The largest |STOP - START| (ps) over the last `last` of >= least_cycles cycles after release.
+
+    A run with fewer cycles after release, or with a cycle missing, is refused.
+    """
+    phi = {cycle: value for cycle, _, _, value in edges}
+    after = sorted(cycle for cycle in phi if cycle > release_cycle)
+    if len(after) < least_cycles:
+        raise LoopError(f"{len(after)} cycles after release: the lock figure needs at least {least_cycles}")
+    if after != list(range(release_cycle + 1, release_cycle + 1 + len(after))):
+        raise LoopError("a cycle after release is missing from the edges")
+    return max(abs(phi[cycle]) for cycle in after[-last:])
+
+
+def tdc_figures():
+    """The TDC's transfer at the corner, as the model's record takes it, measured as the blocks bench measures it
+    (benches/meas_tdc.py: the tdc bench's pilot with its dither edges, one conversion; no search, no ramp)."""
+    try:
+        figures = meas_tdc.pilot_figures(name="loop_tdc", search=False)
+    except deck.DeckError as error:
+        raise LoopError(f"TDC: {error}") from None
+    return {key: figures[key] for key in ("tdc_step_ps", "tdc_offset_ps", "tdc_span_ps", "tdc_n",
+                                          "tdc_dith1_lsb", "tdc_dith2_lsb", "tdc_dith3_lsb")}
+
+
+def model_phi(tdc, state, phase_start_ps, f_held_hz, cycles_after):
+    """The model (model/loop.py) from the run's start, codes and held frequency: {cycle: STOP - START (ps)}."""
+    from model import loop as model_loop, params as model_params
+    try:
+        record = model_params.LoopStepParams.from_figures(tdc | {"k_dco_khz": state["k_dco_hz"] / 1e3})
+        phi = model_loop.step_response(record, state["band"], state["fine"], state["integ"], ALPHA, RHO,
+                                       phase_start_ps, f_held_hz, RELEASE_CYCLE, cycles_after, deck.workdir("loop_model"))
+    except (model_params.ParamsError, model_loop.ModelError, ValueError) as error:
+        raise LoopError(f"the model's run: {error}") from None
+    if len(phi) != RELEASE_CYCLE + cycles_after:
+        raise LoopError(f"the model gave {len(phi)} cycles, not {RELEASE_CYCLE + cycles_after}")
+    return {cycle: value for cycle, value in enumerate(phi, 1)}
+
+
+def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+    """The loop deck; each cycle's STOP is looked for from stop_from_ns before its START, and t_tail_ns after the
+    last reference edge must hold that cycle's STOP edge."""
     folder = deck.workdir(name)
-    (folder / "edges.txt").unlink(missing_ok=True)
+    for stale in ("edges.txt", "codes.txt", "tank.txt"):
+        (folder / stale).unlink(missing_ok=True)
     compile_logic(folder)
     params = {"band": band, "t_ref0_ns": f"{t_ref0_ns:.6f}", "release_cycle": RELEASE_CYCLE, "cycles_after": cycles_after,
-              "t_tail_ns": t_tail_ns}
+              "stop_from_ns": stop_from_ns, "t_tail_ns": t_tail_ns}
     figures, _ = deck.run(DECK, name=name, params=params, edits=edits(band, fine, integ))
     return figures, read_edges(folder), folder
 
@@ -133,8 +307,9 @@ def reference_shift_ns(t_start_s, t_stop_s):
 def start_state():
     """Band, held fine code, integrator preset, the reference's delay, and what the probe saw."""
     band, fine, k_hz, _ = lock_codes()
-    # the probe's STOP may fall up to 6 ns after START (the deck looks from START - 2 ns)
-    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, t_tail_ns=6.5)
+    # the probe's STOP may fall anywhere in the period: the deck looks from START - 6 ns to the run's end, 2.5 ns
+    # after the release cycle's reference edge
+    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, stop_from_ns=6.0)
     f_held = figures["f_held_hz"]
     integ = fine + (F0_HZ - f_held) / k_hz
     if not 0 <= integ < 127:
@@ -144,42 +319,106 @@ def start_state():
             "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop)}
 
 
-def measure():
+def measure(cycles_after=CYCLES_AFTER, model_figures=True):
+    """The transistor run and its figures; model_figures: also the block figures the model needs (the bench)."""
+    if cycles_after < CYCLES_AFTER:
+        raise LoopError(f"the transistor run needs at least {CYCLES_AFTER} cycles after release, not {cycles_after}")
+    tdc = tdc_figures() if model_figures else None
     state = start_state()
-    figures, edges, folder = run_deck("loop_run", state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
-                                      cycles_after=CYCLES_AFTER)
+    name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
+    figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
+                                      cycles_after=cycles_after)
     phase_start = figures["phase_start_ps"]
     if abs(phase_start - PHI_START_PS) > PHI_START_TOL_PS:
         raise LoopError(f"the run started {phase_start:.1f} ps from the lock point, not {PHI_START_PS:.0f} +- "
                         f"{PHI_START_TOL_PS:.0f} ps (start state {state}; edges in {folder})")
+    wave = read_columns(folder / "tank.txt", ["tank", "stop"])
+    tank_up = rising_crossings(wave["time"], wave["tank"], 0.0)
+    stop_up = rising_crossings(wave["time"], wave["stop"], HALF_VCLK)
+    glitches = stop_edges(wave["time"], wave["stop"], HALF_VCLK)[1]
+    t_judged = next(t_start for cycle, t_start, _, _ in edges if cycle == RELEASE_CYCLE - 1) - 2e-9
+    stop_glitches = int(np.count_nonzero(glitches >= t_judged))
     supply_mw = deck.corner()["vdd"] * figures["i_vdd_ma"]
     logic_mw = logic_power.logic_power_mw()["logic_power_mw"]
-    return {
-        "phase_error_ps": figures["phase_error_ps"],
-        "phase_start_ps": phase_start,
-        "cycles": figures["cycles"],
+    found = {
+        "count_errors": count_errors({cycle: t_start for cycle, t_start, _, _ in edges}, stop_up, tank_up, RELEASE_CYCLE,
+                                     RELEASE_CYCLE + cycles_after),
+        "stop_glitches": stop_glitches,
+        "wrong_sign_cycles": wrong_sign_cycles(edges, RELEASE_CYCLE),
         "power_mw": supply_mw + logic_mw,
         "supply_power_mw": supply_mw,
         "logic_power_tt_mw": logic_mw,
+    }
+    if cycles_after >= 40:
+        found["phase_error_ps"] = phase_error_ps(edges, RELEASE_CYCLE)
+    found |= {
+        "phase_start_ps": phase_start,
+        "phase_end_ps": edges[-1][3],
+        "cycles": cycles_after,
         "band": state["band"],
         "fine": state["fine"],
         "integ": state["integ"],
         "k_dco_khz": state["k_dco_hz"] / 1e3,
         "f_held_ghz": state["f_held_hz"] / 1e9,
         "f_held_run_ghz": figures["f_held_hz"] / 1e9,
+        "held_fine_min": figures["held_fine_min"],
+        "held_fine_max": figures["held_fine_max"],
     }
+    if tdc is not None:
+        phi_model = model_phi(tdc, state, phase_start, figures["f_held_hz"], cycles_after)
+        found["step_error_pct"] = step_error_pct({cycle: phi for cycle, _, _, phi in edges}, phi_model, RELEASE_CYCLE)
+        found["model_phase_end_ps"] = phi_model[RELEASE_CYCLE + cycles_after]
+        found |= {key: value for key, value in tdc.items() if key != "tdc_n"}
+        (folder / "model_phi.txt").write_text("cycle stop_minus_start_ps\n" +
+                                              "".join(f"{c} {v:.6g}\n" for c, v in sorted(phi_model.items())))
+    return found
 
 
-def main():
+def record(path, argv, began, figures=None, error=None):
+    """The run's record (the whole loop's: make main, make loop-corners), failures too."""
+    def git(*args):
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else "unknown"
+    dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    lines = [
+        f"Transistor loop at {deck.corner_name()} (benches/loop.py): schematic netlist, every analog block in transistors,",
+        "the logic in d_cosim",
+        f"command: python3 -m benches.loop {' '.join(argv)}",
+        f"started: {datetime.datetime.fromtimestamp(began, datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, "
+        f"commit {git('rev-parse', '--short', 'HEAD')}{dirty}",
+        f"wall_min = {(time.time() - began) / 60:.3f}",
+    ]
+    if error is not None:
+        lines.append(f"result: FAILED: {error}")
+    else:
+        lines.append("result: figures")
+        lines += [f"{key} = {value:.6g}" for key, value in figures.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="The transistor run at the corner ($SIGNOFF_CORNER or $HC_CORNER).")
+    parser.add_argument("--cycles", type=int, default=CYCLES_AFTER,
+                        help=f"reference cycles after release: {CYCLES_AFTER} (the loop bench) or "
+                             f"{WHOLE_LOOP_CYCLES} (the whole loop, without the model's block figures)")
+    parser.add_argument("--record", help="write the figures, or the failure, to this file")
+    args = parser.parse_args(argv)
     began = time.time()
     try:
-        figures = measure()
+        figures = measure(args.cycles, model_figures=args.cycles == CYCLES_AFTER)
     except (deck.DeckError, LoopError, logic_power.PowerError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        if args.record:
+            record(args.record, argv, began, error=error)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
+    if args.record:
+        record(args.record, argv, began, figures)
     return 0
 
 

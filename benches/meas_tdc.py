@@ -33,15 +33,16 @@ DECK = "benches/tdc_ramp.sp"
 RUN = "tdc"
 
 
-def measure():
-    deck.run(DECK, name=RUN, params={"dither": 1, "search": 1, "ramp": 0})
+def pilot_figures(name=RUN, search=True):
+    """The figures above from one run of the deck's pilot with its dither edges, and its search if asked."""
+    deck.run(DECK, name=name, params={"dither": 1, "search": int(search), "ramp": 0})
     try:
-        values, _, errors = tdc_post.figures(deck.workdir(RUN))
+        values, _, errors = tdc_post.figures(deck.workdir(name))
     except (tdc_post.PostError, OSError) as error:
-        raise deck.DeckError(f"{DECK} (pilot and search) at {deck.corner_name()}: {error}") from error
+        raise deck.DeckError(f"{DECK} (pilot{' and search' if search else ''}) at {deck.corner_name()}: {error}") from error
     if errors:
-        raise deck.DeckError(f"{DECK} (pilot and search) at {deck.corner_name()}: {'; '.join(errors)}")
-    return {
+        raise deck.DeckError(f"{DECK} (pilot{' and search' if search else ''}) at {deck.corner_name()}: {'; '.join(errors)}")
+    figures = {
         "tdc_step_ps": values["trans_step_ps"],
         "tdc_offset_ps": values["offset_ps"],
         "tdc_span_ps": values["trans_span_ps"],
@@ -50,7 +51,15 @@ def measure():
         "tdc_dith2_lsb": values["dith2_lsb"],
         "tdc_dith3_lsb": values["dith3_lsb"],
         "tdc_dither_error_lsb": values["dither_error_lsb"],
-        "tdc_decide_ns": values["decide_ns"],
-        "tdc_tie_resid_ps": values["tie_resid_ps"],
-        "tdc_tie_in_bracket_ps": values["tie_in_bracket_ps"],
     }
+    if search:
+        figures |= {
+            "tdc_decide_ns": values["decide_ns"],
+            "tdc_tie_resid_ps": values["tie_resid_ps"],
+            "tdc_tie_in_bracket_ps": values["tie_in_bracket_ps"],
+        }
+    return figures
+
+
+def measure():
+    return pilot_figures()

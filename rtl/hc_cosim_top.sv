@@ -50,7 +50,7 @@
 // do not bring to the logic: they get stand-ins, clk_div_i = ref_i (a /32 clock locked to the
 // reference) and jstate_i = 0000 (a legal code, read as exactly f0), so that after release the
 // lock detector and the reference monitor see a running, locked oscillator and change nothing.
-// Bench: benches/loop_pll.sp (the transistor loop), the settling deck, benches/loop_behav.sp.
+// Bench: benches/loop_pll.sp (the transistor run) and benches/settle_loop.sp (the settling run).
 
 `timescale 1ns / 1ps
 

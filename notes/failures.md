@@ -617,3 +617,45 @@ keep the nodeset, and their DC points are checked (against the start-up bench; v
 Also seen at this corner (not a locked one): the clock rail's rejection at 1 MHz is 19.3 dB (21.4 dB with the
 keeper of release 1) against the plan's 25 dB at every corner: at 125 C and 1.71 V the pass device, carrying
 the load and the bleed, sits deep in triode. Open.
+
+## 2026-12-21 — settle bench: the chain run stopped at its DC point under the sign-off's header
+"Error: 6.34141e+197, 2 out of range for ^" in hc_ldo_clk's kit resistor (xrbot's body expression), at the
+first Newton iteration; ngspice went on by gmin stepping, but the deck runner rightly takes an error as a failed
+run, so the bench read "not measured" at tt. It did not happen with the header written by hand. Why: the deck's
+nodeset on vclk (1.5 V, copied from the transistor run's deck) put that iteration where the expression
+overflows. Fix: the settle decks set only the bandgap's nodeset; without the vclk one the rail's DC point is
+1.527 V at tt, as with it (the settling deck with an 8 mA load on vclk: 1.509 V).
+
+## 2026-12-21 — settle bench: START's timing off by up to 12 ps in some cycles of the settling run (tt)
+The first settling run at tt read phase_error_ps = 16.9 ps, but START's period, from an ideal 8 ns source,
+was off by up to +-12 ps in a third of the cycles, and those cycles made the phase jump by as much (the
+largest of the last 10 was one of them). Why: the deck had the TDC bench's step control (trtol 1, tmax 100 ps,
+the default 10 fC charge tolerance); the nodes of hc_refin's Schmitt stage and of the retime flops hold less
+than 10 fC, so their edges escaped the truncation test and fell where the time points happened to be. Fix:
+charge tolerance 3 fC, trtol 2, tmax 200 ps: START's period within 1 ps in the 18-cycle comparison at tt,
+STOP - START within 1-2 ps of a 1 fC run, 1.26x the time (the comparison is in benches/settle_loop.sp).
+
+## 2026-12-21 — STOP chain (hc_div8, hc_retime): a runt on STOP's falling edge at ss_125C_1v71
+The settle bench's chain run (benches/settle_chain.sp: hc_dco held on band 50, fine 75, the dividers and the
+three STOP retime flops on hc_ldo_clk) showed STOP falling, rising again through vclk/2 (to 0.95 V) and
+falling, 3.8 ns after the /32 edge at 24.05 ns, and dipping to 1.03 V and back to 1.22 V on an earlier falling
+edge (16.05 ns); the same with the kit's default charge tolerance. Why: the /32 data's falling edge reaches
+the 4 GHz stage (r2) only 33-39 ps before c4's rising edge, inside that flop's aperture, while its rising edge
+arrives 210-233 ps before: each stage's flop (and hc_div8's q) falls 50-75 ps sooner after its clock than it
+rises (r2 high for 3.924 ns, d32 for 4.047 ns, not 4.000), so the falling edge drifts to the far end of the
+4 GHz window. The retime margin bench (review_o4_retime, 68 ps at this corner) judges the rising edge only.
+Not changed here (the cells are not the runs'): the transistor run counts such a runt as a STOP edge, so a
+cycle holding one is a count error, and prints stop_glitches; the settle fit takes /32 edges only and prints
+chain_stop_glitches. The fix belongs to the chain: both data edges inside the window at every stage, and a
+margin bench that judges both.
+
+## 2026-12-21 — loop bench: model_match missed at every corner (step_error_pct 35.8-46.5 %, limit 20 %)
+The model (model/loop.py's step_response) from the transistor run's start, codes and held frequency reached the
+release cycle +23.9 / +15.2 / +4.4 / -5.6 ps off the run's start (tt / ss_125C / ss_n40C / ff_n40C) and then
+fell 1.11-1.51 times as fast as the run, relative to its start. Why: before release the logic shows the filter's
+reset code (fine 64) for two cycles (design review of release 1, R8), which moves both the run and the model,
+while the model places its start for a constant held frequency; and the model's K, like the run's integrator
+preset, is hc_dco's on ideal rails, while the loop holds 1.2-5.9 MHz off hc_dco's frequency at the same codes
+(at ss_n40C_1v71 hc_dco's K is 3 % lower at the loop's 0.781 V vreg than at 0.8 V: not the whole of it). Not
+changed yet: the logic's R8 fix is on its own branch; the tuning near the locking code on the loop's own rails
+and loads is the next step for both the preset and the model. The figure's known-answer tests pass.
