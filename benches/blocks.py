@@ -26,6 +26,7 @@ MEASUREMENTS = {
     "divider": "benches.meas_divider",
     "reference": "benches.meas_reference",
     "kick": "benches.meas_kick",              # the oscillator's lock codes and swing, measured above
+    "tdc_noise": "benches.meas_tdc_noise",    # the TDC's and retime flops' noise, the TDC's lock point on the supplies
     "loop_model": "benches.meas_loop_model",  # last: its record takes the figures of every module above
 }
 
