@@ -216,7 +216,8 @@ async def job_step(dut, job):
 
 async def job_track(dut, job):
     """A run from presets at the lock point with the corner's block parameters: the tuning law, the noise
-    sources (seeded), reference tones, supply ripple on the oscillator or on the loop's delays, as the job
+    sources (seeded: the reference, the oscillator, the TDC and retime flops on STOP - START), reference tones,
+    supply ripple on the oscillator, on the loop's delays on vclk or on the TDC's lock point on vdd, as the job
     asks. The record goes to an .npz file beside the result."""
     from model import noise, params, supply
 
@@ -236,7 +237,13 @@ async def job_track(dut, job):
     if job.get("ripple") == "osc":
         push = supply.push_cycles(record_params.k_push_hz_per_v, record_params.h_reg_1mhz)
     elif job.get("ripple") == "loop":
-        delay = supply.delay_s(record_params.stop_start_vclk_s_per_v, record_params.h_clk_1mhz)
+        delay = supply.delay_s(supply.loop_vclk_s_per_v(record_params.stop_start_vclk_s_per_v,
+                                                        record_params.tdc_lock_vclk_s_per_v), record_params.h_clk_1mhz)
+    elif job.get("ripple") == "tdc":
+        delay = supply.tdc_lock_delay_s(record_params.tdc_lock_vdd_s_per_v)
+    if job.get("seed_tdc") is not None:
+        errors = noise.tdc_errors_s(record_params.tdc_noise_s, n + 1, job["seed_tdc"])
+        delay = supply.sum_delays(delay, noise.per_conversion(errors))
     logic = await start_cosim(dut, tdc.n, tdc)
     plant = edges.Plant(tdc, record_params.f_hz, job["band"], job["fine"], job["phi0_ps"], x_ref_s=x_ref,
                         osc_step_s=osc, delay_s=delay, f_push_cycles=push)
@@ -642,7 +649,7 @@ TONE_PERIODS = 2              # periods of the tones read, their spectra added
 N_SUPPLY = 32000              # cycles of each ripple run: 256 periods of 1 MHz (at 64 periods the noise moved
                               # sij_pp_ps by -0.25 .. +0.07 ps over three seeds at ss_125C_1v71; 256: 2.84 ps)
 RELEASE_CYCLE = 4             # the preset runs' release (hc_cosim_top's +release, as in the loop decks)
-SEEDS = {"ref": 11, "osc": 12, "tones": 13}
+SEEDS = {"ref": 11, "osc": 12, "tones": 13, "tdc": 14}
 N_STARTS = 8                  # cold starts: 8 starting phases, each with its own frequency offset
 FLL_COUNT_HZ = edges.F0_HZ / (8 * 128)   # one jstate count over the FLL's 128 cycles: 3.906 MHz
 COLD_MAX_CYCLES = 3125        # a cold start is run 25 us at most
@@ -793,7 +800,7 @@ def figures(params, workdir):
     out |= reference_lost(model, "glitched", REF_GLITCH_CYCLES)
     alpha, rho = out["cal_alpha"], out["cal_rho"]        # the logic's own calibration, at this corner
 
-    noisy = {"seed_ref": SEEDS["ref"], "seed_osc": SEEDS["osc"]}
+    noisy = {"seed_ref": SEEDS["ref"], "seed_osc": SEEDS["osc"], "seed_tdc": SEEDS["tdc"]}
     run = model.track("rj", N_SETTLE + N_RJ, alpha, rho, dith=1, **noisy)
     out["rj_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
     fine_locked = run["fine"][N_SETTLE:]
@@ -822,9 +829,12 @@ def figures(params, workdir):
     p_osc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
     run = model.track("supply_loop", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="loop", **noisy)
     p_loop = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
+    run = model.track("supply_tdc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="tdc", **noisy)
+    p_tdc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
     p_buf = supply.buffer_phasor_s(params.buf_vclk_s_per_v, params.h_clk_1mhz)
     out["sij_osc_pp_ps"] = 2e12 * abs(p_osc)
     out["sij_loop_pp_ps"] = 2e12 * abs(p_loop)
+    out["sij_tdc_pp_ps"] = 2e12 * abs(p_tdc)
     out["sij_buf_pp_ps"] = 2e12 * abs(p_buf)
-    out["sij_pp_ps"] = supply.sij_pp_s(p_osc, p_loop, p_buf) * 1e12
+    out["sij_pp_ps"] = supply.sij_pp_s(p_osc, p_loop, p_buf, p_tdc) * 1e12
     return out

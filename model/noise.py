@@ -9,8 +9,16 @@
       sigma_t = f_m sqrt(L(f_m) T) / f0,
   since S_phi(f) = 2 L(f) = h/f^2 is a random walk of variance 2 pi^2 h T a cycle. So its noise at every
   offset, above the reference rate too, is in the edge series from its spectrum.
+- The TDC's and the retime flops' noise: a Gaussian timing error on STOP - START in each conversion,
+      e_tdc[k] ~ N(0, sigma_tdc),
+  sigma_tdc the rms that the START path (hc_refin, its hc_retime), the STOP path (hc_buf's 4 GHz clock, the
+  last hc_retime) and hc_tdc (lines and middle arbiter) add, from the devices' thermal and flicker noise at
+  their edges' bias points (benches/meas_tdc_noise.py, tdc_noise_ps). It is white from conversion to
+  conversion: each conversion's edges take at most a few hundred ps, 8 ns apart, and the bench prints the share of
+  sigma_tdc^2 that flicker gives from 10 kHz up (tdc_noise_flicker_pct, 9 % at tt), counted here in
+  the white series' sigma; it enters the plant as a delay of STOP - START (model/edges.py's delay_s).
 - The TDC's quantisation and the dither, and the fine bank's quantisation, are the model's own: the real
-  logic's codes. (The TDC's and retime flops' thermal noise is not measured by any bench: not included.)
+  logic's codes.
 
 Jitter (the specification, Definitions: Jitter): rj = sqrt(integral of S_x(f) over 10 kHz - 50 MHz), S_x the
 one-sided spectrum of the output's timing error at the reference edges (Welch, Hann window, half overlap).
@@ -79,6 +87,27 @@ def sigma_osc_step_s(l_dbc, f_m_hz=F_M_HZ, t_s=edges.T_REF_S, f0_hz=edges.F0_HZ)
 def osc_steps_s(l_dbc, n, seed):
     """The oscillator's own timing error, one step a reference cycle (s)."""
     return np.random.default_rng(seed).standard_normal(n) * sigma_osc_step_s(l_dbc)
+
+
+def tdc_errors_s(sigma_s, n, seed):
+    """The TDC's and retime flops' timing error on STOP - START, one a conversion (s): N(0, sigma) each, seeded."""
+    if not sigma_s >= 0:
+        raise ValueError(f"sigma_tdc = {sigma_s} s is not a spread")
+    return np.random.default_rng(seed).standard_normal(n) * sigma_s
+
+
+def per_conversion(errors_s, t_ref_s=edges.T_REF_S):
+    """errors[k] as a delay of STOP - START at time t: the error of conversion k = round(t/T_ref) (the plant asks
+    at k T_ref plus the reference edge's own error, a few ps)."""
+    errors_s = np.asarray(errors_s, float)
+
+    def delay(t_s):
+        k = int(round(t_s / t_ref_s))
+        if not 0 <= k < len(errors_s):
+            raise IndexError(f"conversion {k} is outside the {len(errors_s)} drawn")
+        return float(errors_s[k])
+
+    return delay
 
 
 def psd(x, fs_hz, nperseg):

@@ -12,6 +12,8 @@ Where each figure comes from (the blocks bench's modules, same run, same corner)
     tdc          tdc_step_ps, tdc_offset_ps, tdc_span_ps, tdc_n, tdc_dith1_lsb .. tdc_dith3_lsb
                                                                               (benches/meas_tdc.py)
     kick         kick_up_mrad, kick_down_mrad, buf_vclk_fs_per_mv             (benches/meas_kick.py)
+    tdc_noise    tdc_noise_ps, tdc_lock_vdd_fs_per_mv, tdc_lock_vclk_fs_per_mv
+                                                                              (benches/meas_tdc_noise.py)
 
 The tuning law per band (the plan, Loop equations: f = f_band + K*y) is drawn through the oscillator's
 figures: one coil across a sum of unit capacitances, 1/f^2 linear in the codes with the band's curvature,
@@ -58,6 +60,9 @@ FIGURES = {
     "kick_up_rad": ("kick_up_mrad", 1e-3, -1.0, 1.0),
     "kick_down_rad": ("kick_down_mrad", 1e-3, -1.0, 1.0),
     "buf_vclk_s_per_v": ("buf_vclk_fs_per_mv", 1e-12, -1e-7, 1e-7),
+    "tdc_noise_s": ("tdc_noise_ps", 1e-12, 0.0, 100e-12),                      # rms on STOP - START, a conversion
+    "tdc_lock_vdd_s_per_v": ("tdc_lock_vdd_fs_per_mv", 1e-12, -1e-7, 1e-7),    # the lock point against vdd
+    "tdc_lock_vclk_s_per_v": ("tdc_lock_vclk_fs_per_mv", 1e-12, -1e-7, 1e-7),  # and against vclk
 }
 INTEGERS = {"lock_band", "lock_fine", "tdc_n"}
 STEP_FIELDS = ("k_dco_hz", "tdc_step_ps", "tdc_offset_ps", "tdc_span_ps", "tdc_n", "tdc_dith1_lsb", "tdc_dith2_lsb",
@@ -172,6 +177,9 @@ class BlockParams(_TdcOf):
     kick_up_rad: float
     kick_down_rad: float
     buf_vclk_s_per_v: float
+    tdc_noise_s: float
+    tdc_lock_vdd_s_per_v: float
+    tdc_lock_vclk_s_per_v: float
 
     @classmethod
     def from_figures(cls, figures):

@@ -103,11 +103,62 @@ def test_phasor_reads_amplitude_and_phase():
 
 
 def test_supply_sum_with_phases():
-    # oscillator 0.6 ps (regulator's phase unknown: worst alignment), loop 0.2 ps and buffers 0.3 ps on vclk
+    # oscillator 0.6 ps and the TDC's lock point on vdd 0.15 ps (phases against vclk's unknown: worst alignment),
+    # loop 0.2 ps and buffers 0.3 ps on vclk (one phase)
     ps = 1e-12
-    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, 0.3 * ps) / ps == pytest.approx(2 * (0.6 + 0.5))
-    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, -0.3 * ps) / ps == pytest.approx(2 * (0.6 + 0.1))
-    assert supply.sij_pp_s(0.6j * ps, 0.2 * ps, 0.3j * ps) / ps == pytest.approx(2 * (0.6 + math.hypot(0.2, 0.3)))
+    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, 0.3 * ps, 0.15 * ps) / ps == pytest.approx(2 * (0.6 + 0.15 + 0.5))
+    assert supply.sij_pp_s(0.6 * ps, 0.2 * ps, -0.3 * ps, -0.15 * ps) / ps == pytest.approx(2 * (0.6 + 0.15 + 0.1))
+    assert supply.sij_pp_s(0.6j * ps, 0.2 * ps, 0.3j * ps, 0.15j * ps) / ps == pytest.approx(
+        2 * (0.6 + 0.15 + math.hypot(0.2, 0.3)))
+
+
+def test_lock_point_moves_are_delays_of_the_other_sign():
+    # the paths 60 fs/mV of vclk and the lock point 1 fs/mV of vclk the same way: 59 fs/mV in the loop
+    assert supply.loop_vclk_s_per_v(60e-12, 1e-12) == pytest.approx(59e-12)
+    assert supply.loop_vclk_s_per_v(60e-12, -1e-12) == pytest.approx(61e-12)
+    # 2 fs/mV on vdd (no regulator): the ripple's 20 mV move the lock point by 40 fs; the plant sees -40 fs
+    delay = supply.tdc_lock_delay_s(2e-12)
+    quarter = 0.25 / supply.F_M_HZ
+    assert delay(quarter) / 1e-15 == pytest.approx(-40.0, rel=1e-9)
+    assert delay(3 * quarter) / 1e-15 == pytest.approx(40.0, rel=1e-9)
+    both = supply.sum_delays(delay, None, lambda t: 1e-12)
+    assert both(quarter) / 1e-15 == pytest.approx(1000.0 - 40.0, rel=1e-9)
+    assert supply.sum_delays(None, None) is None
+
+
+def test_tdc_errors_are_seeded_gaussians_of_the_measured_spread():
+    e = noise.tdc_errors_s(0.6e-12, 2 ** 16, seed=4)
+    assert np.std(e) / 0.6e-12 == pytest.approx(1.0, rel=0.01)
+    assert abs(np.mean(e)) < 0.6e-12 * 4 / math.sqrt(2 ** 16)
+    assert np.array_equal(e, noise.tdc_errors_s(0.6e-12, 2 ** 16, seed=4))
+    assert not np.array_equal(e, noise.tdc_errors_s(0.6e-12, 2 ** 16, seed=5))
+    # white: neighbours uncorrelated
+    assert abs(np.corrcoef(e[1:], e[:-1])[0, 1]) < 0.02
+    with pytest.raises(ValueError):
+        noise.tdc_errors_s(-1e-12, 10, seed=1)
+
+
+def test_each_conversion_reads_its_own_error():
+    e = np.array([1e-12, -2e-12, 3e-12])
+    delay = noise.per_conversion(e)
+    assert delay(0.0) == 1e-12
+    assert delay(edges.T_REF_S + 3e-12) == -2e-12           # the reference edge a few ps late: still conversion 1
+    assert delay(2 * edges.T_REF_S - 3e-12) == 3e-12
+    with pytest.raises(IndexError):
+        delay(3 * edges.T_REF_S)
+
+
+def test_tdc_noise_reaches_stop_minus_start_and_not_the_output():
+    """The plant with the TDC's errors as its delay: phi moves by each error, the oscillator does not. (The plant
+    places its first STOP so that conversion 0 reads phi as given, so conversion k reads e[k] - e[0].)"""
+    tdc = edges.Tdc(step_ps=9.2, offset_ps=0.0, span_ps=368.0, n=40, dith_lsb=(0.0, 0.25, 0.5, 0.75))
+    law = lambda band, fine: edges.F0_HZ
+    e = noise.tdc_errors_s(1e-12, 21, seed=2)
+    quiet = edges.run_open(edges.Plant(tdc, law, 32, 64, 5.0), [(32, 64)] * 20)
+    noisy_plant = edges.Plant(tdc, law, 32, 64, 5.0, delay_s=noise.per_conversion(e))
+    noisy = edges.run_open(noisy_plant, [(32, 64)] * 20)
+    assert (noisy - quiet)[1:] == pytest.approx((e[1:] - e[0]) * 1e12, abs=1e-9)
+    assert noisy_plant.output_error_s() == pytest.approx(0.0, abs=1e-18)
 
 
 def test_the_model_sees_the_ripple_as_the_sine_it_is():

@@ -23,6 +23,9 @@ def test_record_from_the_case_file():
     assert record.tdc_n == 40 and isinstance(record.tdc_n, int)
     assert record.tdc().dith_lsb == (0.0, 0.25, 0.5, 0.75)
     assert record.kick_rad_per_code() == pytest.approx(0.359e-3)      # the larger of -0.359 and -0.057 mrad
+    assert record.tdc_noise_s == pytest.approx(0.781e-12)               # ps rms -> s
+    assert record.tdc_lock_vdd_s_per_v == pytest.approx(1.92e-12)       # 1.92 fs/mV = 1.92e-15 s / 1e-3 V
+    assert record.tdc_lock_vclk_s_per_v == pytest.approx(0.93e-12)
 
 
 def test_law_passes_through_the_figures():
@@ -47,7 +50,8 @@ def test_a_missing_figure_is_an_error(name):
 
 @pytest.mark.parametrize("name, value", [("tdc_step_ps", -9.2), ("tdc_n", 40.5), ("lock_band", 70),
                                          ("tdc_dith2_lsb", float("nan")), ("k_dco_khz", "fast"),
-                                         ("f_high_ghz", 3.95)])
+                                         ("f_high_ghz", 3.95), ("tdc_noise_ps", -0.6), ("tdc_noise_ps", 250.0),
+                                         ("tdc_lock_vdd_fs_per_mv", "inf")])
 def test_a_garbled_figure_is_an_error(name, value):
     given = figures() | {name: value}
     with pytest.raises(params.ParamsError):
