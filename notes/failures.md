@@ -420,3 +420,28 @@ was not rechecked. Fix (simulation-only, in hc_cosim_top): an internal reset tha
 rst_n; the host writes wait for that fall and rise. The same debug deck then showed all eight writes, the presets
 (band 40, fine 30) from edge 3 and the closed loop from edge 6. Also: without +preset_ps (release 1's behavioural
 deck passes none) the presets now show from the first clk_dig edge, as release 1 showed its codes.
+
+## 2026-12-21 — TDC noise bench: 11 minutes a corner in its first cut (its share of the blocks bench: about one)
+benches/tdc_noise.sp ran an .op, an .ac and a .noise at each of the 102 path nodes with only those nodes held at
+their bias points: 6.5 s a node (2,300 Newton iterations an .op: the converter's 40 latches and flops left free,
+Sparse 1.3, since KLU breaks .noise), and pass 1 took 2.4 min at 1.25 ps steps. Now every node of the run is held
+(the stacks inside a measured node's driver left free): 16 iterations an .op; one .noise gives the current and,
+with the node's own source as its input, its admittance; 35 nodes stand for the 102 (runs of like cells, each
+stand-in's slope and window checked within 5 %); pass 1 at 5 ps steps (slopes within 0.5 % of a 1.25 ps run's,
+the figure within 0.2 %). tt: 2.5 min for the noise, 1.3 min for the lock point (benches/tdc_lock_supply.sp).
+
+## 2026-12-21 — TDC noise check: noisy transients whose every edge moved by ps (a B source's time at the .op)
+The check's Gaussian sources were switched on over each node's edge by pwl(time) inside a B source; at the
+operating point that time is not zero, so the noisy runs started from another state (hc_refin's node at -0.93 V)
+and START moved 3.8 ps, STOP 14 ps, growing with the sources' scale. A second transient in one session also
+started from the last run's state. Now the switch is a PWL voltage source (zero at the .op) and each run starts
+with reset; the pooled line cells then agree with the bias-point method within about 10 %.
+
+## 2026-12-21 — TDC noise: hc_refin's Schmitt node, 0.13 ps by its window, 0.51 ps by its impulse sensitivity (tt)
+With the slowest reference edge the specification allows (1 ns), the Schmitt node rides above vclk on its input's
+climb and droops for ~0.45 ns before it switches; charge kicks there move START as much as at the crossing. The
+window from leaving the rail to the crossing (50 ps) missed that. The node now takes its sigma from its measured
+impulse sensitivity (benches/tdc_noise_refin.sp) at its crossing's noise density, an upper bound: START's path
+0.42 -> 0.65 ps, sigma_phi 0.61 -> 0.78 ps. The arbiter's latch was also read once near a tie (STOP 0.9 ps after
+START at the pins: 0.61 ps from its slow slope); it is read at a clear decision now (STOP ~50 ps late: 0.14 ps),
+and the bench refuses a run within 20 ps of a tie.
