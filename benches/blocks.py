@@ -1,58 +1,101 @@
-"""The `blocks` bench: every block measured at the sign-off corner, one deck after another.
+"""The `blocks` bench: every block measured at the sign-off corner, two measurements at a time.
 
 Each measurement is a module of benches/ with measure() -> {figure: value}; it runs plain decks of
 benches/ through benches.deck and works the figures out of what they print. A measurement whose measure()
-takes `measured` is handed the figures measured before it in this run, at this corner (the phase noise
-takes the oscillator's 4.000 GHz codes and the regulator's noise from there); nothing is kept between runs. Figures are printed as
-`name = number`, then the bench's own wall time. One ngspice run at a time (the bench is one worker).
+takes `measured` is handed the figures of the measurements it needs (NEEDS), measured before it in this run,
+at this corner (the phase noise takes the oscillator's 4.000 GHz codes and the regulator's noise from there);
+nothing is kept between runs. Two workers, each one ngspice run (one thread) at a time in a folder of its own
+(the measurement's name under the run's folder); a measurement starts once all it needs has ended, the longest
+chain first (oscillator and regulator, then the phase noise, then the loop model). The bench's CPU time is
+that of one worker; its wall time about half (the sign-off's fault runs rerun it at every corner at once,
+when most cores are free). Figures are printed as `name = number` as each measurement ends, then the bench's
+own wall time.
 
     python3 -m benches.blocks                      # under signoff: every measurement
     HC_CORNER=ss_125C_1v71 python3 -m benches.blocks --only regulator   # by hand, while designing
 """
 
 import argparse
+import concurrent.futures
 import importlib
 import inspect
 import sys
+import threading
 import time
 
 from benches import deck
 
-# In order: the oscillator's supply admittance feeds the regulator's rejection, so it comes first.
+WORKERS = 2
+
+# In the order they are started when ready (the longest chain first).
 MEASUREMENTS = {
     "oscillator": "benches.meas_oscillator",
-    "buffer": "benches.meas_buffer",
     "regulator": "benches.meas_regulator",
-    "stability": "benches.meas_stability",
     "phase_noise": "benches.meas_phase_noise",
-    "divider": "benches.meas_divider",
-    "reference": "benches.meas_reference",
     "tdc": "benches.meas_tdc",
-    "kick": "benches.meas_kick",              # the oscillator's lock codes and swing, measured above
     "tdc_noise": "benches.meas_tdc_noise",    # the TDC's and retime flops' noise, the TDC's lock point on the supplies
+    "buffer": "benches.meas_buffer",
+    "kick": "benches.meas_kick",
+    "stability": "benches.meas_stability",
+    "reference": "benches.meas_reference",
+    "divider": "benches.meas_divider",
     "loop_model": "benches.meas_loop_model",  # last: its record takes the figures of every module above
 }
+
+# What each measurement takes from the others (the figures its measure(measured) reads).
+NEEDS = {
+    "buffer": {"oscillator"},                 # the 4.000 GHz codes
+    "stability": {"regulator"},               # the core's admittance at hc_ldo's set point
+    "reference": {"regulator"},               # the clock rail's rejection at 1 MHz
+    "phase_noise": {"oscillator", "regulator"},   # the codes; the regulator's noise
+    "kick": {"oscillator"},                   # the codes and swing
+    "tdc_noise": {"oscillator"},              # the swing
+    "loop_model": set(MEASUREMENTS) - {"loop_model"},
+}
+
+
+def run_one(name, measured, lock):
+    """One measurement in its own folder: (its figures, its error or None, its minutes)."""
+    began = time.time()
+    deck.set_scope(name)
+    function = importlib.import_module(MEASUREMENTS[name]).measure
+    with lock:
+        given = dict(measured)
+    try:
+        figures = function(given) if "measured" in inspect.signature(function).parameters else function()
+        error = None
+    except deck.DeckError as failure:
+        figures, error = {}, failure
+    return figures, error, (time.time() - began) / 60
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--only", nargs="*", choices=sorted(MEASUREMENTS), help="measure these alone (designing)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="measurements at a time (each one ngspice run)")
     args = parser.parse_args(argv)
-    start, failed, measured = time.time(), [], {}
-    for name, module in MEASUREMENTS.items():
-        if args.only and name not in args.only:
-            continue
-        began = time.time()
-        try:
-            function = importlib.import_module(module).measure
-            figures = function(measured) if "measured" in inspect.signature(function).parameters else function()
-        except deck.DeckError as error:
-            failed.append(f"{name}: {error}")
-            continue
-        measured |= figures
-        for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
-        print(f"# {name}: {len(figures)} figures in {(time.time() - began) / 60:.2f} min", flush=True)
+    start, failed, measured, lock = time.time(), [], {}, threading.Lock()
+    todo = [name for name in MEASUREMENTS if not args.only or name in args.only]
+    running = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        while todo or running:
+            pending = set(todo) | set(running.values())
+            for name in [n for n in todo if not NEEDS.get(n, set()) & pending]:
+                if len(running) >= args.workers:
+                    break
+                todo.remove(name)
+                running[pool.submit(run_one, name, measured, lock)] = name
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                figures, error, minutes = future.result()
+                if error is not None:
+                    failed.append(f"{name}: {error}")
+                with lock:
+                    measured |= figures
+                for key, value in figures.items():
+                    print(f"{key} = {value:.6g}")
+                print(f"# {name}: {len(figures)} figures in {minutes:.2f} min", flush=True)
     print(f"wall_min = {(time.time() - start) / 60:.3f}")
     if failed:
         for line in failed:

@@ -12,6 +12,7 @@ DeckError: a figure is never computed on from a measure that found nothing.
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -93,10 +94,19 @@ def environment(folder):
     return dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
 
 
+_scope = threading.local()
+
+
+def set_scope(name):
+    """Give this thread's runs a folder of their own (the blocks bench runs its measurements two at a time)."""
+    _scope.name = name
+
+
 def workdir(name):
-    """A folder of this run: under $SIGNOFF_DIR when signed off, else under build/dev/CORNER."""
+    """A folder of this run: under $SIGNOFF_DIR when signed off, else under build/dev/CORNER; within it, under the
+    measurement's own folder when the thread has a scope (set_scope)."""
     base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "dev" / corner_name()
-    folder = base / name
+    folder = base / getattr(_scope, "name", "") / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

@@ -6,6 +6,7 @@ writes before ngspice starts (run.log.cmd) to the last log written (run.log, pos
 bench with neither is reported as such, never as zero.
 """
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -32,6 +33,17 @@ def wall_times(folder=RUN):
     return found
 
 
+def check_minutes(folder=ROOT / "build" / "signoff"):
+    """[(configuration, check, status, minutes)] from each configuration's report.json of the last sign-off: the
+    spec check holds every bench's main runs, faults the planted faults' runs (every corner of their rows again)."""
+    rows = []
+    for report in sorted(folder.glob("*/report.json")):
+        checks = json.loads(report.read_text())["checks"]
+        rows += [(report.parent.name, name, check["status"], check["seconds"] / 60) for name, check in checks.items()
+                 if check["seconds"] > 0]
+    return rows
+
+
 def main():
     pending = ROOT / "signoff" / "pending"
     print("\n== signoff/pending: what is open (row or item, then why)")
@@ -46,6 +58,9 @@ def main():
         shown = "not printed" if minutes is None else f"{minutes:6.2f}{how}"
         over = " OVER BUDGET" if minutes is not None and budget and minutes > budget else ""
         print(f"{bench:8s} {where:28s} {shown}" + (f"  (budget {budget})" if budget else "") + over)
+    print("\n== minutes of each sign-off check (report.json; benches run in parallel on every core)")
+    for config, check, status, minutes in check_minutes():
+        print(f"{config:14s} {check:10s} {status:6s} {minutes:6.1f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 """The reporting scripts' readers on run folders written here: CI's bench times and the README table's figures."""
 
+import json
 import os
 
 import pytest
@@ -56,3 +57,21 @@ def test_source_names_the_run_and_marks_estimates():
     assert results_table.source("loop.count_errors").startswith("transistor run")
     assert results_table.source("loop.step_error_pct").startswith("model against")
     assert results_table.source("blocks.f_low_ghz").startswith("blocks bench")
+
+
+def test_check_minutes_reads_each_configuration(tmp_path):
+    for name, seconds in (("hairline", {"spec": 1800.0, "faults": 600.0, "lock": 0.0}), ("core", {"spec": 6.0})):
+        (tmp_path / name).mkdir()
+        checks = {check: {"status": "pass", "seconds": s, "items": []} for check, s in seconds.items()}
+        (tmp_path / name / "report.json").write_text(json.dumps({"checks": checks}))
+    rows = ci_report.check_minutes(tmp_path)
+    assert ("hairline", "spec", "pass", 30.0) in rows and ("hairline", "faults", "pass", 10.0) in rows
+    assert ("core", "spec", "pass", 0.1) in rows
+    assert all(row[1] != "lock" for row in rows)          # a check that took no time is not listed
+
+
+def test_check_minutes_fails_on_a_garbled_report(tmp_path):
+    (tmp_path / "hairline").mkdir()
+    (tmp_path / "hairline" / "report.json").write_text("{not json")
+    with pytest.raises(json.JSONDecodeError):
+        ci_report.check_minutes(tmp_path)
