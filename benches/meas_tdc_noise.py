@@ -29,7 +29,7 @@
      moves START by Gamma(t) q; sigma^2 = (1/2) integral Gamma(t)^2 S dt, S its noise current at the crossing's
      bias point, white (an upper bound for the early part, where less current flows).
    - The lines are runs of identical cells: a cell a few stages into a run stands for the others of its kind
-     and edge (pass 2 measures 35 of the 102 nodes); pass 1 checks that each stand-in's slope is within
+     and edge (pass 2 measures 37 of the 102 nodes); pass 1 checks that each stand-in's slope is within
      SLEW_MATCH of its representative's.
    Left out: the reference's noise and the tank's (the crystal's and the oscillator's, in the model already),
    the clock rail's (common to both paths within a few ps: what it moves is the paths' difference in supply
@@ -105,7 +105,7 @@ START_PATH = (
     (_TDC + "sm0", "vdd", None), *_run("sm", 1, 13, 5, 4),                # mid copies of the fast cell
     *_run("sm", 14, 17, 5, 4),                                            # dither cells (dither 0: fast)
     (_TDC + "sm18", "vdd", None), (_TDC + "s0", "vdd", None),             # the half step: 2 of 8 elements on
-    *_run("s", 1, ARBITER, 5, 6),                                         # slow cells up to the arbiter
+    (_TDC + "s1", "vdd", None), *_run("s", 2, ARBITER, 5, 6),            # slow cells up to the arbiter
     (f"{_TDC}xa{ARBITER}.ab", "vdd", None),                               # the arbiter's START tap
 )
 STOP_BEFORE = (                                    # walked back from STOP's edge: each the last crossing before
@@ -115,7 +115,7 @@ STOP_BEFORE = (                                    # walked back from STOP's edg
 STOP_AFTER = (
     ("stop", "vclk", None), (_TDC + "xpf.pb", "vdd", None), (_TDC + "stop_p", "vdd", None),
     (_TDC + "fm0", "vdd", None), *_run("fm", 1, 18, 5, 6), (_TDC + "f0", "vdd", None),   # mid copies of the slow cell
-    *_run("f", 1, ARBITER, 5, 6),                                         # fast cells up to the arbiter
+    (_TDC + "f1", "vdd", None), *_run("f", 2, ARBITER, 5, 6),            # fast cells up to the arbiter
     (f"{_TDC}xa{ARBITER}.bb", "vdd", None),
 )
 COUPLING = ("xbuf.a", "vclk", None)                # hc_buf's AC-coupled input: read at xbuf.b's crossing
@@ -262,9 +262,9 @@ def edges(names, data, vdd, t_from, latch=True):
     START's nodes: each the first crossing of half its rail after the one before (from t_from, the window's
     start). STOP's: its first rising edge after t_from; the nodes before it (hc_buf, the last flop) walked
     back, each the last crossing before the next; the TDC's nodes after it walked on. hc_buf's coupling node
-    at its first inverter's crossing. The latch: whichever of x and y crosses first after both taps (the
-    winner; latch=False: the paths alone). A node that stands for another must have its slope within
-    SLEW_MATCH of it.
+    at its first inverter's crossing. The latch: whichever of x and y crosses first after the first of the
+    taps (the winner's input; latch=False: the paths alone). A node that stands for another must have its
+    slope and window within SLEW_MATCH of its representative's.
     """
     t = data[:, 0]
     column = {name: data[:, k] for k, name in enumerate(names)}
@@ -298,7 +298,7 @@ def edges(names, data, vdd, t_from, latch=True):
         out.append(edge(name, "stop", rail, rep, crossing))
         t_prev = out[-1].t_s
     if latch:
-        taps = max(e.t_s for e in out if e.name.endswith((".ab", ".bb")))
+        taps = min(e.t_s for e in out if e.name.endswith((".ab", ".bb")))     # the winner's input
         crossed = []
         for name, rail, rep in LATCH:
             try:
