@@ -83,6 +83,7 @@ REFIN_NODE = "xrs.s"         # hc_refin's Schmitt node: its part from its impuls
 LOCK_DECK = "benches/tdc_lock_supply.sp"
 ARBITER = 20                # the middle arbiter
 PHI_CLEAR_PS = 20.0         # the noise run's STOP - START at the pins, at least: a clear decision (deck: ~50 ps at tt)
+PHI_MOVED_PS = 50.0         # a pass 1 within PHI_CLEAR_PS of a tie is run again with STOP about this far before START
 LOCK_T0_S = 0.3e-9          # the lock deck's first source edges (its t0)
 
 # ---- the nodes ------------------------------------------------------------------------------------
@@ -457,25 +458,44 @@ def noise_figures(edge_list, spectra, temp_k, isf=None):
     } | extra, sigma, cap
 
 
+def moved_t_ref_s(phi_ps):
+    """The reference's delay for a second pass 1 whose STOP - START at the pins was phi_ps: None if phi_ps is
+    clear of a tie (|phi| >= PHI_CLEAR_PS), else phi + PHI_MOVED_PS later (in s), so STOP leads by PHI_MOVED_PS."""
+    return None if abs(phi_ps) >= PHI_CLEAR_PS else (phi_ps + PHI_MOVED_PS) * 1e-12
+
+
 def run_edges(a_side_v, name="tdc_noise"):
-    """Pass 1, the tank's swing a_side_v a side: (edges, bias-point table); removes the ~150 MB raw file it read."""
+    """Pass 1, the tank's swing a_side_v a side: (edges, bias-point table, the reference's delay t_ref in s);
+    removes the ~150 MB raw file it read. The deck's t_ref = 0 puts STOP ~50 ps after START at tt; where STOP -
+    START at the pins comes out within PHI_CLEAR_PS of a tie (14 ps at ss_125C_1v71), pass 1 runs once more with
+    the reference phi + PHI_MOVED_PS later, so that STOP leads START by about PHI_MOVED_PS (one rerun, by count)."""
     folder = deck.workdir(name)
-    (folder / "edges.raw").unlink(missing_ok=True)
-    deck.run(NOISE_DECK, name=name, params={"pass": 1, "a_side": f"{a_side_v:.4f}"}, extra=".option klu")
-    names, data = read_raw(folder / "edges.raw")
-    edge_list = edges(names, data, float(deck.corner()["vdd"]), float(data[0, 0]))
+    t_ref_s = 0.0
+    for attempt in range(2):
+        (folder / "edges.raw").unlink(missing_ok=True)
+        deck.run(NOISE_DECK, name=name, params={"pass": 1, "a_side": f"{a_side_v:.4f}", "t_ref": f"{t_ref_s:.6g}"},
+                 extra=".option klu")
+        names, data = read_raw(folder / "edges.raw")
+        edge_list = edges(names, data, float(deck.corner()["vdd"]), float(data[0, 0]))
+        t_of = {e.name: e.t_s for e in edge_list}
+        moved = moved_t_ref_s((t_of["stop"] - t_of["start"]) * 1e12)
+        if moved is None or attempt:
+            break
+        t_ref_s = moved
     table = bias_points(names, data, edge_list)
     (folder / "edges.raw").unlink()
-    return edge_list, table
+    return edge_list, table, t_ref_s
 
 
-def run_bias_points(edge_list, table, a_side_v, name="tdc_noise"):
-    """Pass 2: the noise at each measured node's bias point; its spectra (f, sqrt(S_i), |Y|)."""
+def run_bias_points(edge_list, table, a_side_v, name="tdc_noise", t_ref_s=0.0):
+    """Pass 2: the noise at each measured node's bias point (pass 1's reference delay t_ref_s); its spectra
+    (f, sqrt(S_i), |Y|)."""
     folder = deck.workdir(name)
     for stale in folder.glob("noise_*"):
         stale.unlink()
     n_meas = len(measured(edge_list))
-    deck.run(NOISE_DECK, name=name, params={"pass": 2, "n_meas": n_meas, "a_side": f"{a_side_v:.4f}"},
+    deck.run(NOISE_DECK, name=name, params={"pass": 2, "n_meas": n_meas, "a_side": f"{a_side_v:.4f}",
+                                            "t_ref": f"{t_ref_s:.6g}"},
              extra=forcing_text(edge_list, table))
     return [read_spectrum(folder / f"noise_{j}") for j in range(n_meas)]
 
@@ -521,8 +541,8 @@ def timing_noise(a_side_v):
     """Passes 1 and 2 of benches/tdc_noise.sp with the tank's swing a_side_v a side: the noise figures, and
     START's line time from its pin to arbiter 20's tap (s); nodes.txt lists every node's part."""
     temp_k = float(deck.corner()["temp"]) + 273.15
-    edge_list, table = run_edges(a_side_v)
-    spectra = run_bias_points(edge_list, table, a_side_v)
+    edge_list, table, t_ref_s = run_edges(a_side_v)
+    spectra = run_bias_points(edge_list, table, a_side_v, t_ref_s=t_ref_s)
     figures, sigma, c_of = noise_figures(edge_list, spectra, temp_k, isf=refin_isf())
     with open(deck.workdir("tdc_noise") / "nodes.txt", "w") as out:
         out.write("node group t_ns slope_v_per_ns tau_ps c_ff sigma_fs represented_by\n")
@@ -615,8 +635,8 @@ def check_transient(a_side_v, n_seeds=N_CHECK_SEEDS, t_end="3.3n"):
     at tt: 3.1 ns)."""
     name = "tdc_noise_check"
     temp_k = float(deck.corner()["temp"]) + 273.15
-    edge_list, table = run_edges(a_side_v, name)
-    spectra = run_bias_points(edge_list, table, a_side_v, name)
+    edge_list, table, t_ref_s = run_edges(a_side_v, name)
+    spectra = run_bias_points(edge_list, table, a_side_v, name, t_ref_s=t_ref_s)
     figures, sigma, cap = noise_figures(edge_list, spectra, temp_k)
     window = {}
     for e, (f, amp, y_abs) in zip(measured(edge_list), spectra):
@@ -625,7 +645,7 @@ def check_transient(a_side_v, n_seeds=N_CHECK_SEEDS, t_end="3.3n"):
     for stale in folder.glob("check_*"):
         stale.unlink()
     deck.run(NOISE_DECK, name=name, params={"pass": 3, "n_seeds": n_seeds, "t_noise": f"{T_NOISE_S:.4g}",
-                                            "t_end": t_end, "a_side": f"{a_side_v:.4f}"},
+                                            "t_end": t_end, "a_side": f"{a_side_v:.4f}", "t_ref": f"{t_ref_s:.6g}"},
              extra=".option klu\n" + noise_sources_text(edge_list, spectra))
     runs = [read_raw(folder / f"check_{k}") for k in range(n_seeds + 1)]
     t_from = float(runs[0][1][0, 0])

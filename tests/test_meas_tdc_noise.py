@@ -453,3 +453,17 @@ def test_isf_file_is_read_or_refused(tmp_path):
         m.read_isf(tmp_path / "back.txt")
     with pytest.raises(m.NoiseError, match="missing"):
         m.read_isf(tmp_path / "none.txt")
+
+
+def test_moved_t_ref_clear_of_a_tie_stays():
+    assert m.moved_t_ref_s(44.5) is None          # tt: STOP 44.5 ps after START
+    assert m.moved_t_ref_s(-20.0) is None         # STOP leading by the clear margin
+    assert m.moved_t_ref_s(485.0) is None
+
+
+def test_moved_t_ref_near_a_tie_puts_stop_50_ps_ahead():
+    # ss_125C_1v71 read 14.1 ps: the reference moves 64.1 ps later, so STOP - START becomes -50 ps (a swapped
+    # sign would give +35.9 ps later and -21.8 ps, a factor of 2 on PHI_MOVED_PS -100 ps)
+    assert m.moved_t_ref_s(14.1) == pytest.approx(64.1e-12)
+    assert m.moved_t_ref_s(-5.0) == pytest.approx(45.0e-12)
+    assert 14.1 - m.moved_t_ref_s(14.1) * 1e12 == pytest.approx(-50.0)

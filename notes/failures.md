@@ -683,3 +683,14 @@ impulse sensitivity (benches/tdc_noise_refin.sp) at its crossing's noise density
 0.42 -> 0.65 ps, sigma_phi 0.61 -> 0.78 ps. The arbiter's latch was also read once near a tie (STOP 0.9 ps after
 START at the pins: 0.61 ps from its slow slope); it is read at a clear decision now (STOP ~50 ps late: 0.14 ps),
 and the bench refuses a run within 20 ps of a tie.
+
+## 2026-12-21 — TDC noise bench: a run read near a tie at ss_125C_1v71, and f1/s1 as stand-ins at tt
+On main with the pool of the blocks bench, `meas_tdc_noise.measure` stopped at tt: "xdut.f1's window is 1.051 of
+its representative xdut.f5's" (the first cell after each line's pulse generator has a window of its own; f1 and s1
+are now measured, 37 nodes of 102), and at ss_125C_1v71: "STOP - START at the pins is 14.1 ps: arbiter 20's latch
+is read near a tie". The deck's reference delay (t_ref = 0) puts STOP ~50 ps after START at tt, 80 ps at
+ff_n40C_1v89 and a later tank edge at ss_n40C_1v71 (485 ps), but only 14 ps at ss_125C_1v71. Now pass 1 runs once
+more, with the reference phi + 50 ps later, when it comes out within 20 ps of a tie (STOP then leads by 50 ps);
+passes 2 and 3 take the same delay. By hand (`meas_tdc_noise.measure` with each corner's amp_vpp_diff from the
+day's blocks runs): tdc_noise_ps 0.777 (tt), 0.925 (ss_125C, phi -50.1 ps), 0.947 (ss_n40C), 0.875 ps (ff);
+5-7 minutes a corner with the machine loaded.
