@@ -40,8 +40,8 @@ FIGURES = {
     "k_dco_hz": ("k_dco_khz", 1e3, 1.0, 10e6),
     "lock_band": ("lock_band", 1, 0, N_BAND_MAX),
     "lock_fine": ("lock_fine", 1, 0, N_FINE_MAX),
-    "h_reg_1mhz": ("psrr_1mhz_db", None, 0.0, 1.0),           # |vreg/vdd| = 10^(-psrr/20)
-    "h_clk_1mhz": ("vclk_psrr_1mhz_db", None, 0.0, 1.0),      # |vclk/vdd|
+    "h_reg_1mhz": ("psrr_1mhz_db", None, 0.0, 10.0),          # |vreg/vdd| = 10^(-psrr/20); a regulator may amplify
+    "h_clk_1mhz": ("vclk_psrr_1mhz_db", None, 0.0, 10.0),     # |vclk/vdd| (up to 20 dB, past which a figure is garbled)
     "vreg_noise_v_rthz": ("vreg_noise_nv_rthz", 1e-9, 0.0, 1e-6),
     "t_vreg_s": ("t_vreg_us", 1e-6, 0.0, 100e-6),
     "t_vclk_s": ("t_vclk_us", 1e-6, 0.0, 100e-6),

@@ -81,3 +81,12 @@ def test_g_is_the_plans():
     # g = K T_ref / (f0 D) = 344.9e3 * 8e-9 / (4e9 * 9.237e-12) = 0.0747
     assert loop.g_of(record) == pytest.approx(344.9e3 * 8e-9 / (4e9 * 9.237e-12))
     assert math.isclose(loop.g_of(record), 0.0747, rel_tol=1e-3)
+
+
+def test_a_regulator_that_amplifies_the_ripple_is_taken_and_a_garbled_one_refused():
+    # a clock rail with -1.3 dB of rejection at 1 MHz passes 1.16 of the supply's ripple (a regulator past its
+    # crossing, or a filter capacitor on the supply); -30 dB would be 31.6 times, a garbled figure
+    amplified = figures() | {"vclk_psrr_1mhz_db": "-1.3"}
+    assert params.BlockParams.from_figures(amplified).h_clk_1mhz == pytest.approx(10 ** (1.3 / 20))
+    with pytest.raises(params.ParamsError, match="vclk_psrr_1mhz_db"):
+        params.BlockParams.from_figures(figures() | {"vclk_psrr_1mhz_db": "-30"})
