@@ -29,7 +29,8 @@ def main(argv=None):
     parser.add_argument("--record", type=Path, help="a phase_noise.json (default: this corner's run folder)")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
-    path = args.record or deck.workdir("pn_record") / "phase_noise.json"
+    signed = deck.ROOT / "build" / "signoff" / "hairline" / "spec" / "blocks" / deck.corner_name() / "phase_noise" / "pn_record"
+    path = args.record or (signed if signed.is_dir() else deck.workdir("phase_noise") / "pn_record") / "phase_noise.json"
     if not path.is_file():
         print(f"no record at {path}: run the blocks bench's phase_noise first", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ Reads the record that benches/meas_oscillator.py leaves in each run folder (osc_
 the anchors and the fitted tuning law of that run) and writes doc/tuning.png, naming the run in
 its title. It plots runs; it measures nothing.
 
-    .venv/bin/python -m report.plot_tuning                      # every build/dev/*/osc_tuning/tuning.json
+    .venv/bin/python -m report.plot_tuning                      # the last signoff run's corners (else build/dev's)
     .venv/bin/python -m report.plot_tuning path/to/tuning.json ...
 """
 
@@ -25,7 +25,10 @@ def main(argv=None):
     parser.add_argument("records", nargs="*", type=Path)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "tuning.png")
     args = parser.parse_args(argv)
-    records = args.records or sorted((ROOT / "build" / "dev").glob("*/osc_tuning/tuning.json"))
+    # the last sign-off run's blocks bench at each corner, else the runs by hand (the blocks bench runs each
+    # measurement in a folder of its own: oscillator/osc_tuning)
+    records = args.records or sorted((ROOT / "build" / "signoff" / "hairline" / "spec" / "blocks").glob(
+        "*/oscillator/osc_tuning/tuning.json")) or sorted((ROOT / "build" / "dev").glob("*/oscillator/osc_tuning/tuning.json"))
     if not records:
         raise SystemExit("no tuning records: run the oscillator measurement first")
     runs = [json.loads(path.read_text()) for path in records]
