@@ -694,3 +694,13 @@ more, with the reference phi + 50 ps later, when it comes out within 20 ps of a 
 passes 2 and 3 take the same delay. By hand (`meas_tdc_noise.measure` with each corner's amp_vpp_diff from the
 day's blocks runs): tdc_noise_ps 0.777 (tt), 0.925 (ss_125C, phi -50.1 ps), 0.947 (ss_n40C), 0.875 ps (ff);
 5-7 minutes a corner with the machine loaded.
+
+## 2026-12-21 — the planted fault ldo_cascode_gate no longer shows on supply_jitter
+The fault (hc_ldo's native cascode gate on vdd: vreg's rejection at 1 MHz 33.4 dB in place of 49.1 at tt) was
+aimed at supply_jitter when the oscillator's pushing was ~190 MHz/V (release 1). The core on its band-set tail
+pushes 0.3-13 MHz/V at the lock codes (the blocks bench by signoff sim at tt, ss_125C_1v71 and ss_n40C_1v71), so
+the 16 dB costs the oscillator's line of sij at most ~0.6 ps at tt, by its line's own scaling: no row sees the
+slip (psrr's least, 33.3 dB, still meets 30 dB). It was not run again. The circuit fault on a model row is now
+hc_bias's vref filter capacitor on the vdd strap (tests/faults/vref_filter_on_vdd.patch): the clock rail's
+rejection at 1 MHz falls to -1.3 dB and sij_pp_ps to 7.25 ps at tt (by hand). A second fault on a blocks row
+would cost four more blocks runs in CI (about 90 core-minutes); the miss stays on the pending list.
