@@ -1,12 +1,16 @@
 * hc_div2 — TSPC divide-by-2: a true-single-phase flop whose state feeds back to its input, so q and
 * qb toggle on every falling edge of clk (the input inverter makes the TSPC flop see a rising edge).
 * Ports, in order: clk  clock in, about 10 fF: 0/vclk (1.50 V) from hc_buf at 4 GHz (first stage) or
-*   0/vdd from the first stage's q at 2 GHz (second stage); q qb  0/vdd at half the clock rate, qb
-*   one inverter ahead of q; vdd  the 1.8 V supply (1.71-1.89 V); vss.
+*   0/vdd from the first stage's q at 2 GHz (second stage); q qb  0/vdd at half the clock rate, each
+*   with its own inverters from the state x (q two, qb three), so qb's edges come ~25-35 ps after q's;
+*   vdd  the 1.8 V supply (1.71-1.89 V); vss.
 * Use (the plan, Blocks; finding O4): 4 GHz -> 2 GHz -> 1 GHz; the second stage's clk is the first
 *   stage's q. Toggling on the falling clock edge puts the divided edges half a 4 GHz period after the
 *   edges that sample them; the retime stages take the 2 GHz qb and the 1 GHz q (hc_retime's header,
-*   benches/retime_margin.sp).
+*   benches/retime_margin.sp). Two delays set the STOP chain's windows: q (clk falling to q, both
+*   stages) places the 2 GHz stage's data, and qb's rise (the 2 GHz stage's clock) places the 4 GHz
+*   stage's data: c4 falling -> qb rising -> that stage's q is 210 ps at ff_n40C_1v89 125 C, 250 ps at
+*   tt, 340 ps at ss_n40C_1v71 -40 C, about one 4 GHz period after the 4 GHz edge before it.
 * Budget (the plan, Blocks: hc_div2): toggles to >= 5 GHz at the slow corners; 1.5 mA (first) +
 *   0.8 mA (second) at 1.8 V.
 * Measured by: benches/div_fmax.sp (div2_fmax_ghz, benches/meas_divider.py) and the chain of
@@ -20,21 +24,30 @@ XP2 n1 ck a1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 XN1 n1 x vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ discharges n1 when x is high; half of P1 for equal edges
 * Stage 2: n2 precharged while ck is low, evaluates not n1 when ck is high.
 XP3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ precharge within the half period at 5 GHz, ss
-XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ evaluation stack; 1.5 x the first cut, which the wire loads had left dividing only just at 5 GHz
-XN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
+XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ evaluation stack: 4/4 with XP4 at 6 um brings x's rise (qb's fall) in: qb's low phase at ss -40 C had been ~170 ps of 500, too short for the 2 GHz retime flop's master to settle
+XN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 * Stage 3 (ck high): x = not n2; held on its own capacitance while ck is low (at most 125 ps at 4 GHz).
-XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ x rises when n2 discharged
+XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ x rises when n2 discharged: x now also drives q's and qb's own inverters (5 um of gate)
 XN4 x ck a3 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ x falls when ck rises with n2 high
 XN5 a3 n2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
-* Outputs: x is the state (fed back above); qb = not x, q = x.
-XP6 qb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ sized for timing: its delay places the 2 GHz edge so the 4 GHz retime stage sits mid-window (2/1: 42 ps hold margin at ff; 1/0.5: qb too slow into the 9 fF retime clock)
-XN6 qb x vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ same
-XP7 q qb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the next hc_div2's clk or hc_div8 and hc_retime clocks (~20 fF); fast, so the 2 GHz retime stage sits mid-window
-XN7 q qb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+* Outputs: x is the state (fed back above); q = x through two inverters, qb = not x through three.
+XPA xa x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ q's first inverter, light on x
+XNA xa x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XP7 q xa vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ q: drives the next hc_div2's clk or hc_div8 and the 1 GHz retime clock (~20 fF); q from x on its own, not behind qb: clk to q 138 ps at tt (was 156), which took the 2 GHz stage's data from 3 ps after its edge to 200 ps clear of either edge at ss -40 C
+XN7 q xa vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
+XPB ba x vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ qb's first inverter: with the next two, qb's rise ~40 ps at tt behind x's fall, which centres the 4 GHz stage (with this one 2/1 and XNC 1.5: 60 ps at ff -40 C, 25 ps at ss 125 C; as here: 47 and 45)
+XNB ba x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XPC bb ba vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ qb's second inverter; n side 2.5 so qb's rise is not late at ss
+XNC bb ba vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same
+XP6 qb bb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ qb: drives the 2 GHz retime stage's clock (~10 fF) with ~20 ps edges at tt
+XN6 qb bb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 Cwck ck vss 1f  $ wire load (estimate), removed once drawn
 Cwn1 n1 vss 0.5f  $ wire load (estimate), removed once drawn
 Cwn2 n2 vss 0.5f  $ wire load (estimate), removed once drawn
 Cwx x vss 0.5f  $ wire load (estimate), removed once drawn
 Cwqb qb vss 1f  $ wire load (estimate), removed once drawn
+Cwxa xa vss 0.3f  $ wire load (estimate), removed once drawn
+Cwba ba vss 0.3f  $ wire load (estimate), removed once drawn
+Cwbb bb vss 0.3f  $ wire load (estimate), removed once drawn
 Cwq q vss 1f  $ wire load (estimate), removed once drawn
 .ends hc_div2

@@ -10,8 +10,9 @@
 *         divided from, lands inside its own period (0.23, 0.65 and 0.44 of it at tt); timing and
 *         margins in benches/retime_margin.sp.
 *   START: d = vclk, clk = clrn = the START hc_refin's output (on vclk). While the reference is low
-*         the clear holds q low; on the reference's rising edge the clear lets go at once while the
-*         slave opens two inverter delays later, so q rises one clock-to-output delay after the edge,
+*         the clear holds q low; on the reference's rising edge the clear lets go as the slave's n
+*         side opens (both on clk; the clear's 0.42 um pull-up loses to the 3 um gate), so q rises one
+*         clock-to-output delay after the edge,
 *         through the same devices as a STOP stage's q. d never moves, so no setup or hold applies;
 *         the clear is released by the sampling edge itself.
 * Budget (the plan, Blocks: hc_retime): sampling margin >= 40 ps at every corner and across
@@ -22,26 +23,26 @@
 *   1.50 V than at ff and the 4 GHz stage's window could not hold both; PMOS stay standard
 *   (pfet_01v8_lvt needs L >= 0.35). At ss -40 C the flop still retimes at 4 GHz on 1.45 V (not on 1.40 V).
 .subckt hc_retime d clk clrn q vdd vss
-XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ local clock ckb: into 6.4 um of gates; 2/1 here left ck ~100 ps behind clk at ss -40 C and the master too little time
-XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
-XC2P ck ckb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ck one inverter after ckb: both gates of each transmission gate switch together, so rising and falling data are taken within 15 ps of each other
-XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same
+XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ local clock ckb: into ~9 um of gates; 8/3 opens the master soon after clk falls (4/2: the 2 GHz stage's master had not settled by the next edge at ss -40 C)
+XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
+XC2P ck ckb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ck one inverter after ckb: the master's p side and its n keeper
+XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 * Master: transparent while clk is low.
 XTMN d ckb m vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ master gate: m crosses the master's trip point inside the ~125 ps open phase at 4 GHz, ss -40 C, 1.45 V
 XTMP d ck m vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same; the p side carries a rising d above vclk - Vt
-XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ master inverter, p/n 2: light on m
+XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ master inverter, p/n 4: its trip point high, so falling data are taken as soon as rising (b_fall - b_rise 3.8 ps at ss -40 C, 12 at tt; p/n 2: 27 and 18)
 XMN mb m vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
 XFMP1 fm1 mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master keeper, clocked: holds m while clk is high (minimum: no fight at the edge)
 XFMP2 m ckb fm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFMN2 m ck fm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFMN1 fm2 mb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 * Slave: transparent while clk is high; s = not q.
-XTSN mb ck s vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ slave gate: s falls (q rises) through the n side
+XTSN mb clk s vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ slave gate, n side on clk itself, not ck: q rises one inverter after the edge (clk to q 70-82 ps at tt in the chain, was 136-144)
 XTSP mb ckb s vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p side twice as wide: q falls about as fast as it rises
-XSP q s vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ output inverter: q into the next stage or the TDC input (~10 fF)
+XSP q s vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ output inverter: q into the next stage or the TDC input (~10 fF); 5 um p with the slave's n side at 3 um (were 3 and 1.5): the 4 GHz stage's rising data 5.5 ps further from its next edge at ss -40 C
 XSN q s vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 XFSP1 fs1 q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave keeper, clocked: holds s while clk is low
-XFSP2 s ck fs1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
+XFSP2 s clk fs1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same; on clk, so it lets go as the slave's n side opens
 XFSN2 s ckb fs2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFSN1 fs2 q fs3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFSN3 fs3 clrn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: opens the keeper's pull-down so XPC alone sets s
