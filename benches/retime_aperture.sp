@@ -9,8 +9,10 @@ Hairline-Clock retime bench: the sampling instant of hc_retime, for each clock i
 *   data edge (0/vclk, 30 ps ramp, as a retime output) whose midpoint is off_* ps before the clock's
 *   first rising edge after 1 ns (at t_a, t_b: measured by a first run with the offsets far away).
 *   Supplies: vdd for hc_div2, vclk (1.50 V) for hc_buf and the flops.
-* Window: q of each flop is read 0.3 ns (clock a) or 0.4 ns (clock b) after that edge: after its own
-*   clock-to-output delay and before the next edge's.
+* Window: q of each flop is read one clock period after that edge (250 ps for clock a, 500 ps for
+*   clock b), at the next edge's crossing: after its own clock-to-output delay and before any move that
+*   the next edge makes (a read past the next edge, 0.3 ns at 4 GHz, counted data taken by that next edge
+*   once the flop's q moved within 50 ps of its clock).
 * Figures: ap_ta, ap_tb (s): the clock edges; ap_x_* : q after the edge as a share of vclk. New data
 *   was taken when q has moved a quarter of the swing towards the data's new level (benches/meas_reference.py:
 *   at ss -40 C a falling q reaches only ~0.57 vclk within the 4 GHz clock's high phase).
@@ -45,13 +47,13 @@ Cq3 q3 0 5f  $ same
 Cq4 q4 0 5f  $ same
 
 .option method=trap
-.tran {0.02/f_osc} {max(t_a + 0.3n, t_b + 0.4n) + 0.02n}
+.tran {0.02/f_osc} {max(t_a + 1/f_osc, t_b + 2/f_osc) + 0.02n}
 .meas tran ap_ta when v(c4)={vclk/2} rise=1 td=1n
 .meas tran ap_tb when v(qb2)={vdd/2} rise=1 td=1n
-.meas tran ap_q_a_rise find v(q1) at={t_a + 0.3n}
-.meas tran ap_q_a_fall find v(q2a) at={t_a + 0.3n}
-.meas tran ap_q_b_rise find v(q3) at={t_b + 0.4n}
-.meas tran ap_q_b_fall find v(q4) at={t_b + 0.4n}
+.meas tran ap_q_a_rise find v(q1) at={t_a + 1/f_osc}
+.meas tran ap_q_a_fall find v(q2a) at={t_a + 1/f_osc}
+.meas tran ap_q_b_rise find v(q3) at={t_b + 2/f_osc}
+.meas tran ap_q_b_fall find v(q4) at={t_b + 2/f_osc}
 .meas tran ap_x_a_rise param='ap_q_a_rise/vclk'
 .meas tran ap_x_a_fall param='ap_q_a_fall/vclk'
 .meas tran ap_x_b_rise param='ap_q_b_rise/vclk'

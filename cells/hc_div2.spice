@@ -24,21 +24,21 @@ XP2 n1 ck a1 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 XN1 n1 x vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ discharges n1 when x is high; half of P1 for equal edges
 * Stage 2: n2 precharged while ck is low, evaluates not n1 when ck is high.
 XP3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ precharge within the half period at 5 GHz, ss
-XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ evaluation stack: 4/4 with XP4 at 6 um brings x's rise (qb's fall) in: qb's low phase at ss -40 C had been ~170 ps of 500, too short for the 2 GHz retime flop's master to settle
+XN2 n2 n1 a2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ evaluation stack: 4/4 with XP4 at 4 um brings x's rise (qb's fall) in: qb's low phase at ss -40 C had been ~170 ps of 500, too short for the 2 GHz retime flop's master to settle
 XN3 a2 ck vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 * Stage 3 (ck high): x = not n2; held on its own capacitance while ck is low (at most 125 ps at 4 GHz).
-XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ x rises when n2 discharged: x now also drives q's and qb's own inverters (5 um of gate)
+XP4 x n2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ x rises when n2 discharged; 4 um, not 6: with 6 um and heavier output inverters on x (5 and 4 um) the divider stalled at 5 GHz, ss_n40C_1v71 (div2_amp 0.16); as here 0.94
 XN4 x ck a3 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ x falls when ck rises with n2 high
 XN5 a3 n2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 * Outputs: x is the state (fed back above); q = x through two inverters, qb = not x through three.
-XPA xa x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ q's first inverter, light on x
-XNA xa x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XPA xa x vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ q's first inverter, light on x
+XNA xa x vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ same
 XP7 q xa vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ q: drives the next hc_div2's clk or hc_div8 and the 1 GHz retime clock (~20 fF); q from x on its own, not behind qb: clk to q 138 ps at tt (was 156), which took the 2 GHz stage's data from 3 ps after its edge to 200 ps clear of either edge at ss -40 C
 XN7 q xa vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
-XPB ba x vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ qb's first inverter: with the next two, qb's rise ~40 ps at tt behind x's fall, which centres the 4 GHz stage (with this one 2/1 and XNC 1.5: 60 ps at ff -40 C, 25 ps at ss 125 C; as here: 47 and 45)
+XPB ba x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ qb's first inverter: with the next two, qb's rise places the 4 GHz stage's data (with XNC 1.5: 60 ps margin at ff -40 C, 25 ps at ss 125 C; 2.5: 38.5 and 51.8; 2, as here: 45.0 and 52.6)
 XNB ba x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
-XPC bb ba vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ qb's second inverter; n side 2.5 so qb's rise is not late at ss
-XNC bb ba vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same
+XPC bb ba vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ qb's second inverter
+XNC bb ba vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ n side: qb's rise, the 4 GHz stage's placement (first inverter's note)
 XP6 qb bb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ qb: drives the 2 GHz retime stage's clock (~10 fF) with ~20 ps edges at tt
 XN6 qb bb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 Cwck ck vss 1f  $ wire load (estimate), removed once drawn

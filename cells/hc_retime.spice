@@ -30,17 +30,17 @@ XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.
 * Master: transparent while clk is low.
 XTMN d ckb m vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ master gate: m crosses the master's trip point inside the ~125 ps open phase at 4 GHz, ss -40 C, 1.45 V
 XTMP d ck m vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same; the p side carries a rising d above vclk - Vt
-XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ master inverter, p/n 4: its trip point high, so falling data are taken as soon as rising (b_fall - b_rise 3.8 ps at ss -40 C, 12 at tt; p/n 2: 27 and 18)
-XMN mb m vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
+XMP mb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ master inverter 4/2: strong both ways into the slave (with 4/1 mb fell slowly and a rising q at ss 125 C hung at ~0.5 vclk through the clock's low phase; with 2/1, falling data needed 27 ps of setup at ss -40 C)
+XMN mb m vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 XFMP1 fm1 mb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master keeper, clocked: holds m while clk is high (minimum: no fight at the edge)
 XFMP2 m ckb fm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFMN2 m ck fm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 XFMN1 fm2 mb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same
 * Slave: transparent while clk is high; s = not q.
 XTSN mb clk s vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ slave gate, n side on clk itself, not ck: q rises one inverter after the edge (clk to q 70-82 ps at tt in the chain, was 136-144)
-XTSP mb ckb s vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p side twice as wide: q falls about as fast as it rises
+XTSP mb ckb s vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ p side 5 um with the output n side 3 um: the falling q at ss, the 4 GHz stage's setup side there (52.6 ps with them, 51.8 at 3 and 2)
 XSP q s vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ output inverter: q into the next stage or the TDC input (~10 fF); 5 um p with the slave's n side at 3 um (were 3 and 1.5): the 4 GHz stage's rising data 5.5 ps further from its next edge at ss -40 C
-XSN q s vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+XSN q s vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 XFSP1 fs1 q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave keeper, clocked: holds s while clk is low
 XFSP2 s clk fs1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same; on clk, so it lets go as the slave's n side opens
 XFSN2 s ckb fs2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same

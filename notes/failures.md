@@ -683,3 +683,32 @@ impulse sensitivity (benches/tdc_noise_refin.sp) at its crossing's noise density
 0.42 -> 0.65 ps, sigma_phi 0.61 -> 0.78 ps. The arbiter's latch was also read once near a tie (STOP 0.9 ps after
 START at the pins: 0.61 ps from its slow slope); it is read at a clear decision now (STOP ~50 ps late: 0.14 ps),
 and the bench refuses a run within 20 ps of a tie.
+
+## 2026-12-21 — STOP chain (hc_div2, hc_retime): review_o4_retime -10.9 ps at ss_125C_1v71 and ss_n40C_1v71, and the attempts at it
+Start (benches.blocks --only reference by hand at ss_n40C_1v71, cells as on main): the 2 GHz stage's rising data
+arrived 2.7 ps after its clock edge at -40 C (margin -10.9 ps; 20.7 ps at 125 C) and the 4 GHz stage had 8.3 ps
+at 125 C (its data from a 2 GHz flop slowed by that late input); tt 99.4, ff_n40C_1v89 68.6 ps. Why: the 2 GHz
+stage's data are hc_div2's clk-to-q twice (the 2 GHz q into the second hc_div2, its 1 GHz q) plus the 1 GHz
+flop's clk-to-q, less qb's delay: 380 ps at tt, ~500 at ss -40 C, in a 500 ps window; q came behind qb's weak
+inverter (1.5/0.75, sized to place the 4 GHz stage) and hc_retime took 136-144 ps clk to q at tt (four stages
+from clk). Attempts, each measured by the same bisection and chain (meas_reference's stage_margins at -40 and
+125 C; ss_n40C_1v71 and ff_n40C_1v89, tt at 27 C):
+- q from x through its own 1/0.5 and 4/2 inverters, qb one 1.5/0.75 inverter: worse, the 2 GHz stage -0.3 ps at
+  ss 125 C (q no faster into ~20 fF, qb lighter so earlier).
+- q through 2/1 and 6/3, qb through three inverters, hc_retime's slave n side on clk itself (q one inverter
+  after the edge: clk to q 70-82 ps at tt): the 2 GHz stage >= 173 ps everywhere, but the 4 GHz stage 1.2 ps at
+  ss -40 C: qb's low phase there was ~170 ps of 500 (the TSPC's x rises ~80 ps later after its clock than it
+  falls), too short for the 2 GHz flop's master, so that flop's clk to q was 157 ps at ss against 62 at ff.
+- the master's p side on clk as well (ck dropped): clk to q 123 ps at ss, but rising data then needed 48 ps of
+  setup there: the 4 GHz stage -19.3 ps at ss -40 C.
+- qb from one 4/2 inverter and the master inverter's n side 2 um: -20.6 ps (4 GHz) and -0.1 ps (2 GHz) at ss.
+- qb's rise slowed on purpose (its chain skewed) with a stronger local clock: ss moved into the next 4 GHz
+  window (49 ps) but tt fell to 17.3 ps at 125 C: ff to ss spans ~155 ps of the 4 GHz stage's 250 ps, so no
+  placement puts ss in another window with tt and ff kept clear.
+Changed (kept): the TSPC's x rise faster (XP4 6 um, evaluation 4/4), so qb's low phase grows; qb through 3/1,
+3/2.5, 6/3 and q through 2/1, 6/3; hc_retime's local clock 8/3 and 3/3, slave n side on clk at 3 um, output p
+5 um, master inverter p/n 4 (falling data taken within 4 ps of rising at ss -40 C, 27 ps before). By hand: least
+margin 45.1 ps (ss 125 C, the 4 GHz stage's rising data), 47.4 ps (ff -40 C, the same stage's hold side), 102 ps
+at tt. The 4 GHz stage stays the tight one: c4 falling -> qb rising -> its flop's q is 210 ps at ff 125 C and 340
+ps at ss -40 C (ratio 1.62), about one 4 GHz period, so the window holds the four corners with ~5 ps to spare;
+a process between the locked corners has no more.
