@@ -8,7 +8,8 @@ Hairline-Clock retime bench: where the divided edges land in each retime stage's
 * Phases (the plan, Blocks: hc_retime): hc_div2 toggles on the falling edge of its clock; the second
 *   hc_div2 is clocked by q of the first; hc_div8 and the 1 GHz stage by q of the second; the 2 GHz
 *   stage by qb of the first; the 4 GHz stage by hc_buf itself. At tt the data reach the three stages
-*   ~0.23, 0.65 and 0.44 of a period after the previous sampling edge.
+*   ~0.25, 0.52 and 0.41 of a period after the previous sampling edge (rising data; benches.blocks --only
+*   reference by hand, 2026-12-21).
 * Stimulus: the tank node as an ideal sine (v_reg + a_side sin, 4 GHz) into hc_buf on vclk (the
 *   divider's clock buffer); hc_div2, hc_div2, hc_div8 on vdd; the retime flops and START's hc_refin
 *   on vclk (ideal, hc_ldo_clk's 1.50 V). hc_div8 starts in the legal state 0000 so q rises at the

@@ -7,8 +7,8 @@
 *   STOP: hc_div8 q -> [clk = q of the 1 GHz hc_div2] -> [clk = qb of the 2 GHz hc_div2]
 *         -> [clk = hc_buf, 4 GHz] -> STOP. The hc_div2 toggle on the falling edge of their clock, so
 *         each stage's data, launched one clock-to-output delay after an edge of the clock it was
-*         divided from, lands inside its own period (0.23, 0.65 and 0.44 of it at tt); timing and
-*         margins in benches/retime_margin.sp.
+*         divided from, lands inside its own period (0.25, 0.52 and 0.41 of it at tt, rising data); timing
+*         and margins in benches/retime_margin.sp.
 *   START: d = vclk, clk = clrn = the START hc_refin's output (on vclk). While the reference is low
 *         the clear holds q low; on the reference's rising edge the clear lets go as the slave's n
 *         side opens (both on clk; the clear's 0.42 um pull-up loses to the 3 um gate), so q rises one
@@ -21,7 +21,8 @@
 *   benches/retime_supply.sp (stop_start_sens_fs_per_mv), in the blocks bench (benches/meas_reference.py).
 * NMOS are nfet_01v8_lvt (W >= 0.42): with standard NMOS the flop was ~30 ps slower at ss -40 C on
 *   1.50 V than at ff and the 4 GHz stage's window could not hold both; PMOS stay standard
-*   (pfet_01v8_lvt needs L >= 0.35). At ss -40 C the flop still retimes at 4 GHz on 1.45 V (not on 1.40 V).
+*   (pfet_01v8_lvt needs L >= 0.35). Release 1's sizes retimed at 4 GHz, ss -40 C, down to 1.45 V (not
+*   1.40 V); not run again at these sizes.
 .subckt hc_retime d clk clrn q vdd vss
 XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ local clock ckb: into ~9 um of gates; 8/3 opens the master soon after clk falls (4/2: the 2 GHz stage's master had not settled by the next edge at ss -40 C)
 XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same

@@ -705,10 +705,38 @@ from clk). Attempts, each measured by the same bisection and chain (meas_referen
 - qb's rise slowed on purpose (its chain skewed) with a stronger local clock: ss moved into the next 4 GHz
   window (49 ps) but tt fell to 17.3 ps at 125 C: ff to ss spans ~155 ps of the 4 GHz stage's 250 ps, so no
   placement puts ss in another window with tt and ff kept clear.
-Changed (kept): the TSPC's x rise faster (XP4 6 um, evaluation 4/4), so qb's low phase grows; qb through 3/1,
-3/2.5, 6/3 and q through 2/1, 6/3; hc_retime's local clock 8/3 and 3/3, slave n side on clk at 3 um, output p
-5 um, master inverter p/n 4 (falling data taken within 4 ps of rising at ss -40 C, 27 ps before). By hand: least
-margin 45.1 ps (ss 125 C, the 4 GHz stage's rising data), 47.4 ps (ff -40 C, the same stage's hold side), 102 ps
-at tt. The 4 GHz stage stays the tight one: c4 falling -> qb rising -> its flop's q is 210 ps at ff 125 C and 340
-ps at ss -40 C (ratio 1.62), about one 4 GHz period, so the window holds the four corners with ~5 ps to spare;
-a process between the locked corners has no more.
+Then (a step, since changed below): the TSPC's x rise faster (XP4 6 um, evaluation 4/4), so qb's low phase
+grows; qb through 3/1, 3/2.5, 6/3 and q through 2/1, 6/3; hc_retime's local clock 8/3 and 3/3, slave n side on
+clk at 3 um, output p 5 um, master inverter p/n 4: least margin 45.1 ps (ss 125 C), 47.4 ps (ff -40 C), 102 ps
+at tt (benches.blocks --only reference, tt and both ss corners).
+
+## 2026-12-21 — hc_div2: div2_fmax_ghz 4 at ss_n40C_1v71 after the STOP chain's step above (div2_amp at 5 GHz 0.16)
+The x node carried XP4 at 6 um and the new output inverters (2/1 for q, 3/1 for qb): the TSPC stalled at 5 GHz
+(release 1's cell: 0.56 there, already near the 0.5 line). Changed: XP4 4 um, q's first inverter 1.5/0.75, qb's
+2/1: 0.94 at 5 GHz, ss_n40C_1v71.
+
+## 2026-12-21 — hc_retime: a rising q that hangs at ~0.5 vclk at ss 125 C (benches/retime_supply.sp), and an aperture bench that read past the next edge
+With the master inverter at 4/1, the 4 GHz flop in retime_supply.sp (its data ~75 ps before the clock edge,
+ss_125C_1v71) left mb falling slowly; the slave closed with s at ~0.5 V and STOP sat at 0.5-0.74 V through
+the clock's low phase, resolving at the next edge: STOP 68.5 ps apart between the copies on vclk -+ 10 mV
+(-3426 fs/mV), while the margin bench read 45 ps there. Two causes: the master inverter (now 4/2), and the
+aperture bench, which read q 0.3 ns after a 4 GHz edge, 50 ps past the next one, so a flop whose q moves within
+50 ps of its clock counted data taken by the next edge (at ff -40 C with the 4/2 master: "a_rise not bracketed").
+benches/retime_aperture.sp now reads q one clock period after the edge (250 and 500 ps), at the next edge.
+The quarter-swing rule still does not bound a slow clock-to-output near the sampling instant: at ss -40 C
+STOP's clock to q in retime_supply.sp is ~149 ps (the 4 GHz stage's data ~90 ps before its edge; ~127 ps at
+ss 125 C), so the flop is still slow to resolve there and its data's timing may reach STOP (the supply
+sensitivity's entry below). By hand (meas_reference's stage margins, -40 and 125 C): least 52.6 ps at ss (4 GHz,
+falling data, setup side), 45.0 ps at ff -40 C (4 GHz, rising data, hold side), 92.7 ps at tt.
+
+## 2026-12-21 — STOP chain: the figures with the cells as now (benches.blocks --only divider reference, by hand, four corners)
+review_o4_retime: 92.4 ps tt, 52.6 ss_125C_1v71, 52.6 ss_n40C_1v71, 45.0 ff_n40C_1v89 (the 4 GHz stage each time:
+falling data on the setup side at ss, rising data on the hold side at ff -40 C); the 2 GHz stage >= 137 ps, the
+1 GHz >= 190. div2_fmax_ghz 6 / 5 / 5 / 8 GHz; div8_join_max_clk 5 at every corner. (STOP - START) per mV of vdd
+behind the clock rail's 25 dB: 13.97 / 13.36 / 20.38 / 7.70 fs/mV (release 1's cells at ss_n40C_1v71 in the same
+bench: 138.7, its 4 GHz flop hanging near its sampling instant). What is left at ss_n40C_1v71 (-362 fs/mV of vclk)
+is STOP's path, -735 fs/mV (hc_buf's own delay on vclk, -250 fs/mV between the copies' clock edges, and the
+4 GHz flop resolving data that reach it ~90 ps before its edge), against START's -373 fs/mV (hc_refin on vclk
+and its flop). START's ripple (review_case4_start, limit 0.6 ps) is 0.886 ps p-p at ss_n40C_1v71 (release 1's
+hc_retime: 1.18 ps): on the pending list. The divider chain's current (retime_margin.sp, one /32 period):
+first hc_div2 0.60 mA, second 0.29 mA, hc_div8 0.065 mA at tt (the plan books 1.5 + 0.8 and 0.5 mA).
