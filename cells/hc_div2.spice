@@ -2,15 +2,15 @@
 * qb toggle on every falling edge of clk (the input inverter makes the TSPC flop see a rising edge).
 * Ports, in order: clk  clock in, about 10 fF: 0/vclk (1.50 V) from hc_buf at 4 GHz (first stage) or
 *   0/vdd from the first stage's q at 2 GHz (second stage); q qb  0/vdd at half the clock rate, each
-*   with its own inverters from the state x (q two, qb three), so qb's edges come ~25-35 ps after q's;
+*   with its own inverters from the state x (q two, qb three), so qb's edges come 5-10 ps after q's;
 *   vdd  the 1.8 V supply (1.71-1.89 V); vss.
 * Use (the plan, Blocks; finding O4): 4 GHz -> 2 GHz -> 1 GHz; the second stage's clk is the first
 *   stage's q. Toggling on the falling clock edge puts the divided edges half a 4 GHz period after the
 *   edges that sample them; the retime stages take the 2 GHz qb and the 1 GHz q (hc_retime's header,
 *   benches/retime_margin.sp). Two delays set the STOP chain's windows: q (clk falling to q, both
 *   stages) places the 2 GHz stage's data, and qb's rise (the 2 GHz stage's clock) places the 4 GHz
-*   stage's data: c4 falling -> qb rising -> that stage's q is 210 ps at ff_n40C_1v89 125 C, 250 ps at
-*   tt, 340 ps at ss_n40C_1v71 -40 C, about one 4 GHz period after the 4 GHz edge before it.
+*   stage's data: c4 falling -> qb rising -> that stage's q is 191 ps at ff_n40C_1v89 125 C, 227 ps at
+*   tt, 294 ps at ss_n40C_1v71 -40 C (benches/retime_margin.sp's chain by hand, 2026-12-21).
 * Budget (the plan, Blocks: hc_div2): toggles to >= 5 GHz at the slow corners; 1.5 mA (first) +
 *   0.8 mA (second) at 1.8 V.
 * Measured by: benches/div_fmax.sp (div2_fmax_ghz, benches/meas_divider.py) and the chain of
@@ -33,7 +33,7 @@ XN5 a3 n2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 * Outputs: x is the state (fed back above); q = x through two inverters, qb = not x through three.
 XPA xa x vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ q's first inverter, light on x
 XNA xa x vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ same
-XP7 q xa vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ q: drives the next hc_div2's clk or hc_div8 and the 1 GHz retime clock (~20 fF); q from x on its own, not behind qb: clk to q 138 ps at tt (was 156), which took the 2 GHz stage's data from 3 ps after its edge to 200 ps clear of either edge at ss -40 C
+XP7 q xa vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ q: drives the next hc_div2's clk or hc_div8 and the 1 GHz retime clock (~20 fF); q from x on its own, so qb's three inverters (its rise 164 ps after clk falls, tt) sit outside q's path (clk to q 157 ps, tt): with the faster hc_retime the 2 GHz stage's data moved from 3 ps after its edge to >= 137 ps clear of either edge at ss
 XN7 q xa vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 XPB ba x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ qb's first inverter: with the next two, qb's rise places the 4 GHz stage's data (with XNC 1.5: 60 ps margin at ff -40 C, 25 ps at ss 125 C; 2.5: 38.5 and 51.8; 2, as here: 45.0 and 52.6)
 XNB ba x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same
