@@ -24,7 +24,7 @@
 *   (pfet_01v8_lvt needs L >= 0.35). Release 1's sizes retimed at 4 GHz, ss -40 C, down to 1.45 V (not
 *   1.40 V); not run again at these sizes.
 .subckt hc_retime d clk clrn q vdd vss
-XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ local clock ckb: into ~9 um of gates; 8/3 opens the master soon after clk falls (4/2: the 2 GHz stage's master had not settled by the next edge at ss -40 C)
+XCP ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ local clock ckb: into ~13 um of gates; 8/3 opens the master soon after clk falls (4/2: the 2 GHz stage's master had not settled by the next edge at ss -40 C)
 XCN ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
 XC2P ck ckb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ck one inverter after ckb: the master's p side and its n keeper
 XC2N ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same
