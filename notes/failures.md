@@ -740,3 +740,13 @@ is STOP's path, -735 fs/mV (hc_buf's own delay on vclk, -250 fs/mV between the c
 and its flop). START's ripple (review_case4_start, limit 0.6 ps) is 0.886 ps p-p at ss_n40C_1v71 (release 1's
 hc_retime: 1.18 ps): on the pending list. The divider chain's current (retime_margin.sp, one /32 period):
 first hc_div2 0.60 mA, second 0.29 mA, hc_div8 0.065 mA at tt (the plan books 1.5 + 0.8 and 0.5 mA).
+
+## 2026-12-21 — TDC noise measurement: "xst.s does not cross 0.752 V after 0.9595 ns" with the present hc_retime (tt)
+benches.blocks --only oscillator tdc_noise at tt_027C_1v80 stopped in benches/meas_tdc_noise.py: its START and
+STOP path lists walk hc_refin -> xst.ckb -> xst.ck -> xst.s -> start (and c4 -> xr3.ckb -> xr3.ck -> xr3.s ->
+stop), but the slave's n side is now gated by clk itself, so s falls (q rises) before ckb and ck have switched;
+ckb and ck now open the master's and the slave's p sides only and are off the rising q's path. Tried: the
+slave's n side and its keeper back on ck: review_o4_retime -6.1 ps at ss_n40C_1v71 (-40 C) with 91.5 ps at ff,
+so the chain would need its qb delay placed again. Not changed: the path lists (rins -> xst.s -> start and
+c4 -> xr3.s -> stop) are the noise measurement's; on the pending list (retime_noise_path). Until they change,
+the blocks bench stops at tdc_noise at every corner with these cells.
