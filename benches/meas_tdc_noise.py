@@ -29,7 +29,7 @@
      moves START by Gamma(t) q; sigma^2 = (1/2) integral Gamma(t)^2 S dt, S its noise current at the crossing's
      bias point, white (an upper bound for the early part, where less current flows).
    - The lines are runs of identical cells: a cell a few stages into a run stands for the others of its kind
-     and edge (pass 2 measures 37 of the 102 nodes); pass 1 checks that each stand-in's slope is within
+     and edge (pass 2 measures 34 of the 99 nodes); pass 1 checks that each stand-in's slope is within
      SLEW_MATCH of its representative's.
    Left out: the reference's noise and the tank's (the crystal's and the oscillator's, in the model already),
    the clock rail's (common to both paths within a few ps: what it moves is the paths' difference in supply
@@ -101,7 +101,7 @@ def _run(prefix, first, last, odd, even):
 
 START_PATH = (
     ("xrs.s", "vclk", None), ("rins", "vclk", None),                      # hc_refin: Schmitt, inverter
-    ("xst.ckb", "vclk", None), ("xst.ck", "vclk", None), ("xst.s", "vclk", None), ("start", "vclk", None),
+    ("xst.s", "vclk", None), ("start", "vclk", None),                     # the START flop: its slave on clk itself
     (_TDC + "xps.pb", "vdd", None), (_TDC + "start_p", "vdd", None),      # hc_tdc's pulse generator
     (_TDC + "sm0", "vdd", None), *_run("sm", 1, 13, 5, 4),                # mid copies of the fast cell
     *_run("sm", 14, 17, 5, 4),                                            # dither cells (dither 0: fast)
@@ -111,7 +111,7 @@ START_PATH = (
 )
 STOP_BEFORE = (                                    # walked back from STOP's edge: each the last crossing before
     ("xbuf.b", "vclk", None), ("xbuf.c", "vclk", None), ("xbuf.d", "vclk", None), ("c4", "vclk", None),
-    ("xr3.ckb", "vclk", None), ("xr3.ck", "vclk", None), ("xr3.s", "vclk", None),   # the last retime flop
+    ("xr3.s", "vclk", None),                                                         # the last retime flop (slave on clk)
 )
 STOP_AFTER = (
     ("stop", "vclk", None), (_TDC + "xpf.pb", "vdd", None), (_TDC + "stop_p", "vdd", None),

@@ -704,3 +704,69 @@ slip (psrr's least, 33.3 dB, still meets 30 dB). It was not run again. The circu
 hc_bias's vref filter capacitor on the vdd strap (tests/faults/vref_filter_on_vdd.patch): the clock rail's
 rejection at 1 MHz falls to -1.3 dB and sij_pp_ps to 7.25 ps at tt (by hand). A second fault on a blocks row
 would cost four more blocks runs in CI (about 90 core-minutes); the miss stays on the pending list.
+## 2026-12-21 — STOP chain (hc_div2, hc_retime): review_o4_retime -10.9 ps at ss_125C_1v71 and ss_n40C_1v71, and the attempts at it
+Start (benches.blocks --only reference by hand at ss_n40C_1v71, cells as on main): the 2 GHz stage's rising data
+arrived 2.7 ps after its clock edge at -40 C (margin -10.9 ps; 20.7 ps at 125 C) and the 4 GHz stage had 8.3 ps
+at 125 C (its data from a 2 GHz flop slowed by that late input); tt 99.4, ff_n40C_1v89 68.6 ps. Why: the 2 GHz
+stage's data are hc_div2's clk-to-q twice (the 2 GHz q into the second hc_div2, its 1 GHz q) plus the 1 GHz
+flop's clk-to-q, less qb's delay: 380 ps at tt, ~500 at ss -40 C, in a 500 ps window; q came behind qb's weak
+inverter (1.5/0.75, sized to place the 4 GHz stage) and hc_retime took 136-144 ps clk to q at tt (four stages
+from clk). Attempts, each measured by the same bisection and chain (meas_reference's stage_margins at -40 and
+125 C; ss_n40C_1v71 and ff_n40C_1v89, tt at 27 C):
+- q from x through its own 1/0.5 and 4/2 inverters, qb one 1.5/0.75 inverter: worse, the 2 GHz stage -0.3 ps at
+  ss 125 C (q no faster into ~20 fF, qb lighter so earlier).
+- q through 2/1 and 6/3, qb through three inverters, hc_retime's slave n side on clk itself (q one inverter
+  after the edge: clk to q 70-82 ps at tt): the 2 GHz stage >= 173 ps everywhere, but the 4 GHz stage 1.2 ps at
+  ss -40 C: qb's low phase there was ~170 ps of 500 (the TSPC's x rises ~80 ps later after its clock than it
+  falls), too short for the 2 GHz flop's master, so that flop's clk to q was 157 ps at ss against 62 at ff.
+- the master's p side on clk as well (ck dropped): clk to q 123 ps at ss, but rising data then needed 48 ps of
+  setup there: the 4 GHz stage -19.3 ps at ss -40 C.
+- qb from one 4/2 inverter and the master inverter's n side 2 um: -20.6 ps (4 GHz) and -0.1 ps (2 GHz) at ss.
+- qb's rise slowed on purpose (its chain skewed) with a stronger local clock: ss moved into the next 4 GHz
+  window (49 ps) but tt fell to 17.3 ps at 125 C: ff to ss spans ~155 ps of the 4 GHz stage's 250 ps, so no
+  placement puts ss in another window with tt and ff kept clear.
+Then (a step, since changed below): the TSPC's x rise faster (XP4 6 um, evaluation 4/4), so qb's low phase
+grows; qb through 3/1, 3/2.5, 6/3 and q through 2/1, 6/3; hc_retime's local clock 8/3 and 3/3, slave n side on
+clk at 3 um, output p 5 um, master inverter p/n 4: least margin 45.1 ps (ss 125 C), 47.4 ps (ff -40 C), 102 ps
+at tt (benches.blocks --only reference, tt and both ss corners).
+
+## 2026-12-21 — hc_div2: div2_fmax_ghz 4 at ss_n40C_1v71 after the STOP chain's step above (div2_amp at 5 GHz 0.16)
+The x node carried XP4 at 6 um and the new output inverters (2/1 for q, 3/1 for qb): the TSPC stalled at 5 GHz
+(release 1's cell: 0.56 there, already near the 0.5 line). Changed: XP4 4 um, q's first inverter 1.5/0.75, qb's
+2/1: 0.94 at 5 GHz, ss_n40C_1v71.
+
+## 2026-12-21 — hc_retime: a rising q that hangs at ~0.5 vclk at ss 125 C (benches/retime_supply.sp), and an aperture bench that read past the next edge
+With the master inverter at 4/1, the 4 GHz flop in retime_supply.sp (its data ~75 ps before the clock edge,
+ss_125C_1v71) left mb falling slowly; the slave closed with s at ~0.5 V and STOP sat at 0.5-0.74 V through
+the clock's low phase, resolving at the next edge: STOP 68.5 ps apart between the copies on vclk -+ 10 mV
+(-3426 fs/mV), while the margin bench read 45 ps there. Two causes: the master inverter (now 4/2), and the
+aperture bench, which read q 0.3 ns after a 4 GHz edge, 50 ps past the next one, so a flop whose q moves within
+50 ps of its clock counted data taken by the next edge (at ff -40 C with the 4/2 master: "a_rise not bracketed").
+benches/retime_aperture.sp now reads q one clock period after the edge (250 and 500 ps), at the next edge.
+The quarter-swing rule still does not bound a slow clock-to-output near the sampling instant: at ss -40 C
+STOP's clock to q in retime_supply.sp is ~149 ps (the 4 GHz stage's data ~90 ps before its edge; ~127 ps at
+ss 125 C), so the flop is still slow to resolve there and its data's timing may reach STOP (the supply
+sensitivity's entry below). By hand (meas_reference's stage margins, -40 and 125 C): least 52.6 ps at ss (4 GHz,
+falling data, setup side), 45.0 ps at ff -40 C (4 GHz, rising data, hold side), 92.7 ps at tt.
+
+## 2026-12-21 — STOP chain: the figures with the cells as now (benches.blocks --only divider reference, by hand, four corners)
+review_o4_retime: 92.4 ps tt, 52.6 ss_125C_1v71, 52.6 ss_n40C_1v71, 45.0 ff_n40C_1v89 (the 4 GHz stage each time:
+falling data on the setup side at ss, rising data on the hold side at ff -40 C); the 2 GHz stage >= 137 ps, the
+1 GHz >= 190. div2_fmax_ghz 6 / 5 / 5 / 8 GHz; div8_join_max_clk 5 at every corner. (STOP - START) per mV of vdd
+behind the clock rail's 25 dB: 13.97 / 13.36 / 20.38 / 7.70 fs/mV (release 1's cells at ss_n40C_1v71 in the same
+bench: 138.7, its 4 GHz flop hanging near its sampling instant). What is left at ss_n40C_1v71 (-362 fs/mV of vclk)
+is STOP's path, -735 fs/mV (hc_buf's own delay on vclk, -250 fs/mV between the copies' clock edges, and the
+4 GHz flop resolving data that reach it ~90 ps before its edge), against START's -373 fs/mV (hc_refin on vclk
+and its flop). START's ripple (review_case4_start, limit 0.6 ps) is 0.886 ps p-p at ss_n40C_1v71 (release 1's
+hc_retime: 1.18 ps): on the pending list. The divider chain's current (retime_margin.sp, one /32 period):
+first hc_div2 0.60 mA, second 0.29 mA, hc_div8 0.065 mA at tt (the plan books 1.5 + 0.8 and 0.5 mA).
+
+## 2026-12-21 — TDC noise measurement: "xst.s does not cross 0.752 V after 0.9595 ns" with the present hc_retime (tt)
+benches.blocks --only oscillator tdc_noise at tt_027C_1v80 stopped in benches/meas_tdc_noise.py: its START and
+STOP path lists walk hc_refin -> xst.ckb -> xst.ck -> xst.s -> start (and c4 -> xr3.ckb -> xr3.ck -> xr3.s ->
+stop), but the slave's n side is now gated by clk itself, so s falls (q rises) before ckb and ck have switched;
+ckb and ck now open the master's and the slave's p sides only and are off the rising q's path. Tried: the
+slave's n side and its keeper back on ck: review_o4_retime -6.1 ps at ss_n40C_1v71 (-40 C) with 91.5 ps at ff,
+so the chain would need its qb delay placed again. Not changed: the path lists (rins -> xst.s -> start and
+c4 -> xr3.s -> stop) are the noise measurement's; on the pending list (retime_noise_path). Until they change,
+the blocks bench stops at tdc_noise at every corner with these cells.
