@@ -16,7 +16,8 @@ Hairline-Clock buffer bench: duty cycle at the serialiser's clock inputs, hc_dco
 * Figures: buf_f_ghz (GHz, the tank over the window), buf_swing_vpp (V, tp - tn peak to peak),
 *   buf_vclk_v (V, the clock rail's mean), buf_vreg_v (V, vreg's mean), buf_rail_ma (mA, the rail's
 *   current into the buffers and the flop); duty.txt: time, v(clk_p), v(clk_n), v(vclk) over the run (the
-*   window is benches/meas_buffer.py's to cut).
+*   window is benches/meas_buffer.py's to cut); edges.txt: time, v(xdco.tp), v(xdco.tn), v(clk_p), v(clk_div),
+*   for reading the buffers' output edges and their delay from the tank's crossing by hand (no figure).
 .include ../levels/hc_dco.spice
 .include ../cells/hc_coil.spice
 .include ../cells/hc_osc_core.spice
@@ -216,5 +217,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata duty.txt v(clk_p) v(clk_n) v(vclk)
+wrdata edges.txt v(xdco.tp) v(xdco.tn) v(clk_p) v(clk_div)
 .endc
 .end
