@@ -683,3 +683,17 @@ impulse sensitivity (benches/tdc_noise_refin.sp) at its crossing's noise density
 0.42 -> 0.65 ps, sigma_phi 0.61 -> 0.78 ps. The arbiter's latch was also read once near a tie (STOP 0.9 ps after
 START at the pins: 0.61 ps from its slow slope); it is read at a clear decision now (STOP ~50 ps late: 0.14 ps),
 and the bench refuses a run within 20 ps of a tie.
+
+## 2026-12-21 — hc_buf: duty 46.2 % at ss_n40C_1v71, 47.8 % at ss_125C_1v71 on the core with its per-band tail (row review_duty: 47-53 %)
+On the upper bands' swing (2.85-2.98 V differential at the slow corners' lock codes, against 3.43 V before) the
+duty read 46.2 / 47.8 / 50.8 / 51.1 % at ss_n40C / ss_125C / tt / ff_n40C (benches.blocks --only oscillator buffer
+by hand, at each corner's lock codes; release 1's sizes). Why: the coupling node a took its level from b, the
+first stage's own output, so a sat at that stage's trip point and the later stages' trip points and rise-fall
+differences added up, more so as the input's swing fell; at ss -40 C the chain also gave no edge below ~0.92 of
+the swing (stage 2 at fan-out 1.8 left b short of the rails). Changed: the feedback resistor comes from d, the
+third stage's output, so a settles where d is high about half of each cycle whatever the trip points (a
+duty-correcting loop around three stages); stage 2 is 8.2/5.4 (fan-out 1.1), the last stage 46/19. Now 49.4 /
+50.6 / 50.8 / 49.5 % (same command, four corners); 10.9-12.2 fF on the tank (was 9.9-10.7), 1.39-1.61 mA a buffer
+(was 1.44-1.69); clk_div's rising edge 0 to 9 ps later after the tank's crossing (ff_n40C most).
+Left: the duty still falls with a larger swing at ss -40 C (about 50.7 / 49.5 / 47.9 % at 0.85 / 1 / 1.15 of the
+swing, buffers alone on captured tank waveforms), and the last stage's skew is outside the loop.
