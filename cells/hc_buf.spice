@@ -9,14 +9,15 @@
 * benches/osc_buf.sp (buf_c_tank_ff, buf_i_ma: one buffer driven by a sine at the tank's swing).
 * Duty: the coupling node a carries no DC current, so its mean is the mean of the node its resistor comes
 * from. From b (the first stage's output, as before) a sat at the first stage's trip point and every later
-* stage's rise-fall difference and trip point added up: 46.4 / 47.9 / 51.0 / 51.3 % at ss_n40C / ss_125C / tt /
-* ff_n40C on the tanks of the core with its per-band tail. From d, three inversions on, the loop sets a's
+* stage's rise-fall difference and trip point added up: 46.2 / 47.8 / 50.8 / 51.1 % at ss_n40C / ss_125C / tt /
+* ff_n40C with the sizes before (same runs) on the core with its per-band tail. From d, three inversions on, the loop sets a's
 * level where d spends about half of each cycle high (d's mean = vclk x its high fraction), whatever the
-* stages' trip points and the input's swing, so only the last stage's skew is left outside it: 49.5-50.9 % with
-* these sizes, 50.4-51.7 % at 0.85 of each corner's swing (buffers alone on the tank waveforms of
-* benches/buf_duty.sp, 2026-12-21; the duty of record is the blocks bench's).
+* stages' trip points, so only the last stage's skew is left outside it. Sizes chosen on tank waveforms of
+* benches/buf_duty.sp driving the buffers alone (49.5-50.9 %; 50.7-51.7 % at 0.85 of each corner's swing, 47.9 % at
+* 1.15 of ss_n40C's), confirmed on the whole bench: 49.4 / 50.6 / 50.8 / 49.5 % at ss_n40C / ss_125C / tt / ff_n40C
+* at the 4.000 GHz codes (benches.blocks --only oscillator buffer by hand, four corners, 2026-12-21).
 .subckt hc_buf in out vdd vss
-XCC in a sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ 52 fF coupling: ~0.74 of the tank's swing at a past the first gate's ~18 fF; ~10 fF on the tank
+XCC in a sky130_fd_pr__cap_mim_m3_1 W=5 L=5  $ 52 fF coupling: ~0.74 of the tank's swing at a past the first gate's ~18 fF; 10.9-12.2 fF on the tank
 XRF a d vss sky130_fd_pr__res_xhigh_po_0p35 L=5  $ ~30 kohm from d: a's level follows d's mean over ~2 ns (R (52 + 18) fF), so the loop settles inside the bench's 20 ns
 XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ first stage 8/4 um: ~0.74 V a side at a switches it at ss -40 C
 XN1 b a vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
