@@ -770,3 +770,16 @@ slave's n side and its keeper back on ck: review_o4_retime -6.1 ps at ss_n40C_1v
 so the chain would need its qb delay placed again. Not changed: the path lists (rins -> xst.s -> start and
 c4 -> xr3.s -> stop) are the noise measurement's; on the pending list (retime_noise_path). Until they change,
 the blocks bench stops at tdc_noise at every corner with these cells.
+## 2026-12-21 — hc_buf: duty 46.2 % at ss_n40C_1v71, 47.8 % at ss_125C_1v71 on the core with its per-band tail (row review_duty: 47-53 %)
+On the upper bands' swing (2.85-2.98 V differential at the slow corners' lock codes, against 3.43 V before) the
+duty read 46.2 / 47.8 / 50.8 / 51.1 % at ss_n40C / ss_125C / tt / ff_n40C (benches.blocks --only oscillator buffer
+by hand, at each corner's lock codes; release 1's sizes). Why: the coupling node a took its level from b, the
+first stage's own output, so a sat at that stage's trip point and the later stages' trip points and rise-fall
+differences added up, more so as the input's swing fell; at ss -40 C the chain also gave no edge below ~0.92 of
+the swing (stage 2 at fan-out 1.8 left b short of the rails). Changed: the feedback resistor comes from d, the
+third stage's output, so a settles where d is high about half of each cycle whatever the trip points (a
+duty-correcting loop around three stages); stage 2 is 8.2/5.4 (fan-out 1.1), the last stage 46/19. Now 49.4 /
+50.6 / 50.8 / 49.5 % (same command, four corners); 10.9-12.2 fF on the tank (was 9.9-10.7), 1.39-1.61 mA a buffer
+(was 1.44-1.69); clk_div's rising edge 0 to 9 ps later after the tank's crossing (ff_n40C most).
+Left: the duty still falls with a larger swing at ss -40 C (about 50.7 / 49.5 / 47.9 % at 0.85 / 1 / 1.15 of the
+swing, buffers alone on captured tank waveforms), and the last stage's skew is outside the loop.
