@@ -18,7 +18,9 @@ need is measured here, at the corner:
 4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
    code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
    that before release the run is the probe again: nothing else that reaches the oscillator changes;
-5. the reference's delay, so that STOP comes 100 ps after START at the release cycle;
+5. the reference's delay, so that STOP comes 100 ps after START at the release cycle: STOP does not move with
+   the reference before release, and when the move takes the /32 edge next to the probe's, that edge lies
+   32 periods of f_held away (reference_shift_ns);
 6. the run: released at RELEASE_CYCLE, then cycles_after cycles: ten for the bench (about 120 ns), 41 for
    the whole loop (`--cycles 41`).
 
@@ -294,14 +296,20 @@ def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0,
     return figures, read_edges(folder), folder
 
 
-def reference_shift_ns(t_start_s, t_stop_s):
+def reference_shift_ns(t_start_s, t_stop_s, f_held_hz):
     """How far to move the reference so that STOP comes PHI_START_PS after START at the release cycle.
 
-    START moves with the reference and STOP does not (before release the run is the probe). A whole
-    reference period moves no phase, so the shift is taken within half a period.
+    START moves with the reference and STOP does not (before release the run is the probe: at ss_125C_1v71 the
+    probe's STOP edges fell within 0.1 ps of each other with the reference 2.6 ns apart). The shift is kept
+    within about half a reference period; when that takes the /32 edge before or after the probe's, that edge
+    lies PERIODS / f_held_hz away, not one reference period (the held oscillator is off f0: 7.4 MHz fast, the
+    edge 14.8 ps sooner, made a start of 85.5 ps at ss_125C_1v71).
     """
+    if not f_held_hz > 0:
+        raise LoopError(f"no held frequency to place the reference by ({f_held_hz} Hz)")
     shift_ns = (t_stop_s - t_start_s) * 1e9 - PHI_START_PS * 1e-3
-    return shift_ns - T_REF_NS * round(shift_ns / T_REF_NS)
+    t32_ns = PERIODS / f_held_hz * 1e9
+    return shift_ns - t32_ns * round(shift_ns / T_REF_NS)
 
 
 def start_state():
@@ -316,7 +324,7 @@ def start_state():
         raise LoopError(f"the integrator preset {integ:.2f} (fine {fine}, held at {f_held / 1e9:.6f} GHz) is outside the bank")
     _, t_start, t_stop, _ = next(row for row in edges if row[0] == RELEASE_CYCLE)
     return {"band": band, "fine": fine, "integ": integ, "k_dco_hz": k_hz, "f_held_hz": f_held,
-            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop)}
+            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop, f_held)}
 
 
 def measure(cycles_after=CYCLES_AFTER, model_figures=True):

@@ -49,15 +49,48 @@ def edges_of(phi):
 # ---- the start state's arithmetic
 
 def test_reference_placed_100_ps_before_stop():
-    # START at 36.0 ns, STOP at 36.5 ns: move the reference 400 ps later
-    assert loop.reference_shift_ns(36.0e-9, 36.5e-9) == pytest.approx(0.4)
+    # START at 36.0 ns, STOP at 36.5 ns: move the reference 400 ps later (the same /32 edge: f_held plays no part)
+    for f_held in (4.0e9, 4.0074e9, 3.9926e9):
+        assert loop.reference_shift_ns(36.0e-9, 36.5e-9, f_held) == pytest.approx(0.4)
 
 
 def test_shift_stays_within_half_a_period():
-    # STOP 6 ns after START: moving the reference 5.9 ns is the same as moving it 2.1 ns earlier
-    assert loop.reference_shift_ns(30.0e-9, 36.0e-9) == pytest.approx(5.9 - 8.0)
+    # STOP 6 ns after START, the tank at f0: moving the reference 5.9 ns is the same as moving it 2.1 ns earlier
+    assert loop.reference_shift_ns(30.0e-9, 36.0e-9, 4.0e9) == pytest.approx(5.9 - 8.0)
     for t_stop in (20e-9, 33e-9, 41e-9):
-        assert abs(loop.reference_shift_ns(30e-9, t_stop)) <= loop.T_REF_NS / 2
+        assert abs(loop.reference_shift_ns(30e-9, t_stop, 4.0e9)) <= loop.T_REF_NS / 2
+
+
+def stop_read_by_run_ps(t_start_s, t_stop_s, f_held_hz, shift_ns):
+    """STOP - START (ps) that the run reads at the release cycle once the reference is moved by shift_ns: the
+    held tank's /32 edges lie every 32 / f_held from the probe's, and the deck takes the first after START - 2 ns."""
+    t32_s = loop.PERIODS / f_held_hz
+    t_start_run = t_start_s + shift_ns * 1e-9
+    stops = t_stop_s + t32_s * np.arange(-3, 4)
+    return (stops[stops > t_start_run - 2e-9].min() - t_start_run) * 1e12
+
+
+@pytest.mark.parametrize("f_held", [4.0074e9, 3.9926e9, 4.0e9])
+@pytest.mark.parametrize("stop_after_start_ns", [-5.9, -5.287, -4.3, -0.1, 1.9, 2.4, 4.3])
+def test_run_starts_100_ps_before_stop_when_the_shift_wraps(f_held, stop_after_start_ns):
+    # the probe at ss_125C_1v71 (2026-12-21): STOP 5.287 ns before START, the tank 7.4 MHz fast; a shift wrapped
+    # by 8 ns instead of 32 tank periods started the run at 85.5 ps; here every case must start at 100 ps
+    t_start = 39.4701e-9
+    t_stop = t_start + stop_after_start_ns * 1e-9
+    shift = loop.reference_shift_ns(t_start, t_stop, f_held)
+    assert abs(shift) <= loop.T_REF_NS / 2 + 0.05
+    assert stop_read_by_run_ps(t_start, t_stop, f_held, shift) == pytest.approx(loop.PHI_START_PS, abs=1e-3)
+
+
+def test_wrapped_shift_known_answer():
+    # STOP 5.287 ns before START at 4.007384 GHz: the next /32 edge is 7.985261 ns on, so 2.598061 ns later
+    assert loop.reference_shift_ns(39.4701e-9, 34.1829e-9, 4.007383604e9) == pytest.approx(-5.3872 + 7.985261, abs=1e-5)
+
+
+def test_shift_refuses_a_missing_held_frequency():
+    for f_held in (0.0, -4e9, float("nan")):
+        with pytest.raises(loop.LoopError):
+            loop.reference_shift_ns(39.4701e-9, 34.1829e-9, f_held)
 
 
 # ---- files
