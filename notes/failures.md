@@ -683,3 +683,16 @@ impulse sensitivity (benches/tdc_noise_refin.sp) at its crossing's noise density
 0.42 -> 0.65 ps, sigma_phi 0.61 -> 0.78 ps. The arbiter's latch was also read once near a tie (STOP 0.9 ps after
 START at the pins: 0.61 ps from its slow slope); it is read at a clear decision now (STOP ~50 ps late: 0.14 ps),
 and the bench refuses a run within 20 ps of a tie.
+
+## 2026-12-21 — loop bench: the run started 85.5 ps from the lock point at ss_125C_1v71 (100 +- 10 ps asked)
+In the whole sign-off's last run the bench stopped at two corners, at ss_125C_1v71 with a start of 85.5 ps
+(band 51, fine 58, integ 36.51, held at 4.007384 GHz, reference moved +2.61 ns from the probe's 7 ns). Three
+held runs of the deck by hand at that corner (cycles_after 0, cells/ as on main): the probe (reference at 7 ns,
+integ 58.5), the same at 9.6128 ns, and that with integ 36.51. The last two gave the same edges to 0.01 ps
+(the integrator preset does not show before release), and their cycle-3 STOP edge, 34.1830 ns, is the probe's
+cycle-4 edge, 34.1829 ns; vclk (1.5047 V) and vreg (0.8037 V) over the last held cycle, and the held code (58),
+agree. So STOP does not move with the reference: the probe's STOP fell 5.29 ns before its START, the shift was
+wrapped by one reference period, and the run's release cycle paired START with the next /32 edge, which comes
+32 periods of the held tank later, 7.9853 ns, not 8 ns: 14.8 ps sooner. The same wrap at ff_n40C_1v89 (held
+5.9 MHz slow) makes +11.8 ps, the other corner that failed. Fix: reference_shift_ns wraps by 32 / f_held;
+known-answer tests place the run 100 ps before STOP for held frequencies 7.4 MHz either side of f0.
