@@ -14,10 +14,14 @@ need is measured here, at the corner:
 3. a probe: benches/loop_pll.sp held at those codes for RELEASE_CYCLE cycles. It gives where STOP
    falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
    (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
-   settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift);
-4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K. The held
-   code stays the one the probe ran (changing it moved STOP by whole 4 GHz periods in a first try), so
-   that before release the run is the probe again: nothing else that reaches the oscillator changes;
+   settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift). The
+   loop's rails move the frequency off hc_dco's by up to 7.4 MHz (ss_125C_1v71), so when that puts another
+   fine code nearest f0, a second probe holds that code: the run holds it too, and K is the slope between
+   the two probes when they are K_LOOP_CODES or more apart (loop_fine, loop_k_hz);
+4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K, from the last
+   probe. The held code stays the one that probe ran, so that before release the run is that probe again:
+   nothing else that reaches the oscillator changes (the integrator preset does not show before release:
+   the same edges to 0.01 ps with integ 58.5 and 36.51 at ss_125C_1v71);
 5. the reference's delay, so that STOP comes 100 ps after START at the release cycle: STOP does not move with
    the reference before release, and when the move takes the /32 edge next to the probe's, that edge lies
    32 periods of f_held away (reference_shift_ns);
@@ -76,6 +80,7 @@ T_REF0_PROBE_NS = 7.0       # the probe's first reference edge; the run's lies w
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
 ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): no gain calibration in these runs
+K_LOOP_CODES = 8            # two probes this many codes apart or more give K on the loop's rails (loop_k_hz)
 N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])
 
 
@@ -312,19 +317,56 @@ def reference_shift_ns(t_start_s, t_stop_s, f_held_hz):
     return shift_ns - t32_ns * round(shift_ns / T_REF_NS)
 
 
+def loop_fine(fine, f_held_hz, k_hz):
+    """The fine code nearest F0_HZ on the loop's own rails, from a probe held at `fine` that ran at f_held_hz."""
+    if not (k_hz > 0 and f_held_hz > 0):
+        raise LoopError(f"no tuning to step the held code by (K {k_hz} Hz, held at {f_held_hz} Hz)")
+    return fine + round((F0_HZ - f_held_hz) / k_hz)
+
+
+def loop_k_hz(fine_a, f_a_hz, fine_b, f_b_hz, k_dco_hz, least_codes=K_LOOP_CODES):
+    """K near the locking code on the loop's own rails: the slope between two probes held least_codes or more
+    apart; closer than that, hc_dco's K (a probe's frequency reads to ~50 kHz, a 2 % slope over 8 codes)."""
+    if abs(fine_b - fine_a) < least_codes:
+        return k_dco_hz
+    k_hz = (f_b_hz - f_a_hz) / (fine_b - fine_a)
+    if not 0.5 * k_dco_hz <= k_hz <= 2.0 * k_dco_hz:
+        raise LoopError(f"the two probes give K = {k_hz / 1e3:.1f} kHz (fine {fine_a}: {f_a_hz / 1e9:.6f} GHz, fine "
+                        f"{fine_b}: {f_b_hz / 1e9:.6f} GHz), not within a factor of 2 of hc_dco's {k_dco_hz / 1e3:.1f} kHz")
+    return k_hz
+
+
 def start_state():
-    """Band, held fine code, integrator preset, the reference's delay, and what the probe saw."""
-    band, fine, k_hz, _ = lock_codes()
+    """Band, held fine code, integrator preset, K, the reference's delay, and what the probes saw.
+
+    The first probe holds hc_dco's code nearest f0 on ideal rails; the loop's own rails move its frequency by
+    up to 7.4 MHz (ss_125C_1v71), 17-21 codes, which the run then walked after release on a K that was not the
+    loop's (model_match 47.8 % at ff_n40C_1v89). So a second probe holds the code nearest f0 that the first
+    probe gives, the run holds that one (before release the run is the second probe), and K is the slope
+    between the two probes.
+    """
+    band, fine_dco, k_dco, _ = lock_codes()
     # the probe's STOP may fall anywhere in the period: the deck looks from START - 6 ns to the run's end, 2.5 ns
     # after the release cycle's reference edge
-    figures, edges, _ = run_deck("loop_probe", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0, stop_from_ns=6.0)
+    figures, edges, _ = run_deck("loop_probe", band, fine_dco, fine_dco + 0.5, T_REF0_PROBE_NS, cycles_after=0,
+                                 stop_from_ns=6.0)
+    f_dco_held = figures["f_held_hz"]
+    fine, k_hz = loop_fine(fine_dco, f_dco_held, k_dco), k_dco
+    if not FINE_LO <= fine <= FINE_HI:
+        raise LoopError(f"on the loop's rails f0 is at fine {fine} (band {band}; fine {fine_dco} held at "
+                        f"{f_dco_held / 1e9:.6f} GHz), outside {FINE_LO}..{FINE_HI}")
+    if fine != fine_dco:
+        figures, edges, _ = run_deck("loop_probe2", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0,
+                                     stop_from_ns=6.0)
+        k_hz = loop_k_hz(fine_dco, f_dco_held, fine, figures["f_held_hz"], k_dco)
     f_held = figures["f_held_hz"]
     integ = fine + (F0_HZ - f_held) / k_hz
     if not 0 <= integ < 127:
         raise LoopError(f"the integrator preset {integ:.2f} (fine {fine}, held at {f_held / 1e9:.6f} GHz) is outside the bank")
     _, t_start, t_stop, _ = next(row for row in edges if row[0] == RELEASE_CYCLE)
     return {"band": band, "fine": fine, "integ": integ, "k_dco_hz": k_hz, "f_held_hz": f_held,
-            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop, f_held)}
+            "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop, f_held),
+            "fine_dco": fine_dco, "k_dco_ideal_hz": k_dco, "f_dco_held_hz": f_dco_held}
 
 
 def measure(cycles_after=CYCLES_AFTER, model_figures=True):
@@ -368,6 +410,9 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
         "integ": state["integ"],
         "k_dco_khz": state["k_dco_hz"] / 1e3,
         "f_held_ghz": state["f_held_hz"] / 1e9,
+        "fine_dco": state["fine_dco"],
+        "k_dco_ideal_khz": state["k_dco_ideal_hz"] / 1e3,
+        "f_dco_held_ghz": state["f_dco_held_hz"] / 1e9,
         "f_held_run_ghz": figures["f_held_hz"] / 1e9,
         "held_fine_min": figures["held_fine_min"],
         "held_fine_max": figures["held_fine_max"],

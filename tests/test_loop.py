@@ -271,3 +271,60 @@ def test_step_error_window_is_the_cycles_after_the_delay():
     assert loop.step_error_pct(run, late, RELEASE) == pytest.approx(100 * 5 / np.sqrt(8 * np.mean(np.square(change))))
 
 
+
+
+# ---- the held code and K on the loop's own rails (two probes)
+
+def test_loop_fine_steps_to_the_code_nearest_f0():
+    # ss_125C_1v71 (2026-12-21): fine 58 held at 4.007384 GHz, K 343.64 kHz: f0 is 21.49 codes lower, at 37
+    assert loop.loop_fine(58, 4.0073836e9, 343.64e3) == 37
+    # ff_n40C_1v89: fine 56 held at 3.994094 GHz, K 346.28 kHz: 17.06 codes higher, at 73
+    assert loop.loop_fine(56, 3.9940937e9, 346.28e3) == 73
+    assert loop.loop_fine(69, 4.0000400e9, 338.15e3) == 69
+    for k_hz, f_hz in ((0.0, 4.0e9), (-343e3, 4.0e9), (343e3, float("nan"))):
+        with pytest.raises(loop.LoopError):
+            loop.loop_fine(58, f_hz, k_hz)
+
+
+def test_loop_k_from_two_probes():
+    # 20 codes apart, 6.2 MHz: 310 kHz a code, whatever hc_dco said
+    assert loop.loop_k_hz(58, 4.0073e9, 38, 4.0011e9, 343.64e3) == pytest.approx(310e3)
+    assert loop.loop_k_hz(38, 4.0011e9, 58, 4.0073e9, 343.64e3) == pytest.approx(310e3)
+    # closer than K_LOOP_CODES: hc_dco's K
+    assert loop.loop_k_hz(69, 4.00136e9, 69 - loop.K_LOOP_CODES + 1, 4.0e9, 338.15e3) == 338.15e3
+    assert loop.loop_k_hz(69, 4.00136e9, 69 - loop.K_LOOP_CODES, 4.0e9 + 1.36e6 - 8 * 330e3, 338.15e3) == pytest.approx(330e3)
+    # a slope of the wrong sign, or far from hc_dco's, is refused
+    with pytest.raises(loop.LoopError):
+        loop.loop_k_hz(58, 4.0011e9, 38, 4.0073e9, 343.64e3)
+    with pytest.raises(loop.LoopError):
+        loop.loop_k_hz(58, 4.0073e9, 38, 3.9873e9, 343.64e3)
+
+
+def test_start_state_holds_the_loop_code_and_its_k(monkeypatch):
+    # a loop whose rails put it 7.4 MHz fast at hc_dco's code 58 and whose K is 310 kHz, not hc_dco's 343.64
+    k_true, runs = 310e3, []
+
+    def fake_run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+        runs.append((name, fine, integ))
+        f_held = loop.F0_HZ + 7.4e6 + k_true * (fine - 58)
+        t_start = (t_ref0_ns + 8 * loop.RELEASE_CYCLE) * 1e-9
+        edges = [(loop.RELEASE_CYCLE, t_start, t_start - 5.3e-9, -5300.0)]
+        return {"f_held_hz": f_held}, edges, None
+
+    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 58, 343.64e3, loop.F0_HZ))
+    monkeypatch.setattr(loop, "run_deck", fake_run_deck)
+    state = loop.start_state()
+    assert [name for name, _, _ in runs] == ["loop_probe", "loop_probe2"]
+    assert state["fine_dco"] == 58 and state["fine"] == 58 - 22 == runs[1][1]
+    assert state["k_dco_hz"] == pytest.approx(k_true)
+    f_held = loop.F0_HZ + 7.4e6 - 22 * k_true
+    assert state["f_held_hz"] == pytest.approx(f_held)
+    assert state["integ"] == pytest.approx(36 + (loop.F0_HZ - f_held) / k_true)
+    assert loop.F0_HZ == pytest.approx(f_held + k_true * (state["integ"] - state["fine"]))
+    # one probe when hc_dco's code is already the loop's
+    runs.clear()
+    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 36, 343.64e3, loop.F0_HZ))
+    k_true = 343.64e3
+    monkeypatch.setattr(loop, "run_deck", lambda *a, **k: ({"f_held_hz": loop.F0_HZ + 0.1e6}, fake_run_deck(*a, **k)[1], None))
+    state = loop.start_state()
+    assert state["fine"] == 36 and state["k_dco_hz"] == 343.64e3 and len(runs) == 1
