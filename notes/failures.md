@@ -696,3 +696,24 @@ wrapped by one reference period, and the run's release cycle paired START with t
 32 periods of the held tank later, 7.9853 ns, not 8 ns: 14.8 ps sooner. The same wrap at ff_n40C_1v89 (held
 5.9 MHz slow) makes +11.8 ps, the other corner that failed. Fix: reference_shift_ns wraps by 32 / f_held;
 known-answer tests place the run 100 ps before STOP for held frequencies 7.4 MHz either side of f0.
+
+## 2026-12-21 — loop bench: model_match 47.8 % at ff_n40C_1v89 (limit 20 %), 17.1 % at ss_125C_1v71
+With the start fixed (above), signoff sim of the loop bench at the four corners (-j 4 --samples 0) gave
+step_error_pct 0.66 / 17.1 / 7.0 / 47.8 % (tt / ss_125C / ss_n40C / ff_n40C); count_errors and
+wrong_sign_cycles 0 everywhere. Model and run agreed to 0.1 ps over the held cycles and parted after release:
+at ff_n40C the run held fine 56 at 3.994094 GHz (hc_dco's code on ideal rails; the loop's rails put it 5.9 MHz
+slow) and walked to 80-83 after release, and the model's phase fell 1.5-2 ps a cycle faster; at ss_125C it held
+58 at 4.007384 GHz and walked to 40-44, the model's phase falling slower. Why: the run did not start at the
+code at which the loop locks, as the specification asks, but 17-21 codes from it, and the model met that walk
+with hc_dco's K on ideal rails, which is not the loop's: two probes 17-21 codes apart on the loop's rails give
+316.6 kHz at ss_125C (hc_dco 343.6), 316.1 at ss_n40C (330.8) and 336.3 at ff_n40C (346.3). Fix: a second
+probe at the code nearest f0 on the loop's rails, which the run then holds, and K from the two probes (hc_dco's
+when they are closer than 8 codes). Then (same command): 4.08 / 0.71 / 1.57 % at tt / ss_125C / ss_n40C
+(the walk is now under a code) and 23.4 % at ff_n40C_1v89, still over the limit. There the run held fine 73
+(integ 73.57) and the first update stepped the code to 83 (alpha e = 9.4 codes, as the model's logic does),
+but the run's phase then fell ~5.0 ps a cycle against the model's ~6.3: the run's frequency moved ~263 kHz a
+code over 73..83 within a cycle or two, against 336 kHz between the two held probes (56 and 73) and hc_dco's
+346 kHz (48..80, ideal rails). Not found yet whether that is the bank's law above the locking code on the loop's
+rails or the regulator's response to a 10-code step within a reference cycle, which a static K cannot carry.
+Not changed further in this run. The second probe costs 6.7-9 min a corner under that load: the bench took
+37.2-44.0 min a corner.
