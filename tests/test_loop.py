@@ -49,15 +49,48 @@ def edges_of(phi):
 # ---- the start state's arithmetic
 
 def test_reference_placed_100_ps_before_stop():
-    # START at 36.0 ns, STOP at 36.5 ns: move the reference 400 ps later
-    assert loop.reference_shift_ns(36.0e-9, 36.5e-9) == pytest.approx(0.4)
+    # START at 36.0 ns, STOP at 36.5 ns: move the reference 400 ps later (the same /32 edge: f_held plays no part)
+    for f_held in (4.0e9, 4.0074e9, 3.9926e9):
+        assert loop.reference_shift_ns(36.0e-9, 36.5e-9, f_held) == pytest.approx(0.4)
 
 
 def test_shift_stays_within_half_a_period():
-    # STOP 6 ns after START: moving the reference 5.9 ns is the same as moving it 2.1 ns earlier
-    assert loop.reference_shift_ns(30.0e-9, 36.0e-9) == pytest.approx(5.9 - 8.0)
+    # STOP 6 ns after START, the tank at f0: moving the reference 5.9 ns is the same as moving it 2.1 ns earlier
+    assert loop.reference_shift_ns(30.0e-9, 36.0e-9, 4.0e9) == pytest.approx(5.9 - 8.0)
     for t_stop in (20e-9, 33e-9, 41e-9):
-        assert abs(loop.reference_shift_ns(30e-9, t_stop)) <= loop.T_REF_NS / 2
+        assert abs(loop.reference_shift_ns(30e-9, t_stop, 4.0e9)) <= loop.T_REF_NS / 2
+
+
+def stop_read_by_run_ps(t_start_s, t_stop_s, f_held_hz, shift_ns):
+    """STOP - START (ps) that the run reads at the release cycle once the reference is moved by shift_ns: the
+    held tank's /32 edges lie every 32 / f_held from the probe's, and the deck takes the first after START - 2 ns."""
+    t32_s = loop.PERIODS / f_held_hz
+    t_start_run = t_start_s + shift_ns * 1e-9
+    stops = t_stop_s + t32_s * np.arange(-3, 4)
+    return (stops[stops > t_start_run - 2e-9].min() - t_start_run) * 1e12
+
+
+@pytest.mark.parametrize("f_held", [4.0074e9, 3.9926e9, 4.0e9])
+@pytest.mark.parametrize("stop_after_start_ns", [-5.9, -5.287, -4.3, -0.1, 1.9, 2.4, 4.3])
+def test_run_starts_100_ps_before_stop_when_the_shift_wraps(f_held, stop_after_start_ns):
+    # the probe at ss_125C_1v71 (2026-12-21): STOP 5.287 ns before START, the tank 7.4 MHz fast; a shift wrapped
+    # by 8 ns instead of 32 tank periods started the run at 85.5 ps; here every case must start at 100 ps
+    t_start = 39.4701e-9
+    t_stop = t_start + stop_after_start_ns * 1e-9
+    shift = loop.reference_shift_ns(t_start, t_stop, f_held)
+    assert abs(shift) <= loop.T_REF_NS / 2 + 0.05
+    assert stop_read_by_run_ps(t_start, t_stop, f_held, shift) == pytest.approx(loop.PHI_START_PS, abs=1e-3)
+
+
+def test_wrapped_shift_known_answer():
+    # STOP 5.287 ns before START at 4.007384 GHz: the next /32 edge is 7.985261 ns on, so 2.598061 ns later
+    assert loop.reference_shift_ns(39.4701e-9, 34.1829e-9, 4.007383604e9) == pytest.approx(-5.3872 + 7.985261, abs=1e-5)
+
+
+def test_shift_refuses_a_missing_held_frequency():
+    for f_held in (0.0, -4e9, float("nan")):
+        with pytest.raises(loop.LoopError):
+            loop.reference_shift_ns(39.4701e-9, 34.1829e-9, f_held)
 
 
 # ---- files
@@ -238,3 +271,60 @@ def test_step_error_window_is_the_cycles_after_the_delay():
     assert loop.step_error_pct(run, late, RELEASE) == pytest.approx(100 * 5 / np.sqrt(8 * np.mean(np.square(change))))
 
 
+
+
+# ---- the held code and K on the loop's own rails (two probes)
+
+def test_loop_fine_steps_to_the_code_nearest_f0():
+    # ss_125C_1v71 (2026-12-21): fine 58 held at 4.007384 GHz, K 343.64 kHz: f0 is 21.49 codes lower, at 37
+    assert loop.loop_fine(58, 4.0073836e9, 343.64e3) == 37
+    # ff_n40C_1v89: fine 56 held at 3.994094 GHz, K 346.28 kHz: 17.06 codes higher, at 73
+    assert loop.loop_fine(56, 3.9940937e9, 346.28e3) == 73
+    assert loop.loop_fine(69, 4.0000400e9, 338.15e3) == 69
+    for k_hz, f_hz in ((0.0, 4.0e9), (-343e3, 4.0e9), (343e3, float("nan"))):
+        with pytest.raises(loop.LoopError):
+            loop.loop_fine(58, f_hz, k_hz)
+
+
+def test_loop_k_from_two_probes():
+    # 20 codes apart, 6.2 MHz: 310 kHz a code, whatever hc_dco said
+    assert loop.loop_k_hz(58, 4.0073e9, 38, 4.0011e9, 343.64e3) == pytest.approx(310e3)
+    assert loop.loop_k_hz(38, 4.0011e9, 58, 4.0073e9, 343.64e3) == pytest.approx(310e3)
+    # closer than K_LOOP_CODES: hc_dco's K
+    assert loop.loop_k_hz(69, 4.00136e9, 69 - loop.K_LOOP_CODES + 1, 4.0e9, 338.15e3) == 338.15e3
+    assert loop.loop_k_hz(69, 4.00136e9, 69 - loop.K_LOOP_CODES, 4.0e9 + 1.36e6 - 8 * 330e3, 338.15e3) == pytest.approx(330e3)
+    # a slope of the wrong sign, or far from hc_dco's, is refused
+    with pytest.raises(loop.LoopError):
+        loop.loop_k_hz(58, 4.0011e9, 38, 4.0073e9, 343.64e3)
+    with pytest.raises(loop.LoopError):
+        loop.loop_k_hz(58, 4.0073e9, 38, 3.9873e9, 343.64e3)
+
+
+def test_start_state_holds_the_loop_code_and_its_k(monkeypatch):
+    # a loop whose rails put it 7.4 MHz fast at hc_dco's code 58 and whose K is 310 kHz, not hc_dco's 343.64
+    k_true, runs = 310e3, []
+
+    def fake_run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+        runs.append((name, fine, integ))
+        f_held = loop.F0_HZ + 7.4e6 + k_true * (fine - 58)
+        t_start = (t_ref0_ns + 8 * loop.RELEASE_CYCLE) * 1e-9
+        edges = [(loop.RELEASE_CYCLE, t_start, t_start - 5.3e-9, -5300.0)]
+        return {"f_held_hz": f_held}, edges, None
+
+    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 58, 343.64e3, loop.F0_HZ))
+    monkeypatch.setattr(loop, "run_deck", fake_run_deck)
+    state = loop.start_state()
+    assert [name for name, _, _ in runs] == ["loop_probe", "loop_probe2"]
+    assert state["fine_dco"] == 58 and state["fine"] == 58 - 22 == runs[1][1]
+    assert state["k_dco_hz"] == pytest.approx(k_true)
+    f_held = loop.F0_HZ + 7.4e6 - 22 * k_true
+    assert state["f_held_hz"] == pytest.approx(f_held)
+    assert state["integ"] == pytest.approx(36 + (loop.F0_HZ - f_held) / k_true)
+    assert loop.F0_HZ == pytest.approx(f_held + k_true * (state["integ"] - state["fine"]))
+    # one probe when hc_dco's code is already the loop's
+    runs.clear()
+    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 36, 343.64e3, loop.F0_HZ))
+    k_true = 343.64e3
+    monkeypatch.setattr(loop, "run_deck", lambda *a, **k: ({"f_held_hz": loop.F0_HZ + 0.1e6}, fake_run_deck(*a, **k)[1], None))
+    state = loop.start_state()
+    assert state["fine"] == 36 and state["k_dco_hz"] == 343.64e3 and len(runs) == 1
