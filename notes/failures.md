@@ -659,6 +659,7 @@ preset, is hc_dco's on ideal rails, while the loop holds 1.2-5.9 MHz off hc_dco'
 (at ss_n40C_1v71 hc_dco's K is 3 % lower at the loop's 0.781 V vreg than at 0.8 V: not the whole of it). Not
 changed yet: the logic's R8 fix is on its own branch; the tuning near the locking code on the loop's own rails
 and loads is the next step for both the preset and the model. The figure's known-answer tests pass.
+
 ## 2026-12-21 — TDC noise bench: 11 minutes a corner in its first cut (its share of the blocks bench: about one)
 benches/tdc_noise.sp ran an .op, an .ac and a .noise at each of the 102 path nodes with only those nodes held at
 their bias points: 6.5 s a node (2,300 Newton iterations an .op: the converter's 40 latches and flops left free,
@@ -704,6 +705,7 @@ slip (psrr's least, 33.3 dB, still meets 30 dB). It was not run again. The circu
 hc_bias's vref filter capacitor on the vdd strap (tests/faults/vref_filter_on_vdd.patch): the clock rail's
 rejection at 1 MHz falls to -1.3 dB and sij_pp_ps to 7.25 ps at tt (by hand). A second fault on a blocks row
 would cost four more blocks runs in CI (about 90 core-minutes); the miss stays on the pending list.
+
 ## 2026-12-21 — STOP chain (hc_div2, hc_retime): review_o4_retime -10.9 ps at ss_125C_1v71 and ss_n40C_1v71, and the attempts at it
 Start (benches.blocks --only reference by hand at ss_n40C_1v71, cells as on main): the 2 GHz stage's rising data
 arrived 2.7 ps after its clock edge at -40 C (margin -10.9 ps; 20.7 ps at 125 C) and the 4 GHz stage had 8.3 ps
@@ -770,6 +772,7 @@ slave's n side and its keeper back on ck: review_o4_retime -6.1 ps at ss_n40C_1v
 so the chain would need its qb delay placed again. Not changed: the path lists (rins -> xst.s -> start and
 c4 -> xr3.s -> stop) are the noise measurement's; on the pending list (retime_noise_path). Until they change,
 the blocks bench stops at tdc_noise at every corner with these cells.
+
 ## 2026-12-21 — hc_buf: duty 46.2 % at ss_n40C_1v71, 47.8 % at ss_125C_1v71 on the core with its per-band tail (row review_duty: 47-53 %)
 On the upper bands' swing (2.85-2.98 V differential at the slow corners' lock codes, against 3.43 V before) the
 duty read 46.2 / 47.8 / 50.8 / 51.1 % at ss_n40C / ss_125C / tt / ff_n40C (benches.blocks --only oscillator buffer
@@ -783,6 +786,7 @@ duty-correcting loop around three stages); stage 2 is 8.2/5.4 (fan-out 1.1), the
 (was 1.44-1.69); clk_div's rising edge 0 to 9 ps later after the tank's crossing (ff_n40C most).
 Left: the duty still falls with a larger swing at ss -40 C (about 50.7 / 49.5 / 47.9 % at 0.85 / 1 / 1.15 of the
 swing, buffers alone on captured tank waveforms), and the last stage's skew is outside the loop.
+
 ## 2026-12-21 — loop bench: the run started 85.5 ps from the lock point at ss_125C_1v71 (100 +- 10 ps asked)
 In the whole sign-off's last run the bench stopped at two corners, at ss_125C_1v71 with a start of 85.5 ps
 (band 51, fine 58, integ 36.51, held at 4.007384 GHz, reference moved +2.61 ns from the probe's 7 ns). Three
