@@ -48,6 +48,7 @@ failure, are written to FILE with the command, corner, commit and time.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import re
 import subprocess
@@ -373,8 +374,12 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
     """The transistor run and its figures; model_figures: also the block figures the model needs (the bench)."""
     if cycles_after < CYCLES_AFTER:
         raise LoopError(f"the transistor run needs at least {CYCLES_AFTER} cycles after release, not {cycles_after}")
-    tdc = tdc_figures() if model_figures else None
-    state = start_state()
+    # the TDC's pilot needs nothing of the start state: it runs beside the lock codes and probes (two ngspice runs
+    # at once for its few minutes, each in a folder of its own)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pilot = pool.submit(tdc_figures) if model_figures else None
+        state = start_state()
+        tdc = pilot.result() if pilot is not None else None
     name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
     figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
                                       cycles_after=cycles_after)
