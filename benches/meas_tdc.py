@@ -4,7 +4,7 @@ slowest decision at a near tie (design review of release 1, R4).
 Method: the tdc bench's own deck, benches/tdc_ramp.sp, with the dither edges in its pilot, with its search
 and without its ramp (dither = 1, search = 1, ramp = 0). Its pilot is one transient of one conversion at phi = t(STOP) - t(START) = 0, START and STOP
 from hc_retime on the regulated clock rail as in the loop, and three more START edges carrying dither
-codes 1, 2, 3; its search bisects phi around arbiter 19's boundary by count (five conversions) to within
+codes 1, 2, 3; its search bisects phi around arbiter 19's boundary by count (seven conversions over pred19 +- 4.8 ps) to within
 0.1 ps. benches/tdc_post.py works the figures out of what the deck wrote:
     tdc_step_ps    W, the mean code width over the 40 arbiters' transitions phi_i (the phi above which
                    arbiter i decides START first, from the crossings of its two latch inputs)

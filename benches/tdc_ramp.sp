@@ -30,7 +30,8 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * Pass 2, search (review R4; search = 1: benches/meas_tdc.py in the blocks bench): one conversion from the
 * operating point at phi; arbiter 19 (code 19 / 20) is read at the end of a window that closes t_dec
 * after STOP reaches it: START first (y above x) puts the boundary below phi. Bisection of
-* pred19 -+ r_search by count, n_search conversions (3.2 ps / 2^5 = 0.1 ps); the last runs a whole
+* pred19 -+ r_search by count, n_search conversions (9.6 ps / 2^7 = 0.075 ps; +-1.6 ps missed the boundary at
+* ss_n40C_1v71 with the retime flop of this issue: it lay 2.8 ps below the crossings' prediction); the last runs a whole
 * reference period and writes the middle arbiters' waveforms. tdc_post.py checks that the conversions
 * bracket the boundary within 0.1 ps and takes the slowest decision in the last one. Each conversion also
 * writes delta_in = A_19 - B_19, the latch's own input difference: the numerics move it by up to ~1 ps
@@ -64,7 +65,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 .include ../cells/hc_retime.spice
 .option method=trap klu trtol=1  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
 .param t_ref=8n t0=0.5n t_edge=60p t_pil=2.4n t_dsw=0.4n t_dec=0.4n t_late=1u
-.param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=5 r_search=1.6p trtol_p=0.2
+.param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=7 r_search=4.8p trtol_p=0.2
 .param search=0 ramp={1 - MC_MM_SWITCH} dither=0
 .param vclk_nom=1.5 i_clk=7.5m
 .csparam n_ramp={n_ramp}

@@ -820,3 +820,13 @@ code over 73..83 within a cycle or two, against 336 kHz between the two held pro
 rails or the regulator's response to a 10-code step within a reference cycle, which a static K cannot carry.
 Not changed further in this run. The second probe costs 6.7-9 min a corner under that load: the bench took
 37.2-44.0 min a corner.
+
+## 2026-12-21 — blocks bench at ss_n40C_1v71: the TDC's near-tie search did not bracket the boundary
+In the run of CI on a clean clone (commit 4367ad1), benches/tdc_ramp.sp's search (pred19 +- 1.6 ps, five
+conversions) had every conversion decide START first at ss_n40C_1v71 (phi from -7.31 down to -8.81 ps), so
+meas_tdc stopped, the model lacked tdc_step_ps and the blocks bench exited 1 there: every blocks row at that
+corner read not measured. With the merged hc_retime (its slave on clk) the boundary lies 2.8-3.0 ps below the
+crossings' prediction at that corner (the latch's own offset and the START flop's edge, which the crossings do
+not see). The search now spans pred19 +- 4.8 ps in seven conversions (0.075 ps): by hand
+(benches.blocks --only tdc) tie_resid -3.04 ps and decide 0.57 ns at ss_n40C_1v71, -0.78 ps and 0.52 ns
+(with +-3.2 ps) at tt; about 20 s more a run.
