@@ -830,3 +830,9 @@ crossings' prediction at that corner (the latch's own offset and the START flop'
 not see). The search now spans pred19 +- 4.8 ps in seven conversions (0.075 ps): by hand
 (benches.blocks --only tdc) tie_resid -3.04 ps and decide 0.57 ns at ss_n40C_1v71, -0.78 ps and 0.52 ns
 (with +-3.2 ps) at tt; about 20 s more a run.
+
+## 2026-12-21 — tdc bench: 8 of 20 mismatch samples stopped at their DC point
+In the same CI run, the tdc_dnl row's samples at tt read "Error: 2.88944e+306, 2 out of range for ^" in 8 of 20
+(the overflow in hc_ldo_clk's kit resistor expression that stopped the settle bench, notes above): benches/
+tdc_ramp.sp still set .nodeset v(vclk)=1.5 (pending: tdc_ramp_nodeset). The nodeset on vclk is gone; the
+bandgap's stays, as in the settle decks.
