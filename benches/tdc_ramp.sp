@@ -95,7 +95,7 @@ Xbias vdd 0 vdd vref ib_ldo hc_bias
 Rib ib_ldo 0 60k  $ hc_ldo's bias input in the loop: ~12 uA into ~0.7 V
 Xldoc vdd 0 vref vdd vclk hc_ldo_clk
 Rclk vclk 0 {vclk_nom/i_clk}  $ the rail's other loads: three hc_buf, 2.5 mA each
-.nodeset v(xbias.pg)={vdd-0.8}  $ the bandgap in its running state (a nodeset on vclk as well overflowed a kit resistor's expression in hc_ldo_clk at the first Newton step in 8 of 20 mismatch samples: notes/failures.md)
+.nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5  $ the bandgap and the clock rail in their running state, as the loop deck has it
 * START and STOP sources, set pass by pass in the control section (alter); here, the pilot's: one
 * START pulse and, with dither = 1, three more (Vs4), one STOP pulse (Vp), each 0.5 ns high; Vs
 * (START's in passes 2 and 3) at 0.

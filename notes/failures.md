@@ -833,6 +833,7 @@ not see). The search now spans pred19 +- 4.8 ps in seven conversions (0.075 ps):
 
 ## 2026-12-21 — tdc bench: 8 of 20 mismatch samples stopped at their DC point
 In the same CI run, the tdc_dnl row's samples at tt read "Error: 2.88944e+306, 2 out of range for ^" in 8 of 20
-(the overflow in hc_ldo_clk's kit resistor expression that stopped the settle bench, notes above): benches/
-tdc_ramp.sp still set .nodeset v(vclk)=1.5 (pending: tdc_ramp_nodeset). The nodeset on vclk is gone; the
-bandgap's stays, as in the settle decks.
+(the overflow in hc_ldo_clk's kit resistor expression that stopped the settle bench, notes above). benches/
+tdc_ramp.sp sets .nodeset v(vclk)=1.5 with the bandgap's; without the one on vclk (as the settle decks have it)
+it was worse: the nominal tt run and 13 of 20 samples stopped (signoff sim tdc --corner tt_027C_1v80 --samples
+20, by hand), so the nodeset stays and the samples' DC point is open (pending: tdc_ramp_nodeset).
