@@ -2,15 +2,18 @@ Hairline-Clock — the project's review table
 ===========================================
 
 
-Each finding of the design review of the plan, and each case of the second review of the plan, with the
-test or run that covers it, its last result and the run that gave it. "signoff run" below is
-``signoff run signoff/hairline.toml`` of 2026-12-21 00:02 UTC at commit 5c7b4bf (verdict OPEN), the run named in
-README.md's results table; a figure "by hand" names its command. Findings that belong to later releases
-are listed as not covered yet; they are also on signoff/pending under a key of their own.
+Each finding of the design review of the plan, of the review of release 1 (R1 to R8, and its minor items), of
+the review of the revised plan (P1 to P5), and each case of the second review of the plan, with the test or
+run that covers it, its last result and the run that gave it. "The run of record" below is ``make test`` (the
+README's test command: ``signoff run`` on each configuration) on a clean clone with an empty HOME, 2026-12-21 15:32-17:37 UTC, at
+commit 4367ad1 (verdict FAIL: the blocks bench stopped at ss_n40C_1v71 and the fault vref_filter_on_vdd met its time-out; both mended since, below), the run that README.md's results table names; figures are given at
+tt_027C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 in that order. The blocks bench's figures at
+ss_n40C_1v71 come from ``signoff sim signoff/hairline.toml blocks --corner ss_n40C_1v71 -j 1 --samples 0`` at commit
+eb27278 (2026-12-21), since in the run of record that bench stopped there (the TDC's near-tie search, mended at
+5e3d8ec). A figure "by hand" names its command and date. Random-jitter figures are estimates.
 
 The design review of the plan
 -----------------------------
-
 
 .. list-table::
    :header-rows: 1
@@ -20,87 +23,175 @@ The design review of the plan
      - last result
      - run
    * - O1 — Johnson /8 powers up in its illegal ring
-     - blocks bench: benches/div_join.sp starts hc_div8 from each of the 16 states (figure div8_join_max_clk); row review_o1_divider_start (own row, <= 5 clocks, every corner)
-     - met: 5 clocks at every corner
-     - signoff run
+     - blocks bench: benches/div_join.sp starts hc_div8 from each of its 16 states (div8_join_max_clk); row review_o1_divider_start (own, <= 5 clocks, every corner); rtl bench: illegal_jstate_refused, divider_stuck_illegal
+     - 5, 5, 5, 5 clocks; rtl cases pass
+     - the run of record
    * - O2 — TDC dead zone makes a limit cycle
-     - the edge model with and without dither (second release); meanwhile the dither delays themselves: tdc bench, dith1/2/3_lsb and row review_case3_dither (second review, case 3)
-     - not covered yet (the model is the second release)
-     - —
+     - the loop model with the real logic, rj_ps with the dither on, and rj_nodither_ps with it off (blocks bench, benches/meas_loop_model.py); the dither delays themselves: review_case3_dither
+     - rj_ps 0.526, 1.08, 0.557, 0.467 ps with dither; 0.732, 0.782, 0.665, 0.598 ps without (estimates)
+     - the run of record
    * - O3 — tail-less pair cannot start with margin
-     - blocks bench: benches/osc_startup.sp at bands 0 and 63 (figure startup_gain, with bank losses); row review_o3_startup (own row, >= 2.5, every corner)
-     - met: 3.67 (tt), 2.55 (ss_125C_1v71), 2.81 (ss_n40C_1v71), 4.46 (ff_n40C_1v89)
-     - signoff run
+     - blocks bench: benches/osc_startup.sp at bands 0, 31, 32 and 63 (startup_gain, with bank losses); row review_o3_startup (own, >= 2.5, every corner)
+     - 3.94, 2.7, 3.06, 4.36
+     - the run of record
    * - O4 / L2 — one 4 GHz retime cannot hold the /32 edge
-     - blocks bench: benches/retime_margin.sp and retime_aperture.sp over -40, the corner's and 125 C (figure retime_margin_min_ps); row review_o4_retime (own row, >= 40 ps, every corner)
-     - met: 88.8 (tt), 68.3 (both ss), 52.9 ps (ff)
-     - signoff run
+     - blocks bench: benches/retime_margin.sp and retime_aperture.sp at -40 C, the corner's temperature and 125 C (retime_margin_min_ps); row review_o4_retime (own, >= 40 ps, every corner)
+     - met: 93.1, 48.5, 48.5, 44.6 ps (hc_div2's outputs from their own inverters and hc_retime's slave on clk, this issue; -10.9 ps at both ss corners before)
+     - the run of record
    * - O5 — the vernier has not decided by ref falling; d = 2.5; capture is not lock
-     - tdc bench's decide_ns (row review_o5_decide, own, <= 4 ns: half the 8 ns before the retime, every corner); the rtl bench's d = 2.5 step cases; the lock rows (a run from the locking codes, 100 ps start, last 10 of 41 cycles)
-     - met: decide 0.19 (tt), 0.28 (ss_125C), 1.06 (ss_n40C), 0.13 ns (ff); lock_typical 18.1 ps at tt, lock_corners 17.5-36.1 ps
-     - signoff run
+     - decide_ns at a near-tie (blocks bench, benches/meas_tdc.py: a pilot conversion bisected to within 0.1 ps of a code boundary; row review_o5_decide, <= 4 ns); the rtl bench's d = 2.5 step cases; the lock rows from the settling run (100 ps start, last 10 of 40 cycles)
+     - decide 0.258, 0.307, 0.568, 0.178 ns; lock_corners 9.7, 22.9, 15.7, 4.9 ps
+     - the run of record
    * - L1 / B3 — coarse bank overlap against fine step
-     - the tuning rows tuning_low, tuning_high, band_overlap, fine_step at every corner
-     - met at every corner: f_low 3.27-3.82 GHz, f_high 4.30-4.80 GHz, overlap 50.8-70.0 %, fine step 376-403 kHz
-     - signoff run
+     - the tuning rows tuning_low, tuning_high, band_overlap and fine_step at every corner (blocks bench)
+     - f_low 3.52, 3.27, 3.28, 3.8 GHz; f_high 4.48, 4.28, 4.32, 4.71 GHz; overlap 61.7, 51.8, 50.7, 69.9 %; fine step 369, 365, 370, 373 kHz
+     - the run of record
    * - L3 — TDC span smaller than the mode changes' phase excursions
-     - the integrator's hold at end stops is in the rtl bench (filter cases); model runs of hold-and-resume and cold start are the second release
-     - partly: the hold is tested, rtl bench 0 failures of 19 cases; the model runs not covered yet
-     - signoff run (rtl)
+     - the model with the real logic: hold with 1.5 MHz of drift and resume (review_l3_resume, review_l3_relock), the FLL preset (review_b4_fll); rtl bench: integrator_holds_at_end_stops, hold_and_resume, hold_mode; tdc_span row
+     - lol after resume 0, 0, 0, 0; relock 4.41, 4.06, 4.29, 5.11 us; span 368, 473, 400, 305 ps
+     - the run of record
    * - L4 — a lost or glitching reference can't be seen or held over
-     - hc_refin's hysteresis (blocks bench, refin_hyst_mv, plan >= 100 mV); the monitor, hold and its model and RTL runs are the second release
-     - partly: hysteresis 197 (tt), 149 (ss_125C), 351 (ss_n40C), 212 mV (ff); the rest not covered yet
-     - signoff run
+     - the model with the real logic: the reference stopped for 3 us and a burst of 12 glitches (review_l4_stopped, review_l4_glitched, review_l4_relock); rtl bench: reference_stopped, reference_glitched, reference_single_glitch, reference_far_off; hc_refin's hysteresis (refin_hyst_mv)
+     - lol raised 1, 1, 1, 1 (stopped), 1, 1, 1, 1 (glitched); relock 3.41, 3.41, 3.39, 3.4 us; hysteresis 197, 149, 355, 213 mV
+     - the run of record
    * - L5 — lvt followers out of headroom at 1.71 V
-     - the psrr row at every corner (ss_n40C_1v71 is the case); blocks bench's ldo_headroom_v
-     - met: psrr 46.4-49.4 dB; headroom 0.27 V at ss_n40C_1v71 (0.34-0.48 V elsewhere)
-     - signoff run
+     - the psrr row at every corner; the follower gate's headroom, row review_l5_headroom (own, >= 0.25 V)
+     - psrr 48.5, 46.3, 47.8, 49.4 dB; headroom 0.403, 0.345, 0.27, 0.478 V
+     - the run of record
    * - B1 — 1.8 V clock buffers break the supply-jitter row
-     - the clock rail's rejection at 1 MHz (blocks bench, vclk_psrr_1mhz_db); row review_b1_vclk (own, >= 25 dB, every corner). The supply_jitter row itself is the model's (second release)
-     - met: 32.1 (tt), 27.8 (ss_125C), 32.3 (ss_n40C), 32.9 dB (ff)
-     - signoff run
+     - the supply_jitter row from the model, each path's line printed (sij_osc_pp_ps, sij_loop_pp_ps, sij_tdc_pp_ps, sij_buf_pp_ps, with their phases); the clock rail's rejection, row review_b1_vclk (own, >= 25 dB); the planted fault vref_filter_on_vdd
+     - sij 0.314, 0.972, 0.435, 1.24 ps p-p; clock rail 31.6, 28, 32.6, 32.6 dB; the fault vref_filter_on_vdd caught at tt (sij 7.53 ps) and ss_125C_1v71 (9.64 ps) in the fault's own runs; its check stopped at its 60-minute time-out (patience = 2 since)
+     - the run of record
    * - B4 — lock time left out frequency pull-in
-     - the lock_time row from the model with the real sequencer (second release); the end-stop pull-in of the second review's case 2 is in the rtl bench
-     - not covered yet (lock_time); case 2: rtl bench 0 failures of 19 (the end-stop cases pass); the planted fault no_endstop_pull is caught
-     - signoff run (rtl)
+     - the lock_time row (the model's 8 cold starts with the real sequencer, worst); review_b4_fll (model), review_b4_lock_rtl and review_b4_fll_rtl (the rtl bench's cold starts at the four corners' figures)
+     - lock 12.8, 12.7, 12.8, 12.8 us; FLL residual 2.95, 2.44, 2.79, 2.42 MHz; RTL cold lock 12.7 us, residual 1.8 MHz
+     - the run of record
    * - B5 — benches do not fit a two-hour CI
-     - CI's own timing: ``report/ci_report.py`` prints each bench's wall time at each corner against its budget (blocks 20, loop 60, tdc 5 min)
-     - within budget: blocks 11.2-12.6 min, loop 45.8-51.0 min, tdc 2.6-3.8 min a run (corners and 20 mismatch samples, from the run folders' file times)
-     - signoff run
+     - CI's own timing: report/ci_report.py prints each bench's wall time at each corner and each sign-off check's minutes
+     - open: make test took 125 min (main phase 64.6, fault phase 60.2) against 60; blocks 20.9-22.9, settle 26.6-29.7, loop 37.3-41.7, tdc 4.4-5.6 min a corner under full load (signoff/pending, ci_time)
+     - the run of record
 
+The review of release 1
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - the test or run that covers it
+     - last result
+     - run
+   * - R1 — eight of eleven cells have no junction capacitance
+     - tests/test_cells.py fails on any kit transistor in cells/ without ad, as, pd and ps; every figure measured again (the run of record)
+     - passes; hc_div2 toggles to 6, 5, 5, 8 GHz
+     - pytest and the run of record
+   * - R2 — the tank swings past the 1.8 V devices' rating
+     - the locked row tank_peak (benches/osc_peak.sp: hc_dco on its real supply chain at bands 0, 31, 32 and 63, each at the fine code that peaks higher); the tail set per band range from the band code (hc_osc_core, band_5)
+     - 1.75, 1.59, 1.63, 1.92 V (limit 1.95)
+     - the run of record
+   * - R3 — the TDC bench drives START and STOP as the loop never does
+     - benches/tdc_ramp.sp drives them through hc_refin and hc_retime on hc_ldo_clk's rail; the tdc rows
+     - step 9.42, 12.1, 10.3, 7.85 ps; span 368, 473, 400, 305 ps; ramp error 0.65, 0.65, 0.3, 0.3 LSB
+     - the run of record
+   * - R4 — the arbiter's decision time is measured far from a tie
+     - decide_ns from a pilot conversion bisected by count to within 0.1 ps of a code boundary (benches/meas_tdc.py); row review_o5_decide
+     - 0.258, 0.307, 0.568, 0.178 ns
+     - the run of record
+   * - R5 — neither regulator's stability is measured
+     - loop-broken AC benches (Middlebrook's double injection): benches/reg_ldo_loop.sp over the running core's loads with fast off and on, benches/reg_clk_loop.sp from no load to 8 mA; rows review_r5_ldo_pm and review_r5_ldo_clk_pm (own, >= 45 deg)
+     - hc_ldo 70.6, 72.4, 72, 70.4 deg; hc_ldo_clk 51.3, 51.1, 51.1, 50.9 deg
+     - the run of record
+   * - R6 — CI takes 77 minutes, the loop 50-55 minutes a corner, pytest 17
+     - the loop's two runs as the benches settle and loop; the behavioural loop out of pytest; the blocks bench two measurements at a time; CI prints each bench's time
+     - the behavioural loop is out of pytest (16 s in all); the two runs are benches; CI is still over its time: 125 min (ci_time)
+     - the run of record
+   * - R7 — most measurement code has no test; the TDC post's tests are bounds
+     - known-answer tests of meas_oscillator, meas_reference, meas_regulator, meas_divider, meas_phase_noise, tdc_post (tests/test_*.py): each shown failing on a factor of 2, a swapped edge or sign, a worst value picked in the other order, a missing or garbled input, by a local edit then undone
+     - pass (pytest in the run of record)
+     - the run of record
+   * - R8 — the loop's presets are not what the oscillator sees before release
+     - hc_cosim_top goes live when the filter has loaded its presets; the transistor run records the fine code on the bank from time 0 (held_fine_min, held_fine_max) and the rtl bench's presets_and_first_update case
+     - the held fine code on the bank from time 0 equals the held code at every corner (held_fine_min = held_fine_max = fine: 72, 46, 70, 74 at the four corners); the first update comes at the conversion's release - 2 cycles, as the case states
+     - the run of record
+   * - Minor: duty cycle at the serialiser's input
+     - row review_duty (own, 47-53 %, every corner): benches/buf_duty.sp, hc_dco at the 4.000 GHz codes on hc_ldo, its buffers on hc_ldo_clk, into 50 fF + 20 fF
+     - met: 50.8, 50.6, 49.4, 49.5 % (hc_buf's first stage biased from its third stage's output, this issue; 46.3 % at ss_n40C_1v71 before)
+     - the run of record
+   * - Minor: coarse switch gates driven from vdd where start-up margin is 2 %
+     - review_o3_startup at every corner (start-up is least at band 0)
+     - 3.94, 2.7, 3.06, 4.36
+     - the run of record
+   * - Minor: a 50 ohm reference source with pad capacitance
+     - benches/ref_pad.spice (50 ohm and 1 pF) with the slowest edge allowed (1 ns) in every bench that drives the reference: the reference, TDC, TDC noise, settle and loop decks
+     - in use
+     - the run of record
+   * - Minor: the first closed-loop update's latency stated right
+     - rtl bench presets_and_first_update (tb_cosim): the first update at the conversion's release - 2
+     - passes
+     - the run of record
+   * - Minor: a planted logic fault that is a slip, not a deleted feature
+     - tests/faults/endstop_pull_sign.patch (the end-stop pull's sign swapped) fails logic_bench
+     - caught (the run of record's faults check)
+     - the run of record
+   * - Minor: the review table in the file the specification names
+     - this file
+     - —
+     - —
+
+The review of the revised plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - the test or run that covers it
+     - last result
+     - run
+   * - P1 — the loop bench cannot hold both runs in 30 minutes
+     - the settle bench (behavioural oscillator and dividers fitted at the corner, the TDC bench's step control) and the loop bench (ten cycles); their wall times printed by CI
+     - settle 26.6-29.7 min and loop 37.3-41.7 min a corner under full load, over the plan's 20 and 30 (the loop's second probe: ci_time)
+     - the run of record
+   * - P2 — "fine-code change of the wrong sign" fails a healthy loop
+     - lock_sign as worded: |STOP - START| falling every cycle from the third after release (benches/loop.py, wrong_sign_cycles; tests/test_loop.py: a falling run, the P2 case of a correct loop whose codes unwind, an inverted loop)
+     - wrong_sign_cycles 0, 0, 0, 0
+     - the run of record
+   * - P3 — step_error_pct over the largest change passes a 36 % gain error
+     - model_match as worded: the model from the transistor run's start and held frequency, RMS after the loop's delay as a share of the run's change (tests/test_loop.py: a model of gain 1.25 times reads about 23 %)
+     - step_error_pct 7.73, 9.62, 3.36, 13.2 %
+     - the run of record
+   * - P4 — the CI total did not add up; 20 DNL samples of the ramp measure nothing
+     - no fault on a loop or settle row; the circuit fault on a model row runs the blocks bench once a corner; tdc_dnl from each sample's pilot conversion, which places every code boundary (benches/tdc_post.py)
+     - no fault on a loop or settle row; the model-row fault's four blocks runs ran one after another (60 min, ci_time); tdc_dnl: 8 of 20 samples stopped at their DC point (tdc_ramp_nodeset), the other 12 read 0.83-1.68 LSB, not met
+     - the run of record
+   * - P5 — no knob shared by every band meets tank_peak and keeps start-up gain
+     - the pair's tail set per band range from the band code (hc_osc_core, band_5); tank_peak and review_o3_startup judged at bands 0, 31, 32 and 63
+     - tank peak 1.75, 1.59, 1.63, 1.92 V; start-up 3.94, 2.7, 3.06, 4.36
+     - the run of record
 
 The second review of the plan
 -----------------------------
-
-
-The cases were found by reading the plan; each was checked here by the shortest simulation that shows it.
 
 .. list-table::
    :header-rows: 1
 
    * - case
-     - held for the plan?
      - what was done
      - the test that keeps it
      - last result
    * - 1 — a stopped oscillator reads as locked at exactly 4.000 GHz
-     - yes, by reading: jstate frozen on a legal code reads as zero frequency error, and the /32-clocked reference monitor stops with it
-     - not built yet: lock detection, the reference monitor and the FLL are the second release. The rule for them: a flop toggled by each /32 edge and sampled on clk_dig; if it stops changing for a few cycles, lock clears, lol rises, jstate counts are refused and acquisition restarts; an oscillator that fails to start must not pass band search
-     - on signoff/pending (case_stopped_oscillator)
-     - not built
+     - hc_lock_det: a flop toggled by each /32 edge and sampled on clk_dig; if it stops changing for 4 cycles, lock clears and lol rises; an oscillator that never starts fails band search with a status bit
+     - rtl bench: oscillator_stopped, oscillator_never_starts (tb_modes, tb_acquire)
+     - pass (the run of record)
    * - 2 — with the integrator held at the end stop, the loop may not pull in after the FLL
-     - yes: at the 280 ps span, from 3 ns and 4 MHz slow, the phase went 3000 -> 3116 ps over the 3 us budget and never entered the TDC's range
-     - fixed in hc_loop_filter: at an end stop a fixed pull of 40 fine LSB (about 12 MHz) towards lock, removed back in range; the integrator keeps its value
-     - rtl bench: endstop_pull_in_slow and _fast (they fail without the pull: the planted fault no_endstop_pull)
-     - rtl bench 0 failures of 19 (the end-stop cases pass); the planted fault no_endstop_pull is caught
+     - a fixed pull of 40 fine LSB (about 12 MHz) towards lock at an end stop, removed back in range
+     - rtl bench: endstop_pull_in_slow and _fast; the planted fault endstop_pull_sign (the pull's sign swapped)
+     - rtl bench passes; endstop_pull_sign caught (the run of record)
    * - 3 — dither in whole TDC steps does not remove the dead zone
-     - yes: whole steps are added back exactly, so the quantiser sees the same phase
-     - fixed: the dither delays are 0, 1/4, 1/2, 3/4 of the step, built from the vernier's own elements so they follow it over corners, and added back with two fractional bits in hc_tdc_decode
-     - tdc bench dith1/2/3_lsb and dither_error_lsb; row review_case3_dither (own, <= 0.1 LSB, every corner); rtl bench dither_timing
-     - met: largest dither error 0.004 (tt), 0.043 (ss_125C), 0.044 (ss_n40C), 0.029 LSB (ff)
+     - dither delays of 0, 1/4, 1/2 and 3/4 of the step from the vernier's own elements, added back with two fractional bits
+     - review_case3_dither (own, <= 0.1 LSB); rtl bench dither_timing; rj_ps with and without dither (O2)
+     - 0.0222, 0.0279, 0.0136, 0.0107 LSB
    * - 4 — the reference buffer on the raw supply puts its ripple on START
-     - partly: the Schmitt's rising threshold is set by its NMOS stack, so START moved 2.5 ps peak to peak for 20 mV at 1 MHz with a 1 ns edge (not the 11 ps estimated)
-     - fixed in the plan's wiring: START has its own hc_refin on vclk (levels/hc_pll.spice); the logic's clock keeps one on vdd. The input edge is stated: up to 1 ns (10-90 %)
-     - blocks bench start_pp_vdd_ps and start_pp_vclk_ps (20 mV sine at 1 MHz through the clock regulator, the slowest edge); row review_case4_start (own, <= 0.6 ps, the plan's in-loop delay line, every corner)
-     - met: START through hc_refin on vclk moves 0.19 (tt), 0.25 (ss_125C), 0.40 (ss_n40C), 0.16 ps (ff) peak to peak; on vdd it would move 2.74, 2.48, 0.31, 2.44 ps
-
+     - START has its own hc_refin on vclk; the logic's clock keeps one on vdd
+     - review_case4_start (own, <= 0.6 ps): START's movement for 20 mV at 1 MHz, the slowest edge
+     - 0.178, 0.244, 0.389, 0.122 ps

@@ -104,12 +104,17 @@ def table():
              f"{report['verdict']}. Netlist: schematic (no block is drawn in this release). Each row names the run that "
              "made its figure and its source; random-jitter figures are estimates. Open rows are listed, with their "
              "reasons, in signoff/pending.", "",
+             "A figure marked * is the one its bench printed at that corner in this run where signoff took no value for "
+             "the row (a row is voided at every corner when its bench exits 1 at one of them); its status is the row's.", "",
              "| row | figure | limit | " + " | ".join(CORNERS) + " | status | run and source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows_of_limits():
         limit = " and ".join(f"{'>=' if key == 'min' else '<='} {row[key]:g}" for key in ("min", "max") if key in row)
         where = values.get(row["name"], {})
-        cells = [fmt(where.get(corner)) if corner in row.get("corners", CORNERS) else "-" for corner in CORNERS]
+        bench, figure = row["figure"].split(".", 1)
+        shown = printed(bench, figure) if len(where) < len(row.get("corners", CORNERS)) else {}
+        cells = [("-" if corner not in row.get("corners", CORNERS) else fmt(where[corner]) if corner in where
+                  else fmt(shown[corner]) + " *" if corner in shown else fmt(None)) for corner in CORNERS]
         state = status.get(row["name"], "stretch, not measured" if row.get("stretch") else "not run")
         if state == "fail" and row["name"] in listed:
             state = "fail, open (signoff/pending)"
