@@ -7,9 +7,8 @@ at this corner (the phase noise takes the oscillator's 4.000 GHz codes and the r
 nothing is kept between runs. Two workers, each one ngspice run (one thread) at a time in a folder of its own
 (the measurement's name under the run's folder); a measurement starts once all it needs has ended, the longest
 chain first (oscillator and regulator, then the phase noise, then the loop model). The bench's CPU time is
-that of one worker; its wall time about half (the sign-off's fault runs rerun it at every corner at once,
-when most cores are free). Figures are printed as `name = number` as each measurement ends, then the bench's
-own wall time.
+that of one worker; its wall time about half where cores are free. Figures are printed as `name = number` as
+each measurement ends, then the bench's own wall time.
 
     python3 -m benches.blocks                      # under signoff: every measurement
     HC_CORNER=ss_125C_1v71 python3 -m benches.blocks --only regulator   # by hand, while designing
@@ -20,7 +19,6 @@ import concurrent.futures
 import importlib
 import inspect
 import sys
-import threading
 import time
 
 from benches import deck
@@ -54,13 +52,12 @@ NEEDS = {
 }
 
 
-def run_one(name, measured, lock):
-    """One measurement in its own folder: (its figures, its error or None, its minutes)."""
+def run_one(name, given):
+    """One measurement in its own folder, handed `given` (the figures measured before it was started): (its
+    figures, its error or None, its minutes)."""
     began = time.time()
     deck.set_scope(name)
     function = importlib.import_module(MEASUREMENTS[name]).measure
-    with lock:
-        given = dict(measured)
     try:
         figures = function(given) if "measured" in inspect.signature(function).parameters else function()
         error = None
@@ -74,7 +71,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", choices=sorted(MEASUREMENTS), help="measure these alone (designing)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="measurements at a time (each one ngspice run)")
     args = parser.parse_args(argv)
-    start, failed, measured, lock = time.time(), [], {}, threading.Lock()
+    start, failed, measured = time.time(), [], {}
     todo = [name for name in MEASUREMENTS if not args.only or name in args.only]
     running = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
@@ -84,15 +81,14 @@ def main(argv=None):
                 if len(running) >= args.workers:
                     break
                 todo.remove(name)
-                running[pool.submit(run_one, name, measured, lock)] = name
+                running[pool.submit(run_one, name, dict(measured))] = name
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
                 name = running.pop(future)
                 figures, error, minutes = future.result()
                 if error is not None:
                     failed.append(f"{name}: {error}")
-                with lock:
-                    measured |= figures
+                measured |= figures
                 for key, value in figures.items():
                     print(f"{key} = {value:.6g}")
                 print(f"# {name}: {len(figures)} figures in {minutes:.2f} min", flush=True)
