@@ -1,14 +1,15 @@
-"""The `blocks` bench: every block measured at the sign-off corner, two measurements at a time.
+"""The `blocks` bench: every block measured at the sign-off corner, the measurements side by side.
 
 Each measurement is a module of benches/ with measure() -> {figure: value}; it runs plain decks of
 benches/ through benches.deck and works the figures out of what they print. A measurement whose measure()
 takes `measured` is handed the figures of the measurements it needs (NEEDS), measured before it in this run,
 at this corner (the phase noise takes the oscillator's 4.000 GHz codes and the regulator's noise from there);
-nothing is kept between runs. Two workers, each one ngspice run (one thread) at a time in a folder of its own
-(the measurement's name under the run's folder); a measurement starts once all it needs has ended, the longest
-chain first (oscillator and regulator, then the phase noise, then the loop model). The bench's CPU time is
-that of one worker; its wall time about half where cores are free. Figures are printed as `name = number` as
-each measurement ends, then the bench's own wall time.
+nothing is kept between runs. Each measurement starts once all it needs has ended, in a thread and a folder of
+its own (the measurement's name under the run's folder), and runs its independent decks side by side
+(deck.side_by_side). The bench runs at most SLOTS simulator processes at once, each one ngspice (or Icarus)
+thread; a run waiting for a slot goes in the order of MEASUREMENTS, the longest chain first (oscillator and
+regulator, then the phase noise, then the loop model), so that chain is never held up by shorter ones. Figures
+are printed as `name = number` as each measurement ends, then the bench's own wall time.
 
     python3 -m benches.blocks                      # under signoff: every measurement
     HC_CORNER=ss_125C_1v71 python3 -m benches.blocks --only regulator   # by hand, while designing
@@ -23,7 +24,10 @@ import time
 
 from benches import deck
 
-WORKERS = 2
+# Simulator processes at once. Under signoff the bench has one core of the sign-off's count, and the four corners'
+# runs start together with the tdc bench's, so the first minutes run about 2.5 processes a core; once they end, and
+# when a planted fault reruns this bench alone, corner after corner, the bench has the machine to itself.
+SLOTS = 4
 
 # In the order they are started when ready (the longest chain first).
 MEASUREMENTS = {
@@ -56,7 +60,7 @@ def run_one(name, given):
     """One measurement in its own folder, handed `given` (the figures measured before it was started): (its
     figures, its error or None, its minutes)."""
     began = time.time()
-    deck.set_scope(name)
+    deck.set_scope(name, priority=list(MEASUREMENTS).index(name))
     function = importlib.import_module(MEASUREMENTS[name]).measure
     try:
         figures = function(given) if "measured" in inspect.signature(function).parameters else function()
@@ -69,17 +73,16 @@ def run_one(name, given):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--only", nargs="*", choices=sorted(MEASUREMENTS), help="measure these alone (designing)")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="measurements at a time (each one ngspice run)")
+    parser.add_argument("--slots", type=int, default=SLOTS, help="simulator processes at once (each one thread)")
     args = parser.parse_args(argv)
+    deck.set_slots(args.slots)
     start, failed, measured = time.time(), [], {}
     todo = [name for name in MEASUREMENTS if not args.only or name in args.only]
     running = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(MEASUREMENTS)) as pool:
         while todo or running:
             pending = set(todo) | set(running.values())
             for name in [n for n in todo if not NEEDS.get(n, set()) & pending]:
-                if len(running) >= args.workers:
-                    break
                 todo.remove(name)
                 running[pool.submit(run_one, name, dict(measured))] = name
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)

@@ -9,6 +9,10 @@ A deck prints its figures as `name = number`. Any ngspice error, or a failed `.m
 DeckError: a figure is never computed on from a measure that found nothing.
 """
 
+import concurrent.futures
+import contextlib
+import heapq
+import itertools
 import os
 import re
 import subprocess
@@ -97,9 +101,75 @@ def environment(folder):
 _scope = threading.local()
 
 
-def set_scope(name):
-    """Give this thread's runs a folder of their own (the blocks bench runs its measurements two at a time)."""
+def set_scope(name, priority=0):
+    """Give this thread's runs a folder of their own (the blocks bench runs its measurements side by side), and
+    the priority with which they wait for a simulator slot (lower first: the blocks bench's longest chain)."""
     _scope.name = name
+    _scope.priority = priority
+
+
+class Slots:
+    """At most `count` simulator processes of this bench at once (None: no bound). A run waits for a slot; of the
+    runs waiting, the one with the lowest priority number (its thread's scope), then the earliest, goes first."""
+
+    def __init__(self, count=None):
+        self.count = count
+        self.busy = 0
+        self.waiting = []          # (priority, ticket)
+        self.tickets = itertools.count()
+        self.changed = threading.Condition()
+
+    @contextlib.contextmanager
+    def take(self):
+        if self.count is None:
+            yield
+            return
+        with self.changed:
+            mine = (getattr(_scope, "priority", 0), next(self.tickets))
+            heapq.heappush(self.waiting, mine)
+            self.changed.wait_for(lambda: self.busy < self.count and self.waiting[0] == mine)
+            heapq.heappop(self.waiting)
+            self.busy += 1
+            self.changed.notify_all()
+        try:
+            yield
+        finally:
+            with self.changed:
+                self.busy -= 1
+                self.changed.notify_all()
+
+
+_slots = Slots()
+
+
+def set_slots(count):
+    """Bound this process's simulator runs to `count` at once (the blocks bench); None lifts the bound."""
+    global _slots
+    if count is not None and count < 1:
+        raise ValueError(f"simulator slots must be at least 1, not {count}")
+    _slots = Slots(count)
+
+
+def slot():
+    """A simulator slot for one run (deck.run takes one itself; the loop model's runs take one each)."""
+    return _slots.take()
+
+
+def side_by_side(function, items):
+    """[function(item) for item in items], each in a thread of its own that keeps the caller's scope (folder and
+    priority); the simulator runs within still wait for slots. Raises the first item's error once all have ended."""
+    items = list(items)
+    name, priority = getattr(_scope, "name", ""), getattr(_scope, "priority", 0)
+
+    def scoped(item):
+        set_scope(name, priority)
+        return function(item)
+
+    if len(items) < 2:
+        return [scoped(item) for item in items]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(items)) as pool:
+        futures = [pool.submit(scoped, item) for item in items]
+    return [future.result() for future in futures]
 
 
 def workdir(name):
@@ -147,8 +217,9 @@ def run(deck, name=None, params=None, extra="", edits=None):
     folder = workdir(name or deck.stem)
     path = folder / (deck.stem + ".sp")
     path.write_text(compose(deck, folder, params, extra, edits))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    with slot():
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     log = done.stdout
     (folder / (deck.stem + ".log")).write_text(log)
     errors = [line for line in log.split("\n") if ERROR.search(line)]

@@ -106,9 +106,10 @@ def frequency_hz(band, fine, vreg=None):
 
 def anchors(codes=ANCHORS):
     """[(band, fine, f_hz, swing_vpp, i_core_ma, drift_ppm, peak_v)] from one transient a band (ideal rails)."""
+    runs = deck.side_by_side(lambda code: free_run(code[0], code[1], code[2], name=f"osc_anchor_b{code[0]}_f{code[1]}"),
+                             codes)
     rows = []
-    for band, fine_a, fine_b in codes:
-        run = free_run(band, fine_a, fine_b, name=f"osc_anchor_b{band}_f{fine_a}")
+    for (band, fine_a, fine_b), run in zip(codes, runs):
         rows.append([band, fine_a, run["f1_hz"], run["swing1_vpp"], run["i_core1_ma"], run["drift1_ppm"], run["peak1_v"]])
         if fine_b is not None:
             rows.append([band, fine_b, run["f2_hz"], run["swing2_vpp"], None, run["drift2_ppm"], run["peak2_v"]])
@@ -387,12 +388,15 @@ def lock_codes(f_hz_target=F_LOCK_HZ, iterations=2):
 
 
 def measure():
+    # the runs are independent but for the peaks, which are sized by their anchors' frequencies: two rounds
     rows = anchors()
-    push = free_run(B_PUSH, N_PUSH, vreg=V_REG + DV_PUSH, name="osc_push")
-    start = [startup(band, 0) for band in BOUND_BANDS]
     freq = {(row[0], row[1]): row for row in rows}
-    peak = [peak_run(band, fine, freq[(band, fine)][2]) for band in BOUND_BANDS for fine in [peak_fine(rows, band)]]
-    tank, _ = deck.run("benches/osc_tank.sp", name="osc_tank")
+    runs = [lambda: free_run(B_PUSH, N_PUSH, vreg=V_REG + DV_PUSH, name="osc_push"),
+            lambda: deck.run("benches/osc_tank.sp", name="osc_tank")[0]]
+    runs += [lambda band=band: startup(band, 0) for band in BOUND_BANDS]
+    runs += [lambda band=band, fine=peak_fine(rows, band): peak_run(band, fine, freq[(band, fine)][2]) for band in BOUND_BANDS]
+    push, tank, *rest = deck.side_by_side(lambda run: run(), runs)
+    start, peak = rest[:len(BOUND_BANDS)], rest[len(BOUND_BANDS):]
     how = "under signoff" if "SIGNOFF_DIR" in os.environ else " ".join(["python3 -m benches.blocks", *sys.argv[1:]])
     record = {
         "corner": deck.corner_name(), "run": f"{how} at {deck.corner_name()}, {datetime.date.today()}",

@@ -27,15 +27,17 @@ and the codes they show reach the plant from that instant. Two tops:
     run_job(...)           one job (JSON) in a simulator started by cocotb's Icarus runner
 """
 
+import copy
 import json
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from benches import rtl_bench
+from benches import deck, rtl_bench
 from model import edges
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -584,8 +586,9 @@ def build(top, sources, parameters, build_dir):
     runner = Icarus()
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
-    runner.build(sources=[RTL / s for s in sources], hdl_toplevel=top, parameters=parameters, build_dir=build_dir,
-                 always=True, timescale=("1ns", "1ps"), log_file=build_dir / "build.log")
+    with deck.slot():
+        runner.build(sources=[RTL / s for s in sources], hdl_toplevel=top, parameters=parameters, build_dir=build_dir,
+                     always=True, timescale=("1ns", "1ps"), log_file=build_dir / "build.log")
     return runner
 
 
@@ -603,9 +606,10 @@ def run_job(runner, top, build_dir, job, plusargs=()):
     results_xml.unlink(missing_ok=True)
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    runner.test(test_module="model.loop", hdl_toplevel=top, build_dir=build_dir, test_dir=build_dir,
-                results_xml=str(results_xml), seed=1, plusargs=list(plusargs), log_file=build_dir / f"{name}_sim.log",
-                extra_env={"HC_MODEL_JOB": str(job_path)})
+    with deck.slot():   # one simulator slot of the bench that runs the model (benches.deck; unbounded elsewhere)
+        runner.test(test_module="model.loop", hdl_toplevel=top, build_dir=build_dir, test_dir=build_dir,
+                    results_xml=str(results_xml), seed=1, plusargs=list(plusargs), log_file=build_dir / f"{name}_sim.log",
+                    extra_env={"HC_MODEL_JOB": str(job_path)})
     if not results_xml.exists():
         raise ModelError(f"model run {name}: no results file (see {build_dir}/{name}_sim.log)")
     tests, failures = get_results(results_xml)
@@ -685,23 +689,26 @@ def worst_lock_us(times_us):
 
 
 class Model:
-    """The corner's model runs: the logic built once for each top, one simulator run a job."""
+    """The corner's model runs: the logic built once for each top, one simulator run a job. Jobs may run side by
+    side (threads): each takes its own copy of the top's runner, whose test() keeps its settings on itself."""
 
     def __init__(self, params, workdir):
         self.params = params
         self.workdir = Path(workdir)
         self.runners = {}
+        self.building = threading.Lock()
 
     def runner(self, top):
-        if top not in self.runners:
-            sources = COSIM_SOURCES if top == "hc_cosim_top" else LOGIC_SOURCES
-            self.runners[top] = build(top, sources, {"NTdc": self.params.tdc_n}, self.workdir / top)
-        return self.runners[top]
+        with self.building:
+            if top not in self.runners:
+                sources = COSIM_SOURCES if top == "hc_cosim_top" else LOGIC_SOURCES
+                self.runners[top] = build(top, sources, {"NTdc": self.params.tdc_n}, self.workdir / top)
+            return self.runners[top]
 
     def series(self, top, job, plusargs=()):
         """Run a job; returns (its result, its record's series)."""
         build_dir = self.workdir / top
-        runner = self.runner(top)
+        runner = copy.copy(self.runner(top))
         path = build_dir / f"{job['name']}_series.npz"
         job = dict(job, series=str(path), params=self.params.asdict())
         result = run_job(runner, top, build_dir, job, plusargs)
@@ -732,8 +739,8 @@ def cold_starts(model):
     """B4 and the lock_time row: cold starts at N_STARTS starting phases and frequency offsets."""
     p = model.params
     out, times, residuals, gains = {}, [], [], []
-    for j in range(N_STARTS):
-        result, rec = model.digital("cold", f"cold{j}", j=j, cycles_after=LOCKED_CYCLES)
+    runs = deck.side_by_side(lambda j: model.digital("cold", f"cold{j}", j=j, cycles_after=LOCKED_CYCLES), range(N_STARTS))
+    for j, (result, rec) in enumerate(runs):
         times.append(lock_time_us(rec["t_ps"], rec["lock"], result["t_rst_ps"]))
         closes = np.nonzero(rec["state"] == STATES["safe_lock"])[0]
         if len(closes):
@@ -792,15 +799,36 @@ def figures(params, workdir):
     """The model's rows and review figures at the corner, from runs with the real logic."""
     from model import noise, spur, supply
 
+    # Two rounds of runs side by side (benches.deck.side_by_side; each run waits for a simulator slot of the bench):
+    # the runs of hc_digital from reset, whose cold starts give the logic's own calibration at this corner, then
+    # the runs from the lock codes with those gains. Every run has its own seeds and files; none reads another's.
     model = Model(params, workdir)
-    out = cold_starts(model)
-    out |= hold_and_resume(model)
-    out |= reference_lost(model, "stopped", REF_STOP_CYCLES)
-    out |= reference_lost(model, "glitched", REF_GLITCH_CYCLES)
+    deck.side_by_side(model.runner, ["hc_digital", "hc_cosim_top"])
+    parts = deck.side_by_side(lambda run: run(), [
+        lambda: cold_starts(model),
+        lambda: hold_and_resume(model),
+        lambda: reference_lost(model, "stopped", REF_STOP_CYCLES),
+        lambda: reference_lost(model, "glitched", REF_GLITCH_CYCLES)])
+    out = {key: value for part in parts for key, value in part.items()}
     alpha, rho = out["cal_alpha"], out["cal_rho"]        # the logic's own calibration, at this corner
 
     noisy = {"seed_ref": SEEDS["ref"], "seed_osc": SEEDS["osc"], "seed_tdc": SEEDS["tdc"]}
-    run = model.track("rj", N_SETTLE + N_RJ, alpha, rho, dith=1, **noisy)
+    bins = tone_bins(N_TONES, *TONES)
+    tones = {"n": N_TONES, "bins": bins, "amp_s": TONE_AMP_S, "seed": SEEDS["tones"]}
+    n_tones = TONE_PERIODS * N_TONES
+    # the longest runs first: each takes a slot as it starts
+    tracks = deck.side_by_side(lambda job: model.track(*job[:2], alpha, rho, **job[2]), [
+        ("rj", N_SETTLE + N_RJ, dict(dith=1, **noisy)),
+        ("rj_nodither", N_SETTLE + N_RJ, dict(dith=0, **noisy)),
+        ("bandwidth", N_SETTLE + n_tones, dict(dith=1, tones=tones)),
+        # with the noise sources on, as the chip has them: without them a ripple of a ps or two on STOP - START
+        # can sit inside the fine code's step and never reach the oscillator (ss_n40C_1v71: 0.12 ps p-p)
+        ("supply_osc", N_SETTLE + N_SUPPLY, dict(dith=1, ripple="osc", **noisy)),
+        ("supply_loop", N_SETTLE + N_SUPPLY, dict(dith=1, ripple="loop", **noisy)),
+        ("supply_tdc", N_SETTLE + N_SUPPLY, dict(dith=1, ripple="tdc", **noisy))])
+    run_rj, run_nodither, run_bw, run_osc, run_loop, run_tdc = tracks
+
+    run = run_rj
     out["rj_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
     fine_locked = run["fine"][N_SETTLE:]
     out["fine_change_mean"] = float(np.mean(np.abs(np.diff(fine_locked))))
@@ -808,13 +836,9 @@ def figures(params, workdir):
     out["kick_per_update_mrad"] = delta * 1e3
     out["spur_dbc"] = spur.spur_dbc(delta)
 
-    run = model.track("rj_nodither", N_SETTLE + N_RJ, alpha, rho, dith=0, **noisy)
-    out["rj_nodither_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
+    out["rj_nodither_ps"] = noise.rj_ps(run_nodither["out_s"][N_SETTLE:], NPERSEG_RJ)
 
-    bins = tone_bins(N_TONES, *TONES)
-    tones = {"n": N_TONES, "bins": bins, "amp_s": TONE_AMP_S, "seed": SEEDS["tones"]}
-    n_tones = TONE_PERIODS * N_TONES
-    run = model.track("bandwidth", N_SETTLE + n_tones, alpha, rho, dith=1, tones=tones)
+    run = run_bw
     x = tone_series_s(N_SETTLE + n_tones + 1, N_TONES, bins, TONE_AMP_S, SEEDS["tones"])
     h = closed_loop(run["out_s"][N_SETTLE:], x[N_SETTLE:N_SETTLE + n_tones], bins, N_TONES)
     f_tones = np.array(bins) / (N_TONES * edges.T_REF_S)
@@ -822,14 +846,9 @@ def figures(params, workdir):
     out["peaking_db"] = peaking_db(h)
 
     fs = 1.0 / edges.T_REF_S
-    # with the noise sources on, as the chip has them: without them a ripple of a ps or two on STOP - START
-    # can sit inside the fine code's step and never reach the oscillator (ss_n40C_1v71: 0.12 ps p-p)
-    run = model.track("supply_osc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="osc", **noisy)
-    p_osc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
-    run = model.track("supply_loop", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="loop", **noisy)
-    p_loop = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
-    run = model.track("supply_tdc", N_SETTLE + N_SUPPLY, alpha, rho, dith=1, ripple="tdc", **noisy)
-    p_tdc = supply.phasor(run["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
+    p_osc = supply.phasor(run_osc["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
+    p_loop = supply.phasor(run_loop["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
+    p_tdc = supply.phasor(run_tdc["out_s"][N_SETTLE:], supply.F_M_HZ, fs, k0=N_SETTLE)
     p_buf = supply.buffer_phasor_s(params.buf_vclk_s_per_v, params.h_clk_1mhz)
     out["sij_osc_pp_ps"] = 2e12 * abs(p_osc)
     out["sij_loop_pp_ps"] = 2e12 * abs(p_loop)

@@ -1,5 +1,8 @@
 """The deck runner: what it hands to ngspice, and that a failed simulation or measure is never a figure."""
 
+import threading
+import time
+
 import pytest
 
 from benches import deck
@@ -68,3 +71,71 @@ def test_run_reads_figures_and_refuses_failures(tmp_path, monkeypatch):
     (tmp_path / "benches" / "bad.sp").write_text(DIVIDER % "meas op nothing find v(zz) at=0")
     with pytest.raises(deck.DeckError):
         deck.run("benches/bad.sp")
+
+
+# ---- simulator slots and side-by-side runs (the blocks bench) ---------------------------------------
+
+def _held(slots, log, label, priority, hold_s=0.05):
+    """Take a slot as a thread of `priority`, note when it got it, hold it a moment."""
+    deck.set_scope("slots_test", priority)
+    with slots.take():
+        log.append(label)
+        time.sleep(hold_s)
+
+
+def test_slots_bound_the_runs_at_once():
+    slots, lock, now, most = deck.Slots(2), threading.Lock(), [0], [0]
+
+    def run(_):
+        with slots.take():
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            time.sleep(0.05)
+            with lock:
+                now[0] -= 1
+
+    threads = [threading.Thread(target=run, args=(k,)) for k in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2     # never 1 (the bound unused) and never 3 (the bound broken)
+
+
+def test_slots_go_to_the_lowest_priority_number_first():
+    slots, log = deck.Slots(1), []
+    first = threading.Thread(target=_held, args=(slots, log, "first", 5, 0.3))
+    first.start()
+    time.sleep(0.1)                                  # "first" holds the only slot; the rest queue behind it
+    late = [threading.Thread(target=_held, args=(slots, log, f"p{p}", p)) for p in (9, 1, 4)]
+    for thread in late:
+        thread.start()
+        time.sleep(0.02)
+    for thread in [first, *late]:
+        thread.join()
+    assert log == ["first", "p1", "p4", "p9"]         # not the order they asked in (p9, p1, p4), nor reversed
+
+
+def test_slots_unbounded_and_refused():
+    with deck.Slots(None).take():
+        pass
+    with pytest.raises(ValueError):
+        deck.set_slots(0)
+
+
+def test_side_by_side_keeps_order_scope_and_errors(request):
+    request.addfinalizer(lambda: deck.set_scope("", 0))
+    deck.set_scope("outer", 3)
+    seen = deck.side_by_side(lambda k: (k * 2, deck._scope.name, deck._scope.priority), [3, 1, 2])
+    assert seen == [(6, "outer", 3), (2, "outer", 3), (4, "outer", 3)]
+
+    def fails_on_two(k):
+        if k == 2:
+            raise deck.DeckError("two")
+        return k
+
+    with pytest.raises(deck.DeckError, match="two"):
+        deck.side_by_side(fails_on_two, [1, 2, 3])
+    assert deck.side_by_side(lambda k: k + 1, [41]) == [42]
+    assert deck.side_by_side(lambda k: k, []) == []
