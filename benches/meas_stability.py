@@ -40,7 +40,7 @@ from benches import deck
 V_REG = 0.8  # hc_ldo's set point, where the core's admittance is measured (as benches/meas_regulator.py)
 V_CLK = 1.5  # hc_ldo_clk's set point: the clock rail's load is a resistor taking I at V_CLK
 DV_STEP = 0.02  # vreg step of the core's admittance bench, V
-N_CYC_CORE = 10  # windows of the core's admittance bench: 10 cycles fit its 3.5 ns window down to 3.2 GHz
+N_CYC_CORE = 10  # cycles in each window of the core's admittance bench (its windows hold 12 down to 3.0 GHz)
 CORE_CODES = ((0, 0), (32, 64), (63, 127))  # (band, fine): lowest, middle, highest frequency of the core
 I_CLK_MA = (0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)  # clock rail loads: no load (the bleed alone) to the plan's 8 mA
 LDO_BREAK = ("hc_ldo", "vrep", {"xm2": (1,)})  # the replica loop: XM2's gate

@@ -16,7 +16,10 @@ Hairline-Clock regulator bench: the running oscillator's supply admittance on vr
 .include ../cells/hc_osc_core.spice
 .include ../cells/hc_buf.spice
 .param band=32 fine=64 v_reg=0.8 v_clk=1.5 dv=0.02
-.param t_a=1.5n t_s=5n t_r=0.5n t_b=9n t_end=12.5n n_cyc=12
+.param t_a=1.5n t_s=6n t_r=0.5n t_b=10n t_end=14.7n n_cyc=12
+* Each window holds its n_cyc + 1 rising crossings down to 3.0 GHz, the lowest frequency at which the core
+* counts as a load (benches/meas_regulator.py): A ends by t_a + 13 / 3.0 GHz = 5.83 ns, before the step at t_s;
+* B by t_b + 14 / 3.0 GHz = 14.7 ns (with t_s 5 ns, t_b 9 ns and t_end 12.5 ns, B found none below ~3.69 GHz)
 .csparam t_a={t_a}
 .csparam t_b={t_b}
 .csparam t_mid={t_s + t_r/2}

@@ -837,3 +837,12 @@ In the same CI run, the tdc_dnl row's samples at tt read "Error: 2.88944e+306, 2
 tdc_ramp.sp sets .nodeset v(vclk)=1.5 with the bandgap's; without the one on vclk (as the settle decks have it)
 it was worse: the nominal tt run and 13 of 20 samples stopped (signoff sim tdc --corner tt_027C_1v80 --samples
 20, by hand), so the nodeset stays and the samples' DC point is open (pending: tdc_ramp_nodeset).
+
+## 2026-12-21 — regulator bench: the core's admittance windows ended before 3.69 GHz's crossings
+benches/reg_core_admittance.sp wanted 13 rising crossings in the 3.5 ns after 9 ns, and its first window's
+13 could run past the step at 5 ns below ~3.7 GHz; at ss_125C_1v71 the core ran at 3.695 GHz, at that edge.
+The step now comes at 6 ns, the second window at 10 ns and the run ends at 14.7 ns, so both windows hold their
+crossings down to 3.0 GHz, the floor below which the core does not count as a load. By hand
+(benches.blocks --only regulator stability, 2026-12-21): 3.685 GHz at ss_125C_1v71, which the old windows would
+have missed; at tt c_core reads 9.56 pF (8.76 with the old windows: the second window now starts 1 ns later after
+the step), g_core 14.48 mS (14.51), both regulators' phase margins unchanged (70.6 and 51.3 degrees).
