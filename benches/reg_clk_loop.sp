@@ -9,8 +9,8 @@ Hairline-Clock regulator bench: hc_ldo_clk's loop gain at one clock-rail load, b
 * Injection: Vlb (0 V DC, so the DC point is the closed loop's) joins vclk_lb to vclk; Ilb (0 A DC) feeds
 *   vclk. Run 1: Vlb ac 1, Ilb ac 0; run 2: Vlb ac 0, Ilb ac 1. benches/meas_stability.py forms
 *   T = (T_v T_i - 1)/(T_v + T_i + 2), T_v = -v(vclk)/v(vclk_lb) (run 1), T_i = -(1 + i(vlb))/i(vlb) (run 2).
-* Stimulus: vdd = {vdd}; hc_bias with en = vdd gives vref (source stepping puts its bandgap on the powered-up
-*   state; benches/meas_stability.py checks vref); hc_ldo_clk on the same supply; its load is a resistor
+* Stimulus: vdd = {vdd}; hc_bias with en = vdd gives vref (its bandgap on the running state: DC point, below;
+*   benches/meas_stability.py checks vref and vclk); hc_ldo_clk on the same supply; its load is a resistor
 *   taking i_load at vclk_nom (a buffer's current scales with its rail), none at i_load = 0 (the bleed alone).
 * Sweep: 1 kHz to 10 GHz, 40 points a decade.
 * Figures: vref_v, vclk_v (V, the DC point); loop.txt: frequency, Re and Im of v(vclk) and v(vclk_lb)
@@ -26,9 +26,17 @@ Xclk vdd 0 vref vdd vclk vclk_lb hc_ldo_clk_lb
 Vlb vclk_lb vclk dc 0 ac 1  $ the series injection, from the sensing side y = vclk_lb to the driving side x = vclk
 Ilb 0 vclk dc 0 ac 0  $ the shunt injection into x
 Rload vclk 0 {i_load > 0 ? vclk_nom/i_load : 1e12}  $ the clock rail's load
-* DC point by source stepping: every supply ramps from 0 as at power-up, so the bandgap's start-up acts (a fixed
-* .nodeset landed the solver on a non-physical point at ff_125C_1v71: notes/failures.md)
-.option noopiter gminsteps=0
+* DC point: dynamic gmin stepping (no direct Newton solve first) from the clock-rail decks' nodesets; each of
+* the three analyses (op, two ac) finds it so. Not source stepping: at -40 C the bandgap has two DC states at
+* supplies of ~0.80-0.88 V, below the range (at ss_n40C_1v71_lowrc: vref 0.02-0.09 V or 0.19-0.36 V), a fold
+* that a supply raised in steps cannot pass; the Newton jump there ran vfb or R_Z's far node oz past the xhigh_po
+* law's zero of resistance (~9 V per um: 34 V on R_Z) and stopped that corner ("out of range for ^" at 2 mA),
+* and at ss_n40C_1v71 (every load) and ff_n40C_1v89 (no load) ngspice's transient operating point stood in
+* unseen. Not gmin stepping from zero either: at tt, 1 mA it converged on vfb = -480 V, both divider resistors
+* past that zero. From these nodesets (with direct Newton, ff_125C_1v71 once found a non-physical point): the
+* seven corners of the table and benches/crossings.toml at nine loads, 0-8 mA, by hand (notes/failures.md).
+.nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5
+.option noopiter
 
 .control
 op

@@ -53,6 +53,13 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 * Steps: trap with KLU, tmax 100 ps; trtol 0.2 in the pilot (its crossings within ~0.3 ps: the dither
 * delays moved by up to 0.4 ps between pilots of 1.2, 2 and 3 ns spacing at tt) and 1 in the search and
 * the ramp (at 2, one code of seven moved by one at tt).
+* DC point: dynamic gmin stepping from the nodesets below, with no direct Newton solve first (noopiter). The
+* direct solve never converged in this deck (the nominal run and the 20 samples at tt, and the other three
+* corners, all went on to gmin stepping); failing, it drove hc_ldo_clk's amplifier nodes (dm, ts, o1) to
+* ~1e150 V, and R_Z's far node oz (held by R_Z alone) or vfb past the xhigh_po law's zero of resistance
+* (~9 V per um of length: 34 V on R_Z), beyond which the current saturates and the node runs off until the
+* law's expression overflows ("out of range for ^": 8 of the 20 samples). Gmin stepping starts from zero
+* whatever came before, so every run's DC point is the one it reached before (notes/failures.md).
 * Files (read by benches/tdc_post.py, in the run folder): pilot.txt (levels, times, d_est, dither
 * delays, pin skew, pred19, which parts ran), taps.txt, search.txt (each search conversion's phi and
 * decision), searchrun.txt and arbiters.txt (STOP line node and both decision nodes of arbiters 16..23
@@ -63,7 +70,7 @@ Hairline-Clock TDC bench: the converter's code against a known ramp of phi = t(S
 .include ../cells/hc_ldo_clk.spice
 .include ../cells/hc_refin.spice
 .include ../cells/hc_retime.spice
-.option method=trap klu trtol=1  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
+.option method=trap klu trtol=1 noopiter  $ no bypass: with it the operating point lost hc_bias at ff_n40C_1v89 (notes/failures.md)
 .param t_ref=8n t0=0.5n t_edge=60p t_pil=2.4n t_dsw=0.4n t_dec=0.4n t_late=1u
 .param n_ramp=6 k_mid=2.5 g_ramp=8.68 n_search=7 r_search=4.8p trtol_p=0.2
 .param search=0 ramp={1 - MC_MM_SWITCH} dither=0
@@ -96,6 +103,7 @@ Rib ib_ldo 0 60k  $ hc_ldo's bias input in the loop: ~12 uA into ~0.7 V
 Xldoc vdd 0 vref vdd vclk hc_ldo_clk
 Rclk vclk 0 {vclk_nom/i_clk}  $ the rail's other loads: three hc_buf, 2.5 mA each
 .nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5  $ the bandgap and the clock rail in their running state, as the loop deck has it
+* (the first gmin step holds them; without vclk's, sample 4 at tt needed ngspice's second, true gmin stepping)
 * START and STOP sources, set pass by pass in the control section (alter); here, the pilot's: one
 * START pulse and, with dither = 1, three more (Vs4), one STOP pulse (Vp), each 0.5 ns high; Vs
 * (START's in passes 2 and 3) at 0.
