@@ -837,3 +837,26 @@ In the same CI run, the tdc_dnl row's samples at tt read "Error: 2.88944e+306, 2
 tdc_ramp.sp sets .nodeset v(vclk)=1.5 with the bandgap's; without the one on vclk (as the settle decks have it)
 it was worse: the nominal tt run and 13 of 20 samples stopped (signoff sim tdc --corner tt_027C_1v80 --samples
 20, by hand), so the nodeset stays and the samples' DC point is open (pending: tdc_ramp_nodeset).
+
+## 2026-12-21 — tdc bench and hc_ldo_clk's stability bench: DC points that overflowed the xhigh_po law
+Failed: 8 of tdc_dnl's 20 samples at tt ("2.88944e+306, 2 out of range for ^" in R_Z, once in R_B) and
+benches/reg_clk_loop.sp at ss_n40C_1v71_lowrc (R_Z, 2 mA). Why: the kit's xhigh_po body resistance, r (1.12 -
+0.12 sqrt(1 + (1.3 E V)^2)) with E ~ 1/L, falls through zero at ~9 V per um (34 V on R_Z, ~500 V on R_T and
+R_B); beyond it the current saturates (R_Z: -7.5 mA at 51 V, -2.6 mA at 2 kV), so a node held by such resistors
+alone (oz, R_Z-C_Z; vfb, R_T-R_B) that an iteration throws that far runs off until the expression overflows, and
+false DC solutions lie there (vfb -480 V; oz 118 kV). Thrown there two ways. The TDC deck's direct Newton solve
+never converged (nominal and 20 samples at tt, the three other corners): the nodeset on vclk alone breaks it
+(hc_bias and hc_ldo_clk alone at tt converge without it, not with it), hc_refin and hc_retime on the rail too;
+failing, it took hc_ldo_clk's amplifier nodes to ~1e150 V; gmin stepping then found every DC point, but the
+error line voided the run. reg_clk_loop's source stepping cannot pass a fold: at -40 C hc_bias has two DC states
+at supplies of 0.80-0.88 V, below the range (vref 0.02-0.09 V or 0.19-0.36 V, dc sweep of vdd at
+ss_n40C_1v71_lowrc); the jump off the lower one ran off, and at ss_n40C_1v71 (every load's ac) and ff_n40C_1v89
+(no load) ngspice's transient operating point stood in unseen. Changed: the TDC deck skips the direct solve
+(noopiter): same DC point, figures identical at the four corners and in the 12 samples that ran before.
+reg_clk_loop: gmin stepping from the clock-rail decks' nodesets (pg at vdd - 0.8 V, vclk 1.5 V), clean at the
+seven corners x nine loads (from zero it converged on vfb = -480 V at tt, 1 mA); ldo_clk_pm_deg moved <= 0.015
+deg at the locked corners. Not changed: R_Z and C_Z swapped (R_Z to vss) ends the runaway at oz, but the TDC
+deck's direct solve then ran off at vfb in 4 of 21 runs. Now 20 of 20 samples run: tdc_dnl 0.83-1.68 LSB (limit
+0.5), a miss of its own; at ss_n40C_1v71_lowrc hc_ldo_clk's margin is 43.0 deg with no load (R5: 45).
+reg_clk_step's source stepping (not changed) met the same singular matrix at vfb at ss_n40C_1v71 and
+ff_n40C_1v89, and completed.
