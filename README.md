@@ -209,7 +209,7 @@ to a copy of the project and reruns the row it names at every corner.
 | vref_filter_on_vdd | hc_bias's vref filter capacitor on the vdd strap (a circuit slip that moves a model row) | supply_jitter | caught at tt (sij 7.53 ps) and ss_125C_1v71 (9.64 ps); the check itself stopped at its 60-minute time-out in the run of record (ss_n40C_1v71 gave no value then, ff_n40C_1v89 unfinished); patience = 2 since |
 | endstop_pull_sign | the end-stop pull's sign swapped in the loop filter (a logic slip) | logic_bench | caught |
 | fll_gate_no_start | the sequencer's clock enable for the FLL leaves out the cycle that starts it, so the FLL never begins (a logic slip) | logic_bench | caught |
-| fineb_gates_test_en | the scan test enable of the fine thermometer's clock gates tied high (the logic works; its power rises) | budget_logic_power | caught |
+| fineb_gates_test_en | the scan test enable of the fine thermometer's clock gates tied high (the logic works; its power rises) | budget_logic_power | not run in CI since this release's last runs: signoff gives each of n faults 8 // n cores, and a fifth fault left the model-row fault one (signoff/pending, fault_fineb_gates_test_en); caught in the runs before |
 
 The layout's fault comes with the drawn core (release 3). The fault that release 2 first aimed at a model row,
 hc_ldo's cascode gate on vdd, is no longer seen by supply_jitter and is not run (signoff/pending,
@@ -253,7 +253,7 @@ This release ends in **SIGNOFF OPEN**: everything that fails is on the pending l
 
 | bench | what it runs | the plan's time a corner | run of record, a corner, under the sign-off's load |
 |---|---|---|---|
-| blocks | `python3 -m benches.blocks`: every block's measurements two at a time (oscillator tuning, start-up, tank peak and pushing; buffers' duty and supply sensitivity; regulators' rejection, noise, load steps and stability; phase noise from the ISF and .noise; dividers; retime margins and START's supply sensitivity; the TDC's transfer and near-tie decision; the TDC's and retime flops' noise and lock point; the code-update kick), then the loop model with the real logic under cocotb | 15 min | 20.9-22.9 min |
+| blocks | `python3 -m benches.blocks`: every block's measurements side by side, at most four simulator runs at once, the longest chain first (oscillator tuning, start-up, tank peak and pushing; buffers' duty and supply sensitivity; regulators' rejection, noise, load steps and stability; phase noise from the ISF and .noise; dividers; retime margins and START's supply sensitivity; the TDC's transfer and near-tie decision; the TDC's and retime flops' noise and lock point; the code-update kick), then the loop model with the real logic under cocotb | 15 min | 20.9-22.9 min |
 | settle | `python3 -m benches.settle`: the settling run (above) | 20 min | 26.6-29.7 min |
 | loop | `python3 -m benches.loop`: the ten-cycle transistor run and the model (above) | 30 min | 37.3-41.7 min |
 | tdc | `benches/tdc_ramp.sp` and `benches/tdc_post.py`: the pilot conversion (every code boundary), the dither delays, a six-point ramp against a known answer; the tdc_dnl row's 20 mismatch samples run the pilot alone | 4 min | 4.4-5.6 min; samples 0.9-1.6 min |
