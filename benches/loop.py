@@ -10,23 +10,39 @@ need is measured here, at the corner:
    K there: hc_dco alone on ideal rails (benches/osc_free.sp at the loop deck's time step and charge
    tolerance, since trap's reading of an LC frequency depends on them; a search by count);
 2. the TDC's transfer (benches/meas_tdc.py, as the blocks bench measures it: the tdc bench's pilot, one
-   conversion, gives every code boundary, so the step, span, lock point and dither delays), which the model needs;
-3. a probe: benches/loop_pll.sp held at those codes for RELEASE_CYCLE cycles. It gives where STOP
-   falls and the oscillator's frequency on the loop's own regulators over the last held cycle, f_held
-   (32 periods between two STOP edges: the frequency still rises over the held cycles as the rails
-   settle, and a two-cycle window read it ~1.6 MHz low, which the loop then met as a phase drift). The
-   loop's rails move the frequency off hc_dco's by up to 7.4 MHz (ss_125C_1v71), so when that puts another
-   fine code nearest f0, a second probe holds that code: the run holds it too, and K is the slope between
-   the two probes when they are K_LOOP_CODES or more apart (loop_fine, loop_k_hz);
-4. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K, from the last
-   probe. The held code stays the one that probe ran, so that before release the run is that probe again:
-   nothing else that reaches the oscillator changes (the integrator preset does not show before release:
-   the same edges to 0.01 ps with integ 58.5 and 36.51 at ss_125C_1v71);
-5. the reference's delay, so that STOP comes 100 ps after START at the release cycle: STOP does not move with
+   conversion, gives every code boundary, so the step, span, lock point and dither delays), which the model
+   needs, and the logic's power (benches.logic_power): both need nothing of the start state, so they run on a
+   worker beside the main line of runs, the pilot beside step 1 and the power beside the run (two runs at once
+   at most);
+3. the code nearest f0 on the loop's own rails, and K there: the loop's rails move the frequency off hc_dco's by
+   up to 7.4 MHz (ss_125C_1v71), 17-21 codes, and its K by 3-8 % (model_match 47.8 % at ff_n40C_1v89 with
+   hc_dco's). Rails runs (rails_frequency_hz: benches/settle_chain.sp, the chain from the tank to STOP on hc_bias,
+   hc_ldo and hc_ldo_clk with its loads, the codes held by DC sources, no TDC and no logic, a third of a probe's
+   cost), read as a probe reads f_held over the last of as many cycles: at hc_dco's code, giving the code nearest f0
+   by hc_dco's K (loop_fine); when that lies K_LOOP_CODES or more away, at that code too, giving the code nearest f0
+   by the two runs' slope; then K_FIT_CODES either side of that code, beside the probe. K is the least-squares
+   slope through all of them (rails_k_hz): at ff_n40C_1v89 a rails run reads ~0.18 MHz rms off a line through
+   its neighbours, as a probe's reading moves, so K from two codes 8 apart would scatter by ~40 kHz there;
+4. the probe: benches/loop_pll.sp held at that code for RELEASE_CYCLE cycles. It gives where STOP falls and
+   the oscillator's frequency on the loop's own regulators over the last held cycle, f_held (32 periods between
+   two STOP edges: the frequency still rises over the held cycles as the rails settle, and a two-cycle window
+   read it ~1.6 MHz low, which the loop then met as a phase drift). No cheaper run tells where STOP falls: the
+   deck with hc_tdc left out (its pins loaded as hc_tdc loads them) put the /32 edge 28 periods earlier at
+   ss_n40C_1v71, and 8 at ss_125C_1v71, than the whole deck (the dividers start in another state);
+5. the integrator preset at which the loop's frequency is f0, integ = fine + (f0 - f_held)/K, from the probe,
+   which must lie within HELD_OFF_MAX_CODES of the held code (the run starts on the locking code; else a second
+   probe holds the code nearest the preset, PROBE_RUNS in all, and then the bench stops). The held code
+   stays the one that the probe ran, so that before release the run is that probe again: nothing else that
+   reaches the oscillator changes (the integrator preset does not show before release: the same edges to
+   0.01 ps with integ 58.5 and 36.51 at ss_125C_1v71);
+6. the reference's delay, so that STOP comes 100 ps after START at the release cycle: STOP does not move with
    the reference before release, and when the move takes the /32 edge next to the probe's, that edge lies
    32 periods of f_held away (reference_shift_ns);
-6. the run: released at RELEASE_CYCLE, then cycles_after cycles: ten for the bench (about 120 ns), 41 for
+7. the run: released at RELEASE_CYCLE, then cycles_after cycles: ten for the bench (about 120 ns), 41 for
    the whole loop (`--cycles 41`).
+Wall time (signoff sim loop --samples 0 -j 1, this machine, 2026-12-21): 3.9 / 4.0 / 4.2 / 4.6 min at tt /
+ss_125C_1v71 / ss_n40C_1v71 / ff_n40C_1v89, the run ~60 % of it and the probe ~20 %; at tt, ss_n40C_1v71 and
+ff_n40C_1v89 the bench with two whole-deck probes, run beside it under the same load, took 5.1 / 4.8 / 5.3 min.
 
 Figures (the functions below, from the run's edges.txt and tank.txt):
 - count_errors: reference cycles, from the release cycle on, whose STOP is not 32 tank periods after the
@@ -41,7 +57,8 @@ Figures (the functions below, from the run's edges.txt and tank.txt):
   here; the RMS over the cycles after the loop's delay (the third after release to the tenth) of the
   difference in STOP - START, as a share of the RMS of this run's change from its start;
 - the whole loop's run also prints phase_error_ps (largest |STOP - START| over the last 10 cycles).
-Also printed: the start state, the TDC's transfer, the model's last phase, the codes held before release, and
+Also printed: the start state, the TDC's transfer, the model's last phase, the codes held before release, the
+rails runs' count and the rms of their residuals from K's line (rails_runs, k_rails_resid_khz), and
 wall_min. The model's phases go to model_phi.txt in the run's folder. The run's edges
 stay in its folder (edges.txt) for the lock plot (report.plots). With --record FILE, the figures, or the
 failure, are written to FILE with the command, corner, commit and time.
@@ -67,7 +84,9 @@ T_REF_NS = 8.0
 PERIODS = 32                # tank periods a reference cycle
 PHI_START_PS = 100.0        # the specification's start: the reference edge 100 ps from the lock point
 PHI_START_TOL_PS = 10.0
-RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns)
+RELEASE_CYCLE = 4           # the logic holds its presets this many cycles (the clock rail settles in ~10 ns; the last
+                            # held cycle's 32 periods were still 0.6-0.8 ps longer than the cycle before's at the slow
+                            # corners, 2026-12-21, so one held cycle fewer would read f_held about a code off)
 CYCLES_AFTER = 10           # the transistor run: ten reference cycles after release
 WHOLE_LOOP_CYCLES = 41      # the whole transistor loop (make main): >= 40 after release, 45 in all
 LAST_CYCLES = 10            # the lock figure's window
@@ -79,9 +98,16 @@ T_REF0_PROBE_NS = 7.0       # the probe's first reference edge; the run's lies w
                             # clock edge (the reference's first fall) comes after 7 ns, past reset (1 ns) and the
                             # presets that hc_cosim_top loads before its first edge
 BAND_SEARCH_RUNS = 4        # hc_dco runs allowed to find the band (a search by count)
+RAILS_DECK = "benches/settle_chain.sp"  # the chain from the tank to STOP on hc_bias, hc_ldo and hc_ldo_clk (no TDC)
+PROBE_TAIL_NS = 2.5         # a probe runs this long after its release cycle's reference edge
+RAILS_END_NS = T_REF0_PROBE_NS + RELEASE_CYCLE * T_REF_NS + PROBE_TAIL_NS  # a rails run is as long as a probe
+HELD_OFF_MAX_CODES = 1.5    # the run's held code lies within this of the integrator preset (the locking point)
+PROBE_RUNS = 2              # probes allowed to hold a code that close (a search by count: a second when the rails
+                            # runs' code is off, as one rails run read 440 kHz off the probe at ff_n40C_1v89)
 FINE_LO, FINE_HI = 16, 111  # the held fine code stays this far inside the bank
 ALPHA, RHO, PULL = 0.73, 0.0052, 40   # the logic's defaults (hc_cosim_top): no gain calibration in these runs
-K_LOOP_CODES = 8            # two probes this many codes apart or more give K on the loop's rails (loop_k_hz)
+K_LOOP_CODES = 8            # two rails runs this many codes apart or more give a slope on the loop's rails (loop_k_hz)
+K_FIT_CODES = 12            # K near the locking code: rails runs this far either side of the held code (rails_k_hz)
 N_TDC = int(re.search(r"(?m)^\* n_tdc = (\d+)", (ROOT / "cells" / "hc_tdc.spice").read_text())[1])
 
 
@@ -289,7 +315,7 @@ def model_phi(tdc, state, phase_start_ps, f_held_hz, cycles_after):
     return {cycle: value for cycle, value in enumerate(phi, 1)}
 
 
-def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+def run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=PROBE_TAIL_NS):
     """The loop deck; each cycle's STOP is looked for from stop_from_ns before its START, and t_tail_ns after the
     last reference edge must hold that cycle's STOP edge."""
     folder = deck.workdir(name)
@@ -318,6 +344,49 @@ def reference_shift_ns(t_start_s, t_stop_s, f_held_hz):
     return shift_ns - t32_ns * round(shift_ns / T_REF_NS)
 
 
+def cycle_frequency_hz(stop_up_s, tank_up_s, t_from_s, periods=PERIODS):
+    """The oscillator's frequency over a held run's last reference cycle, read as a probe reads f_held: `periods`
+    tank periods over the time between the last two STOP edges.
+
+    stop_up_s: STOP's /32 edges (rising); tank_up_s: the tank's differential rising crossings. Both edges must lie
+    after t_from_s, and exactly `periods` tank crossings in [the first, the second) (as count_errors counts them):
+    a missed or extra edge is refused, never read as a frequency.
+    """
+    stop = np.sort(np.asarray(stop_up_s, float))
+    tank = np.asarray(tank_up_s, float)
+    if not (np.all(np.isfinite(stop)) and np.all(np.isfinite(tank))):
+        raise LoopError("a STOP edge or tank crossing is not a number")
+    stop = stop[stop >= t_from_s]
+    if len(stop) < 2:
+        raise LoopError(f"{len(stop)} STOP edge after {t_from_s * 1e9:.2f} ns: a frequency needs two")
+    t_a, t_b = stop[-2], stop[-1]
+    inside = int(np.count_nonzero((tank >= t_a) & (tank < t_b)))
+    if inside != periods:
+        raise LoopError(f"{inside} tank periods between the STOP edges at {t_a * 1e9:.4f} and {t_b * 1e9:.4f} ns, "
+                        f"not {periods}")
+    return periods / (t_b - t_a)
+
+
+def rails_frequency_hz(band, fine, name):
+    """The held oscillator's frequency on the loop's own rails, from a run about a third of a probe's cost.
+
+    benches/settle_chain.sp is hc_pll's chain from the tank to STOP (hc_dco, the dividers and the three STOP retime
+    flops with their loads and the serialiser's) on hc_bias, hc_ldo and hc_ldo_clk, the codes held by DC sources: no
+    TDC, no START path, no logic. Run as long as a probe (RAILS_END_NS, the same time step and charge tolerance), its
+    frequency is read as a probe reads f_held, over the last of its reference cycles (cycle_frequency_hz). It is
+    not the probe's: the chain's /32 edges fall at another phase, and the rails still settle then (the four corners,
+    2026-12-21: 2-120 kHz from the whole deck's probe at the same code at nine codes, 440 kHz at one, fine 74 at
+    ff_n40C_1v89, where that probe's last held cycle read 0.9 ps longer than the one before).
+    """
+    folder = deck.workdir(name)
+    (folder / "chain.txt").unlink(missing_ok=True)
+    figures, _ = deck.run(RAILS_DECK, name=name, params={"band": band, "fine": fine, "t_end_ns": f"{RAILS_END_NS:.6g}"})
+    wave = read_columns(folder / "chain.txt", ["tank", "c4", "stop"])
+    stops = stop_edges(wave["time"], wave["stop"], figures["vclk_v"] / 2)[0]
+    tank_up = rising_crossings(wave["time"], wave["tank"], 0.0)
+    return cycle_frequency_hz(stops, tank_up, (RAILS_END_NS - 2 * T_REF_NS) * 1e-9)
+
+
 def loop_fine(fine, f_held_hz, k_hz):
     """The fine code nearest F0_HZ on the loop's own rails, from a probe held at `fine` that ran at f_held_hz."""
     if not (k_hz > 0 and f_held_hz > 0):
@@ -337,52 +406,105 @@ def loop_k_hz(fine_a, f_a_hz, fine_b, f_b_hz, k_dco_hz, least_codes=K_LOOP_CODES
     return k_hz
 
 
-def start_state():
-    """Band, held fine code, integrator preset, K, the reference's delay, and what the probes saw.
+def rails_k_hz(readings, k_dco_hz, least_codes=2 * K_FIT_CODES):
+    """K near the locking code: the slope of the least-squares line through the rails runs, {fine: f_hz}, and the rms
+    of their residuals (Hz).
 
-    The first probe holds hc_dco's code nearest f0 on ideal rails; the loop's own rails move its frequency by
-    up to 7.4 MHz (ss_125C_1v71), 17-21 codes, which the run then walked after release on a K that was not the
-    loop's (model_match 47.8 % at ff_n40C_1v89). So a second probe holds the code nearest f0 that the first
-    probe gives, the run holds that one (before release the run is the second probe), and K is the slope
-    between the two probes.
+    At ff_n40C_1v89 a rails run reads about 0.18 MHz rms off a line through its neighbours (seven codes 58..85, by
+    hand, 2026-12-21; 6-16 kHz rms at the three other corners in the bench's own runs): the rails still recover
+    from the oscillator's start when it is read. That is 40 kHz of K between two codes 8 apart, so the runs must
+    span least_codes or more. A slope of the wrong sign, or more than a factor of 2 from hc_dco's K, is refused.
+    """
+    codes = sorted(readings)
+    x = np.array(codes, float)
+    y = np.array([readings[code] for code in codes], float)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise LoopError(f"a rails run's code or frequency is not a number: {readings}")
+    if len(codes) < 2 or x[-1] - x[0] < least_codes:
+        raise LoopError(f"rails runs at fine {codes} span fewer than {least_codes} codes: no K near the locking code")
+    slope, intercept = np.polyfit(x, y, 1)
+    if not 0.5 * k_dco_hz <= slope <= 2.0 * k_dco_hz:
+        raise LoopError(f"the rails runs give K = {slope / 1e3:.1f} kHz (fine {codes}: "
+                        f"{[round(f / 1e9, 6) for f in y]} GHz), not within a factor of 2 of hc_dco's {k_dco_hz / 1e3:.1f} kHz")
+    return float(slope), float(np.sqrt(np.mean((y - slope * x - intercept) ** 2)))
+
+
+def start_state(pool=None):
+    """Band, held fine code, integrator preset, K, the reference's delay, and what the runs before it saw.
+
+    hc_dco's code nearest f0 on ideal rails is not the loop's: the loop's rails move its frequency by up to 7.4 MHz
+    (ss_125C_1v71), 17-21 codes, which a run held there then walked after release on a K that was not the loop's
+    (model_match 47.8 % at ff_n40C_1v89). So the held code and K come from the chain on the loop's own rails
+    (rails_frequency_hz): a rails run at hc_dco's code gives the code nearest f0 by hc_dco's K (loop_fine); when that
+    lies K_LOOP_CODES or more away, a second there gives the code nearest f0 by the two runs' slope. Two more, K_FIT_CODES
+    either side of that code (on pool, beside the probe, when given), give K with the first ones (rails_k_hz). One
+    probe (the whole deck) at that code gives where STOP falls and f_held; the run holds that code (before release the
+    run is that probe again) with the integrator preset at f0 by K, which must lie within HELD_OFF_MAX_CODES of it:
+    if it does not, a second probe holds the code nearest the preset (PROBE_RUNS in all).
     """
     band, fine_dco, k_dco, _ = lock_codes()
-    # the probe's STOP may fall anywhere in the period: the deck looks from START - 6 ns to the run's end, 2.5 ns
-    # after the release cycle's reference edge
-    figures, edges, _ = run_deck("loop_probe", band, fine_dco, fine_dco + 0.5, T_REF0_PROBE_NS, cycles_after=0,
-                                 stop_from_ns=6.0)
-    f_dco_held = figures["f_held_hz"]
-    fine, k_hz = loop_fine(fine_dco, f_dco_held, k_dco), k_dco
-    if not FINE_LO <= fine <= FINE_HI:
-        raise LoopError(f"on the loop's rails f0 is at fine {fine} (band {band}; fine {fine_dco} held at "
-                        f"{f_dco_held / 1e9:.6f} GHz), outside {FINE_LO}..{FINE_HI}")
-    if fine != fine_dco:
-        figures, edges, _ = run_deck("loop_probe2", band, fine, fine + 0.5, T_REF0_PROBE_NS, cycles_after=0,
-                                     stop_from_ns=6.0)
-        k_hz = loop_k_hz(fine_dco, f_dco_held, fine, figures["f_held_hz"], k_dco)
-    f_held = figures["f_held_hz"]
-    integ = fine + (F0_HZ - f_held) / k_hz
-    if not 0 <= integ < 127:
-        raise LoopError(f"the integrator preset {integ:.2f} (fine {fine}, held at {f_held / 1e9:.6f} GHz) is outside the bank")
+
+    def inside(fine, how):
+        if not FINE_LO <= fine <= FINE_HI:
+            raise LoopError(f"on the loop's rails f0 is at fine {fine} (band {band}; {how}), outside {FINE_LO}..{FINE_HI}")
+        return fine
+
+    def rails(fine):
+        return rails_frequency_hz(band, fine, f"loop_rails_f{fine}")
+
+    readings = {fine_dco: rails(fine_dco)}
+    fine = inside(loop_fine(fine_dco, readings[fine_dco], k_dco), f"fine {fine_dco} at {readings[fine_dco] / 1e9:.6f} GHz")
+    if abs(fine - fine_dco) >= K_LOOP_CODES:
+        readings[fine] = rails(fine)
+        k_two = loop_k_hz(fine_dco, readings[fine_dco], fine, readings[fine], k_dco)
+        fine = inside(loop_fine(fine, readings[fine], k_two), f"fine {fine} at {readings[fine] / 1e9:.6f} GHz")
+    either_side = [code for code in (fine - K_FIT_CODES, fine + K_FIT_CODES) if code not in readings]
+    later = {code: pool.submit(rails, code) for code in either_side} if pool is not None else {}
+    readings |= {code: rails(code) for code in either_side if code not in later}
+    k_hz = None
+    for probe in range(1, PROBE_RUNS + 1):
+        # the probe's STOP may fall anywhere in the period: the deck looks from START - 6 ns to the run's end, 2.5 ns
+        # after the release cycle's reference edge
+        figures, edges, _ = run_deck("loop_probe" if probe == 1 else f"loop_probe{probe}", band, fine, fine + 0.5,
+                                     T_REF0_PROBE_NS, cycles_after=0, stop_from_ns=6.0)
+        if k_hz is None:
+            readings |= {code: future.result() for code, future in later.items()}
+            k_hz, k_resid = rails_k_hz(readings, k_dco)
+        f_held = figures["f_held_hz"]
+        integ = fine + (F0_HZ - f_held) / k_hz
+        if not 0 <= integ < 127:
+            raise LoopError(f"the integrator preset {integ:.2f} (fine {fine}, held at {f_held / 1e9:.6f} GHz) is outside "
+                            f"the bank")
+        if abs(integ - fine) <= HELD_OFF_MAX_CODES:
+            break
+        if probe == PROBE_RUNS:
+            raise LoopError(f"the probe held fine {fine} at {f_held / 1e9:.6f} GHz: the locking point is at {integ:.2f}, "
+                            f"more than {HELD_OFF_MAX_CODES} codes away after {PROBE_RUNS} probes (K {k_hz / 1e3:.1f} kHz; "
+                            f"rails runs, fine: GHz, { {c: round(f / 1e9, 6) for c, f in sorted(readings.items())} })")
+        fine = inside(round(integ), f"the probe held fine {fine} at {f_held / 1e9:.6f} GHz")
     _, t_start, t_stop, _ = next(row for row in edges if row[0] == RELEASE_CYCLE)
     return {"band": band, "fine": fine, "integ": integ, "k_dco_hz": k_hz, "f_held_hz": f_held,
             "t_ref0_ns": T_REF0_PROBE_NS + reference_shift_ns(t_start, t_stop, f_held),
-            "fine_dco": fine_dco, "k_dco_ideal_hz": k_dco, "f_dco_held_hz": f_dco_held}
+            "fine_dco": fine_dco, "k_dco_ideal_hz": k_dco, "f_dco_rails_hz": readings[fine_dco],
+            "rails": readings, "k_rails_resid_hz": k_resid}
 
 
 def measure(cycles_after=CYCLES_AFTER, model_figures=True):
     """The transistor run and its figures; model_figures: also the block figures the model needs (the bench)."""
     if cycles_after < CYCLES_AFTER:
         raise LoopError(f"the transistor run needs at least {CYCLES_AFTER} cycles after release, not {cycles_after}")
-    # the TDC's pilot needs nothing of the start state: it runs beside the lock codes and probes (two ngspice runs
-    # at once for its few minutes, each in a folder of its own)
+    # one worker beside the main line of runs (two runs at once at most, each in a folder of its own), in this order:
+    # the TDC's pilot (beside the lock codes), the rails runs for K (beside the probe), the logic's power (beside the
+    # run); the pilot and the power need nothing of the start state
+    name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pilot = pool.submit(tdc_figures) if model_figures else None
-        state = start_state()
+        state = start_state(pool)
+        power = pool.submit(logic_power.logic_power_mw, deck.workdir("loop_logic_power"))
+        figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
+                                          cycles_after=cycles_after)
         tdc = pilot.result() if pilot is not None else None
-    name = "loop_run" if cycles_after == CYCLES_AFTER else "loop_whole"
-    figures, edges, folder = run_deck(name, state["band"], state["fine"], state["integ"], state["t_ref0_ns"],
-                                      cycles_after=cycles_after)
+        logic_mw = power.result()["logic_power_mw"]
     phase_start = figures["phase_start_ps"]
     if abs(phase_start - PHI_START_PS) > PHI_START_TOL_PS:
         raise LoopError(f"the run started {phase_start:.1f} ps from the lock point, not {PHI_START_PS:.0f} +- "
@@ -394,7 +516,6 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
     t_judged = next(t_start for cycle, t_start, _, _ in edges if cycle == RELEASE_CYCLE - 1) - 2e-9
     stop_glitches = int(np.count_nonzero(glitches >= t_judged))
     supply_mw = deck.corner()["vdd"] * figures["i_vdd_ma"]
-    logic_mw = logic_power.logic_power_mw()["logic_power_mw"]
     found = {
         "count_errors": count_errors({cycle: t_start for cycle, t_start, _, _ in edges}, stop_up, tank_up, RELEASE_CYCLE,
                                      RELEASE_CYCLE + cycles_after),
@@ -417,7 +538,9 @@ def measure(cycles_after=CYCLES_AFTER, model_figures=True):
         "f_held_ghz": state["f_held_hz"] / 1e9,
         "fine_dco": state["fine_dco"],
         "k_dco_ideal_khz": state["k_dco_ideal_hz"] / 1e3,
-        "f_dco_held_ghz": state["f_dco_held_hz"] / 1e9,
+        "f_dco_rails_ghz": state["f_dco_rails_hz"] / 1e9,
+        "rails_runs": len(state["rails"]),
+        "k_rails_resid_khz": state["k_rails_resid_hz"] / 1e3,
         "f_held_run_ghz": figures["f_held_hz"] / 1e9,
         "held_fine_min": figures["held_fine_min"],
         "held_fine_max": figures["held_fine_max"],

@@ -300,31 +300,145 @@ def test_loop_k_from_two_probes():
         loop.loop_k_hz(58, 4.0073e9, 38, 3.9873e9, 343.64e3)
 
 
-def test_start_state_holds_the_loop_code_and_its_k(monkeypatch):
-    # a loop whose rails put it 7.4 MHz fast at hc_dco's code 58 and whose K is 310 kHz, not hc_dco's 343.64
-    k_true, runs = 310e3, []
+def test_cycle_frequency_is_32_tank_periods_between_the_last_two_stop_edges():
+    f_hz = 4.0006e9
+    tank = 1.3e-9 + np.arange(6 * 32) / f_hz                  # rising crossings, 6 reference cycles
+    stops = tank[::32][1:] + 0.61e-9                           # each /32 edge some delay after its crossing
+    assert loop.cycle_frequency_hz(stops, tank, 20e-9) == pytest.approx(f_hz, rel=1e-12)
+    assert loop.cycle_frequency_hz(stops[::-1], tank, 20e-9) == pytest.approx(f_hz, rel=1e-12)
+    # the last interval counts, not the mean: the rails still settling, the last cycle 0.8 ps longer
+    late = stops.copy()
+    late[-1] += 0.8e-12
+    assert loop.cycle_frequency_hz(late, tank, 20e-9) == pytest.approx(32 / (late[-1] - late[-2]), rel=1e-12)
+    assert loop.cycle_frequency_hz(late, tank, 20e-9) < f_hz
 
-    def fake_run_deck(name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
-        runs.append((name, fine, integ))
-        f_held = loop.F0_HZ + 7.4e6 + k_true * (fine - 58)
+
+def test_cycle_frequency_refuses_a_missed_edge_or_too_few():
+    f_hz = 4.0e9
+    tank = np.arange(6 * 32) / f_hz
+    stops = tank[::32][1:] + 0.5e-9
+    with pytest.raises(loop.LoopError):                        # one /32 edge missing: 64 periods, not half the frequency
+        loop.cycle_frequency_hz(np.delete(stops, -2), tank, 10e-9)
+    with pytest.raises(loop.LoopError):                        # a runt between two edges
+        loop.cycle_frequency_hz(np.append(stops, stops[-1] - 3e-9), tank, 10e-9)
+    with pytest.raises(loop.LoopError):                        # one edge after t_from
+        loop.cycle_frequency_hz(stops, tank, stops[-1] - 1e-9)
+    with pytest.raises(loop.LoopError):                        # garbled: no number
+        loop.cycle_frequency_hz(np.append(stops, np.nan), tank, 10e-9)
+
+
+def test_rails_k_is_the_least_squares_slope_over_the_runs():
+    k_hz = 318.5e3
+    line = {code: loop.F0_HZ + k_hz * (code - 34) for code in (22, 34, 46, 58)}
+    k, resid = loop.rails_k_hz(line, 343.64e3)
+    assert k == pytest.approx(k_hz, rel=1e-9) and resid == pytest.approx(0, abs=1e-3)
+    # one run 0.24 MHz high at the top of three 12 codes apart: the slope moves by 0.24 MHz / 24 codes, 10 kHz
+    bent = {0: 4.0e9, 12: 4.0e9 + 12 * k_hz, 24: 4.0e9 + 24 * k_hz + 0.24e6}
+    k, resid = loop.rails_k_hz(bent, 343.64e3)
+    assert k == pytest.approx(k_hz + 10e3, rel=1e-9)
+    assert resid == pytest.approx(0.24e6 / np.sqrt(18), rel=1e-6)    # residuals d/6, -d/3, d/6
+
+
+def test_rails_k_refuses_a_short_span_a_wrong_sign_or_a_garbled_run():
+    k_hz = 318.5e3
+    with pytest.raises(loop.LoopError, match="span"):
+        loop.rails_k_hz({30: 4.0e9, 38: 4.0e9 + 8 * k_hz}, 343.64e3)
+    with pytest.raises(loop.LoopError):
+        loop.rails_k_hz({22: 4.0e9, 46: 4.0e9 - 24 * k_hz}, 343.64e3)
+    with pytest.raises(loop.LoopError):
+        loop.rails_k_hz({22: 4.0e9, 46: 4.0e9 + 24 * 2.5 * 343.64e3}, 343.64e3)
+    with pytest.raises(loop.LoopError):
+        loop.rails_k_hz({22: 4.0e9, 34: float("nan"), 46: 4.0e9 + 24 * k_hz}, 343.64e3)
+
+
+class FakeLoop:
+    """The runs of the start state on a loop whose rails put it f_off_hz fast at code 58 and whose K is k_hz: the
+    rails runs read rails_off_hz below the probe at the same code."""
+
+    def __init__(self, monkeypatch, fine_dco=58, k_dco_hz=343.64e3, f_off_hz=7.4e6, k_hz=310e3, rails_off_hz=0.0):
+        self.runs, self.f_off_hz, self.k_hz, self.rails_off_hz = [], f_off_hz, k_hz, rails_off_hz
+        monkeypatch.setattr(loop, "lock_codes", lambda: (51, fine_dco, k_dco_hz, loop.F0_HZ))
+        monkeypatch.setattr(loop, "rails_frequency_hz", self.rails)
+        monkeypatch.setattr(loop, "run_deck", self.probe)
+
+    def f_hz(self, fine):
+        return loop.F0_HZ + self.f_off_hz + self.k_hz * (fine - 58)
+
+    def rails(self, band, fine, name):
+        self.runs.append((name, fine))
+        return self.f_hz(fine) - self.rails_off_hz
+
+    def probe(self, name, band, fine, integ, t_ref0_ns, cycles_after, stop_from_ns=2.0, t_tail_ns=2.5):
+        self.runs.append((name, fine))
         t_start = (t_ref0_ns + 8 * loop.RELEASE_CYCLE) * 1e-9
         edges = [(loop.RELEASE_CYCLE, t_start, t_start - 5.3e-9, -5300.0)]
-        return {"f_held_hz": f_held}, edges, None
+        return {"f_held_hz": self.f_hz(fine)}, edges, None
 
-    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 58, 343.64e3, loop.F0_HZ))
-    monkeypatch.setattr(loop, "run_deck", fake_run_deck)
+
+def test_start_state_holds_the_loop_code_and_its_k(monkeypatch):
+    # hc_dco's K 343.64 kHz puts f0 at 58 - 21.5 -> 36 (7.4 MHz fast on the loop's rails); the rails run there gives
+    # f0 1.87 codes lower by the two runs' slope, 310 kHz: the probe holds 34, and K is the line through the rails
+    # runs at 58, 36 and 12 codes either side of 34
+    fake = FakeLoop(monkeypatch)
     state = loop.start_state()
-    assert [name for name, _, _ in runs] == ["loop_probe", "loop_probe2"]
-    assert state["fine_dco"] == 58 and state["fine"] == 58 - 22 == runs[1][1]
-    assert state["k_dco_hz"] == pytest.approx(k_true)
-    f_held = loop.F0_HZ + 7.4e6 - 22 * k_true
+    assert fake.runs == [("loop_rails_f58", 58), ("loop_rails_f36", 36), ("loop_rails_f22", 22), ("loop_rails_f46", 46),
+                         ("loop_probe", 34)]
+    assert state["fine_dco"] == 58 and state["fine"] == 34 and sorted(state["rails"]) == [22, 36, 46, 58]
+    assert state["k_dco_hz"] == pytest.approx(310e3)
+    f_held = fake.f_hz(34)
     assert state["f_held_hz"] == pytest.approx(f_held)
-    assert state["integ"] == pytest.approx(36 + (loop.F0_HZ - f_held) / k_true)
-    assert loop.F0_HZ == pytest.approx(f_held + k_true * (state["integ"] - state["fine"]))
-    # one probe when hc_dco's code is already the loop's
-    runs.clear()
-    monkeypatch.setattr(loop, "lock_codes", lambda: (51, 36, 343.64e3, loop.F0_HZ))
-    k_true = 343.64e3
-    monkeypatch.setattr(loop, "run_deck", lambda *a, **k: ({"f_held_hz": loop.F0_HZ + 0.1e6}, fake_run_deck(*a, **k)[1], None))
+    assert state["integ"] == pytest.approx(34 + (loop.F0_HZ - f_held) / 310e3)
+    assert loop.F0_HZ == pytest.approx(f_held + state["k_dco_hz"] * (state["integ"] - state["fine"]))
+    # the integrator preset comes from the probe, not from the rails runs (here 100 kHz low)
+    fake = FakeLoop(monkeypatch, rails_off_hz=100e3)
     state = loop.start_state()
-    assert state["fine"] == 36 and state["k_dco_hz"] == 343.64e3 and len(runs) == 1
+    assert state["integ"] == pytest.approx(state["fine"] + (loop.F0_HZ - fake.f_hz(state["fine"])) / state["k_dco_hz"])
+
+
+def test_start_state_runs_the_k_runs_beside_the_probe(monkeypatch):
+    import concurrent.futures
+    fake = FakeLoop(monkeypatch)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        state = loop.start_state(pool)
+    assert sorted(fake.runs) == sorted([("loop_rails_f58", 58), ("loop_rails_f36", 36), ("loop_rails_f22", 22),
+                                        ("loop_rails_f46", 46), ("loop_probe", 34)])
+    assert state["fine"] == 34 and state["k_dco_hz"] == pytest.approx(310e3)
+
+
+def test_start_state_one_rails_run_before_the_k_runs_when_hc_dco_code_is_near(monkeypatch):
+    # f0 3 codes from hc_dco's code on the loop's rails: the code from hc_dco's K, and K from the rails runs
+    fake = FakeLoop(monkeypatch, fine_dco=75, k_dco_hz=346.7e3, f_off_hz=1.06e6 - 17 * 310e3)
+    state = loop.start_state()
+    assert fake.runs == [("loop_rails_f75", 75), ("loop_rails_f60", 60), ("loop_rails_f84", 84), ("loop_probe", 72)]
+    assert state["fine"] == 72 and state["k_dco_hz"] == pytest.approx(310e3)
+
+
+def test_start_state_probes_again_when_the_rails_runs_miss_the_locking_code(monkeypatch):
+    # the rails runs read 0.6 MHz below the loop: the first probe's code, 36, is 1.87 codes from the locking point;
+    # a second probe holds 34, the code nearest it, and the run holds that one
+    fake = FakeLoop(monkeypatch, rails_off_hz=0.6e6)
+    state = loop.start_state()
+    assert [name for name, _ in fake.runs][-2:] == ["loop_probe", "loop_probe2"]
+    assert [fine for _, fine in fake.runs][-2:] == [36, 34]
+    assert state["fine"] == 34 and abs(state["integ"] - 34) <= loop.HELD_OFF_MAX_CODES
+    assert state["f_held_hz"] == pytest.approx(fake.f_hz(34))
+
+
+def test_start_state_refuses_a_probe_far_from_the_locking_point(monkeypatch):
+    # a probe whose reading always puts the locking point 2 codes above the held code: refused after PROBE_RUNS probes
+    fake = FakeLoop(monkeypatch)
+    probe = fake.probe
+
+    def far(name, band, fine, *args, **kwargs):
+        figures, edges, folder = probe(name, band, fine, *args, **kwargs)
+        return {"f_held_hz": loop.F0_HZ - 2 * fake.k_hz}, edges, folder
+
+    monkeypatch.setattr(loop, "run_deck", far)
+    with pytest.raises(loop.LoopError, match="more than"):
+        loop.start_state()
+    assert [name for name, _ in fake.runs if name.startswith("loop_probe")] == ["loop_probe", "loop_probe2"][:loop.PROBE_RUNS]
+    # and a locking point off the bank is refused before any probe
+    fake = FakeLoop(monkeypatch, f_off_hz=25e6)
+    with pytest.raises(loop.LoopError, match="outside"):
+        loop.start_state()
+    assert [name for name, _ in fake.runs] == ["loop_rails_f58"]

@@ -837,3 +837,24 @@ In the same CI run, the tdc_dnl row's samples at tt read "Error: 2.88944e+306, 2
 tdc_ramp.sp sets .nodeset v(vclk)=1.5 with the bandgap's; without the one on vclk (as the settle decks have it)
 it was worse: the nominal tt run and 13 of 20 samples stopped (signoff sim tdc --corner tt_027C_1v80 --samples
 20, by hand), so the nodeset stays and the samples' DC point is open (pending: tdc_ramp_nodeset).
+
+## 2026-12-21 — loop bench: model_match 20.7 % at ff_n40C_1v89 with K from two rails runs (limit 20 %)
+First cut of the rails runs that replace the first probe (benches/settle_chain.sp held at hc_dco's code and at the
+code nearest f0, K their slope, the probe at the code nearest f0 by that K): signoff sim loop at ff_n40C_1v89 and
+ss_125C_1v71 (-j 1 --samples 0) gave step_error_pct 20.7 % and 6.85 %, count and sign 0; K 341.4 kHz from fine 58
+and 74 at ff, where the day's two whole-deck probes had given 312.9 kHz. The same run's model with K 312.9 kHz read
+10.6 %, with 290 kHz 3.0 %: at ff the figure moves ~0.36 % a kHz of K. Why: one held run's frequency scatters from
+code to code. Seven rails runs at ff over fine 58..85 lie 0.18 MHz rms off their line (-0.22..+0.33 MHz; 74 -> 75
+read 0.11 MHz, 67 -> 74 0.37 MHz a code; STOP's and the tank's own crossings agree), the rails still recovering from
+the oscillator's start at 40 ns (hc_ldo_clk's slow recovery, above), so a slope over 16 codes scatters by ~15 kHz;
+the whole deck's probes scatter as much (the probe and the run held at fine 74 read 370 kHz apart). The record's
+13.2 % at ff rested on such a reading. Fix: two more rails runs 12 codes either side of the held code, beside the
+probe, and K the least-squares slope through all (four runs over 29 codes at ff: 320.2 kHz, 13.18 %).
+
+## 2026-12-21 — loop bench: a probe without hc_tdc does not tell where STOP falls (not adopted)
+benches/loop_pll.sp with hc_pll's hc_tdc replaced by its pin loads (its two pulse generators and the unit inverters
+on START and STOP, therm held low), held as a probe, by hand (scratch, cells as on main): a third of the cost (24 s
+against 73 s at tt), and at tt the same STOP edges within 0.05 ps and f_held within 15 kHz; but at ss_125C_1v71
+its /32 edges came 8 tank periods (2.00 ns) earlier than the whole deck's at the same codes, at ss_n40C_1v71 28
+periods (7.0 ns): the dividers start in another state. The reference would be placed nanoseconds off, so the one
+probe that places it stays the whole deck; the cheap runs only find the code and K.
