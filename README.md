@@ -165,7 +165,9 @@ ngspice's d_cosim, on Icarus):
   transistors, 40 reference cycles after release; figure `phase_error_ps`, the largest |STOP − START| over the
   last 10.
 - **loop** (`benches/loop.py`): the block figures the model needs (the TDC's transfer from its pilot
-  conversion, the tuning near the locking code), a probe of the whole loop held at the locking codes, then ten
+  conversion, the tuning near the locking code: hc_dco's code on ideal rails, then the chain from the tank to
+  STOP on the loop's own regulators, which gives the code nearest f0 there and K as a fit over runs 12 codes
+  either side), one probe of the whole loop held at that code (where STOP falls, the held frequency), then ten
   reference cycles after release with every analog block in transistors (`benches/loop_pll.sp`); figures
   `count_errors`, `wrong_sign_cycles`, `power_mw`, and `step_error_pct` from the model (`model/loop.py`,
   `step_response`) run from the same start, codes and held frequency.

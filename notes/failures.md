@@ -890,3 +890,11 @@ against 73 s at tt), and at tt the same STOP edges within 0.05 ps and f_held wit
 its /32 edges came 8 tank periods (2.00 ns) earlier than the whole deck's at the same codes, at ss_n40C_1v71 28
 periods (7.0 ns): the dividers start in another state. The reference would be placed nanoseconds off, so the one
 probe that places it stays the whole deck; the cheap runs only find the code and K.
+
+## 2026-12-21 — the settle chain's runt at ss_125C_1v71, run again
+The finding that the /32 data's falling edge reached the 4 GHz retime flop 33-39 ps before its clock, so that
+STOP could dip and rise again (a runt at 24.05 ns in the settle chain run at ss_125C_1v71, band 50), was left
+open until the chain ran with the present hc_div2 and hc_retime. In the clean-clone CI run of 2026-12-21 21:51
+UTC (commit 7fd79fe) the settle bench's chain counted chain_stop_glitches = 0 and the loop bench's transistor
+run stop_glitches = 0 at all four corners (the margin bench reads that stage's falling data 52.6 ps from its
+edge at ss_125C_1v71, by hand). The pending row is removed.
