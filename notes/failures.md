@@ -898,3 +898,11 @@ open until the chain ran with the present hc_div2 and hc_retime. In the clean-cl
 UTC (commit 7fd79fe) the settle bench's chain counted chain_stop_glitches = 0 and the loop bench's transistor
 run stop_glitches = 0 at all four corners (the margin bench reads that stage's falling data 52.6 ps from its
 edge at ss_125C_1v71, by hand). The pending row is removed.
+
+## 2026-12-21 — the TDC noise deck's DC point overflowed after a 0.1 um trim of hc_ldo_clk's R_T
+With hc_ldo_clk's new mirror (this issue) and R_T trimmed from 69.2 to 69.3 um, benches/tdc_noise.sp stopped at
+tt_027C_1v80 with "Error: inf, -inf out of range for -" (benches.blocks by hand, 2026-12-21): the deck's direct
+Newton solve from the clock rail's nodeset ran off, as the TDC bench's had (the entry on the xhigh_po law,
+above). The seven decks that hold that nodeset with a direct solve first (buf_duty, loop_pll, osc_peak,
+reg_supply_tran, tdc_lock_supply, tdc_noise, tdc_noise_refin) now take `.option noopiter`: gmin stepping from
+the nodesets. The trim was not kept (R_T stays 69.2 um).
