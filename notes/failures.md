@@ -906,3 +906,8 @@ Newton solve from the clock rail's nodeset ran off, as the TDC bench's had (the 
 above). The seven decks that hold that nodeset with a direct solve first (buf_duty, loop_pll, osc_peak,
 reg_supply_tran, tdc_lock_supply, tdc_noise, tdc_noise_refin) now take `.option noopiter`: gmin stepping from
 the nodesets. The trim was not kept (R_T stays 69.2 um).
+In the clean-clone CI of commit e17aeca (2026-12-21 22:52 UTC) the same overflow stopped benches/settle_chain.sp at
+ss_n40C_1v71 ("Error: 4.68455e+165, 2 out of range for ^" in its first, direct solve), and with it the settle
+bench and the loop bench's rails runs there: the two settle decks held only the bandgap's nodeset and solved
+directly first. They take `.option noopiter` too; the chain then reached its DC point at all four corners
+(bands and codes of that run, by hand: vclk 1.487-1.505 V).
