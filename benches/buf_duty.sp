@@ -61,7 +61,6 @@ Xr3 q2 clk_div vclk_d r3 vclk_d 0 hc_retime  $ the 4 GHz retime flop's clock loa
 Cr3 r3 0 2f  $ the flop's output wire (estimate)
 .ic v(xdco.tp)={0.8 + 0.4} v(xdco.tn)={0.8 - 0.4}
 .nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5 v(vreg)=0.8
-.option noopiter  $ DC point by gmin stepping from these nodesets, no direct Newton solve first: the direct solve can run hc_ldo_clk's nodes past the xhigh_po law's zero of resistance and overflow (notes/failures.md)
 
 * Codes: band_k = bit k of band; fineb_k = 0 while k < fine (thermometer, active low); logic levels 0 / vdd.
 Vb0 band_0 0 {vdd*(floor(band/1) - 2*floor(band/2))}

@@ -66,7 +66,6 @@ Clp clk_p 0 70f  $ serialiser clock input 50 fF + 20 fF of wire (the specificati
 Cln clk_n 0 70f  $ same
 Cld clk_div 0 20f  $ divider input (estimate, as the oscillator bench)
 .nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5
-.option noopiter  $ DC point by gmin stepping from these nodesets, no direct Newton solve first: the direct solve can run hc_ldo_clk's nodes past the xhigh_po law's zero of resistance and overflow (notes/failures.md)
 Ikick xdut.tn xdut.tp pulse(0 {i_kick} 10p 5p 5p 15p)  $ into tp, out of tn: {i_kick} x 20 ps differential charge starts the tank
 
 * Codes: band_k = bit k of band; fineb_k = 0 while k < fine (thermometer, active low), logic levels 0 / vdd.

@@ -77,7 +77,6 @@ ClnB clk_nb 0 70f  $ same
 CldB clk_divb 0 20f  $ same
 .ic v(xdcoa.tp)=1.2 v(xdcoa.tn)=0.4 v(xdcob.tp)=1.2 v(xdcob.tn)=0.4
 .nodeset v(xbiasa.pg)={vdd-0.8} v(xbiasb.pg)={vdd-0.8} v(vclka)=1.5 v(vclkb)=1.5
-.option noopiter  $ DC point by gmin stepping from these nodesets, no direct Newton solve first: the direct solve can run hc_ldo_clk's nodes past the xhigh_po law's zero of resistance and overflow (notes/failures.md)
 
 * Codes (shared by both copies): band_k = bit k of band; fineb_k = 0 while k < fine (thermometer, active low); logic 0 / vdd.
 Vb0 band_0 0 {vdd*(floor(band/1) - 2*floor(band/2))}

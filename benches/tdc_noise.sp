@@ -58,7 +58,6 @@ Rib ib_ldo 0 60k  $ hc_ldo's bias input in the loop: ~12 uA into ~0.7 V
 Xldoc vdd 0 vref vdd vclk hc_ldo_clk
 Rclk vclk 0 {vclk_nom/i_clk}  $ the two output hc_buf
 .nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5  $ the bandgap and the clock rail in their running state
-.option noopiter  $ DC point by gmin stepping from these nodesets, no direct Newton solve first: the direct solve can run hc_ldo_clk's nodes past the xhigh_po law's zero of resistance and overflow (notes/failures.md)
 
 * START: the reference, one rising edge at t_ref (1 ns 10-90 %: the slowest edge hc_refin accepts, the most noise
 * it turns into time), through the pad into hc_refin on vclk and the START flop.

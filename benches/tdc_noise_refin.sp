@@ -34,7 +34,6 @@ Rib ib_ldo 0 60k  $ hc_ldo's bias input in the loop: ~12 uA into ~0.7 V
 Xldoc vdd 0 vref vdd vclk hc_ldo_clk
 Rclk vclk 0 {vclk_nom/i_clk}  $ the three hc_buf, 2.5 mA each
 .nodeset v(xbias.pg)={vdd-0.8} v(vclk)=1.5  $ the bandgap and the clock rail in their running state
-.option noopiter  $ DC point by gmin stepping from these nodesets, no direct Newton solve first: the direct solve can run hc_ldo_clk's nodes past the xhigh_po law's zero of resistance and overflow (notes/failures.md)
 Vref rsrc 0 PULSE(0 {vdd} {t_ref} {t_edge_ref} {t_edge_ref} 4n 8n)
 Xpad rsrc pad 0 ref_pad
 Xrs pad rins vclk 0 hc_refin

@@ -911,3 +911,22 @@ ss_n40C_1v71 ("Error: 4.68455e+165, 2 out of range for ^" in its first, direct s
 bench and the loop bench's rails runs there: the two settle decks held only the bandgap's nodeset and solved
 directly first. They take `.option noopiter` too; the chain then reached its DC point at all four corners
 (bands and codes of that run, by hand: vclk 1.487-1.505 V).
+
+## 2026-12-21 — hc_ldo_clk redesigned for the two crossings, not kept: its decks' DC points
+A redesign of hc_ldo_clk's pass mirror (XMC 15/0.175 with XMR and XMNC putting its diode's drain 50-100 mV above
+vclk, XMD 26 um, XM5 lvt, XCS 8 pF, C_Z 0.25 pF, R_Z on the 2.85 um xhigh_po; branch h/ldoclk, commit e556c7c) met
+both crossing misses: 27.8 dB at ff_125C_1v71 (19.3 before) and 48.8 deg with no load at ss_n40C_1v71_lowrc (43.0),
+and every blocks row at the four locked corners and the three crossings (the whole blocks bench by hand at each,
+2026-12-21). It was merged and taken out again the same evening. Its DC points were not robust in the decks
+that solve directly first: R_T at 69.3 um made tdc_noise.sp overflow at tt, at 69.2 um tdc_lock_supply.sp
+overflowed at ff_125C_1v71, and a DC-only scan of the 13 blocks decks that hold the cell found failures at
+every R_T from 69.1 to 69.7 um but 69.35 and 69.5. Gmin stepping from the nodesets (noopiter) in those decks gave
+the same figures at tt where the direct solve converged, but in the clean-clone CI of 626b753 (2026-12-21 23:13
+UTC) its dynamic stage overflowed in loop_pll.sp's probe at ff_n40C_1v89 (then true gmin stepping converged,
+but the error voids the run), and in the CI of e17aeca settle_chain.sp overflowed at ss_n40C_1v71 and
+ff_n40C_1v89 before it took noopiter. Cause in both: nodes held only by xhigh_po resistors (R_Z's far node,
+the feedback divider's middle) that a Newton step throws past the law's zero of resistance. The present cell
+and decks are those of the CI run of 7fd79fe, where every deck reached its DC point; the crossings stay
+pending. The durable fix is a DC start that does not depend on the solver's path: nodes of hc_ldo_clk that no
+Newton step can throw that far (an R_Z on the amplifier's side of C_Z, a divider with a low-impedance tap), or
+an initial transient from power-up for every deck that holds the cell.
