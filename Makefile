@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT     := tt_027C_1v80
 OTHER_CORNERS := ss_125C_1v71 ss_n40C_1v71 ff_n40C_1v89
 # the whole transistor loop: every analog block and the logic, 41 cycles after release (benches/loop.py);
-# outside the sign-off (about 55 minutes a corner), each run's figures or failure in build/loop_record/CORNER.txt
+# outside the sign-off (8.4-9.8 minutes a corner, 2026-12-21), each run's figures or failure in build/loop_record/CORNER.txt
 WHOLE_LOOP = $(PYTHON) -m benches.loop --cycles 41 --record build/loop_record/$$corner.txt
 
 .PHONY: main loop-corners test pytest signoff report table rtl power plots clean

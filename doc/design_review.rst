@@ -5,12 +5,10 @@ Hairline-Clock — the project's review table
 Each finding of the design review of the plan, of the review of release 1 (R1 to R8, and its minor items), of
 the review of the revised plan (P1 to P5), and each case of the second review of the plan, with the test or
 run that covers it, its last result and the run that gave it. "The run of record" below is ``make test`` (the
-README's test command: ``signoff run`` on each configuration) on a clean clone with an empty HOME, 2026-12-21 15:32-17:37 UTC, at
-commit 4367ad1 (verdict FAIL: the blocks bench stopped at ss_n40C_1v71 and the fault vref_filter_on_vdd met its time-out; both mended since, below), the run that README.md's results table names; figures are given at
-tt_027C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 in that order. The blocks bench's figures at
-ss_n40C_1v71 come from ``signoff sim signoff/hairline.toml blocks --corner ss_n40C_1v71 -j 1 --samples 0`` at commit
-eb27278 (2026-12-21), since in the run of record that bench stopped there (the TDC's near-tie search, mended at
-5e3d8ec). A figure "by hand" names its command and date. Random-jitter figures are estimates.
+README's test command: ``signoff run`` on each configuration) on a clean clone with an empty HOME, 2026-12-21 21:51-22:13
+UTC, at commit 7fd79fe (verdict OPEN: all that fails is on signoff/pending), the run that README.md's results table
+names; figures are given at tt_027C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 in that order. A figure "by
+hand" names its command and date. Random-jitter figures are estimates.
 
 The design review of the plan
 -----------------------------
@@ -28,7 +26,7 @@ The design review of the plan
      - the run of record
    * - O2 — TDC dead zone makes a limit cycle
      - the loop model with the real logic, rj_ps with the dither on, and rj_nodither_ps with it off (blocks bench, benches/meas_loop_model.py); the dither delays themselves: review_case3_dither
-     - rj_ps 0.526, 1.08, 0.557, 0.467 ps with dither; 0.732, 0.782, 0.665, 0.598 ps without (estimates)
+     - rj_ps 0.526, 1.08, 0.558, 0.467 ps with dither; 0.732, 0.782, 0.665, 0.598 ps without (estimates)
      - the run of record
    * - O3 — tail-less pair cannot start with margin
      - blocks bench: benches/osc_startup.sp at bands 0, 31, 32 and 63 (startup_gain, with bank losses); row review_o3_startup (own, >= 2.5, every corner)
@@ -40,7 +38,7 @@ The design review of the plan
      - the run of record
    * - O5 — the vernier has not decided by ref falling; d = 2.5; capture is not lock
      - decide_ns at a near-tie (blocks bench, benches/meas_tdc.py: a pilot conversion bisected to within 0.1 ps of a code boundary; row review_o5_decide, <= 4 ns); the rtl bench's d = 2.5 step cases; the lock rows from the settling run (100 ps start, last 10 of 40 cycles)
-     - decide 0.258, 0.307, 0.568, 0.178 ns; lock_corners 9.7, 22.9, 15.7, 4.9 ps
+     - decide 0.257, 0.38, 0.568, 0.194 ns; lock_corners 9.7, 22.9, 15.7, 4.9 ps
      - the run of record
    * - L1 / B3 — coarse bank overlap against fine step
      - the tuning rows tuning_low, tuning_high, band_overlap and fine_step at every corner (blocks bench)
@@ -60,7 +58,7 @@ The design review of the plan
      - the run of record
    * - B1 — 1.8 V clock buffers break the supply-jitter row
      - the supply_jitter row from the model, each path's line printed (sij_osc_pp_ps, sij_loop_pp_ps, sij_tdc_pp_ps, sij_buf_pp_ps, with their phases); the clock rail's rejection, row review_b1_vclk (own, >= 25 dB); the planted fault vref_filter_on_vdd
-     - sij 0.314, 0.972, 0.435, 1.24 ps p-p; clock rail 31.6, 28, 32.6, 32.6 dB; the fault vref_filter_on_vdd caught at tt (sij 7.53 ps) and ss_125C_1v71 (9.64 ps) in the fault's own runs; its check stopped at its 60-minute time-out (patience = 2 since)
+     - sij 0.314, 0.972, 0.413, 1.24 ps p-p; clock rail 31.6, 28, 32.6, 32.6 dB; the fault vref_filter_on_vdd caught (its four blocks runs, two at a time)
      - the run of record
    * - B4 — lock time left out frequency pull-in
      - the lock_time row (the model's 8 cold starts with the real sequencer, worst); review_b4_fll (model), review_b4_lock_rtl and review_b4_fll_rtl (the rtl bench's cold starts at the four corners' figures)
@@ -68,7 +66,7 @@ The design review of the plan
      - the run of record
    * - B5 — benches do not fit a two-hour CI
      - CI's own timing: report/ci_report.py prints each bench's wall time at each corner and each sign-off check's minutes
-     - open: make test took 125 min (main phase 64.6, fault phase 60.2) against 60; blocks 20.9-22.9, settle 26.6-29.7, loop 37.3-41.7, tdc 4.4-5.6 min a corner under full load (signoff/pending, ci_time)
+     - met: make test took 21 min (the spec check 15.4, the faults check 5.9); blocks 6.9-7.5, settle 7.2-9.5, loop 7.3-10.2, tdc 1.2-1.5 min a corner under full load (125 min in the previous run of record, commit 4367ad1)
      - the run of record
 
 The review of release 1
@@ -95,15 +93,15 @@ The review of release 1
      - the run of record
    * - R4 — the arbiter's decision time is measured far from a tie
      - decide_ns from a pilot conversion bisected by count to within 0.1 ps of a code boundary (benches/meas_tdc.py); row review_o5_decide
-     - 0.258, 0.307, 0.568, 0.178 ns
+     - 0.257, 0.38, 0.568, 0.194 ns
      - the run of record
    * - R5 — neither regulator's stability is measured
      - loop-broken AC benches (Middlebrook's double injection): benches/reg_ldo_loop.sp over the running core's loads with fast off and on, benches/reg_clk_loop.sp from no load to 8 mA; rows review_r5_ldo_pm and review_r5_ldo_clk_pm (own, >= 45 deg)
      - hc_ldo 70.6, 72.4, 72, 70.4 deg; hc_ldo_clk 51.3, 51.1, 51.1, 50.9 deg
      - the run of record
    * - R6 — CI takes 77 minutes, the loop 50-55 minutes a corner, pytest 17
-     - the loop's two runs as the benches settle and loop; the behavioural loop out of pytest; the blocks bench two measurements at a time; CI prints each bench's time
-     - the behavioural loop is out of pytest (16 s in all); the two runs are benches; CI is still over its time: 125 min (ci_time)
+     - the loop's two runs as the benches settle and loop; the behavioural loop out of pytest; the blocks bench's measurements side by side within four simulator runs; CI prints each bench's time
+     - met: the behavioural loop is out of pytest (10 s in all); the two runs are benches; CI 21 min on 8 cores
      - the run of record
    * - R7 — most measurement code has no test; the TDC post's tests are bounds
      - known-answer tests of meas_oscillator, meas_reference, meas_regulator, meas_divider, meas_phase_noise, tdc_post (tests/test_*.py): each shown failing on a factor of 2, a swapped edge or sign, a worst value picked in the other order, a missing or garbled input, by a local edit then undone
@@ -111,7 +109,7 @@ The review of release 1
      - the run of record
    * - R8 — the loop's presets are not what the oscillator sees before release
      - hc_cosim_top goes live when the filter has loaded its presets; the transistor run records the fine code on the bank from time 0 (held_fine_min, held_fine_max) and the rtl bench's presets_and_first_update case
-     - the held fine code on the bank from time 0 equals the held code at every corner (held_fine_min = held_fine_max = fine: 72, 46, 70, 74 at the four corners); the first update comes at the conversion's release - 2 cycles, as the case states
+     - the held fine code on the bank from time 0 equals the held code at every corner (held_fine_min = held_fine_max = fine: 72, 44, 69, 75 at the four corners); the first update comes at the conversion's release - 2 cycles, as the case states
      - the run of record
    * - Minor: duty cycle at the serialiser's input
      - row review_duty (own, 47-53 %, every corner): benches/buf_duty.sp, hc_dco at the 4.000 GHz codes on hc_ldo, its buffers on hc_ldo_clk, into 50 fF + 20 fF
@@ -150,7 +148,7 @@ The review of the revised plan
      - run
    * - P1 — the loop bench cannot hold both runs in 30 minutes
      - the settle bench (behavioural oscillator and dividers fitted at the corner, the TDC bench's step control) and the loop bench (ten cycles); their wall times printed by CI
-     - settle 26.6-29.7 min and loop 37.3-41.7 min a corner under full load, over the plan's 20 and 30 (the loop's second probe: ci_time)
+     - met: settle 7.2-9.5 min and loop 7.3-10.2 min a corner under full load (one probe; the locking code and K from runs of the chain on the loop's rails)
      - the run of record
    * - P2 — "fine-code change of the wrong sign" fails a healthy loop
      - lock_sign as worded: |STOP - START| falling every cycle from the third after release (benches/loop.py, wrong_sign_cycles; tests/test_loop.py: a falling run, the P2 case of a correct loop whose codes unwind, an inverted loop)
@@ -158,11 +156,11 @@ The review of the revised plan
      - the run of record
    * - P3 — step_error_pct over the largest change passes a 36 % gain error
      - model_match as worded: the model from the transistor run's start and held frequency, RMS after the loop's delay as a share of the run's change (tests/test_loop.py: a model of gain 1.25 times reads about 23 %)
-     - step_error_pct 7.73, 9.62, 3.36, 13.2 %
+     - step_error_pct 0.655, 6.79, 6.57, 13.2 %
      - the run of record
    * - P4 — the CI total did not add up; 20 DNL samples of the ramp measure nothing
      - no fault on a loop or settle row; the circuit fault on a model row runs the blocks bench once a corner; tdc_dnl from each sample's pilot conversion, which places every code boundary (benches/tdc_post.py)
-     - no fault on a loop or settle row; the model-row fault's four blocks runs ran one after another (60 min, ci_time); tdc_dnl: 8 of 20 samples stopped at their DC point (tdc_ramp_nodeset), the other 12 read 0.83-1.68 LSB, not met
+     - no fault on a loop or settle row; the model-row fault's four blocks runs, two at a time (the faults check 5.9 min); tdc_dnl: all 20 samples ran and read 0.83-1.68 LSB, not met (tdc_dnl_stretch)
      - the run of record
    * - P5 — no knob shared by every band meets tank_peak and keeps start-up gain
      - the pair's tail set per band range from the band code (hc_osc_core, band_5); tank_peak and review_o3_startup judged at bands 0, 31, 32 and 63
@@ -190,7 +188,7 @@ The second review of the plan
    * - 3 — dither in whole TDC steps does not remove the dead zone
      - dither delays of 0, 1/4, 1/2 and 3/4 of the step from the vernier's own elements, added back with two fractional bits
      - review_case3_dither (own, <= 0.1 LSB); rtl bench dither_timing; rj_ps with and without dither (O2)
-     - 0.0222, 0.0279, 0.0136, 0.0107 LSB
+     - 0.0222, 0.0279, 0.0147, 0.0107 LSB
    * - 4 — the reference buffer on the raw supply puts its ripple on START
      - START has its own hc_refin on vclk; the logic's clock keeps one on vdd
      - review_case4_start (own, <= 0.6 ps): START's movement for 20 mV at 1 MHz, the slowest edge

@@ -88,6 +88,26 @@ def fmt(value):
     return "not measured" if value is None else f"{value:.4g}"
 
 
+def stretch_states(notes):
+    """{row: 'stretch, met' | 'stretch, missed' | 'stretch, not measured'} from the spec check's notes
+    ("stretch row NAME, met on the schematic: ..."); a row whose note is not of that form is left out."""
+    states = {}
+    for note in notes:
+        found = re.match(r"stretch row (\w+), (met|missed|not measured)\b", note)
+        if found:
+            states[found[1]] = f"stretch, {found[2]}"
+    return states
+
+
+def worst_of_samples(where, corner, row):
+    """(worst value, count) over the row's mismatch samples at the corner (keys 'CORNER sample N'), worst by the
+    row's bound (the largest against a max, the least against a min); None when there is no sample."""
+    found = [value for key, value in where.items() if key.startswith(f"{corner} sample ")]
+    if not found:
+        return None
+    return (max(found) if "max" in row else min(found)), len(found)
+
+
 def table():
     report = json.loads((RUN / "report.json").read_text())
     values = {}
@@ -95,6 +115,7 @@ def table():
         for row in csv.DictReader(handle):
             values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    stretched = stretch_states(report["checks"]["spec"].get("notes", []))
     pending = ROOT / "signoff" / "pending"
     listed = set(re.findall(r"(?m)^hairline:spec:(\S+)", pending.read_text())) if pending.is_file() else set()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -113,9 +134,14 @@ def table():
         where = values.get(row["name"], {})
         bench, figure = row["figure"].split(".", 1)
         shown = printed(bench, figure) if len(where) < len(row.get("corners", CORNERS)) else {}
-        cells = [("-" if corner not in row.get("corners", CORNERS) else fmt(where[corner]) if corner in where
-                  else fmt(shown[corner]) + " *" if corner in shown else fmt(None)) for corner in CORNERS]
-        state = status.get(row["name"], "stretch, not measured" if row.get("stretch") else "not run")
+        cells = []
+        for corner in CORNERS:
+            sampled = worst_of_samples(where, corner, row)
+            unsampled = row.get("samples") and not sampled and corner not in where   # samples run at the typical corner only
+            cells.append("-" if corner not in row.get("corners", CORNERS) or unsampled else fmt(where[corner]) if corner in where
+                         else f"{fmt(sampled[0])} (worst of {sampled[1]} samples)" if sampled and row.get("samples")
+                         else fmt(shown[corner]) + " *" if corner in shown else fmt(None))
+        state = status.get(row["name"], stretched.get(row["name"], "stretch, not measured") if row.get("stretch") else "not run")
         if state == "fail" and row["name"] in listed:
             state = "fail, open (signoff/pending)"
         lines.append(f"| {row['name']} | {row['figure']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + f" | {state} | {source(row['figure'])} |")

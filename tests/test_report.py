@@ -75,3 +75,21 @@ def test_check_minutes_fails_on_a_garbled_report(tmp_path):
     (tmp_path / "hairline" / "report.json").write_text("{not json")
     with pytest.raises(json.JSONDecodeError):
         ci_report.check_minutes(tmp_path)
+
+
+def test_stretch_states_reads_met_missed_and_not_measured():
+    notes = ["stretch row tdc_dnl, missed on the schematic: 1.6836 LSB (at most 0.5) at tt_027C_1v80 sample 17",
+             "stretch row jitter_stretch, met on the schematic: 1.07628 ps (at most 1.5) at ss_125C_1v71",
+             "stretch row other, not measured: 8 of 20 runs gave no value",
+             "power: the specification gives power at the typical corner",
+             "stretch row garbled"]
+    assert results_table.stretch_states(notes) == {"tdc_dnl": "stretch, missed", "jitter_stretch": "stretch, met",
+                                                   "other": "stretch, not measured"}
+
+
+def test_worst_of_samples_by_the_rows_bound():
+    where = {"tt_027C_1v80 sample 1": 0.9, "tt_027C_1v80 sample 2": 1.7, "tt_027C_1v80 sample 3": 0.8,
+             "ss_125C_1v71": 5.0}
+    assert results_table.worst_of_samples(where, "tt_027C_1v80", {"max": 0.5}) == (1.7, 3)
+    assert results_table.worst_of_samples(where, "tt_027C_1v80", {"min": 0.5}) == (0.8, 3)
+    assert results_table.worst_of_samples(where, "ss_125C_1v71", {"max": 0.5}) is None
