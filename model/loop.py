@@ -690,7 +690,8 @@ def worst_lock_us(times_us):
 
 class Model:
     """The corner's model runs: the logic built once for each top, one simulator run a job. Jobs may run side by
-    side (threads): each takes its own copy of the top's runner, whose test() keeps its settings on itself."""
+    side (threads): each takes its own copy of the top's runner, whose test() keeps its settings on itself; the first
+    job of a top builds it, one build at a time."""
 
     def __init__(self, params, workdir):
         self.params = params
@@ -803,7 +804,6 @@ def figures(params, workdir):
     # the runs of hc_digital from reset, whose cold starts give the logic's own calibration at this corner, then
     # the runs from the lock codes with those gains. Every run has its own seeds and files; none reads another's.
     model = Model(params, workdir)
-    deck.side_by_side(model.runner, ["hc_digital", "hc_cosim_top"])
     parts = deck.side_by_side(lambda run: run(), [
         lambda: cold_starts(model),
         lambda: hold_and_resume(model),
@@ -816,7 +816,7 @@ def figures(params, workdir):
     bins = tone_bins(N_TONES, *TONES)
     tones = {"n": N_TONES, "bins": bins, "amp_s": TONE_AMP_S, "seed": SEEDS["tones"]}
     n_tones = TONE_PERIODS * N_TONES
-    # the longest runs first: each takes a slot as it starts
+    # listed longest first; which waiting run gets a free slot first is not fixed (the same priority)
     tracks = deck.side_by_side(lambda job: model.track(*job[:2], alpha, rho, **job[2]), [
         ("rj", N_SETTLE + N_RJ, dict(dith=1, **noisy)),
         ("rj_nodither", N_SETTLE + N_RJ, dict(dith=0, **noisy)),
@@ -828,9 +828,8 @@ def figures(params, workdir):
         ("supply_tdc", N_SETTLE + N_SUPPLY, dict(dith=1, ripple="tdc", **noisy))])
     run_rj, run_nodither, run_bw, run_osc, run_loop, run_tdc = tracks
 
-    run = run_rj
-    out["rj_ps"] = noise.rj_ps(run["out_s"][N_SETTLE:], NPERSEG_RJ)
-    fine_locked = run["fine"][N_SETTLE:]
+    out["rj_ps"] = noise.rj_ps(run_rj["out_s"][N_SETTLE:], NPERSEG_RJ)
+    fine_locked = run_rj["fine"][N_SETTLE:]
     out["fine_change_mean"] = float(np.mean(np.abs(np.diff(fine_locked))))
     delta = spur.kick_per_update_rad(params.kick_rad_per_code(), fine_locked)
     out["kick_per_update_mrad"] = delta * 1e3
@@ -838,9 +837,8 @@ def figures(params, workdir):
 
     out["rj_nodither_ps"] = noise.rj_ps(run_nodither["out_s"][N_SETTLE:], NPERSEG_RJ)
 
-    run = run_bw
     x = tone_series_s(N_SETTLE + n_tones + 1, N_TONES, bins, TONE_AMP_S, SEEDS["tones"])
-    h = closed_loop(run["out_s"][N_SETTLE:], x[N_SETTLE:N_SETTLE + n_tones], bins, N_TONES)
+    h = closed_loop(run_bw["out_s"][N_SETTLE:], x[N_SETTLE:N_SETTLE + n_tones], bins, N_TONES)
     f_tones = np.array(bins) / (N_TONES * edges.T_REF_S)
     out["bw_mhz"] = bandwidth_hz(f_tones, h) / 1e6
     out["peaking_db"] = peaking_db(h)

@@ -75,12 +75,20 @@ def test_run_reads_figures_and_refuses_failures(tmp_path, monkeypatch):
 
 # ---- simulator slots and side-by-side runs (the blocks bench) ---------------------------------------
 
-def _held(slots, log, label, priority, hold_s=0.05):
-    """Take a slot as a thread of `priority`, note when it got it, hold it a moment."""
+def _held(slots, log, label, priority, release=None):
+    """Take a slot as a thread of `priority`, note when it got it, and hold it until `release` is set (if given)."""
     deck.set_scope("slots_test", priority)
     with slots.take():
         log.append(label)
-        time.sleep(hold_s)
+        if release is not None:
+            assert release.wait(10), "the test never released the slot"
+
+
+def _wait_until(condition, seconds=10):
+    end = time.monotonic() + seconds
+    while not condition():
+        assert time.monotonic() < end, "timed out waiting for the threads to queue"
+        time.sleep(0.005)
 
 
 def test_slots_bound_the_runs_at_once():
@@ -104,14 +112,16 @@ def test_slots_bound_the_runs_at_once():
 
 
 def test_slots_go_to_the_lowest_priority_number_first():
-    slots, log = deck.Slots(1), []
-    first = threading.Thread(target=_held, args=(slots, log, "first", 5, 0.3))
+    slots, log, release = deck.Slots(1), [], threading.Event()
+    first = threading.Thread(target=_held, args=(slots, log, "first", 5, release))
     first.start()
-    time.sleep(0.1)                                  # "first" holds the only slot; the rest queue behind it
-    late = [threading.Thread(target=_held, args=(slots, log, f"p{p}", p)) for p in (9, 1, 4)]
-    for thread in late:
-        thread.start()
-        time.sleep(0.02)
+    _wait_until(lambda: log == ["first"])            # "first" holds the only slot; the rest queue behind it
+    late = []
+    for p in (9, 1, 4):                              # asked for in this order, each queued before the next starts
+        late.append(threading.Thread(target=_held, args=(slots, log, f"p{p}", p)))
+        late[-1].start()
+        _wait_until(lambda: len(slots.waiting) == len(late))
+    release.set()
     for thread in [first, *late]:
         thread.join()
     assert log == ["first", "p1", "p4", "p9"]         # not the order they asked in (p9, p1, p4), nor reversed
