@@ -5,6 +5,10 @@ a deck's own `.include` of cells/ is dropped so that the sign-off netlist is wha
 (no $SIGNOFF_HEADER), the header is written from the corner table of the locked limits file and the
 cells are read from cells/, for designing only: figures of record come from `signoff`.
 
+A bench whose configuration's netlist holds only some of the cells that a deck needs (the drawn core's
+configuration holds hc_osc_core alone) names the others as own_cells: the deck's own `.include` of each
+is kept, the sign-off netlist must not define them too, and a run by hand leaves them out of its netlist.
+
 A deck prints its figures as `name = number`. Any ngspice error, or a failed `.meas`, raises
 DeckError: a figure is never computed on from a measure that found nothing.
 """
@@ -82,9 +86,11 @@ def dev_header(folder):
     return path
 
 
-def dev_netlist(folder):
+def dev_netlist(folder, own_cells=()):
+    """Every cell of cells/ for a run by hand, but those that the bench brings itself (own_cells)."""
     path = Path(folder) / "dev_cells.spice"
-    path.write_text("".join(cell.read_text() + "\n" for cell in sorted((ROOT / "cells").glob("hc_*.spice"))))
+    cells = [cell for cell in sorted((ROOT / "cells").glob("hc_*.spice")) if cell.stem not in own_cells]
+    path.write_text("".join(cell.read_text() + "\n" for cell in cells))
     return path
 
 
@@ -181,29 +187,44 @@ def workdir(name):
     return folder
 
 
-def compose(deck, folder, params=None, extra="", edits=None):
+def _defines(netlist, cell):
+    return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s", Path(netlist).read_text()) is not None
+
+
+def compose(deck, folder, params=None, extra="", edits=None, own_cells=()):
     """The deck as it runs: header, cells, the deck's own lines with cells/ includes dropped, then overrides.
 
     edits: {text: replacement} applied to the deck first; each text must occur exactly once.
+    own_cells: cells of cells/ that this bench brings itself, since its configuration's netlist does not hold
+    them: the deck's own `.include` of each is kept (each must be there), and the netlist must not define them.
     """
     deck = Path(deck)
     header = os.environ.get("SIGNOFF_HEADER") or dev_header(folder)
-    netlist = os.environ.get("SIGNOFF_NETLIST") or dev_netlist(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST") or dev_netlist(folder, own_cells)
+    twice = [cell for cell in own_cells if _defines(netlist, cell)]
+    if twice:
+        raise DeckError(f"{deck.name}: the netlist {netlist} defines {twice}, which the bench brings itself")
     text = deck.read_text()
     for old, new in (edits or {}).items():
         if text.count(old) != 1:
             raise DeckError(f"{deck.name}: the text to replace occurs {text.count(old)} times, not once: {old!r}")
         text = text.replace(old, new)
     lines = text.split("\n")
-    body = []
+    body, kept = [], set()
     for line in lines[1:]:
         match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match and Path(match[1]).parent.name == "cells":
-            continue
+        cell = Path(match[1]).stem if match and Path(match[1]).parent.name == "cells" else None
+        if cell is not None and cell not in own_cells:
+            continue  # the netlist holds it
+        if cell is not None:
+            kept.add(cell)
         if match:
             target = (deck.parent / match[1]).resolve()
             line = f'.include "{target}"'
         body.append(line.replace("$ROOT", str(ROOT)))
+    missing = [cell for cell in own_cells if cell not in kept]
+    if missing:
+        raise DeckError(f"{deck.name} does not include {missing} from cells/, which the bench must bring itself")
     tail = [f".param {key}={value}" for key, value in (params or {}).items()]
     # The last .param wins, so overrides go before .end.
     while body and body[-1].strip().lower() in ("", ".end"):
@@ -211,12 +232,15 @@ def compose(deck, folder, params=None, extra="", edits=None):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *tail, extra, ".end", ""])
 
 
-def run(deck, name=None, params=None, extra="", edits=None):
-    """Run a deck and return ({figure: value}, log text). Raises DeckError on any ngspice failure."""
+def run(deck, name=None, params=None, extra="", edits=None, own_cells=()):
+    """Run a deck and return ({figure: value}, log text). Raises DeckError on any ngspice failure.
+
+    own_cells: as compose's (the cells that the bench brings itself from cells/).
+    """
     deck = ROOT / deck
     folder = workdir(name or deck.stem)
     path = folder / (deck.stem + ".sp")
-    path.write_text(compose(deck, folder, params, extra, edits))
+    path.write_text(compose(deck, folder, params, extra, edits, own_cells))
     with slot():
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")

@@ -80,10 +80,11 @@ def _window_s(n_cyc=N_CYC):
     return (n_cyc + 1.5) / F_MIN_HZ
 
 
-def free_run(band, fine_a, fine_b=None, vreg=None, name=None, tmax_ps=5, options=""):
+def free_run(band, fine_a, fine_b=None, vreg=None, name=None, tmax_ps=5, options="", own_cells=()):
     """One free-running transient of hc_dco: {f1_hz, swing1_vpp, i_core1_ma, peak1_v, ..., f2_hz} (2: after a fine step).
 
     options: more .option settings for this run (the loop bench runs hc_dco at its own deck's numerics).
+    own_cells: the cells of hc_dco that the bench brings itself (deck.compose; the drawn core's bench).
     """
     t_step = T_W1 + _window_s()
     params = dict(band=band, fine_a=fine_a, fine_b=fine_a if fine_b is None else fine_b,
@@ -91,7 +92,7 @@ def free_run(band, fine_a, fine_b=None, vreg=None, name=None, tmax_ps=5, options
                   t_w1=f"{T_W1:.4g}", t_step=f"{t_step:.4g}", t_settle=f"{T_SETTLE:.4g}",
                   t_end=f"{t_step if fine_b is None else t_step + T_SETTLE + _window_s():.4g}")
     values, _ = deck.run("benches/osc_free.sp", name=name or f"osc_free_b{band}", params=params,
-                         extra=f".option {options}\n" if options else "")
+                         extra=f".option {options}\n" if options else "", own_cells=own_cells)
     need = ["f1_hz", "swing1_vpp", "i_core1_ma"] + ([] if fine_b is None else ["f2_hz"])
     missing = [key for key in need if key not in values]
     if missing:
