@@ -39,13 +39,12 @@ figures(record), so that the arithmetic is tested on records with known answers 
 import datetime
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import deck
+from benches import core_netlist, deck
 
 N_BAND = 64
 N_FINE = 127
@@ -118,37 +117,12 @@ def anchors(codes=ANCHORS):
     return rows
 
 
-PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"  # the cross-coupled pair's devices (hc_osc_core: XM1, XM2)
 GM_LINE = "let gm_ms = 1000 * @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"  # osc_startup.sp, as written
-
-
-def _subckt_lines(netlist_text, name):
-    """The element lines (continuations joined, lower case) of subcircuit name in a SPICE text."""
-    joined = re.sub(r"\n\+", " ", netlist_text.replace("\r", ""))
-    found = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\s*\.ends", joined)
-    if not found:
-        raise deck.DeckError(f"the netlist defines no subcircuit {name}")
-    return [line.split("$")[0].strip().lower() for line in found[1].split("\n") if line.strip()[:1].lower() == "x"]
-
-
-def pair_half_devices(netlist_text, cell="hc_osc_core"):
-    """Instance names of the devices that make up the pair's half XM1 (drain tp, gate tn, source sf), schematic
-    or extracted: the schematic has one device of 16 fingers, an extraction one device a finger. Either side of a
-    finger may be written first (drain and source are alike), so a device counts when its gate is tn and its
-    other two nodes are tp and sf."""
-    names = []
-    for line in _subckt_lines(netlist_text, cell):
-        words = line.split()
-        if len(words) > 5 and words[5] == PAIR_MODEL and words[2] == "tn" and {words[1], words[3]} == {"tp", "sf"}:
-            names.append(words[0])
-    if not names:
-        raise deck.DeckError(f"no device of the pair's half (gate tn between tp and sf, {PAIR_MODEL}) in {cell}")
-    return names
 
 
 def gm_line(names, path="xdut.xcore"):
     """The control line of osc_startup.sp that sums the pair half's devices' g_m (mS) at the DC point."""
-    terms = " + ".join(f"@m.{path}.{name}.m{PAIR_MODEL}[gm]" for name in names)
+    terms = " + ".join(f"@m.{path}.{name}.m{core_netlist.PAIR_MODEL}[gm]" for name in names)
     return f"let gm_ms = 1000 * {terms if len(names) == 1 else f'({terms})'}"
 
 
@@ -160,7 +134,7 @@ def startup(band, fine=0):
     netlist = Path(os.environ.get("SIGNOFF_NETLIST") or deck.ROOT / "cells" / "hc_osc_core.spice").read_text()
     values, _ = deck.run("benches/osc_startup.sp", name=f"osc_startup_b{band}",
                          params=dict(band=band, fine=fine, v_reg=V_REG, v_clk=V_CLK),
-                         edits={GM_LINE: gm_line(pair_half_devices(netlist))})
+                         edits={GM_LINE: gm_line(core_netlist.pair_half_devices(netlist))})
     return [band, fine, values["g_re_us"], values["gm_ms"], values["f_res_hz"]]
 
 

@@ -49,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import deck
+from benches import core_netlist, deck
 from benches import meas_oscillator
 
 F_LOCK_HZ = 4.0e9
@@ -79,7 +79,7 @@ F_OFFSETS_HZ = np.logspace(4, 8, 41)  # the plot's offsets, 10 kHz - 100 MHz
 F_LF_HZ = np.logspace(4, 8, 17)  # benches/pn_noise.sp's slow sweep: 10 kHz - 100 MHz, 4 a decade
 GROUPS = [  # (group, device path under the hc_dco instance, method: 'A' unfiltered and cyclostationary, 'B' filtered)
     ("pair", re.compile(r"^xdut\.xcore\.xm[12]\."), "A"),
-    ("tank", re.compile(r"^xdut\.(xcoil\.|xcore\.xcf\b)"), "B"),
+    ("tank", re.compile(r"^xdut\.(xcoil\.|xcore\.xcf\b)"), "B"),  # xcf: the fixed capacitor (core_netlist.role)
     ("bank", re.compile(r"^xdut\.xcore\.x(c\d|r[xy]\d|f\d|db\d|df\d)"), "B"),
     ("buf", re.compile(r"^xdut\.xbuf"), "B"),
 ]
@@ -292,6 +292,16 @@ def flicker_columns(names, totals):
     return out
 
 
+def schematic_paths(devices, netlist_text=None):
+    """The noise runs' device paths with the core's devices named by their schematic instance (an extracted core
+    names them by number; benches/core_netlist.py reads each one's instance from its nets), so that GROUPS and
+    BANK_PARTS sort them alike on the schematic and on the extraction."""
+    if netlist_text is None:
+        netlist_text = Path(os.environ.get("SIGNOFF_NETLIST") or deck.ROOT / "cells" / "hc_osc_core.spice").read_text()
+    table = core_netlist.roles(netlist_text)
+    return [core_netlist.schematic_path(device, table) for device in devices]
+
+
 def group_of(path):
     for name, pattern, _ in GROUPS:
         if pattern.search(path):
@@ -423,7 +433,7 @@ def measure(measured=None):
     gamma_p = fourier_eval(c, run["x_bias"])
     gamma_n = fourier_eval(c, run["x_bias"] + math.pi)
     acc = sources(band, fine, f0, run["tp_bias"], run["tn_bias"], gamma_p, gamma_n)
-    devices = acc["devices"]
+    devices = schematic_paths(acc["devices"])
     order = [name for name, _, _ in GROUPS] + ["other"]
     groups = sorted({group_of(d) for d in devices}, key=order.index)
 

@@ -214,6 +214,9 @@ def test_record_with_a_short_row_raises(record):
         mo.figures(broken)
 
 
+from benches import core_netlist  # noqa: E402
+
+
 # ---- the pair's g_m probe (osc_startup.sp), on the schematic and on an extraction ----------------------
 
 SCHEMATIC_PAIR = """* a comment
@@ -240,20 +243,20 @@ X9 tp tn sf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 
 
 def test_pair_half_on_the_schematic_is_xm1_alone():
-    assert mo.pair_half_devices(SCHEMATIC_PAIR) == ["xm1"]
+    assert core_netlist.pair_half_devices(SCHEMATIC_PAIR) == ["xm1"]
     assert mo.gm_line(["xm1"]) == mo.GM_LINE  # the deck's own line, unchanged on the schematic
 
 
 def test_pair_half_on_an_extraction_is_every_finger_of_xm1_either_way_round():
     # gate tn between tp and sf, whichever side is written first; not XM2's fingers, not another model or subcircuit
-    assert mo.pair_half_devices(EXTRACTED_PAIR) == ["x0", "x1"]
+    assert core_netlist.pair_half_devices(EXTRACTED_PAIR) == ["x0", "x1"]
     line = mo.gm_line(["x0", "x1"])
     assert line == ("let gm_ms = 1000 * (@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt[gm]"
                     " + @m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt[gm])")
 
 
 def test_pair_half_missing_or_no_core_fails():
-    with pytest.raises(mo.deck.DeckError):
-        mo.pair_half_devices(".subckt hc_osc_core tp tn\nX0 tn tp sf vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
-    with pytest.raises(mo.deck.DeckError):
-        mo.pair_half_devices(".subckt hc_dco a b\n.ends\n")
+    with pytest.raises(core_netlist.NetlistError):
+        core_netlist.pair_half_devices(".subckt hc_osc_core tp tn\nX0 tn tp sf vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+    with pytest.raises(core_netlist.NetlistError):
+        core_netlist.pair_half_devices(".subckt hc_dco a b\n.ends\n")
