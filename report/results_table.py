@@ -3,8 +3,9 @@
 Reads build/signoff/hairline/report.json (the verdict and each row's status), spec/values.csv (each row's
 figure at each corner) and the benches' own output (command.log, post.log) for the block figures that no
 row judges, and rewrites the part of README.md between its results markers. Every figure names its run
-(signoff run, the date and commit of the run, the corner) and its netlist (schematic: nothing is drawn in
-this release). A figure that the run did not print is shown as 'not measured', never as a number.
+(signoff run, the date and commit of the run, the corner) and its netlist (a block with a layout key in
+signoff/hairline.toml is simulated extracted from its layout, every other block as its schematic). A
+figure that the run did not print is shown as 'not measured', never as a number.
 
     python3 -m report.results_table          # after `signoff run signoff/hairline.toml`
 """
@@ -37,15 +38,40 @@ MODEL_FIGURES = {"rj_ps", "sij_pp_ps", "spur_dbc", "bw_mhz", "peaking_db", "lock
 ESTIMATES = {"rj_ps"}
 
 
-def source(figure):
-    """The run and source of a figure BENCH.NAME, for the table's source column."""
+def config(name="hairline"):
+    return tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+
+
+def drawn_cells(found=None):
+    """The cells that the sign-off simulates extracted from their layout (a layout key in signoff/hairline.toml)."""
+    found = config() if found is None else found
+    return [cell["name"] for cell in found.get("cell", []) if cell.get("layout")]
+
+
+def netlist_of(bench, found=None):
+    """Which netlist a bench's transistors are: its drawn cells extracted, the rest schematic."""
+    found = config() if found is None else found
+    entry = next((entry for entry in found.get("bench", []) if entry["name"] == bench), {})
+    cells = entry.get("cell", [])
+    cells = [cells] if isinstance(cells, str) else cells
+    if not cells and entry.get("deck") and (ROOT / entry["deck"]).is_file():  # a deck bench: the cells it includes
+        cells = re.findall(r"(?im)^\s*\.include\s+\S*cells/(\w+)\.spice", (ROOT / entry["deck"]).read_text())
+    if not cells:
+        return ""
+    drawn = [cell for cell in drawn_cells(found) if cell in cells]
+    return f"{', '.join(drawn)} extracted from its layout, the rest schematic" if drawn else "schematic"
+
+
+def source(figure, found=None):
+    """The run and source of a figure BENCH.NAME, with the netlist it rests on, for the table's source column."""
     bench, name = figure.split(".", 1)
+    netlist = netlist_of(bench, found)
     if bench == "blocks" and name in MODEL_FIGURES:
-        text = "model with the real logic, parameters from this blocks run"
+        text = f"model with the real logic, parameters from this blocks run ({netlist})"
         return text + ("; an estimate" if name in ESTIMATES else "")
     if bench == "loop" and name == "step_error_pct":
-        return "model against the transistor run, same start and held frequency"
-    return SOURCE.get(bench, bench)
+        return f"model against the transistor run, same start and held frequency ({netlist})"
+    return SOURCE.get(bench, bench) + (f" ({netlist})" if netlist else "")
 # Block figures that no locked row judges, shown beside the rows: (bench, figure, what, unit)
 EXTRA = [
     ("blocks", "startup_gain", "Oscillator start-up loop gain, least of bands 0, 31, 32 and 63 (plan: >= 2.5)", ""),
@@ -108,6 +134,13 @@ def worst_of_samples(where, corner, row):
     return (max(found) if "max" in row else min(found)), len(found)
 
 
+def netlist_words():
+    drawn = drawn_cells()
+    if not drawn:
+        return "every block its schematic (no block is drawn)"
+    return f"{', '.join(drawn)} extracted from its drawn layout (capacitance only), every other block its schematic"
+
+
 def table():
     report = json.loads((RUN / "report.json").read_text())
     values = {}
@@ -122,7 +155,7 @@ def table():
     when = datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [BEGIN, "",
              f"Run: `signoff run signoff/hairline.toml`, {when}, at commit {commit} (the tree as committed then); verdict "
-             f"{report['verdict']}. Netlist: schematic (no block is drawn in this release). Each row names the run that "
+             f"{report['verdict']}. Netlist: {netlist_words()}. Each row names the run that "
              "made its figure and its source; random-jitter figures are estimates. Open rows are listed, with their "
              "reasons, in signoff/pending.", "",
              "A figure marked * is the one its bench printed at that corner in this run where signoff took no value for "

@@ -93,3 +93,17 @@ def test_worst_of_samples_by_the_rows_bound():
     assert results_table.worst_of_samples(where, "tt_027C_1v80", {"max": 0.5}) == (1.7, 3)
     assert results_table.worst_of_samples(where, "tt_027C_1v80", {"min": 0.5}) == (0.8, 3)
     assert results_table.worst_of_samples(where, "ss_125C_1v71", {"max": 0.5}) is None
+
+
+def test_source_names_the_netlist_of_each_bench():
+    found = {"cell": [{"name": "hc_osc_core", "layout": "build/gds/hc_osc_core.gds"}, {"name": "hc_tdc", "layout": ""}],
+             "bench": [{"name": "blocks", "cell": ["hc_osc_core", "hc_tdc"]}, {"name": "tdc", "cell": "hc_tdc"},
+                       {"name": "rtl"}]}
+    assert results_table.drawn_cells(found) == ["hc_osc_core"]
+    assert "hc_osc_core extracted" in results_table.source("blocks.f_low_ghz", found)
+    assert "hc_osc_core extracted" in results_table.source("blocks.rj_ps", found)
+    assert results_table.source("blocks.rj_ps", found).endswith("an estimate")
+    assert results_table.source("tdc.step_ps", found).endswith("(schematic)")
+    assert "extracted" not in results_table.source("rtl.failures", found) and "schematic" not in results_table.source("rtl.failures", found)
+    none_drawn = {**found, "cell": [{"name": "hc_osc_core", "layout": ""}]}
+    assert results_table.source("blocks.f_low_ghz", none_drawn).endswith("(schematic)")
