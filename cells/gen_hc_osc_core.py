@@ -15,7 +15,9 @@ N_FINE = 127  # fine cells, thermometer
 # reason is written beside its device in the netlist.
 W_PAIR, NF_PAIR = 104, 16  # um, fingers of one half of the cross-coupled pair
 W_RU, L_RU = 80, 23.2  # um: generic poly, 48.2 ohm/sq: 14.0 ohm, the upper bands' tail
-W_SW, NF_SW = 1000, 200  # um, fingers: the lower bands' tail switch
+W_SW, NF_SW = 1000, 50  # um, fingers: the lower bands' tail switch, 20 um fingers (its gate is static: few devices
+# to simulate once extracted)
+W_CS, NF_CS = 32, 4  # um, fingers: a coarse unit's switch, 8 um fingers: x on the two inner drains (as 8 fingers had), few devices once extracted
 W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
 
@@ -74,7 +76,7 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 {diffusion(0.42, 1)
 .subckt hc_osc_core_coarse_unit tp tn g x y vss nu=1
 XCP tp x sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 m={{nu}}  $ 21 fF: ~5.9 fF differential closed-open step, ~15 MHz at 4 GHz with 2.0 nH
 XCN tn y sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 m={{nu}}  $ same, tn side
-XMS x g y vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=8 {diffusion(32, 8)} m={{nu}}  $ closed: 6 uS a unit at tt, 11 at ss -40 C (63 closed units ~0.7 mS); open: 4.6 fF differential
+XMS x g y vss sky130_fd_pr__nfet_01v8_lvt W={W_CS} L=0.15 nf={NF_CS} {diffusion(W_CS, NF_CS)} m={{nu}}  $ closed: ~6 uS a unit at tt, ~11 at ss -40 C (63 closed units ~0.7 mS); open: ~4.6 fF differential; 4 fingers, not 8: a quarter of the devices once extracted, x's junction as before, y's 1.2 um2 more
 .ends hc_osc_core_coarse_unit
 
 * Fine cell: two MOS capacitors, gate on the tank, source and drain on the cell's control c. c = 0
