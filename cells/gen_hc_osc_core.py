@@ -18,6 +18,7 @@ W_RU, L_RU = 80, 23.2  # um: generic poly, 48.2 ohm/sq: 14.0 ohm, the upper band
 W_SW, NF_SW = 1000, 200  # um, fingers: the lower bands' tail switch
 W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
+CF_HALF = 6.08  # um: each half of the fixed MIM; 2 x 6.08^2 = 73.93 um^2, the 8.6 x 8.6 um (73.96) it replaces
 
 BAND = [f"band_{k}" for k in range(N_BAND)]
 FINE = [f"fineb_{k}" for k in range(N_FINE)]  # active low: fineb_k = 0 raises the frequency
@@ -103,7 +104,13 @@ def core():
     lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 3.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.9 ohm at ff, band 31 peaks 1.92 V (1.93 with 2.6 ohm); start-up 2.71 at band 0, ss_125C_1v71")
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")
     lines.append(f"XMFN fon band_5 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 {diffusion(4, 1)}  $ band_5 = 1: opens the switch in 0.5 ns (ss_n40C_1v71): the tail is R_U alone")
-    lines.append("XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6  $ 152 fF fixed: band 32 back at 3.68 GHz (ss_125C, fine 0; release 1 3.67) with the 104 um pair; the top (band 63) at 4.50 GHz at tt")
+    lines.append("* The fixed capacitor: 8.6 x 8.6 um of MIM (152 fF) put band 32 back at 3.68 GHz (ss_125C, fine 0; release 1")
+    lines.append("* 3.67) with the 104 um pair and the top (band 63) at 4.50 GHz at tt. A MIM is not symmetric: its bottom plate")
+    lines.append("* (met3) sees more of the substrate than its top plate, so it is two anti-parallel halves of the same total area,")
+    lines.append("* one with its top plate on tp and one on tn, and each tank node carries one top and one bottom plate. (The")
+    lines.append("* model's edge term, 0.15 um on w and l, makes the two halves 2.2 fF more than the one square at tt.)")
+    lines.append(f"XCFA tp tn sky130_fd_pr__cap_mim_m3_1 W={CF_HALF} L={CF_HALF}  $ half of the fixed capacitor, top plate on tp")
+    lines.append(f"XCFB tn tp sky130_fd_pr__cap_mim_m3_1 W={CF_HALF} L={CF_HALF}  $ the other half, top plate on tn")
     lines.append("* Coarse bank: bit k = 2^k identical unit cells (nu); two drivers a bit give the units' on and off levels.")
     for k in range(N_BAND):
         lines.append(f"XDB{k}A band_{k} bg_{k} vreg vss hc_osc_core_drv  $ band_{k} = 1 gives bg_{k} = 0: switches open, low C")
