@@ -124,9 +124,7 @@ def core():
     for k in range(N_FINE):
         lines.append(f"XDF{k} fineb_{k} fc_{k} vreg vss hc_osc_core_drv")
         lines.append(f"XF{k} tp tn fc_{k} vss hc_osc_core_fine_unit")
-    lines.append("Cwp tp vss 20f  $ wire load (estimate), removed once drawn: tank routing to 63 units and 127 cells")
-    lines.append("Cwn tn vss 20f  $ wire load (estimate), removed once drawn")
-    lines.append("Cws sf vss 30f  $ wire load (estimate), removed once drawn: the pair's sources to the tail devices")
+    lines.append("* No wire loads: the core is drawn (layout/hc_osc_core.py), and its extracted netlist carries the wiring.")
     lines.append(".ends hc_osc_core\n")
     return "\n".join(lines)
 

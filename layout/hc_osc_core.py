@@ -525,11 +525,11 @@ def bias(c, ybot, lines):
 
 
 # ---- the fine bank: 127 cells, each two nfet_01v8 MOS capacitors (XMP gate tp, XMN gate tn) at mirror positions
-XF0, PF, ROW_F, NF_ROWS, NF_COLS = 25400, 1900, 8700, 8, 16
-# XF0: column 0's capacitors from the axis, outside the control bundle (|x| <= 24.5 um); PF: 1.9 um a column.
-# A row's 16 cells reach their control lines through 16 nested met1 wires under the row (column j's wire runs
-# from -x_j to +x_j), each tapping its own line of the bundle on the axis.
-STRAP_X, STRAP_W = 58000, 4000  # the tank straps: met4 + met5, |x| from 58 to 62 um
+XF1, PF, ROW_F, NF_ROWS, NF_COLS = 56200, 1200, 8700, 8, 16
+# Column j's capacitors sit at |x| = XF1 - (15 - j) PF: packed against the strap, so that each half-row's tank
+# line is short (38 - 57 um). A row's 16 cells reach their control lines through 16 nested met1 wires under the
+# row (column j's from -x_j to +x_j), each tapping its own line of the bundle on the axis (|x| <= 24.5 um).
+STRAP_X, STRAP_W = 58000, 2500  # the tank straps: met4 + met5, |x| from 58 to 60.5 um
 
 
 def fine_order():
@@ -550,11 +550,11 @@ def fine_order():
 
 def fine_cap(c, x, yr):
     """One MOS capacitor of a fine cell centred at x (this side's), its row at yr: nfet_01v8 W 0.5 L 0.15, both
-    S/D on the control c (li under the device, to a met1 pad and a met2 stub down), the gate's via stack to met4."""
+    S/D on the control c (li under the device, to a met1 pad and a met2 stub down), the gate by an mcon onto the
+    half-row's met1 tank line."""
     y0 = yr + 6500
     mos_cap = dict(diff=(x - 360, y0, x + 360, y0 + 500))
     c.rect("diff", *mos_cap["diff"])
-    c.rect("nsdm", x - 485, y0 - 125, x + 485, y0 + 625)
     for xs in (x - 215, x + 215):
         c.rect("licon", xs - 85, y0 + 165, xs + 85, y0 + 335)
         c.rect("li", xs - 85, yr + 5930, xs + 85, y0 + 415)
@@ -568,7 +568,6 @@ def fine_cap(c, x, yr):
     c.rect("npc", x - 185, y0 + 730, x + 185, y0 + 1100)
     c.rect("li", x - 85, y0 + 750, x + 85, y0 + 1080)
     c.rect("mcon", x - 85, y0 + 830, x + 85, y0 + 1000)
-    c.via("m1", "m4", x - 250, y0 + 665, x + 250, y0 + 1165)
 
 
 def fine_bank(c, ybot, line_of):
@@ -581,20 +580,25 @@ def fine_bank(c, ybot, line_of):
                 for j in range(NF_COLS):
                     if (r, j) not in order:
                         continue
-                    x = -(XF0 + j * PF)
+                    x = -(XF1 - (NF_COLS - 1 - j) * PF)
                     fine_cap(c, x, yr)
                     yl = yr + 250 + 340 * j  # the nested wire of column j, and the stub down to it
                     c.rect("m2", x - 130, yl - 160, x + 130, yr + 6175)
                     c.rect("via1", x - 75, yl - 75, x + 75, yl + 75)
                     c.rect("m1", x - 160, yl - 130, x + 160, yl + 130)
-                # the comb finger over this half-row's gate stacks, and the row's substrate tap
-                c.rect("m4", -STRAP_X, yr + 7165, -(XF0 - 250), yr + 7665)
-                tap(c, -(XF0 + (NF_COLS - 1) * PF + 360), yr + 8000, -(XF0 - 360), yr + 8290)
+                # the half-row's tank line: met1 over the gates' contacts, to a via stack on the strap. Each
+                # capacitor is ~1 fF, so the line's ~14 ohm leaves them a Q over 300, and the line costs 11 fF a
+                # side less to vss than a via stack a capacitor under a met4 comb (extracted, 2026-12-22).
+                xin = -(XF1 - (NF_COLS - 1) * PF)
+                c.rect("m1", -STRAP_X + 100, yr + 7265, xin + 250, yr + 7565)
+                c.via("m1", "m4", -STRAP_X - 300, yr + 7165, -STRAP_X + 600, yr + 7665)
+                c.rect("nsdm", -(XF1 + 485), yr + 6375, xin + 485, yr + 7125)
+                tap(c, -(XF1 + 360), yr + 8000, xin - 360, yr + 8290)
         for j in range(NF_COLS):
             code = order.get((r, j))
             if code is None:
                 continue
-            x, yl = XF0 + j * PF, yr + 250 + 340 * j
+            x, yl = XF1 - (NF_COLS - 1 - j) * PF, yr + 250 + 340 * j
             hline(c, "m1", -x - 160, x + 160, yl, 140)
             xb = line_of[code]  # the control line ends here, on its own wire
             c.rect("via1", xb - 75, yl - 75, xb + 75, yl + 75)
@@ -790,7 +794,7 @@ def top_level(path):
     c.via("m2", "m4", -VSS_SPINE, t["vss"][1], VSS_SPINE, t["vss"][3])
     c.label("m4", "vss", (xs1 + xs2) // 2, 300)
     # the tank straps, met4 + met5, from the lowest fine comb to the arms; tp and tn on met5 at their tops
-    ys1, ys2 = y_fine + 7165, p["top"]
+    ys1, ys2 = y_fine + 7165, p["top"]  # from the lowest fine tank line to the arms
     for side in (False, True):
         with c.mirrored(side):
             c.rect("m4", -STRAP_X - STRAP_W, ys1, -STRAP_X, ys2)
