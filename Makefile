@@ -1,7 +1,7 @@
 # Hairline-Clock: the README's two commands and the pieces behind them.
 #   make main           the whole transistor loop at the typical corner (41 cycles after release), its figures
 #   make loop-corners   the same at the other three corners
-#   make test           what CI runs: the project's tests, then the sign-off, then the open items
+#   make test           what CI runs: the drawn core's GDS, the project's tests, then the sign-off, then the open items
 SHELL  := bash
 # Each target sets itself up: the pinned Python packages go into .venv (made on first use, and again when
 # requirements.txt changes), whose bin/ comes first on PATH for every recipe and for the commands that signoff
@@ -18,7 +18,7 @@ OTHER_CORNERS := ss_125C_1v71 ss_n40C_1v71 ff_n40C_1v89
 # outside the sign-off (8.4-9.8 minutes a corner, 2026-12-21), each run's figures or failure in build/loop_record/CORNER.txt
 WHOLE_LOOP = $(PYTHON) -m benches.loop --cycles 41 --record build/loop_record/$$corner.txt
 
-.PHONY: main loop-corners test pytest signoff report table rtl power plots clean
+.PHONY: main loop-corners test pytest layout signoff report table rtl power plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,7 +32,7 @@ loop-corners: $(VENV)/installed
 	status=0; for corner in $(OTHER_CORNERS); do \
 	  HC_CORNER=$$corner $(WHOLE_LOOP) || status=1; cat build/loop_record/$$corner.txt; done; exit $$status
 
-test: $(VENV)/installed pytest
+test: $(VENV)/installed layout pytest
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) -m report.ci_report; exit $$status
 
@@ -45,6 +45,12 @@ report: $(VENV)/installed
 # README.md's results table, from the last `signoff run` (make test)
 table: $(VENV)/installed
 	$(PYTHON) -m report.results_table
+
+# the drawn oscillator core (signoff/hairline_core.toml reads it): layout/hc_osc_core.py draws it with klayout.db,
+# run by the Python that has the klayout module (PYTHON_EXE), in about a second; the GDS is never committed
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/hc_osc_core.py build/gds/hc_osc_core.gds
 
 # Pieces, while designing
 rtl: $(VENV)/installed
