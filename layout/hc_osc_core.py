@@ -304,8 +304,9 @@ def pair_half(c, y0, xs):
     c.rect("m4", -xs, ay1, -ARM_X, ay2)
     c.rect("m5", -xs, ay1, -ARM_X, ay2)
     c.cuts("via4", -xs + 310, ay1 + 310, -ARM_X - 310, ay2 - 310, 800, 800)
-    # substrate taps beside the half-row
-    tap(c, x0 - 900, y0, x0 - 610, y0 + PAIR_W)
+    # the substrate tap beside the half-row, taken up to met3 (a tie line down to the tail's vss bus)
+    tap(c, x0 - 1200, y0, x0 - 610, y0 + PAIR_W)
+    c.via("m1", "m3", x0 - 1200, y0 + 200, x0 - 610, y0 + 1200)
     return dict(yD=yD, yU=yU, sf=(y0 - 1650, y0 - 650), top=ay2, x0=x0)
 
 
@@ -323,7 +324,8 @@ def pair(c, y0, xs):
     c.rect("m3", -900, yU - 200, 900, yU + 200)
     c.rect("m3", 500, yD - 200, 900, yU + 200)
     c.via("m2", "m3", 500, yD - 400, 900, yD + 400)
-    tap(c, -145, y0, 145, y0 + PAIR_W)
+    tap(c, -300, y0, 300, y0 + PAIR_W)  # the centre substrate tap, tied like the side ones
+    c.via("m1", "m3", -300, y0 + 200, 300, y0 + 1200)
     return left
 
 
@@ -368,7 +370,14 @@ def tail(c, ysf):
     c.rect("m2", -51000, ru[0][1], 51000, ru[0][3])  # sf, under XRU's bottom heads
     for s in (-1, 1):  # sf down both sides to it
         c.rect("m2", s * 49500, ru[0][1], s * 51000, ysf + 800)
-    return dict(bottom=yru - 200, vss=vss, fon=fon)
+    # XMSW's substrate tap, taken up to met3 at three source columns (free of met1 above the diffusion) where the
+    # pair's tie lines pass: at the axis and 9.46 um either side
+    for x in (cols[78], cols[100], cols[122]):
+        c.rect("mcon", x - 85, yT + 460, x + 85, yT + 630)
+        c.rect("m1", x - 160, yT + 380, x + 160, yT + 710)
+        c.rect("via1", x - 75, yT + 470, x + 75, yT + 620)
+        c.via("m2", "m3", x - 200, yT + 345, x + 200, yT + 745)
+    return dict(bottom=yru - 200, vss=vss, fon=fon, ties=(cols[78], cols[100], cols[122]))
 
 
 # ---- the coarse bank: 63 unit cells, each a MIM_p (top plate tp) | switch | MIM_n (top plate tn) about the axis
@@ -744,6 +753,9 @@ def top_level(path):
     t = tail(c, ysf)
     vline(c, "m3", FON_X, coarse_top, t["fon"][1] + 250, 400)
     p = pair(c, ysf + 1650, STRAP_X)
+    for x in t["ties"]:  # the pair's and XMSW's substrate taps down to the vss bus on met3 (RF ground at the pair)
+        vline(c, "m3", x, t["vss"][1], ysf + 1650 + 1200, 400)
+        c.via("m2", "m3", x - 200, t["vss"][1], x + 200, t["vss"][3])
 
     # the control lines: inputs from the bottom edge up to their drivers, outputs up to where they end
     order = {"bg_3": 0, "bg_4": 1, "bg_1": 2, "bg_5": 3, "bg_0": 4, "bg_2": 5, "fon": 6}
