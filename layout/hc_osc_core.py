@@ -128,12 +128,13 @@ def width(nf, l):
     return 2 * SD_END + nf * l + (nf - 1) * SD_IN
 
 
-def mos(c, x0, y0, w, l, nf, ch, lvt, gates, side="top", alone="left", taps=None):
+def mos(c, x0, y0, w, l, nf, ch, lvt, gates, side="top", alone="left", taps=None, span=None):
     """An nf-finger MOSFET, fingers vertical, diffusion from (x0, y0), finger width w and length l. Each S/D column
     gets licons, li, mcons and a met1 stripe over the diffusion. gates: one net, or one a finger; adjacent fingers of
     one net share a poly bar on `side`, contacted over the columns between them (a lone finger beside it, on the
     side `alone`), with an li bar over the contacts. taps: {group: x} puts an mcon and a met1 pad on that group's
-    li bar. Returns the columns' x, the y of the bars' contacts and the groups' li bars."""
+    li bar. span(j) -> (y1, y2) limits column j's mcons and met1 to that height (the li runs the whole finger).
+    Returns the columns' x, the y of the bars' contacts and the groups' li bars."""
     gates = [gates] * nf if isinstance(gates, str) else list(gates)
     x1 = x0 + width(nf, l)
     c.rect("diff", x0, y0, x1, y0 + w)
@@ -143,13 +144,14 @@ def mos(c, x0, y0, w, l, nf, ch, lvt, gates, side="top", alone="left", taps=None
     cols = columns(x0, nf, l)
     n = (w - 120 + 170) // 340  # licons 0.06 inside the diffusion's ends, 0.17 apart (licon.2)
     ys = y0 + (w - (n * 340 - 170)) // 10 * 5
-    for xc in cols:
+    for j, xc in enumerate(cols):
         for i in range(n):
             c.rect("licon", xc - 85, ys + i * 340, xc + 85, ys + i * 340 + 170)
         ly1, ly2 = ys - 80, ys + n * 340 - 170 + 80  # li.5: 0.08 past the end contacts
         c.rect("li", xc - 85, ly1, xc + 85, ly2)
-        c.cuts("mcon", xc - 85, ly1, xc + 85, ly2, 170, 190)
-        c.rect("m1", xc - 130, ly1 - 60, xc + 130, ly2 + 60)  # m1.5: 0.06 past the end mcons
+        my1, my2 = span(j) if span else (ly1, ly2)
+        c.cuts("mcon", xc - 85, max(ly1, my1), xc + 85, min(ly2, my2), 170, 190)
+        c.rect("m1", xc - 130, max(ly1, my1) - 60, xc + 130, min(ly2, my2) + 60)  # m1.5: 0.06 past the end mcons
     sgn = 1 if side == "top" else -1
     yb = (y0 + w if side == "top" else y0) + sgn * BAR_GAP
     yc = yb + sgn * 135
@@ -389,7 +391,15 @@ CU, MIM_PX, XC0, ROW_C = 3100, 4850, 19910, 6000
 # middle (bit 5: rows 0 2 5 7, bit 4: 1 6, bits 3 2 1 in both middle rows at columns whose mean is 3.5 in each row),
 # so every bit's centroid is the bank's centre (bit 0, one unit, sits in row 3); the axis holds x's too.
 BANK = [[5] * 8, [4] * 8, [5] * 8, [3, 2, 3, 1, 0, 3, 2, 3], [3, 2, 3, None, 1, 3, 2, 3], [5] * 8, [4] * 8, [5] * 8]
-LEVEL = [1500 + 440 * i for i in range(7)]  # heights of a row's met2 x and y lines over the switches (row-relative)
+# The switches' x columns carry met1 over the upper half of the finger only and their y columns over the lower
+# half (li the whole length): x and y met1 never run side by side, which took a unit's x-y wiring coupling from
+# 5.3 fF to 2.4 fF (Magic, one unit alone), the open unit's bypass that had cost band 63 12 % of its frequency
+# (extracted, tt, 2026-12-22), for ~3 ohm of li a side. So a row's x lines cross the upper half of the switches
+# and its y lines the lower half: 0.29 um met2 on a 0.43 um pitch, level i of x at 3.115 + 0.43 i um and of y at
+# 2.685 - 0.43 i (row-relative), all inside the MIM plates' height for the tabs' vias.
+X_LEVEL = [3115 + 430 * i for i in range(4)]
+Y_LEVEL = [2685 - 430 * i for i in range(4)]
+SW_MID = 2900  # the switches' diffusion runs 0.9 - 4.9 um up the row
 CHANNEL = {k: 16150 + 500 * k for k in range(6)}  # |x| of bit k's met1 x (left) and y (right) verticals
 # x of the met3 switch-gate lines bg_k, each over its bit's devices in every row, in the order of their bundle lines
 BG_X = {0: -12000, 1: -8000, 3: -5500, 4: 4000, 5: 5500, 2: 10000}
@@ -414,14 +424,11 @@ def switches(bits):
 def coarse_row(c, yr, bits, vss=True):
     """One row of the coarse bank, its bottom at yr (row-relative heights as in LEVEL)."""
     devs = switches(bits)
-    # levels: one bit's x line and another's y line share a level where they do not meet over the switches
-    if len(devs) == 1:
-        xl, yl = {devs[0][0]: 2}, {devs[0][0]: 4}
-    else:
-        order = [b for b, _, _ in devs]
-        xl = {b: i for i, b in enumerate(order)}
-        yl = {b: i - 1 for i, b in enumerate(order) if i}
-        yl[order[0]] = len(order)
+    xl = {b: X_LEVEL[i] for i, (b, _, _) in enumerate(devs)}  # a device's x and y lines: its own levels
+    yl = {b: Y_LEVEL[i] for i, (b, _, _) in enumerate(devs)}
+
+    def span(j):  # x columns' met1 over the upper half, y columns' over the lower half
+        return (yr + SW_MID + 40, yr + 5000) if j % 2 == 0 else (yr + 800, yr + SW_MID - 40)
     tap(c, -15240, yr, 15240, yr + 630)  # the switches' substrate tap
     if vss:
         c.via("m1", "m4", 500, yr, 2500, yr + 630)
@@ -429,7 +436,7 @@ def coarse_row(c, yr, bits, vss=True):
     c.rect("nsdm", xa - 125, yr + 775, xb + 125, yr + 5025)  # one implant over the row's devices, no slivers
     c.rect("lvtn", xa - 180, yr + 720, xb + 180, yr + 5080)
     for b, nf, x0 in devs:
-        m = mos(c, x0, yr + 900, 4000, 150, nf, "n", True, f"bg_{b}", taps={0: BG_X[b]})
+        m = mos(c, x0, yr + 900, 4000, 150, nf, "n", True, f"bg_{b}", taps={0: BG_X[b]}, span=span)
         yc = m["yc"]
         x = BG_X[b]
         c.rect("m1", x - 130, yc - 145, x + 130, yc + 250)
@@ -437,23 +444,23 @@ def coarse_row(c, yr, bits, vss=True):
         c.rect("m2", x - 250, yc - 200, x + 250, yc + 300)
         c.rect("via2", x - 100, yc - 50, x + 100, yc + 150)
         for j, xc in enumerate(m["cols"]):  # x on even columns, y on odd
-            level = LEVEL[xl[b]] if j % 2 == 0 else LEVEL[yl[b]]
+            level = xl[b] if j % 2 == 0 else yl[b]
             c.rect("via1", xc - 75, yr + level - 75, xc + 75, yr + level + 75)
     for side, lines in ((1, xl), (-1, yl)):  # left: MIM_p and x lines; right: MIM_n and y lines, mirrored
         with c.mirrored(side == -1):
             for b in set(b for b in bits if b is not None):
-                y = yr + LEVEL[lines[b]]
+                y = yr + lines[b]
                 far = max(col for col, one in enumerate(bits) if one == b)
                 dev = next((x0, nf) for bit, nf, x0 in devs if bit == b)
                 end = dev[0] + width(dev[1], 150) if side == 1 else -dev[0]  # the device's far side, in this half's x
-                hline(c, "m2", -(XC0 + far * MIM_PX) - 100, end + 100, y, 300)
+                hline(c, "m2", -(XC0 + far * MIM_PX) - 100, end + 100, y, 290)
                 c.rect("via1", -CHANNEL[b] - 75, y - 75, -CHANNEL[b] + 75, y + 75)
             for col, b in enumerate(bits):
                 if b is None:
                     continue
                 xm = -(XC0 + col * MIM_PX + CU)
                 plate = mim(c, xm, yr + 1350, CU, CU, tab="right")
-                tab_via(c, plate, "right", yr + LEVEL[lines[b]])
+                tab_via(c, plate, "right", yr + lines[b])
             # the comb finger: met4 over this half-row's top plates, from the strap
             c.rect("m4", -STRAP_X, yr + 1425, -XC0 - 75, yr + 4375)
     return yr
@@ -467,7 +474,7 @@ def coarse_bank(c, ytop):
     for side in (False, True):
         with c.mirrored(side):
             for k, x in CHANNEL.items():  # bit k's x (y) nodes: every row of bit k, down to its bias resistor
-                vline(c, "m1", -x, ybot - 800 - 500 * k - 160, ytop - ROW_C + LEVEL[6], 260)
+                vline(c, "m1", -x, ybot - 800 - 500 * k - 160, ytop - ROW_C + X_LEVEL[3] + 160, 260)
     for x in list(BG_X.values()) + [FON_X]:  # the switches' gate lines, and fon on its way to the tail
         vline(c, "m3", x, ybot, ytop, 400)
     return ybot
