@@ -930,3 +930,40 @@ and decks are those of the CI run of 7fd79fe, where every deck reached its DC po
 pending. The durable fix is a DC start that does not depend on the solver's path: nodes of hc_ldo_clk that no
 Newton step can throw that far (an R_Z on the amplifier's side of C_Z, a divider with a low-impedance tap), or
 an initial transient from power-up for every deck that holds the cell.
+
+## 2026-12-22 — hc_osc_core layout: rule families missed on the way to a clean DRC (layout/hc_osc_core.py)
+Each checked with the kit's KLayout deck and Magic's full rules on the GDS (the decks that the sign-off's drc runs).
+- met1 spacing (met1.2): a riser drawn from the diffusion's edge met the S/D stripe's own met1 0.065 um short of it
+  (XMSW's 200 drains and sources, 437 markers): risers now start inside the finger.
+- via enclosure on two adjacent edges (via.5a, m2.5, met3.4): 0.26 um wires with a via1 at their end, and 0.3 um
+  met3 gate lines over a via2 (Magic wants 0.065 of met3): via pads of 0.32 um, wires 0.085 past their end via,
+  gate lines 0.4 um.
+- cut length (via.1a_b): the pair's source vias and XMSW's drain vias on the shared sf bus fell 55 nm apart and merged
+  into 0.205 um cuts: the two sets now sit at different heights on the bus.
+- implant and LVT slivers (nsdm.1, lvtn.2) between the middle coarse rows' switches 0.6 um apart: one implant a row.
+- a lone driver at the array's 35th column reached past its row's n-well and implants (diff/tap.8 and .10, nwell.1,
+  LU.3, 407 markers): 36 columns, the last one empty.
+- met2 spacing (met2.2): a 0.32 um via pad on the 0.34 um control bundle: bundle pads 0.26 um across the line.
+- the coarse rows' x and y lines first shared one height band: x at 3.0 um and y at 2.8 um, both 0.3 um wide,
+  overlapped and shorted x to y in the single-bit rows (LVS: res_xhigh_po 8 against 12); now 0.29 um on a 0.43 pitch.
+
+## 2026-12-22 — hc_osc_core layout: LVS opens, first pass
+signoff extract: tp and tn each lacked 6 MIM top plates (the coarse comb fingers stopped 0.64 um short of the strap)
+and band_5 lacked XMFP's and XMFN's gates (their met2 line reached the pin strip's met1 with no via1). Fixed; then
+571 devices and 137 ports match.
+
+## 2026-12-22 — hc_osc_core extracted: tank capacitance 4x the schematic's estimate; band 63 12 % low
+The schematic carried 20 fF a side (and 30 fF on sf) as estimated wire load. First extraction: tp 241 fF of wiring,
+111 fF of it to vss. Per-capacitor via stacks to a met4 comb in the fine bank made ~55 fF of that: the fine
+capacitors now sit against the straps on one met1 tank line a half-row (212 fF, 86 fF to vss). By hand at tt
+(benches/osc_free.sp through benches.deck, fine 0, extracted core against the schematic without wire loads): band 63
+3.907 GHz against 4.446, band 0 3.341 against 3.530. The extracted core without its wiring capacitors ran band 63
+at 4.478 GHz, so the devices were not the cause. Why: each open coarse unit was bypassed by 5.9 fF of wiring between
+its switch's x and y stripes (li and met1 side by side at minimum pitch over 4 um fingers), 89 fF differential over
+63 units. Changed: the switches' x columns carry met1 over the upper half of the finger only and the y columns
+over the lower half, x lines cross the one half and y lines the other: 3.0 fF a unit; band 63 at 4.014 GHz, band 0
+unchanged (range 1.20 against the schematic's 1.26). What remains at band 63, ~145 fF differential against the
+schematic: ~58 fF of fixed wiring to ground (straps, arms and pair ~43 fF a side to vss, fine bank ~33 and 9 to its
+controls, sf 21), 18 fF tp-tn, ~70 fF in the open units (x-y 3.0 fF each, and Magic's ~1.1 fF a MIM between the top
+plate's met4 and the bottom plate, which the kit's own generated MIM extracts too). Not changed: XCF (153 fF
+differential) is the design's knob for it; not resized here, since the core's bench is not written yet.
