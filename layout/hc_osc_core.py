@@ -7,18 +7,20 @@ The schematic is cells/hc_osc_core.spice (its generator cells/gen_hc_osc_core.py
 pi model and meets the core at tp and tn on the top edge. Every device is drawn here from the kit's layers and the
 rules of its Magic technology file and KLayout deck (no PCell, no device generator, no router).
 
-Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right):
-  top       ports tp, tn on met5 at the tops of the two tank straps; vss between them
-  y ~ 240   the pair, 2 x 16 fingers, common centroid about the axis; the fixed capacitor's two anti-parallel
-            halves beside it, each under its own side's tank arm
-  y ~ 200   the tail: XMSW (200 fingers), XRL, XRU, under the pair on the axis
-  y ~ 120   the coarse bank: 8 rows, each MIM_p x 8 | switches | MIM_n x 8, a row one bit
-  y ~ 110   the coarse bias resistors, XRX left and XRY right
-  y ~ 50    the fine bank: 8 rows of 16 cells, each cell's two MOS capacitors at mirror positions
-  bottom    the drivers on vreg (4 rows under the control bundle) and the control pins on the bottom edge
-Tank straps: met4 + met5 at the left (tp) and right (tn) edges; each bank row takes a met4 comb finger from its
-own side's strap, so no tank wire crosses the axis but the pair's one crossover, and no other net runs under a
-strap. The controls climb the axis on met2 (the bundle), away from the straps.
+Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 121 x 205 um):
+  y 192-205  the pair, 2 x 16 fingers, common centroid about the axis, and the fixed capacitor's two anti-parallel
+             halves beside it under the tank arms (met4 + met5) from the straps; tp, tn on met5 at the straps' tops
+  y 150-191  the tail under the pair on the axis: XMSW (200 fingers), XRL, XRU (two strips)
+  y 100-148  the coarse bank: 8 rows of MIM_p x 8 | switches | MIM_n x 8, a row one bit (two middle rows mixed)
+  y  88-100  the coarse bias resistors (XRX left, XRY right) and the switch-gate lines' turns into the bundle
+  y  18-88   the fine bank: 8 rows of 16 cells, each cell's two MOS capacitors at mirror positions, against the straps
+  y   0-18   the drivers on vreg (4 rows x 36 columns under the control bundle), XMFP/XMFN on the right, and the
+             pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
+Tank straps: met4 + met5 at the left (tp) and right (tn) edges, from the lowest fine row to the arms; each coarse row
+takes a met4 comb finger and each fine half-row a met1 line from its own side's strap, so no tank wire crosses the
+axis but at the pair's one crossover, and no other net runs under a strap. The controls climb the axis on met2
+(the bundle), the switch gates cross the coarse bank on met3, away from the tank; vss runs up the axis on met4 +
+met5 from the bottom edge to the tail.
 """
 
 import sys
@@ -389,7 +391,7 @@ CU, MIM_PX, XC0, ROW_C = 3100, 4850, 19910, 6000
 # A row holds eight units at columns c = 0..7 out from the axis; all of one bit, so that its units share one x line,
 # one y line and one switch row, but for the two middle rows. Each bit's rows lie symmetrically about the bank's
 # middle (bit 5: rows 0 2 5 7, bit 4: 1 6, bits 3 2 1 in both middle rows at columns whose mean is 3.5 in each row),
-# so every bit's centroid is the bank's centre (bit 0, one unit, sits in row 3); the axis holds x's too.
+# so every bit's centroid is the bank's centre (bit 0, one unit, sits in row 3); each unit itself straddles the axis.
 BANK = [[5] * 8, [4] * 8, [5] * 8, [3, 2, 3, 1, 0, 3, 2, 3], [3, 2, 3, None, 1, 3, 2, 3], [5] * 8, [4] * 8, [5] * 8]
 # The switches' x columns carry met1 over the upper half of the finger only and their y columns over the lower
 # half (li the whole length): x and y met1 never run side by side, which took a unit's x-y wiring coupling from
@@ -417,12 +419,12 @@ def switches(bits):
         nf = 8 * sum(1 for one in bits if one == b)
         if nf:
             out.append((b, nf, x))
-        x += width(8 * [3, 2, 3, 1, 0, 3, 2, 3].count(b), 150) + 600
+        x += width(8 * BANK[3].count(b), 150) + 600  # row 3's widths, so both rows place each bit alike
     return out
 
 
-def coarse_row(c, yr, bits, vss=True):
-    """One row of the coarse bank, its bottom at yr (row-relative heights as in LEVEL)."""
+def coarse_row(c, yr, bits):
+    """One row of the coarse bank, its bottom at yr (row-relative heights as in X_LEVEL and Y_LEVEL)."""
     devs = switches(bits)
     xl = {b: X_LEVEL[i] for i, (b, _, _) in enumerate(devs)}  # a device's x and y lines: its own levels
     yl = {b: Y_LEVEL[i] for i, (b, _, _) in enumerate(devs)}
@@ -430,8 +432,7 @@ def coarse_row(c, yr, bits, vss=True):
     def span(j):  # x columns' met1 over the upper half, y columns' over the lower half
         return (yr + SW_MID + 40, yr + 5000) if j % 2 == 0 else (yr + 800, yr + SW_MID - 40)
     tap(c, -15240, yr, 15240, yr + 630)  # the switches' substrate tap
-    if vss:
-        c.via("m1", "m4", 500, yr, 2500, yr + 630)
+    c.via("m1", "m4", 500, yr, 2500, yr + 630)  # the tap up to the vss spine
     xa, xb = devs[0][2], devs[-1][2] + width(devs[-1][1], 150)
     c.rect("nsdm", xa - 125, yr + 775, xb + 125, yr + 5025)  # one implant over the row's devices, no slivers
     c.rect("lvtn", xa - 180, yr + 720, xb + 180, yr + 5080)
@@ -525,9 +526,7 @@ def bias(c, ybot, lines):
                 hline(c, "m1", inner[0], 0, y, 260)
             c.rect("urpm", -R_OUT - 460, rows[5] - 375, max(ends) + 460, rows[0] + 375)
     for k, y in rows.items():  # each bb line ends on its row's met1
-        x = lines[f"bb_{k}"]
-        c.rect("via1", x - 75, y - 75, x + 75, y + 75)
-        c.rect("m2", x - 130, y - 160, x + 130, y + 160)
+        via1_line(c, lines[f"bb_{k}"], y)
     # the switch gates and fon: met3 from the coarse bank down to their jog, over to their bundle line, via2 down;
     # the inner ones turn first, so no jog crosses a line still going down
     order = {"bg_3": 0, "bg_4": 1, "bg_1": 2, "bg_5": 3, "bg_0": 4, "bg_2": 5, "fon": 6}
@@ -616,10 +615,7 @@ def fine_bank(c, ybot, line_of):
                 continue
             x, yl = XF1 - (NF_COLS - 1 - j) * PF, yr + 250 + 340 * j
             hline(c, "m1", -x - 160, x + 160, yl, 140)
-            xb = line_of[code]  # the control line ends here, on its own wire
-            c.rect("via1", xb - 75, yl - 75, xb + 75, yl + 75)
-            c.rect("m2", xb - 130, yl - 160, xb + 130, yl + 160)
-            c.rect("m1", xb - 160, yl - 130, xb + 160, yl + 130)
+            via1_line(c, line_of[code], yl)  # the cell's control line ends here, on its own wire
     return ybot + NF_ROWS * ROW_F
 
 
