@@ -4,23 +4,12 @@
     $PYTHON_EXE layout/hc_osc_core.py build/gds/hc_osc_core.gds
 
 The schematic is cells/hc_osc_core.spice (its generator cells/gen_hc_osc_core.py); the coil stays outside as its
-pi model and meets the core at tp and tn on the top edge. Every device is drawn here from the kit's layers and the
-rules of its Magic technology file and KLayout deck (no PCell, no device generator, no router).
+pi model and meets the core at tp and tn on met5, at the tops of the two tank straps beside the pair. Every device
+is drawn here from the kit's layers and the rules of its Magic technology file and KLayout deck (no PCell, no device
+generator, no router).
 
-Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 121 x 205 um):
-  y 192-205  the pair, 2 x 16 fingers, common centroid about the axis, and the fixed capacitor's two anti-parallel
-             halves beside it under the tank arms (met4 + met5) from the straps; tp, tn on met5 at the straps' tops
-  y 150-191  the tail under the pair on the axis: XMSW (200 fingers), XRL, XRU (two strips)
-  y 100-148  the coarse bank: 8 rows of MIM_p x 8 | switches | MIM_n x 8, a row one bit (two middle rows mixed)
-  y  88-100  the coarse bias resistors (XRX left, XRY right) and the switch-gate lines' turns into the bundle
-  y  18-88   the fine bank: 8 rows of 16 cells, each cell's two MOS capacitors at mirror positions, against the straps
-  y   0-18   the drivers on vreg (4 rows x 36 columns under the control bundle), XMFP/XMFN on the right, and the
-             pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
-Tank straps: met4 + met5 at the left (tp) and right (tn) edges, from the lowest fine row to the arms; each coarse row
-takes a met4 comb finger and each fine half-row a met1 line from its own side's strap, so no tank wire crosses the
-axis but at the pair's one crossover, and no other net runs under a strap. The controls climb the axis on met2
-(the bundle), the switch gates cross the coarse bank on met3, away from the tank; vss runs up the axis on met4 +
-met5 from the bottom edge to the tail.
+FLOORPLAN (filled in by describe() below from the figures the script draws with; x = 0 is the tank's axis, tp
+on the left, tn on the right)
 """
 
 import sys
@@ -42,26 +31,46 @@ CUTS = {"li": ("mcon", 170, 190, 0, 60), "m1": ("via1", 150, 170, 85, 85), "m2":
 
 
 class Cell:
-    """The top cell, drawn in nm, with an optional mirror about x = 0 for the tank's two sides."""
+    """The top cell, drawn in nm. Every shape goes through the present placement: x -> fx x + ox, y -> fy y + oy,
+    changed for a block by moved(), mirrored() (x -> -x: the tn side of a tp-side drawing) and vmirrored(a)."""
 
     def __init__(self, layout, name):
-        self.layout, self.cell, self.flip = layout, layout.create_cell(name), 1
+        self.layout, self.cell = layout, layout.create_cell(name)
         self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.fx, self.fy, self.ox, self.oy = 1, 1, 0, 0
+
+    @property
+    def flip(self):
+        return self.fx
 
     @contextmanager
+    def placed(self, gx=1, gy=1, qx=0, qy=0):
+        """Draw with the local placement p -> (gx x + qx, gy y + qy) inside the present one."""
+        before = (self.fx, self.fy, self.ox, self.oy)
+        self.ox, self.oy = self.ox + self.fx * qx, self.oy + self.fy * qy
+        self.fx, self.fy = self.fx * gx, self.fy * gy
+        yield
+        self.fx, self.fy, self.ox, self.oy = before
+
     def mirrored(self, on=True):
         """Draw the tn side: every x below is taken as -x."""
-        before, self.flip = self.flip, -self.flip if on else self.flip
-        yield
-        self.flip = before
+        return self.placed(gx=-1 if on else 1)
+
+    def moved(self, dx, dy=0):
+        return self.placed(qx=dx, qy=dy)
+
+    def vmirrored(self, a):
+        """Every y below is taken as 2a - y."""
+        return self.placed(gy=-1, qy=2 * a)
 
     def rect(self, layer, x1, y1, x2, y2):
-        """A box in nm; returns it as given (before any mirror), corners sorted."""
+        """A box in nm; returns it as given (before the placement), corners sorted."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         assert all(v % 5 == 0 for v in (x1, y1, x2, y2)), f"{layer} off the 5 nm grid: {x1} {y1} {x2} {y2}"
-        a, b = sorted((self.flip * x1, self.flip * x2))
-        self.cell.shapes(self.index[layer]).insert(db.Box(a, y1, b, y2))
+        a, b = sorted((self.fx * x1 + self.ox, self.fx * x2 + self.ox))
+        c, d = sorted((self.fy * y1 + self.oy, self.fy * y2 + self.oy))
+        self.cell.shapes(self.index[layer]).insert(db.Box(a, c, b, d))
         return (x1, y1, x2, y2)
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
@@ -89,7 +98,8 @@ class Cell:
 
     def label(self, metal, text, x, y):
         """A port's name on its metal's label purpose (5), in the top cell."""
-        self.cell.shapes(self.layout.layer(LAYERS[metal][0], 5)).insert(db.Text(text, db.Trans(self.flip * x, y)))
+        self.cell.shapes(self.layout.layer(LAYERS[metal][0], 5)).insert(
+            db.Text(text, db.Trans(self.fx * x + self.ox, self.fy * y + self.oy)))
 
 
 def hline(c, metal, x1, x2, y, w):
@@ -109,11 +119,25 @@ def via1(c, x, y):
 
 
 def via1_line(c, x, y):
-    """A via1 from a met1 wire along x onto a 0.14 um met2 line along y of the control bundle: pads narrow enough
-    for the bundle's 0.34 um pitch (0.055 across, 0.085 along each wire)."""
+    """A via1 from a met1 wire along x onto a 0.14 um met2 line along y: pads narrow enough for lines on a 0.34 um
+    pitch (0.055 across, 0.085 along each wire)."""
     c.rect("via1", x - 75, y - 75, x + 75, y + 75)
     c.rect("m1", x - 160, y - 130, x + 160, y + 130)
     c.rect("m2", x - 130, y - 160, x + 130, y + 160)
+
+
+def via1_hline(c, x, y):
+    """A via1 from a met1 wire along y onto a met2 line along x (via1_line turned)."""
+    c.rect("via1", x - 75, y - 75, x + 75, y + 75)
+    c.rect("m1", x - 130, y - 160, x + 130, y + 160)
+    c.rect("m2", x - 160, y - 130, x + 160, y + 130)
+
+
+def via2_pad(c, x, y):
+    """A via2 from a met2 line onto a met3 line, pads 0.37 x 0.37 (0.085 of met2 round the cut, 0.085 of met3)."""
+    c.rect("via2", x - 100, y - 100, x + 100, y + 100)
+    c.rect("m2", x - 185, y - 185, x + 185, y + 185)
+    c.rect("m3", x - 185, y - 185, x + 185, y + 185)
 
 
 # ---- devices. Sizes in nm; each figure is the kit's rule that sets it (rule names as in the KLayout deck)
@@ -128,6 +152,30 @@ def columns(x0, nf, l):
 
 def width(nf, l):
     return 2 * SD_END + nf * l + (nf - 1) * SD_IN
+
+
+def gate_bar(c, x0, y0, w, l, fingers, side, tap_x=None):
+    """Poly fingers (indices `fingers`) of a device at (x0, y0) joined by a poly bar on `side`, contacted over the
+    columns between them, with an li bar over the contacts; tap_x puts an mcon and a met1 pad on the li bar there.
+    Returns the height of the contacts."""
+    sgn = 1 if side == "top" else -1
+    yb = (y0 + w if side == "top" else y0) + sgn * BAR_GAP
+    yc = yb + sgn * 135
+    cols = columns(x0, max(fingers) + 1, l)
+    fx = [x0 + SD_END + i * (l + SD_IN) for i in fingers]
+    for x in fx:
+        c.rect("poly", x, y0 - ENDCAP if side == "top" else y0 + w + ENDCAP, x + l, yb)
+    cx = [cols[i] for i in fingers[1:]]
+    c.rect("poly", fx[0], yb, fx[-1] + l, yb + sgn * 270)
+    for x in cx:
+        c.rect("licon", x - 85, yc - 85, x + 85, yc + 85)
+    c.rect("npc", cx[0] - 185, yc - 185, cx[-1] + 185, yc + 185)  # npc 0.1 round poly contacts
+    at = cx + ([tap_x] if tap_x is not None else [])
+    c.rect("li", min(at) - 85, yc - 165, max(at) + 85, yc + 165)
+    if tap_x is not None:
+        c.rect("mcon", tap_x - 85, yc - 85, tap_x + 85, yc + 85)
+        c.rect("m1", tap_x - 130, yc - 145, tap_x + 130, yc + 145)
+    return yc
 
 
 def mos(c, x0, y0, w, l, nf, ch, lvt, gates, side="top", alone="left", taps=None, span=None):
@@ -203,7 +251,8 @@ def tap(c, x1, y1, x2, y2, ch="p", metal=True):
 def mim(c, x0, y0, w, l, tab=None):
     """A cap_mim_m3_1 whose capm is w x l at (x0, y0): via3 over the capm (capm.4: 0.14 inside it) to a met4 top
     plate, and a met3 bottom plate 0.14 round it (capm.3). tab ('left' or 'right') widens the plate on that side by
-    0.265 um over its whole height, where a via2 (0.14 from the capm, capm.8) can take it down. Returns the plate."""
+    0.265 um over its whole height, where a via2 (0.14 from the capm, capm.8) can take it down. Returns the plate.
+    (The fixed capacitor's halves, which the tank arms cover whole.)"""
     c.rect("capm", x0, y0, x0 + w, y0 + l)
     c.cuts("via3", x0 + 140, y0 + 140, x0 + w - 140, y0 + l - 140, 200, 200)
     c.rect("m4", x0 + 75, y0 + 75, x0 + w - 75, y0 + l - 75)
@@ -223,27 +272,6 @@ def tab_via(c, plate, side, y):
     c.rect("m2", x - 85, y - 140, x + 285, y + 140)
 
 
-def xhigh(c, x0, y0, lbody, urpm=True):
-    """A vertical res_xhigh_po_0p35 from (x0, y0): 0.35 um poly, body lbody nm (Magic reads l as the body + 0.16 um,
-    so lbody is the schematic's L - 0.16), a 2.16 um contact head at each end (poly contact 0.19 x 2.0, licon.1b/c),
-    li and met1 over each head. Returns the bottom and top heads' met1 boxes."""
-    head = 2160
-    y1 = y0 + head + lbody
-    c.rect("poly", x0, y0, x0 + 350, y1 + head)
-    c.rect("polyres", x0, y0 + head - 80, x0 + 350, y1 + 80)
-    if urpm:
-        c.rect("urpm", x0 - 460, y0 - 200, x0 + 810, y1 + head + 200)
-    c.rect("npc", x0 - 95, y0 - 95, x0 + 445, y1 + head + 95)
-    c.rect("psdm", x0 - 110, y0 - 110, x0 + 460, y1 + head + 110)
-    heads = []
-    for ya in (y0, y1):
-        c.rect("licon", x0 + 80, ya + 80, x0 + 270, ya + 2080)
-        c.rect("li", x0, ya, x0 + 350, ya + head)
-        c.cuts("mcon", x0 + 90, ya + 100, x0 + 260, ya + head - 100, 170, 190)
-        heads.append(c.rect("m1", x0, ya + 40, x0 + 350, ya + head - 40))
-    return heads
-
-
 def polyres(c, x0, y0, w, lbody):
     """A res_generic_po w wide and lbody long (current along y) from (x0, y0), with a 0.6 um head at each end: a
     row of poly contacts, li and met1. Returns the bottom and top heads' met1 boxes."""
@@ -261,11 +289,33 @@ def polyres(c, x0, y0, w, lbody):
     return heads
 
 
-# ---- the pair (XM1, XM2), the fixed capacitor's halves (XCFA, XCFB) and the tank's arms
+def xhigh_h(c, x0, y, lbody):
+    """A horizontal res_xhigh_po_0p35 from x0 towards +x, centred on y, body lbody nm (the schematic's L - 0.16 um:
+    Magic reads l as the body + 0.16), its 2.16 um heads with li and met1. Returns the two heads' met1 boxes (left,
+    right). URPM is drawn over the whole group by the caller."""
+    head = 2160
+    x1 = x0 + head + lbody
+    c.rect("poly", x0, y - 175, x1 + head, y + 175)
+    c.rect("polyres", x0 + head - 80, y - 175, x1 + 80, y + 175)
+    c.rect("npc", x0 - 95, y - 270, x1 + head + 95, y + 270)
+    c.rect("psdm", x0 - 110, y - 285, x1 + head + 110, y + 285)
+    heads = []
+    for xa in (x0, x1):
+        c.rect("licon", xa + 80, y - 95, xa + 2080, y + 95)
+        c.rect("li", xa, y - 175, xa + head, y + 175)
+        c.cuts("mcon", xa + 100, y - 85, xa + head - 100, y + 85, 170, 190)
+        heads.append(c.rect("m1", xa + 40, y - 175, xa + head - 40, y + 175))
+    return heads
+
+
+# ---- the pair (XM1, XM2), the fixed capacitor's halves (XCFA, XCFB) and the tank's arms. Drawn here with the
+# sources down to the sf bus and the collectors up; the top level turns it over (vmirrored), so that the sf bus
+# meets the tail above the pair and the collectors, the fixed capacitor and the arms lie below it, on the tank side.
 PAIR_W, PAIR_NF = 6500, 16  # one half's finger: W = 104 um in 16 fingers (the schematic's XM1, XM2)
-PAIR_GAP = 2400  # between the two half-rows: room on the axis for the one crossover of tp and tn
-CF = 6080  # each half of XCF: 6.08 x 6.08 um, together the schematic's 8.6 x 8.6 um of area
+PAIR_GAP = 2400  # between the two half-rows: room on the axis for the crossover of tp and tn and for fon (met1)
+CF = 6080  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
 ARM_X = 9600  # the tank arms (met4 + met5) end 0.8 um outside the pair
+PAIR_TAP_X = PAIR_GAP // 2 + width(PAIR_NF + 1, 150) + 905  # |x| of the side substrate taps' centres
 
 
 def pair_half(c, y0, xs):
@@ -273,7 +323,8 @@ def pair_half(c, y0, xs):
     terminals on sf, dropped by LVS) then eight 2-finger units A B B A A B B A, A = XM1 (drain tp, gate tn),
     B = XM2 (drain tn, gate tp); the tn side reads B A A B B A A B outwards, so each device's centroid is on the axis
     and the mirror takes XM1 to XM2. Drains and gates climb on met1 to two met2 collectors above the gate bars:
-    on this side tp on the upper (U), tn on the lower (D). Sources go down to the sf bus."""
+    on this side tp on the upper (U), tn on the lower (D). Sources go down to the sf bus. xs: the strap's inner
+    edge, where the arm starts."""
     x0 = -(PAIR_GAP // 2 + width(PAIR_NF + 1, 150))
     A, B = "tn", "tp"  # gate nets of the two devices
     gates = ["sf"] + [g for u in "ABBAABBA" for g in (A if u == "A" else B,) * 2]
@@ -293,9 +344,9 @@ def pair_half(c, y0, xs):
         c.rect("via1", x - 75, y - 75, x + 75, y + 75)
     for j in range(0, PAIR_NF + 2, 2):  # sources (odd columns and the dummy's) down to the sf bus
         for x in ([cols[0]] if j == 0 else []) + [cols[j + 1]]:
-            c.rect("m1", x - 130, y0 - 1150, x + 130, y0 + PAIR_W // 2)
+            c.rect("m1", x - 130, y0 - 1020, x + 130, y0 + PAIR_W // 2)
             c.rect("via1", x - 75, y0 - 850 - 75, x + 75, y0 - 850 + 75)
-    hline(c, "m2", x0 - 200, 0, y0 - 1150, 1000)  # sf bus (joined on the axis with the other side's)
+    hline(c, "m2", x0 - 200, -700, y0 - 1150, 1000)  # sf bus (joined to the other side's above fon, in the tail)
     # collectors: U (tp) to the arm's via stack, D (tn) to the crossover and out under XCFA's tab
     c.rect("m2", -ARM_X - 800, yU - 400, -500, yU + 400)
     c.via("m2", "m4", -ARM_X - 800, yU - 400, -ARM_X, yU + 400)
@@ -308,14 +359,14 @@ def pair_half(c, y0, xs):
     c.rect("m4", -xs, ay1, -ARM_X, ay2)
     c.rect("m5", -xs, ay1, -ARM_X, ay2)
     c.cuts("via4", -xs + 310, ay1 + 310, -ARM_X - 310, ay2 - 310, 800, 800)
-    # the substrate tap beside the half-row, taken up to met3 (a tie line down to the tail's vss bus)
+    # the substrate tap beside the half-row, taken up to met3 (a tie line to the tail's vss bus)
     tap(c, x0 - 1200, y0, x0 - 610, y0 + PAIR_W)
     c.via("m1", "m3", x0 - 1200, y0 + 200, x0 - 610, y0 + 1200)
-    return dict(yD=yD, yU=yU, sf=(y0 - 1650, y0 - 650), top=ay2, x0=x0)
+    return dict(yD=yD, yU=yU, sf=(y0 - 1650, y0 - 650), arm=(ay1, ay2), x0=x0, cf=cf_x1 - CF - 140)
 
 
 def pair(c, y0, xs):
-    """Both halves, the crossover on the axis and the centre substrate tap. xs: the straps' inner edge."""
+    """Both halves and the crossover on the axis. xs: the straps' inner edge."""
     left = pair_half(c, y0, xs)
     with c.mirrored():
         pair_half(c, y0, xs)
@@ -328,319 +379,477 @@ def pair(c, y0, xs):
     c.rect("m3", -900, yU - 200, 900, yU + 200)
     c.rect("m3", 500, yD - 200, 900, yU + 200)
     c.via("m2", "m3", 500, yD - 400, 900, yD + 400)
-    tap(c, -300, y0, 300, y0 + PAIR_W)  # the centre substrate tap, tied like the side ones
-    c.via("m1", "m3", -300, y0 + 200, 300, y0 + 1200)
     return left
 
 
-# ---- the tail: XMSW (sf - sl, gate fon), XRL (sl - vss), XRU (sf - vss), centred on the axis under the pair
-SW_NF, SW_W = 200, 5000  # XMSW: 1000 um in 200 fingers of 5 um, one row
-FON_COL = 133  # XMSW's gate is taken at this drain column, 14.19 um right of the axis, where fon climbs
+# ---- the tail above the pair: XMSW (sf - sl, gate fon), XRU (sf - vss) in two strips beside it, XRL (sl - vss)
+# over both. XMSW's drains leave downwards to the sf bus, its sources upwards to XRL's lower head (sl): the two
+# sets of straps lie on opposite sides of the device and never over each other.
+SW_NF, SW_W = 50, 20000  # XMSW: 1000 um in 50 fingers of 20 um (cells/gen_hc_osc_core.py: W_SW, NF_SW)
+SW_X0 = -width(SW_NF, 150) // 2 + 430  # half a pitch right of centre, so that the source column 24 sits on the axis
+FON_COL = 24  # XMSW's gate is taken here, under a source column (no met1 at the bar): fon climbs the axis on met1
+RU_W, RU_L, RL_W, RL_L = 80000, 23200, 96000, 7200  # XRU, XRL (W_RU, L_RU, W_RL, L_RL)
+RU_X = 12600  # XRU's strips' inner ends: 0.48 um from XMSW's substrate taps (poly.9)
 
 
 def tail(c, ysf):
-    """ysf: the bottom of the pair's sf bus, which the tail's drains join. Returns the tail's bottom, the vss bus
-    and the x, y of XMSW's gate tap (fon, met3)."""
-    x0 = -width(SW_NF, 150) // 2
-    hline(c, "m2", -51000, 51000, ysf + 500, 1000)  # the sf bus, across the tail
-    yT = ysf - 1150  # top of XMSW's diffusion
-    tap(c, x0, yT + 400, x0 + width(SW_NF, 150), yT + 690, metal=False)  # under the drains' met1: li only
-    cols = columns(x0, SW_NF, 150)
-    m = mos(c, x0, yT - SW_W, SW_W, 150, SW_NF, "n", True, "fon", side="bottom", taps={0: cols[FON_COL]})
-    for j in range(1, SW_NF + 1, 2):  # drains (sf) up to the sf bus
-        c.rect("m1", cols[j] - 130, yT - SW_W // 2, cols[j] + 130, ysf + 310)
-        c.rect("via1", cols[j] - 75, ysf + 75, cols[j] + 75, ysf + 225)
-    yc = m["yc"]
-    ysl = yc - 1165  # the sl bus, on XRL's top head
-    for j in range(0, SW_NF + 1, 2):  # sources (sl) down to XRL's top head
-        c.rect("m1", cols[j] - 130, ysl, cols[j] + 130, yT - SW_W // 2)
-    fon = (cols[FON_COL], yc)
-    c.rect("m1", fon[0] - 130, yc - 200, fon[0] + 130, yc + 200)
-    c.rect("via1", fon[0] - 75, yc - 75, fon[0] + 75, yc + 75)
-    c.via("m2", "m3", fon[0] - 250, yc - 250, fon[0] + 250, yc + 250)
-    # XRL: 96 um x 7.2 um, its top head under the sources, its bottom head on the vss bus
-    yrl = ysl - 300 - 7800
-    rl = polyres(c, -48000, yrl, 96000, 7200)
-    c.rect("m2", -48000, rl[1][1], 48000, rl[1][3])
-    c.cuts("via1", -48000 + 85, rl[1][1] + 70, 48000 - 85, rl[1][3] - 70, 150, 170)
-    # XRU: 80 um x 23.2 um as two 40 um strips in parallel, mirror images about the axis; top heads vss
-    yru = yrl - 1000 - 600 - 23200
-    for x in (-41000, 1000):
-        ru = polyres(c, x, yru, 40000, 23200)
-        c.cuts("via1", x + 85, ru[1][1] + 70, x + 40000 - 85, ru[1][3] - 70, 150, 170)
-        c.cuts("via1", x + 85, ru[0][1] + 70, x + 40000 - 85, ru[0][3] - 70, 150, 170)
-    c.cuts("via1", -48000 + 85, rl[0][1] + 70, 48000 - 85, rl[0][3] - 70, 150, 170)
-    vss = c.rect("m2", -48000, ru[1][1], 48000, rl[0][3])
-    c.rect("m2", -51000, ru[0][1], 51000, ru[0][3])  # sf, under XRU's bottom heads
-    for s in (-1, 1):  # sf down both sides to it
-        c.rect("m2", s * 49500, ru[0][1], s * 51000, ysf + 800)
-    # XMSW's substrate tap, taken up to met3 at three source columns (free of met1 above the diffusion) where the
-    # pair's tie lines pass: at the axis and 9.46 um either side
-    for x in (cols[78], cols[100], cols[122]):
-        c.rect("mcon", x - 85, yT + 460, x + 85, yT + 630)
-        c.rect("m1", x - 160, yT + 380, x + 160, yT + 710)
-        c.rect("via1", x - 75, yT + 470, x + 75, yT + 620)
-        c.via("m2", "m3", x - 200, yT + 345, x + 200, yT + 745)
-    return dict(bottom=yru - 200, vss=vss, fon=fon, ties=(cols[78], cols[100], cols[122]))
+    """ysf: the sf bus's centre, the pair's and the tail's. Returns the tail's top (vss bus) and extent."""
+    hline(c, "m2", -RU_W // 2 - RU_X, RU_W // 2 + RU_X, ysf, 1000)  # the sf bus, the whole tail's width
+    yd = ysf + 500 + 200 + 1100  # XMSW's diffusion bottom: the gate bar and its contacts under it, over the bus
+    m = mos(c, SW_X0, yd, SW_W, 150, SW_NF, "n", True, "fon", side="bottom",
+            span=lambda j: (yd + 40, yd + SW_W // 2 - 40) if j % 2 else (yd + SW_W // 2 + 40, yd + SW_W),
+            taps={0: columns(SW_X0, SW_NF, 150)[FON_COL]})
+    cols, yc = m["cols"], m["yc"]
+    ytop = yd + SW_W
+    for j in range(1, SW_NF + 1, 2):  # drains (sf) down over the gate bar to the sf bus
+        c.rect("m1", cols[j] - 130, ysf + 130, cols[j] + 130, yd + 100)
+        c.rect("via1", cols[j] - 75, ysf + 225, cols[j] + 75, ysf + 375)
+    # XMSW's substrate taps: a strip each side (no met1: the substrate is vss)
+    for x in (SW_X0 - 690, m["x1"] + 400):
+        tap(c, x, yd, x + 290, ytop, metal=False)
+    # XRU: two 40 um strips beside XMSW, lower heads on the sf bus, upper heads vss
+    yru = ysf + 700
+    ru_tops = []
+    for x in (-RU_W // 2 - RU_X, RU_X):
+        ru = polyres(c, x, yru, RU_W // 2, RU_L)
+        c.cuts("via1", x + 85, ru[0][1] + 70, x + RU_W // 2 - 85, ru[0][3] - 70, 150, 170)
+        c.rect("m2", x, ru[0][1], x + RU_W // 2, ru[0][3])
+        c.rect("m2", x, ysf - 500, x + RU_W // 2, ru[0][3])
+        ru_tops.append(ru[1])
+    # XRL over XMSW and XRU: its lower head (sl) takes the sources, its upper head is vss
+    yrl = max(ytop + 600, ru_tops[0][3] + 800) - 155
+    rl = polyres(c, -RL_W // 2, yrl, RL_W, RL_L)
+    for j in range(0, SW_NF + 1, 2):  # sources (sl) up to XRL's lower head
+        c.rect("m1", cols[j] - 130, ytop - 100, cols[j] + 130, rl[0][3])
+    # vss: XRU's upper heads and XRL's upper head on one met2 bus
+    for head in ru_tops + [rl[1]]:
+        c.cuts("via1", head[0] + 85, head[1] + 70, head[2] - 85, head[3] - 70, 150, 170)
+    for x in (-RU_W // 2 - RU_X, RU_X):
+        c.rect("m2", x, ru_tops[0][1], x + RU_W // 2, ru_tops[0][3])
+    yv = rl[1][3] + 700  # the vss bus's centre
+    c.rect("m2", -RL_W // 2, rl[1][1], RL_W // 2, yv + 500)
+    for x in (-RU_W // 2 - RU_X + 200, RU_W // 2 + RU_X - 1200):  # XRU's heads up the outside to the vss bus
+        c.rect("m2", x, ru_tops[0][1], x + 1000, yv + 500)
+    hline(c, "m2", -RU_W // 2 - RU_X, RU_W // 2 + RU_X, yv, 1000)
+    return dict(vss=yv, top=yv + 500, fon=(cols[FON_COL], yc), half=RU_W // 2 + RU_X)
 
 
-# ---- the coarse bank: 63 unit cells, each a MIM_p (top plate tp) | switch | MIM_n (top plate tn) about the axis
-CU, MIM_PX, XC0, ROW_C = 3100, 4850, 19910, 6000
-# MIM pitch along x: capm 3.1 + 1.34 to the next plate's tab (Magic: capm to unrelated met3) + 0.405 of own tab.
-# XC0: column 0's capm from the axis, outside the switches (|x| <= 15.24) and the x/y channels (15.9 - 18.9).
-# A row holds eight units at columns c = 0..7 out from the axis; all of one bit, so that its units share one x line,
-# one y line and one switch row, but for the two middle rows. Each bit's rows lie symmetrically about the bank's
-# middle (bit 5: rows 0 2 5 7, bit 4: 1 6, bits 3 2 1 in both middle rows at columns whose mean is 3.5 in each row),
-# so every bit's centroid is the bank's centre (bit 0, one unit, sits in row 3); each unit itself straddles the axis.
-BANK = [[5] * 8, [4] * 8, [5] * 8, [3, 2, 3, 1, 0, 3, 2, 3], [3, 2, 3, None, 1, 3, 2, 3], [5] * 8, [4] * 8, [5] * 8]
-# The switches' x columns carry met1 over the upper half of the finger only and their y columns over the lower
-# half (li the whole length): x and y met1 never run side by side, which took a unit's x-y wiring coupling from
-# 5.3 fF to 2.4 fF (Magic, one unit alone), the open unit's bypass that had cost band 63 12 % of its frequency
-# (extracted, tt, 2026-12-22), for ~3 ohm of li a side. So a row's x lines cross the upper half of the switches
-# and its y lines the lower half: 0.29 um met2 on a 0.43 um pitch, level i of x at 3.115 + 0.43 i um and of y at
-# 2.685 - 0.43 i (row-relative), all inside the MIM plates' height for the tabs' vias.
-X_LEVEL = [3115 + 430 * i for i in range(4)]
-Y_LEVEL = [2685 - 430 * i for i in range(4)]
-SW_MID = 2900  # the switches' diffusion runs 0.9 - 4.9 um up the row
-CHANNEL = {k: 16150 + 500 * k for k in range(6)}  # |x| of bit k's met1 x (left) and y (right) verticals
-# x of the met3 switch-gate lines bg_k, each over its bit's devices in every row, in the order of their bundle lines
-BG_X = {0: -12000, 1: -8000, 3: -5500, 4: 4000, 5: 5500, 2: 10000}
-FON_X = 14190  # the tail switch's gate line, met3, up to XMSW's tap (its drain column 133)
-VSS_SPINE = 3000  # the vss spine on met4 + met5: |x| <= 3 um, down the axis from the tail to the bottom edge
+# ---- the coarse bank: 63 unit cells, each a MIM on tp (XCP, its bottom plate x) | switch XMS (x - y) | a MIM on
+# tn (XCN, bottom plate y). Four switch rows straddle the axis, the MIMs sit in blocks left (x side) and right (y
+# side) of the tank straps, a block per bit and row on one shared bottom plate (its MIMs 0.84 apart, capm.2a).
+# A unit's switch is 32 um in 4 fingers of 8 um (cells/gen_hc_osc_core.py: W_CS, NF_CS), x on the two inner
+# columns. Its S/D contacts are staggered: x columns are contacted at 1 um steps from 0.06 um, y columns from
+# 0.56 um, x gathered by a met1 stripe over li pads, y by an li stripe; x leaves the device over its gate bar on
+# met1, y leaves on li at the other end, so x and y metal never run side by side (one 4-finger switch alone:
+# 1.1-1.3 fF x-y in Magic, against 2.2 fF for full li columns and 2.5 fF with met1 over half of each).
+# Rows, top (beside the pair) to bottom, and which of their sides meets which bus gap: a "normal" row has its
+# gate bar and x buses above it, y buses below; a "flipped" row the reverse. Every gap then holds x buses only or
+# y buses only, so no x line runs beside a y line anywhere.
+CU = 3100  # a unit MIM's capm side (XCP, XCN: W = L = 3.1)
+SW_F = 8000  # a switch finger's width
+COARSE_ROWS = [("normal", [(5, 8), (5, 8), (0, 1)]), ("flipped", [(4, 8), (3, 4), (2, 2), (1, 1)]),
+               ("normal", [(4, 8), (3, 4), (2, 2), (1, 1)]), ("flipped", [(5, 8), (5, 8)])]  # (bit, units) a device
+BUS0, BUS_P = 1450, 430  # the first bus line 1.45 um from the switches' diffusion (a tab from the far row's plate
+# then stays 1.34 um from the near row's capms, capm.11), 0.43 um apart (0.26 um met2)
+S_IN, S_W = 22000, 2500  # the tank straps (met5): |x| from 22 to 24.5 um
+CV_X = [18000 + 700 * i for i in range(6)]  # |x| of the x (left) and y (right) verticals, met3, by bit: 5 4 3 2 1 0
+CV_OF = {5: 0, 4: 1, 3: 2, 2: 3, 1: 4, 0: 5}
+MIM_X0 = S_IN + S_W + 1200  # the MIM blocks start 1.2 um outside the straps
+FON_X = 0  # the tail switch's gate line fon: met3 up the axis through the coarse bank
 
 
-def switches(bits):
-    """The switch devices of a row, left to right: (bit, fingers, x0). Eight fingers a unit (XMS: 32 um in 8)."""
-    if len(set(b for b in bits if b is not None)) == 1:
-        nf = 8 * len(bits)
-        return [(bits[0], nf, -width(nf, 150) // 2)]
-    order, x, out = [0, 1, 3, 2], -15240, []  # the middle rows: the same order in both, so each bit's gate line is
-    for b in order:                              # over its own devices in both
-        nf = 8 * sum(1 for one in bits if one == b)
-        if nf:
-            out.append((b, nf, x))
-        x += width(8 * BANK[3].count(b), 150) + 600  # row 3's widths, so both rows place each bit alike
+def via2_bus(c, x, y):
+    """A via2 on a 0.26 um met2 bus line (along x) onto met3: met2 0.37 along the line and 0.30 across (0.085 and
+    0.05 round the cut), so that the next line 0.43 um away keeps its 0.14 um."""
+    c.rect("via2", x - 100, y - 100, x + 100, y + 100)
+    c.rect("m2", x - 185, y - 150, x + 185, y + 150)
+    c.rect("m3", x - 200, y - 165, x + 200, y + 165)
+
+
+def switch_devices(devs, template):
+    """The devices of a row, [(bit, nf, x0)] left to right, placed as in `template` (the widest row of the same
+    bits, so that a bit's gate tap has one x in every row), and the x of the substrate tap strips: at both ends and
+    between the first two devices (every n-diffusion within 15 um of a tap, LU.2)."""
+    placed, x = [], 0
+    for i, (bit, units) in enumerate(template):
+        if i == 1:
+            x += 1400
+        elif i:
+            x += 800
+        placed.append((bit, 4 * units, x))
+        x += width(4 * units, 150)
+    shift = -(x // 2) // 5 * 5
+    placed = [(b, nf, x0 + shift) for b, nf, x0 in placed]
+    out = [placed[i] for i, d in enumerate(template) if d in devs or (i < len(devs) and devs[i] == d)][:len(devs)]
+    end = out[-1][2] + width(out[-1][1], 150)
+    taps = [out[0][2] - 845, out[0][2] + width(out[0][1], 150) + 555, end + 555]
+    return out, taps
+
+
+def gate_tap_x(template, bit):
+    """A bit's gate tap: on a y column (even) near the middle of the bit's first device in its template row."""
+    b, nf, x0 = next(d for d in switch_devices(template, template)[0] if d[0] == bit)
+    return columns(x0, nf, 150)[(nf // 2) // 2 * 2]
+
+
+def switch(c, nf, x0, yd, xbus, ybus, tap_x):
+    """A switch device of nf fingers (normal orientation: gate bar on top). x columns (odd) rise on met1 to their bus
+    at height xbus, y columns (even) fall on li to their bus at ybus. tap_x: the gate tap's x, or None."""
+    x1 = x0 + width(nf, 150)
+    c.rect("diff", x0, yd, x1, yd + SW_F)
+    cols = columns(x0, nf, 150)
+    for j, xc in enumerate(cols):
+        if j % 2:  # x: li pads at 1 um steps, mcons, a met1 stripe up over the gate bar to the x bus
+            for v in range(yd + 60, yd + SW_F - 60 - 170 + 1, 1000):
+                c.rect("licon", xc - 85, v, xc + 85, v + 170)
+                c.rect("li", xc - 85, v - 80, xc + 85, v + 250)
+                c.rect("mcon", xc - 85, v, xc + 85, v + 170)
+            c.rect("m1", xc - 130, yd, xc + 130, xbus + 160)
+            via1_hline(c, xc, xbus)
+        else:  # y: licons at 1 um steps from 0.56 um, an li stripe down past the poly ends to the y bus
+            top = yd + 560
+            for v in range(yd + 560, yd + SW_F - 60 - 170 + 1, 1000):
+                c.rect("licon", xc - 85, v, xc + 85, v + 170)
+                top = v + 170 + 80
+            c.rect("li", xc - 85, ybus - 165, xc + 85, top)
+            c.rect("mcon", xc - 85, ybus - 85, xc + 85, ybus + 85)
+            via1_hline(c, xc, ybus)
+    yc = gate_bar(c, x0, yd, SW_F, 150, list(range(nf)), "top", tap_x=tap_x)
+    if tap_x is not None:  # the gate line: via1 and via2 on the tap, met3 over the row
+        c.rect("via1", tap_x - 75, yc - 75, tap_x + 75, yc + 75)
+        c.rect("m1", tap_x - 130, yc - 160, tap_x + 130, yc + 160)
+        via2_pad(c, tap_x, yc)
+    return x1
+
+
+def coarse_row(c, kind, devs, template, yd, bus_x, bus_y, bg_x):
+    """One switch row, its diffusion from yd to yd + 8 um (global heights). bus_x, bus_y: {bit: height} of its x and
+    y bus lines; bg_x: {bit: x of the gate line}. Draws the devices, taps and implants; returns the devices."""
+    row_devs, taps = switch_devices(devs, template)
+    a = yd + SW_F // 2
+    flip = kind == "flipped"
+    with (c.vmirrored(a) if flip else c.placed()):
+        loc = (lambda y: 2 * a - y) if flip else (lambda y: y)
+        seen = {}
+        for bit, nf, x0 in row_devs:
+            if bit in seen:  # a bit's second device: its gate bar joined to the first's over the tap between
+                px1 = seen[bit]
+                yb = yd + SW_F + BAR_GAP
+                c.rect("poly", px1 - 440, yb, x0 + 440, yb + 270)
+                c.rect("li", px1 - 500, yb + 135 - 165, x0 + 500, yb + 135 + 165)
+            seen[bit] = switch(c, nf, x0, yd, loc(bus_x[bit]), loc(bus_y[bit]), None if bit in seen else bg_x[bit])
+        for x in taps:
+            tap(c, x, yd, x + 290, yd + SW_F, metal=False)
+        # one implant and one LVT layer over the devices between two taps (no slivers), none over the taps
+        for lo, hi in ((taps[0] + 290, taps[1]), (taps[1] + 290, taps[2])):
+            c.rect("nsdm", lo + 430, yd - 125, hi - 430, yd + SW_F + 125)
+            c.rect("lvtn", lo + 375, yd - 180, hi - 375, yd + SW_F + 180)
+    return row_devs
+
+
+def mim_unit(c, x0, y0):
+    """A unit MIM's capm at (x0, y0) and its top-plate contact: a met4 pad 2.16 x 1.18 um across the capm's middle,
+    via3 2 x 2 at its one end and one via4 at its other, to the met5 finger above (Magic takes no via4 stacked on
+    the capm's via3). The met4 stays 0.34 um or more inside the capm: Magic counts met4 that faces the bottom
+    plate's met3 round the capm as wiring between the two plates."""
+    c.rect("capm", x0, y0, x0 + CU, y0 + CU)
+    ym = y0 + CU // 2
+    c.cuts("via3", x0 + 400, ym - 300, x0 + 1000, ym + 300, 200, 200)
+    c.rect("m4", x0 + 335, ym - 590, x0 + 2490, ym + 590)
+    c.rect("via4", x0 + 1500, ym - 400, x0 + 2300, ym + 400)
+
+
+def mim_layout(devs):
+    """Where a row's MIM blocks go, by bit, on the x side (|x| grows outwards): [(bit, units, |x| of the block's
+    inner capm edge, its columns)], 0.84 um between a block's MIMs and 1.48 um between blocks (1.34 from the other
+    block's plate, capm.11); and the outer end."""
+    units = {}
+    for bit, n in devs:
+        units[bit] = units.get(bit, 0) + n
+    x, out = MIM_X0, []
+    for bit, n in units.items():
+        ncol = (n + 1) // 2
+        out.append((bit, n, x, ncol))
+        x += ncol * CU + (ncol - 1) * 840 + 1480
+    return out, x - 1480
+
+
+def mim_blocks(c, devs, yc):
+    """The x side's MIM blocks of one row (drawn mirrored for the y side): two capm rows 1.48 um apart about yc (a
+    single MIM in the upper row, its plate still both rows high, so that it reaches either gap). Returns {bit:
+    (plate box, tab x)}."""
+    out = {}
+    for bit, n, x, ncol in mim_layout(devs)[0]:
+        for j in range(ncol):
+            xm = x + j * (CU + 840)
+            mim_unit(c, -(xm + CU), yc + 740)
+            if 2 * j + 1 < n:
+                mim_unit(c, -(xm + CU), yc - 740 - CU)
+        x2 = x + ncol * CU + (ncol - 1) * 840
+        plate = c.rect("m3", -(x2 + 140), yc - 740 - CU - 140, -(x - 140), yc + 740 + CU + 140)
+        out[bit] = (plate, -(x + 200 + 700 * bit))
     return out
 
 
-def coarse_row(c, yr, bits):
-    """One row of the coarse bank, its bottom at yr (row-relative heights as in X_LEVEL and Y_LEVEL)."""
-    devs = switches(bits)
-    xl = {b: X_LEVEL[i] for i, (b, _, _) in enumerate(devs)}  # a device's x and y lines: its own levels
-    yl = {b: Y_LEVEL[i] for i, (b, _, _) in enumerate(devs)}
-
-    def span(j):  # x columns' met1 over the upper half, y columns' over the lower half
-        return (yr + SW_MID + 40, yr + 5000) if j % 2 == 0 else (yr + 800, yr + SW_MID - 40)
-    tap(c, -15240, yr, 15240, yr + 630)  # the switches' substrate tap
-    c.via("m1", "m4", 500, yr, 2500, yr + 630)  # the tap up to the vss spine
-    xa, xb = devs[0][2], devs[-1][2] + width(devs[-1][1], 150)
-    c.rect("nsdm", xa - 125, yr + 775, xb + 125, yr + 5025)  # one implant over the row's devices, no slivers
-    c.rect("lvtn", xa - 180, yr + 720, xb + 180, yr + 5080)
-    for b, nf, x0 in devs:
-        m = mos(c, x0, yr + 900, 4000, 150, nf, "n", True, f"bg_{b}", taps={0: BG_X[b]}, span=span)
-        yc = m["yc"]
-        x = BG_X[b]
-        c.rect("m1", x - 130, yc - 145, x + 130, yc + 250)
-        c.rect("via1", x - 75, yc - 25, x + 75, yc + 125)
-        c.rect("m2", x - 250, yc - 200, x + 250, yc + 300)
-        c.rect("via2", x - 100, yc - 50, x + 100, yc + 150)
-        for j, xc in enumerate(m["cols"]):  # x on even columns, y on odd
-            level = xl[b] if j % 2 == 0 else yl[b]
-            c.rect("via1", xc - 75, yr + level - 75, xc + 75, yr + level + 75)
-    for side, lines in ((1, xl), (-1, yl)):  # left: MIM_p and x lines; right: MIM_n and y lines, mirrored
-        with c.mirrored(side == -1):
-            for b in set(b for b in bits if b is not None):
-                y = yr + lines[b]
-                far = max(col for col, one in enumerate(bits) if one == b)
-                dev = next((x0, nf) for bit, nf, x0 in devs if bit == b)
-                end = dev[0] + width(dev[1], 150) if side == 1 else -dev[0]  # the device's far side, in this half's x
-                hline(c, "m2", -(XC0 + far * MIM_PX) - 100, end + 100, y, 290)
-                c.rect("via1", -CHANNEL[b] - 75, y - 75, -CHANNEL[b] + 75, y + 75)
-            for col, b in enumerate(bits):
-                if b is None:
-                    continue
-                xm = -(XC0 + col * MIM_PX + CU)
-                plate = mim(c, xm, yr + 1350, CU, CU, tab="right")
-                tab_via(c, plate, "right", yr + lines[b])
-            # the comb finger: met4 over this half-row's top plates, from the strap
-            c.rect("m4", -STRAP_X, yr + 1425, -XC0 - 75, yr + 4375)
-    return yr
-
-
-def coarse_bank(c, ytop):
-    """The eight rows down from ytop, the channels' verticals and the gate lines. Returns the bank's bottom."""
-    for r, bits in enumerate(BANK):
-        coarse_row(c, ytop - (r + 1) * ROW_C, bits)
-    ybot = ytop - len(BANK) * ROW_C
-    for side in (False, True):
+def coarse_bank(c, ybot, bg_x):
+    """The four rows up from ybot (the lowest bus gap's bottom). Returns the bank's top, the MIM rows' heights and
+    outer ends (for the met5 fingers), and each bit's x and y verticals' lowest point (the bias resistors' end)."""
+    rows = list(reversed(COARSE_ROWS))  # bottom up
+    n_rows = len(rows)
+    template = {bit: devs for kind, devs in COARSE_ROWS for bit, _ in devs if len(devs) == max(
+        len(d) for k, d in COARSE_ROWS if any(b == bit for b, _ in d))}
+    sides = [("y", "x") if kind == "normal" else ("x", "y") for kind, devs in rows]  # (lower, upper) side's buses
+    gaps = []  # bottom up, n_rows + 1: (kind, bits); gap i lies under row i
+    for i in range(n_rows + 1):
+        kind = sides[i][0] if i < n_rows else sides[i - 1][1]
+        bits = []
+        for r in (i - 1, i):
+            if 0 <= r < n_rows:
+                bits += [b for b, _ in rows[r][1] if b not in bits]
+        gaps.append((kind, bits))
+    y, bus, rows_y = ybot, {}, []
+    for i, (kind, bits) in enumerate(gaps):
+        first = 300 if i == 0 else BUS0
+        below = [b for b, _ in rows[i - 1][1]] if i else []
+        h = y + first
+        for k, bit in enumerate(bits):
+            if k and bits[k - 1] in below and bit not in below:  # the lower row's group, then the upper's
+                h += 200
+            bus[(kind, bit, i)] = h
+            h += BUS_P
+        y = h - BUS_P + (BUS0 if i < n_rows else 300)
+        if i < n_rows:
+            rows_y.append(y)
+            y += SW_F
+    top = y
+    drawn, mim_rows = [], []
+    for i, (kind, devs) in enumerate(rows):
+        yd = rows_y[i]
+        lower, upper = sides[i]
+        gap_of = {lower: i, upper: i + 1}
+        bx = {bit: bus[("x", bit, gap_of["x"])] for bit, _ in devs}
+        by = {bit: bus[("y", bit, gap_of["y"])] for bit, _ in devs}
+        tpl = next(d for k, d in COARSE_ROWS if set(b for b, _ in devs) <= set(b for b, _ in d) and len(d) >= len(devs))
+        drawn.append(coarse_row(c, kind, devs, tpl, yd, bx, by, bg_x))
+        yc = yd + SW_F // 2
+        outer = mim_layout(devs)[1]
+        mim_rows += [(yc - 740 - CU // 2, outer), (yc + 740 + CU // 2, outer)]
+        for side in (False, True):
+            kind_s = "y" if side else "x"
+            with c.mirrored(side):
+                for bit, (plate, tx) in mim_blocks(c, devs, yc).items():
+                    h = bus[(kind_s, bit, gap_of[kind_s])]
+                    edge = plate[1] if gap_of[kind_s] == i else plate[3]
+                    c.rect("m3", tx - 200, min(edge, h - 165), tx + 200, max(edge, h + 165))
+                    c.rect("via2", tx - 100, h - 100, tx + 100, h + 100)
+                    c.rect("m2", tx - 185, h - 150, tx + 185, h + 150)
+    # the bus lines: from the far side of their devices out past the verticals and the strap to their tabs
+    lowest = {}
+    for (kind, bit, gi), h in bus.items():
+        side = kind == "y"
+        users = [r for r in (gi - 1, gi) if 0 <= r < n_rows and any(b == bit for b, _ in rows[r][1])]
+        if side:  # drawn mirrored: the devices' left end, as a mirrored |x|
+            inner = -min(x0 for r in users for b, nf, x0 in drawn[r] if b == bit)
+        else:
+            inner = max(x0 + width(nf, 150) for r in users for b, nf, x0 in drawn[r] if b == bit)
+        far = max(x + 200 + 700 * bit for r in users for b, n, x, ncol in mim_layout(rows[r][1])[0] if b == bit)
         with c.mirrored(side):
-            for k, x in CHANNEL.items():  # bit k's x (y) nodes: every row of bit k, down to its bias resistor
-                vline(c, "m1", -x, ybot - 800 - 500 * k - 160, ytop - ROW_C + X_LEVEL[3] + 160, 260)
-    for x in list(BG_X.values()) + [FON_X]:  # the switches' gate lines, and fon on its way to the tail
-        vline(c, "m3", x, ybot, ytop, 400)
-    return ybot
+            hline(c, "m2", -(far + 200), inner + 200, h, 260)
+            via2_bus(c, -CV_X[CV_OF[bit]], h)
+        lowest[(kind, bit)] = max(lowest.get((kind, bit), ybot), h + 165)
+    for (kind, bit), h in lowest.items():  # each bit's x (left) and y (right) vertical, down to the bank's foot
+        with c.mirrored(kind == "y"):
+            vline(c, "m3", -CV_X[CV_OF[bit]], ybot, h, 400)
+    return dict(top=top, mim_rows=mim_rows, rows=drawn, rows_y=rows_y, bus=bus)
 
 
-# ---- the coarse bank's bias resistors (XRX_k left on cx_k, XRY_k right on cy_k, both to bb_k) and the gate jogs
-R_OUT, R_ROW = 52000, 1300  # resistors' outer ends at |x| = 52 um; a row each, 1.3 um apart
+# ---- the fine bank: 127 cells, each an inverter on vreg (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35, nfet_01v8_lvt
+# 0.42/0.15) beside its two MOS capacitors (nfet_01v8 0.5/0.15: XMP's gate on tp, XMN's on tn), all on one row of a
+# column, so that the cell's control fc is an li bar from the inverter's drains to the two capacitors' S/D, about
+# 3.6 um long, crossing only the tank tooth beside it. A column (16 cells, 8 pairs sharing their sources) reads
+# across: its 16 control lines fineb_k (met2, a staircase: line k ends at cell k, the ones still climbing lie
+# further out, so no line crosses another or a cell's wire) | the inverters (pfet in an n-well strip, nfet) |
+# tooth A (met1) over the first capacitors' gate contacts | the two capacitors | tooth S, shared with the mirror
+# column beside it. Two columns about their shared tooth make a double column; the left half holds two, the right
+# half their mirror image, with a channel on the axis for the coarse bank's controls. The teeth climb to two met4
+# spines above the bank and meet no control line anywhere.
+FB_SLOTS, PV = 16, 2400  # cells a column; a pair of cells' height
+U_GP = 5720  # the inverters' gate contacts (the bus's 16 lines lie at u = 0.17 .. 5.27 um)
+PD_L, PD_R, ND_L, ND_R = U_GP + 415, U_GP + 965, U_GP + 1485, U_GP + 1905  # pfet and nfet diffusions (u)
+PC, NC = U_GP + 690, U_GP + 1695  # their S/D contacts: vreg and vss rails above them
+U_TA = U_GP + 2500  # tooth A
+U_TS = U_TA + 2300  # tooth S, the double column's middle
+CA, CB = U_TA + 665, U_TA + 1635  # the two capacitors' S/D contacts
+DCW = 2 * U_TS  # a double column
+CH = 9500  # the channel's half-width on the axis
+DC_GAP = 400  # between two double columns' buses
 
 
-def xhigh_h(c, x0, y, lbody):
-    """A horizontal res_xhigh_po_0p35 from x0 (its outer end) towards +x, centred on y, body lbody nm (the
-    schematic's L - 0.16 um: Magic reads l as the body + 0.16), its 2.16 um heads with li and met1.
-    Returns the outer and inner heads' met1 boxes. URPM is drawn over the whole group by the caller."""
-    head = 2160
-    x1 = x0 + head + lbody
-    c.rect("poly", x0, y - 175, x1 + head, y + 175)
-    c.rect("polyres", x0 + head - 80, y - 175, x1 + 80, y + 175)
-    c.rect("npc", x0 - 95, y - 270, x1 + head + 95, y + 270)
-    c.rect("psdm", x0 - 110, y - 285, x1 + head + 110, y + 285)
-    heads = []
-    for xa in (x0, x1):
-        c.rect("licon", xa + 80, y - 95, xa + 2080, y + 95)
-        c.rect("li", xa, y - 175, xa + head, y + 175)
-        c.cuts("mcon", xa + 100, y - 85, xa + head - 100, y + 85, 170, 190)
-        heads.append(c.rect("m1", xa + 40, y - 175, xa + head - 40, y + 175))
-    return heads
+def bus_u(k):
+    """u of slot k's control line: line 0 (the lowest cell) nearest the inverters."""
+    return 5270 - 340 * k
 
 
-def bias(c, ybot, lines):
-    """The band under the coarse bank (its bottom at ybot). lines: {net: x} of the control bundle's met2 lines that
-    come up from the drivers (bg_k, bb_k, fon). Returns the band's bottom."""
-    rows = {k: ybot - 4500 - R_ROW * k for k in range(6)}
-    for side in (False, True):
-        with c.mirrored(side):
-            ends = []
-            for k, y in rows.items():
-                lbody = 40000 // 2 ** k - 160
-                outer, inner = xhigh_h(c, -R_OUT, y, lbody)
-                ends.append(inner[2])
-                # bit k's channel vertical turns out at its own height, down the outside to the outer head
-                yj, xo = ybot - 800 - 500 * k, -(53500 + 500 * k)
-                hline(c, "m2", -CHANNEL[k] - 160, xo - 160, yj, 320)
-                vline(c, "m1", xo, y - 160, yj + 160, 260)
-                hline(c, "m2", xo - 160, -R_OUT + 1300, y, 320)
-                for x, yv in ((-CHANNEL[k], yj), (xo, yj), (xo, y), (-R_OUT + 1075, y)):
-                    via1(c, x, yv)
-                # bb_k: met1 from this inner head across the axis to the other side's
-                hline(c, "m1", inner[0], 0, y, 260)
-            c.rect("urpm", -R_OUT - 460, rows[5] - 375, max(ends) + 460, rows[0] + 375)
-    for k, y in rows.items():  # each bb line ends on its row's met1
-        via1_line(c, lines[f"bb_{k}"], y)
-    # the switch gates and fon: met3 from the coarse bank down to their jog, over to their bundle line, via2 down;
-    # the inner ones turn first, so no jog crosses a line still going down
-    order = {"bg_3": 0, "bg_4": 1, "bg_1": 2, "bg_5": 3, "bg_0": 4, "bg_2": 5, "fon": 6}
-    for net, i in order.items():
-        xs = FON_X if net == "fon" else BG_X[int(net[-1])]
-        xb, yg = lines[net], ybot - 1000 - 700 * i
-        vline(c, "m3", xs, yg - 200, ybot, 400)
-        hline(c, "m3", xs, xb, yg, 400)
-        c.via("m2", "m3", xb - 200, yg - 200, xb + 200, yg + 200)
-    return rows[5] - 1000
+def fine_cell(c, vg, s):
+    """One cell's inverter, capacitors and fc bar, its gates at height vg; s = -1: drains below the gate, +1 above."""
+    for u in (U_GP, U_TA, U_TS):  # the three poly contacts: the inverter's input and the capacitors' gates
+        c.rect("poly", u - 165, vg - 165, u + 165, vg + 165)
+        c.rect("licon", u - 85, vg - 85, u + 85, vg + 85)
+        c.rect("npc", u - 185, vg - 185, u + 185, vg + 185)
+        c.rect("li", u - 85, vg - 165, u + 85, vg + 165)
+        c.rect("mcon", u - 85, vg - 85, u + 85, vg + 85)
+    c.rect("poly", U_GP, vg - 175, PD_R + 130, vg + 175)  # the pfet's gate, L 0.35
+    c.rect("poly", PD_R + 30, vg - 75, ND_R + 130, vg + 75)  # the nfet's, L 0.15
+    c.rect("poly", U_TA, vg - 75, U_TA + 1045, vg + 75)  # capacitor A's gate
+    c.rect("poly", U_TA + 1255, vg - 75, U_TS, vg + 75)  # capacitor B's gate
+    lo, hi = (vg - 460, vg + 745) if s < 0 else (vg - 745, vg + 460)  # to the pair's shared source row
+    c.rect("diff", PD_L, lo, PD_R, hi)
+    c.rect("diff", ND_L, lo + 100 if s < 0 else lo, ND_R, hi if s < 0 else hi - 100)
+    for u, d in ((PC, 315), (NC, 215)):  # the drains' contacts
+        v = vg + s * d
+        c.rect("licon", u - 85, v - 85, u + 85, v + 85)
+        c.rect("li", u - 85, v - 165, u + 85, v + 165)
+    for u in (CA, CB):  # the capacitors: diffusion, both S/D contacts, an li stripe
+        c.rect("diff", u - 250, vg - 360, u + 250, vg + 360)
+        for v in (vg - 215, vg + 215):
+            c.rect("licon", u - 85, v - 85, u + 85, v + 85)
+        c.rect("li", u - 85, vg - 380, u + 85, vg + 380)
+    c.rect("li", PC - 85, vg + s * 335, CB + 85, vg + s * 505)  # fc: drains to both capacitors
 
 
-# ---- the fine bank: 127 cells, each two nfet_01v8 MOS capacitors (XMP gate tp, XMN gate tn) at mirror positions
-XF1, PF, ROW_F, NF_ROWS, NF_COLS = 56200, 1200, 8700, 8, 16
-# Column j's capacitors sit at |x| = XF1 - (15 - j) PF: packed against the strap, so that each half-row's tank
-# line is short (38 - 57 um). A row's 16 cells reach their control lines through 16 nested met1 wires under the
-# row (column j's from -x_j to +x_j), each tapping its own line of the bundle on the axis (|x| <= 24.5 um).
-STRAP_X, STRAP_W = 58000, 2500  # the tank straps: met4 + met5, |x| from 58 to 60.5 um
+def fine_column(c, v0, codes, ybus):
+    """A column (u grows from the bus side) from v0: codes[k] is slot k's code or None. ybus: the lines' bottom (the
+    pins). Returns the teeth's lowest point."""
+    top = v0 + FB_SLOTS // 2 * PV
+    cells = [(k, v0 + k // 2 * PV + (600 if k % 2 == 0 else 1800), -1 if k % 2 == 0 else 1)
+             for k, code in enumerate(codes) if code is not None]
+    for k, vg, s in cells:
+        fine_cell(c, vg, s)
+    for m in sorted({k // 2 for k, vg, s in cells}):  # each pair's shared sources: vreg and vss
+        v = v0 + m * PV + 1200
+        for u in (PC, NC):
+            c.rect("licon", u - 85, v - 85, u + 85, v + 85)
+            c.rect("li", u - 85, v - 165, u + 85, v + 165)
+            c.rect("mcon", u - 85, v - 85, u + 85, v + 85)
+    c.rect("nwell", U_GP + 235, v0 - 1500, U_GP + 1145, top + 1500)
+    c.rect("psdm", U_GP + 290, v0 + 15, U_GP + 1090, top - 15)
+    c.rect("nsdm", U_GP + 1360, v0 + 115, U_TS, top - 115)
+    c.rect("lvtn", U_GP + 235, v0 + 60, U_GP + 2085, top - 60)
+    for y in (v0 - 900, top + 610):  # n-well taps (vreg) and substrate taps (vss) at both ends
+        tap(c, PD_L, y, PD_R, y + 290, ch="n")
+        tap(c, U_GP + 1400, y, U_TA - 450, y + 290)
+        tap(c, U_TA + 450, y, U_TS - 350, y + 290, metal=False)
+    for u in (PC, NC):  # the vreg and vss rails, met1, the column's height
+        c.rect("m1", u - 130, v0 - 1000, u + 130, top + 1000)
+    for k, code in enumerate(codes):  # the control lines, from the pins up to their cells
+        if code is not None:
+            vg = v0 + k // 2 * PV + (600 if k % 2 == 0 else 1800)
+            c.rect("m2", bus_u(k) - 70, ybus, bus_u(k) + 70, vg + 160)
+            c.label("m2", f"fineb_{code}", bus_u(k), ybus + 300)
+    for k, code in enumerate(codes):  # each cell's input: a via onto its line and a met1 stub to its gate contact
+        if code is None:
+            continue
+        vg = v0 + k // 2 * PV + (600 if k % 2 == 0 else 1800)
+        via1_line(c, bus_u(k), vg)
+        c.rect("m1", bus_u(k) - 160, vg - 130, U_GP + 145, vg + 130)
+    return v0 + 600 - 165
 
 
 def fine_order():
-    """{(row, column): code}. Codes 2m and 2m+1 sit at point-symmetric slots about the bank's centre (one below the
-    middle, one above, at columns j and 15 - j), and the pairs fill outward from the centre, so each pair's
-    switched capacitance is centred on the bank's centre and the centroid of any code is within one pair of it."""
-    def dist(slot):
-        r, j = slot
-        return (((r - 3.5) * ROW_F) ** 2 + ((j - 7.5) * PF) ** 2, r, j)
-    lower = sorted(((r, j) for r in range(NF_ROWS // 2) for j in range(NF_COLS)), key=dist)
+    """{(side, double column, column, slot): code}. Codes 2m and 2m + 1 take mirror slots left and right of the
+    axis (each cell loads tp and tn alike; each pair of codes is centred on the axis), filled from the bank's
+    middle row outwards and across the four columns of a side, so that the switched capacitance stays centred."""
+    slots = sorted(((dc, col, k) for dc in range(2) for col in range(2) for k in range(FB_SLOTS)),
+                   key=lambda t: (abs(t[2] - 7.5), t[2], 2 * t[0] + t[1]))
     order = {}
-    for m, (r, j) in enumerate(lower):
-        order[(r, j)] = 2 * m
+    for m, (dc, col, k) in enumerate(slots):
+        order[(0, dc, col, k)] = 2 * m
         if 2 * m + 1 < 127:
-            order[(NF_ROWS - 1 - r, NF_COLS - 1 - j)] = 2 * m + 1
+            order[(1, dc, col, k)] = 2 * m + 1
     return order
 
 
-def fine_cap(c, x, yr):
-    """One MOS capacitor of a fine cell centred at x (this side's), its row at yr: nfet_01v8 W 0.5 L 0.15, both
-    S/D on the control c (li under the device, to a met1 pad and a met2 stub down), the gate by an mcon onto the
-    half-row's met1 tank line."""
-    y0 = yr + 6500
-    mos_cap = dict(diff=(x - 360, y0, x + 360, y0 + 500))
-    c.rect("diff", *mos_cap["diff"])
-    for xs in (x - 215, x + 215):
-        c.rect("licon", xs - 85, y0 + 165, xs + 85, y0 + 335)
-        c.rect("li", xs - 85, yr + 5930, xs + 85, y0 + 415)
-    c.rect("li", x - 300, yr + 5930, x + 300, yr + 6100)  # both S/D to one node
-    c.rect("mcon", x - 85, yr + 5930, x + 85, yr + 6100)
-    c.rect("via1", x - 75, yr + 5940, x + 75, yr + 6090)
-    c.rect("m1", x - 130, yr + 5855, x + 130, yr + 6175)
-    c.rect("poly", x - 75, y0 - 130, x + 75, y0 + 750)
-    c.rect("poly", x - 165, y0 + 750, x + 165, y0 + 1080)
-    c.rect("licon", x - 85, y0 + 830, x + 85, y0 + 1000)
-    c.rect("npc", x - 185, y0 + 730, x + 185, y0 + 1100)
-    c.rect("li", x - 85, y0 + 750, x + 85, y0 + 1080)
-    c.rect("mcon", x - 85, y0 + 830, x + 85, y0 + 1000)
-
-
-def fine_bank(c, ybot, line_of):
-    """Eight rows up from ybot. line_of: {code: x of its control line in the bundle}. Returns the bank's top."""
+def fine_bank(c, v0, ybus):
+    """The bank from v0: double column dc (0 inner, 1 outer) of each half; in each, column 0 (its bus outwards) and
+    column 1 (mirrored about tooth S). Returns the teeth: [(x, net)] and their lowest point."""
     order = fine_order()
-    for r in range(NF_ROWS):
-        yr = ybot + r * ROW_F
+    teeth = []
+    for side in (0, 1):
+        for dc in range(2):
+            x_dc = -(CH + (dc + 1) * DCW + dc * DC_GAP)  # the double column's left edge (left half)
+            for col in range(2):
+                codes = [order.get((side, dc, col, k)) for k in range(FB_SLOTS)]
+                with c.mirrored(side == 1):
+                    with c.placed(gx=1 if col == 0 else -1, qx=x_dc if col == 0 else x_dc + DCW):
+                        low = fine_column(c, v0, codes, ybus)
+            # tooth A of each column and the shared tooth S; which net each carries: inner double columns have
+            # tp on their A teeth (tn on S), outer ones the reverse; the right half is the mirror (tp <-> tn)
+            a_net, s_net = ("tp", "tn") if dc == 0 else ("tn", "tp")
+            if side:
+                a_net, s_net = s_net, a_net
+            sg = -1 if side == 0 else 1
+            for x, net in ((x_dc + U_TA, a_net), (x_dc + DCW - U_TA, a_net), (x_dc + U_TS, s_net)):
+                teeth.append((sg * -x if side else x, net))
+    return teeth, low
+
+
+# ---- the coarse bank's bias resistors (XRX_k on cx_k, left; XRY_k on cy_k, right; both to bb_k) in a band under
+# the bank, inside the straps: each a chain of equal segments in consecutive rows (Magic reads each segment's l as
+# its body + 0.16 um; netgen joins the chain), the first's outer head on the bit's vertical, the last's inner head
+# on bb_k's met1, which crosses the axis from one side's chain to the other's over the control lines.
+R_ROW, X_IN = 1300, 4500  # rows 1.3 um apart; the inner heads start at |x| = 4.5 um
+BIAS_SEGS = [(0, 5), (1, 3), (2, 1), (3, 1), (4, 1), (5, 1)]  # (bit, segments), bottom up
+
+
+def bias(c, ybot, lines, yjoin):
+    """The band's rows up from ybot. lines: {net: x} of the control lines coming up the axis (bb_k end here).
+    yjoin: where the bits' verticals meet the coarse bank's. Returns the band's top and where each bb line ends."""
+    r, ends = 0, {}
+    widest = max(40000 // 2 ** bit // n // 5 * 5 - 160 for bit, n in BIAS_SEGS)
+    for bit, n in BIAS_SEGS:
+        body = 40000 // 2 ** bit // n // 5 * 5 - 160
+        ys = [ybot + 650 + R_ROW * (r + i) for i in range(n)]
         for side in (False, True):
             with c.mirrored(side):
-                for j in range(NF_COLS):
-                    if (r, j) not in order:
-                        continue
-                    x = -(XF1 - (NF_COLS - 1 - j) * PF)
-                    fine_cap(c, x, yr)
-                    yl = yr + 250 + 340 * j  # the nested wire of column j, and the stub down to it
-                    c.rect("m2", x - 130, yl - 160, x + 130, yr + 6175)
-                    c.rect("via1", x - 75, yl - 75, x + 75, yl + 75)
-                    c.rect("m1", x - 160, yl - 130, x + 160, yl + 130)
-                # the half-row's tank line: met1 over the gates' contacts, to a via stack on the strap. Each
-                # capacitor is ~1 fF, so the line's ~14 ohm leaves them a Q over 300, and the line costs 11 fF a
-                # side less to vss than a via stack a capacitor under a met4 comb (extracted, 2026-12-22).
-                xin = -(XF1 - (NF_COLS - 1) * PF)
-                c.rect("m1", -STRAP_X + 100, yr + 7265, xin + 250, yr + 7565)
-                c.via("m1", "m4", -STRAP_X - 300, yr + 7165, -STRAP_X + 600, yr + 7665)
-                c.rect("nsdm", -(XF1 + 485), yr + 6375, xin + 485, yr + 7125)
-                tap(c, -(XF1 + 360), yr + 8000, xin - 360, yr + 8290)
-        for j in range(NF_COLS):
-            code = order.get((r, j))
-            if code is None:
-                continue
-            x, yl = XF1 - (NF_COLS - 1 - j) * PF, yr + 250 + 340 * j
-            hline(c, "m1", -x - 160, x + 160, yl, 140)
-            via1_line(c, line_of[code], yl)  # the cell's control line ends here, on its own wire
-    return ybot + NF_ROWS * ROW_F
+                heads = [xhigh_h(c, -(X_IN + 4320 + body), y, body) for y in ys]  # (outer, inner) heads
+                for i in range(n - 1):  # the chain: inner ends joined after even segments, outer after odd
+                    h0, h1 = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
+                    x = (h0[0] + h0[2]) // 2 // 5 * 5
+                    c.rect("m1", x - 130, ys[i], x + 130, ys[i + 1])
+                # the first segment's outer head: a met2 jog from the bit's vertical (met3), which ends here
+                outer = heads[0][0]
+                cv = -CV_X[CV_OF[bit]]
+                hline(c, "m2", cv, outer[2] - 400, ys[0], 320)
+                via1(c, outer[2] - 300 - 160 + 160, ys[0])
+                via2_pad(c, cv, ys[0])
+                vline(c, "m3", cv, ys[0] - 185, yjoin, 400)
+        # bb_k: the last segment's inner heads joined across the axis on met1, onto the line
+        y = ys[-1]
+        xb = lines[f"bb_{bit}"]
+        hline(c, "m1", min(-(X_IN + 1000), xb - 160), max(X_IN + 1000, xb + 160), y, 260)
+        via1_line(c, xb, y)
+        ends[f"bb_{bit}"] = y + 160
+        r += n
+    top = ybot + 650 + R_ROW * (r - 1) + 650
+    for side in (False, True):
+        with c.mirrored(side):
+            c.rect("urpm", -(X_IN + 4320 + widest + 460), ybot + 650 - 375, -(X_IN - 460), top - 650 + 375)
+    return top, ends
 
 
-# ---- the bank drivers (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35 over nfet_01v8_lvt 0.42/0.15, on vreg) under
-# the bundle: 36 columns x 4 rows, two drivers a pair cell sharing their vreg and vss columns. Every column carries
-# four met2 tracks on a 0.34 um pitch (a via1 pad and the next line); a row-r driver takes its input from track r
-# below it (from its pin on the bottom edge) and puts its output on track r above it (up into the bundle).
-COL_W, ROW_D, NDCOLS = 1360, 3300, 36
-XD0 = -NDCOLS * COL_W // 2  # the array's left edge: it is centred on the axis
-COARSE = {16: ["A0", "B0", "A1", "B1"], 17: ["A3", "B3", "A4", "B4"], 18: ["A5", "B5", "A2", "B2"]}  # column: rows
-FON_SLOT = (19, 3)  # no driver here: its track above carries fon from XMFP/XMFN
+# ---- the bank drivers on vreg (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35 over nfet_01v8_lvt 0.42/0.15): the coarse
+# bank's twelve (A: band_k -> bg_k, B: bg_k -> bb_k) in an array of 4 rows x 4 columns under the axis, two drivers
+# a pair cell sharing their vss and vreg columns. Every column carries four met2 tracks on a 0.34 um pitch; a
+# row-r driver takes its input from track r below it (from its pin on the bottom edge) and puts its output on
+# track r above it (up the axis to the bias band and the coarse bank). XMFP/XMFN (band_5 -> fon) beside it.
+COL_W, ROW_D, NDCOLS = 1360, 3300, 4
+XD0 = -7600  # the array's left edge
+COARSE = {0: ["A0", "B0", "A1", "B1"], 1: ["A2", "B2", "A3", "B3"], 2: ["A4", "B4", "A5", "B5"]}  # column: rows
+FON_DX = -800 - 27900  # XMFP/XMFN's offset from their drawing (its n-well 0.76 um right of the array's fon line)
 
 
 def track_x(col, row):
     return XD0 + col * COL_W + 170 + 340 * row
-
-
-def slots():
-    """The drivers, {(column, row): what}: the coarse bank's two drivers a bit (A: band_k -> bg_k, B: bg_k -> bb_k,
-    B above A in one column, so B takes its input from A's output track passing it) and the fine cells' drivers
-    in code order over the other slots."""
-    out = {(col, r): name for col, names in COARSE.items() for r, name in enumerate(names)}
-    fine = [(col, r) for col in range(NDCOLS) if col not in COARSE for r in range(4) if (col, r) != FON_SLOT]
-    out.update({slot: k for k, slot in enumerate(fine[:127])})  # the last column's four slots stay empty
-    return out
 
 
 def driver(c, x, y, track, in_track, side):
@@ -671,12 +880,13 @@ def driver(c, x, y, track, in_track, side):
 
 
 def driver_row(c, y, row, names, line_of):
-    """Row `row` of the array at height y. names: {column: what} in this row."""
+    """Row `row` of the array at height y. names: {column: what} in this row. The vss rail (met1) runs on left to
+    the array's vss strap, the vreg rail stops short of it (the vreg strap is met2)."""
     xl, xr = XD0, XD0 + NDCOLS * COL_W
     tap(c, xl + 200, y + 100, xr - 200, y + 390)  # vss: substrate tap under a met1 rail
-    c.rect("m1", xl - 3000, y, xr, y + 490)
+    c.rect("m1", xl - 1300, y, xr, y + 490)
     tap(c, xl + 200, y + 2730, xr - 200, y + 3020, ch="n")  # vreg: well tap under a met1 rail
-    c.rect("m1", xl, y + 2630, xr + 2000, y + 3120)
+    c.rect("m1", xl - 700, y + 2630, xr, y + 3120)
     c.rect("nwell", xl, y + 1730, xr, y + 3200)
     c.rect("lvtn", xl + 300, y + 480, xr - 300, y + 1260)
     c.rect("lvtn", xl + 300, y + 1730, xr - 300, y + 2640)
@@ -700,14 +910,15 @@ def driver_row(c, y, row, names, line_of):
             what = names[col]
             side = -1 if col == pair else 1
             # coarse B: its input is the A driver's output track, passing here (track row - 1)
-            source = track_x(col, row - 1) if isinstance(what, str) and what[0] == "B" else track_x(col, row)
+            source = track_x(col, row - 1) if what[0] == "B" else track_x(col, row)
             yin, yout = driver(c, x, y, track_x(col, row), source, side)
-            line_of.setdefault(what, []).append((col, row, yin, yout))
+            line_of[what] = (col, row, yin, yout)
 
 
 def fon_driver(c, y0):
     """XMFP (pfet_01v8_lvt 40 um in 8, L 0.35, on vreg) and XMFN (nfet_01v8_lvt 4 um) right of the array: band_5
-    to the tail switch's gate fon. Returns the met2 ends of band_5 (x, y) and of fon (x, y)."""
+    to the tail switch's gate fon. Drawn in their own x (moved by FON_DX). Returns the met2 ends of band_5 (x, y),
+    of fon (x, y) and the met1 of XMFP's well tap (vreg)."""
     n = mos(c, 29000, y0 + 1000, 4000, 150, 1, "n", True, "band_5", alone="right", taps={0: 29575 + 430})
     p = mos(c, 28500, y0 + 7000, 5000, 350, 8, "p", True, "band_5", side="bottom", taps={0: 28500 + 5330 + 300})
     c.rect("nwell", 27900, y0 + 6150, 34630, y0 + 13100)
@@ -727,95 +938,159 @@ def fon_driver(c, y0):
     via1(c, xg, p["yc"])
     c.rect("m2", xg - 130, y0 - 1000, xg + 130, p["yc"] + 160)
     via1(c, xg, y0 - 1000)
-    # fon: up the right of the array, over its top
+    # fon: left of XMFP, up to the array's top
     via1(c, 27500, fon_y)
     c.rect("m1", 27500, fon_y - 150, n["cols"][1], fon_y + 150)
-    return (xg, y0 - 1000), (27500, fon_y)
+    return (xg, y0 - 1000), (27500, fon_y), (28500, y0 + 12400, 33830, y0 + 12690)
+
+
+# ---- the whole core
+Y_ARR = 2000  # the driver array's bottom (the pins' lines below it)
+Y_VREG, Y_VSS = 15700, 16700  # the bottom power rails (met3, 0.6 um), under the fine bank
+V0 = 19000  # the fine bank's lowest cell pair
+E_VSS = 62500  # the vss lines (met4, 2 um) up both outer edges, from the pins to the tail
+JOG0 = V0 - 200  # the control lines' shift towards the axis, in the fine bank's channel
+JOG_DX = 5000
+FON_JOG = 3000  # fon's own shift: its met3 jog to the axis then spans no other gate line's riser
+BG_ORDER = ["bg_0", "bg_1", "bg_2", "bg_3", "bg_5", "bg_4", "fon"]  # met3 jogs bottom up (none crosses a riser)
 
 
 def top_level(path):
     layout = db.Layout()
     layout.dbu = 0.001
     c = Cell(layout, "hc_osc_core")
-    y_array = 2000  # control pins on the bottom edge, then the drivers' four rows
-    names = slots()
+    # ---- the coarse drivers, XMFP/XMFN and the pins on the bottom edge
     found = {}
     for r in range(4):
-        driver_row(c, y_array + r * ROW_D, r, {col: what for (col, row), what in names.items() if row == r}, found)
-    y_fine = y_array + 4 * ROW_D + 3000
-    line = {what: track_x(col, row) for what, [(col, row, _, _)] in found.items()}
-    line_of = {k: x for k, x in line.items() if isinstance(k, int)}
-    fine_top = fine_bank(c, y_fine, line_of)
-    y_coarse = fine_top + 12500
-    lines = {f"bg_{k}": line[f"A{k}"] for k in range(6)} | {f"bb_{k}": line[f"B{k}"] for k in range(6)}
-    lines["fon"] = track_x(*FON_SLOT)
-    bias(c, y_coarse, lines)
-    coarse_top = y_coarse + len(BANK) * ROW_C
-    coarse_bank(c, coarse_top)
-    ysf = coarse_top + 1500 + 40800
-    t = tail(c, ysf)
-    vline(c, "m3", FON_X, coarse_top, t["fon"][1] + 250, 400)
-    p = pair(c, ysf + 1650, STRAP_X)
-    for x in t["ties"]:  # the pair's and XMSW's substrate taps down to the vss bus on met3 (RF ground at the pair)
-        vline(c, "m3", x, t["vss"][1], ysf + 1650 + 1200, 400)
-        c.via("m2", "m3", x - 200, t["vss"][1], x + 200, t["vss"][3])
-
-    # the control lines: inputs from the bottom edge up to their drivers, outputs up to where they end
-    order = {"bg_3": 0, "bg_4": 1, "bg_1": 2, "bg_5": 3, "bg_0": 4, "bg_2": 5, "fon": 6}
-    fine_slot = {code: (r, j) for (r, j), code in fine_order().items()}
-    for what, [(col, row, yin, yout)] in found.items():
+        driver_row(c, Y_ARR + r * ROW_D, r, {col: names[r] for col, names in COARSE.items()}, found)
+    with c.moved(FON_DX):
+        band5, fon, well = fon_driver(c, Y_ARR)
+    x_end = {}  # control line: (x at the array's top, y where its met2 starts)
+    for what, (col, row, yin, yout) in found.items():
         x = track_x(col, row)
-        if isinstance(what, int):
-            r, j = fine_slot[what]
-            end, pin = y_fine + r * ROW_F + 250 + 340 * j, f"fineb_{what}"
-        elif what[0] == "A":
-            end, pin = y_coarse - 1000 - 700 * order[f"bg_{what[1]}"], f"band_{what[1]}"
-        else:
-            end, pin = y_coarse - 4500 - R_ROW * int(what[1]), None
-        vline(c, "m2", x, yout - 160, end, 140)
-        if pin:
+        x_end[("bg_" if what[0] == "A" else "bb_") + what[1]] = (x, yout - 160)
+        if what[0] == "A":
             vline(c, "m2", x, 0, yin + 160, 140)
-            c.label("m2", pin, x, 300)
-    band5, fon = fon_driver(c, y_array)
-    xb5 = line["A5"]
-    c.rect("m1", xb5 - 160, band5[1] - 130, band5[0] + 130, band5[1] + 130)
+            c.label("m2", f"band_{what[1]}", x, 300)
+    xb5 = track_x(*next((col, row) for what, (col, row, _, _) in found.items() if what == "A5"))
+    c.rect("m1", xb5 - 160, band5[1] - 130, band5[0] + FON_DX + 130, band5[1] + 130)
     via1(c, xb5, band5[1])
-    fon_top = y_array + 4 * ROW_D + 600
-    c.rect("m2", fon[0] - 130, fon[1], fon[0] + 130, fon_top + 160)
-    via1(c, fon[0], fon_top)
-    xf = lines["fon"]
-    hline(c, "m1", xf - 160, fon[0] + 160, fon_top, 260)
-    via1_line(c, xf, fon_top)
-    vline(c, "m2", xf, fon_top, y_coarse - 1000 - 700 * order["fon"], 140)
-
-    # vreg: the rails' right ends on one met2 line down to its pin
-    xv = -XD0 + 1100
-    c.rect("m2", xv - 400, 0, xv + 400, y_array + 3 * ROW_D + 3120)
+    x_end["fon"] = (fon[0] + FON_DX, fon[1])
+    # power: the array's rails to a vss strap (met1) and a vreg strap (met2) on its left, up to the met3 rails
+    xl = XD0
+    c.rect("m1", xl - 1300, Y_ARR, xl - 900, Y_VSS + 600)
+    c.via("m1", "m3", xl - 1500, Y_VSS, xl - 900, Y_VSS + 600)
+    c.rect("m2", xl - 700, Y_ARR + 2630, xl - 300, Y_VREG + 600)
     for r in range(4):
-        c.cuts("via1", xv - 300, y_array + r * ROW_D + 2715, xv + 300, y_array + r * ROW_D + 3035, 150, 170)
-    c.rect("m1", xv, y_array + 12430, 28800, y_array + 12660)  # XMFP's well tap to it
-    c.label("m2", "vreg", xv, 300)
-    # vss: the rails' left ends down to the pin on met4, up to the spine on the axis, which climbs to the tail
-    xs1, xs2 = XD0 - 2900, XD0 - 1100
-    for r in range(4):
-        c.via("m1", "m4", xs1, y_array + r * ROW_D, xs2, y_array + r * ROW_D + 490)
-    c.rect("m1", XD0 + NDCOLS * COL_W, y_array, 37500, y_array + 490)  # row 0's rail on to XMFN
-    c.rect("m4", xs1, 0, xs2, y_array + 4 * ROW_D + 2500)
-    c.rect("m4", xs1, y_array + 4 * ROW_D + 500, VSS_SPINE, y_array + 4 * ROW_D + 2500)
-    ytop_spine = t["vss"][1]
-    for metal in ("m4", "m5"):
-        c.rect(metal, -VSS_SPINE, y_array + 4 * ROW_D + 500, VSS_SPINE, ytop_spine + 1290)
-    c.cuts("via4", -VSS_SPINE + 310, y_array + 4 * ROW_D + 810, VSS_SPINE - 310, ytop_spine + 980, 800, 800)
-    c.via("m2", "m4", -VSS_SPINE, t["vss"][1], VSS_SPINE, t["vss"][3])
-    c.label("m4", "vss", (xs1 + xs2) // 2, 300)
-    # the tank straps, met4 + met5, from the lowest fine comb to the arms; tp and tn on met5 at their tops
-    ys1, ys2 = y_fine + 7165, p["top"]  # from the lowest fine tank line to the arms
+        c.cuts("via1", xl - 700 + 85, Y_ARR + r * ROW_D + 2630 + 85, xl - 300 - 85, Y_ARR + r * ROW_D + 3120 - 85, 150, 170)
+    c.via("m2", "m3", xl - 700, Y_VREG, xl - 300, Y_VREG + 600)
+    c.rect("m1", xl + NDCOLS * COL_W, Y_ARR, 29145 + FON_DX + 130, Y_ARR + 490)  # row 0's vss rail on to XMFN
+    wx = well[0] + FON_DX + 1500
+    c.rect("m1", wx, well[3] - 200, wx + 500, Y_VREG + 600)  # XMFP's well tap up to the vreg rail
+    c.via("m1", "m3", wx - 50, Y_VREG, wx + 550, Y_VREG + 600)
+    half = CH + 2 * DCW + DC_GAP + 1000
+    c.rect("m3", -half, Y_VREG, half, Y_VREG + 600)
+    c.rect("m3", -(E_VSS + 2000), Y_VSS, E_VSS + 2000, Y_VSS + 600)
+    c.rect("m2", half - 800, 0, half, Y_VREG + 600)  # vreg down to its pin
+    c.via("m2", "m3", half - 800, Y_VREG, half, Y_VREG + 600)
+    c.label("m2", "vreg", half - 400, 300)
+    # ---- the fine bank; its columns' rails down to the power rails
+    teeth, low = fine_bank(c, V0, 0)
+    for side in (0, 1):
+        for dc in range(2):
+            x_dc = -(CH + (dc + 1) * DCW + dc * DC_GAP)
+            for u in (PC, NC, DCW - PC, DCW - NC):
+                x = x_dc + u
+                with c.mirrored(side == 1):
+                    y = Y_VREG if u in (PC, DCW - PC) else Y_VSS
+                    c.rect("m1", x - 130, y, x + 130, V0 - 1000)
+                    c.via("m1", "m3", x - 250, y, x + 250, y + 600)
+    # ---- the control lines up the axis: shifted towards the axis in the fine bank's channel (the rightmost first,
+    # so that no shift crosses a line still climbing), then on through the bias band
+    order = sorted(x_end, key=lambda net: -x_end[net][0])
+    line, shifted = {}, {}
+    for i, net in enumerate(order):
+        x, y0 = x_end[net]
+        yj = JOG0 + 450 * i
+        vline(c, "m2", x, y0, yj + 70, 140)
+        dx = FON_JOG if net == "fon" else JOG_DX
+        hline(c, "m2", x - 70, x + dx + 70, yj, 140)
+        line[net], shifted[net] = x + dx, yj - 70
+    # ---- the spines over the bank (met4): tp at Y1 on the left and Y2 on the right, tn the reverse, crossing once
+    # on the axis (tn over tp on met5); each tooth climbs on met1 to its spine
+    top_fine = V0 + FB_SLOTS // 2 * PV
+    Y2 = top_fine + 1800
+    Y1 = Y2 + 1600
+    for x, net in teeth:
+        y = Y1 if (net == "tp") == (x < 0) else Y2
+        c.rect("m1", x - 150, low, x + 150, y + 400)
+        c.via("m1", "m4", x - 400, y - 400, x + 400, y + 400)
+    far = max(abs(x) for x, net in teeth) + 400
+    c.rect("m4", -far, Y1 - 400, 1100, Y1 + 400)  # tp, left, to its drop on the axis
+    c.rect("m4", 300, Y2 - 400, 1100, Y1 + 400)
+    c.rect("m4", 300, Y2 - 400, far, Y2 + 400)  # tp, right
+    c.rect("m4", -far, Y2 - 400, -500, Y2 + 400)  # tn, left, to its rise
+    c.rect("m4", -1700, Y2 - 600, -500, Y2 + 600)
+    c.cuts("via4", -1500, Y2 - 400, -700, Y2 + 400, 800, 800)
+    c.rect("m5", -1900, Y2 - 800, -300, Y1 + 800)
+    c.rect("m5", -1900, Y1 - 800, 2900, Y1 + 800)
+    c.rect("m4", 1500, Y1 - 600, 2700, Y1 + 600)
+    c.cuts("via4", 1700, Y1 - 400, 2500, Y1 + 400, 800, 800)
+    c.rect("m4", 1500, Y1 - 400, far, Y1 + 400)  # tn, right
+    # ---- the bias band and the coarse bank
+    y_band = Y1 + 1400
+    y_jog = y_band + 650 + R_ROW * 11 + 900  # the gate lines' met3 jogs, over the band's top rows
+    ybot = y_jog + 700 * len(BG_ORDER) + 300
+    band_top, bb_end = bias(c, y_band, line, ybot + 200)
+    for net, y in bb_end.items():
+        vline(c, "m2", line[net], shifted[net], y, 140)
+    bg_x = {k: gate_tap_x(next(d for kind, d in COARSE_ROWS if any(b == k for b, _ in d)), k) for k in range(6)}
+    bank = coarse_bank(c, ybot, bg_x)
+    y_ct = bank["top"]
+    taps_y = {}
+    for i, (kind, devs) in enumerate(reversed(COARSE_ROWS)):
+        yd = bank["rows_y"][i]
+        yc = yd + SW_F + BAR_GAP + 135 if kind == "normal" else yd - BAR_GAP - 135
+        for bit, _ in devs:
+            taps_y[bit] = max(taps_y.get(bit, 0), yc)
+    targets = {f"bg_{k}": bg_x[k] for k in range(6)} | {"fon": FON_X}
+    for i, net in enumerate(BG_ORDER):
+        x, t, yj = line[net], targets[net], y_jog + 700 * i
+        vline(c, "m2", x, shifted[net], yj + 185, 140)
+        via2_pad(c, x, yj)
+        hline(c, "m3", min(x, t) - 200, max(x, t) + 200, yj, 400)
+        top = taps_y[int(net[-1])] + 185 if net != "fon" else y_ct + 900
+        vline(c, "m3", t, yj - 200, top, 400)
+    # ---- the pair, upside down (sf bus up to the tail), its fixed capacitor and arms just above the bank
+    a2 = y_ct + 1500 + 12180 + 140  # twice the mirror height
+    with c.vmirrored(a2 // 2 if a2 % 2 == 0 else (a2 + 5) // 2):
+        p = pair(c, 0, S_IN + S_W)
+    a2 = 2 * (a2 // 2 if a2 % 2 == 0 else (a2 + 5) // 2)
+    arm = (a2 - p["arm"][1], a2 - p["arm"][0])
+    c.via("m1", "m3", -250, y_ct + 650, 250, y_ct + 1150)  # fon: met3 to met1 on the axis, up through the pair
+    ysf = a2 + 1150
+    t = tail(c, ysf)
+    vline(c, "m1", FON_X, y_ct + 650, t["fon"][1], 260)
+    for s in (-1, 1):  # the pair's side taps tied to the tail's vss bus on met3
+        vline(c, "m3", s * PAIR_TAP_X, a2 - 1200, t["vss"] + 200, 400)
+        c.via("m2", "m3", s * PAIR_TAP_X - 200, t["vss"] - 200, s * PAIR_TAP_X + 200, t["vss"] + 200)
+    # ---- the tank straps (met5) from the arms down to the spines at Y1, the MIM fingers (met5) off them
     for side in (False, True):
         with c.mirrored(side):
-            c.rect("m4", -STRAP_X - STRAP_W, ys1, -STRAP_X, ys2)
-            c.rect("m5", -STRAP_X - STRAP_W, ys1, -STRAP_X, ys2)
-            c.cuts("via4", -STRAP_X - STRAP_W + 310, ys1 + 310, -STRAP_X - 310, ys2 - 310, 800, 800)
-            c.label("m5", "tn" if side else "tp", -STRAP_X - STRAP_W // 2, ys2 - 1000)
+            c.rect("m5", -(S_IN + S_W), Y1 - 800, -S_IN, arm[1])
+            c.rect("m4", -(S_IN + S_W), Y1 - 600, -S_IN, Y1 + 600)
+            c.cuts("via4", -(S_IN + S_W) + 310, Y1 - 400, -S_IN - 310, Y1 + 400, 800, 800)
+            for y, outer in bank["mim_rows"]:
+                hline(c, "m5", -(outer + 200), -S_IN, y, 1600)
+            c.label("m5", "tn" if side else "tp", -(S_IN + S_W // 2), arm[1] - 1000)
+    # ---- vss: up both outer edges on met4, from the pin to the tail's vss bus
+    for side in (False, True):
+        with c.mirrored(side):
+            c.rect("m4", -(E_VSS + 2000), 0, -E_VSS, t["vss"] + 500)
+            c.via("m3", "m4", -(E_VSS + 2000), Y_VSS, -E_VSS, Y_VSS + 600)
+            c.rect("m2", -(E_VSS + 2000), t["vss"] - 500, -t["half"], t["vss"] + 500)
+            c.via("m2", "m4", -(E_VSS + 2000), t["vss"] - 500, -E_VSS, t["vss"] + 500)
+    c.label("m4", "vss", -(E_VSS + 1000), 300)
     layout.write(str(path))
 
 
