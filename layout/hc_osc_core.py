@@ -8,8 +8,29 @@ pi model and meets the core at tp and tn on met5, at the tops of the two tank st
 is drawn here from the kit's layers and the rules of its Magic technology file and KLayout deck (no PCell, no device
 generator, no router).
 
-FLOORPLAN (filled in by describe() below from the figures the script draws with; x = 0 is the tank's axis, tp
-on the left, tn on the right)
+Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 129 x 167.5 um):
+  y 132-167  the tail, above the pair: XMSW (50 fingers of 20 um, drains down to the sf bus at y 132.5, sources up
+             to XRL), XRU's two 40 um strips beside it (sf below, vss above), XRL (96 um) over all three, the vss bus
+  y 121-131  the pair, 2 x 16 fingers, common centroid about the axis, drawn upside down (sources up to the sf bus,
+             drains and gates down to two met2 collectors and the crossover on the axis); below it the fixed
+             capacitor's two anti-parallel halves under the tank arms (met4 + met5), which end on the straps
+  y  67-119  the coarse bank: four switch rows on the axis (16, 15, 15 and 17 units; 4 x 8 um fingers a unit) and
+             beside each row a block of MIMs a bit on each side, outside the straps (|x| 22-24.5); x buses in the
+             gaps on one side of a row and y buses on the other, x verticals left and y verticals right of the rows
+  y  46-67   the bias band inside the straps (XRX_k left, XRY_k right, each a chain of segments, bb_k across the
+             axis) and, above it, the gate lines' met3 jogs from the control lines to their rows
+  y  40-45   the fine bank's two met4 spines (tp at 44.8 on the left and 40 on the right, tn the reverse, one
+             crossing on the axis with tn on met5)
+  y  18-39   the fine bank: 4 double columns of 2 x 16 cells, each cell an inverter beside its two MOS capacitors;
+             the 16 fineb lines of a column climb from the bottom pins as a staircase beside its inverters
+  y   0-18   the coarse bank's 12 drivers (4 x 4 array) and XMFP/XMFN under the axis, the met3 vreg and vss rails
+             at y 15.7 and 16.7, the pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
+Tank: met5 straps at |x| 22-24.5 from the arms (y 125) down to the spines (y 44.8); each MIM row takes a met5
+finger off its side's strap; the fine bank's teeth (met1) climb to the spines. No control line runs under a strap,
+arm, finger, spine or tooth; a fine cell's fc crosses under its own tooth A only, and the coarse bank's control
+lines cross under the two spines once, on the axis. The controls climb the axis on met2 (the fine bank's
+channel), the switch gates cross the coarse bank on met3; vss climbs both outer edges (|x| 62.5-64.5) on met4
+from its pin to the tail.
 """
 
 import sys
@@ -313,7 +334,7 @@ def xhigh_h(c, x0, y, lbody):
 # meets the tail above the pair and the collectors, the fixed capacitor and the arms lie below it, on the tank side.
 PAIR_W, PAIR_NF = 6500, 16  # one half's finger: W = 104 um in 16 fingers (the schematic's XM1, XM2)
 PAIR_GAP = 2400  # between the two half-rows: room on the axis for the crossover of tp and tn and for fon (met1)
-CF = 6080  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
+CF = 4400  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
 ARM_X = 9600  # the tank arms (met4 + met5) end 0.8 um outside the pair
 PAIR_TAP_X = PAIR_GAP // 2 + width(PAIR_NF + 1, 150) + 905  # |x| of the side substrate taps' centres
 
@@ -330,11 +351,13 @@ def pair_half(c, y0, xs):
     gates = ["sf"] + [g for u in "ABBAABBA" for g in (A if u == "A" else B,) * 2]
     cols = columns(x0, PAIR_NF + 1, 150)
     taps = {1: cols[1], 2: cols[5], 3: cols[9], 4: cols[13], 5: cols[15]}
-    m = mos(c, x0, y0, PAIR_W, 150, PAIR_NF + 1, "n", True, gates, taps=taps)
+    mid = y0 + PAIR_W // 2  # drains carry met1 over the upper half only, sources over the lower half (li all along)
+    m = mos(c, x0, y0, PAIR_W, 150, PAIR_NF + 1, "n", True, gates, taps=taps,
+            span=lambda j: (mid + 40, y0 + PAIR_W) if j % 2 == 0 and j else (y0, mid - 40))
     yc, top = m["yc"], y0 + PAIR_W
     # the dummy's gate to its own outer column (sf) through li
     c.rect("li", cols[0] - 85, top - 100, cols[0] + 85, yc)
-    yD, yU = top + 1100, top + 2100
+    yD, yU = top + 1100, top + 2600  # the collectors 0.7 um apart (0.2 um: 2 fF more tp-tn)
     drains = {2: "U", 4: "D", 6: "D", 8: "U", 10: "U", 12: "D", 14: "D", 16: "U"}  # A drains tp (U), B drains tn (D)
     gate_taps = {cols[1]: "D", cols[5]: "U", cols[9]: "D", cols[13]: "U", cols[15]: "D"}  # A gates tn, B gates tp
     risers = [(cols[j], level) for j, level in drains.items()] + list(gate_taps.items())
@@ -1020,7 +1043,7 @@ def top_level(path):
     # on the axis (tn over tp on met5); each tooth climbs on met1 to its spine
     top_fine = V0 + FB_SLOTS // 2 * PV
     Y2 = top_fine + 1800
-    Y1 = Y2 + 1600
+    Y1 = Y2 + 4800  # 4 um between the spines: at 0.8 um their 80 um side by side took 5.5 fF of tp-tn
     for x, net in teeth:
         y = Y1 if (net == "tp") == (x < 0) else Y2
         c.rect("m1", x - 150, low, x + 150, y + 400)
@@ -1062,7 +1085,8 @@ def top_level(path):
         top = taps_y[int(net[-1])] + 185 if net != "fon" else y_ct + 900
         vline(c, "m3", t, yj - 200, top, 400)
     # ---- the pair, upside down (sf bus up to the tail), its fixed capacitor and arms just above the bank
-    a2 = y_ct + 1500 + 12180 + 140  # twice the mirror height
+    cf_top = PAIR_W + 1100 - 1500 + CF  # the fixed capacitor's far edge in the pair's own drawing
+    a2 = y_ct + 1500 + cf_top + 140  # twice the mirror height
     with c.vmirrored(a2 // 2 if a2 % 2 == 0 else (a2 + 5) // 2):
         p = pair(c, 0, S_IN + S_W)
     a2 = 2 * (a2 // 2 if a2 % 2 == 0 else (a2 + 5) // 2)
@@ -1092,6 +1116,9 @@ def top_level(path):
             c.via("m2", "m4", -(E_VSS + 2000), t["vss"] - 500, -E_VSS, t["vss"] + 500)
     c.label("m4", "vss", -(E_VSS + 1000), 300)
     layout.write(str(path))
+    return dict(fine=(V0 - 900, top_fine + 900), spines=(Y2, Y1), band=(y_band, band_top), jogs=(y_jog, ybot),
+                coarse=(ybot, y_ct), pair=(a2 - PAIR_W, a2), cf=(a2 - cf_top, a2 - cf_top + CF), sf=ysf, tail=(ysf, t["top"]),
+                straps=(Y1 - 800, arm[1]))
 
 
 if __name__ == "__main__":
