@@ -20,7 +20,7 @@ W_SW, NF_SW = 1000, 50  # um, fingers: the lower bands' tail switch, 20 um finge
 W_CS, NF_CS = 32, 4  # um, fingers: a coarse unit's switch, 8 um fingers: x on the two inner drains (as 8 fingers had), few devices once extracted
 W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
-CF_HALF = 4.40  # um: each half of the fixed MIM (2 x 4.40^2 = 38.7 um^2), re-centred on the drawn core's extraction
+CF_HALF = 4.50  # um: each half of the fixed MIM (2 x 4.50^2 = 40.5 um^2), re-centred on the drawn core's extraction
 
 BAND = [f"band_{k}" for k in range(N_BAND)]
 FINE = [f"fineb_{k}" for k in range(N_FINE)]  # active low: fineb_k = 0 raises the frequency
@@ -107,7 +107,7 @@ def core():
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")
     lines.append(f"XMFN fon band_5 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 {diffusion(4, 1)}  $ band_5 = 1: opens the switch in 0.5 ns (ss_n40C_1v71): the tail is R_U alone")
     lines.append("* The fixed capacitor centres the range on the drawn core, whose wiring adds ~150 fF a tank node (extracted): two")
-    lines.append("* halves of 4.40 x 4.40 um (~85 fF in all; 6.08 um had left f_high 102 MHz short at ss_125C_1v71) balance the core")
+    lines.append("* halves of 4.50 x 4.50 um (~90 fF in all; 6.08 um had left f_high 102 MHz short at ss_125C_1v71) balance the core")
     lines.append("* bench's margins, f_high at ss_125C_1v71 against f_low at ff_n40C_1v89. A MIM is not symmetric: its bottom plate")
     lines.append("* (met3) sees more of the substrate than its top plate, so it is two anti-parallel halves of the same total area,")
     lines.append("* one with its top plate on tp and one on tn, and each tank node carries one top and one bottom plate. (The")

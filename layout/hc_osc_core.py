@@ -334,7 +334,7 @@ def xhigh_h(c, x0, y, lbody):
 # meets the tail above the pair and the collectors, the fixed capacitor and the arms lie below it, on the tank side.
 PAIR_W, PAIR_NF = 6500, 16  # one half's finger: W = 104 um in 16 fingers (the schematic's XM1, XM2)
 PAIR_GAP = 2400  # between the two half-rows: room on the axis for the crossover of tp and tn and for fon (met1)
-CF = 4400  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
+CF = 4500  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
 ARM_X = 9600  # the tank arms (met4 + met5) end 0.8 um outside the pair
 PAIR_TAP_X = PAIR_GAP // 2 + width(PAIR_NF + 1, 150) + 905  # |x| of the side substrate taps' centres
 
