@@ -967,3 +967,43 @@ schematic: ~58 fF of fixed wiring to ground (straps, arms and pair ~43 fF a side
 controls, sf 21), 18 fF tp-tn, ~70 fF in the open units (x-y 3.0 fF each, and Magic's ~1.1 fF a MIM between the top
 plate's met4 and the bottom plate, which the kit's own generated MIM extracts too). Not changed: XCF (153 fF
 differential) is the design's knob for it; not resized here, since the core's bench is not written yet.
+
+## 2026-12-22 — hc_osc_core layout, first drawing: 11,976 coupling capacitors and 212 fF on each tank node
+Failed: the first extraction held 1,279 MOSFETs and 11,976 coupling capacitors, 8,001 of them between fine controls
+(every fc_k crossed every other one: the 127 fine drivers sat in one array under the bank and fanned out to their
+cells through nested met1 wires), and osc_free at tt (band 0, fine 0 then 127) ran 146 s against 15 s on the schematic
+(the lead's run); tp and tn carried 212 fF of wiring each (86 fF to vss), sf-sl 172 fF, an open coarse unit 3.0 fF
+between x and y. Why: the drivers far from their cells; 58 um straps the core's full height, with the tail between
+the pair and the banks; every MIM's top plate under a met4 comb, which Magic counts against the bottom plate; x and
+y lines side by side over the switch rows; XMSW in 200 fingers and the coarse switches in 8. Changed (layout/
+hc_osc_core.py, second drawing): each fine cell's inverter sits beside its two capacitors, fc an li bar of ~3.6 um,
+and each column's 16 fineb lines climb from the pins as a staircase that crosses nothing; the tail above the pair
+(XMSW 50 x 20 um, drains down, sources up); the coarse switches 4 x 8 um with staggered contacts (x on met1 over li
+pads, y on li) and x buses only in some gaps, y buses only in the others; MIM blocks on shared bottom plates with a
+small met4 pad a MIM and met5 fingers off 2.5 um met5 straps beside the pair (no arm longer than 12 um); the pair's
+drains with met1 over the upper half only (tp-sf 20.3 -> 10.3 fF); the fine spines 4 um apart (0.8 um put 5.5 fF
+between tp and tn). signoff extract, same day: 877 MOSFETs, 2,146 coupling capacitors (fc-fc 182, fineb-fineb 254),
+tp 149.3 / tn 149.8 fF (vss 48.8, tn 22.8, cx 56.1, sf 10.3, fc 9.0), sf-sl 80.0 fF, x-y 1.45 fF a unit, 21,618 um2.
+Not met: the goal of 100 fF a side. Magic counts metal over a capm against the bottom plate (met4 about 0.08 fF/um2,
+met5 0.02): 0.5 fF a MIM's pad and 0.3 fF of finger, 56 fF of cx a side, capacitance that switches with its unit
+rather than fixed; the pair's own wiring 27 fF and the fixed capacitor's arms 5 fF; the fine bank's 127 gate
+contacts 21 fF and its teeth 13 fF; straps, fingers and spines ~25 fF to vss (by removing one part at a time from
+a copy and extracting it with Magic). Simulation time, osc_free by hand at tt on this machine with other sessions'
+runs beside it: schematic 12-21 s, extraction 28-41 s (2.0-2.8x; ngspice's own totals 12.4 against 28.2 s). Most of
+it is instances: a copy of the extraction with the 252 coarse-switch fingers joined into 6 devices ran in 20.7 s at
+the same frequency (within 0.1 MHz), one with no coupling capacitors in 29.2 s.
+
+## 2026-12-22 — hc_osc_core layout: Magic drops a via4 stacked on a MIM's via3
+With one via4 on the 3 x 3 via3 array over each unit MIM's capm (up to the met5 finger), LVS found every unit MIM's
+top plate a net of its own ("port tp lacks ... top plate", 126 nets c1_...). Magic's mimcc (via3 over capm) takes
+no via4 above it; the fixed capacitor's halves still matched, as their met4 arm joins them on met4. A lone via3 over
+a capm fails Magic's MiM contact width (0.32 um once grown). Now each unit MIM has a 2 x 2 via3 cluster at one end
+of a 2.16 x 1.18 um met4 pad and the via4 at the other: LVS matches, DRC clean.
+
+## 2026-12-22 — hc_osc_core: XCF re-centred on the second drawing's extraction
+With XCF's halves at 6.08 um the core bench ran f_high 3998 MHz at ss_125C_1v71 (by hand, osc_free band 63, fine 127:
+102 MHz short of 4100) and f_low 3636 MHz at ff_n40C_1v89. Halves of 4.40 um gave margins 321.6 / 145.5 / 186.0 /
+126.8 MHz at tt / ss_125C / ss_n40C / ff_n40C (signoff sim ... core, -j 2 --samples 0); 4.50 um (cells/
+gen_hc_osc_core.py, CF_HALF) balances the two ends: 308.3 / 131.8 / 172.0 / 134.1 MHz, f_high 4231.8 MHz at
+ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.234 at tt). The blocks bench's rows (fine step, band
+overlap, start-up gain, tank peak) were not run on the extraction here.
