@@ -980,7 +980,7 @@ hc_osc_core.py, second drawing): each fine cell's inverter sits beside its two c
 and each column's 16 fineb lines climb from the pins as a staircase that crosses nothing; the tail above the pair
 (XMSW 50 x 20 um, drains down, sources up); the coarse switches 4 x 8 um with staggered contacts (x on met1 over li
 pads, y on li) and x buses only in some gaps, y buses only in the others; MIM blocks on shared bottom plates with a
-small met4 pad a MIM and met5 fingers off 2.5 um met5 straps beside the pair (no arm longer than 12 um); the pair's
+small met4 pad a MIM and met5 fingers off 2.5 um met5 straps beside the pair (arms of 15 um, 48 before); the pair's
 drains with met1 over the upper half only (tp-sf 20.3 -> 10.3 fF); the fine spines 4 um apart (0.8 um put 5.5 fF
 between tp and tn). signoff extract, same day: 877 MOSFETs, 2,146 coupling capacitors (fc-fc 182, fineb-fineb 254),
 tp 149.3 / tn 149.8 fF (vss 48.8, tn 22.8, cx 56.1, sf 10.3, fc 9.0), sf-sl 80.0 fF, x-y 1.45 fF a unit, 21,618 um2.
@@ -1005,5 +1005,5 @@ With XCF's halves at 6.08 um the core bench ran f_high 3998 MHz at ss_125C_1v71 
 102 MHz short of 4100) and f_low 3636 MHz at ff_n40C_1v89. Halves of 4.40 um gave margins 321.6 / 145.5 / 186.0 /
 126.8 MHz at tt / ss_125C / ss_n40C / ff_n40C (signoff sim ... core, -j 2 --samples 0); 4.50 um (cells/
 gen_hc_osc_core.py, CF_HALF) balances the two ends: 308.3 / 131.8 / 172.0 / 134.1 MHz, f_high 4231.8 MHz at
-ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.234 at tt). The blocks bench's rows (fine step, band
+ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.259 at tt, the schematic's 1.26). The blocks bench's rows (fine step, band
 overlap, start-up gain, tank peak) were not run on the extraction here.
