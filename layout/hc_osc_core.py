@@ -26,11 +26,11 @@ Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the r
   y   0-18   the coarse bank's 12 drivers (4 x 4 array) and XMFP/XMFN under the axis, the met3 vreg and vss rails
              at y 15.7 and 16.7, the pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
 Tank: met5 straps at |x| 22-24.5 from the arms (y 125) down to the spines (y 44.8); each MIM row takes a met5
-finger off its side's strap; the fine bank's teeth (met1) climb to the spines. No control line runs under a strap,
-arm, finger, spine or tooth; a fine cell's fc crosses under its own tooth A only, and the coarse bank's control
-lines cross under the two spines once, on the axis. The controls climb the axis on met2 (the fine bank's
-channel), the switch gates cross the coarse bank on met3; vss climbs both outer edges (|x| 62.5-64.5) on met4
-from its pin to the tail.
+finger off its side's strap; the fine bank's teeth (met1) climb to the spines. No control line runs along under a
+strap, arm, finger, spine or tooth: a fine cell's fc crosses under its own tooth A only, the coarse bank's control
+lines cross under the two spines once, on the axis, and fon (met1) crosses the pair's crossover there. The controls
+climb the axis on met2 (the fine bank's channel), the switch gates cross the coarse bank on met3; vss climbs both
+outer edges (|x| 62.5-64.5) on met4 from its pin to the tail.
 """
 
 import sys

@@ -1005,5 +1005,5 @@ With XCF's halves at 6.08 um the core bench ran f_high 3998 MHz at ss_125C_1v71 
 102 MHz short of 4100) and f_low 3636 MHz at ff_n40C_1v89. Halves of 4.40 um gave margins 321.6 / 145.5 / 186.0 /
 126.8 MHz at tt / ss_125C / ss_n40C / ff_n40C (signoff sim ... core, -j 2 --samples 0); 4.50 um (cells/
 gen_hc_osc_core.py, CF_HALF) balances the two ends: 308.3 / 131.8 / 172.0 / 134.1 MHz, f_high 4231.8 MHz at
-ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.259 at tt, the schematic's 1.26). The blocks bench's rows (fine step, band
-overlap, start-up gain, tank peak) were not run on the extraction here.
+ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.259 at tt, the schematic's 1.26). The blocks bench's rows
+(fine step, band overlap, start-up gain, tank peak) were not run on the extraction here.
