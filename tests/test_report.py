@@ -107,3 +107,24 @@ def test_source_names_the_netlist_of_each_bench():
     assert "extracted" not in results_table.source("rtl.failures", found) and "schematic" not in results_table.source("rtl.failures", found)
     none_drawn = {**found, "cell": [{"name": "hc_osc_core", "layout": ""}]}
     assert results_table.source("blocks.f_low_ghz", none_drawn).endswith("(schematic)")
+
+
+def test_core_lines_read_the_drawn_cores_run(tmp_path):
+    run = tmp_path / "hairline_core"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"hc_osc_core.area_um2": 21618.4,
+        "hc_osc_core.wiring_fF": 1608.3}, "checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"},
+        "pex": {"status": "pass"}, "faults": {"status": "pass"}, "spec": {"items": [{"name": "core_tuning", "status": "pass"}]}}}))
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncore_tuning,tt_027C_1v80,308.3,MHz,layout\n"
+                                             "core_tuning,ff_n40C_1v89,-4.5,MHz,layout\n")
+    lines = results_table.core_lines(run)
+    text = "\n".join(lines)
+    assert "LVS fail" in text and "DRC pass" in text and "21618 um2" in text and "1608 fF" in text
+    row = next(line for line in lines if line.startswith("| core_tuning"))
+    cells = [cell.strip() for cell in row.split("|")]
+    assert cells[4:8] == ["308.3", "not measured", "not measured", "-4.5"]  # tt, ss_125C, ss_n40C, ff: no corner dropped or moved
+    assert "extracted from its layout" in row
+
+
+def test_core_lines_without_a_run_say_so(tmp_path):
+    assert "no run" in "\n".join(results_table.core_lines(tmp_path / "absent"))
