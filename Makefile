@@ -1,5 +1,6 @@
 # Hairline-Clock: the README's two commands and the pieces behind them.
-#   make main           the whole transistor loop at the typical corner (41 cycles after release), its figures
+#   make main           the whole transistor loop at the typical corner (41 cycles after release), its figures,
+#                       with the oscillator core extracted from its layout (make extract)
 #   make loop-corners   the same at the other three corners
 #   make test           what CI runs: the drawn core's GDS, the project's tests, then the sign-off, then the open items
 SHELL  := bash
@@ -18,17 +19,17 @@ OTHER_CORNERS := ss_125C_1v71 ss_n40C_1v71 ff_n40C_1v89
 # outside the sign-off (8.4-9.8 minutes a corner, 2026-12-21), each run's figures or failure in build/loop_record/CORNER.txt
 WHOLE_LOOP = $(PYTHON) -m benches.loop --cycles 41 --record build/loop_record/$$corner.txt
 
-.PHONY: main loop-corners test pytest layout signoff report table rtl power plots clean
+.PHONY: main loop-corners test pytest layout extract signoff report table rtl power plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-main: $(VENV)/installed
+main: $(VENV)/installed extract
 	corner=$(TT); HC_CORNER=$$corner $(WHOLE_LOOP); status=$$?; cat build/loop_record/$$corner.txt; exit $$status
 
-loop-corners: $(VENV)/installed
+loop-corners: $(VENV)/installed extract
 	status=0; for corner in $(OTHER_CORNERS); do \
 	  HC_CORNER=$$corner $(WHOLE_LOOP) || status=1; cat build/loop_record/$$corner.txt; done; exit $$status
 
@@ -51,6 +52,12 @@ table: $(VENV)/installed
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	$(PYTHON_EXE) layout/hc_osc_core.py build/gds/hc_osc_core.gds
+
+# the drawn core's extraction (capacitance only) in build/extracted/, as the sign-off simulates it: runs by hand
+# (make main, make loop-corners, a bench by hand) take it in place of the schematic while it is newer than the
+# core's schematic and layout script (benches/deck.py, drawn_netlist)
+extract: layout
+	signoff extract signoff/hairline_core.toml hc_osc_core
 
 # Pieces, while designing
 rtl: $(VENV)/installed

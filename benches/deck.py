@@ -25,6 +25,7 @@ import itertools
 import os
 import re
 import subprocess
+import sys
 import threading
 import tomllib
 from pathlib import Path
@@ -92,11 +93,43 @@ def dev_header(folder):
     return path
 
 
+EXTRACTED = ROOT / "build" / "extracted"  # `signoff extract` writes a drawn cell's netlist here (make extract)
+DRAWN_SOURCES = {"hc_osc_core": ["cells/hc_osc_core.spice", "layout/hc_osc_core.py"]}  # what its extraction follows
+
+
+def drawn_netlist(cell):
+    """A drawn cell's extraction for runs by hand, as the sign-off simulates it, when `make extract` has written it
+    after the last change to the cell's schematic and layout script; else None (the schematic is run)."""
+    path = EXTRACTED / f"{cell}.spice"
+    sources = [ROOT / name for name in DRAWN_SOURCES.get(cell, [])]
+    if path.is_file() and all(path.stat().st_mtime >= source.stat().st_mtime for source in sources if source.is_file()):
+        return path
+    return None
+
+
+def cell_netlist_text(cell):
+    """The netlist text that holds a cell as the runs simulate it: $SIGNOFF_NETLIST under the sign-off, by hand the
+    drawn cell's up-to-date extraction (drawn_netlist) or its schematic."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (drawn_netlist(cell) or ROOT / "cells" / f"{cell}.spice").read_text()
+
+
 def dev_netlist(folder, own_cells=()):
-    """Every cell of cells/ for a run by hand, but those that the bench brings itself (own_cells)."""
+    """Every cell of cells/ for a run by hand, but those that the bench brings itself (own_cells); a drawn cell as
+    its extraction where drawn_netlist finds one that is up to date (each run says which it took)."""
     path = Path(folder) / "dev_cells.spice"
-    cells = [cell for cell in sorted((ROOT / "cells").glob("hc_*.spice")) if cell.stem not in own_cells]
-    path.write_text("".join(cell.read_text() + "\n" for cell in cells))
+    texts = []
+    for cell in sorted((ROOT / "cells").glob("hc_*.spice")):
+        if cell.stem in own_cells:
+            continue
+        if cell.stem in DRAWN_SOURCES:
+            extracted = drawn_netlist(cell.stem)
+            print(f"# {cell.stem}: {extracted.relative_to(ROOT) if extracted else 'schematic (no up-to-date extraction: make extract)'}",
+                  file=sys.stderr)
+            cell = extracted or cell
+        texts.append(cell.read_text() + "\n")
+    path.write_text("".join(texts))
     return path
 
 

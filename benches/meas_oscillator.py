@@ -131,7 +131,7 @@ def startup(band, fine=0):
 
     g_m is that of the pair's half XM1, summed over the devices that the netlist under test holds for it (one on
     the schematic, one a finger when extracted), so the figure means the same on both."""
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST") or deck.ROOT / "cells" / "hc_osc_core.spice").read_text()
+    netlist = deck.cell_netlist_text("hc_osc_core")
     values, _ = deck.run("benches/osc_startup.sp", name=f"osc_startup_b{band}",
                          params=dict(band=band, fine=fine, v_reg=V_REG, v_clk=V_CLK),
                          edits={GM_LINE: gm_line(core_netlist.pair_half_devices(netlist))})

@@ -297,7 +297,7 @@ def schematic_paths(devices, netlist_text=None):
     names them by number; benches/core_netlist.py reads each one's instance from its nets), so that GROUPS and
     BANK_PARTS sort them alike on the schematic and on the extraction."""
     if netlist_text is None:
-        netlist_text = Path(os.environ.get("SIGNOFF_NETLIST") or deck.ROOT / "cells" / "hc_osc_core.spice").read_text()
+        netlist_text = deck.cell_netlist_text("hc_osc_core")
     table = core_netlist.roles(netlist_text)
     return [core_netlist.schematic_path(device, table) for device in devices]
 

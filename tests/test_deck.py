@@ -159,3 +159,28 @@ def test_side_by_side_keeps_order_scope_and_errors(request):
         deck.side_by_side(fails_on_two, [1, 2, 3])
     assert deck.side_by_side(lambda k: k + 1, [41]) == [42]
     assert deck.side_by_side(lambda k: k, []) == []
+
+
+def test_dev_netlist_takes_an_up_to_date_extraction_of_the_drawn_core(tmp_path, monkeypatch):
+    import os
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "layout").mkdir()
+    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "cells" / "hc_osc_core.spice").write_text(".subckt hc_osc_core a\n* schematic\n.ends\n")
+    (root / "cells" / "hc_coil.spice").write_text(".subckt hc_coil a\n.ends\n")
+    (root / "layout" / "hc_osc_core.py").write_text("# script\n")
+    extracted = root / "build" / "extracted" / "hc_osc_core.spice"
+    extracted.write_text(".subckt hc_osc_core a\n* extracted by Magic\n.ends\n")
+    monkeypatch.setattr(deck, "ROOT", root)
+    monkeypatch.setattr(deck, "EXTRACTED", root / "build" / "extracted")
+    for name in ("cells/hc_osc_core.spice", "layout/hc_osc_core.py"):
+        os.utime(root / name, (1000, 1000))
+    os.utime(extracted, (2000, 2000))
+    text = deck.dev_netlist(tmp_path).read_text()
+    assert "extracted by Magic" in text and "* schematic" not in text and "hc_coil" in text
+    os.utime(root / "layout" / "hc_osc_core.py", (3000, 3000))  # the script changed after the extraction: stale
+    text = deck.dev_netlist(tmp_path).read_text()
+    assert "* schematic" in text and "extracted by Magic" not in text
+    extracted.unlink()
+    assert "* schematic" in deck.dev_netlist(tmp_path).read_text()

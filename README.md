@@ -10,11 +10,13 @@ reference monitors, and a register port with acquisition, tracking and hold mode
 retime flops sit on their own regulated clock rail. The specification, the plan and its design reviews are
 the project's documents (specification, architecture, design review).
 
-This is **release 2**: the logic, an edge-by-edge loop model that runs the real logic under cocotb with its
-parameters from the block benches of the same run, the loop's two runs of the specification (the settling
-run and the ten-cycle transistor run), and the repairs from the design review of release 1 (junction areas
-on every transistor, the tank amplitude bounded per band range, the regulators' stability, the duty cycle
-at the serialiser, the TDC bench driven through hc_retime on the clock rail, known-answer tests).
+This is **release 3**: the oscillator core (the cross-coupled pair, the coarse MIM bank with its switches and
+the fine bank with its drivers) is drawn by a klayout.db script, checked (DRC in the kit's KLayout deck and
+Magic's full rules, LVS with Magic and Netgen), extracted (capacitance only) and put back into the loop: every
+bench that includes the core simulates its extraction, and the loop model takes its tuning law, gain,
+pushing, phase noise and code-update kick from those benches. The coil stays outside the drawn cell as its pi
+model. Release 2 brought the logic, the edge-by-edge loop model with the real logic under cocotb, the loop's
+two runs of the specification and the repairs from the design review of release 1.
 
 ```
  ref ─┬─[hc_refin, vdd]── ref_dig ──► logic clock (clk_dig = not ref_dig)
@@ -30,27 +32,23 @@ at the serialiser, the TDC bench driven through hc_retime on the clock rail, kno
    hc_buf, hc_retime, START's hc_refin on vclk ◄─[hc_ldo_clk]◄─┐          vreg ◄─[hc_ldo]◄─[hc_bias] (vref)
 ```
 
-Blocks are one file each in `cells/` (hand-written SPICE; the oscillator core, the TDC and the two levels
-are written by small generators beside them), the levels in `levels/` (`hc_dco`, `hc_pll`), the logic in
-`rtl/`, the benches in `benches/` (plain ngspice decks), the bench commands and post-processing in
-`model/`, the tests in `tests/`, the sign-off configuration in `signoff/`, the review table and plots in
-`doc/`, and every design failure met on the way in `notes/failures.md`.
-
 Blocks are one file each in `cells/` (hand-written SPICE; the oscillator core and the TDC are written by
 small generators beside them), the levels in `levels/` (`hc_dco`, `hc_pll`), the logic in `rtl/` (one
 module a file, compile order in `rtl/hc_digital.f`), the benches and their measurement code in `benches/`
 (plain ngspice decks beside the Python that runs them and works out the figures), the loop model in
 `model/`, the reporting scripts (results table, CI report, plots) in `report/`, the tests in `tests/`
 (inputs the project writes in `tests/cases/`, planted faults in `tests/faults/`), the sign-off
-configuration in `signoff/`, the review table and the plots in `doc/`, and every design failure met on
-the way in `notes/failures.md`.
+configuration in `signoff/` (`hairline.toml`: every row of the specification; `hairline_core.toml`: the drawn
+core alone), the oscillator core's layout script in `layout/`, the review table and the plots in `doc/`, and
+every design failure met on the way in `notes/failures.md`.
 
 ## Results
 
 The table below is written by `report/results_table.py` (its generator) from the run of record: `make test`
 on a clean clone with an empty HOME, which runs `signoff run` on each configuration in `signoff/` (it names
-the run, its date and commit). Figures come from schematic (pre-layout) transistor netlists with estimated
-wire loads; nothing is drawn in this release. The table's last column names each figure's run and source:
+the run, its date and commit). The oscillator core is simulated as extracted from its layout (capacitance
+only); every other block is its schematic transistor netlist. The table's last column names each figure's run,
+its source and the netlist it rests on:
 the blocks bench's transistor benches, the loop model (with the real logic under cocotb, its parameters from
 the blocks bench of the same run and corner), the settling run or the ten-cycle transistor run. Random-jitter
 figures are estimates. Rows not met or not built are listed with their reasons in `signoff/pending`, which CI
@@ -216,7 +214,7 @@ error and no wrong-sign cycle, within 40 ps over the last 10 of 41 cycles. Relea
 ## Planted faults
 
 Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug; the sign-off applies it
-to a copy of the project and reruns the row it names at every corner.
+to a copy of the project and reruns the row or the check it names (a row at every corner).
 
 | fault | slip | row that must fail | last result |
 |---|---|---|---|
@@ -224,9 +222,10 @@ to a copy of the project and reruns the row it names at every corner.
 | vref_filter_on_vdd | hc_bias's vref filter capacitor on the vdd strap (a circuit slip that moves a model row) | supply_jitter | caught (its four blocks runs, two at a time) |
 | endstop_pull_sign | the end-stop pull's sign swapped in the loop filter (a logic slip) | logic_bench | caught |
 | fll_gate_no_start | the sequencer's clock enable for the FLL leaves out the cycle that starts it, so the FLL never begins (a logic slip) | logic_bench | caught |
+| fine_code0_open | in the layout script's fine bank, `if not code` where `if code is None` was meant, so fine cell 0's wire and via onto its control line are not drawn (a layout slip; signoff/hairline_core.toml, the GDS remade from the patched script) | LVS of the drawn core | caught |
 | fineb_gates_test_en | the scan test enable of the fine thermometer's clock gates tied high (the logic works; its power rises) | budget_logic_power | not run in CI since this release's last runs: signoff gives each of n faults 8 // n cores, and a fifth fault left the model-row fault one (signoff/pending, fault_fineb_gates_test_en); caught in the runs before |
 
-The layout's fault comes with the drawn core (release 3). The fault that release 2 first aimed at a model row,
+The fault that release 2 first aimed at a model row,
 hc_ldo's cascode gate on vdd, is no longer seen by supply_jitter and is not run (signoff/pending,
 fault_ldo_cascode_gate).
 
