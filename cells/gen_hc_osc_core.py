@@ -17,10 +17,11 @@ W_PAIR, NF_PAIR = 104, 16  # um, fingers of one half of the cross-coupled pair
 W_RU, L_RU = 80, 23.2  # um: generic poly, 48.2 ohm/sq: 14.0 ohm, the upper bands' tail
 W_SW, NF_SW = 1000, 50  # um, fingers: the lower bands' tail switch, 20 um fingers (its gate is static: few devices
 # to simulate once extracted)
-W_CS, NF_CS = 32, 4  # um, fingers: a coarse unit's switch, 8 um fingers: x on the two inner drains (as 8 fingers had), few devices once extracted
+W_CS, NF_CS = 32, 2  # um, fingers: a coarse unit's switch, 16 um fingers: x on the shared middle drain, y on the two
+# outer sources; 126 devices in the extraction, not 252 (4 fingers); y's junction 9.28 um2 against 6.96, x's as before
 W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
-CF_HALF = 4.50  # um: each half of the fixed MIM (2 x 4.50^2 = 40.5 um^2), re-centred on the drawn core's extraction
+CF_HALF = 4.30  # um: each half of the fixed MIM (2 x 4.30^2 = 37.0 um^2), re-centred on the drawn core's extraction
 
 BAND = [f"band_{k}" for k in range(N_BAND)]
 FINE = [f"fineb_{k}" for k in range(N_FINE)]  # active low: fineb_k = 0 raises the frequency
@@ -77,7 +78,7 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 {diffusion(0.42, 1)
 .subckt hc_osc_core_coarse_unit tp tn g x y vss nu=1
 XCP tp x sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 m={{nu}}  $ 21 fF: ~5.9 fF differential closed-open step, ~15 MHz at 4 GHz with 2.0 nH
 XCN tn y sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 m={{nu}}  $ same, tn side
-XMS x g y vss sky130_fd_pr__nfet_01v8_lvt W={W_CS} L=0.15 nf={NF_CS} {diffusion(W_CS, NF_CS)} m={{nu}}  $ closed: ~6 uS a unit at tt, ~11 at ss -40 C (63 closed units ~0.7 mS); open: ~4.6 fF differential; 4 fingers, not 8: a quarter of the devices once extracted, x's junction as before, y's 1.2 um2 more
+XMS x g y vss sky130_fd_pr__nfet_01v8_lvt W={W_CS} L=0.15 nf={NF_CS} {diffusion(W_CS, NF_CS)} m={{nu}}  $ closed: ~6 uS a unit at tt, ~11 at ss -40 C (63 closed units ~0.7 mS); open: ~4.6 fF differential; 2 fingers of 16 um: 126 extracted devices, not 252, for y's junction 9.28 um2 (6.96 in 4 fingers)
 .ends hc_osc_core_coarse_unit
 
 * Fine cell: two MOS capacitors, gate on the tank, source and drain on the cell's control c. c = 0
@@ -106,8 +107,8 @@ def core():
     lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 3.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.9 ohm at ff, band 31 peaks 1.92 V (1.93 with 2.6 ohm); start-up 2.71 at band 0, ss_125C_1v71")
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")
     lines.append(f"XMFN fon band_5 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 {diffusion(4, 1)}  $ band_5 = 1: opens the switch in 0.5 ns (ss_n40C_1v71): the tail is R_U alone")
-    lines.append("* The fixed capacitor centres the range on the drawn core, whose wiring adds ~150 fF a tank node (extracted): two")
-    lines.append("* halves of 4.50 x 4.50 um (~90 fF in all; 6.08 um had left f_high 102 MHz short at ss_125C_1v71) balance the core")
+    lines.append("* The fixed capacitor centres the range on the drawn core, whose wiring adds ~158 fF a tank node (extracted): two")
+    lines.append("* halves of 4.30 x 4.30 um (~82 fF in all; 6.08 um had left f_high 102 MHz short at ss_125C_1v71) balance the core")
     lines.append("* bench's margins, f_high at ss_125C_1v71 against f_low at ff_n40C_1v89. A MIM is not symmetric: its bottom plate")
     lines.append("* (met3) sees more of the substrate than its top plate, so it is two anti-parallel halves of the same total area,")
     lines.append("* one with its top plate on tp and one on tn, and each tank node carries one top and one bottom plate. (The")

@@ -8,13 +8,13 @@ pi model and meets the core at tp and tn on met5, at the tops of the two tank st
 is drawn here from the kit's layers and the rules of its Magic technology file and KLayout deck (no PCell, no device
 generator, no router).
 
-Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 129 x 167.5 um):
-  y 132-167  the tail, above the pair: XMSW (50 fingers of 20 um, drains down to the sf bus at y 132.5, sources up
+Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 129 x 199.6 um):
+  y 164-200  the tail, above the pair: XMSW (50 fingers of 20 um, drains down to the sf bus at y 164.5, sources up
              to XRL), XRU's two 40 um strips beside it (sf below, vss above), XRL (96 um) over all three, the vss bus
-  y 121-131  the pair, 2 x 16 fingers, common centroid about the axis, drawn upside down (sources up to the sf bus,
+  y 153-163  the pair, 2 x 16 fingers, common centroid about the axis, drawn upside down (sources up to the sf bus,
              drains and gates down to two met2 collectors and the crossover on the axis); below it the fixed
              capacitor's two anti-parallel halves under the tank arms (met4 + met5), which end on the straps
-  y  67-119  the coarse bank: four switch rows on the axis (16, 15, 15 and 17 units; 4 x 8 um fingers a unit) and
+  y  67-151  the coarse bank: four switch rows on the axis (16, 15, 15 and 17 units; 2 x 16 um fingers a unit) and
              beside each row a block of MIMs a bit on each side, outside the straps (|x| 22-24.5); x buses in the
              gaps on one side of a row and y buses on the other, x verticals left and y verticals right of the rows
   y  46-67   the bias band inside the straps (XRX_k left, XRY_k right, each a chain of segments, bb_k across the
@@ -25,7 +25,7 @@ Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the r
              the 16 fineb lines of a column climb from the bottom pins as a staircase beside its inverters
   y   0-18   the coarse bank's 12 drivers (4 x 4 array) and XMFP/XMFN under the axis, the met3 vreg and vss rails
              at y 15.7 and 16.7, the pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
-Tank: met5 straps at |x| 22-24.5 from the arms (y 125) down to the spines (y 44.8); each MIM row takes a met5
+Tank: met5 straps at |x| 22-24.5 from the arms (y 157) down to the spines (y 44.8); each MIM row takes a met5
 finger off its side's strap; the fine bank's teeth (met1) climb to the spines. No control line runs along under a
 strap, arm, finger, spine or tooth: a fine cell's fc crosses under its own tooth A only, the coarse bank's control
 lines cross under the two spines once, on the axis, and fon (met1) crosses the pair's crossover there. The controls
@@ -334,7 +334,7 @@ def xhigh_h(c, x0, y, lbody):
 # meets the tail above the pair and the collectors, the fixed capacitor and the arms lie below it, on the tank side.
 PAIR_W, PAIR_NF = 6500, 16  # one half's finger: W = 104 um in 16 fingers (the schematic's XM1, XM2)
 PAIR_GAP = 2400  # between the two half-rows: room on the axis for the crossover of tp and tn and for fon (met1)
-CF = 4500  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
+CF = 4300  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
 ARM_X = 9600  # the tank arms (met4 + met5) end 0.8 um outside the pair
 PAIR_TAP_X = PAIR_GAP // 2 + width(PAIR_NF + 1, 150) + 905  # |x| of the side substrate taps' centres
 
@@ -460,16 +460,20 @@ def tail(c, ysf):
 # ---- the coarse bank: 63 unit cells, each a MIM on tp (XCP, its bottom plate x) | switch XMS (x - y) | a MIM on
 # tn (XCN, bottom plate y). Four switch rows straddle the axis, the MIMs sit in blocks left (x side) and right (y
 # side) of the tank straps, a block per bit and row on one shared bottom plate (its MIMs 0.84 apart, capm.2a).
-# A unit's switch is 32 um in 4 fingers of 8 um (cells/gen_hc_osc_core.py: W_CS, NF_CS), x on the two inner
-# columns. Its S/D contacts are staggered: x columns are contacted at 1 um steps from 0.06 um, y columns from
-# 0.56 um, x gathered by a met1 stripe over li pads, y by an li stripe; x leaves the device over its gate bar on
-# met1, y leaves on li at the other end, so x and y metal never run side by side (one 4-finger switch alone:
-# 1.1-1.3 fF x-y in Magic, against 2.2 fF for full li columns and 2.5 fF with met1 over half of each).
+# A unit's switch is 32 um in 2 fingers of 16 um (cells/gen_hc_osc_core.py: W_CS, NF_CS): x on the middle column,
+# y on the two outer ones, shared with the next unit of the same device (a device of n units: n x columns, n + 1
+# y columns; every unit has x in its middle). Its S/D contacts are staggered: x columns are contacted at 1 um steps
+# from 0.06 um, y columns from 0.56 um, x gathered by a met1 stripe over li pads, y by an li stripe; x leaves the
+# device over its gate bar on met1, y leaves on li at the other end, so x and y metal never run side by side (one
+# 4-finger switch of 8 um fingers alone: 1.1-1.3 fF x-y in Magic, against 2.2 fF for full li columns and 2.5 fF
+# with met1 over half of each). 16 um fingers make the rows twice as tall and half as wide as 8 um ones: the bank is 32 um
+# taller, and so are the straps (extracted: 126 switch devices, not 252; tp and tn +9.3 fF each to vss; x-y still
+# 1.45 fF a unit).
 # Rows, top (beside the pair) to bottom, and which of their sides meets which bus gap: a "normal" row has its
 # gate bar and x buses above it, y buses below; a "flipped" row the reverse. Every gap then holds x buses only or
 # y buses only, so no x line runs beside a y line anywhere.
 CU = 3100  # a unit MIM's capm side (XCP, XCN: W = L = 3.1)
-SW_F = 8000  # a switch finger's width
+SW_F, UNIT_NF = 16000, 2  # a switch finger's width, a unit's fingers (W_CS / NF_CS, NF_CS)
 COARSE_ROWS = [("normal", [(5, 8), (5, 8), (0, 1)]), ("flipped", [(4, 8), (3, 4), (2, 2), (1, 1)]),
                ("normal", [(4, 8), (3, 4), (2, 2), (1, 1)]), ("flipped", [(5, 8), (5, 8)])]  # (bit, units) a device
 BUS0, BUS_P = 1450, 430  # the first bus line 1.45 um from the switches' diffusion (a tab from the far row's plate
@@ -499,8 +503,8 @@ def switch_devices(devs, template):
             x += 1400
         elif i:
             x += 800
-        placed.append((bit, 4 * units, x))
-        x += width(4 * units, 150)
+        placed.append((bit, UNIT_NF * units, x))
+        x += width(UNIT_NF * units, 150)
     shift = -(x // 2) // 5 * 5
     placed = [(b, nf, x0 + shift) for b, nf, x0 in placed]
     out = [placed[i] for i, d in enumerate(template) if d in devs or (i < len(devs) and devs[i] == d)][:len(devs)]
@@ -509,10 +513,16 @@ def switch_devices(devs, template):
     return out, taps
 
 
+GATE_COL = {5: 4, 4: 12, 3: 8, 1: 0, 0: 2}  # y columns of the gate taps where the middle one would put two met3 gate
+# lines closer than their 0.3 um (bits 4 and 5 start at nearly one x in their rows, and so do bits 1 and 0) or bit 3's
+# riser across fon's jog
+
+
 def gate_tap_x(template, bit):
-    """A bit's gate tap: on a y column (even) near the middle of the bit's first device in its template row."""
+    """A bit's gate tap: on a y column (even) of the bit's first device in its template row, near its middle unless
+    GATE_COL says otherwise."""
     b, nf, x0 = next(d for d in switch_devices(template, template)[0] if d[0] == bit)
-    return columns(x0, nf, 150)[(nf // 2) // 2 * 2]
+    return columns(x0, nf, 150)[GATE_COL.get(bit, (nf // 2) // 2 * 2)]
 
 
 def switch(c, nf, x0, yd, xbus, ybus, tap_x):
@@ -1077,6 +1087,11 @@ def top_level(path):
         for bit, _ in devs:
             taps_y[bit] = max(taps_y.get(bit, 0), yc)
     targets = {f"bg_{k}": bg_x[k] for k in range(6)} | {"fon": FON_X}
+    for i, net in enumerate(BG_ORDER):  # no riser within 0.7 um of another, nor crossing a jog above its own
+        for later in BG_ORDER[i + 1:]:
+            span = sorted((line[later], targets[later]))
+            assert abs(targets[net] - targets[later]) >= 700, (net, later)
+            assert not span[0] - 700 < targets[net] < span[1] + 700, f"{net}'s riser crosses {later}'s jog"
     for i, net in enumerate(BG_ORDER):
         x, t, yj = line[net], targets[net], y_jog + 700 * i
         vline(c, "m2", x, shifted[net], yj + 185, 140)

@@ -1007,3 +1007,24 @@ With XCF's halves at 6.08 um the core bench ran f_high 3998 MHz at ss_125C_1v71 
 gen_hc_osc_core.py, CF_HALF) balances the two ends: 308.3 / 131.8 / 172.0 / 134.1 MHz, f_high 4231.8 MHz at
 ss_125C_1v71, f_low 3765.9 MHz at ff_n40C_1v89 (range 1.259 at tt, the schematic's 1.26). The blocks bench's rows
 (fine step, band overlap, start-up gain, tank peak) were not run on the extraction here.
+
+## 2026-12-22 — hc_osc_core: coarse switches in 2 fingers of 16 um, and XCF re-centred again
+Failed: CI time. The blocks bench at tt on the second drawing's extraction took 1988 s of CPU against ~1230 s on the
+schematic, and the coarse switches' 252 extracted fingers were about 12 s of a 30 s osc_free run. Changed: a unit's
+switch is 2 fingers of 16 um (cells/gen_hc_osc_core.py, W_CS, NF_CS; x on the shared middle drain, y on the two outer
+sources), drawn so in layout/hc_osc_core.py: the four rows twice as tall and half as wide, every unit with x in its
+middle (no alternation: a device of n units has n x columns and n + 1 y columns), three bits' gate taps moved so that
+no two met3 gate lines come within 0.3 um and bit 3's riser misses fon's jog (the first LVS merged bg_0/bg_1,
+bg_4/bg_5 and bg_3/fon; the script now asserts it). signoff extract: 751 MOSFETs (877), 2,142 coupling capacitors
+(2,146), x-y 1.45 fF a unit (as before). The price: the bank and the straps are 32 um taller (129 x 199.6 um, was
+167.5; 25,721 um2) and tp and tn carry 58 fF each to vss (48.8), 158 fF in all (149); the drawn junctions per unit are
+x 4.48 um2 (as before) and y 5.44 (4.96), while the schematic's formula for a lone unit gives y 9.28 um2 against
+6.96, which moved its f_high at ss_125C_1v71 from 4541.3 to 4490.6 MHz (benches.core by hand on cells/; f_low
+3400.8 -> 3400.9). osc_free at tt, band 0, fine 0 then 127, three runs side by side by hand (2026-12-22): schematic
+25.3 s, the second drawing's extraction 41.2 s (1.63x), this one 32.9 s (1.30x). XCF's halves 4.50 -> 4.30 um (the
+extraction, by hand, gave 106.1 / 144.6 MHz high / low margins at 4.50 and 129.0 / 132.5 at 4.32): core bench
+(signoff sim ... core --corner C -j 2 --samples 0) margins 307.2 / 132.8 / 172.7 / 130.4 MHz at tt / ss_125C /
+ss_n40C / ff_n40C, f_high 4232.8 MHz at ss_125C_1v71, f_low 3769.6 MHz at ff_n40C_1v89.
+By hand on this extraction (osc_startup.sp and osc_peak.sp through benches.meas_oscillator, the extracted core with the other cells of cells/): start-up gain 2.66
+at ss_125C_1v71, band 0; tank peak at ff_n40C_1v89 1.928 V at band 31 (fine 0; 1.925 at fine 127) and 1.909 V at band
+63 (fine 0; 1.907 at fine 127).
