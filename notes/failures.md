@@ -1025,6 +1025,6 @@ x 4.48 um2 (as before) and y 5.44 (4.96), while the schematic's formula for a lo
 extraction, by hand, gave 106.1 / 144.6 MHz high / low margins at 4.50 and 129.0 / 132.5 at 4.32): core bench
 (signoff sim ... core --corner C -j 2 --samples 0) margins 307.2 / 132.8 / 172.7 / 130.4 MHz at tt / ss_125C /
 ss_n40C / ff_n40C, f_high 4232.8 MHz at ss_125C_1v71, f_low 3769.6 MHz at ff_n40C_1v89.
-By hand on this extraction (osc_startup.sp and osc_peak.sp through benches.meas_oscillator, the extracted core with the other cells of cells/): start-up gain 2.66
-at ss_125C_1v71, band 0; tank peak at ff_n40C_1v89 1.928 V at band 31 (fine 0; 1.925 at fine 127) and 1.909 V at band
-63 (fine 0; 1.907 at fine 127).
+By hand on this extraction (osc_startup.sp and osc_peak.sp through benches.meas_oscillator, the extracted core with
+the other cells of cells/): start-up gain 2.66 at ss_125C_1v71, band 0; tank peak at ff_n40C_1v89 1.928 V at band 31
+(fine 0; 1.925 at fine 127) and 1.909 V at band 63 (fine 0; 1.907 at fine 127).
