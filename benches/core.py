@@ -193,9 +193,7 @@ def main():
     except deck.DeckError as failure:
         print(f"simulation failed: {failure}", file=sys.stderr)
         return 1
-    for key, value in out.items():
-        print(f"{key} = {value:.6g}")
-    print(f"wall_min = {(time.time() - start) / 60:.3f}")
+    deck.print_figures(out, start)
     return 0
 
 

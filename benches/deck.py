@@ -27,6 +27,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -295,3 +296,10 @@ def run(deck, name=None, params=None, extra="", edits=None, own_cells=()):
     for key, value in VALUE.findall(log):
         values[key.lower()] = float(value)
     return values, log
+
+
+def print_figures(figures, began):
+    """A command bench's figures as signoff reads them (`name = number`), then its wall time since began."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"wall_min = {(time.time() - began) / 60:.3f}")

@@ -204,9 +204,7 @@ def main(argv=None):
     except (deck.DeckError, loop.LoopError, SettleError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    print(f"wall_min = {(time.time() - began) / 60:.3f}")
+    deck.print_figures(figures, began)
     return 0
 
 

@@ -134,12 +134,17 @@ def test_a_code_twice_fails():
 DECK = "title\n.include ../cells/hc_coil.spice\n.include ../cells/hc_buf.spice\n.include ../levels/hc_dco.spice\n.end\n"
 
 
-def test_own_cells_are_kept_and_others_dropped(tmp_path, monkeypatch):
+def signed_off(tmp_path, monkeypatch, netlist_text):
+    """A sign-off run's environment with this netlist, and the deck DECK in tmp_path."""
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt hc_osc_core tp tn vreg vss\n.ends hc_osc_core\n")
+    netlist.write_text(netlist_text)
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     (tmp_path / "bench.sp").write_text(DECK)
+
+
+def test_own_cells_are_kept_and_others_dropped(tmp_path, monkeypatch):
+    signed_off(tmp_path, monkeypatch, ".subckt hc_osc_core tp tn vreg vss\n.ends hc_osc_core\n")
     lines = deck.compose(tmp_path / "bench.sp", tmp_path, own_cells=("hc_coil",)).split("\n")
     assert any(line.startswith('.include "/') and line.endswith('cells/hc_coil.spice"') for line in lines)
     assert not any("hc_buf" in line for line in lines)          # not named: the netlist's, as for every bench
@@ -147,11 +152,7 @@ def test_own_cells_are_kept_and_others_dropped(tmp_path, monkeypatch):
 
 
 def test_own_cells_refused_twice_or_missing(tmp_path, monkeypatch):
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt hc_osc_core tp tn vreg vss\n.ends\n.SUBCKT hc_coil tp tn ct vss\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    (tmp_path / "bench.sp").write_text(DECK)
+    signed_off(tmp_path, monkeypatch, ".subckt hc_osc_core tp tn vreg vss\n.ends\n.SUBCKT hc_coil tp tn ct vss\n.ends\n")
     with pytest.raises(deck.DeckError, match="defines"):
         deck.compose(tmp_path / "bench.sp", tmp_path, own_cells=("hc_coil",))
     with pytest.raises(deck.DeckError, match="does not include"):

@@ -150,6 +150,57 @@ as required (lol 0 after resume, relock 4.29 us; lol raised for the stopped and 
 The search itself was run by hand with the nodeset at ss_n40C_1v71 (`benches.blocks --only tdc`: boundary 3.04 ps
 below the crossings' prediction, decide 0.568 ns).
 
+## The drawn oscillator core (release 3)
+
+![hc_osc_core as drawn](doc/layout.png)
+
+`layout/hc_osc_core.py` draws hc_osc_core with klayout.db on the kit's GDS layers: its own transistors, MIM units,
+poly resistors, taps, vias and wiring (no PCell, no device generator, no router); `make layout` writes
+`build/gds/hc_osc_core.gds` (never committed) in about a second, and `layout/plot_layout.py` makes the picture
+above. The floorplan (the script's docstring gives every band's place):
+
+- the tank's axis of symmetry is vertical, tp on the left and tn on the right, on met5 straps whose tops, beside
+  the pair, are where the coil (outside the cell, `cells/hc_coil.spice`) connects;
+- the cross-coupled pair, 2 x 16 fingers of 6.5 um interleaved common-centroid about the axis with a dummy at each
+  end and one tp/tn crossover on the axis; the fixed capacitor is two anti-parallel MIM halves (one top plate on
+  tp, one on tn), so that each side sees the same plates; the tail (XMSW in 50 fingers of 20 um, XRU, XRL) above;
+- the coarse bank: four rows of switches on the axis (each unit 2 fingers of 16 um), each row with a block of unit
+  MIMs on either side on its own met5 finger off the strap, each bit's units placed about the bank's middle;
+  a unit's x and y lines never share a gap;
+- the fine bank: each of the 127 cells an inverter beside its two MOS capacitors (one on each tank side, at mirror
+  positions), codes 2m and 2m+1 at point-symmetric slots filling outward from the centre, so every code loads tp
+  and tn alike and the switched capacitance's centroid stays put; the fineb lines climb from the bottom pins in
+  staircases that cross nothing;
+- the drivers of the coarse bank and the pins on the bottom edge; the controls on met1-met3, away from the tank.
+
+Sign-off of the drawn core alone is its own configuration, `signoff/hairline_core.toml` (kind analog): DRC with
+the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen (751 MOSFETs, 128 MIMs and the resistors
+match; each finger of the layout is a device of the extraction, merged for the comparison), the extraction
+(capacitance only) and the row core_tuning on the core bench (`benches/core.py`: hc_dco's coil, the extracted core
+and its three buffers with the serialiser's loads, at the lowest and highest codes and their neighbours), and the
+layout's planted fault. Its results are in the table above, under the drawn core; `hairline.toml` gives the core
+its layout key, so every bench that includes it (the oscillator's, the regulators' loaded by it, the phase noise,
+the buffers, the kick, the loop and the settling run's fits) simulates the same extraction.
+
+What the drawing cost and what was changed for it (each step in `notes/failures.md`, figures by `signoff extract`
+and by hand at tt, 2026-12-22):
+
+| drawing | MOSFETs | coupling capacitors | tp, tn wiring | osc_free at tt, against the schematic | what changed |
+|---|---|---|---|---|---|
+| first | 1,279 | 11,976 (8,001 between fine controls) | 212 fF each | 146 s against 15 s | drivers far from their cells; 8-finger coarse switches, 200-finger tail switch |
+| second | 877 | 2,146 | 149 fF each | 2.35 x | each fine cell's driver beside it; tail above the pair; 4-finger coarse switches, 50-finger tail switch |
+| third (this release) | 751 | 2,142 | 158 fF each (58 to vss) | 1.30 x | 2-finger coarse switches (126 devices, not 252), the core 32 um taller |
+
+The extracted tank carries ~140 fF a side more than the schematic's estimate of 20 fF, which lowered the range;
+the fixed capacitor was re-centred on the extraction (two halves of 4.30 um a side, where release 2 had one square of 8.6 um)
+so that the two tight ends, f_high at ss_125C_1v71 and f_low at ff_n40C_1v89, keep like margins (the core bench,
+by hand: 132.8 and 130.4 MHz). The sparse solver is KLU for every deck without a noise analysis
+(`benches/deck.py`): on the extraction it ran 2.3 times faster than ngspice's default, on the schematic the same.
+Runs by hand take the extraction too once `make extract` has written it (`build/extracted/`; `make main` does).
+
+Not modelled, since the extraction is capacitance only: the wires' resistance (the coarse switches' staggered
+contacts add an estimated 4-5 ohm to a switch of about 40 ohm), and each unit MIM's top plate contacted at one end.
+
 ## The loop's two runs, and the whole transistor loop
 
 The specification's two runs stand in for a whole transistor loop under the sign-off (the specification,
@@ -273,6 +324,7 @@ This release ends in **SIGNOFF OPEN**: everything that fails is on the pending l
 | loop | `python3 -m benches.loop`: the ten-cycle transistor run and the model (above) | 30 min | 7.3-10.2 min |
 | tdc | `benches/tdc_ramp.sp` and `benches/tdc_post.py`: the pilot conversion (every code boundary), the dither delays, a six-point ramp against a known answer; the tdc_dnl row's 20 mismatch samples run the pilot alone | 4 min | 1.2-1.5 min; samples 0.3-0.5 min |
 | rtl | `python3 -m benches.rtl_bench`: the logic's 42 cocotb cases on Icarus (cold starts at the four corners' figures, calibration that cannot succeed, hold and resume, the reference stopped and glitched, a stopped oscillator, bad register writes, a reset with no unknown output bit), and the logic's power from OpenSTA | no corner | 1.6 min |
+| core (signoff/hairline_core.toml) | `python3 -m benches.core`: the drawn core's extraction on hc_dco's coil with its three buffers and the serialiser's loads, six free-running transients (bands 0 and 63 from fine 0 to 127, their neighbours 1 and 62, bands 31 and 32 at the ends where the tail switch changes), two at a time; core_tuning's margin | (release 3) | 1.0-1.4 min by hand (signoff sim, two corners side by side) |
 
 In the run of record `make test` took 21 minutes on 8 cores: pytest 10 s, the sign-off's spec check 15.4 minutes
 (every bench at every corner at once, each slower than alone, and a designer's block runs on about 3 cores beside
