@@ -9,11 +9,6 @@ A bench whose configuration's netlist holds only some of the cells that a deck n
 configuration holds hc_osc_core alone) names the others as own_cells: the deck's own `.include` of each
 is kept, the sign-off netlist must not define them too, and a run by hand leaves them out of its netlist.
 
-The sparse solver: KLU for every deck with no noise analysis. On the drawn core's extraction (thousands of wiring
-capacitors) it ran a free-running transient 2.3x faster than ngspice's default solver; on the schematic the blocks
-bench gave the same figures within 0.1 % but for a few supply sensitivities of a few fs/mV, and took the same time
-(tt, by hand, 2026-12-22). A deck with `.noise` keeps the default solver: KLU breaks .noise (the signoff notes).
-
 A deck prints its figures as `name = number`. Any ngspice error, or a failed `.meas`, raises
 DeckError: a figure is never computed on from a measure that found nothing.
 """
@@ -34,7 +29,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hairline.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"  # corners run by hand only, never under signoff
-NOISE = re.compile(r"(?im)^\s*\.?noise\s")  # a noise analysis, as a card or a control command
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line|^Undefined parameter|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
@@ -269,8 +263,7 @@ def compose(deck, folder, params=None, extra="", edits=None, own_cells=()):
     # The last .param wins, so overrides go before .end.
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    solver = "" if NOISE.search(text) else ".option klu"  # the module's docstring says why
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *tail, solver, extra, ".end", ""])
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *tail, extra, ".end", ""])
 
 
 def run(deck, name=None, params=None, extra="", edits=None, own_cells=()):

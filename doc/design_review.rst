@@ -8,7 +8,10 @@ run that covers it, its last result and the run that gave it. "The run of record
 README's test command: ``signoff run`` on each configuration) on a clean clone with an empty HOME, 2026-12-21 21:51-22:13
 UTC, at commit 7fd79fe (verdict OPEN: all that fails is on signoff/pending), the run that README.md's results table
 names; figures are given at tt_027C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 in that order. A figure "by
-hand" names its command and date. Random-jitter figures are estimates.
+hand" names its command and date. Random-jitter figures are estimates. These results are release 2's, on the
+oscillator core's schematic; release 3's run of record, with the core extracted from its layout, gives every row of
+this table that is a row of the sign-off its figure at each corner in README.md's results table (generated from
+that run).
 
 The design review of the plan
 -----------------------------

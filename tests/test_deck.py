@@ -28,16 +28,6 @@ def test_compose_drops_cells_and_keeps_levels(tmp_path, monkeypatch):
     assert text.count(".end\n") == 1
 
 
-def test_compose_takes_klu_but_for_a_noise_analysis(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    plain = deck.compose(write(tmp_path, "title\n* noise of a period, in words\n.tran 1p 1n\n.end\n"), tmp_path)
-    assert plain.split("\n").count(".option klu") == 1
-    for analysis in (".noise v(out) vin dec 10 1k 1g", "  noise v(vreg) vdd lin 1 1Meg 1Meg", ".NOISE v(a) v1 dec 1 1 10"):
-        text = deck.compose(write(tmp_path, f"title\n.control\n{analysis}\n.endc\n.end\n"), tmp_path)
-        assert "klu" not in text.lower(), analysis
-
-
 def test_header_follows_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setenv("HC_CORNER", "ss_125C_1v71")

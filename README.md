@@ -194,8 +194,9 @@ and by hand at tt, 2026-12-22):
 The extracted tank carries ~140 fF a side more than the schematic's estimate of 20 fF, which lowered the range;
 the fixed capacitor was re-centred on the extraction (two halves of 4.30 um a side, where release 2 had one square of 8.6 um)
 so that the two tight ends, f_high at ss_125C_1v71 and f_low at ff_n40C_1v89, keep like margins (the core bench,
-by hand: 132.8 and 130.4 MHz). The sparse solver is KLU for every deck without a noise analysis
-(`benches/deck.py`): on the extraction it ran 2.3 times faster than ngspice's default, on the schematic the same.
+by hand: 132.8 and 130.4 MHz). The block benches keep ngspice's default sparse solver: KLU ran the first
+drawing's extraction 2.3 times faster, but the third's no faster, and with it the tank-peak deck's DC point at
+ff_n40C_1v89 went to 8e7 V on a coarse unit's bias node (notes/failures.md).
 Runs by hand take the extraction too once `make extract` has written it (`build/extracted/`; `make main` does).
 
 Not modelled, since the extraction is capacitance only: the wires' resistance (the coarse switches' staggered

@@ -1028,3 +1028,13 @@ ss_n40C / ff_n40C, f_high 4232.8 MHz at ss_125C_1v71, f_low 3769.6 MHz at ff_n40
 By hand on this extraction (osc_startup.sp and osc_peak.sp through benches.meas_oscillator, the extracted core with
 the other cells of cells/): start-up gain 2.66 at ss_125C_1v71, band 0; tank peak at ff_n40C_1v89 1.928 V at band 31
 (fine 0; 1.925 at fine 127) and 1.909 V at band 63 (fine 0; 1.907 at fine 127).
+
+## 2026-12-22 — benches: KLU for every block deck, taken out again
+Failed: with `.option klu` added to every deck without a noise analysis (commit e82ccaa), the clean-clone CI at
+9663c8f stopped the blocks bench at ff_n40C_1v89: benches/osc_peak.sp at band 0, "Timestep too small; initial
+timepoint", after a DC point with xdut.xcore.cx_4 at 8.1e7 V and bb_4 at -2.36 V (the extracted core's bit-4 bias
+nodes, tied to their driver through xhigh_po segments). The same composed deck with the default sparse solver put
+cx_4 at 3e-6 V and ran (by hand, 2026-12-22). Why KLU was tried: on the first drawing's extraction (11,976 wiring
+capacitors) it ran osc_free 2.3x faster; on the third drawing's (2,142) it ran 57 s against 59 s with the default,
+and on the schematic's blocks bench it gave the same time. Changed: the block decks keep the default solver
+(benches/deck.py); the loop-level decks keep the KLU that they had before.
