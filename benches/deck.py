@@ -36,6 +36,25 @@ FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
+OVERFLOW = re.compile(r"^\s*Error: .* out of range for ")  # an expression that overflowed in one Newton iteration
+DC_STEPPED = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed")
+
+
+def errors_of(log):
+    """(errors, recovered): the log's error lines, and apart from them the expression overflows of a DC solve that
+    ngspice dropped: an overflow in the direct Newton solve of the DC point (a kit resistor's law thrown far off by a
+    Newton step, notes/failures.md) ends that attempt, and ngspice starts the DC point again by gmin or source
+    stepping. Such an overflow counts as recovered only when a stepping method completes after it in the log;
+    one after the DC point (in the transient) or with no completed stepping after it is an error."""
+    lines = log.split("\n")
+    last_stepped = max((k for k, line in enumerate(lines) if DC_STEPPED.search(line)), default=-1)
+    errors, recovered = [], []
+    for k, line in enumerate(lines):
+        if ERROR.search(line):
+            (recovered if OVERFLOW.search(line) and k < last_stepped else errors).append(line)
+    return errors, recovered
+
+
 class DeckError(RuntimeError):
     """A simulation that failed, or a measure that found nothing."""
 
@@ -280,7 +299,10 @@ def run(deck, name=None, params=None, extra="", edits=None, own_cells=()):
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     log = done.stdout
     (folder / (deck.stem + ".log")).write_text(log)
-    errors = [line for line in log.split("\n") if ERROR.search(line)]
+    errors, recovered = errors_of(log)
+    if recovered and not errors:
+        print(f"note: {deck.relative_to(ROOT)} at {corner_name()}: the DC point's direct solve overflowed ({recovered[0].strip()}); "
+              f"ngspice dropped it and reached the DC point by stepping (see {path.parent}/{deck.stem}.log)", file=sys.stderr)
     failed = [next(filter(None, match)) for match in FAILED.findall(log)]
     if done.returncode or errors or failed:
         why = errors[:2] or [f"measure {name} failed" for name in failed[:2]] or [f"exit code {done.returncode}"]

@@ -174,3 +174,20 @@ def test_dev_netlist_takes_an_up_to_date_extraction_of_the_drawn_core(tmp_path, 
     assert "* schematic" in text and "extracted by Magic" not in text
     extracted.unlink()
     assert "* schematic" in deck.dev_netlist(tmp_path).read_text()
+
+
+def test_errors_of_drops_only_an_overflow_that_stepping_recovered():
+    recovered_log = ("\nError: 8.44695e+257, 2 out of range for ^\n    in line b.xldoc.xrbot.x0.brbody\n\n"
+                     "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nf1_hz = 4e9\n")
+    errors, recovered = deck.errors_of(recovered_log)
+    assert errors == [] and len(recovered) == 1
+    # no stepping completed after it: an error
+    assert deck.errors_of("Error: inf, -inf out of range for -\nNote: Starting dynamic gmin stepping\n")[0]
+    # the overflow after the DC point (in the transient): an error
+    late = "Note: Dynamic gmin stepping completed\nError: 1e300, 2 out of range for ^\ntran simulation(s) aborted\n"
+    errors, recovered = deck.errors_of(late)
+    assert len(errors) == 2 and recovered == []
+    # any other error stays an error, recovered overflow or not
+    errors, _ = deck.errors_of(recovered_log + "Error: measure  ta  when(WHEN) : out of interval\n")
+    assert errors == ["Error: measure  ta  when(WHEN) : out of interval"]

@@ -1038,3 +1038,15 @@ cx_4 at 3e-6 V and ran (by hand, 2026-12-22). Why KLU was tried: on the first dr
 capacitors) it ran osc_free 2.3x faster; on the third drawing's (2,142) it ran 57 s against 59 s with the default,
 and on the schematic's blocks bench it gave the same time. Changed: the block decks keep the default solver
 (benches/deck.py); the loop-level decks keep the KLU that they had before.
+
+## 2026-12-22 — settle bench: the DC point's direct solve overflowed at ss_n40C_1v71, then stepping converged
+In the clean-clone CI of 9663c8f (the drawn core extracted: the lock codes moved to band 51, fine 77 at
+ss_n40C_1v71) benches/settle_loop.sp's probe printed "Error: 8.44695e+257, 2 out of range for ^ in line
+b.xldoc.xrbot.x0.brbody" (hc_ldo_clk's divider resistor, the xhigh_po law thrown off by a Newton step, as in the
+entries above) and the bench stopped, as every ngspice error stopped a run. The log shows ngspice dropping that
+attempt, then "True gmin stepping completed"; the same deck by hand ran its transient from that DC point, and with
+`.option noopiter` it reached the same point with no error (2026-12-22). Changed: benches/deck.py counts such an
+overflow as recovered, and says so on the bench's output, only when a stepping method completes after it; an
+overflow after the DC point, or any other error, still stops the run (known-answer tests in tests/test_deck.py).
+This is the failure mode of dc_point_exposure (signoff/pending): the runs no longer stop on it, but the decks' DC
+start still rests on the solver's path.
