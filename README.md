@@ -210,8 +210,8 @@ above. The floorplan (the script's docstring gives every band's place):
 - the drivers of the coarse bank and the pins on the bottom edge; the controls on met1-met3, away from the tank.
 
 Sign-off of the drawn core alone is its own configuration, `signoff/hairline_core.toml` (kind analog): DRC with
-the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen (751 MOSFETs, 128 MIMs and the resistors
-match; each finger of the layout is a device of the extraction, merged for the comparison), the extraction
+the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen (it matches; the extraction holds 751
+MOSFETs, one a finger, which the comparison merges into the schematic's devices), the extraction
 (capacitance only) and the row core_tuning on the core bench (`benches/core.py`: hc_dco's coil, the extracted core
 and its three buffers with the serialiser's loads, at the lowest and highest codes and their neighbours), and the
 layout's planted fault. Its results are in the table above, under the drawn core; `hairline.toml` gives the core
