@@ -178,7 +178,8 @@ def measure():
     how = "under signoff" if "SIGNOFF_DIR" in os.environ else "python3 -m benches.core, by hand"
     record = {
         "corner": deck.corner_name(), "run": f"{how} at {deck.corner_name()}, {datetime.date.today()}",
-        "netlist": os.environ.get("SIGNOFF_NETLIST", "cells/ (by hand)"), "columns": COLUMNS, "rows": rows,
+        "netlist": os.environ.get("SIGNOFF_NETLIST") or str(deck.drawn_netlist("hc_osc_core") or "cells/hc_osc_core.spice"),
+        "columns": COLUMNS, "rows": rows,
     }
     folder = deck.workdir("core_tuning")
     (folder / "record.json").write_text(json.dumps(record, indent=1))

@@ -95,7 +95,7 @@ EXTRA = [
 
 def rows_of_limits():
     limits = tomllib.loads((ROOT / "signoff" / "hairline.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff" / "hairline.toml").read_text()).get("spec", [])
+    own = config().get("spec", [])
     return limits + own
 
 
