@@ -21,7 +21,7 @@ W_CS, NF_CS = 32, 2  # um, fingers: a coarse unit's switch, 16 um fingers: x on 
 # outer sources; 126 devices in the extraction, not 252 (4 fingers); y's junction 9.28 um2 against 6.96, x's as before
 W_RL, L_RL = 96, 7.2  # um: 3.6 ohm in series with the switch
 W_FP, NF_FP = 40, 8  # um, fingers: the pull-up of the switch's gate driver
-CF_HALF = 4.30  # um: each half of the fixed MIM (2 x 4.30^2 = 37.0 um^2), re-centred on the drawn core's extraction
+CF_HALF = 4.10  # um: each half of the fixed MIM (2 x 4.10^2 = 33.6 um^2), centred on the drawn core's extraction
 
 BAND = [f"band_{k}" for k in range(N_BAND)]
 FINE = [f"fineb_{k}" for k in range(N_FINE)]  # active low: fineb_k = 0 raises the frequency
@@ -73,6 +73,8 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 {diffusion(0.42, 1)
 * the open switch sits at Vgs <= -0.1 V under the swing and its junctions stay reverse-biased: low C.
 * A bit's 2^k units share their x and y nodes (they swing alike) and one bias resistor pair of a
 * 2^k-th of a unit's resistance, so a bit's bias settles as one unit's does (~8 ns after a band change);
+* drawn (layout/hc_osc_core.py) as 63 identical units, each with its own switch island, plates and lines, a
+* bit's units joined only plate to plate, so that what a bit's x and y nodes carry grows with its 2^k units;
 * nu identical units in parallel carry m = nu on every device. (ngspice applies an m given on an instance of a
 * subcircuit only to elements that carry an m of their own, so the count is put on the devices.)
 .subckt hc_osc_core_coarse_unit tp tn g x y vss nu=1
@@ -107,9 +109,9 @@ def core():
     lines.append(f"XRL sl vss sky130_fd_pr__res_generic_po W={W_RL} L={L_RL}  $ 3.6 ohm: lower bands' tail R_U || (R_L + R_on) ~3.9 ohm at ff, band 31 peaks 1.92 V (1.93 with 2.6 ohm); start-up 2.71 at band 0, ss_125C_1v71")
     lines.append(f"XMFP fon band_5 vreg vreg sky130_fd_pr__pfet_01v8_lvt W={W_FP} L=0.35 nf={NF_FP} {diffusion(W_FP, NF_FP)}  $ band_5 falling: pulls the switch's ~2 pF gate to vreg in 3.2 ns at ss_n40C_1v71 (10 um took 12 ns), inside an opened unit's ~8 ns bias settling")
     lines.append(f"XMFN fon band_5 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 {diffusion(4, 1)}  $ band_5 = 1: opens the switch in 0.5 ns (ss_n40C_1v71): the tail is R_U alone")
-    lines.append("* The fixed capacitor centres the range on the drawn core, whose wiring adds ~158 fF a tank node (extracted): two")
-    lines.append("* halves of 4.30 x 4.30 um (~82 fF in all; 6.08 um had left f_high 102 MHz short at ss_125C_1v71) balance the core")
-    lines.append("* bench's margins, f_high at ss_125C_1v71 against f_low at ff_n40C_1v89. A MIM is not symmetric: its bottom plate")
+    lines.append("* The fixed capacitor centres the range on the drawn core, whose wiring adds ~152 fF a tank node (extracted): two")
+    lines.append("* halves of 4.10 x 4.10 um (~75 fF in all) balance the core bench's margins, f_high at ss_125C_1v71 (112.5 MHz)")
+    lines.append("* against f_low at ff_n40C_1v89 (110.8 MHz; signoff sim, by hand, 2026-12-22). A MIM is not symmetric: its bottom plate")
     lines.append("* (met3) sees more of the substrate than its top plate, so it is two anti-parallel halves of the same total area,")
     lines.append("* one with its top plate on tp and one on tn, and each tank node carries one top and one bottom plate. (The")
     lines.append("* model's edge term, 0.15 um on w and l, makes the two halves 2.2 fF more than the one square at tt.)")

@@ -8,29 +8,31 @@ pi model and meets the core at tp and tn on met5, at the tops of the two tank st
 is drawn here from the kit's layers and the rules of its Magic technology file and KLayout deck (no PCell, no device
 generator, no router).
 
-Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 129 x 199.6 um):
-  y 164-200  the tail, above the pair: XMSW (50 fingers of 20 um, drains down to the sf bus at y 164.5, sources up
+Floorplan (um; x = 0 is the tank's axis of symmetry, tp on the left, tn on the right; 129 x 196.2 um):
+  y 161-196  the tail, above the pair: XMSW (50 fingers of 20 um, drains down to the sf bus at y 161.2, sources up
              to XRL), XRU's two 40 um strips beside it (sf below, vss above), XRL (96 um) over all three, the vss bus
-  y 153-163  the pair, 2 x 16 fingers, common centroid about the axis, drawn upside down (sources up to the sf bus,
+  y 150-160  the pair, 2 x 16 fingers, common centroid about the axis, drawn upside down (sources up to the sf bus,
              drains and gates down to two met2 collectors and the crossover on the axis); below it the fixed
              capacitor's two anti-parallel halves under the tank arms (met4 + met5), which end on the straps
-  y  67-151  the coarse bank: four switch rows on the axis (16, 15, 15 and 17 units; 2 x 16 um fingers a unit) and
-             beside each row a block of MIMs a bit on each side, outside the straps (|x| 22-24.5); x buses in the
-             gaps on one side of a row and y buses on the other, x verticals left and y verticals right of the rows
-  y  46-67   the bias band inside the straps (XRX_k left, XRY_k right, each a chain of segments, bb_k across the
-             axis) and, above it, the gate lines' met3 jogs from the control lines to their rows
+  y  52-148  the coarse bank, 63 identical units: a stack of 63 switch islands on the axis (|x| < 8.5; fingers
+             along x, one island a unit, filled in code order from the bottom: bit 0, bit 1's two, ... bit 5's 32)
+             and the MIMs in three columns a side (|x| 10-22.8) under the widened straps, 21 rows of three, each unit's
+             x (left) and y (right) line at its own island's height to its own plates; each bit's bias resistors
+             outside the straps (|x| 25.6-49.8) beside one of its plates, bb_k up the outside (|x| 50.6-54.1)
+  y  46-52   the band: bb_k's met1 runs across the core, from the control lines on the axis to the outside
   y  40-45   the fine bank's two met4 spines (tp at 44.8 on the left and 40 on the right, tn the reverse, one
              crossing on the axis with tn on met5)
   y  18-39   the fine bank: 4 double columns of 2 x 16 cells, each cell an inverter beside its two MOS capacitors;
              the 16 fineb lines of a column climb from the bottom pins as a staircase beside its inverters
   y   0-18   the coarse bank's 12 drivers (4 x 4 array) and XMFP/XMFN under the axis, the met3 vreg and vss rails
              at y 15.7 and 16.7, the pins on the bottom edge: fineb_k and band_k (met2), vreg (met2), vss (met4)
-Tank: met5 straps at |x| 22-24.5 from the arms (y 157) down to the spines (y 44.8); each MIM row takes a met5
-finger off its side's strap; the fine bank's teeth (met1) climb to the spines. No control line runs along under a
-strap, arm, finger, spine or tooth: a fine cell's fc crosses under its own tooth A only, the coarse bank's control
-lines cross under the two spines once, on the axis, and fon (met1) crosses the pair's crossover there. The controls
-climb the axis on met2 (the fine bank's channel), the switch gates cross the coarse bank on met3; vss climbs both
-outer edges (|x| 62.5-64.5) on met4 from its pin to the tail.
+Tank: met5 straps at |x| 22-24.5 from the arms (y 154) down to the spines (y 44.8), widened inwards to |x| 9.6 over
+the coarse bank's MIM columns, whose via4s they take; the fine bank's teeth (met1) climb to the spines. No control
+line runs along under a strap, arm, spine or tooth: a fine cell's fc crosses under its own tooth A only, the coarse
+bank's control lines cross under the two spines once, on the axis, and fon (met1) crosses the pair's crossover
+there. The controls climb the axis on met2 (the fine bank's channel); bg_k goes on up over the islands to a met3
+jog onto its bit's gate spine, fon on met4 over the islands; vss climbs both outer edges (|x| 62.5-64.5) on met4
+from its pin to the tail.
 """
 
 import sys
@@ -334,7 +336,7 @@ def xhigh_h(c, x0, y, lbody):
 # meets the tail above the pair and the collectors, the fixed capacitor and the arms lie below it, on the tank side.
 PAIR_W, PAIR_NF = 6500, 16  # one half's finger: W = 104 um in 16 fingers (the schematic's XM1, XM2)
 PAIR_GAP = 2400  # between the two half-rows: room on the axis for the crossover of tp and tn and for fon (met1)
-CF = 4300  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
+CF = 4100  # each half of XCF (cells/gen_hc_osc_core.py, CF_HALF), capm side in nm
 ARM_X = 9600  # the tank arms (met4 + met5) end 0.8 um outside the pair
 PAIR_TAP_X = PAIR_GAP // 2 + width(PAIR_NF + 1, 150) + 905  # |x| of the side substrate taps' centres
 
@@ -458,131 +460,126 @@ def tail(c, ysf):
 
 
 # ---- the coarse bank: 63 unit cells, each a MIM on tp (XCP, its bottom plate x) | switch XMS (x - y) | a MIM on
-# tn (XCN, bottom plate y). Four switch rows straddle the axis, the MIMs sit in blocks left (x side) and right (y
-# side) of the tank straps, a block per bit and row on one shared bottom plate (its MIMs 0.84 apart, capm.2a).
-# A unit's switch is 32 um in 2 fingers of 16 um (cells/gen_hc_osc_core.py: W_CS, NF_CS): x on the middle column,
-# y on the two outer ones, shared with the next unit of the same device (a device of n units: n x columns, n + 1
-# y columns; every unit has x in its middle). Its S/D contacts are staggered: x columns are contacted at 1 um steps
-# from 0.06 um, y columns from 0.56 um, x gathered by a met1 stripe over li pads, y by an li stripe; x leaves the
-# device over its gate bar on met1, y leaves on li at the other end, so x and y metal never run side by side (one
-# 4-finger switch of 8 um fingers alone: 1.1-1.3 fF x-y in Magic, against 2.2 fF for full li columns and 2.5 fF
-# with met1 over half of each). 16 um fingers make the rows twice as tall and half as wide as 8 um ones: the bank is 32 um
-# taller, and so are the straps (extracted: 126 switch devices, not 252; tp and tn +9.3 fF each to vss; x-y still
-# 1.45 fF a unit).
-# Rows, top (beside the pair) to bottom, and which of their sides meets which bus gap: a "normal" row has its
-# gate bar and x buses above it, y buses below; a "flipped" row the reverse. Every gap then holds x buses only or
-# y buses only, so no x line runs beside a y line anywhere.
+# tn (XCN, bottom plate y), drawn as identical units so that every bit's switched capacitance is 2^k units: each
+# unit's x and y wiring is its own (its switch, its two plates and the short lines between them), and a bit's units
+# are joined only plate to plate, next to each other; nothing a bit owns runs past another bit's units.
+# The switches (XMS, 32 um in 2 fingers of 16 um: cells/gen_hc_osc_core.py, W_CS, NF_CS) are a stack of 63 islands
+# on the axis, fingers along x, one island a unit: y | gate | x | gate | y across it, x on the middle strip (li
+# pads, met1) and y on the outer two (li), so every unit has its own two y strips, as the schematic's junction
+# areas say. x leaves on the left over the gate spine, y on the right; every island's exits are the same.
+# The MIMs stand in three columns on each side, under the widened tank straps (tp left, tn right), in 21 rows of
+# three: unit s (its island the s-th from the bottom) is row s // 3 and column s % 3 on both sides, and its x line
+# (met2) runs at its own island's height to its own plate's tab (a via2 0.14 from the capm, capm.8). Units are
+# filled in code order from the bottom: bit 0, then bit 1's two, ... bit 5's 32, so each bit's islands are
+# consecutive (one poly gate spine a bit) and its plates adjacent, joined by short met3 bridges.
+# Plates of different bits keep capm 1.35 um from the other's met3 (capm.11: 1.34): capm 1.49 apart in a column and
+# 1.75 across columns, where the next plate's via2 tab faces. Each bit's bias resistors (XRX_k left, XRY_k right)
+# stand outside the straps, their inner head 3 um from one of the bit's outermost plates; bb_k reaches their far
+# heads round the outside from a band of met3 lines under the array.
 CU = 3100  # a unit MIM's capm side (XCP, XCN: W = L = 3.1)
-SW_F, UNIT_NF = 16000, 2  # a switch finger's width, a unit's fingers (W_CS / NF_CS, NF_CS)
-COARSE_ROWS = [("normal", [(5, 8), (5, 8), (0, 1)]), ("flipped", [(4, 8), (3, 4), (2, 2), (1, 1)]),
-               ("normal", [(4, 8), (3, 4), (2, 2), (1, 1)]), ("flipped", [(5, 8), (5, 8)])]  # (bit, units) a device
-BUS0, BUS_P = 1450, 430  # the first bus line 1.45 um from the switches' diffusion (a tab from the far row's plate
-# then stays 1.34 um from the near row's capms, capm.11), 0.43 um apart (0.26 um met2)
-S_IN, S_W = 22000, 2500  # the tank straps (met5): |x| from 22 to 24.5 um
-CV_X = [18000 + 700 * i for i in range(6)]  # |x| of the x (left) and y (right) verticals, met3, by bit: 5 4 3 2 1 0
-CV_OF = {5: 0, 4: 1, 3: 2, 2: 3, 1: 4, 0: 5}
-MIM_X0 = S_IN + S_W + 1200  # the MIM blocks start 1.2 um outside the straps
-FON_X = 0  # the tail switch's gate line fon: met3 up the axis through the coarse bank
+SW_F = 16000  # a switch finger's width (W_CS / NF_CS): the islands' length along x
+ISL_H = 2 * SD_END + 2 * 150 + SD_IN  # 1150: an island across its two fingers
+ISL_P = 1520  # islands' pitch within a row: 0.37 um apart (diffusion 0.27, difftap.3)
+ROW_P = 4590  # rows' pitch: three islands and 0.40 um; the capm 1.49 apart (1.35 from the next plate, capm.11)
+COL_P = 4850  # the MIM columns' pitch: capm 1.75 apart, 1.35 from the next plate and its 0.265 um via2 tab
+N_UNITS, N_COLS = 63, 3
+N_ROWS = N_UNITS // N_COLS
+SX0, SX1 = -SW_F // 2, SW_F // 2  # the islands' diffusion
+SPINE = (SX0 - 520, SX0 - 250)  # the gate spines (poly): BAR_GAP from the diffusion, 0.27 wide
+G_X = SX0 - 385  # the spines' contacts
+X_EXIT, Y_EXIT = 9000, 8850  # |x| of the x exits' via1 (left) and the y exits' (right)
+TAP_X = (9460, 9750)  # |x| of the substrate tap strips on both sides of the stack (LU.2: every island within 15 um)
+CAP_IN = 10000  # |x| of the innermost column's capm: 1.43 um from the gate contacts' met3 (capm.11)
+STRAP_IN = CAP_IN - 400  # the widened straps' inner edge over the MIM columns
+PLATE = (405, 3785)  # a plate's height in its row (capm 545 .. 3645): the three islands' exits at 575, 2095, 3615
+S_IN, S_W = 22000, 2500  # the tank straps (met5): |x| from 22 to 24.5 um, widened inwards over the MIM columns
+RX_IN = 25600  # |x| of the bias resistors' inner heads' inner ends
+R_ROW = 1300  # a resistor chain's segments 1.3 um apart
+XV0, XV_P = 50600, 700  # |x| of the bb lines up the outside (met2), by the height of their resistors
+BIAS_SEGS = {0: 3, 1: 1, 2: 1, 3: 1, 4: 1, 5: 1}  # segments of each bit's resistor (40 um in 3 for bit 0)
+FON_X = 0  # the tail switch's gate line fon climbs the axis on met1 through the pair
 
 
-def via2_bus(c, x, y):
-    """A via2 on a 0.26 um met2 bus line (along x) onto met3: met2 0.37 along the line and 0.30 across (0.085 and
-    0.05 round the cut), so that the next line 0.43 um away keeps its 0.14 um."""
-    c.rect("via2", x - 100, y - 100, x + 100, y + 100)
-    c.rect("m2", x - 185, y - 150, x + 185, y + 150)
-    c.rect("m3", x - 200, y - 165, x + 200, y + 165)
+def bit_of(slot):
+    """The bit of unit `slot`, counted from the bottom in code order: 0; 1, 1; 2 x 4; ... 5 x 32."""
+    return (slot + 1).bit_length() - 1
 
 
-def switch_devices(devs, template):
-    """The devices of a row, [(bit, nf, x0)] left to right, placed as in `template` (the widest row of the same
-    bits, so that a bit's gate tap has one x in every row), and the x of the substrate tap strips: at both ends and
-    between the first two devices (every n-diffusion within 15 um of a tap, LU.2)."""
-    placed, x = [], 0
-    for i, (bit, units) in enumerate(template):
-        if i == 1:
-            x += 1400
-        elif i:
-            x += 800
-        placed.append((bit, UNIT_NF * units, x))
-        x += width(UNIT_NF * units, 150)
-    shift = -(x // 2) // 5 * 5
-    placed = [(b, nf, x0 + shift) for b, nf, x0 in placed]
-    out = [placed[i] for i, d in enumerate(template) if d in devs or (i < len(devs) and devs[i] == d)][:len(devs)]
-    end = out[-1][2] + width(out[-1][1], 150)
-    taps = [out[0][2] - 845, out[0][2] + width(out[0][1], 150) + 555, end + 555]
-    return out, taps
+def slot_place(y0, slot):
+    """(row base, column, island bottom) of unit `slot` in the array whose first row starts at y0."""
+    row, col = divmod(slot, N_COLS)
+    base = y0 + row * ROW_P
+    return base, col, base + col * ISL_P
 
 
-GATE_COL = {5: 4, 4: 12, 3: 8, 1: 0, 0: 2}  # y columns of the gate taps where the middle one would put two met3 gate
-# lines closer than their 0.3 um (bits 4 and 5 start at nearly one x in their rows, and so do bits 1 and 0) or bit 3's
-# riser across fon's jog
+def cap_in(col):
+    """|x| of column col's capm inner edge (column 2 innermost)."""
+    return CAP_IN + (N_COLS - 1 - col) * COL_P
 
 
-def gate_tap_x(template, bit):
-    """A bit's gate tap: on a y column (even) of the bit's first device in its template row, near its middle unless
-    GATE_COL says otherwise."""
-    b, nf, x0 = next(d for d in switch_devices(template, template)[0] if d[0] == bit)
-    return columns(x0, nf, 150)[GATE_COL.get(bit, (nf // 2) // 2 * 2)]
+def island(c, yi):
+    """One unit's switch XMS from yi: two fingers along x (the gates at yi + 0.285 and yi + 0.715), the y strips
+    below and above them and x between. x: li pads at 1 um steps from 0.06 um, mcons, a met1 stripe out left over
+    the gate spine to its via1 at X_EXIT; y: licons at 1 um steps from 0.56 um, an li stripe each, joined by an li bar
+    past the fingers' right ends, out to its via1 at Y_EXIT at the island's middle height."""
+    c.rect("diff", SX0, yi, SX1, yi + ISL_H)
+    for y1 in (yi + SD_END, yi + SD_END + 150 + SD_IN):
+        c.rect("poly", SPINE[0], y1, SX1 + ENDCAP, y1 + 150)
+    yx = yi + 575
+    last = SX0
+    for v in range(SX0 + 60, SX1 - 60 - 170 + 1, 1000):
+        c.rect("licon", v, yx - 85, v + 170, yx + 85)
+        c.rect("li", v - 80, yx - 85, v + 250, yx + 85)
+        c.rect("mcon", v, yx - 85, v + 170, yx + 85)
+        last = v
+    c.rect("m1", -X_EXIT - 160, yx - 130, last + 230, yx + 130)
+    via1(c, -X_EXIT, yx)
+    for yy in (yi + 145, yi + ISL_H - 145):
+        for v in range(SX0 + 560, SX1 - 60 - 170 + 1, 1000):
+            c.rect("licon", v, yy - 85, v + 170, yy + 85)
+        c.rect("li", SX0 + 480, yy - 85, SX1 + 370, yy + 85)
+    c.rect("li", SX1 + 200, yi + 60, SX1 + 370, yi + ISL_H - 60)  # the y strips' join, past the poly ends
+    c.rect("li", SX1 + 200, yx - 85, SX1 + 370 + 100, yx + 85)
+    c.rect("mcon", SX1 + 300, yx - 85, SX1 + 470, yx + 85)
+    c.rect("m1", SX1 + 240, yx - 145, Y_EXIT + 160, yx + 145)
+    via1(c, Y_EXIT, yx)
 
 
-def switch(c, nf, x0, yd, xbus, ybus, tap_x):
-    """A switch device of nf fingers (normal orientation: gate bar on top). x columns (odd) rise on met1 to their bus
-    at height xbus, y columns (even) fall on li to their bus at ybus. tap_x: the gate tap's x, or None."""
-    x1 = x0 + width(nf, 150)
-    c.rect("diff", x0, yd, x1, yd + SW_F)
-    cols = columns(x0, nf, 150)
-    for j, xc in enumerate(cols):
-        if j % 2:  # x: li pads at 1 um steps, mcons, a met1 stripe up over the gate bar to the x bus
-            for v in range(yd + 60, yd + SW_F - 60 - 170 + 1, 1000):
-                c.rect("licon", xc - 85, v, xc + 85, v + 170)
-                c.rect("li", xc - 85, v - 80, xc + 85, v + 250)
-                c.rect("mcon", xc - 85, v, xc + 85, v + 170)
-            c.rect("m1", xc - 130, yd, xc + 130, xbus + 160)
-            via1_hline(c, xc, xbus)
-        else:  # y: licons at 1 um steps from 0.56 um, an li stripe down past the poly ends to the y bus
-            top = yd + 560
-            for v in range(yd + 560, yd + SW_F - 60 - 170 + 1, 1000):
-                c.rect("licon", xc - 85, v, xc + 85, v + 170)
-                top = v + 170 + 80
-            c.rect("li", xc - 85, ybus - 165, xc + 85, top)
-            c.rect("mcon", xc - 85, ybus - 85, xc + 85, ybus + 85)
-            via1_hline(c, xc, ybus)
-    yc = gate_bar(c, x0, yd, SW_F, 150, list(range(nf)), "top", tap_x=tap_x)
-    if tap_x is not None:  # the gate line: via1 and via2 on the tap, met3 over the row
-        c.rect("via1", tap_x - 75, yc - 75, tap_x + 75, yc + 75)
-        c.rect("m1", tap_x - 130, yc - 160, tap_x + 130, yc + 160)
-        via2_pad(c, tap_x, yc)
-    return x1
+def gate_contact(c, y):
+    """A spine's contact at height y, up to a met3 pad: licon, li, mcon, met1, via1, met2, via2."""
+    c.rect("licon", G_X - 85, y - 85, G_X + 85, y + 85)
+    c.rect("npc", G_X - 185, y - 185, G_X + 185, y + 185)
+    c.rect("li", G_X - 85, y - 165, G_X + 85, y + 165)
+    c.rect("mcon", G_X - 85, y - 85, G_X + 85, y + 85)
+    c.rect("m1", G_X - 160, y - 160, G_X + 160, y + 160)
+    c.rect("via1", G_X - 75, y - 75, G_X + 75, y + 75)
+    via2_pad(c, G_X, y)
 
 
-def coarse_row(c, kind, devs, template, yd, bus_x, bus_y, bg_x):
-    """One switch row, its diffusion from yd to yd + 8 um (global heights). bus_x, bus_y: {bit: height} of its x and
-    y bus lines; bg_x: {bit: x of the gate line}. Draws the devices, taps and implants; returns the devices."""
-    row_devs, taps = switch_devices(devs, template)
-    a = yd + SW_F // 2
-    flip = kind == "flipped"
-    with (c.vmirrored(a) if flip else c.placed()):
-        loc = (lambda y: 2 * a - y) if flip else (lambda y: y)
-        seen = {}
-        for bit, nf, x0 in row_devs:
-            if bit in seen:  # a bit's second device: its gate bar joined to the first's over the tap between
-                px1 = seen[bit]
-                yb = yd + SW_F + BAR_GAP
-                c.rect("poly", px1 - 440, yb, x0 + 440, yb + 270)
-                c.rect("li", px1 - 500, yb + 135 - 165, x0 + 500, yb + 135 + 165)
-            seen[bit] = switch(c, nf, x0, yd, loc(bus_x[bit]), loc(bus_y[bit]), None if bit in seen else bg_x[bit])
-        for x in taps:
-            tap(c, x, yd, x + 290, yd + SW_F, metal=False)
-        # one implant and one LVT layer over the devices between two taps (no slivers), none over the taps
-        for lo, hi in ((taps[0] + 290, taps[1]), (taps[1] + 290, taps[2])):
-            c.rect("nsdm", lo + 430, yd - 125, hi - 430, yd + SW_F + 125)
-            c.rect("lvtn", lo + 375, yd - 180, hi - 375, yd + SW_F + 180)
-    return row_devs
+def switch_stack(c, y0):
+    """The 63 islands from y0, a poly spine and one contact (at its lowest island's lower y strip) a bit, the
+    implants, and the tap strips. Returns {bit: height of its contact} and the stack's top."""
+    contacts = {}
+    for slot in range(N_UNITS):
+        island(c, slot_place(y0, slot)[2])
+    for bit in range(6):
+        first, last = 2 ** bit - 1, 2 ** (bit + 1) - 2
+        y1, y2 = slot_place(y0, first)[2], slot_place(y0, last)[2] + ISL_H
+        c.rect("poly", SPINE[0], y1 - 20, SPINE[1], y2 + 20)
+        contacts[bit] = y1 + 145
+        gate_contact(c, contacts[bit])
+    top = slot_place(y0, N_UNITS - 1)[2] + ISL_H
+    c.rect("nsdm", SX0 - 125, y0 - 125, SX1 + 125, top + 125)
+    c.rect("lvtn", SX0 - 180, y0 - 180, SX1 + 180, top + 180)
+    for side in (False, True):
+        with c.mirrored(side):
+            tap(c, -TAP_X[1], y0, -TAP_X[0], top, metal=False)
+    return contacts, top
 
 
 def mim_unit(c, x0, y0):
     """A unit MIM's capm at (x0, y0) and its top-plate contact: a met4 pad 2.16 x 1.18 um across the capm's middle,
-    via3 2 x 2 at its one end and one via4 at its other, to the met5 finger above (Magic takes no via4 stacked on
+    via3 2 x 2 at its one end and one via4 at its other, to the strap's met5 above (Magic takes no via4 stacked on
     the capm's via3). The met4 stays 0.34 um or more inside the capm: Magic counts met4 that faces the bottom
     plate's met3 round the capm as wiring between the two plates."""
     c.rect("capm", x0, y0, x0 + CU, y0 + CU)
@@ -592,108 +589,137 @@ def mim_unit(c, x0, y0):
     c.rect("via4", x0 + 1500, ym - 400, x0 + 2300, ym + 400)
 
 
-def mim_layout(devs):
-    """Where a row's MIM blocks go, by bit, on the x side (|x| grows outwards): [(bit, units, |x| of the block's
-    inner capm edge, its columns)], 0.84 um between a block's MIMs and 1.48 um between blocks (1.34 from the other
-    block's plate, capm.11); and the outer end."""
-    units = {}
-    for bit, n in devs:
-        units[bit] = units.get(bit, 0) + n
-    x, out = MIM_X0, []
-    for bit, n in units.items():
-        ncol = (n + 1) // 2
-        out.append((bit, n, x, ncol))
-        x += ncol * CU + (ncol - 1) * 840 + 1480
-    return out, x - 1480
+def plate_box(y0, slot):
+    """The bottom plate (met3) of unit `slot` on the left, in the drawing's x: capm + 0.14 round, and the via2 tab
+    (0.265 um) on its inner side."""
+    base, col, _ = slot_place(y0, slot)
+    xi = cap_in(col)
+    return (-(xi + CU + 140), base + PLATE[0], -(xi - 140 - 265), base + PLATE[1])
 
 
-def mim_blocks(c, devs, yc):
-    """The x side's MIM blocks of one row (drawn mirrored for the y side): two capm rows 1.48 um apart about yc (a
-    single MIM in the upper row, its plate still both rows high, so that it reaches either gap). Returns {bit:
-    (plate box, tab x)}."""
+def mim_side(c, y0, exit_x):
+    """One side's 63 MIMs, plates, bridges and lines, drawn for the left (x side: XCP on tp); the right (y side,
+    XCN on tn) is the same drawing mirrored. exit_x: |x| of this side's exits (the lines' start). A bit's plates are
+    joined by met3 bridges 0.5 um wide: along each row, and between two rows in the first column that both give it."""
+    boxes = {}
+    for slot in range(N_UNITS):
+        base, col, yi = slot_place(y0, slot)
+        xi = cap_in(col)
+        mim_unit(c, -(xi + CU), base + PLATE[0] + 140)
+        boxes[slot] = c.rect("m3", *plate_box(y0, slot))
+        ye = yi + 575  # the unit's exit height: its line and its via2 in the tab
+        c.rect("via2", -(xi - 140), ye - 100, -(xi - 340), ye + 100)
+        c.rect("m2", -(xi - 55), ye - 185, -(xi - 425), ye + 185)
+        hline(c, "m2", -(xi - 240), -exit_x, ye, 200)
+    for slot in range(N_UNITS):
+        row, col = divmod(slot, N_COLS)
+        if col + 1 < N_COLS and bit_of(slot + 1) == bit_of(slot):
+            outer, inner = boxes[slot], boxes[slot + 1]  # column col + 1 lies nearer the axis
+            c.rect("m3", outer[2], outer[1] + 700, inner[0], outer[1] + 1200)
+    for row in range(1, N_ROWS):
+        for bit in sorted({bit_of(row * N_COLS + col) for col in range(N_COLS)}):
+            for col in range(N_COLS):
+                slot, below = row * N_COLS + col, (row - 1) * N_COLS + col
+                if bit_of(slot) == bit == bit_of(below):
+                    b = boxes[slot]
+                    xc = (b[0] + b[2]) // 2 // 5 * 5
+                    c.rect("m3", xc - 250, boxes[below][3], xc + 250, b[1])
+                    break
+    return boxes
+
+
+def first_outer_slot(bit):
+    """The middle one of a bit's units in the outermost column (column 0), where its resistors are taken, or None
+    (bit 1 has none): the middle, so that the chains stand well apart (urpm.2)."""
+    slots = [s for s in range(2 ** bit - 1, 2 ** (bit + 1) - 1) if s % N_COLS == 0]
+    return slots[len(slots) // 2] if slots else None
+
+
+def bias_heights(y0):
+    """{bit: height of its resistor's first segment}: at one of its column-0 plates (bit 1: under the array)."""
     out = {}
-    for bit, n, x, ncol in mim_layout(devs)[0]:
-        for j in range(ncol):
-            xm = x + j * (CU + 840)
-            mim_unit(c, -(xm + CU), yc + 740)
-            if 2 * j + 1 < n:
-                mim_unit(c, -(xm + CU), yc - 740 - CU)
-        x2 = x + ncol * CU + (ncol - 1) * 840
-        plate = c.rect("m3", -(x2 + 140), yc - 740 - CU - 140, -(x - 140), yc + 740 + CU + 140)
-        out[bit] = (plate, -(x + 200 + 700 * bit))
+    for bit in range(6):
+        slot = first_outer_slot(bit)
+        out[bit] = y0 - 1100 if slot is None else slot_place(y0, slot)[0] + 1350
     return out
 
 
-def coarse_bank(c, ybot, bg_x):
-    """The four rows up from ybot (the lowest bus gap's bottom). Returns the bank's top, the MIM rows' heights and
-    outer ends (for the met5 fingers), and each bit's x and y verticals' lowest point (the bias resistors' end)."""
-    rows = list(reversed(COARSE_ROWS))  # bottom up
-    n_rows = len(rows)
-    template = {bit: devs for kind, devs in COARSE_ROWS for bit, _ in devs if len(devs) == max(
-        len(d) for k, d in COARSE_ROWS if any(b == bit for b, _ in d))}
-    sides = [("y", "x") if kind == "normal" else ("x", "y") for kind, devs in rows]  # (lower, upper) side's buses
-    gaps = []  # bottom up, n_rows + 1: (kind, bits); gap i lies under row i
-    for i in range(n_rows + 1):
-        kind = sides[i][0] if i < n_rows else sides[i - 1][1]
-        bits = []
-        for r in (i - 1, i):
-            if 0 <= r < n_rows:
-                bits += [b for b, _ in rows[r][1] if b not in bits]
-        gaps.append((kind, bits))
-    y, bus, rows_y = ybot, {}, []
-    for i, (kind, bits) in enumerate(gaps):
-        first = 300 if i == 0 else BUS0
-        below = [b for b, _ in rows[i - 1][1]] if i else []
-        h = y + first
-        for k, bit in enumerate(bits):
-            if k and bits[k - 1] in below and bit not in below:  # the lower row's group, then the upper's
-                h += 200
-            bus[(kind, bit, i)] = h
-            h += BUS_P
-        y = h - BUS_P + (BUS0 if i < n_rows else 300)
-        if i < n_rows:
-            rows_y.append(y)
-            y += SW_F
-    top = y
-    drawn, mim_rows = [], []
-    for i, (kind, devs) in enumerate(rows):
-        yd = rows_y[i]
-        lower, upper = sides[i]
-        gap_of = {lower: i, upper: i + 1}
-        bx = {bit: bus[("x", bit, gap_of["x"])] for bit, _ in devs}
-        by = {bit: bus[("y", bit, gap_of["y"])] for bit, _ in devs}
-        tpl = next(d for k, d in COARSE_ROWS if set(b for b, _ in devs) <= set(b for b, _ in d) and len(d) >= len(devs))
-        drawn.append(coarse_row(c, kind, devs, tpl, yd, bx, by, bg_x))
-        yc = yd + SW_F // 2
-        outer = mim_layout(devs)[1]
-        mim_rows += [(yc - 740 - CU // 2, outer), (yc + 740 + CU // 2, outer)]
-        for side in (False, True):
-            kind_s = "y" if side else "x"
-            with c.mirrored(side):
-                for bit, (plate, tx) in mim_blocks(c, devs, yc).items():
-                    h = bus[(kind_s, bit, gap_of[kind_s])]
-                    edge = plate[1] if gap_of[kind_s] == i else plate[3]
-                    c.rect("m3", tx - 200, min(edge, h - 165), tx + 200, max(edge, h + 165))
-                    c.rect("via2", tx - 100, h - 100, tx + 100, h + 100)
-                    c.rect("m2", tx - 185, h - 150, tx + 185, h + 150)
-    # the bus lines: from the far side of their devices out past the verticals and the strap to their tabs
-    lowest = {}
-    for (kind, bit, gi), h in bus.items():
-        side = kind == "y"
-        users = [r for r in (gi - 1, gi) if 0 <= r < n_rows and any(b == bit for b, _ in rows[r][1])]
-        if side:  # drawn mirrored: the devices' left end, as a mirrored |x|
-            inner = -min(x0 for r in users for b, nf, x0 in drawn[r] if b == bit)
+def bias_side(c, y0, boxes, bb_y):
+    """One side's bias resistors (the left's XRX_k; the right's XRY_k is the same drawing mirrored). Each bit's chain
+    starts at a met3 stub from one of its plates in column 0 (bit 1, which has none there, from its column-1 plate
+    down under the array) to a via stack onto its inner head; its last head is bb_k, reached by a met2 line up the
+    outside from bb_k's met1 run at bb_y[bit], the lines further out the higher their resistors."""
+    heights = bias_heights(y0)
+    order = sorted(heights, key=heights.get)
+    for bit, y in heights.items():
+        slot = first_outer_slot(bit)
+        if slot is None:  # bit 1: down from its column-1 plate, under column 0, out
+            b = boxes[2 ** bit - 1]
+            xs = (b[0] + b[2]) // 2 // 5 * 5
+            c.rect("m3", xs - 200, y - 200, xs + 200, b[1])
+            c.rect("m3", -(RX_IN + 600), y - 200, xs + 200, y + 200)
         else:
-            inner = max(x0 + width(nf, 150) for r in users for b, nf, x0 in drawn[r] if b == bit)
-        far = max(x + 200 + 700 * bit for r in users for b, n, x, ncol in mim_layout(rows[r][1])[0] if b == bit)
+            c.rect("m3", -(RX_IN + 600), y - 200, boxes[slot][0], y + 200)
+        xv = -(RX_IN + 400)
+        via2_pad(c, xv, y)
+        c.rect("via1", xv - 75, y - 75, xv + 75, y + 75)
+        n = BIAS_SEGS[bit]
+        body = 40000 // 2 ** bit // n // 5 * 5 - 160
+        ys = [y + R_ROW * i for i in range(n)]
+        heads = [xhigh_h(c, -(RX_IN + 4320 + body), yy, body) for yy in ys]  # (outer, inner) heads
+        for i in range(n - 1):  # the chain: outer heads joined after even segments, inner after odd
+            h0, h1 = heads[i][0 if i % 2 == 0 else 1], heads[i + 1][0 if i % 2 == 0 else 1]
+            x = (h0[0] + h0[2]) // 2 // 5 * 5
+            c.rect("m1", x - 130, ys[i], x + 130, ys[i + 1])
+        c.rect("urpm", -(RX_IN + 4320 + body + 460), ys[0] - 635, -(RX_IN - 460), ys[-1] + 635)  # urpm.1a: 1.27 wide
+        far = heads[-1][0 if n % 2 else 1]
+        xh = (far[0] + far[2]) // 2 // 5 * 5
+        xo = -(XV0 + XV_P * order.index(bit))
+        via1(c, xh, ys[-1])
+        hline(c, "m2", xo - 100, xh, ys[-1], 200)
+        vline(c, "m2", xo, bb_y[bit] - 160, ys[-1] + 100, 200)
+        via1(c, xo, bb_y[bit])
+
+
+def coarse_array(c, y0, line, shifted, y_band):
+    """The coarse bank from y0 (its first row), the band of bb runs under it from y_band, and the control lines'
+    last legs: bb_k up the axis to its run across the core, bg_k up the axis (met2, over the islands) to a met3
+    jog onto its spine's contact, fon up to met4 over the islands. Returns the bank's top and heights."""
+    contacts, top = switch_stack(c, y0)
+    boxes = {}
+    for side in (False, True):
         with c.mirrored(side):
-            hline(c, "m2", -(far + 200), inner + 200, h, 260)
-            via2_bus(c, -CV_X[CV_OF[bit]], h)
-        lowest[(kind, bit)] = max(lowest.get((kind, bit), ybot), h + 165)
-    for (kind, bit), h in lowest.items():  # each bit's x (left) and y (right) vertical, down to the bank's foot
-        with c.mirrored(kind == "y"):
-            vline(c, "m3", -CV_X[CV_OF[bit]], ybot, h, 400)
-    return dict(top=top, mim_rows=mim_rows, rows=drawn, rows_y=rows_y, bus=bus)
+            boxes[side] = mim_side(c, y0, Y_EXIT if side else X_EXIT)
+    # the bb runs: met1 across the core, from the outermost bb line on one side to the other's; each met2 line
+    # comes onto its run through a via1 narrow enough for the lines 0.34 um apart (via1_line)
+    bb_y = {bit: y0 - 1900 - 700 * i for i, bit in enumerate(range(6))}
+    assert min(bb_y.values()) - 200 >= y_band, "the bb runs reach below the band"
+    half = XV0 + XV_P * 5 + 300
+    for bit, y in bb_y.items():
+        hline(c, "m1", -half, half, y, 260)
+        net = f"bb_{bit}"
+        vline(c, "m2", line[net], shifted[net], y + 160, 140)
+        via1_line(c, line[net], y)
+    for side in (False, True):
+        with c.mirrored(side):
+            bias_side(c, y0, boxes[side], bb_y)
+    for bit, y in contacts.items():
+        net = f"bg_{bit}"
+        vline(c, "m2", line[net], shifted[net], y + 185, 140)
+        via2_pad(c, line[net], y)
+        hline(c, "m3", G_X - 185, line[net] + 185, y, 370)
+    # fon: met2 up the axis to under the array, then met4 over the islands to above the array
+    xf = line["fon"]
+    yf = y0 - 900
+    vline(c, "m2", xf, shifted["fon"], yf + 400, 140)
+    c.via("m2", "m4", xf - 400, yf - 400, xf + 400, yf + 400)
+    bank_top = top + 300
+    vline(c, "m4", xf, yf, bank_top + 1150, 400)
+    # the widened straps over the MIM columns (met5), which the MIMs' via4s reach
+    for side in (False, True):
+        with c.mirrored(side):
+            c.rect("m5", -(S_IN + S_W), y0 + PLATE[0], -STRAP_IN, (y0 + (N_ROWS - 1) * ROW_P) + PLATE[1])
+    return dict(top=bank_top, fon=(xf, bank_top + 650, bank_top + 1150), bb=bb_y, contacts=contacts)
 
 
 # ---- the fine bank: 127 cells, each an inverter on vreg (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35, nfet_01v8_lvt
@@ -826,50 +852,6 @@ def fine_bank(c, v0, ybus):
     return teeth, low
 
 
-# ---- the coarse bank's bias resistors (XRX_k on cx_k, left; XRY_k on cy_k, right; both to bb_k) in a band under
-# the bank, inside the straps: each a chain of equal segments in consecutive rows (Magic reads each segment's l as
-# its body + 0.16 um; netgen joins the chain), the first's outer head on the bit's vertical, the last's inner head
-# on bb_k's met1, which crosses the axis from one side's chain to the other's over the control lines.
-R_ROW, X_IN = 1300, 4500  # rows 1.3 um apart; the inner heads start at |x| = 4.5 um
-BIAS_SEGS = [(0, 5), (1, 3), (2, 1), (3, 1), (4, 1), (5, 1)]  # (bit, segments), bottom up
-
-
-def bias(c, ybot, lines, yjoin):
-    """The band's rows up from ybot. lines: {net: x} of the control lines coming up the axis (bb_k end here).
-    yjoin: where the bits' verticals meet the coarse bank's. Returns the band's top and where each bb line ends."""
-    r, ends = 0, {}
-    widest = max(40000 // 2 ** bit // n // 5 * 5 - 160 for bit, n in BIAS_SEGS)
-    for bit, n in BIAS_SEGS:
-        body = 40000 // 2 ** bit // n // 5 * 5 - 160
-        ys = [ybot + 650 + R_ROW * (r + i) for i in range(n)]
-        for side in (False, True):
-            with c.mirrored(side):
-                heads = [xhigh_h(c, -(X_IN + 4320 + body), y, body) for y in ys]  # (outer, inner) heads
-                for i in range(n - 1):  # the chain: inner ends joined after even segments, outer after odd
-                    h0, h1 = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
-                    x = (h0[0] + h0[2]) // 2 // 5 * 5
-                    c.rect("m1", x - 130, ys[i], x + 130, ys[i + 1])
-                # the first segment's outer head: a met2 jog from the bit's vertical (met3), which ends here
-                outer = heads[0][0]
-                cv = -CV_X[CV_OF[bit]]
-                hline(c, "m2", cv, outer[2] - 400, ys[0], 320)
-                via1(c, outer[2] - 300 - 160 + 160, ys[0])
-                via2_pad(c, cv, ys[0])
-                vline(c, "m3", cv, ys[0] - 185, yjoin, 400)
-        # bb_k: the last segment's inner heads joined across the axis on met1, onto the line
-        y = ys[-1]
-        xb = lines[f"bb_{bit}"]
-        hline(c, "m1", min(-(X_IN + 1000), xb - 160), max(X_IN + 1000, xb + 160), y, 260)
-        via1_line(c, xb, y)
-        ends[f"bb_{bit}"] = y + 160
-        r += n
-    top = ybot + 650 + R_ROW * (r - 1) + 650
-    for side in (False, True):
-        with c.mirrored(side):
-            c.rect("urpm", -(X_IN + 4320 + widest + 460), ybot + 650 - 375, -(X_IN - 460), top - 650 + 375)
-    return top, ends
-
-
 # ---- the bank drivers on vreg (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35 over nfet_01v8_lvt 0.42/0.15): the coarse
 # bank's twelve (A: band_k -> bg_k, B: bg_k -> bb_k) in an array of 4 rows x 4 columns under the axis, two drivers
 # a pair cell sharing their vss and vreg columns. Every column carries four met2 tracks on a 0.34 um pitch; a
@@ -985,7 +967,6 @@ E_VSS = 62500  # the vss lines (met4, 2 um) up both outer edges, from the pins t
 JOG0 = V0 - 200  # the control lines' shift towards the axis, in the fine bank's channel
 JOG_DX = 5000
 FON_JOG = 3000  # fon's own shift: its met3 jog to the axis then spans no other gate line's riser
-BG_ORDER = ["bg_0", "bg_1", "bg_2", "bg_3", "bg_5", "bg_4", "fon"]  # met3 jogs bottom up (none crosses a riser)
 
 
 def top_level(path):
@@ -1070,35 +1051,10 @@ def top_level(path):
     c.rect("m4", 1500, Y1 - 600, 2700, Y1 + 600)
     c.cuts("via4", 1700, Y1 - 400, 2500, Y1 + 400, 800, 800)
     c.rect("m4", 1500, Y1 - 400, far, Y1 + 400)  # tn, right
-    # ---- the bias band and the coarse bank
+    # ---- the band of bb runs and the coarse bank above it
     y_band = Y1 + 1400
-    y_jog = y_band + 650 + R_ROW * 11 + 900  # the gate lines' met3 jogs, over the band's top rows
-    ybot = y_jog + 700 * len(BG_ORDER) + 300
-    band_top, bb_end = bias(c, y_band, line, ybot + 200)
-    for net, y in bb_end.items():
-        vline(c, "m2", line[net], shifted[net], y, 140)
-    bg_x = {k: gate_tap_x(next(d for kind, d in COARSE_ROWS if any(b == k for b, _ in d)), k) for k in range(6)}
-    bank = coarse_bank(c, ybot, bg_x)
+    bank = coarse_array(c, y_band + 5700, line, shifted, y_band)
     y_ct = bank["top"]
-    taps_y = {}
-    for i, (kind, devs) in enumerate(reversed(COARSE_ROWS)):
-        yd = bank["rows_y"][i]
-        yc = yd + SW_F + BAR_GAP + 135 if kind == "normal" else yd - BAR_GAP - 135
-        for bit, _ in devs:
-            taps_y[bit] = max(taps_y.get(bit, 0), yc)
-    targets = {f"bg_{k}": bg_x[k] for k in range(6)} | {"fon": FON_X}
-    for i, net in enumerate(BG_ORDER):  # no riser within 0.7 um of another, nor crossing a jog above its own
-        for later in BG_ORDER[i + 1:]:
-            span = sorted((line[later], targets[later]))
-            assert abs(targets[net] - targets[later]) >= 700, (net, later)
-            assert not span[0] - 700 < targets[net] < span[1] + 700, f"{net}'s riser crosses {later}'s jog"
-    for i, net in enumerate(BG_ORDER):
-        x, t, yj = line[net], targets[net], y_jog + 700 * i
-        vline(c, "m2", x, shifted[net], yj + 185, 140)
-        via2_pad(c, x, yj)
-        hline(c, "m3", min(x, t) - 200, max(x, t) + 200, yj, 400)
-        top = taps_y[int(net[-1])] + 185 if net != "fon" else y_ct + 900
-        vline(c, "m3", t, yj - 200, top, 400)
     # ---- the pair, upside down (sf bus up to the tail), its fixed capacitor and arms just above the bank
     cf_top = PAIR_W + 1100 - 1500 + CF  # the fixed capacitor's far edge in the pair's own drawing
     a2 = y_ct + 1500 + cf_top + 140  # twice the mirror height
@@ -1106,7 +1062,9 @@ def top_level(path):
         p = pair(c, 0, S_IN + S_W)
     a2 = 2 * (a2 // 2 if a2 % 2 == 0 else (a2 + 5) // 2)
     arm = (a2 - p["arm"][1], a2 - p["arm"][0])
-    c.via("m1", "m3", -250, y_ct + 650, 250, y_ct + 1150)  # fon: met3 to met1 on the axis, up through the pair
+    xf, yf1, yf2 = bank["fon"]  # fon: met4 over the islands, onto met1 on the axis, up through the pair
+    c.rect("m4", min(xf, FON_X) - 250, yf1, max(xf, FON_X) + 250, yf2)
+    c.via("m1", "m4", FON_X - 250, yf1, FON_X + 250, yf2)
     ysf = a2 + 1150
     t = tail(c, ysf)
     vline(c, "m1", FON_X, y_ct + 650, t["fon"][1], 260)
@@ -1119,8 +1077,6 @@ def top_level(path):
             c.rect("m5", -(S_IN + S_W), Y1 - 800, -S_IN, arm[1])
             c.rect("m4", -(S_IN + S_W), Y1 - 600, -S_IN, Y1 + 600)
             c.cuts("via4", -(S_IN + S_W) + 310, Y1 - 400, -S_IN - 310, Y1 + 400, 800, 800)
-            for y, outer in bank["mim_rows"]:
-                hline(c, "m5", -(outer + 200), -S_IN, y, 1600)
             c.label("m5", "tn" if side else "tp", -(S_IN + S_W // 2), arm[1] - 1000)
     # ---- vss: up both outer edges on met4, from the pin to the tail's vss bus
     for side in (False, True):
@@ -1131,8 +1087,8 @@ def top_level(path):
             c.via("m2", "m4", -(E_VSS + 2000), t["vss"] - 500, -E_VSS, t["vss"] + 500)
     c.label("m4", "vss", -(E_VSS + 1000), 300)
     layout.write(str(path))
-    return dict(fine=(V0 - 900, top_fine + 900), spines=(Y2, Y1), band=(y_band, band_top), jogs=(y_jog, ybot),
-                coarse=(ybot, y_ct), pair=(a2 - PAIR_W, a2), cf=(a2 - cf_top, a2 - cf_top + CF), sf=ysf, tail=(ysf, t["top"]),
+    return dict(fine=(V0 - 900, top_fine + 900), spines=(Y2, Y1), band=(y_band, y_band + 5700),
+                coarse=(y_band + 5700, y_ct), pair=(a2 - PAIR_W, a2), cf=(a2 - cf_top, a2 - cf_top + CF), sf=ysf, tail=(ysf, t["top"]),
                 straps=(Y1 - 800, arm[1]))
 
 
