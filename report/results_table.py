@@ -31,6 +31,7 @@ SOURCE = {
     "settle": "settling run: behavioural oscillator and dividers fitted at the corner, other blocks transistors, real logic",
     "loop": "transistor run: every analog block, ten cycles, real logic",
     "tdc": "tdc bench: transistors",
+    "bands": "bands bench: hc_dco held at each code on its supply chain, one transient a code",
     "rtl": "rtl bench: the logic's RTL under cocotb",
     "flow": "the logic's OpenROAD flow",
 }
