@@ -21,8 +21,8 @@ Which codes, and why they bound every code. Every band bit set to 1 opens its un
 (fineb_k = 0) leaves its MOS capacitors depleted: each closed coarse unit and each inverted fine cell adds
 capacitance across the same coil, so with 1/f^2 ~ L C the frequency falls monotonically as either code falls,
 as long as nothing else moves. One thing does: band_5's tail switch runs bands 0-31 and 32-63 at different
-swings, which moves the tank's large-signal capacitance at the carry 31 -> 32 (band 32 at fine 0 starts ~25 MHz
-below band 31 at fine 0 at ff_n40C_1v89: Design failures, 2026-12-21, "band 32 starts below band 31"). Within
+swings, which moves the tank's large-signal capacitance at the carry 31 -> 32 (band 32 at fine 0 runs 26.8 MHz
+below band 31 at fine 0 at ff_n40C_1v89 on the drawn core: the bands bench, benches/bands.py). Within
 each half the tail is fixed and the law is monotone in both codes, so each half's lowest frequency is its first
 band at fine 0 and its highest its last band at fine 127: f_low is the lower of (0, 0) and (32, 0), f_high the
 higher of (31, 127) and (63, 127), and this bench measures all four. The blocks bench's tuning laws (one a

@@ -200,9 +200,12 @@ above. The floorplan (the script's docstring gives every band's place):
 - the cross-coupled pair, 2 x 16 fingers of 6.5 um interleaved common-centroid about the axis with a dummy at each
   end and one tp/tn crossover on the axis; the fixed capacitor is two anti-parallel MIM halves (one top plate on
   tp, one on tn), so that each side sees the same plates; the tail (XMSW in 50 fingers of 20 um, XRU, XRL) above;
-- the coarse bank: four rows of switches on the axis (each unit 2 fingers of 16 um), each row with a block of unit
-  MIMs on either side on its own met5 finger off the strap, each bit's units placed about the bank's middle;
-  a unit's x and y lines never share a gap;
+- the coarse bank: 63 identical units, so that each bit's switched capacitance is 2^k units once extracted. The
+  switches are a stack of 63 islands on the axis (a unit's 2 fingers of 16 um along x, with its own two y strips);
+  the MIMs stand in three columns a side under the straps, widened over them; each unit's x and y lines run at its
+  own island's height to its own two plates. Units are filled in code order from the bottom, so a bit's islands are
+  consecutive and its plates adjacent, joined only to each other; its bias resistors stand outside the straps
+  beside one of its plates;
 - the fine bank: each of the 127 cells an inverter beside its two MOS capacitors (one on each tank side, at mirror
   positions), codes 2m and 2m+1 at point-symmetric slots filling outward from the centre, so every code loads tp
   and tn alike and the switched capacitance's centroid stays put; the fineb lines climb from the bottom pins in
@@ -225,12 +228,13 @@ and by hand at tt, 2026-12-22):
 |---|---|---|---|---|---|
 | first | 1,279 | 11,976 (8,001 between fine controls) | 212 fF each | 146 s against 15 s | drivers far from their cells; 8-finger coarse switches, 200-finger tail switch |
 | second | 877 | 2,146 | 149 fF each | 2.35 x | each fine cell's driver beside it; tail above the pair; 4-finger coarse switches, 50-finger tail switch |
-| third (this release) | 751 | 2,142 | 158 fF each (58 to vss) | 1.30 x | 2-finger coarse switches (126 devices, not 252), the core 32 um taller |
+| third | 751 | 2,142 | 158 fF each (58 to vss) | 1.30 x | 2-finger coarse switches (126 devices, not 252), the core 32 um taller |
+| fourth (this release) | 751 | 2,081 | 152 fF each (47 to vss) | 1.7 x (15.9 s against 9.3 s, one run alone; the third 20.4 s the same way) | the coarse bank as 63 identical units (above): the third's buses did not grow with a bit's units, and the least band overlap at a carry was 20.8 % |
 
-The extracted tank carries ~140 fF a side more than the schematic's estimate of 20 fF, which lowered the range;
-the fixed capacitor was re-centred on the extraction (two halves of 4.30 um a side, where release 2 had one square of 8.6 um)
+The extracted tank carries ~130 fF a side more than the schematic's estimate of 20 fF, which lowered the range;
+the fixed capacitor is centred on the extraction (two halves of 4.10 um a side, where release 2 had one square of 8.6 um)
 so that the two tight ends, f_high at ss_125C_1v71 and f_low at ff_n40C_1v89, keep like margins (the core bench,
-by hand: 132.8 and 130.4 MHz). The block benches keep ngspice's default sparse solver: KLU ran the first
+by hand: 112.5 and 110.8 MHz). The block benches keep ngspice's default sparse solver: KLU ran the first
 drawing's extraction 2.3 times faster, but the third's no faster, and with it the tank-peak deck's DC point at
 ff_n40C_1v89 went to 8e7 V on a coarse unit's bias node (notes/failures.md).
 Runs by hand take the extraction too once `make extract` has written it (`build/extracted/`; `make main` does).
@@ -364,6 +368,7 @@ This release ends in **SIGNOFF OPEN**: everything that fails is on the pending l
 | loop | `python3 -m benches.loop`: the ten-cycle transistor run and the model (above) | 30 min | 7.3-10.2 min |
 | tdc | `benches/tdc_ramp.sp` and `benches/tdc_post.py`: the pilot conversion (every code boundary), the dither delays, a six-point ramp against a known answer; the tdc_dnl row's 20 mismatch samples run the pilot alone | 4 min | 1.2-1.5 min; samples 0.3-0.5 min |
 | rtl | `python3 -m benches.rtl_bench`: the logic's 42 cocotb cases on Icarus (cold starts at the four corners' figures, calibration that cannot succeed, hold and resume, the reference stopped and glitched, a stopped oscillator, bad register writes, a reset with no unknown output bit), and the logic's power from OpenSTA | no corner | 1.6 min |
+| bands | `python3 -m benches.bands`: the overlap of adjacent coarse bands measured directly, one transient of hc_dco a held code (`benches/osc_band.sp`: the extracted core on its own supply chain, clk_div into the first hc_div2 and the 4 GHz retime flop), at a carry of each bit in each half of the band code and at every pair that reaches 3.90-4.10 GHz (found by measurement), two at a time: 55-69 transients; row band_overlap_carries | (issue 14) | 18.8-29.4 min by hand (signoff sim, its four corners side by side) |
 | core (signoff/hairline_core.toml) | `python3 -m benches.core`: the drawn core's extraction on hc_dco's coil with its three buffers and the serialiser's loads, six free-running transients (bands 0 and 63 from fine 0 to 127, their neighbours 1 and 62, bands 31 and 32 at the ends where the tail switch changes), two at a time; core_tuning's margin | (release 3) | 1.0-1.4 min by hand (signoff sim, two corners side by side) |
 
 With the core extracted (release 3's clean-clone CI of 09fa385 on this machine, every bench at every corner at

@@ -1050,3 +1050,32 @@ overflow as recovered, and says so on the bench's output, only when a stepping m
 overflow after the DC point, or any other error, still stops the run (known-answer tests in tests/test_deck.py).
 This is the failure mode of dc_point_exposure (signoff/pending): the runs no longer stop on it, but the decks' DC
 start still rests on the solver's path.
+
+## 2026-12-22 — hc_osc_core layout: the drawn coarse bank broke its binary weights (band overlap 20.8 % at a carry)
+Failed: the bands bench (benches/bands.py: each code its own transient of hc_dco on its supply chain, every carry of
+bits 0-5 in each half and every pair reaching 3.90-4.10 GHz) on the third drawing's extraction read a least overlap of
+20.8 % at ss_n40C_1v71 and 21.8 % at ss_125C_1v71 (both at 23 -> 24, a bit-3 carry; 47 -> 48, bit 4, 22.9 and 23.4 %),
+38.4 % at tt and 51.9 % at ff (signoff sim by hand, 2026-12-22), against 30 %. The blocks bench's band_overlap, from a
+tuning law fitted through six anchor bands, read 38.0-70.7 % and could not show it.
+Why: each bit's switch nodes cx_k, cy_k carried wiring that did not grow with its 2^k units: the x and y buses from
+the switch rows on the axis out past the straps to the MIM blocks, the verticals down to the bias band and the
+couplings between bits' buses (28-31 fF on bit 0's nodes, 4 fF a unit on bit 5's). An open unit is its MIM in series
+with what its switch nodes carry, about 20 fF of switch besides the wiring, so the low bits switched too little.
+Small-signal at 4 GHz on the extraction (an AC deck by hand, tt, not kept): bits 0-5 switched 0.72, 1.43, 3.28, 7.34,
+15.64 and 32.06 units (the schematic 0.98 ... 32.10); the carries 15 -> 16 and 47 -> 48 stepped 1.55 and 1.69 units.
+The extraction's switches (their ad and as, read by a script) showed a second cause: y's junction was 9.12 um2 a unit
+on bits 0 and 1 and 5.06 on bits 4 and 5, as a device of n units had n + 1 y strips (the schematic gives every unit
+9.28).
+Changed (the fourth drawing, the first attempt at this): the coarse bank is 63 identical units. The switches are a
+stack of 63 islands on the axis, fingers along x, one island a unit with its own two y strips (as the schematic's
+junction areas: 9.12 um2 a unit on every bit, extracted); the MIMs stand in three columns a side under the widened
+straps, unit s in row s // 3 and column s % 3, its x and y lines at its own island's height to its own plates; units
+are filled in code order from the bottom, so a bit's islands are consecutive (one gate spine) and its plates adjacent,
+joined plate to plate by met3 bridges; capm stays 1.35 um from another bit's plate (capm.11). The bias resistors stand
+outside the straps, 3 um from one of their bit's plates, with bb_k round the outside. AC on the new extraction: 0.92,
+1.90, 3.90, 7.90, 15.90, 32.13 units; carries 1.08 and 1.17. The bands bench (same way): least 60.8 / 50.6 / 49.8 /
+68.2 % at tt / ss_125C / ss_n40C / ff_n40C. Costs: every unit now carries the schematic's two y strips (bits 4 and 5
+had 5.06 um2 a unit), which adds to an open unit's capacitance, and f_high fell ~40 MHz; XCF's halves 4.30 -> 4.10 um
+re-centred it: core_tuning 295.5 / 112.5 / 153.7 / 110.8 MHz (signoff run signoff/hairline_core.toml, SIGNOFF PASS;
+307.2 / 132.8 / 172.7 / 130.4 before). By hand on the blocks bench (signoff sim, ff and ss_125C): tank peak 1.940 V at
+ff, band 31 (1.928 before), start-up 2.67 at ss_125C, band 0. Area 25,312 um2 (25,721), 129 x 196.2 um.
