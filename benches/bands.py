@@ -56,7 +56,6 @@ import json
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -431,15 +430,7 @@ def measure():
 
 
 def main():
-    start = time.time()
-    deck.set_slots(SLOTS)
-    try:
-        out = measure()
-    except deck.DeckError as failure:
-        print(f"simulation failed: {failure}", file=sys.stderr)
-        return 1
-    deck.print_figures(out, start)
-    return 0
+    return deck.command_main(measure, SLOTS)
 
 
 if __name__ == "__main__":

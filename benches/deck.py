@@ -318,3 +318,17 @@ def print_figures(figures, began):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"wall_min = {(time.time() - began) / 60:.3f}")
+
+
+def command_main(measure, slots):
+    """A command bench's main(): measure() with `slots` simulator processes at once, its figures printed (exit 0), or
+    the failure that stopped it (exit 1, no figure)."""
+    began = time.time()
+    set_slots(slots)
+    try:
+        figures = measure()
+    except DeckError as failure:
+        print(f"simulation failed: {failure}", file=sys.stderr)
+        return 1
+    print_figures(figures, began)
+    return 0

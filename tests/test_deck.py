@@ -191,3 +191,19 @@ def test_errors_of_drops_only_an_overflow_that_stepping_recovered():
     # any other error stays an error, recovered overflow or not
     errors, _ = deck.errors_of(recovered_log + "Error: measure  ta  when(WHEN) : out of interval\n")
     assert errors == ["Error: measure  ta  when(WHEN) : out of interval"]
+
+
+# ---- a command bench's main ----------------------------------------------------------------------------
+
+def test_command_main_prints_figures_or_fails(capsys):
+    assert deck.command_main(lambda: {"f_low_mhz": 3281.9, "margin_mhz": -12.5}, 2) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:2] == ["f_low_mhz = 3281.9", "margin_mhz = -12.5"]  # the sign kept, in the figure's own unit
+    assert out[2].startswith("wall_min = ")
+
+    def broken():
+        raise deck.DeckError("osc_band.sp printed no f_hz")
+
+    assert deck.command_main(broken, 2) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "printed no f_hz" in captured.err  # no figure at all after a failure
