@@ -50,7 +50,7 @@ The design review of the plan
    * - L1 / B3, drawn core — binary weights lost
      - bands bench: each bit's carries and every pair reaching 3.90-4.10 GHz (row band_overlap_carries, >= 30 %)
      - 60.8, 50.6, 49.8, 68.2 % (20.8 % before the fix)
-     - by hand, 2026-12-22
+     - clean-clone CI of 6cd7d04
    * - L3 — TDC span smaller than the mode changes' phase excursions
      - the model with the real logic: hold with 1.5 MHz of drift and resume (review_l3_resume, review_l3_relock), the FLL preset (review_b4_fll); rtl bench: integrator_holds_at_end_stops, hold_and_resume, hold_mode; tdc_span row
      - lol after resume 0, 0, 0, 0; relock 4.41, 4.06, 4.29, 5.11 us; span 368, 473, 400, 305 ps

@@ -17,6 +17,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from report.results_table import netlist_of  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -44,7 +46,7 @@ def main(argv=None):
     how = sorted({run.get("run", "unrecorded").split(" at ")[0] for run in runs})
     dates = sorted({run.get("run", "").rsplit(", ", 1)[-1] for run in runs})
     corners = ", ".join(run["corner"] for run in runs)
-    ax.set_title("hc_dco tuning, schematic (dots: free-running anchors; lines: fitted law)\n"
+    ax.set_title(f"hc_dco tuning, {netlist_of('blocks')} (dots: free-running anchors; lines: fitted law)\n"
                  f"runs: {'; '.join(how)}, at {corners} ({', '.join(dates)})", fontsize=8)
     ax.legend(fontsize=6, ncol=2, loc="upper left")
     ax.grid(alpha=0.3)

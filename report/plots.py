@@ -42,6 +42,7 @@ def plot_lock(out=ROOT / "doc" / "lock_tt.png"):
     import matplotlib.pyplot as plt
 
     from benches.loop import RELEASE_CYCLE, read_edges
+    from report.results_table import netlist_of
     runs = [("settle", "settle_run", "settling run (settle)", "o-"), ("loop", "loop_run", "transistor run (loop)", "s-")]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True, height_ratios=[2, 1])
     labels = []
@@ -70,7 +71,7 @@ def plot_lock(out=ROOT / "doc" / "lock_tt.png"):
     top.legend(fontsize=7, loc="upper right")
     bottom.set_xlabel("reference cycles after release")
     bottom.set_ylabel("fine code")
-    top.set_title(f"The loop's two runs at {TT}, schematic netlist ({'; '.join(labels)})", fontsize=8)
+    top.set_title(f"The loop's two runs at {TT}, {netlist_of('loop')} ({'; '.join(labels)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out.relative_to(ROOT)}")

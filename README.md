@@ -14,7 +14,9 @@ This is **release 3**: the oscillator core (the cross-coupled pair, the coarse M
 the fine bank with its drivers) is drawn by a klayout.db script, checked (DRC in the kit's KLayout deck and
 Magic's full rules, LVS with Magic and Netgen), extracted (capacitance only) and put back into the loop: every
 bench that includes the core simulates its extraction, and the loop model takes its tuning law, gain,
-pushing, phase noise and code-update kick from those benches. The coil stays outside the drawn cell as its pi
+pushing, phase noise and code-update kick from those benches. The coarse bank is drawn as 63 identical units, so
+that each bit switches 2^k units' capacitance once extracted, and the bands bench measures the band overlap
+directly at the carries (row band_overlap_carries). The coil stays outside the drawn cell as its pi
 model. Release 2 brought the logic, the edge-by-edge loop model with the real logic under cocotb, the loop's
 two runs of the specification and the repairs from the design review of release 1.
 
@@ -54,31 +56,37 @@ the blocks bench of the same run and corner), the settling run or the ten-cycle 
 figures are estimates. Rows not met or not built are listed with their reasons in `signoff/pending`, which CI
 prints.
 
-**Release 3, the drawn core extracted.** The clean-clone CI of commit 09fa385 (`.ci/run` with an empty HOME,
-started 2026-12-22 04:15 UTC on this machine, the figures as its benches printed them in
-`build/signoff/hairline/spec/`) ran every bench at every corner on the core's extraction; at tt, ss_125C_1v71,
-ss_n40C_1v71 and ff_n40C_1v89:
+**Release 3, the drawn core extracted.** The clean-clone CI of commit 6cd7d04 (`.ci/run` with an empty HOME,
+started 2026-12-22 23:13 UTC on this machine, the figures as its benches printed them in
+`build/signoff/hairline/spec/`) ran every bench at every corner on the core's extraction (its fourth drawing); at
+tt, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89:
 
 | row | limit | tt | ss_125C | ss_n40C | ff_n40C | source |
 |---|---|---|---|---|---|---|
-| tuning_low (GHz) | <= 3.90 | 3.506 | 3.277 | 3.288 | 3.770 | blocks bench, core extracted |
-| tuning_high (GHz) | >= 4.10 | 4.407 | 4.233 | 4.273 | 4.594 | blocks bench, core extracted |
-| band_overlap (%) | >= 30 | 62.5 | 38.0 | 52.3 | 70.7 | blocks bench, core extracted |
-| fine_step (kHz) | <= 500 | 378.4 | 369.2 | 378.8 | 385.0 | blocks bench, core extracted |
-| tank_peak (V) | <= 1.95 | 1.764 | 1.594 | 1.634 | 1.928 | blocks bench, core extracted, on its regulator |
-| psrr (dB) | >= 30 | 48.5 | 46.4 | 47.8 | 49.3 | blocks bench, core extracted |
-| review_o3_startup | >= 2.5 | 3.92 | 2.66 | 3.08 | 4.36 | blocks bench, core extracted |
-| jitter (ps, an estimate) | <= 2.0 | 0.504 | 0.826 | 0.558 | 0.505 | model, parameters from the blocks bench on the extraction |
-| supply_jitter (ps) | <= 3.0 | 0.285 | 0.252 | 0.488 | 0.958 | model, same |
-| ref_spur (dBc) | <= -40 | -122.4 | -87.9 | -112.0 | -129.0 | model, same |
-| bandwidth (MHz) | 1.0-2.0 | 1.44 | 1.59 | 1.52 | 1.53 | model, same |
-| peaking (dB) | <= 1.5 | 0.90 | 0.83 | 0.89 | 0.93 | model, same |
-| lock_time (us) | <= 20 | 12.86 | 12.75 | 12.77 | 12.75 | model with the real logic, same |
-| lock_typical, lock_corners (ps) | <= 40 | 10.2 | 22.6 | 14.5 | 3.9 | settling run, oscillator fitted to the extraction |
+| tuning_low (GHz) | <= 3.90 | 3.525 | 3.294 | 3.305 | 3.789 | blocks bench, core extracted |
+| tuning_high (GHz) | >= 4.10 | 4.395 | 4.213 | 4.254 | 4.590 | blocks bench, core extracted |
+| band_overlap (%) | >= 30 | 67.0 | 57.4 | 57.0 | 74.7 | blocks bench, core extracted: the tuning law through six anchor bands, and the carry 31 -> 32 |
+| band_overlap_carries (%) | >= 30 | 60.8 | 50.6 | 49.8 | 68.2 | bands bench, core extracted, on its regulators: every carry of bits 0-5 in each half and every pair reaching 3.90-4.10 GHz, one transient a code |
+| fine_step (kHz) | <= 500 | 383.8 | 370.1 | 384.2 | 388.8 | blocks bench, core extracted |
+| tank_peak (V) | <= 1.95 | 1.774 | 1.599 | 1.641 | 1.940 | blocks bench, core extracted, on its regulator |
+| psrr (dB) | >= 30 | 48.5 | 46.3 | 47.8 | 49.2 | blocks bench, core extracted |
+| review_o3_startup | >= 2.5 | 3.94 | 2.67 | 3.09 | 4.37 | blocks bench, core extracted |
+| jitter (ps, an estimate) | <= 2.0 | 0.536 | 0.979 | 0.564 | 0.527 | model, parameters from the blocks bench on the extraction |
+| supply_jitter (ps) | <= 3.0 | 0.295 | 0.822 | 0.406 | 0.846 | model, same |
+| ref_spur (dBc) | <= -40 | -122.6 | -104.0 | -112.4 | -127.7 | model, same |
+| bandwidth (MHz) | 1.0-2.0 | 1.45 | 1.44 | 1.50 | 1.52 | model, same |
+| peaking (dB) | <= 1.5 | 0.90 | 0.97 | 0.83 | 0.93 | model, same |
+| lock_time (us) | <= 20 | 12.78 | 12.75 | 12.75 | 12.82 | model with the real logic, same |
+| lock_typical, lock_corners (ps) | <= 40 | 11.1 | 22.1 | 13.9 | 4.8 | settling run, oscillator fitted to the extraction |
 | lock_count, lock_sign | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | transistor run, core extracted |
-| model_match (%) | <= 20 | 3.65 | 5.02 | 7.15 | 8.10 | model against the transistor run |
+| model_match (%) | <= 20 | 1.69 | 5.05 | 6.78 | 3.84 | model against the transistor run |
 | power (mW, at tt) | <= 50 | 29.7 | - | - | - | transistor run, core extracted, plus the logic |
-| core_tuning (MHz, signoff/hairline_core.toml) | >= 0 | 307.2 | 132.8 | 172.7 | 130.4 | core bench, core extracted (signoff run on main, 2026-12-22 05:27 UTC: SIGNOFF PASS, DRC and LVS pass, the layout fault caught, area 25,721 um2, wiring 1,660 fF) |
+| core_tuning (MHz, signoff/hairline_core.toml) | >= 0 | 295.5 | 112.5 | 153.7 | 110.8 | core bench, core extracted (signoff run in the same CI, 2026-12-23 01:02 UTC: SIGNOFF PASS, DRC and LVS pass, the layout fault caught, area 25,312 um2, wiring 1,555 fF) |
+
+The tank peak at ff_n40C_1v89 (band 31, fine 0) keeps 10 mV to its limit, where the third drawing kept 22 mV: band 31
+there runs at 4117.0 MHz and swings 3.858 V p-p, against 4100.6 MHz and 3.837 V on the third drawing (the bands
+bench, on the core's regulators), as its lower bits now switch out their whole weight and the fixed capacitor is
+smaller.
 
 The TDC rows (its bench holds no core) read step 9.42 / 12.09 / 10.31 / 7.85 ps, span 368 / 473 / 400 / 305 ps and
 ramp error 0.65 / 0.65 / 0.30 / 0.30 LSB in the same run, and the logic bench 0 failures. The table below is generated
@@ -86,35 +94,35 @@ from the same run (`make table` after `make test`), with the drawn core's config
 
 <!-- results:begin (generated by report/results_table.py) -->
 
-Run: `signoff run signoff/hairline.toml`, 2026-12-22 05:49 UTC, at commit 09fa385 (the tree as committed then); verdict OPEN. Netlist: hc_osc_core extracted from its drawn layout (capacitance only), every other block its schematic. Each row names the run that made its figure and its source; random-jitter figures are estimates. Open rows are listed, with their reasons, in signoff/pending.
+Run: `signoff run signoff/hairline.toml`, 2026-12-23 01:01 UTC, at commit 6cd7d04 (the tree as committed then); verdict OPEN. Netlist: hc_osc_core extracted from its drawn layout (capacitance only), every other block its schematic. Each row names the run that made its figure and its source; random-jitter figures are estimates. Open rows are listed, with their reasons, in signoff/pending.
 
 A figure marked * is the one its bench printed at that corner in this run where signoff took no value for the row (a row is voided at every corner when its bench exits 1 at one of them); its status is the row's.
 
 | row | figure | limit | tt_027C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | status | run and source |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | blocks.f_low_ghz | <= 3.9 GHz | 3.506 | 3.277 | 3.288 | 3.77 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| tuning_high | blocks.f_high_ghz | >= 4.1 GHz | 4.407 | 4.233 | 4.273 | 4.594 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| band_overlap | blocks.band_overlap_pct | >= 30 % | 62.5 | 37.99 | 52.27 | 70.7 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| fine_step | blocks.fine_step_khz | <= 500 kHz | 378.4 | 369.2 | 378.8 | 385 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| tank_peak | blocks.tank_peak_v | <= 1.95 V | 1.764 | 1.594 | 1.634 | 1.928 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| psrr | blocks.psrr_min_db | >= 30 dB | 48.48 | 46.37 | 47.82 | 49.33 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| tuning_low | blocks.f_low_ghz | <= 3.9 GHz | 3.525 | 3.294 | 3.305 | 3.789 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| tuning_high | blocks.f_high_ghz | >= 4.1 GHz | 4.395 | 4.213 | 4.254 | 4.59 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| band_overlap | blocks.band_overlap_pct | >= 30 % | 66.99 | 57.44 | 57.01 | 74.67 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| fine_step | blocks.fine_step_khz | <= 500 kHz | 383.8 | 370.1 | 384.2 | 388.8 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| tank_peak | blocks.tank_peak_v | <= 1.95 V | 1.774 | 1.599 | 1.641 | 1.94 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| psrr | blocks.psrr_min_db | >= 30 dB | 48.47 | 46.34 | 47.81 | 49.24 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | tdc_step | tdc.step_ps | <= 20 ps | 9.417 | 12.09 | 10.31 | 7.854 | pass | tdc bench: transistors (schematic) |
 | tdc_span | tdc.span_ps | >= 256.4 ps | 368.2 | 472.8 | 399.9 | 304.7 | pass | tdc bench: transistors (schematic) |
 | tdc_ramp | tdc.ramp_error_lsb | <= 1.5 LSB | 0.65 | 0.65 | 0.3 | 0.3 | pass | tdc bench: transistors (schematic) |
 | tdc_dnl | tdc.dnl_max_lsb | <= 0.5 LSB | 1.684 (worst of 20 samples) | - | - | - | stretch, missed | tdc bench: transistors (schematic) |
-| jitter | blocks.rj_ps | <= 2 ps | 0.5044 | 0.8264 | 0.5579 | 0.5049 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic); an estimate |
-| jitter_stretch | blocks.rj_ps | <= 1.5 ps | 0.5044 | 0.8264 | 0.5579 | 0.5049 | stretch, met | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic); an estimate |
-| supply_jitter | blocks.sij_pp_ps | <= 3 ps | 0.285 | 0.2521 | 0.488 | 0.9582 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
-| ref_spur | blocks.spur_dbc | <= -40 dBc | -122.4 | -87.88 | -112 | -129 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
-| bandwidth | blocks.bw_mhz | >= 1 and <= 2 MHz | 1.44 | 1.595 | 1.521 | 1.528 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
-| peaking | blocks.peaking_db | <= 1.5 dB | 0.9015 | 0.8348 | 0.8896 | 0.9278 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
-| lock_time | blocks.lock_us | <= 20 us | 12.86 | 12.75 | 12.77 | 12.75 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
-| power | loop.power_mw | <= 50 mW | 29.7 | - | - | - | pass | transistor run: every analog block, ten cycles, real logic (hc_osc_core extracted from its layout, the rest schematic) |
-| lock_typical | settle.phase_error_ps | <= 40 ps | 10.2 | - | - | - | pass | settling run: behavioural oscillator and dividers fitted at the corner, other blocks transistors, real logic (hc_osc_core extracted from its layout, the rest schematic) |
-| lock_corners | settle.phase_error_ps | <= 40 ps | 10.2 | 22.6 | 14.5 | 3.9 | pass | settling run: behavioural oscillator and dividers fitted at the corner, other blocks transistors, real logic (hc_osc_core extracted from its layout, the rest schematic) |
+| jitter | blocks.rj_ps | <= 2 ps | 0.5357 | 0.9789 | 0.5638 | 0.5267 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic); an estimate |
+| jitter_stretch | blocks.rj_ps | <= 1.5 ps | 0.5357 | 0.9789 | 0.5638 | 0.5267 | stretch, met | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic); an estimate |
+| supply_jitter | blocks.sij_pp_ps | <= 3 ps | 0.2954 | 0.8217 | 0.4061 | 0.8458 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
+| ref_spur | blocks.spur_dbc | <= -40 dBc | -122.6 | -104 | -112.4 | -127.7 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
+| bandwidth | blocks.bw_mhz | >= 1 and <= 2 MHz | 1.448 | 1.443 | 1.5 | 1.522 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
+| peaking | blocks.peaking_db | <= 1.5 dB | 0.903 | 0.9728 | 0.825 | 0.9345 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
+| lock_time | blocks.lock_us | <= 20 us | 12.78 | 12.75 | 12.75 | 12.82 | pass | model with the real logic, parameters from this blocks run (hc_osc_core extracted from its layout, the rest schematic) |
+| power | loop.power_mw | <= 50 mW | 29.66 | - | - | - | pass | transistor run: every analog block, ten cycles, real logic (hc_osc_core extracted from its layout, the rest schematic) |
+| lock_typical | settle.phase_error_ps | <= 40 ps | 11.1 | - | - | - | pass | settling run: behavioural oscillator and dividers fitted at the corner, other blocks transistors, real logic (hc_osc_core extracted from its layout, the rest schematic) |
+| lock_corners | settle.phase_error_ps | <= 40 ps | 11.1 | 22.1 | 13.9 | 4.8 | pass | settling run: behavioural oscillator and dividers fitted at the corner, other blocks transistors, real logic (hc_osc_core extracted from its layout, the rest schematic) |
 | lock_count | loop.count_errors | <= 0  | 0 | 0 | 0 | 0 | pass | transistor run: every analog block, ten cycles, real logic (hc_osc_core extracted from its layout, the rest schematic) |
 | lock_sign | loop.wrong_sign_cycles | <= 0  | 0 | 0 | 0 | 0 | pass | transistor run: every analog block, ten cycles, real logic (hc_osc_core extracted from its layout, the rest schematic) |
-| model_match | loop.step_error_pct | <= 20 % | 3.649 | 5.021 | 7.149 | 8.1 | pass | model against the transistor run, same start and held frequency (hc_osc_core extracted from its layout, the rest schematic) |
+| model_match | loop.step_error_pct | <= 20 % | 1.69 | 5.048 | 6.779 | 3.841 | pass | model against the transistor run, same start and held frequency (hc_osc_core extracted from its layout, the rest schematic) |
 | logic_bench | rtl.failures | <= 0  | 0 | - | - | - | pass | rtl bench: the logic's RTL under cocotb |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | - | - | - | fail, open (signoff/pending) | the logic's OpenROAD flow |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | not measured | - | - | - | fail, open (signoff/pending) | the logic's OpenROAD flow |
@@ -122,23 +130,24 @@ A figure marked * is the one its bench printed at that corner in this run where 
 | logic_lvs | flow.lvs_errors | <= 0  | not measured | - | - | - | fail, open (signoff/pending) | the logic's OpenROAD flow |
 | logic_antenna | flow.antenna_violations | <= 0  | not measured | - | - | - | fail, open (signoff/pending) | the logic's OpenROAD flow |
 | review_o1_divider_start | blocks.div8_join_max_clk | <= 5 clocks | 5 | 5 | 5 | 5 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| review_o3_startup | blocks.startup_gain | >= 2.5  | 3.922 | 2.658 | 3.08 | 4.357 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| review_o3_startup | blocks.startup_gain | >= 2.5  | 3.937 | 2.669 | 3.094 | 4.37 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_o4_retime | blocks.retime_margin_min_ps | >= 40 ps | 93.14 | 48.5 | 48.5 | 44.57 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_o5_decide | blocks.tdc_decide_ns | <= 4 ns | 0.2566 | 0.3797 | 0.5678 | 0.1936 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_l5_headroom | blocks.ldo_headroom_v | >= 0.25 V | 0.4026 | 0.3449 | 0.2704 | 0.478 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_b1_vclk | blocks.vclk_psrr_1mhz_db | >= 25 dB | 31.62 | 27.96 | 32.59 | 32.62 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_r5_ldo_pm | blocks.ldo_pm_deg | >= 45 deg | 70.57 | 72.44 | 72.02 | 70.44 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_r5_ldo_clk_pm | blocks.ldo_clk_pm_deg | >= 45 deg | 51.3 | 51.13 | 51.08 | 50.93 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| review_duty | blocks.buf_duty_pct | >= 47 and <= 53 % | 50.93 | 50.71 | 49.48 | 49.45 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| review_duty | blocks.buf_duty_pct | >= 47 and <= 53 % | 51.03 | 50.78 | 49.42 | 49.34 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_case3_dither | blocks.tdc_dither_error_lsb | <= 0.1 LSB | 0.02219 | 0.02788 | 0.01471 | 0.01074 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_case4_start | blocks.start_pp_vclk_ps | <= 0.6 ps | 0.1779 | 0.2436 | 0.3892 | 0.1223 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_tdc_lock_vdd | blocks.tdc_lock_vdd_fs_per_mv | >= -15 and <= 15 fs/mV | 2.539 | 1.159 | 2.458 | 1.253 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| review_b4_fll | blocks.fll_residual_mhz | <= 4 MHz | 3.528 | 2.178 | 2.675 | 3.594 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| band_overlap_carries | bands.overlap_min_pct | >= 30 % | 60.83 | 50.61 | 49.85 | 68.19 | pass | bands bench: hc_dco held at each code on its supply chain, one transient a code (hc_osc_core extracted from its layout, the rest schematic) |
+| review_b4_fll | blocks.fll_residual_mhz | <= 4 MHz | 2.735 | 2.264 | 2.243 | 3.584 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_l3_resume | blocks.l3_lol_after_resume | <= 0  | 0 | 0 | 0 | 0 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| review_l3_relock | blocks.l3_relock_us | <= 7 us | 4.288 | 3.944 | 4.2 | 4.712 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| review_l3_relock | blocks.l3_relock_us | <= 7 us | 4.376 | 4.056 | 4.152 | 4.712 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_l4_stopped | blocks.l4_stopped_lol | >= 1  | 1 | 1 | 1 | 1 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_l4_glitched | blocks.l4_glitched_lol | >= 1  | 1 | 1 | 1 | 1 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
-| review_l4_relock | blocks.l4_stopped_relock_us | <= 7 us | 3.384 | 3.312 | 3.384 | 3.368 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
+| review_l4_relock | blocks.l4_stopped_relock_us | <= 7 us | 3.368 | 3.424 | 3.416 | 3.352 | pass | blocks bench: transistor benches of each block (hc_osc_core extracted from its layout, the rest schematic) |
 | review_b4_lock_rtl | rtl.cold_lock_us_max | <= 20 us | 12.74 | - | - | - | pass | rtl bench: the logic's RTL under cocotb |
 | review_b4_fll_rtl | rtl.fll_residual_mhz_max | <= 4 MHz | 1.8 | - | - | - | pass | rtl bench: the logic's RTL under cocotb |
 | review_cal_rtl | rtl.cal_gain_error_pct_max | <= 15 % | 4.158 | - | - | - | pass | rtl bench: the logic's RTL under cocotb |
@@ -148,43 +157,29 @@ Block figures that no row judges, from the same run:
 
 | figure | what | tt_027C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| blocks.startup_gain | Oscillator start-up loop gain, least of bands 0, 31, 32 and 63 (plan: >= 2.5) | 3.922 | 2.658 | 3.08 | 4.357 |
-| blocks.k_dco_khz | Fine step at 4.000 GHz (plan: 250-350 kHz) (kHz) | 337.3 | 330.5 | 339.4 | 344.2 |
-| blocks.i_core_ma | Oscillator core current (mA) | 6.022 | 5.769 | 6.159 | 6.017 |
-| blocks.pushing_mhz_per_v | Oscillator pushing at vreg (MHz/V) | -11.75 | -44.9 | -30 | -9.501 |
-| blocks.pn_1mhz_dbc | Oscillator phase noise at 1 MHz (ISF and .noise), free running (dBc/Hz) | -118.8 | -117.8 | -119.8 | -119.7 |
-| blocks.vreg_v | Oscillator supply vreg, loaded by the running core (V) | 0.8082 | 0.7988 | 0.7918 | 0.8121 |
-| blocks.vreg_noise_nv_rthz | vreg noise at 1 MHz (plan: <= 30) (nV/rtHz) | 2.154 | 2.26 | 1.414 | 2.332 |
+| blocks.startup_gain | Oscillator start-up loop gain, least of bands 0, 31, 32 and 63 (plan: >= 2.5) | 3.937 | 2.669 | 3.094 | 4.37 |
+| blocks.k_dco_khz | Fine step at 4.000 GHz (plan: 250-350 kHz) (kHz) | 341.7 | 333 | 343.3 | 346.7 |
+| blocks.i_core_ma | Oscillator core current (mA) | 5.945 | 5.721 | 6.098 | 5.914 |
+| blocks.pushing_mhz_per_v | Oscillator pushing at vreg (MHz/V) | -3.913 | -35.08 | -20.09 | -7.816 |
+| blocks.pn_1mhz_dbc | Oscillator phase noise at 1 MHz (ISF and .noise), free running (dBc/Hz) | -118.9 | -118.1 | -120 | -120.1 |
+| blocks.vreg_v | Oscillator supply vreg, loaded by the running core (V) | 0.8086 | 0.7989 | 0.7919 | 0.8127 |
+| blocks.vreg_noise_nv_rthz | vreg noise at 1 MHz (plan: <= 30) (nV/rtHz) | 2.158 | 2.268 | 1.415 | 2.36 |
 | blocks.vclk_psrr_1mhz_db | Clock rail rejection at 1 MHz (plan: >= 25) (dB) | 31.62 | 27.96 | 32.59 | 32.62 |
 | blocks.div8_join_max_clk | Johnson /8: most clocks from any start state to the ring (plan: <= 5) (clocks) | 5 | 5 | 5 | 5 |
 | blocks.retime_margin_min_ps | Least retime sampling margin, -40..125 C (plan: >= 40) (ps) | 93.14 | 48.5 | 48.5 | 44.57 |
 | blocks.tdc_dither_error_lsb | Dither delays' largest error from d/4 (LSB) | 0.02219 | 0.02788 | 0.01471 | 0.01074 |
 | blocks.tdc_decide_ns | Slowest arbiter decision after its STOP edge (ns) | 0.2566 | 0.3797 | 0.5678 | 0.1936 |
-| loop.phase_start_ps | Transistor loop: STOP - START at release (ps) | 99.71 | 99.7 | 100.1 | 100.5 |
-| loop.supply_power_mw | Transistor loop: 1.8 V supply power, locked (mW) | 28.04 | 24.6 | 23.17 | 32.97 |
+| loop.phase_start_ps | Transistor loop: STOP - START at release (ps) | 99.98 | 99.73 | 99.71 | 99.86 |
+| loop.supply_power_mw | Transistor loop: 1.8 V supply power, locked (mW) | 28.01 | 24.56 | 23.1 | 32.83 |
 | loop.logic_power_tt_mw | Logic power, OpenSTA at tt on the synthesised netlist (mW) | 1.657 | 1.657 | 1.657 | 1.657 |
 
-The drawn core alone: `signoff run signoff/hairline_core.toml`, 2026-12-22 05:51 UTC, verdict PASS; DRC pass, LVS pass, extraction pass, planted faults pass. Area 25721 um2, wiring capacitance 1660 fF (every net, capacitance only).
+The drawn core alone: `signoff run signoff/hairline_core.toml`, 2026-12-23 01:02 UTC, verdict PASS; DRC pass, LVS pass, extraction pass, planted faults pass. Area 25312 um2, wiring capacitance 1555 fF (every net, capacitance only).
 
 | row | figure | limit | tt_027C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | status | run and source |
 |---|---|---|---|---|---|---|---|---|
-| core_tuning | core.range_margin_mhz | >= 0 MHz | 307.2 | 132.8 | 172.7 | 130.4 | pass | core bench: hc_dco's coil, core and buffers, the core extracted from its layout |
+| core_tuning | core.range_margin_mhz | >= 0 MHz | 295.5 | 112.5 | 153.7 | 110.8 | pass | core bench: hc_dco's coil, core and buffers, the core extracted from its layout |
 
 <!-- results:end -->
-
-**ss_n40C_1v71, blocks bench.** In the run of record the blocks bench stopped at ss_n40C_1v71: the TDC's
-near-tie search (pred19 ± 1.6 ps) did not bracket the code boundary with this issue's retime flop, so the model lacked
-the TDC's figures and signoff voided every blocks row there (the table reads "not measured" for that corner and
-"error" for those rows). The search now spans ± 4.8 ps (commit 5e3d8ec). Rerun after it, by
-`signoff sim signoff/hairline.toml blocks --corner ss_n40C_1v71 -j 1 --samples 0` (2026-12-21, commit eb27278, which
-differs from the present tree only by the TDC bench's vclk nodeset, restored since): every row met — f_low 3.283
-GHz, f_high 4.319 GHz, overlap 50.7 %, fine step 370 kHz, tank peak 1.630 V, psrr 47.8 dB, rj 0.557 ps (an
-estimate), sij 0.435 ps, spur -113.9 dBc, bandwidth 1.452 MHz, peaking 0.889 dB, lock 12.78 us, start-up 3.06,
-retime margin 48.5 ps, decide 0.568 ns, headroom 0.270 V, clock rail 32.6 dB, phase margins 72.0 and 51.1 deg,
-duty 49.4 %, dither error 0.014 LSB, START 0.389 ps, TDC lock point 2.46 fs/mV, FLL residual 2.79 MHz, L3 and L4
-as required (lol 0 after resume, relock 4.29 us; lol raised for the stopped and glitched reference, relock 3.39 us).
-The search itself was run by hand with the nodeset at ss_n40C_1v71 (`benches.blocks --only tdc`: boundary 3.04 ps
-below the crossings' prediction, decide 0.568 ns).
 
 ## The drawn oscillator core (release 3)
 
@@ -371,10 +366,11 @@ This release ends in **SIGNOFF OPEN**: everything that fails is on the pending l
 | bands | `python3 -m benches.bands`: the overlap of adjacent coarse bands measured directly, one transient of hc_dco a held code (`benches/osc_band.sp`: the extracted core on its own supply chain, clk_div into the first hc_div2 and the 4 GHz retime flop), at a carry of each bit in each half of the band code and at every pair that reaches 3.90-4.10 GHz (found by measurement), two at a time: 55-69 transients; row band_overlap_carries | (issue 14) | 18.8-29.4 min by hand (signoff sim, its four corners side by side) |
 | core (signoff/hairline_core.toml) | `python3 -m benches.core`: the drawn core's extraction on hc_dco's coil with its three buffers and the serialiser's loads, six free-running transients (bands 0 and 63 from fine 0 to 127, their neighbours 1 and 62, bands 31 and 32 at the ends where the tail switch changes), two at a time; core_tuning's margin | (release 3) | 1.0-1.4 min by hand (signoff sim, two corners side by side) |
 
-With the core extracted (release 3's clean-clone CI of 09fa385 on this machine, every bench at every corner at
-once): blocks 23.4-26.1 minutes a corner, settle 29.6-33.1, loop 36.5-46.8, the core bench (signoff/hairline_core.toml,
-alone) 1.3-1.8; the spec check 70.7 minutes, the faults check 23 (4 of 4 caught; the model-row fault's blocks runs
-10-12 minutes a corner, two at a time), make test 95 minutes in all (user time 595 core-minutes). In release 2's run of record `make test` took 21 minutes on 8 cores: pytest 10 s, the sign-off's spec check 15.4 minutes
+With the core extracted (release 3's clean-clone CI of 6cd7d04 on this machine, started 2026-12-22 23:13 UTC, the
+benches eight at a time, each corner a job): blocks 17.6-19.1 minutes a corner, settle 21.5-28.0, loop 36.8-45.3,
+bands 29.3-39.0 (its corners started 34-46 minutes in, as settle's ended; ff ran alone on its two slots for its last 20 minutes), the core bench
+(signoff/hairline_core.toml, alone) 0.9-1.0; the spec check 84.7 minutes, the faults check 22.7 (4 of 4 caught),
+make test 108 minutes in all; the CI of 09fa385, before the bands bench, took 95. In release 2's run of record `make test` took 21 minutes on 8 cores: pytest 10 s, the sign-off's spec check 15.4 minutes
 (every bench at every corner at once, each slower than alone, and a designer's block runs on about 3 cores beside
 them), its faults check 5.9 minutes (signoff gives each of the four faults two cores, so the model-row fault's
 blocks runs go two at a time). The previous run of record (commit 4367ad1, on a machine then shared with other
