@@ -149,13 +149,6 @@ def via1_line(c, x, y):
     c.rect("m2", x - 130, y - 160, x + 130, y + 160)
 
 
-def via1_hline(c, x, y):
-    """A via1 from a met1 wire along y onto a met2 line along x (via1_line turned)."""
-    c.rect("via1", x - 75, y - 75, x + 75, y + 75)
-    c.rect("m1", x - 130, y - 160, x + 130, y + 160)
-    c.rect("m2", x - 160, y - 130, x + 160, y + 130)
-
-
 def via2_pad(c, x, y):
     """A via2 from a met2 line onto a met3 line, pads 0.37 x 0.37 (0.085 of met2 round the cut, 0.085 of met3)."""
     c.rect("via2", x - 100, y - 100, x + 100, y + 100)
@@ -175,30 +168,6 @@ def columns(x0, nf, l):
 
 def width(nf, l):
     return 2 * SD_END + nf * l + (nf - 1) * SD_IN
-
-
-def gate_bar(c, x0, y0, w, l, fingers, side, tap_x=None):
-    """Poly fingers (indices `fingers`) of a device at (x0, y0) joined by a poly bar on `side`, contacted over the
-    columns between them, with an li bar over the contacts; tap_x puts an mcon and a met1 pad on the li bar there.
-    Returns the height of the contacts."""
-    sgn = 1 if side == "top" else -1
-    yb = (y0 + w if side == "top" else y0) + sgn * BAR_GAP
-    yc = yb + sgn * 135
-    cols = columns(x0, max(fingers) + 1, l)
-    fx = [x0 + SD_END + i * (l + SD_IN) for i in fingers]
-    for x in fx:
-        c.rect("poly", x, y0 - ENDCAP if side == "top" else y0 + w + ENDCAP, x + l, yb)
-    cx = [cols[i] for i in fingers[1:]]
-    c.rect("poly", fx[0], yb, fx[-1] + l, yb + sgn * 270)
-    for x in cx:
-        c.rect("licon", x - 85, yc - 85, x + 85, yc + 85)
-    c.rect("npc", cx[0] - 185, yc - 185, cx[-1] + 185, yc + 185)  # npc 0.1 round poly contacts
-    at = cx + ([tap_x] if tap_x is not None else [])
-    c.rect("li", min(at) - 85, yc - 165, max(at) + 85, yc + 165)
-    if tap_x is not None:
-        c.rect("mcon", tap_x - 85, yc - 85, tap_x + 85, yc + 85)
-        c.rect("m1", tap_x - 130, yc - 145, tap_x + 130, yc + 145)
-    return yc
 
 
 def mos(c, x0, y0, w, l, nf, ch, lvt, gates, side="top", alone="left", taps=None, span=None):
@@ -475,7 +444,7 @@ def tail(c, ysf):
 # Plates of different bits keep capm 1.35 um from the other's met3 (capm.11: 1.34): capm 1.49 apart in a column and
 # 1.75 across columns, where the next plate's via2 tab faces. Each bit's bias resistors (XRX_k left, XRY_k right)
 # stand outside the straps, their inner head 3 um from one of the bit's outermost plates; bb_k reaches their far
-# heads round the outside from a band of met3 lines under the array.
+# heads round the outside from a band of met1 runs under the array.
 CU = 3100  # a unit MIM's capm side (XCP, XCN: W = L = 3.1)
 SW_F = 16000  # a switch finger's width (W_CS / NF_CS): the islands' length along x
 ISL_H = 2 * SD_END + 2 * 150 + SD_IN  # 1150: an island across its two fingers
@@ -628,7 +597,7 @@ def mim_side(c, y0, exit_x):
     return boxes
 
 
-def first_outer_slot(bit):
+def resistor_slot(bit):
     """The middle one of a bit's units in the outermost column (column 0), where its resistors are taken, or None
     (bit 1 has none): the middle, so that the chains stand well apart (urpm.2)."""
     slots = [s for s in range(2 ** bit - 1, 2 ** (bit + 1) - 1) if s % N_COLS == 0]
@@ -639,7 +608,7 @@ def bias_heights(y0):
     """{bit: height of its resistor's first segment}: at one of its column-0 plates (bit 1: under the array)."""
     out = {}
     for bit in range(6):
-        slot = first_outer_slot(bit)
+        slot = resistor_slot(bit)
         out[bit] = y0 - 1100 if slot is None else slot_place(y0, slot)[0] + 1350
     return out
 
@@ -652,7 +621,7 @@ def bias_side(c, y0, boxes, bb_y):
     heights = bias_heights(y0)
     order = sorted(heights, key=heights.get)
     for bit, y in heights.items():
-        slot = first_outer_slot(bit)
+        slot = resistor_slot(bit)
         if slot is None:  # bit 1: down from its column-1 plate, under column 0, out
             b = boxes[2 ** bit - 1]
             xs = (b[0] + b[2]) // 2 // 5 * 5
@@ -719,7 +688,7 @@ def coarse_array(c, y0, line, shifted, y_band):
     for side in (False, True):
         with c.mirrored(side):
             c.rect("m5", -(S_IN + S_W), y0 + PLATE[0], -STRAP_IN, (y0 + (N_ROWS - 1) * ROW_P) + PLATE[1])
-    return dict(top=bank_top, fon=(xf, bank_top + 650, bank_top + 1150), bb=bb_y, contacts=contacts)
+    return dict(top=bank_top, fon=(xf, bank_top + 650, bank_top + 1150))
 
 
 # ---- the fine bank: 127 cells, each an inverter on vreg (hc_osc_core_drv: pfet_01v8_lvt 0.55/0.35, nfet_01v8_lvt
